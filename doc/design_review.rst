@@ -238,6 +238,28 @@ Review of the corners
        not inside them.
      - ``reports/runtime.md``.
 
+Review of the timed paths
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The path gate cannot run at sf and fs, where the kit ships no stdcell Liberty, nor through
+       cells that a sample library does not hold, and a board load of 20 pF lies above Out4mA's
+       ``max_capacitance`` of 14.46 pF at tt.
+     - medium
+     - The path rows name the six corners with stdcell Liberty, with that reason, and sf and fs
+       wait for our own Liberty of the stdcell clock drivers. Each configuration times the paths of
+       its own library's cells. The loads are 5 pF and 0.9 times the pad's ``max_capacitance``, and
+       a case load above ``max_capacitance`` is refused.
+     - The ``timed_paths`` bench and its rows. ``tests/test_paths.py``. Pending:
+       ``icpadlimits:paths:sf_fs``.
+
 Found while building
 --------------------
 
@@ -307,3 +329,37 @@ Found while building
      - medium
      - The transient decks set ``gmin`` to 1e-11 S.
      - Every table of the nine pads, and the ``untimed_*`` benches.
+   * - The plain output pads' out path at ss arrives 13.70% (Out16mA) and 13.55% (Out30mA) later in
+       ngspice than in OpenSTA, rising. Their ``c2p`` drives the level shifter's high-voltage NMOS
+       directly, which at 1.08 V switches near the top of the input's RC tail, where a ramp-driven
+       table does not look.
+     - high
+     - Both cells are left out of the ss library until their model passes, by
+       ``icpadlimits/data/left_out.toml``. Out4mA holds at 9.94%.
+     - The ``timed_paths`` bench on the release build at ss. Pending:
+       ``icpadlimits:model:sg13g2_IOPadOut16mA/ss`` and ``icpadlimits:model:sg13g2_IOPadOut30mA/ss``.
+   * - OpenSTA keeps one slew a pin, the largest of every arc into it, even from an arc that case
+       analysis disables. On a three-state pad that is the disable arc's load-independent
+       transition, so the pad's fall slew at 5 pF reads 1.40 ns on InOut30mA at tt where ngspice
+       gives 0.78 to 1.16 ns. The kit's own disable tables hold 1.9 ns and do the same.
+     - medium
+     - None in this change. Slews at the path's end are printed and not bounded, and the arrival,
+       which is bounded, is not touched.
+     - The ``timed_paths`` bench's printed slews. Pending: ``icpadlimits:case:three_state_pad_slew``.
+   * - OpenSTA gives an output port's slew in the thresholds of the first library it read, so an
+       in path ending at a stdcell showed a slew 33% above ngspice's.
+     - low
+     - The bench takes the slew of the pin that drives the port, in its own library's thresholds.
+     - ``tests/test_paths.py::test_the_report_gives_arrival_and_the_driving_pin_slew``.
+   * - On a pad edge slower than about 0.6 ns a rising ``p2c`` crosses 50% before the pad does, and
+       the in path's arrival nears zero (-0.03 ns at 1 ns on InOut4mA at tt), where a relative
+       error means nothing.
+     - low
+     - The in path drives the pad with 0.12 ns, the first point of the index, and the bench refuses
+       an arrival at or below zero.
+     - ``tests/test_paths.py::test_an_arrival_near_zero_is_refused``.
+   * - With a tenfold wire resistance the ``c2p`` slew of the first out path lies past the table's
+       last slew, where the SDF check cannot look the table up.
+     - low
+     - The bench prints no SDF figure there, so its row fails, and still prints the path figures.
+     - ``tests/test_paths.py::test_the_bench_times_out4ma_within_the_bound_and_a_tenfold_wire_resistance_shows``.

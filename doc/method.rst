@@ -488,9 +488,10 @@ Corners, CI's sample and the release run
 The release set is every pad at every corner, 72 cell-corners. ``make release`` runs
 ``tools/release.py``, which builds it into ``build-release/`` from the configuration
 ``signoff/icpads_release.toml``, draws the plots, copies every library and report into ``lib/`` and
-``reports/``, runs ``signoff run signoff/icpads_release.toml`` with every bench and planted fault, and
-writes ``reports/release.md`` with its commit, its times, signoff's verdict line and its open
-items. It refuses to start from a work tree that differs from its commit.
+``reports/``, runs the timed-path bench at every corner and adds its figures to
+``reports/accuracy.md``, runs ``signoff run signoff/icpads_release.toml`` with every bench and planted
+fault, and writes ``reports/release.md`` with its commit, its times, signoff's verdict line and its
+open items. It refuses to start from a work tree that differs from its commit.
 
 CI cannot build the release set in its time, so it builds a fixed sample of it with ``make sample``
 and signs off each of its configurations whole. signoff judges every cell of a configuration at
@@ -512,7 +513,7 @@ seven other corners the weakest bidirectional pad, which holds every arc and ben
 Settling binds hardest on it at ss, and electromigration binds it at ff. The cell-corners that the
 sample leaves out are built and signed off by the release run.
 
-The four configurations come from ``tools/signoff_configs.py``, and a test holds the committed files
+The three configurations come from ``tools/signoff_configs.py``, and a test holds the committed files
 to it. Every committed library and report, the accuracy report and the plots come from the release
 run that ``reports/release.md`` names. signoff's rebuilt check compares whole files, which a sample
 cannot rebuild, so ``icpadlimits.rebuilt`` compares, after CI's sign-off, each library that the
@@ -559,14 +560,22 @@ three-state logic        ``tests/test_three_state.py``        a disabled pad fol
 toggle-rate tables       ``tests/test_toggle_tables.py``,     each table against a figure worked out at one    10%, and exact
                          ``tests/test_limits.py``             load; each table at least the rated rate at
                                                               ``max_capacitance``
-mapping                  ``tests/test_mapping.py``            Yosys maps a small pad ring on each committed    no error or warning
-                                                              Liberty and the kit's standard cells of the
-                                                              nearest corner, OpenSTA links and times it
+timed paths              bench ``timed_paths``                OpenSTA's arrival over a stdcell, a wire in      10% on the worst
+                         (``icpadlimits.paths``)              SPEF, the pad and a board load, or a board edge  path of each kind
+                                                              through the pad and a wire into a stdcell,
+                                                              against ngspice on the same path
+SDF                      bench ``timed_paths``                the pad's IOPATH in the SDF that OpenSTA writes  0.5%
+                                                              against our table at the path's slew and load;
+                                                              OpenSTA reads SPEF and SDF back                  no error or warning
+mapping                  bench ``mapping``                    Yosys maps a pad ring of each written library's  no error or warning
+                         (``icpadlimits.mapping``),           own cells with the kit's standard cells of the
+                         ``tests/test_mapping.py``            nearest corner, OpenSTA links and times it; the
+                                                              test does so on each committed library
 run folders              ``tests/test_flow.py``               a reused, interrupted or changed build folder    equal to a clean
                                                               gives the library of a clean build, and an       build
                                                               unchanged one runs no ngspice
-planted faults           ``[[fault]]`` entries                three patches in ``tests/faults/``, each of      each fails its test
-                                                              which must fail a named test
+planted faults           ``[[fault]]`` entries                four patches in ``tests/faults/``, each of       each fails its test
+                                                              which must fail a named test or spec row
 ======================== ==================================== ================================================ =====================
 
 The items that signoff misses on the three-state pads, where it loads the pad with the index value
@@ -600,3 +609,82 @@ all of them. At sf and fs the kit ships no I/O table, so the bench prints a line
 figure, and the ``kit_median`` row of a configuration names only its corners with kit tables, with
 that reason. A corner that the corner table gives a kit table whose file is missing fails, and so
 does a corner name that the table does not hold.
+
+Timed paths
+~~~~~~~~~~~
+
+A user times paths, not table points, so the ``timed_paths`` bench times whole paths through the
+pads in OpenSTA and runs the same paths in ngspice. The cases lie in ``tests/cases/timed_paths.toml``.
+Each configuration times them through every pad of its own library that has the kind's pins.
+
+====== ================================================================ ==========================================
+Kind   Path                                                             Loads and edges
+====== ================================================================ ==========================================
+out    an input port, ``sg13g2_buf_4``, 0.5 mm of Metal2 and 2 mm of    5 pF and 0.9 times the pad's
+       Metal3 at 0.2 um, ``c2p``, the pad, an output port               ``max_capacitance``, both edges
+enable the same into ``c2p_en``, with ``c2p`` held at the level that    as out, the pad held at the other rail
+       the pad goes to                                                  until just before the edge
+in     a board edge of 0.12 ns on the pad of a bidirectional pad,       10 fF on the stdcell's output, both
+       ``p2c``, 1 mm of Metal2 at 0.2 um, ``sg13g2_buf_1``, an output   edges
+       port
+====== ================================================================ ==========================================
+
+The wires are written as SPEF (IEEE 1481) by ``icpadlimits.spef``. A wire's resistance is the sheet
+resistance of ``layers.toml`` at the corner's res column and temperature, times its length over its
+effective width. Its capacitance is the area capacitance of the process specification to the plate
+below, plus the fringe capacitance of both edges. The specification gives no fringe figure, so we
+take the Yuan and Trick model of the wire lecture (slides Fringe Capacitance and Edge Capacitance),
+with the permittivity that the specification's area capacitance implies over the same gap. With the
+lecture's own permittivity the model gives 0.053 and 0.037 fF/um an edge at T/H of 1 and 0.3,
+where the lecture quotes 0.05 and 0.035. Each wire is written as 2 pi sections, the count of the
+pi-section study, and vias between the wires are left out.
+
+OpenSTA reads our Liberty of the corner, the kit's stdcell Liberty of the same corner and the SPEF.
+It uses its default delay calculator, which takes each net's Elmore delay as a single pole, and
+reports the arrival and slew at the path's end for each edge. In ngspice the path runs on the
+kit's stdcell netlist, our plain pad netlist and the same load, with each wire as 64 pi sections.
+The input ramp is straight, with the slew of the input port in its library's thresholds, which are
+20% and 80% for the stdcells and 10% and 90% for the pads. Each edge at the path's end has its own
+copy of the path in the deck. The arrival is the time from the input's 50% to the end's 50%. The
+error is OpenSTA's arrival over ngspice's, less 1, and the figure of each kind is the largest error
+in size over every path of the kind and both edges. We print slews at the end beside it. OpenSTA
+gives an output port's slew in the thresholds of the first library it read, so we take the slew of
+the pin that drives the port.
+
+The pad edge of the in path is the first point of the pad-to-p2c index. On slower edges a rising
+``p2c`` crosses 50% of vdd before the pad crosses 50% of iovdd, and the arrival of the path nears
+zero, where a relative error means nothing. The bench refuses an arrival at or below zero.
+
+OpenSTA writes SDF for the first out path and reads it back. The pad's ``c2p`` IOPATH must equal our
+table looked up at the ``c2p`` slews that OpenSTA reports and at the external load plus the pin's
+capacitance, within 0.5%. Where that slew lies outside the table the SDF check cannot run, and the
+bench prints no SDF figure, so its row fails. Any warning or error from OpenSTA on any path fails
+the row ``opensta_reads_spef_sdf``.
+
+The kit ships no stdcell Liberty at sf and fs, so the bench times nothing there, and the rows name
+the six other corners with that reason. Timed paths there wait for our own Liberty of the stdcell
+clock drivers at those corners.
+
+A test runs the bench on a SPEF whose resistances are ten times larger and sees the out figure pass
+the bound (74% on Out4mA at tt), so the wire reaches the figure. Another compares OpenSTA's wire
+delay with the Elmore delay of the SPEF's pi sections at one wire, and the 64-section line with the
+lecture's 5 mm Metal3 example. The planted fault ``spef_resistance_unit`` states kilohm as the
+resistance unit and must fail the row ``timed_path_out``.
+
+Models left out
+~~~~~~~~~~~~~~~
+
+A cell whose model misses an accuracy gate at a corner is left out of that corner's library until
+it passes. ``icpadlimits/data/left_out.toml`` names each with its gate, its measured error and the
+run that measured it. The write stage leaves the cell out and says so in the library's header, the
+cell's own benches print no figure there, and the configuration's rows of the cell name its other
+corners. Each stands on ``signoff/pending`` as ``icpadlimits:model:CELL/CORNER``.
+
+The plain output pads miss the out path at ss. Their ``c2p`` drives the high-voltage NMOS of the
+level shifter directly, with no core-voltage gate before it, and at a core supply of 1.08 V that
+device switches only near the top of its input's swing. Through a long wire the driver reaches that
+part of the swing on an RC tail that a straight ramp of the same slew does not have, and the rising
+arrival in ngspice exceeds OpenSTA's by about 0.7 ns. Out16mA and Out30mA miss by 13.70% and 13.55%
+and are left out at ss, and Out4mA holds at 9.94%. The three-state pads put core-voltage gates
+before their level shifters and hold within 1.6% at every corner.
+

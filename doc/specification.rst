@@ -111,3 +111,27 @@ tt_1p5    tt      1.50      3.3         25 C
 ss_1p35   ss      1.35      3.0         125 C
 ff_1p65   ff      1.65      3.6         -40 C
 ========= ======= ========= =========== ============
+
+Timed paths
+-----------
+
+Whole paths through the pads, timed in OpenSTA with our Liberty, the kit's stdcell Liberty of the
+corner and our SPEF, lie within 10% of ngspice's arrival on the same path, at every corner for
+which the kit ships stdcell Liberty (tt, ss, ff, tt_1p5, ss_1p35 and ff_1p65). The bound holds on
+the worst path of each kind, out, enable and in, over both edges. The pad's ``c2p`` IOPATH in the
+SDF that OpenSTA writes equals our table at the path's slew and load within 0.5%. OpenSTA reads
+every Liberty, SPEF and SDF that we write with no warning, and Yosys maps a pad ring of every
+library that we write.
+
+A board load on a timed path is at most 0.9 times the pad's ``max_capacitance``, where OpenSTA
+still lies inside our tables and flags no violation.
+
+On-chip wires
+-------------
+
+We write on-chip wires given by layer, width and length. Their resistance is the sheet resistance
+of the SG13G2 Process Specification, Rev. 1.2, section 2.13, at the corner's res column and
+temperature. Their capacitance is the area capacitance of section 2.17 to the plate below, and the
+fringe capacitance of both edges by the Yuan and Trick model of Lecture 2: Wires and Wire Models,
+slides Fringe Capacitance and Edge Capacitance, with the permittivity that the area capacitance
+implies over the same gap. The specification gives no fringe figure of its own.

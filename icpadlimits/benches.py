@@ -1,29 +1,45 @@
-"""The command line shared by our signoff benches: one cell at the corner that signoff names."""
+"""The command line shared by our signoff benches: the corner, build and run folder that signoff names."""
 
 import argparse
 import os
 import sys
 
-from . import CharacterisationError, kit
+from . import CharacterisationError, kit, liberty
 
 
-def main(name, run, argv=None):
-    """Parses the bench's arguments, runs run(cell, corner, build, folder, netlist, header) and prints
-    its lines. signoff's corner, run folder, netlist and model header come from its environment."""
-    parser = argparse.ArgumentParser(prog=f"python -m icpadlimits.{name}")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
+def parser(name):
+    found = argparse.ArgumentParser(prog=f"python -m icpadlimits.{name}")
+    found.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    found.add_argument("--build", default="build")
+    found.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    return found
+
+
+def finish(name, args, run):
+    """Prints the lines of run(args). Exits 2 without a corner or folder, and 1 where the check cannot run."""
     if not args.corner or not args.folder:
         print(f"{name}: give --corner and --folder, or run under signoff", file=sys.stderr)
         return 2
     try:
-        lines = run(args.cell, kit.corner(args.corner), args.build, args.folder, os.environ.get("SIGNOFF_NETLIST"),
-                    os.environ.get("SIGNOFF_HEADER"))
+        lines = run(args)
     except CharacterisationError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(name, run, argv=None):
+    """Parses a cell bench's arguments, runs run(cell, corner, build, folder, netlist, header) and prints
+    its lines. signoff's corner, run folder, netlist and model header come from its environment."""
+    found = parser(name)
+    found.add_argument("--cell", required=True)
+
+    def cell_run(args):
+        left = liberty.left_out().get((args.cell, args.corner))
+        if left:
+            # The spec rows of the cell leave this corner out with the reason, so nothing is judged here.
+            return [f"* {args.cell} is left out of the {args.corner} library: it misses {left['gate']} by {left['error_pct']:.2f}%"]
+        return run(args.cell, kit.corner(args.corner), args.build, args.folder, os.environ.get("SIGNOFF_NETLIST"),
+                   os.environ.get("SIGNOFF_HEADER"))
+    return finish(name, found.parse_args(argv), cell_run)

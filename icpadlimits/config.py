@@ -107,7 +107,7 @@ def _names(value):
 # The three files
 CORNER = {"process": _one_of(PROCESSES), "vdd": _positive, "iovdd": _positive,
           "temp": _interval(-55, 175, "[]"), "res": _one_of(PARASITIC_CORNERS), "cap": _one_of(PARASITIC_CORNERS),
-          "kit_table": Optional(_text)}
+          "kit_table": Optional(_text), "stdcell_table": Optional(_text)}
 
 INDEX = {"slews_ns": _rising, "loads_pf": _rising}
 
@@ -129,6 +129,8 @@ SPECIFICATION = {
 }
 
 RUN = {"cells": _names, "corners": _names}
+
+LEFT_OUT = {"cell": _text, "corner": _text, "gate": _text, "error_pct": _positive, "run": _text}
 
 
 def _dotted(place, key):
@@ -216,6 +218,26 @@ def check_run(table, path, cells, corners):
         except CharacterisationError as error:
             _refuse(path, key, error)
     return checked
+
+
+def check_left_out(table, path, cells, corners):
+    """{(cell, corner): entry} of the models left out of the written libraries, each named once."""
+    if set(table) - {"model"} or not isinstance(table.get("model", []), list):
+        _refuse(path, "holds only [[model]] tables")
+    found = {}
+    for number, entry in enumerate(table.get("model", []), 1):
+        place = f"model {number}"
+        if not isinstance(entry, dict):
+            _refuse(path, place, "is not a table")
+        checked = _check_table(entry, LEFT_OUT, path, place)
+        for key, known in (("cell", cells), ("corner", corners)):
+            if checked[key] not in known:
+                _refuse(path, place, f"no {key} {checked[key]!r}")
+        pair = (checked["cell"], checked["corner"])
+        if pair in found:
+            _refuse(path, place, f"{pair[0]} at {pair[1]} is left out twice")
+        found[pair] = checked
+    return found
 
 
 def signoff_pairs(path, cells, corners):

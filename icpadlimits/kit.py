@@ -43,6 +43,14 @@ def io_liberty(table, kit=KIT):
     return kit_path("libs.ref", "sg13g2_io", "lib", f"sg13g2_io_{table}.lib", kit=kit)
 
 
+def stdcell_liberty(table, kit=KIT):
+    return kit_path("libs.ref", "sg13g2_stdcell", "lib", f"sg13g2_stdcell_{table}.lib", kit=kit)
+
+
+def stdcell_spice(kit=KIT):
+    return kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice", kit=kit)
+
+
 def models_folder(kit=KIT):
     return kit_path("libs.tech", "ngspice", "models", kit=kit)
 
@@ -61,6 +69,7 @@ class Corner:
     res: str
     cap: str
     kit_table: str | None = None
+    stdcell_table: str | None = None
 
 
 def corners_path():
@@ -78,6 +87,17 @@ def corner(name):
     if name not in table:
         raise CharacterisationError(f"no corner {name!r}; the corners are {', '.join(table)}")
     return table[name]
+
+
+def nearest_stdcell_table(corner):
+    """The kit's stdcell Liberty of the corner, or where it ships none, that of the corner with the same
+    supply and temperature and typical devices."""
+    if corner.stdcell_table:
+        return corner.stdcell_table
+    for other in corners().values():
+        if other.stdcell_table and other.process == "tt" and (other.vdd, other.temp) == (corner.vdd, corner.temp):
+            return other.stdcell_table
+    raise CharacterisationError(f"the kit ships no stdcell Liberty at {corner.name} nor at a typical corner of its supply and temperature")
 
 
 def model_lines(corner, kit=KIT):

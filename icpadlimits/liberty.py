@@ -1,8 +1,9 @@
 """Writes one Liberty library a corner from the measured figures and limits."""
 
 import re
+from importlib import resources
 
-from . import CharacterisationError, kit, limits, measure, padcap
+from . import CharacterisationError, config, kit, limits, measure, padcap
 
 HEADER = """/* sg13g2_io_pads_{corner}: output pads of the IHP SG13G2 I/O library at corner {corner}.
    Written by icpadlimits.liberty from icpadlimits' own ngspice runs; do not edit, rebuild instead.
@@ -14,13 +15,25 @@ HEADER = """/* sg13g2_io_pads_{corner}: output pads of the IHP SG13G2 I/O librar
    for its values, and we take the reciprocal of the time unit, the one frequency unit that it
    states. A pad pin carries two tables, current_type average from the electromigration limits of
    its unidirectional wires and current_type rms from the Joule bound of its bidirectional ones. A
-   toggle is one transition of the pad.{unrated} */
+   toggle is one transition of the pad.{unrated}{left_out} */
 """
+LEFT_OUT_NOTE = """
+   Left out: {cell} misses the {gate} accuracy gate here by {error} ({run}), so it is not in this
+   library until its model passes."""
 UNRATED = """
    Above 105 C: the process specification rates its DC current limits at 105 C, and no published
    activation energy and current exponent for its metals are at hand to derate them to {temp} C. This
    library therefore carries no current_type average table, and its max_capacitance follows the
    Joule bound and settling alone. The average-current limits of this corner are unmet."""
+
+
+LEFT_OUT = "data/left_out.toml"
+
+
+def left_out(path=None):
+    """{(cell, corner name): entry} of the models that miss an accuracy gate and stay out of the libraries."""
+    path = path if path is not None else resources.files("icpadlimits").joinpath(LEFT_OUT)
+    return config.check_left_out(config.read_toml(path), path, kit.IO_CELLS, kit.corners())
 
 
 def number(value):
@@ -40,11 +53,15 @@ def cell_area(cell, kit_name=kit.KIT):
     return float(match[1]) * float(match[2])
 
 
-def library(c, cells):
-    """Liberty text of one corner. cells is a list of dicts with the figures of each output pad."""
+def library(c, cells, left=()):
+    """Liberty text of one corner. cells is a list of dicts with the figures of each output pad, and left
+    names the cells of the run that are left out at this corner."""
     corner = c.name
     unrated = "" if "average" in limits.current_types(c.temp) else UNRATED.format(temp=number(c.temp))
-    lines = [HEADER.format(corner=corner, unrated=unrated), f"library (sg13g2_io_pads_{corner}) {{"]
+    models = left_out()
+    notes = "".join(LEFT_OUT_NOTE.format(cell=cell, gate=models[cell, corner]["gate"], run=models[cell, corner]["run"],
+                                         error=f"{models[cell, corner]['error_pct']:.2f}%") for cell in left)
+    lines = [HEADER.format(corner=corner, unrated=unrated, left_out=notes), f"library (sg13g2_io_pads_{corner}) {{"]
     add = lines.append
     for key, value in (("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),
                        ("current_unit", '"1mA"'), ("pulling_resistance_unit", '"1kohm"'),

@@ -27,6 +27,11 @@ def read(path):
         raise CharacterisationError(f"{path} is not readable Liberty: {error}") from error
 
 
+def cell_names(library):
+    """The names of a library's cells in the file's order."""
+    return [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+
+
 def cell_group(library, cell):
     """Looks the cell up by name, because liberty-parser asserts where the cell is missing."""
     found = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
@@ -115,7 +120,7 @@ def accuracy_report(libraries):
             continue
         ours = read(path)
         theirs = read(kit_library(corner))
-        rows = compare(ours, theirs, [str(group.args[0]).strip('"') for group in ours.get_groups("cell")])
+        rows = compare(ours, theirs, cell_names(ours))
         lines += [f"## {corner.name} against sg13g2_io_{corner.kit_table}", ""] + summary(rows)
         lines += ["", f"Median over all {len(rows)} entries: {100 * median(rows):.2f}%.", ""]
     return "\n".join(lines)
@@ -137,7 +142,7 @@ def main(argv=None):
             return 0
         theirs = read(kit_library(corner, args.kit))
         ours = read(Path(args.build, "lib", f"sg13g2_io_pads_{args.corner}.lib"))
-        cells = [str(group.args[0]).strip('"') for group in ours.get_groups("cell")]
+        cells = cell_names(ours)
         rows = compare(ours, theirs, cells)
     except CharacterisationError as error:
         print(f"reference: {error}", file=sys.stderr)

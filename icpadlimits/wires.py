@@ -457,11 +457,38 @@ def half_rc(r_sq, c_per_um, width_um, length_um):
     return wire_resistance * wire_capacitance / 2
 
 
+def plate_gap_um(layer):
+    """The oxide between a wire and the plate of its area capacitance: the isolator below, and for a
+    wire on the lowest level the shallow trench too, since the document measures that one over field."""
+    layer = _metal(layer, "plate gap")
+    return layer.isolator_um + (layer.trench_um if layer.lower_level == SILICON else 0.0)
+
+
+def fringe_capacitance(layer, length_um, cap):
+    """Fringe capacitance of both edges of a wire in farad, for cap "bcs", "typ" or "wcs".
+
+    Each edge takes the Yuan and Trick model of Lecture 2: Wires and Wire Models, slides Fringe
+    Capacitance and Edge Capacitance, eps (pi / ln(1 + 2H/T + sqrt(2H/T (2H/T + 2))) - T/4H), with H
+    the plate gap and T the metal thickness. The permittivity is the one that the document's area
+    capacitance implies over that gap, so fringe and area capacitance move together between corners.
+    """
+    layer = _metal(layer, "fringe capacitance")
+    if cap not in RESISTANCE_COLUMNS:
+        raise CharacterisationError(f"cap corner {cap!r} is not one of {', '.join(RESISTANCE_COLUMNS)}")
+    if length_um < 0:
+        raise CharacterisationError(f"wire length {length_um} um is negative")
+    gap, thickness = plate_gap_um(layer), layer.thickness_um
+    permittivity = getattr(layer, f"area_capacitance_{RESISTANCE_COLUMNS[cap]}") * gap
+    ratio = 2 * gap / thickness
+    edge = permittivity * (math.pi / math.log(1 + ratio + math.sqrt(ratio * (ratio + 2))) - thickness / (4 * gap))
+    return 2 * edge * length_um
+
+
 def capacitance(layer, width_um, length_um, cap):
     """Area capacitance of a wire to the level below, in farad, for cap "bcs", "typ" or "wcs".
 
-    Fringe capacitance is left out, because the specification gives area capacitance only. A cut
-    has none of its own, since the metal above and below it holds the area.
+    Fringe capacitance is left out here, and fringe_capacitance() gives it. A cut has none of its
+    own, since the metal above and below it holds the area.
     """
     layer = _layer(layer)
     if cap not in RESISTANCE_COLUMNS:

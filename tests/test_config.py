@@ -75,7 +75,7 @@ def test_a_missing_file_is_refused(tmp_path):
 
 @pytest.mark.parametrize("key, value", [
     ("temp", -55), ("temp", 175), ("vdd", 1e-3), ("iovdd", 5), ("process", "fs"), ("res", "bcs"), ("cap", "wcs"),
-    ("kit_table", GONE),
+    ("kit_table", GONE), ("stdcell_table", "typ_1p20V_25C"),
 ])
 def test_a_corner_within_its_limits_passes(key, value):
     config.check_corners({"tt": changed(TT, key, value)}, Path("corners.toml"))
@@ -93,6 +93,7 @@ def test_a_corner_within_its_limits_passes(key, value):
     ("res", "max", "res = 'max' is not one of typ, bcs, wcs"),
     ("cap", None, "cap = None is not one of typ, bcs, wcs"),
     ("kit_table", "", "kit_table = '' is not a non-empty string"),
+    ("stdcell_table", 1.2, "stdcell_table = 1.2 is not a non-empty string"),
     ("vdd", GONE, "no key vdd"),
     ("kit", "nokit", "unknown key 'kit'"),
     ("colour\nred", 1, "unknown key 'colour\\nred'"),

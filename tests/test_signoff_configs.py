@@ -1,5 +1,6 @@
 """The signoff configurations against their generator, and the sample against the release set."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -50,4 +51,4 @@ def test_the_release_holds_every_cell_at_every_corner_and_the_sample_is_part_of_
 def test_kit_median_rows_name_the_corners_with_kit_tables():
     text = (ROOT / "signoff" / "icpads_corners.toml").read_text()
     assert 'corners = ["ss", "ff", "tt_1p5", "ss_1p35", "ff_1p65"]' in text and "no sg13g2_io tables at sf and fs" in text
-    assert "corners = " not in (ROOT / "signoff" / "icpads.toml").read_text()
+    assert not re.search(r"^corners = ", (ROOT / "signoff" / "icpads.toml").read_text(), re.M)

@@ -12,10 +12,16 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from icpadlimits import paths  # noqa: E402
+
 BUILD = "build-release"
 CONFIGURATION = "signoff/icpads_release.toml"
 COPIED = ("lib/sg13g2_io_pads_*.lib", "reports/limits_*.md", "reports/drive_*.md", "reports/segments_max_capacitance_*.csv",
           "reports/accuracy.md", "reports/toggle_rate_*.svg")
+PATHS = "tests/cases/timed_paths.toml"
+ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs", "tt_1p5", "ss_1p35", "ff_1p65")
 VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
 
 
@@ -72,6 +78,26 @@ def release_report(revision, times, cpu, cores, verdict, checks, items):
     return "\n".join(lines) + "\n"
 
 
+def timed_paths(python, revision):
+    """Runs the timed-path bench at each corner of the release and adds its figures to reports/accuracy.md."""
+    start, outputs = time.time(), {}
+    for corner in ALL_CORNERS:
+        folder = ROOT / BUILD / "paths" / corner
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        done = subprocess.run([python, "-m", "icpadlimits.paths", "--paths", PATHS, "--corner", corner, "--build", BUILD,
+                               "--folder", str(folder)], cwd=ROOT, capture_output=True, text=True)
+        (folder / "bench.txt").write_text(done.stdout + done.stderr)
+        if done.returncode:
+            print(f"release: the timed-path bench failed at {corner}: {done.stderr.strip()}", file=sys.stderr)
+            return done.returncode, time.time() - start
+        outputs[corner] = done.stdout.splitlines()
+    accuracy = ROOT / "reports" / "accuracy.md"
+    section = paths.accuracy_section(outputs, f"the release run at commit {revision}, by tools/release.py")
+    accuracy.write_text(accuracy.read_text().rstrip("\n") + "\n\n" + "\n".join(section))
+    return 0, time.time() - start
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
@@ -89,6 +115,9 @@ def main(argv=None):
     for pattern in COPIED:
         for path in sorted((ROOT / BUILD).glob(pattern)):
             shutil.copyfile(path, ROOT / path.relative_to(ROOT / BUILD))
+    status, times["paths"] = timed_paths(python, revision)
+    if status:
+        return status
     log = ROOT / BUILD / "signoff.txt"
     status, times["signoff"] = timed(["signoff", "run", CONFIGURATION], log)
     text = log.read_text()

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from icpadlimits import kit, measure, reference
+from icpadlimits import kit, liberty, measure, paths, reference
 
 ROOT = Path(__file__).resolve().parent.parent
 ALL_CELLS = list(kit.IO_CELLS)
@@ -12,6 +12,8 @@ ALL_CORNERS = ["tt", "ss", "ff", "sf", "fs", "tt_1p5", "ss_1p35", "ff_1p65"]
 FAULTS = [("rms_returns_average", "tests/test_currents.py::test_pulse_train_average_and_rms"),
           ("branches_exchanged", "tests/test_segments.py::test_segment_map_matches_the_gds"),
           ("width_halved", "tests/test_segments.py::test_widths_match_the_polygons")]
+# Faults that a spec row catches: signoff runs that row alone on the patched copy.
+SPEC_FAULTS = [("spef_resistance_unit", "timed_path_out")]
 
 # CI builds and signs off a fixed sample of the release set, because the whole set takes hours. The
 # sample of the corners issue, the nine pads at tt, two pads at ss and ff and one at the five other
@@ -31,6 +33,15 @@ CONFIGURATIONS = {
                        "build": "build-release", "faults": True},
 }
 SAMPLE = ("icpads", "icpads_corners")
+TIMED_PATHS = "tests/cases/timed_paths.toml"
+TIMED_PATH_ABOUT = {
+    "out": "worst arrival error of OpenSTA against ngspice over a stdcell, a Metal2 and Metal3 wire in SPEF, c2p to pad "
+           "and a board load of 5 pF and of 0.9 times max_capacitance, both edges",
+    "enable": "worst arrival error of OpenSTA against ngspice over a stdcell, a Metal2 and Metal3 wire in SPEF, c2p_en to "
+              "pad and a board load of 5 pF and of 0.9 times max_capacitance, the pad enabled to either rail",
+    "in": "worst arrival error of OpenSTA against ngspice over a board edge on the pad, pad to p2c, a Metal2 wire in SPEF "
+          "and a stdcell, both edges",
+}
 
 SPECS = {
     "playback": [
@@ -81,9 +92,56 @@ def kit_median_block(corners, build):
                     'against the kit\'s, at the kit\'s index points, plain netlist; disable arcs left out"', ""]
 
 
-def cell_blocks(cell, build):
+def spec_lines(name, figure, bound, unit, about, corners=None, reason=None):
+    lines = ["[[spec]]", f'name = "{name}"', f'figure = "{figure}"', bound] + ([f'unit = "{unit}"'] if unit else [])
+    if corners is not None:
+        lines += [f"corners = {quoted(corners)}", f'reason = "{reason}"']
+    return lines + [f'about = "{about}"', ""]
+
+
+def timed_path_blocks(cells, corners, build):
+    timed = [name for name in corners if kit.corner(name).stdcell_table]
+    if not timed:
+        raise ValueError("a configuration needs a corner with the kit's stdcell Liberty for its timed paths")
+    left = [name for name in corners if name not in timed]
+    named = (timed, f"the kit ships no stdcell Liberty at {' and '.join(left)}, so no path is timed there; timed paths "
+             "there wait for our own Liberty of the stdcell clock drivers") if left else (None, None)
+    kinds = sorted({kind for cell in cells for kind in paths.kinds_of(cell)}, key=paths.KINDS.index)
+    lines = ["[[bench]]", 'name = "timed_paths"',
+             f'command = ".venv/bin/python -m icpadlimits.paths --paths {TIMED_PATHS} --build {build}"', ""]
+    for kind in kinds:
+        lines += spec_lines(f"timed_path_{kind}", f"timed_paths.{kind}_path_worst_error_pct", "max = 10", "%",
+                            TIMED_PATH_ABOUT[kind], *named)
+    lines += spec_lines("sdf_iopath", "timed_paths.sdf_iopath_error_pct", "max = 0.5", "%",
+                        "the pad's c2p IOPATH in the SDF that OpenSTA writes for the first out path, against our tables "
+                        "looked up at that path's c2p slews and load", *named)
+    lines += spec_lines("opensta_reads_spef_sdf", "timed_paths.opensta_clean", "min = 1", None,
+                        "OpenSTA reads our Liberty, the kit's stdcell Liberty, our SPEF of each path and the SDF that "
+                        "it wrote back, with no warning or error", *named)
+    return lines
+
+
+def mapping_block(corners, build):
+    # One run maps every corner's library, since no simulation of a corner bears on it.
+    return ["[[bench]]", 'name = "mapping"',
+            f'command = ".venv/bin/python -m icpadlimits.mapping --build {build} --corners {" ".join(corners)}"',
+            'no_corners = "the bench maps the library of every corner of the configuration in one run, each with the '
+            "kit's stdcells of its nearest corner, and simulates nothing\"", ""] + \
+        spec_lines("library_mapped", "mapping.mapping_passes", "min = 1", None,
+                   "Yosys maps a pad ring of the library's own cells with the kit's stdcells of the nearest corner, and "
+                   "OpenSTA links and times it, with no warning or error")
+
+
+def cell_blocks(cell, build, corners):
     short = cell.removeprefix("sg13g2_IOPad").lower()
     kinds = ["playback"] + (["untimed", "padcap"] if measure.three_state(cell) else [])
+    models = liberty.left_out()
+    kept = [name for name in corners if (cell, name) not in models]
+    named = ""
+    if kept != corners:
+        left = [name for name in corners if name not in kept]
+        named = (f"corners = {quoted(kept)}\nreason = \"{cell} is left out of the {' and '.join(left)} library, where it "
+                 f"misses {' and '.join(sorted({models[cell, name]['gate'] for name in left}))} (signoff/pending)\"")
     lines = []
     for kind in kinds:
         bench = f"{BENCH_NAMES[kind]}_{short}"
@@ -93,6 +151,7 @@ def cell_blocks(cell, build):
             about = about.format(p2c=" and pad-to-p2c" if "p2c" in kit.ports(cell) else "")
             lines += ["[[spec]]", f'name = "{name}_{short}"', f'figure = "{bench}.{figure}"', bound]
             lines += [f'unit = "{unit}"'] if unit else []
+            lines += [named] if named else []
             lines += [f'about = "{about}"', ""]
     return lines
 
@@ -108,13 +167,17 @@ def configuration(name):
     lines += ["[library]", f"cells = {quoted(spec['cells'])}", f'netlist = "{build}/netlists/sg13g2_io_pads.sp"',
               'bias = {iovdd = "vddio", iovss = "0"}', ""]
     lines += kit_median_block(corners, build)
+    lines += timed_path_blocks(spec["cells"], corners, build)
+    lines += mapping_block(corners, build)
     for cell in spec["cells"]:
-        lines += cell_blocks(cell, build)
+        lines += cell_blocks(cell, build, corners)
     if spec["faults"]:
-        lines.append("# Planted faults: each patch is a deliberate bug, and the named test must fail on the patched copy.")
+        lines.append("# Planted faults: each patch is a deliberate bug, and the named test or spec row must fail on the patched copy.")
         for fault, test in FAULTS:
             lines += ["[[fault]]", f'name = "{fault}"', f'patch = "tests/faults/{fault}.patch"',
                       f'command = ".venv/bin/python -m pytest -q -p no:cacheprovider {test}"', 'says = "failed"', ""]
+        for fault, row in SPEC_FAULTS:
+            lines += ["[[fault]]", f'name = "{fault}"', f'patch = "tests/faults/{fault}.patch"', f'fails = "spec:{row}"', ""]
     return "\n".join(lines).rstrip("\n") + "\n"
 
 

@@ -59,16 +59,16 @@ sample's cells with the committed release (`python -m icpadlimits.rebuilt`), and
 OpenSTA and Yosys, simulates each cell's logic and capacitance again, and runs our own benches.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/pending` lists what is not
 met and every part of the plan that is not built yet, and no release is cut while it holds a row.
-The four configurations in `signoff/` come from `tools/signoff_configs.py`.
+The three configurations in `signoff/` come from `tools/signoff_configs.py`.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `icpadlimits/` | the package: the stage driver `flow.py`, a module a job (`toggle.py`, `measure.py`, `pins.py`, `padcap.py`, `figures.py`, `max_capacitance.py`, `reports.py`, `liberty.py`), the benches, its SPICE deck templates (`decks/`) and inputs (`data/`) |
+| `icpadlimits/` | the package: the stage driver `flow.py`, a module a job (`toggle.py`, `measure.py`, `pins.py`, `padcap.py`, `figures.py`, `max_capacitance.py`, `reports.py`, `liberty.py`), the SPEF writer `spef.py`, the benches (among them the timed paths `paths.py` and the mapping `mapping.py`), its SPICE deck templates (`decks/`), its OpenSTA script (`sta/`) and inputs (`data/`) |
 | `tools/` | generators of committed files (`measure_segments.py`, `pi_section_study.py`, `pattern_study.py`, `solver_study.py`, `signoff_configs.py`), the release run (`release.py`) and the sum of ngspice CPU time (`run_times.py`) |
 | `signoff/` | the two configurations of CI's sample, the release configuration, and `pending` |
-| `tests/` | tests, with inputs we write in `cases/`, planted faults in `faults/` |
+| `tests/` | tests, with inputs we write in `cases/` (among them the timed-path cases), planted faults in `faults/` |
 | `lib/`, `reports/` | committed Liberty and short reports, as the table above gives them |
 | `doc/` | specification, method and design review |
 | `Makefile` | `make run` and `make test` |
