@@ -357,7 +357,7 @@ Found while building
      - low
      - The in path drives the pad with 0.12 ns, the first point of the index, and the bench refuses
        an arrival at or below zero.
-     - ``tests/test_paths.py::test_an_arrival_near_zero_is_refused``.
+     - ``tests/test_paths.py::test_an_arrival_at_or_below_zero_is_refused``.
    * - With a tenfold wire resistance the ``c2p`` slew of the first out path lies past the table's
        last slew, where the SDF check cannot look the table up.
      - low

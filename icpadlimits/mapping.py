@@ -14,7 +14,6 @@ SUPPLIES = ("vss", "vdd", "iovss", "iovdd")
 WIDTH = 4
 PERIOD_NS = 20
 LOAD_PF = 5
-TIMEOUT_S = 600
 MARK = "mapping path"
 
 
@@ -82,17 +81,13 @@ def scan(tool, text):
 
 def run_tool(name, arguments, folder):
     """Runs a tool in the folder, keeps its output in NAME.log and returns it. Raises where the tool is
-    missing, hangs or exits non-zero."""
+    missing or exits non-zero."""
     path = shutil.which(name)
     if not path:
         raise CharacterisationError(f"{name} is not on PATH")
-    log = Path(folder, f"{name}.log")
-    try:
-        done = subprocess.run([path, *arguments], cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, errors="replace", timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise CharacterisationError(f"{name} ran longer than {TIMEOUT_S} s in {folder}") from error
-    log.write_text(done.stdout)
+    done = subprocess.run([path, *arguments], cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace")
+    Path(folder, f"{name}.log").write_text(done.stdout)
     if done.returncode != 0:
         first = next(iter(scan(name, done.stdout)), f"{name}: no message")
         raise CharacterisationError(f"{name} exits with code {done.returncode} in {folder} ({first})")
@@ -187,6 +182,9 @@ def main(argv=None):
     found.add_argument("--corners", nargs="+", help="map the library of each of these corners in one run")
     args = found.parse_args(argv)
     names = args.corners or ([args.corner] if args.corner else [])
+    # Under signoff, which runs the bench once a corner, map only that corner's library.
+    if args.corners and args.corner in args.corners:
+        names = [args.corner]
     args.corner = " ".join(names) or None
     return benches.finish("mapping", args, lambda args: bench([kit.corner(name) for name in names], args.build, args.folder))
 

@@ -3,15 +3,13 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 from string import Template
 
-from . import CharacterisationError, benches, config, kit, limits, measure, pisections, raw, reference, runs, spef, wires
+from . import CharacterisationError, benches, config, kit, limits, mapping, measure, pisections, raw, reference, runs, spef, wires
 from .currents import crossing
 
 KINDS = ("out", "enable", "in")
@@ -31,7 +29,6 @@ START = 2e-9
 RELEASE = 0.5e-9
 QUICK = 0.1e-9
 SETTLED = 0.1
-PROBLEM = re.compile(r"warning|error", re.I)
 PIN_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\(([^)]*)\)\s*$")
 IOPATH = re.compile(r"\(IOPATH\s+(\S+)\s+(\S+)\s+\(([^)]*)\)\s+\(([^)]*)\)\s*\)")
 THRESHOLD = re.compile(r"^\s*slew_(lower|upper)_threshold_pct_(rise|fall)\s*:\s*([0-9.]+)\s*;", re.M)
@@ -39,35 +36,35 @@ THRESHOLD = re.compile(r"^\s*slew_(lower|upper)_threshold_pct_(rise|fall)\s*:\s*
 
 # Cases
 
+def _positive(number):
+    return not isinstance(number, bool) and isinstance(number, (int, float)) and math.isfinite(number) and number > 0
+
+
 def _wire(value, where):
     if not isinstance(value, dict) or set(value) != WIRE_KEYS:
         raise CharacterisationError(f"{where}: a wire is a table of {', '.join(sorted(WIRE_KEYS))}, not {value!r}")
     if value["layer"] not in wires.LAYER_NAMES:
         raise CharacterisationError(f"{where}: no metal layer {value['layer']!r}; the layers are {', '.join(wires.LAYER_NAMES)}")
     for key in ("width_um", "length_um"):
-        number = value[key]
-        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
-            raise CharacterisationError(f"{where}: {key} = {number!r} is not a positive number")
+        if not _positive(value[key]):
+            raise CharacterisationError(f"{where}: {key} = {value[key]!r} is not a positive number")
     return spef.Wire(value["layer"], float(value["width_um"]), float(value["length_um"]))
 
 
-def _value(kind, key, value, where):
-    def positive(number):
-        return not isinstance(number, bool) and isinstance(number, (int, float)) and math.isfinite(number) and number > 0
-    where = f"{where} [{kind}] {key}"
+def _value(kind, value, where):
     if kind == "name":
         if not isinstance(value, str) or not re.fullmatch(r"\w+", value):
             raise CharacterisationError(f"{where} = {value!r} is not a cell name")
         return value
     if kind == "positive":
-        if not positive(value):
+        if not _positive(value):
             raise CharacterisationError(f"{where} = {value!r} is not a positive number")
         return float(value)
     if kind == "wires":
         if not isinstance(value, list) or not value:
             raise CharacterisationError(f"{where} is not a list of wires")
         return tuple(_wire(item, where) for item in value)
-    if not isinstance(value, list) or not all(positive(item) for item in value):
+    if not isinstance(value, list) or not all(_positive(item) for item in value):
         raise CharacterisationError(f"{where} = {value!r} is not a list of positive numbers")
     if kind == "shares" and any(item > 1 for item in value):
         raise CharacterisationError(f"{where} = {value!r} puts a load above max_capacitance")
@@ -87,7 +84,7 @@ def read_cases(path):
         if not isinstance(entry, dict) or set(entry) != set(keys):
             given = ", ".join(sorted(entry)) if isinstance(entry, dict) else repr(entry)
             raise CharacterisationError(f"{path} [{name}] holds {given}, not {', '.join(sorted(keys))}")
-        cases[name] = {key: _value(kind, key, entry[key], f"{path} [{name}]") for key, kind in keys.items()}
+        cases[name] = {key: _value(kind, entry[key], f"{path} [{name}] {key}") for key, kind in keys.items()}
     return cases
 
 
@@ -196,18 +193,11 @@ def _module(name, port_list, cell, connections, body):
 
 # OpenSTA
 
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise CharacterisationError(f"{name} is not on PATH")
-    return path
-
-
 def _tcl_list(values):
     return "{" + " ".join("{" + str(value) + "}" for value in values) + "}"
 
 
-def sta_script(path, item, libraries, corner, spef_name="path.spef"):
+def sta_script(path, item, libraries, spef_name="path.spef"):
     lines = [f"set libraries {_tcl_list(libraries)}", "set netlist path.v", f"set top {path.name}",
              f"set spef {spef_name}", f"set start {item.start}", f"set end {item.end}",
              f"set input_slew {item.input_slew:.6g}", f"set load {path.load * 1e12:.6g}",
@@ -218,20 +208,9 @@ def sta_script(path, item, libraries, corner, spef_name="path.spef"):
 
 
 def run_sta(folder, script):
-    """OpenSTA's output for a script in folder; a tool that fails raises, and warnings are left to the caller."""
+    """OpenSTA's output for a script in folder, kept in sta.log; a tool that fails raises."""
     (Path(folder) / "run.tcl").write_text(script)
-    done = subprocess.run([tool("sta"), "-no_init", "-exit", "run.tcl"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    output = done.stdout + done.stderr
-    (Path(folder) / "sta.log").write_text(output)
-    if done.returncode != 0:
-        raise CharacterisationError(f"OpenSTA failed in {folder} (exit {done.returncode}): "
-                                    f"{next((line for line in output.splitlines() if PROBLEM.search(line)), 'no message')}")
-    return output
-
-
-def problems(output):
-    return [line.strip() for line in output.splitlines() if PROBLEM.search(line)]
+    return mapping.run_tool("sta", ["-no_init", "-exit", "run.tcl"], folder)
 
 
 def reported_paths(output, end, edges):
@@ -498,8 +477,8 @@ def bench(cases_path, corner, build, folder, netlist_source=None, header=None, s
         (place / "path.v").write_text(item.verilog)
         written = spef.text(path.name, [item.net], corner)
         (place / "path.spef").write_text(spef_text(path, written) if spef_text else written)
-        output = run_sta(place, sta_script(path, item, [library_path, stdcell_library], corner))
-        issues += [f"{path.name}: {line}" for line in problems(output)]
+        output = run_sta(place, sta_script(path, item, [library_path, stdcell_library]))
+        issues += [f"{path.name}: {line}" for line in mapping.scan("sta", output)]
         if "== sdf read" not in output:
             raise CharacterisationError(f"OpenSTA stopped before reading the SDF back in {place}")
         sta = reported_paths(output, item.end, item.edges)

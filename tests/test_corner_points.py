@@ -25,7 +25,8 @@ def table_entry(group, name, slew_ns, load_pf):
 
 @pytest.mark.slow
 def test_ss_timing_point_from_a_deck_of_our_own(tmp_path):
-    corner, cell, slew_ns, load_pf = kit.corner("ss"), "sg13g2_IOPadOut16mA", 0.33, 7.0
+    # Out16mA took this point until it was left out of the ss library (icpadlimits/data/left_out.toml).
+    corner, cell, slew_ns, load_pf = kit.corner("ss"), "sg13g2_IOPadOut4mA", 0.33, 7.0
     netlist.write_netlists(tmp_path, [corner])
     ramp, hold = slew_ns * 1e-9 / 0.8, 80e-9
     deck = Template((CASES / "timing_point.sp").read_text()).substitute(

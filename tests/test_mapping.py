@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, mapping
+from icpadlimits import CharacterisationError, kit, liberty, mapping
 from library_copies import committed, keep_cells
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,10 +44,19 @@ def test_every_corner_names_a_stdcell_library():
 
 # Committed libraries
 
+def kept_cells(corner):
+    """The pads of the committed library of a corner: every pad but those left out there."""
+    return [cell for cell in kit.IO_CELLS if (cell, corner) not in liberty.left_out()]
+
+
 @pytest.fixture(scope="module", params=sorted(STDCELLS))
 def mapped(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(f"map_{request.param}")
-    return folder, mapping.map_library(committed(request.param), stdcells(request.param), folder)
+    return folder, mapping.map_library(committed(request.param), stdcells(request.param), folder), request.param
+
+
+def test_every_committed_library_holds_the_pads_that_are_not_left_out(mapped):
+    assert mapping.library_cells(committed(mapped[2])) == kept_cells(mapped[2])
 
 
 def test_every_committed_library_maps_cleanly(mapped):
@@ -56,15 +65,15 @@ def test_every_committed_library_maps_cleanly(mapped):
 
 def test_yosys_keeps_the_pads(mapped):
     text = (mapped[0] / "ring_mapped.v").read_text()
-    assert sorted(INSTANCE.findall(text)) == sorted((cell, mapping.instance_name(cell)) for cell in kit.IO_CELLS)
+    assert sorted(INSTANCE.findall(text)) == sorted((cell, mapping.instance_name(cell)) for cell in kept_cells(mapped[2]))
     assert re.search(r"^\s*sg13g2_dfrbpq_1\s", text, re.M)
 
 
 def test_opensta_links_and_times_through_the_pads(mapped):
     output = (mapped[0] / "sta.log").read_text()
-    assert re.search(r"\^ out16ma/pad \(sg13g2_IOPadOut16mA\)", output), output
+    assert re.search(r"\^ out4ma/pad \(sg13g2_IOPadOut4mA\)", output), output
     assert re.search(r"inout30ma/p2c \(sg13g2_IOPadInOut30mA\)", output), output
-    assert output.count("slack (MET)") == len(kit.IO_CELLS) + 3, output
+    assert output.count("slack (MET)") == len(kept_cells(mapped[2])) + 3, output
 
 
 # Rings of one cell
@@ -174,7 +183,8 @@ def test_the_command_takes_its_corner_and_folder_from_signoff(tmp_path, monkeypa
     assert (tmp_path / "run" / "ring_mapped.v").is_file()
 
 
-def test_one_run_maps_the_library_of_each_corner(tmp_path, capsys):
+def test_one_run_maps_the_library_of_each_corner(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     build = build_of("ss", tmp_path, ["sg13g2_IOPadInOut4mA"])
     keep_cells("ff", ["sg13g2_IOPadInOut4mA"], build / "lib" / "sg13g2_io_pads_ff.lib",
                lambda text: text.replace("timing_type : three_state_enable;", "timing_type : three_state_planted;"))
@@ -183,4 +193,12 @@ def test_one_run_maps_the_library_of_each_corner(tmp_path, capsys):
     assert lines[-1] == "mapping_passes = 0"
     assert lines[:-1] and all(line.startswith("* ff: sta: Warning") for line in lines[:-1])
     assert (tmp_path / "run" / "ss" / "ring_mapped.v").is_file() and (tmp_path / "run" / "ff" / "ring_mapped.v").is_file()
+
+
+def test_under_signoff_the_run_maps_only_its_corner(tmp_path, monkeypatch, capsys):
+    build = build_of("ss", tmp_path, ["sg13g2_IOPadInOut4mA"])
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert mapping.main(["--corners", "ss", "ff", "--folder", str(tmp_path / "run"), "--build", str(build)]) == 0
+    assert capsys.readouterr().out == "mapping_passes = 1\n"
+    assert (tmp_path / "run" / "ring_mapped.v").is_file() and not (tmp_path / "run" / "ff").exists()
 

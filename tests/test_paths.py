@@ -71,10 +71,22 @@ def test_each_pad_gets_the_paths_of_its_pins():
     assert len({path.name for path in found}) == len(found)
 
 
-def test_a_load_above_max_capacitance_is_refused(tmp_path):
-    cases = paths.read_cases(write_cases(tmp_path, cases_text(lambda text: text.replace("loads_pf = [5.0]", "loads_pf = [15.0]", 1))))
+def test_a_load_just_above_max_capacitance_is_refused(tmp_path):
+    # Out4mA's max_capacitance at tt is 14.4627 pF.
+    library = reference.read(committed("tt"))
+    at = paths.read_cases(write_cases(tmp_path, cases_text(lambda text: text.replace("loads_pf = [5.0]", "loads_pf = [14.4627]", 1))))
+    assert max(path.load for path in paths.timed_paths(at, library) if path.cell == "sg13g2_IOPadOut4mA") == pytest.approx(14.4627e-12)
+    above = paths.read_cases(write_cases(tmp_path, cases_text(lambda text: text.replace("loads_pf = [5.0]", "loads_pf = [14.4628]", 1))))
     with pytest.raises(CharacterisationError, match="above its max_capacitance 14.46"):
-        paths.timed_paths(cases, reference.read(committed("tt")))
+        paths.timed_paths(above, library)
+
+
+def test_a_share_of_one_is_taken_and_one_just_above_is_refused(tmp_path):
+    whole = "max_capacitance_shares = [1.0]"
+    assert paths.read_cases(write_cases(tmp_path, cases_text(lambda text: text.replace("max_capacitance_shares = [0.9]", whole, 1))))
+    with pytest.raises(CharacterisationError, match="puts a load above max_capacitance"):
+        paths.read_cases(write_cases(tmp_path, cases_text(lambda text: text.replace("max_capacitance_shares = [0.9]",
+                                                                                    "max_capacitance_shares = [1.0001]", 1))))
 
 
 @pytest.mark.parametrize("kind, cell, pins", [
@@ -193,10 +205,17 @@ def test_no_path_is_no_pass():
         paths.worst([])
 
 
-def test_an_arrival_near_zero_is_refused():
+@pytest.mark.parametrize("arrival", [-3e-12, 0.0])
+def test_an_arrival_at_or_below_zero_is_refused(arrival):
     path = paths.TimedPath("in", "sg13g2_IOPadInOut4mA", 1e-14, "in_path")
     with pytest.raises(CharacterisationError, match="means nothing"):
-        paths.rows_of(path, {"rise": {"arrival": 1e-12, "slew": 1e-11}}, {"rise": {"arrival": -3e-12, "slew": 1e-11}})
+        paths.rows_of(path, {"rise": {"arrival": 1e-12, "slew": 1e-11}}, {"rise": {"arrival": arrival, "slew": 1e-11}})
+
+
+def test_a_small_positive_arrival_is_judged():
+    path = paths.TimedPath("in", "sg13g2_IOPadInOut4mA", 1e-14, "in_path")
+    row, = paths.rows_of(path, {"rise": {"arrival": 1.1e-12, "slew": 1e-11}}, {"rise": {"arrival": 1e-12, "slew": 1e-11}})
+    assert row.error == pytest.approx(0.1)
 
 
 # The bench

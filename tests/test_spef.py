@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from icpadlimits import CharacterisationError, kit, paths, pisections, raw, runs, spef, wires
+from icpadlimits import CharacterisationError, kit, mapping, paths, pisections, raw, runs, spef, wires
 from icpadlimits.currents import crossing
 from icpadlimits.spef import Net, Pin, Wire
 
@@ -144,7 +144,7 @@ def wire_delay(folder, library, text):
     (folder / "top.v").write_text(VERILOG)
     (folder / "top.spef").write_text(text)
     output = paths.run_sta(folder, SCRIPT.format(library=library, spef="top.spef"))
-    assert not paths.problems(output), output
+    assert not mapping.scan("sta", output), output
     lines = [paths.PIN_LINE.match(line) for line in output.splitlines()]
     delays = [float(found.group(2)) * 1e-9 for found in lines if found and found.group(5) == "receiver/A"]
     assert len(delays) == 1, output

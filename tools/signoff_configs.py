@@ -122,11 +122,11 @@ def timed_path_blocks(cells, corners, build):
 
 
 def mapping_block(corners, build):
-    # One run maps every corner's library, since no simulation of a corner bears on it.
     return ["[[bench]]", 'name = "mapping"',
             f'command = ".venv/bin/python -m icpadlimits.mapping --build {build} --corners {" ".join(corners)}"',
-            'no_corners = "the bench maps the library of every corner of the configuration in one run, each with the '
-            "kit's stdcells of its nearest corner, and simulates nothing\"", ""] + \
+            'no_corners = "the bench simulates nothing: it maps the library of the corner that signoff names, or of '
+            "every corner of the configuration where it names none, each with the kit's stdcells of its nearest "
+            'corner"', ""] + \
         spec_lines("library_mapped", "mapping.mapping_passes", "min = 1", None,
                    "Yosys maps a pad ring of the library's own cells with the kit's stdcells of the nearest corner, and "
                    "OpenSTA links and times it, with no warning or error")

@@ -40,8 +40,6 @@ Median over all 3024 entries: 7.96%.
 | sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.47 | 6.50 | 168 |
 | sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.90 | 6.46 | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.03 | 3.78 | 168 |
-| sg13g2_IOPadOut16mA | c2p to pad, combinational | 8.29 | 2.38 | 168 |
-| sg13g2_IOPadOut30mA | c2p to pad, combinational | 7.57 | 2.44 | 168 |
 | sg13g2_IOPadOut4mA | c2p to pad, combinational | 7.75 | 2.10 | 168 |
 | sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.97 | 7.38 | 168 |
 | sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 11.46 | 8.35 | 168 |
@@ -50,7 +48,7 @@ Median over all 3024 entries: 7.96%.
 | sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 9.82 | 5.30 | 168 |
 | sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 11.12 | 5.25 | 168 |
 
-Median over all 3024 entries: 8.23%.
+Median over all 2688 entries: 8.62%.
 
 ## ff against sg13g2_io_fast_1p32V_3p6V_m40C
 
@@ -159,3 +157,18 @@ Median over all 3024 entries: 7.59%.
 | sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 13.85 | 5.30 | 168 |
 
 Median over all 3024 entries: 7.97%.
+
+## Timed paths
+
+Written from the release run at commit 4131185, by tools/release.py. Each figure is the worst arrival error of its kind of path over every pad of the corner's library, OpenSTA with our Liberty, the kit's stdcell Liberty and our SPEF against ngspice with the wire as 64 pi sections a wire (doc/method.rst, Timed paths). The bound is 10% on the arrival and 0.5% on the SDF IOPATH. Slews at the path's end are printed by the bench and not bounded.
+
+| Corner | Out (%) | Enable (%) | In (%) | Worst out path | SDF IOPATH (%) | OpenSTA clean |
+|---|---:|---:|---:|---|---:|---:|
+| tt | 7.77 | 1.11 | 3.06 | out_out16ma_5pf rise | 0.0000 | 1 |
+| ss | 9.94 | 0.97 | 3.30 | out_out4ma_5pf rise | 0.0000 | 1 |
+| ff | 3.74 | 1.18 | 2.56 | out_out30ma_5pf rise | 0.0000 | 1 |
+| sf | not timed | | | | | |
+| fs | not timed | | | | | |
+| tt_1p5 | 2.58 | 1.58 | 1.86 | out_out30ma_5pf rise | 0.0000 | 1 |
+| ss_1p35 | 3.69 | 1.45 | 2.02 | out_out30ma_5pf rise | 0.0000 | 1 |
+| ff_1p65 | 1.90 | 1.47 | 1.13 | out_out30ma_5pf rise | 0.0000 | 1 |

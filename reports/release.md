@@ -1,27 +1,28 @@
 # Release run
 
-Written by tools/release.py from the release run at commit 2089930: every pad at every corner, built into build-release and signed off with `signoff/icpads_release.toml`, on 6 cores.
+Written by tools/release.py from the release run at commit 4131185: every pad at every corner, built into build-release and signed off with `signoff/icpads_release.toml`, on 6 cores.
 
 | Step | Wall time (s) |
 |---|---:|
-| build | 537 |
-| plots | 4 |
-| signoff | 1835 |
-| whole run | 2376 |
+| build | 2807 |
+| plots | 6 |
+| paths | 118 |
+| signoff | 2408 |
+| whole run | 5339 |
 
-The run's processes took 12811 s of CPU time, 2135 s over 6 cores.
+The run's processes took 29298 s of CPU time, 4883 s over 6 cores.
 
 ## Verdict
 
 signoff's last line:
 
-    SIGNOFF OPEN icpads_release (not signed off): 3 passed; open: logic, arcs; not applicable: lock, reference, rebuilt, goals
+    SIGNOFF OPEN icpads_release (not signed off): 2 passed; open: logic, liberty, arcs; not applicable: lock, reference, rebuilt, goals
 
 | Check | Status |
 |---|---|
 | lock | n/a |
 | logic | open |
-| liberty | pass |
+| liberty | open |
 | arcs | open |
 | reference | n/a |
 | spec | pass |
@@ -29,7 +30,7 @@ signoff's last line:
 | goals | n/a |
 | faults | pass |
 
-## Items that did not pass (94)
+## Items that did not pass (96)
 
 Each is open under the row of `signoff/pending` that its last column gives, or failed where that column is empty.
 
@@ -83,6 +84,8 @@ Each is open under the row of `signoff/pending` that its last column gives, or f
 | logic | fail | sg13g2_IOPadInOut30mA/tt_1p5/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.662 and 2.347 V after 13.6 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadInOut30mA/ss_1p35/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 1.145 and 2.280 V after 20.1 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadInOut30mA/ff_1p65/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.635 and 2.577 V after 9.98 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| liberty | fail | sg13g2_IOPadOut16mA/ss/present | sg13g2_IOPadOut16mA is not in the lib of corner ss | unmet: left out of the ss library, as icpadlimits:model:sg13g2_IOPadOut16mA/ss gives |
+| liberty | fail | sg13g2_IOPadOut30mA/ss/present | sg13g2_IOPadOut30mA is not in the lib of corner ss | unmet: left out of the ss library, as icpadlimits:model:sg13g2_IOPadOut30mA/ss gives |
 | arcs | fail | sg13g2_IOPadTriOut4mA/tt/slew/c2p-pad/fall/between | the table gives 1262 ps at slew 485 ps (a straight ramp), load 1500 fF; ngspice 1349 ps (-6.4%, allowed 67.4 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/tt/slew/c2p_en-pad~pos/fall | the table gives 848.2 ps at slew 170 ps (a straight ramp), load 1000 fF, pad starting at 3.3 V; ngspice 936.3 ps (-9.4%, allowed 46.8 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/ss/slew/c2p-pad/fall/between | the table gives 1987 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 2133 ps (-6.8%, allowed 107 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |

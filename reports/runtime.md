@@ -52,6 +52,26 @@ That run also found two faults that the release run found too: a floating resist
 operating point at ff_1p65, and the first secant search left `max_capacitance` too low at ff. Both
 are fixed, and the design review lists them.
 
+## CI's sample with the timed paths on two cores
+
+`.ci/run` at commit 4131185, which adds the timed-path and mapping benches to both sample
+configurations, the tests of the SPEF writer, the path bench and the mapping bench, and a fourth
+planted fault: 41 min 13 s on two cores, inside the 45 minutes. The release run of that commit held
+the other six cores during it.
+
+| Step | Two cores (s) |
+|---|---:|
+| package installation | 43 |
+| tests (`make test`), 716 passed and one expected failure | 322 |
+| build of the sample (simulate 625, measure 4, limits 489, write 10) | 1128 |
+| signoff of the three pads at tt, with the planted faults | 346 |
+| signoff of InOut4mA at the seven other corners | 630 |
+| whole `.ci/run` | 2473 |
+
+The timed paths themselves are cheap: their ngspice runs at the six timed corners of InOut4mA took
+57 CPU seconds in all. In that run the mapping bench mapped every corner's library at each of the
+seven corners, and it now maps only the corner that signoff names.
+
 ## Levers
 
 | Lever | Measured | Taken |
@@ -69,6 +89,12 @@ of pool time, inside our target of 45 minutes for the release run on eight cores
 release build on eight cores with nothing else running. `reports/release.md` gives the times of the
 release run itself, whose build reused these run folders and ran again only the searches of
 `max_capacitance` and what follows from them.
+
+The release run at commit 4131185 built the release set again from the start, because the corner
+table gained the kit's stdcell Liberty of each corner and every job's record holds its corner. Its
+build took 2807 s on six cores and its sign-off, with the timed-path and mapping benches, 2408 s
+(`reports/release.md`), while `.ci/run` held the other two cores. Every library came out equal to
+the earlier release's but for the two cells that it leaves out at ss.
 
 The table gives the ngspice CPU seconds of each cell and corner by kind of run, from the run folders
 of the release build after that second search (14439 s before it, 15194 s after).
