@@ -95,7 +95,7 @@ def corner_outputs(build, cells, corner):
         limit_lines += reports.limit_report(cell, corner, result, padcap.mean_capacitance(found["pad_capacitance"]))
         segment_rows += reports.segment_rows(cell, corner, found, result)
         design_rows += reports.design_point_rows(cell, corner, result)
-    texts = {"library": liberty.library(corner, entries, left), "limits": "\n".join(limit_lines) + "\n",
+    texts = {"library": liberty.library(corner, entries), "limits": "\n".join(limit_lines) + "\n",
              "drive": "\n".join(reports.drive_report(build, cells, corner)) + "\n",
              "segments": reports.csv_text(segment_rows), "design_point": reports.csv_text(design_rows)}
     return {path: texts[name] for name, path in output_paths(corner).items()}

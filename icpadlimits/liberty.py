@@ -53,14 +53,14 @@ def cell_area(cell, kit_name=kit.KIT):
     return float(match[1]) * float(match[2])
 
 
-def library(c, cells, left=()):
-    """Liberty text of one corner. cells is a list of dicts with the figures of each output pad, and left
-    names the cells of the run that are left out at this corner."""
+def library(c, cells):
+    """Liberty text of one corner. cells is a list of dicts with the figures of each output pad. The header
+    names every cell left out at the corner, whether or not the run asked for it, so that a library of
+    some cells has the header of the library of all."""
     corner = c.name
     unrated = "" if "average" in limits.current_types(c.temp) else UNRATED.format(temp=number(c.temp))
-    models = left_out()
-    notes = "".join(LEFT_OUT_NOTE.format(cell=cell, gate=models[cell, corner]["gate"], run=models[cell, corner]["run"],
-                                         error=f"{models[cell, corner]['error_pct']:.2f}%") for cell in left)
+    notes = "".join(LEFT_OUT_NOTE.format(cell=cell, gate=entry["gate"], run=entry["run"], error=f"{entry['error_pct']:.2f}%")
+                    for (cell, name), entry in left_out().items() if name == corner)
     lines = [HEADER.format(corner=corner, unrated=unrated, left_out=notes), f"library (sg13g2_io_pads_{corner}) {{"]
     add = lines.append
     for key, value in (("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),

@@ -56,11 +56,18 @@ def test_a_file_of_other_tables_is_refused(tmp_path):
         liberty.left_out(path)
 
 
-def test_the_library_names_what_it_leaves_out():
-    text = liberty.library(kit.corner("ss"), [], ["sg13g2_IOPadOut16mA"])
+def test_the_library_names_what_it_leaves_out_at_its_corner_only():
+    text = liberty.library(kit.corner("ss"), [])
     assert "Left out: sg13g2_IOPadOut16mA misses the timed_path_out accuracy gate here by 13.70%" in text
+    assert "Left out: sg13g2_IOPadOut30mA misses the timed_path_out accuracy gate here by 13.55%" in text
     assert "cell (sg13g2_IOPadOut16mA)" not in text
-    assert "Left out" not in liberty.library(kit.corner("ss"), [])
+    assert "Left out" not in liberty.library(kit.corner("ss_1p35"), [])
+
+
+def test_the_committed_library_has_the_header_that_a_sample_writes():
+    committed = (ROOT / "lib" / "sg13g2_io_pads_ss.lib").read_text()
+    header = liberty.library(kit.corner("ss"), []).split("library (")[0]
+    assert committed.startswith(header)
 
 
 def test_a_bench_of_a_left_out_model_judges_nothing(tmp_path, capsys):
