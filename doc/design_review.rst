@@ -346,6 +346,12 @@ Found while building
      - None in this change. Slews at the path's end are printed and not bounded, and the arrival,
        which is bounded, is not touched.
      - The ``timed_paths`` bench's printed slews. Pending: ``icpadlimits:case:three_state_pad_slew``.
+   * - The ss library of CI's sample, which never asks for the cells left out at ss, had another header
+       than the release's, and the cell-by-cell check of CI failed on it.
+     - low
+     - The header names every cell left out at its corner, whatever cells the run asked for.
+     - ``tests/test_left_out.py::test_the_committed_library_has_the_header_that_a_sample_writes``, and
+       ``icpadlimits.rebuilt`` in CI.
    * - OpenSTA gives an output port's slew in the thresholds of the first library it read, so an
        in path ending at a stdcell showed a slew 33% above ngspice's.
      - low
