@@ -72,6 +72,12 @@ The timed paths themselves are cheap: their ngspice runs at the six timed corner
 57 CPU seconds in all. In that run the mapping bench mapped every corner's library at each of the
 seven corners, and it now maps only the corner that signoff names.
 
+`.ci/run` at commit 3d407b0, the same work with the mapping bench at one corner a run, took 47 min
+10 s on two cores, over the 45 minutes. A second `.ci/run` of that commit held the other six cores for
+its first 21 minutes, and the same steps ran slower than at 4131185: the tests 348 s, the build 1363 s
+(simulate 792, limits 556), the sign-offs 420 and 649 s. We have not run `.ci/run` on two cores with
+the machine otherwise idle, so the budget stands unconfirmed in `signoff/pending`.
+
 ## Levers
 
 | Lever | Measured | Taken |
