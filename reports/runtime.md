@@ -75,8 +75,11 @@ seven corners, and it now maps only the corner that signoff names.
 `.ci/run` at commit 3d407b0, the same work with the mapping bench at one corner a run, took 47 min
 10 s on two cores, over the 45 minutes. A second `.ci/run` of that commit held the other six cores for
 its first 21 minutes, and the same steps ran slower than at 4131185: the tests 348 s, the build 1363 s
-(simulate 792, limits 556), the sign-offs 420 and 649 s. We have not run `.ci/run` on two cores with
-the machine otherwise idle, so the budget stands unconfirmed in `signoff/pending`.
+(simulate 792, limits 556), the sign-offs 420 and 649 s.
+
+`.ci/run` at commit 71b08b0, which differs from 3d407b0 only in this report and the pending list, took
+42 min 19 s on two cores with the machine otherwise idle, inside the 45 minutes: the tests 357 s, the
+build simulate 806 s and limits 502 s, and both sign-offs ended SIGNOFF OPEN.
 
 ## Levers
 
