@@ -8,7 +8,7 @@ from . import CharacterisationError, kit, pisections, segments, wires
 DIODE_SUBCIRCUITS = ("dantenna", "dpantenna")
 DIODE_MODELS = ("darea", "dperim", "dcorner", "dparea", "dpperim", "dpcorner")
 SUFFIX = "_icpad"
-REMOVED = ("nbv", "tt")
+REMOVED = ("tt",)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends\b[^\n]*$", re.I | re.M | re.S)
 
 
@@ -36,15 +36,13 @@ def read_kit_netlist(path):
 
 
 def diode_workaround(diode_text):
-    """Copies of dantenna and dpantenna and their model cards without nbv and tt, renamed with the suffix _icpad.
+    """Copies of dantenna and dpantenna and their model cards without tt, renamed with the suffix _icpad.
 
     With both tt and nbv in the card, ngspice 45 stops with "timestep too small" as soon as a gate
     antenna diode is forward biased by a few millivolts, which every clamp's gate does on the falling
-    edge. Removing nbv alone cures our own runs, but signoff's run of sg13g2_IOPadInOut4mA at tt then
-    still failed its first operating point at the N clamp's gate diode, and removing tt as well cures
-    that too. Without nbv the breakdown knee is sharp instead of soft, which moves reverse leakage by
-    nanoamperes (tests/test_netlist.py reports it); without tt a forward-biased antenna diode stores no
-    charge, and these diodes are forward biased only by millivolts for a moment.
+    edge. Removing tt alone cures the stall and keeps nbv, whose soft breakdown knee sets the diodes'
+    reverse leakage, so the DC currents stay the kit's. Without tt a forward-biased antenna diode
+    stores no charge, and these diodes are forward biased only by millivolts for a moment.
     """
     lines = []
     for model in DIODE_MODELS:
@@ -84,12 +82,12 @@ def tie_substrate(text):
 
 
 def plain_netlist(kit_name=kit.KIT):
-    """The kit's netlist with its antenna diodes renamed to the copies without nbv and tt, the copies
+    """The kit's netlist with its antenna diodes renamed to the copies without tt, the copies
     prepended, and its resistor bodies tied to ground."""
     source = kit.io_netlist(kit_name)
     text = read_kit_netlist(source)
     header = (f"* sg13g2_io pads for icpadlimits, written by icpadlimits.netlist from the kit netlist\n"
-              f"* {source.name}, with dantenna and dpantenna replaced by copies without nbv and tt, and the\n"
+              f"* {source.name}, with dantenna and dpantenna replaced by copies without tt, and the\n"
               f"* substrate node {SUBSTRATE} of the rppd resistors tied to ground (see netlist.py).\n")
     return header + diode_workaround(kit.diode_library(kit_name).read_text()) + tie_substrate(rename_diodes(text))
 

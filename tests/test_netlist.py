@@ -65,7 +65,7 @@ def cdl_for_ngspice(text, cell):
     The kit's MOS devices and ptap1 are subcircuits, so M lines become X lines and the slash
     before a subcircuit name goes. sub! is global in the CDL and becomes the global node
     substrate. ptap1 keeps only its resistance, and the antenna diodes become calls of the
-    copies without nbv and tt, as in the plain netlist.
+    copies without tt, as in the plain netlist.
     """
     text = re.sub(r"\n\+", " ", text)
     parts = netlist.subcircuits(text)
@@ -134,14 +134,8 @@ def test_kit_pad_stalls_and_plain_netlist_runs(spi_delays, tmp_path, capsys):
 
 # The cost of the workaround
 
-@pytest.mark.parametrize("corner_name", [
-    "tt",
-    "ff",
-    pytest.param("ss", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "at 125 C removing nbv lowers dantenna leakage by about 2.1 nA, above the plan's 1 nA, "
-        "which the plan states at 3.3 V only"))),
-])
-def test_workaround_changes_reverse_leakage_by_less_than_1_na(corner_name, tmp_path, capsys):
+@pytest.mark.parametrize("corner_name", ["tt", "ss", "ff"])
+def test_workaround_keeps_the_diodes_reverse_leakage(corner_name, tmp_path, capsys):
     corner = kit.corner(corner_name)
     run = runs.run(deck("antenna_leakage.sp", models=models(corner), copies=diode_copies(), temp=corner.temp,
                         bias=corner.iovdd, geometry=LARGEST_DIODE), tmp_path)
@@ -149,9 +143,33 @@ def test_workaround_changes_reverse_leakage_by_less_than_1_na(corner_name, tmp_p
     for diode, kind in (("dantenna", "n"), ("dpantenna", "p")):
         original, copy = figures[f"leak_kit_{kind}"], figures[f"leak_copy_{kind}"]
         report(capsys, f"{diode} {LARGEST_DIODE} at {corner.iovdd} V reverse, {corner.name} {corner.temp} C: "
-                       f"kit {original:.4g} A, copy {copy:.4g} A, difference {(original - copy) * 1e9:.4f} nA")
-    for kind in ("n", "p"):
-        assert abs(figures[f"leak_kit_{kind}"] - figures[f"leak_copy_{kind}"]) < 1e-9
+                       f"kit {original:.4g} A, copy {copy:.4g} A")
+        assert original > 0
+        assert copy == pytest.approx(original, rel=1e-6)
+
+
+LEAKAGE_CELL = "sg13g2_IOPadOut30mA"
+
+
+def pad_leakage(corner, path, which, folder):
+    text = deck("pad_leakage.sp", cell=LEAKAGE_CELL, corner=corner.name, which=which, models=models(corner),
+                netlist=path, temp=corner.temp, vdd=corner.vdd, iovdd=corner.iovdd,
+                ports=" ".join(netlist.subcircuits(Path(path).read_text())[LEAKAGE_CELL.lower()][0]))
+    return runs.run(text, folder).figures
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+def test_pad_dc_iovdd_current_equals_the_kit_cards(corner_name, tmp_path, capsys):
+    corner = kit.corner(corner_name)
+    plain = netlist.write_plain(tmp_path)
+    # The kit's netlist loads dantenna and dpantenna from the corner's diode section, so it runs on the kit's cards.
+    ours = pad_leakage(corner, plain, "the plain netlist", tmp_path / "plain")
+    theirs = pad_leakage(corner, kit.io_netlist(), "the kit netlist", tmp_path / "kit")
+    report(capsys, f"{LEAKAGE_CELL} at {corner.name}, pad high: iovdd current {ours['iovdd_current'] * 1e9:.4f} nA "
+                   f"on the plain netlist, {theirs['iovdd_current'] * 1e9:.4f} nA with the kit's cards")
+    assert ours["pad_level"] > 0.9 * corner.iovdd
+    assert theirs["iovdd_current"] > 0
+    assert ours["iovdd_current"] == pytest.approx(theirs["iovdd_current"], rel=0.02)
 
 
 # The CDL against the .spi
@@ -242,18 +260,19 @@ def test_plain_netlist_names_only_the_copies():
     assert len(re.findall(r"\bdantenna_icpad l=", text)) > 0 and len(re.findall(r"\bdpantenna_icpad l=", text)) > 0
 
 
-def test_plain_netlist_cards_drop_nbv_and_tt_and_keep_the_rest():
+def test_plain_netlist_cards_drop_tt_and_keep_the_rest():
     text = netlist.plain_netlist()
     library = kit.diode_library().read_text()
     with_transit_time = []
     for model in netlist.DIODE_MODELS:
         assert len(re.findall(rf"^\.model\s+{model}_icpad\s", text, re.I | re.M)) == 1
         original, copy = model_parameters(library, model), model_parameters(text, f"{model}_icpad")
-        assert "nbv" not in copy and "tt" not in copy
-        assert copy == {key: value for key, value in original.items() if key not in ("nbv", "tt")}
+        assert "tt" not in copy
+        assert copy == {key: value for key, value in original.items() if key != "tt"}
         if "tt" in original:
             with_transit_time.append(model)
     assert with_transit_time == ["darea", "dperim", "dparea", "dpperim"]
+    assert all("nbv" in model_parameters(text, f"{model}_icpad") for model in with_transit_time)
 
 
 def test_plain_netlist_holds_every_pad(tmp_path):
