@@ -177,8 +177,13 @@ def find_all(build, pairs):
     done = runs.pool_map(second_job, jobs, label)
     for cell, corner in pairs:
         result = read(build, cell, corner)
-        result["timing_extension"] = {job.arc: table for job, table in zip(jobs, done)
-                                      if isinstance(job, measure.ArcTable) and (job.cell, job.corner) == (cell, corner)}
+        extension = {job.arc: table for job, table in zip(jobs, done)
+                     if isinstance(job, measure.ArcTable) and (job.cell, job.corner) == (cell, corner)}
+        if extension and measure.three_state(cell):
+            # The disable run holds the pad with a source, so its table at the index serves every load.
+            disable = figures.read(build, cell, corner)["timing"]["disable"]
+            extension["disable"] = measure.load_independent(disable, extension["c2p_pad"]["loads"])
+        result["timing_extension"] = extension
         searched = [item for job, item in zip(jobs, done) if not isinstance(job, measure.ArcTable)
                     and item["cell"] == cell and job[2] == corner]
         result["tables"] = written_tables(result, searched, corner)

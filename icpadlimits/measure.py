@@ -18,6 +18,7 @@ HOLD_OHMS = 100.0
 HELD_AT = 0.1
 CURRENT_LEFT = 0.1
 DISABLE_SETTLE = 5e-9
+TRIM = 0.05
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ARCS = {
     "c2p_pad": {"deck": "arc", "related": "c2p", "pin": "pad", "type": "combinational", "sense": "positive_unate"},
@@ -67,7 +68,8 @@ def pwl(*corners):
 
 
 def timeline(job, corner, slew, load):
-    """(stop, {name: time}) of one point, the event times of the deck's sources and the measurement."""
+    """(stop, {name: time}) of one point, the event times of the deck's sources and the measurement.
+    An enable point runs two transients, one an edge, each over (0, stop)."""
     ramp, external = ramp_time(slew), load - job.shift
     if job.arc == "pad_p2c":
         hold = 5e-9 + ramp
@@ -76,49 +78,53 @@ def timeline(job, corner, slew, load):
     if job.arc == "c2p_pad":
         return START + 2 * (ramp + hold), {"first": START, "second": START + ramp + hold}
     if job.arc == "enable":
-        # After the first enable the pad is disabled again, held at the other rail, and released before the second.
-        park = 5 * HOLD_OHMS * load + 1e-9
-        second = START + ramp + hold + ramp + hold + park + 0.5e-9
-        return second + ramp + hold, {"first": START, "disable": START + ramp + hold, "park": START + 2 * (ramp + hold),
-                                      "release": second - 0.5e-9, "second": second}
+        return START + ramp + hold, {"release": START - 0.5e-9, "first": START}
     enable = START + ramp + DISABLE_SETTLE
     second = enable + ramp + DISABLE_SETTLE
     return second + ramp + DISABLE_SETTLE, {"first": START, "enable": enable, "second": second}
+
+
+def trimmed(after, node, rail, swing):
+    """Lines that stop the next transient once node has come within TRIM of the rail it moves to after
+    the time after. The figures end at 10% of the swing from that rail, so nothing after is read."""
+    level = rail - TRIM * swing if rail > 0 else TRIM * swing
+    return ["delete all", f"stop when time > {after:.9g} when v({node}) {'>' if rail > 0 else '<'} {level:.6g}"]
 
 
 def steps(job, corner, slew, load):
     """The alter and tran lines of one point."""
     stop, at = timeline(job, corner, slew, load)
     ramp, vdd, iovdd = ramp_time(slew), corner.vdd, corner.iovdd
+    step = max_step(stop)
+    transient = [f"tran {step:.6g} {stop:.9g} 0 {step:.6g}", "write run.raw"]
     lines = [] if job.arc == "disable" else [f"alter cload {load - job.shift:.6g}"]
 
     # Sources of the arc
     if job.arc == "c2p_pad":
         hold = at["second"] - at["first"] - ramp
         lines.append(f"alter @vc2p[pulse] = [ 0 {vdd} {START:.9g} {ramp:.9g} {ramp:.9g} {hold:.9g} {2 * stop:.9g} ]")
-    elif job.arc == "pad_p2c":
+        return lines + trimmed(at["second"], "pad", 0, iovdd) + transient
+    if job.arc == "pad_p2c":
         lines.append("alter @vpad[pwl] = " + pwl((0, 0), (at["first"], 0), (at["first"] + ramp, iovdd),
                                                  (at["second"], iovdd), (at["second"] + ramp, 0), (stop, 0)))
-    elif job.arc == "enable":
-        quick = 0.1e-9
-        lines += ["alter @vc2p[pwl] = " + pwl((0, 0), (at["park"], 0), (at["park"] + quick, vdd), (stop, vdd)),
-                  "alter @vc2p_en[pwl] = " + pwl((0, 0), (at["first"], 0), (at["first"] + ramp, vdd), (at["disable"], vdd),
-                                                 (at["disable"] + ramp, 0), (at["second"], 0), (at["second"] + ramp, vdd), (stop, vdd)),
-                  "alter @vhold_on[pwl] = " + pwl((0, 1), (at["first"] - 0.5e-9, 1), (at["first"] - 0.5e-9 + quick, 0),
-                                                  (at["park"], 0), (at["park"] + quick, 1), (at["release"], 1),
-                                                  (at["release"] + quick, 0), (stop, 0)),
-                  "alter @vhold_to[pwl] = " + pwl((0, iovdd), (at["park"], iovdd), (at["park"] + quick, 0), (stop, 0))]
-    else:
-        quick = 0.1e-9
-        low, high = HELD_AT * iovdd, (1 - HELD_AT) * iovdd
-        lines += ["alter @vc2p[pwl] = " + pwl((0, 0), (at["enable"], 0), (at["enable"] + quick, vdd), (stop, vdd)),
-                  "alter @vc2p_en[pwl] = " + pwl((0, vdd), (at["first"], vdd), (at["first"] + ramp, 0), (at["enable"], 0),
-                                                 (at["enable"] + ramp, vdd), (at["second"], vdd), (at["second"] + ramp, 0), (stop, 0)),
-                  "alter @vhold[pwl] = " + pwl((0, low), (at["enable"], low), (at["enable"] + quick, high), (stop, high))]
-
-    # Transient
-    step = max_step(stop)
-    return lines + [f"tran {step:.6g} {stop:.9g} 0 {step:.6g}", "write run.raw"]
+        return lines + trimmed(at["second"], "p2c", 0, vdd) + transient
+    quick = 0.1e-9
+    if job.arc == "enable":
+        # The pad falls from iovdd in the first transient and rises from ground in the second, each held at its
+        # start through the hold resistance from its operating point until just before c2p_en rises.
+        enable = "alter @vc2p_en[pwl] = " + pwl((0, 0), (at["first"], 0), (at["first"] + ramp, vdd), (stop, vdd))
+        hold = "alter @vhold_on[pwl] = " + pwl((0, 1), (at["release"], 1), (at["release"] + quick, 0), (stop, 0))
+        for level, start, rail in ((0, iovdd, 0), (vdd, 0, iovdd)):
+            lines += [f"alter @vc2p[pwl] = {pwl((0, level), (stop, level))}", enable, hold,
+                      f"alter @vhold_to[pwl] = {pwl((0, start), (stop, start))}",
+                      *trimmed(at["first"], "pad", rail, iovdd), *transient]
+        return lines
+    low, high = HELD_AT * iovdd, (1 - HELD_AT) * iovdd
+    lines += ["alter @vc2p[pwl] = " + pwl((0, 0), (at["enable"], 0), (at["enable"] + quick, vdd), (stop, vdd)),
+              "alter @vc2p_en[pwl] = " + pwl((0, vdd), (at["first"], vdd), (at["first"] + ramp, 0), (at["enable"], 0),
+                                             (at["enable"] + ramp, vdd), (at["second"], vdd), (at["second"] + ramp, 0), (stop, 0)),
+              "alter @vhold[pwl] = " + pwl((0, low), (at["enable"], low), (at["enable"] + quick, high), (stop, high))]
+    return lines + transient
 
 
 def deck(job):
@@ -147,7 +153,6 @@ def measure_job(job):
     """The tables of a job's run, which must be complete and of the job's present inputs."""
     runs.require_current(job.folder, deck(job), job_files(job))
     return measure(job.folder)
-    return job.folder
 
 
 def edge_figures(time, source, out, source_swing, out_swing, start, rising, out_rising=None):
@@ -176,12 +181,23 @@ def disable_figures(time, enable, current, vdd, start):
     return low - moment, low - high
 
 
-def point_figures(job, corner, plot, slew, load):
+def plots_per_point(job):
+    return 2 if job.arc == "enable" else 1
+
+
+def check_end(job, plot, stop, slew, level_time):
+    """A transient must run to its stop, or to the trim after its last edge, which only a crossing reached."""
+    if plot.time[-1] < stop * (1 - 1e-6) and (job.arc == "disable" or plot.time[-1] <= level_time):
+        raise CharacterisationError(f"{job.folder}: the run at slew {slew:.3g} s stops early, at {plot.time[-1]:.4g} s")
+
+
+def point_figures(job, corner, plots, slew, load):
     """cell_rise, rise_transition, cell_fall and fall_transition of one point, None where not written."""
     stop, at = timeline(job, corner, slew, load)
+    for plot in plots:
+        check_end(job, plot, stop, slew, at.get("second", at["first"]))
+    plot = plots[0]
     time = plot.time
-    if time[-1] < stop * (1 - 1e-6):
-        raise CharacterisationError(f"{job.folder}: the run at slew {slew:.3g} s and load {load:.3g} F stops early")
     vdd, iovdd = corner.vdd, corner.iovdd
 
     # Pad to p2c
@@ -199,17 +215,18 @@ def point_figures(job, corner, plot, slew, load):
         return (*rise, *fall)
 
     # c2p to pad
-    pad = plot["v(pad)"]
     if job.arc == "c2p_pad":
-        source = plot["v(c2p)"]
+        source, pad = plot["v(c2p)"], plot["v(pad)"]
         rise = edge_figures(time, source, pad, vdd, iovdd, at["first"] - 1e-12, True)
         fall = edge_figures(time, source, pad, vdd, iovdd, at["second"] - 1e-12, False)
         return (*rise, *fall)
 
     # Enable, falling pad first
-    enable = plot["v(c2p_en)"]
-    fall = edge_figures(time, enable, pad, vdd, iovdd, at["first"] - 1e-12, True, out_rising=False)
-    rise = edge_figures(time, enable, pad, vdd, iovdd, at["second"] - 1e-12, True, out_rising=True)
+    falling, rising = plots
+    fall = edge_figures(falling.time, falling["v(c2p_en)"], falling["v(pad)"], vdd, iovdd, at["first"] - 1e-12, True,
+                        out_rising=False)
+    rise = edge_figures(rising.time, rising["v(c2p_en)"], rising["v(pad)"], vdd, iovdd, at["first"] - 1e-12, True,
+                        out_rising=True)
     return (*rise, *fall)
 
 
@@ -225,14 +242,14 @@ def measure(folder):
     plots = raw.read(folder / "run.raw")
 
     # Tables point by point
-    grid = points(job)
-    if len(plots) != len(grid):
-        raise CharacterisationError(f"{folder}: {len(plots)} plots for {len(grid)} table points")
+    grid, count = points(job), plots_per_point(job)
+    if len(plots) != count * len(grid):
+        raise CharacterisationError(f"{folder}: {len(plots)} plots for {len(grid)} table points of {count} each")
     shape = (len(job.slews), len(job.loads))
     tables = {name: np.zeros(shape) for name in TABLES}
-    for index, (plot, (slew, load)) in enumerate(zip(plots, grid)):
+    for index, (slew, load) in enumerate(grid):
         row, column = divmod(index, len(job.loads)) if job.arc != "disable" else (index, slice(None))
-        for name, value in zip(TABLES, point_figures(job, corner, plot, slew, load)):
+        for name, value in zip(TABLES, point_figures(job, corner, plots[count * index:count * (index + 1)], slew, load)):
             tables[name][row, column] = np.nan if value is None else value
 
     # Written tables
@@ -272,13 +289,13 @@ def three_state(cell):
 
 def arc_jobs(build, cell, corner, shift, loads=None, suffix=""):
     """One table a job. Pad loads are the written index less the pad pin's own capacitance. With loads,
-    only the pad arcs at those loads."""
+    only the pad arcs that depend on the load, at those loads."""
     plain = str(netlist.plain_path(build).resolve())
     jobs = []
     for arc in cell_arcs(cell):
+        if loads is not None and arc in ("pad_p2c", "disable"):
+            continue
         if arc == "pad_p2c":
-            if loads is not None:
-                continue
             index = limits.specification()["input_index"]
             slews, table_loads = tuple(x * 1e-9 for x in index["slews_ns"]), tuple(x * 1e-12 for x in index["loads_pf"])
         else:
@@ -286,3 +303,16 @@ def arc_jobs(build, cell, corner, shift, loads=None, suffix=""):
         jobs.append(ArcTable(cell, corner, slews, table_loads, plain, str(Path(build, "runs", cell, corner.name, f"arc_{arc}{suffix}")),
                              arc=arc, shift=0.0 if arc == "pad_p2c" else shift))
     return jobs
+
+
+def load_independent(table, loads):
+    """A disable table, whose run holds the pad with a source, over other loads: each row's one value."""
+    if table["arc"] != "disable":
+        raise CharacterisationError(f"the {table['arc']} table depends on its load")
+    widened = dict(table, loads=list(loads))
+    for name in TABLES:
+        if name in table:
+            if any(len(set(row)) != 1 for row in table[name]):
+                raise CharacterisationError(f"the disable table of {table['cell']} has a row that varies with load")
+            widened[name] = [[row[0]] * len(loads) for row in table[name]]
+    return widened

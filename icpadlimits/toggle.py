@@ -18,6 +18,8 @@ TAIL = 0.5e-9
 PORTS = ("pad", "iovdd", "iovss")
 LOADS_PER_JOB = 3
 FIRST_CHUNKS = 3
+DIRECT_PERIODS = 2
+DIRECT_STEP_SCALE = 4
 
 
 def max_step(half):
@@ -46,9 +48,10 @@ class ToggleRun:
     folder: str
     segments: tuple
     half_periods: tuple = ()
-    periods: int = 2
+    periods: int = 1
     models: str = ""
     duty: float = 0.5
+    step_scale: float = 1
 
 
 def deck(job):
@@ -60,10 +63,10 @@ def deck(job):
         raise CharacterisationError(f"{job.cell}: a toggle run needs each level to last longer than two input ramps")
     steps = []
     for load, half in zip(job.loads, halves):
-        period = 2 * half
+        period, step = 2 * half, job.step_scale * max_step(half)
         steps += [f"alter cload {load:.6g}",
                   f"alter @vc2p[pulse] = [ 0 {corner.vdd} {DELAY:.6g} {RAMP:.6g} {RAMP:.6g} {job.duty * period - RAMP:.6g} {period:.6g} ]",
-                  f"tran {max_step(half):.6g} {DELAY + job.periods * period + TAIL:.6g} 0 {max_step(half):.6g}",
+                  f"tran {step:.6g} {DELAY + job.periods * period + TAIL:.6g} 0 {step:.6g}",
                   "write run.raw"]
     template = Template(resources.files("icpadlimits").joinpath("decks/toggle.sp").read_text())
     models = job.models or "\n".join(kit.model_lines(corner))
@@ -135,12 +138,13 @@ def needs_more_loads(build, cell, corner):
     return all(row["toggle_rate"] >= limits.rated_toggle_rate(cell) for row in table)
 
 
-def direct_run(build, cell, corner, load, toggle_rate, tag, periods=3, duty=0.5):
+def direct_run(build, cell, corner, load, toggle_rate, tag, periods=DIRECT_PERIODS, duty=0.5):
     """A run at one load and toggle rate, measured over its last period; duty is the high share of a period."""
     half = 1 / toggle_rate
     job = ToggleRun(cell, corner, (load,), str(netlist.wired_path(build, corner).resolve()),
                     str(Path(build, "runs", cell, corner.name, f"direct_{tag}")),
-                    segments.segment_keys(segments.cell_segments(cell)), (half,), periods, duty=duty)
+                    segments.segment_keys(segments.cell_segments(cell)), (half,), periods, duty=duty,
+                    step_scale=DIRECT_STEP_SCALE)
     simulate(job)
     return measure_steady(raw.read(Path(job.folder, "run.raw"))[0], load, half, corner, job.segments, periods, duty)
 
@@ -185,14 +189,17 @@ def measure(folder):
     corner = kit.Corner(**job["corner"])
     results = []
     for plot, load, half in zip(plots, job["loads"], job["half_periods"]):
-        results.append(measure_plot(plot, load, half, corner, job["segments"]))
+        results.append(measure_plot(plot, load, half, corner, job["segments"], job["periods"]))
     return {"cell": job["cell"], "corner": corner.name, "ramp": RAMP, "loads": results}
 
 
-def measure_plot(plot, load, half, corner, segments):
+def measure_plot(plot, load, half, corner, segments, periods):
+    """Figures of the last period of a run. A run of one period starts from the operating point with the pad
+    low, which stands for a pad that settled in the half period before."""
     time, pad = plot.time, plot["v(pad)"]
     period = 2 * half
-    rise_start, fall_start, end = DELAY + period, DELAY + period + half, DELAY + 2 * period
+    rise_start = DELAY + (periods - 1) * period
+    fall_start, end = rise_start + half, rise_start + period
     input_rise, input_fall = rise_start + RAMP / 2, fall_start + RAMP / 2
     if time[-1] < end * (1 - 1e-6):
         raise CharacterisationError(f"the run at {load:.3g} F stops at {time[-1]:.4g} s, before {end:.4g} s")

@@ -172,7 +172,7 @@ MEASURED = ("p_s0_r0_iovdd_m1", "n_c1_pad_m1", "pad_bar_m2")  # Segments inside 
 def test_toggle_against_ngspice_meas(tmp_path, capsys):
     netlist.write_netlists(tmp_path, [kit.corner("tt")])
     job = toggle.ToggleRun(CELL, kit.corner("tt"), (5e-12,), str(netlist.wired_path(tmp_path, kit.corner("tt"))), str(tmp_path / "run"),
-                           segments.segment_keys(segments.cell_segments(CELL)))
+                           segments.segment_keys(segments.cell_segments(CELL)), periods=2)
     text, (half,) = toggle.deck(job)
     sensors = netlist.sensor_of(job.segments)
     start, stop = toggle.DELAY + 2 * half, toggle.DELAY + 4 * half

@@ -55,7 +55,61 @@ def test_each_point_runs_its_events_in_order(arc):
         stop, at = measure.timeline(job, kit.corner("tt"), slew, load)
         times = sorted(at.values())
         assert times == list(at.values()) and times[-1] < stop
-        assert at["second"] - at["first"] > measure.ramp_time(slew)
+        if arc == "enable":
+            assert at["first"] > at["release"] and stop - at["first"] > measure.ramp_time(slew)
+        else:
+            assert at["second"] - at["first"] > measure.ramp_time(slew)
+
+
+def test_the_enable_table_runs_each_edge_from_its_own_operating_point():
+    job = measure.ArcTable("sg13g2_IOPadTriOut4mA", kit.corner("tt"), (0.1e-9,), (2e-12,), "netlist.sp", "folder", arc="enable")
+    lines = measure.steps(job, kit.corner("tt"), 0.1e-9, 2e-12)
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    first, second = "\n".join(lines).split("write run.raw")[:2]
+    assert "@vc2p[pwl] = [ 0 0 " in first and "@vhold_to[pwl] = [ 0 3.3 " in first and "v(pad) < 0.165" in first
+    assert "@vc2p[pwl] = [ 0 1.2 " in second and "@vhold_to[pwl] = [ 0 0 " in second and "v(pad) > 3.135" in second
+
+
+@pytest.mark.parametrize("rail, sense, level", [(0, "<", 0.165), (3.3, ">", 3.135)])
+def test_a_table_run_stops_once_its_last_edge_is_near_the_rail(rail, sense, level):
+    deleted, stop = measure.trimmed(5e-9, "pad", rail, 3.3)
+    assert deleted == "delete all"
+    assert stop == f"stop when time > 5e-09 when v(pad) {sense} {level:g}"
+
+
+class Plot:
+    def __init__(self, end):
+        self.time = np.linspace(0, end, 11)
+
+
+@pytest.mark.parametrize("arc, end, passes", [
+    ("c2p_pad", 20e-9, True), ("c2p_pad", 12e-9, True), ("c2p_pad", 9e-9, False), ("disable", 19e-9, False),
+])
+def test_a_run_ends_at_its_stop_or_after_its_last_edge(arc, end, passes):
+    job = measure.ArcTable("sg13g2_IOPadTriOut4mA", kit.corner("tt"), (0.1e-9,), (2e-12,), "netlist.sp", "folder", arc=arc)
+    if passes:
+        measure.check_end(job, Plot(end), 20e-9, 0.1e-9, 10e-9)
+    else:
+        with pytest.raises(CharacterisationError, match="stops early"):
+            measure.check_end(job, Plot(end), 20e-9, 0.1e-9, 10e-9)
+
+
+def disable_table(rows):
+    return {"cell": "sg13g2_IOPadTriOut4mA", "arc": "disable", "slews": [1e-10, 1e-9], "loads": [1e-12, 2e-12],
+            **{name: [list(row) for row in rows] for name in measure.TABLES}}
+
+
+def test_the_disable_table_serves_every_load():
+    widened = measure.load_independent(disable_table([(1e-9, 1e-9), (2e-9, 2e-9)]), [3e-12, 5e-12, 7e-12])
+    assert widened["loads"] == [3e-12, 5e-12, 7e-12]
+    assert widened["cell_rise"] == [[1e-9] * 3, [2e-9] * 3]
+
+
+def test_a_disable_table_that_varies_with_load_or_another_arc_fails():
+    with pytest.raises(CharacterisationError, match="varies with load"):
+        measure.load_independent(disable_table([(1e-9, 1e-9), (2e-9, 2.1e-9)]), [3e-12])
+    with pytest.raises(CharacterisationError, match="depends on its load"):
+        measure.load_independent(dict(disable_table([(1e-9, 1e-9)]), arc="enable"), [3e-12])
 
 
 def test_an_unknown_arc_fails():

@@ -44,8 +44,8 @@ def test_rms_table_against_the_integral_of_the_square_in_the_raw_file(tmp_path):
     half = toggle.half_period(CELL, LOAD_PF * 1e-12, IOVDD)
     plot = raw.read(tmp_path / "run" / "run.raw")[0]
     current = plot[f"i(v.xdut.{netlist.sensor_of(keys)['n_c0_pad_m2']})"]
-    # One rise and one fall: the second period, whose edges start from settled levels.
-    window = (plot.time >= toggle.DELAY + 2 * half) & (plot.time <= toggle.DELAY + 4 * half)
+    # One rise and one fall: the run's one period, which starts from the operating point with the pad low.
+    window = (plot.time >= toggle.DELAY) & (plot.time <= toggle.DELAY + 2 * half)
     square = np.trapezoid(current[window] ** 2, plot.time[window])
     hand_per_ns = 2 * (OUTPUT_COLUMN_JOULE_MA * 1e-3) ** 2 / square * 1e-9
     assert 0.05 < hand_per_ns < 0.08

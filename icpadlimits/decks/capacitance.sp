@@ -12,7 +12,7 @@ Xdut ${ports} ${cell}
 ${fixture}
 Cload pad 0 1p
 .control
-tran 5p 45n 0 5p
+tran 20p 45n 0 20p
 meas tran charge_rise integ i(vpin) from=4.5n to=24.5n
 meas tran charge_fall integ i(vpin) from=24.5n to=44.5n
 .endc

@@ -1,4 +1,5 @@
-* icpadlimits enable table: ${cell} at ${corner}, c2p_en to pad, the pad held at the other rail until just before the edge
+* icpadlimits enable table: ${cell} at ${corner}, c2p_en to pad, two transients a point, each edge from its own operating
+* point with the pad held at the other rail until just before the edge
 ${models}
 .include "${netlist}"
 .temp ${temp}

@@ -15,7 +15,7 @@ Vpad pad 0 PWL(0 0 1n 0 2n ${iovdd} 7n ${iovdd} 8n 0 13n 0)
 Xdut ${ports} ${cell}
 ${fixture}
 .control
-tran 10p 13n 0 10p
+tran 20p 13n 0 20p
 meas tran charge_rise integ i(vpad) from=0.5n to=6.5n
 meas tran charge_fall integ i(vpad) from=6.5n to=12.5n
 .endc
