@@ -101,27 +101,28 @@ def corner_outputs(build, cells, corner):
     return {path: texts[name] for name, path in output_paths(corner).items()}
 
 
-def write_outputs(build, pairs):
-    """Every corner's Liberty and reports, and the accuracy report of every library in the build, each
-    under a temporary name that is renamed only once all of them are written, so a failed write leaves
-    nothing that looks whole."""
+def write_outputs(build, pairs, into=None):
+    """Every corner's Liberty and reports, and the accuracy report of every library in the folder into
+    (default: the build), each under a temporary name that is renamed only once all of them are written,
+    so a failed write leaves nothing that looks whole."""
     build = Path(build)
+    into = Path(into) if into is not None else build
     corners = list(dict.fromkeys(corner for _, corner in pairs))
     texts = {}
     for corner in corners:
         texts.update(corner_outputs(build, [cell for cell, mine in pairs if mine == corner], corner))
     written = {}
     for relative, text in texts.items():
-        final = build / relative
+        final = into / relative
         final.parent.mkdir(parents=True, exist_ok=True)
         written[final] = final.with_name(final.name + PARTIAL)
         written[final].write_text(text)
-    accuracy = build / "reports" / "accuracy.md"
+    accuracy = into / "reports" / "accuracy.md"
     written[accuracy] = accuracy.with_name(accuracy.name + PARTIAL)
-    # Every corner of the build, so that a run of some corners keeps the sections of the others.
+    # Every corner of the folder, so that a run of some corners keeps the sections of the others.
     libraries = {}
     for corner in kit.corners().values():
-        found = build / library_path(corner)
+        found = into / library_path(corner)
         if found in written or found.is_file():
             libraries[next((mine for mine in corners if mine.name == corner.name), corner)] = written.get(found, found)
     written[accuracy].write_text(reference.accuracy_report(libraries))

@@ -43,3 +43,21 @@ def test_a_garbled_report_fails(tmp_path):
     path.write_text("{")
     with pytest.raises(json.JSONDecodeError):
         release.open_items(path)
+
+
+def test_the_sample_files_are_the_rebuilt_entries_of_ci_configurations():
+    found = release.sample_files()
+    assert ("lib/sg13g2_io_pads_tt.lib", "lib/sample/sg13g2_io_pads_tt.lib") in found
+    assert ("reports/accuracy.md", "reports/sample/accuracy.md") in found
+    assert ("reports/limits_ff_1p65.md", "reports/sample/limits_ff_1p65.md") in found
+    assert len(found) == len(set(found)) == 4 * 8 + 1
+    assert all(committed.startswith(("lib/sample/", "reports/sample/")) for _, committed in found)
+
+
+def test_a_rebuilt_entry_outside_the_sample_build_or_none_at_all_fails(tmp_path):
+    (tmp_path / "a.toml").write_text('[[rebuilt]]\ncommitted = "lib/sample/x.lib"\nbuilt = "build-release/lib/x.lib"\n')
+    with pytest.raises(SystemExit, match="does not write"):
+        release.sample_files(tmp_path, ["a.toml"])
+    (tmp_path / "b.toml").write_text('kind = "models"\n')
+    with pytest.raises(SystemExit, match="name no file"):
+        release.sample_files(tmp_path, ["b.toml"])

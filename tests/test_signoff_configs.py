@@ -1,6 +1,7 @@
 """The signoff configurations against their generator, and the sample against the release set."""
 
 import re
+import tomllib
 import sys
 from pathlib import Path
 
@@ -52,3 +53,17 @@ def test_kit_median_rows_name_the_corners_with_kit_tables():
     text = (ROOT / "signoff" / "icpads_corners.toml").read_text()
     assert 'corners = ["ss", "ff", "tt_1p5", "ss_1p35", "ff_1p65"]' in text and "no sg13g2_io tables at sf and fs" in text
     assert not re.search(r"^corners = ", (ROOT / "signoff" / "icpads.toml").read_text(), re.M)
+
+
+def test_each_sample_configuration_names_the_files_of_its_own_corners():
+    for name in signoff_configs.SAMPLE:
+        spec = signoff_configs.CONFIGURATIONS[name]
+        entries = {(entry["committed"], entry["built"]) for entry in tomllib.loads(signoff_configs.configuration(name))["rebuilt"]}
+        expected = {(f"lib/sample/sg13g2_io_pads_{corner}.lib", f"build/lib/sg13g2_io_pads_{corner}.lib") for corner in spec["corners"]}
+        expected |= {(f"reports/sample/{kind}_{corner}.{ending}", f"build/reports/{kind}_{corner}.{ending}")
+                     for corner in spec["corners"] for kind, ending in
+                     (("limits", "md"), ("drive", "md"), ("segments_max_capacitance", "csv"))}
+        if name == signoff_configs.SAMPLE[0]:
+            expected.add(("reports/sample/accuracy.md", "build/reports/accuracy.md"))
+        assert entries == expected
+    assert "rebuilt" not in tomllib.loads(signoff_configs.configuration("icpads_release"))

@@ -9,12 +9,13 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from icpadlimits import paths  # noqa: E402
+from icpadlimits import config, flow, kit, paths  # noqa: E402
 
 BUILD = "build-release"
 CONFIGURATION = "signoff/icpads_release.toml"
@@ -23,6 +24,8 @@ COPIED = ("lib/sg13g2_io_pads_*.lib", "reports/limits_*.md", "reports/drive_*.md
 PATHS = "tests/cases/timed_paths.toml"
 ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs", "tt_1p5", "ss_1p35", "ff_1p65")
 VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
+SAMPLE_CONFIGURATIONS = ("signoff/icpads.toml", "signoff/icpads_corners.toml")
+SAMPLE_BUILD = "build"
 
 
 def commit():
@@ -78,6 +81,36 @@ def release_report(revision, times, cpu, cores, verdict, checks, items):
     return "\n".join(lines) + "\n"
 
 
+def sample_files(root=ROOT, configurations=SAMPLE_CONFIGURATIONS):
+    """(path under the sample build, committed path) of every [[rebuilt]] entry of CI's configurations."""
+    found = []
+    for name in configurations:
+        for entry in tomllib.loads(Path(root, name).read_text()).get("rebuilt", []):
+            prefix = SAMPLE_BUILD + "/"
+            if not entry["built"].startswith(prefix):
+                raise SystemExit(f"release: {name} names {entry['built']}, which CI's sample build does not write")
+            found.append((entry["built"].removeprefix(prefix), entry["committed"]))
+    if not found:
+        raise SystemExit("release: CI's configurations name no file of the sample build")
+    return found
+
+
+def write_sample(build, root=ROOT, configurations=SAMPLE_CONFIGURATIONS):
+    """Writes the Liberty and reports of CI's sample from the release build's figures, as CI's sample build
+    writes them, and copies every file that CI's configurations name to its committed path."""
+    corners = kit.corners()
+    pairs = [(cell, corners[name]) for path in configurations
+             for cell, name in config.signoff_pairs(Path(root, path), kit.IO_CELLS, list(corners))]
+    folder = Path(build, "sample")
+    shutil.rmtree(folder, ignore_errors=True)
+    flow.write_outputs(build, pairs, into=folder)
+    for built, committed in sample_files(root, configurations):
+        if not (folder / built).is_file():
+            raise SystemExit(f"release: the sample write made no {built}, which {committed} copies")
+        Path(root, committed).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(folder / built, Path(root, committed))
+
+
 def timed_paths(python, revision):
     """Runs the timed-path bench at each corner of the release and adds its figures to reports/accuracy.md."""
     start, outputs = time.time(), {}
@@ -115,6 +148,9 @@ def main(argv=None):
     for pattern in COPIED:
         for path in sorted((ROOT / BUILD).glob(pattern)):
             shutil.copyfile(path, ROOT / path.relative_to(ROOT / BUILD))
+    start = time.time()
+    write_sample(ROOT / BUILD)
+    times["sample"] = time.time() - start
     status, times["paths"] = timed_paths(python, revision)
     if status:
         return status

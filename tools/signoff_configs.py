@@ -33,6 +33,11 @@ CONFIGURATIONS = {
                        "build": "build-release", "faults": True},
 }
 SAMPLE = ("icpads", "icpads_corners")
+# The files of a corner that CI's sample build writes and the release run commits under lib/sample and
+# reports/sample; reports/segments_CORNER.csv, every segment at every load, is bulk and stays uncommitted.
+SAMPLE_FILES = ("lib/sg13g2_io_pads_{corner}.lib", "reports/limits_{corner}.md", "reports/drive_{corner}.md",
+                "reports/segments_max_capacitance_{corner}.csv")
+SAMPLE_WHOLE = "reports/accuracy.md"
 TIMED_PATHS = "tests/cases/timed_paths.toml"
 TIMED_PATH_ABOUT = {
     "out": "worst arrival error of OpenSTA against ngspice over a stdcell, a Metal2 and Metal3 wire in SPEF, c2p to pad "
@@ -156,6 +161,23 @@ def cell_blocks(cell, build, corners):
     return lines
 
 
+def sample_committed(built):
+    """The committed copy of a file of the sample build: lib/X to lib/sample/X, reports/X to reports/sample/X."""
+    folder, name = built.split("/", 1)
+    return f"{folder}/sample/{name}"
+
+
+def rebuilt_blocks(name, corners, build):
+    """A [[rebuilt]] entry for each file that the sample build writes at the configuration's corners; the
+    first sample configuration names the accuracy report, which covers every corner of the build."""
+    files = [pattern.format(corner=corner) for corner in corners for pattern in SAMPLE_FILES]
+    files += [SAMPLE_WHOLE] if name == SAMPLE[0] else []
+    lines = ["# The release run writes these files of the sample build beside its own (tools/release.py)."]
+    for built in files:
+        lines += ["[[rebuilt]]", f'committed = "{sample_committed(built)}"', f'built = "{build}/{built}"', ""]
+    return lines
+
+
 def configuration(name):
     spec = CONFIGURATIONS[name]
     build, corners = spec["build"], spec["corners"]
@@ -171,6 +193,8 @@ def configuration(name):
     lines += mapping_block(corners, build)
     for cell in spec["cells"]:
         lines += cell_blocks(cell, build, corners)
+    if name in SAMPLE:
+        lines += rebuilt_blocks(name, corners, build)
     if spec["faults"]:
         lines.append("# Planted faults: each patch is a deliberate bug, and the named test or spec row must fail on the patched copy.")
         for fault, test in FAULTS:
