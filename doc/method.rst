@@ -191,7 +191,7 @@ Shared diffusions
 The kit netlist alternates pad and supply between neighbouring fingers, so each inner diffusion is
 the drain or source of two fingers and carries both currents through one strap. We record such a
 strap once, and its from node names both finger terminals joined by '+'.
-``icpadlimits.segments.terminals`` splits it. The wired netlist must join those terminals into one
+``icpadlimits.wire.segments.terminals`` splits it. The wired netlist must join those terminals into one
 node. Splitting the strap into two half-width copies would misstate its width and its current
 density, and a strap per finger would double its metal.
 
@@ -458,7 +458,7 @@ frequency-versus-load table, its pad limits and the source of every layer input 
 ``reports/segments_max_capacitance_CORNER.csv`` with the average, RMS and peak current and the reverse
 share of every segment in the direct run at ``max_capacitance`` and the rated toggle rate, against
 its limit. The release run commits both for every corner, and CI compares the cells of its sample
-with them. ``icpadlimits.plots`` draws, from the limits of a build, each corner's lowest
+with them. ``icpadlimits.views.plots`` draws, from the limits of a build, each corner's lowest
 toggle rate against load for every cell on log axes with ``max_capacitance`` marked
 (``reports/toggle_rate_CORNER.svg``), and sg13g2_IOPadInOut16mA at all eight corners
 (``reports/toggle_rate_corners.svg``). ``build/reports/segments_CORNER.csv`` holds each segment's
@@ -534,18 +534,18 @@ with a binding ``[[spec]]`` row or as a test.
 Check                    Run by                               What it holds                                    Bound
 ======================== ==================================== ================================================ =====================
 kit median               bench ``kit_median``                 every entry of our delay and transition tables   median 25%
-                         (``icpadlimits.reference``)          against the kit's sg13g2_io tables of the same
+                         (``icpadlimits.benches.reference``)          against the kit's sg13g2_io tables of the same
                                                               corner at the kit's index points; fails where
                                                               a corner's kit table is missing, and prints no
                                                               figure at sf and fs, which the row leaves out
 untimed arcs             benches ``untimed_*``                the disable and pad-to-p2c arcs, and on the      5% or 2 ps
-                         (``icpadlimits.untimed``)            three-state pads the c2p and enable arcs at the
+                         (``icpadlimits.benches.untimed``)            three-state pads the c2p and enable arcs at the
                                                               index less the pin capacitance, between grid
                                                               points and at one grid point
 pad capacitance          benches ``pad_capacitance_*``        the driver-off pad capacitance against a         5%
-                         (``icpadlimits.padcap``)             small-signal second simulation
+                         (``icpadlimits.benches.pad_capacitance``)             small-signal second simulation
 playback                 benches ``playback_*``               each toggle-rate table and the settling rate     5%
-                         (``icpadlimits.playback``)           at the midpoint of every interval of the index;
+                         (``icpadlimits.benches.playback``)           at the midpoint of every interval of the index;
                                                               where an end is a bound, the run goes at the
                                                               lesser of the table's and the settling rate and
                                                               only a use above 1 counts
@@ -563,14 +563,14 @@ toggle-rate tables       ``tests/test_toggle_tables.py``,     each table against
                          ``tests/test_limits.py``             load; each table at least the rated rate at
                                                               ``max_capacitance``
 timed paths              bench ``timed_paths``                OpenSTA's arrival over a stdcell, a wire in      10% on the worst
-                         (``icpadlimits.paths``)              SPEF, the pad and a board load, or a board edge  path of each kind
+                         (``icpadlimits.benches.paths``)              SPEF, the pad and a board load, or a board edge  path of each kind
                                                               through the pad and a wire into a stdcell,
                                                               against ngspice on the same path
 SDF                      bench ``timed_paths``                the pad's IOPATH in the SDF that OpenSTA writes  0.5%
                                                               against our table at the path's slew and load;
                                                               OpenSTA reads SPEF and SDF back                  no error or warning
 mapping                  bench ``mapping``                    Yosys maps a pad ring of each written library's  no error or warning
-                         (``icpadlimits.mapping``),           own cells with the kit's standard cells of the
+                         (``icpadlimits.benches.mapping``),           own cells with the kit's standard cells of the
                          ``tests/test_mapping.py``            nearest corner, OpenSTA links and times it; the
                                                               test does so on each committed library
 run folders              ``tests/test_flow.py``               a reused, interrupted or changed build folder    equal to a clean
@@ -631,7 +631,7 @@ in     a board edge of 0.12 ns on the pad of a bidirectional pad,       10 fF on
        port
 ====== ================================================================ ==========================================
 
-The wires are written as SPEF (IEEE 1481) by ``icpadlimits.spef``. A wire's resistance is the sheet
+The wires are written as SPEF (IEEE 1481) by ``icpadlimits.views.spef``. A wire's resistance is the sheet
 resistance of ``layers.toml`` at the corner's res column and temperature, times its length over its
 effective width. Its capacitance is the area capacitance of the process specification to the plate
 below, plus the fringe capacitance of both edges. The specification gives no fringe figure, so we

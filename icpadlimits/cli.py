@@ -5,7 +5,8 @@ import sys
 from importlib import resources
 from pathlib import Path
 
-from . import CharacterisationError, config, flow, kit, runs
+from . import CharacterisationError, config, flow
+from .spice import kit, runs
 
 DESCRIPTION = ("Characterises the output, three-state and bidirectional pads of the IHP SG13G2 I/O library with "
                "ngspice and writes, for each corner, a Liberty library with timing, pin capacitance, max_capacitance, "

@@ -4,6 +4,7 @@ import math
 import re
 import tomllib
 from dataclasses import dataclass
+from importlib import resources
 from pathlib import Path
 
 from . import CharacterisationError
@@ -254,3 +255,12 @@ def signoff_pairs(path, cells, corners):
         return [(cell, name) for name in names for cell in check_names("cell", library["cells"], cells)]
     except CharacterisationError as error:
         _refuse(path, error)
+
+
+LEFT_OUT_FILE = "data/left_out.toml"
+
+
+def left_out(cells, corners, path=None):
+    """{(cell, corner name): entry} of the models that miss an accuracy gate and stay out of the libraries."""
+    path = path if path is not None else resources.files("icpadlimits").joinpath(LEFT_OUT_FILE)
+    return check_left_out(read_toml(path), path, cells, corners)

@@ -6,8 +6,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import (CharacterisationError, config, figures, kit, liberty, max_capacitance, measure, netlist, padcap, pins,
-               reference, reports, runs, toggle)
+from . import CharacterisationError, config
+from .spice import kit, netlist, runs
+from .wire import wired
+from .characterise import figures, max_capacitance, measure, padcap, pins, toggle
+from .views import liberty, reports
+from .benches import reference
 
 STAGES = ("netlist", "simulate", "measure", "limits", "write")
 PARTIAL = ".partial"
@@ -87,7 +91,7 @@ def library_path(corner):
 def corner_outputs(build, cells, corner):
     """{path under the build: text} of the corner's Liberty and reports."""
     entries, limit_lines, segment_rows, design_rows = [], [], [], []
-    left = [cell for cell in cells if (cell, corner.name) in liberty.left_out()]
+    left = [cell for cell in cells if (cell, corner.name) in config.left_out(kit.IO_CELLS, kit.corners())]
     for cell in cells:
         found, result = figures.read(build, cell, corner), max_capacitance.read(build, cell, corner)
         if cell not in left:
@@ -181,7 +185,7 @@ def run_pairs(build, pairs, stages=STAGES):
 
     if "write" in stages:
         clear_outputs(build, corners)
-    timed("netlist", lambda: netlist.write_netlists(build, corners))
+    timed("netlist", lambda: wired.write_netlists(build, corners))
     timed("simulate", lambda: simulate_cells(build, pairs))
     timed("measure", lambda: measure_cells(build, pairs))
     timed("limits", lambda: max_capacitance.find_all(build, pairs))

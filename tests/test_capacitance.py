@@ -7,7 +7,9 @@ import pytest
 
 import json
 
-from icpadlimits import CharacterisationError, kit, netlist, padcap, pins, runs
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit, netlist, runs
+from icpadlimits.characterise import padcap, pins
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_IOPadOut16mA"

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from icpadlimits import CharacterisationError, config, kit
+from icpadlimits import CharacterisationError, config
+from icpadlimits.spice import kit
 
 DATA = Path(config.__file__).parent / "data"
 CELL = "sg13g2_IOPadOut4mA"

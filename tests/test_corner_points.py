@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from icpadlimits import kit, netlist, runs
+from icpadlimits.spice import kit, netlist, runs
+from icpadlimits.wire import wired
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -27,7 +28,7 @@ def table_entry(group, name, slew_ns, load_pf):
 def test_ss_timing_point_from_a_deck_of_our_own(tmp_path):
     # Out16mA took this point until it was left out of the ss library (icpadlimits/data/left_out.toml).
     corner, cell, slew_ns, load_pf = kit.corner("ss"), "sg13g2_IOPadOut4mA", 0.33, 7.0
-    netlist.write_netlists(tmp_path, [corner])
+    wired.write_netlists(tmp_path, [corner])
     ramp, hold = slew_ns * 1e-9 / 0.8, 80e-9
     deck = Template((CASES / "timing_point.sp").read_text()).substitute(
         models="\n".join(kit.model_lines(corner)), netlist=netlist.plain_path(tmp_path).resolve(), temp=corner.temp,
@@ -50,15 +51,17 @@ PULL_UP_COLUMN_EM_MA = 1.188
 
 @pytest.mark.slow
 def test_ff_toggle_rate_from_the_sensor_charge(tmp_path):
-    from icpadlimits import raw, segments, toggle
+    from icpadlimits.spice import raw
+    from icpadlimits.wire import segments
+    from icpadlimits.characterise import toggle
     corner, cell, load_pf = kit.corner("ff"), "sg13g2_IOPadOut30mA", 28.9255
-    netlist.write_netlists(tmp_path, [corner])
+    wired.write_netlists(tmp_path, [corner])
     keys = segments.segment_keys(segments.cell_segments(cell))
-    job = toggle.ToggleRun(cell, corner, (load_pf * 1e-12,), str(netlist.wired_path(tmp_path, corner)), str(tmp_path / "run"), keys)
+    job = toggle.ToggleRun(cell, corner, (load_pf * 1e-12,), str(wired.wired_path(tmp_path, corner)), str(tmp_path / "run"), keys)
     toggle.simulate(job)
     half = toggle.half_period(cell, load_pf * 1e-12, corner.iovdd)
     plot = raw.read(tmp_path / "run" / "run.raw")[0]
-    current = plot[f"i(v.xdut.{netlist.sensor_of(keys)['p_c0_r0_pad_m2']})"]
+    current = plot[f"i(v.xdut.{wired.sensor_of(keys)['p_c0_r0_pad_m2']})"]
     # One rise and one fall: the second period, whose edges start from settled levels.
     window = (plot.time >= toggle.DELAY + 2 * half) & (plot.time <= toggle.DELAY + 4 * half)
     charge = abs(np.trapezoid(current[window], plot.time[window]))

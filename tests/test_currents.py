@@ -3,7 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from icpadlimits import CharacterisationError, currents, kit, netlist, raw, runs, segments, toggle
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit, raw, runs
+from icpadlimits.wire import currents, segments, wired
+from icpadlimits.characterise import toggle
 
 CELL = "sg13g2_IOPadOut16mA"
 NANO = 1e-9
@@ -170,11 +173,11 @@ MEASURED = ("p_s0_r0_iovdd_m1", "n_c1_pad_m1", "pad_bar_m2")  # Segments inside 
 
 
 def test_toggle_against_ngspice_meas(tmp_path, capsys):
-    netlist.write_netlists(tmp_path, [kit.corner("tt")])
-    job = toggle.ToggleRun(CELL, kit.corner("tt"), (5e-12,), str(netlist.wired_path(tmp_path, kit.corner("tt"))), str(tmp_path / "run"),
+    wired.write_netlists(tmp_path, [kit.corner("tt")])
+    job = toggle.ToggleRun(CELL, kit.corner("tt"), (5e-12,), str(wired.wired_path(tmp_path, kit.corner("tt"))), str(tmp_path / "run"),
                            segments.segment_keys(segments.cell_segments(CELL)), periods=2)
     text, (half,) = toggle.deck(job)
-    sensors = netlist.sensor_of(job.segments)
+    sensors = wired.sensor_of(job.segments)
     start, stop = toggle.DELAY + 2 * half, toggle.DELAY + 4 * half
     measures = [f"meas tran {kind}_{index} {kind} i(v.xdut.{sensors[name]}) from={start:.12g} to={stop:.12g}"
                 for index, name in enumerate(MEASURED) for kind in ("avg", "rms")]

@@ -4,7 +4,10 @@ import math
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, liberty, limits, reports, segments, wires
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit
+from icpadlimits.wire import limits, segments, wires
+from icpadlimits.views import liberty, reports
 
 # Test parameters only: the project holds no activation energy or current exponent of SG13G2's metals.
 ACTIVATION_EV, EXPONENT = 0.7, 2.0

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from icpadlimits import CharacterisationError, cli, config, flow, kit, limits, runs
+from icpadlimits import CharacterisationError, cli, config, flow
+from icpadlimits.spice import kit, runs
+from icpadlimits.wire import limits
 
 CELL = "sg13g2_IOPadOut30mA"
 # The kit ships no sg13g2_io table at sf, so the accuracy report compares nothing on the small index.
@@ -85,7 +87,7 @@ def test_reused_interrupted_changed_and_other_corner_build_folders(small, counte
 
 
 def test_measure_reads_only_the_chunks_of_the_present_inputs(small, tmp_path):
-    from icpadlimits import toggle
+    from icpadlimits.characterise import toggle
     chunk = toggle.chunk_jobs(tmp_path, CELL, SF, [0])[0]
     os.makedirs(chunk.folder)
     with pytest.raises(CharacterisationError, match="no complete toggle runs"):

@@ -3,7 +3,9 @@ import tomllib
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, wires
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit
+from icpadlimits.wire import wires
 
 SPECIFICATION = "SG13G2 Process Specification, Rev. 1.2, section "
 Z_LEVEL = re.compile(r'z\(\s*\w+\s*,\s*name:\s*"(\w+)"\s*,\s*zstart:\s*([0-9.]+)\s*,\s*height:\s*([0-9.]+)')

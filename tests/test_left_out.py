@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from icpadlimits import CharacterisationError, benches, config, kit, liberty
+from icpadlimits import CharacterisationError, config
+from icpadlimits.spice import bench_command, kit
+from icpadlimits.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -21,14 +23,14 @@ def check(models):
 
 
 def test_the_committed_list_names_each_model_with_its_error():
-    models = liberty.left_out()
+    models = config.left_out(kit.IO_CELLS, kit.corners())
     assert ("sg13g2_IOPadOut16mA", "ss") in models and ("sg13g2_IOPadOut30mA", "ss") in models
     assert all(entry["error_pct"] > 10 and entry["gate"] == "timed_path_out" for entry in models.values())
 
 
 def test_every_left_out_model_stands_on_the_pending_list():
     pending = (ROOT / "signoff" / "pending").read_text()
-    for cell, corner in liberty.left_out():
+    for cell, corner in config.left_out(kit.IO_CELLS, kit.corners()):
         assert f"icpadlimits:model:{cell}/{corner} " in pending
 
 
@@ -53,7 +55,7 @@ def test_a_file_of_other_tables_is_refused(tmp_path):
     path = tmp_path / "left_out.toml"
     path.write_text("[cell]\nname = 'sg13g2_IOPadOut16mA'\n")
     with pytest.raises(CharacterisationError, match="holds only"):
-        liberty.left_out(path)
+        config.left_out(kit.IO_CELLS, kit.corners(), path)
 
 
 def test_the_library_names_what_it_leaves_out_at_its_corner_only():
@@ -73,7 +75,7 @@ def test_the_committed_library_has_the_header_that_a_sample_writes():
 def test_a_bench_of_a_left_out_model_judges_nothing(tmp_path, capsys):
     def run(*arguments):
         raise AssertionError("the bench ran")
-    assert benches.main("playback", run, ["--cell", "sg13g2_IOPadOut16mA", "--corner", "ss", "--folder", str(tmp_path)]) == 0
+    assert bench_command.main("playback", run, ["--cell", "sg13g2_IOPadOut16mA", "--corner", "ss", "--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "left out of the ss library" in printed and "=" not in printed
 

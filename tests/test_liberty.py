@@ -5,7 +5,9 @@ import subprocess
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, liberty
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit
+from icpadlimits.views import liberty
 
 CELL = "sg13g2_IOPadOut16mA"
 LOADS_PF = [1.0, 1.4, 1.96, 2.744]

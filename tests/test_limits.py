@@ -3,7 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from icpadlimits import CharacterisationError, currents, kit, liberty, limits, reports, segments
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit
+from icpadlimits.wire import currents, limits, segments
+from icpadlimits.views import liberty, reports
 
 CELL = "sg13g2_IOPadOut16mA"
 PICO = 1e-12

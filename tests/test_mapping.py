@@ -1,5 +1,5 @@
 """Yosys maps a pad ring of a library's own cells with the kit's stdcells of the nearest corner, and OpenSTA
-links and times it, through icpadlimits.mapping."""
+links and times it, through icpadlimits.benches.mapping."""
 
 import os
 import re
@@ -9,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, liberty, mapping
+from icpadlimits import CharacterisationError, config
+from icpadlimits.spice import kit
+from icpadlimits.benches import mapping
 from library_copies import committed, keep_cells
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,7 +48,7 @@ def test_every_corner_names_a_stdcell_library():
 
 def kept_cells(corner):
     """The pads of the committed library of a corner: every pad but those left out there."""
-    return [cell for cell in kit.IO_CELLS if (cell, corner) not in liberty.left_out()]
+    return [cell for cell in kit.IO_CELLS if (cell, corner) not in config.left_out(kit.IO_CELLS, kit.corners())]
 
 
 @pytest.fixture(scope="module", params=sorted(STDCELLS))
@@ -99,7 +101,7 @@ def test_the_ring_holds_exactly_the_library_cells(cells):
 # Checks that cannot run
 
 def test_a_missing_library_fails(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "icpadlimits.mapping", "--corner", "tt", "--folder", str(tmp_path / "run"),
+    done = subprocess.run([sys.executable, "-m", "icpadlimits.benches.mapping", "--corner", "tt", "--folder", str(tmp_path / "run"),
                            "--build", str(tmp_path / "build")], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0 and done.stdout == ""
     assert done.stderr.count("\n") == 1 and "no Liberty file" in done.stderr
@@ -167,7 +169,7 @@ def test_the_command_runs_outside_signoff(tmp_path):
     (build / "lib").mkdir(parents=True)
     (build / "lib" / "sg13g2_io_pads_tt.lib").write_text(committed("tt").read_text())
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, "-m", "icpadlimits.mapping", "--corner", "tt", "--folder", str(tmp_path / "run"),
+    done = subprocess.run([sys.executable, "-m", "icpadlimits.benches.mapping", "--corner", "tt", "--folder", str(tmp_path / "run"),
                            "--build", str(build)], capture_output=True, text=True, cwd=ROOT, env=environment)
     assert done.returncode == 0 and done.stderr == "", done.stderr
     assert done.stdout == "mapping_passes = 1\n"

@@ -3,7 +3,10 @@
 import numpy as np
 import pytest
 
-from icpadlimits import CharacterisationError, kit, measure, untimed
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit
+from icpadlimits.characterise import measure
+from icpadlimits.benches import untimed
 
 TIME = np.linspace(0, 20e-9, 20001)
 

@@ -4,7 +4,8 @@ from string import Template
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, netlist, runs
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit, netlist, runs
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_IOPadOut16mA"
@@ -293,7 +294,7 @@ def test_plain_netlist_ties_every_resistor_body_to_ground():
 
 @pytest.mark.slow
 def test_floating_resistor_bodies_fail_the_first_point_at_tt_1p5(tmp_path):
-    from icpadlimits import measure
+    from icpadlimits.characterise import measure
     corner, cell = kit.corner("tt_1p5"), "sg13g2_IOPadInOut4mA"
     tied = netlist.plain_netlist()
     floating = tmp_path / "floating.sp"

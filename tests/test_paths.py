@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, netlist, paths, reference
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit, netlist
+from icpadlimits.benches import paths, reference
 from library_copies import committed, keep_cells
 
 ROOT = Path(__file__).resolve().parents[1]

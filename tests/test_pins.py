@@ -6,7 +6,8 @@ from string import Template
 import numpy as np
 import pytest
 
-from icpadlimits import kit, netlist, pins, runs
+from icpadlimits.spice import kit, netlist, runs
+from icpadlimits.characterise import pins
 
 CASES = Path(__file__).parent / "cases"
 STEP = 0.01

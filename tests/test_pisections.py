@@ -3,8 +3,9 @@ from importlib import resources
 
 import pytest
 
-from icpadlimits import CharacterisationError, pisections
-from icpadlimits.pisections import BOUND, COUNTS, MODELS, Study
+from icpadlimits import CharacterisationError
+from icpadlimits.wire import pisections
+from icpadlimits.wire.pisections import BOUND, COUNTS, MODELS, Study
 
 R, C = 330.0, 2.2e-12
 RTR, CLOAD = 120.0, 0.7e-12

@@ -2,7 +2,10 @@
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, liberty, playback
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit
+from icpadlimits.views import liberty
+from icpadlimits.benches import playback
 
 CELL = "sg13g2_IOPadOut16mA"
 SLEWS, LOADS = [0.02, 0.1, 2.5], [1, 15, 33.75]

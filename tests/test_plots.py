@@ -4,7 +4,9 @@ import json
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, plots
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit
+from icpadlimits.views import plots
 
 CELL = "sg13g2_IOPadInOut16mA"
 

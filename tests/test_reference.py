@@ -4,7 +4,10 @@ import dataclasses
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, liberty, reference
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit
+from icpadlimits.views import liberty
+from icpadlimits.benches import reference
 
 CELL = "sg13g2_IOPadOut16mA"
 SLEWS = [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import run_times  # noqa: E402
 
-from icpadlimits import runs  # noqa: E402
+from icpadlimits.spice import runs  # noqa: E402
 
 
 @pytest.mark.parametrize("name, kind", [

@@ -2,7 +2,7 @@
 
 import json
 
-from icpadlimits import runs
+from icpadlimits.spice import runs
 
 
 def library(tmp_path):

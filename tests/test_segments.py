@@ -5,7 +5,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from icpadlimits import CharacterisationError, kit, netlist, segments
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit, netlist
+from icpadlimits.wire import segments, wired
 
 CELL = "sg13g2_IOPadOut16mA"
 CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA",
@@ -245,7 +247,7 @@ def kit_finger_count(cell):
     masters = [line.split()[-1].lower() for line in parts[cell.lower()][1] if line.split()[0] in ("Xnclamp", "Xpclamp")]
     assert len(masters) == 2, f"{cell} has no pair of clamps in the kit netlist"
     models = [[word for word in line.split() if "=" not in word][-1] for master in masters for line in parts[master][1]]
-    return sum(model in netlist.FINGER_MODELS for model in models)
+    return sum(model in wired.FINGER_MODELS for model in models)
 
 
 @pytest.mark.parametrize("cell", CELLS)

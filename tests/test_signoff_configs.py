@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import signoff_configs  # noqa: E402
 
-from icpadlimits import config, kit  # noqa: E402
+from icpadlimits import config  # noqa: E402
+from icpadlimits.spice import kit  # noqa: E402
 
 
 def pairs(name):

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from icpadlimits import kit, limits, wires
+from icpadlimits.spice import kit
+from icpadlimits.wire import limits, wires
 
 DOCUMENT = Path(__file__).resolve().parents[1] / "doc" / "specification.rst"
 
@@ -43,7 +44,7 @@ def test_joule_rise_matches_the_document():
 def test_timing_index_is_the_kits():
     from liberty.parser import parse_liberty
 
-    from icpadlimits import kit
+    from icpadlimits.spice import kit
     library = parse_liberty(kit.io_liberty(kit.corner("tt").kit_table).read_text())
     for cell, index in limits.specification()["timing_index"].items():
         timing = library.get_group("cell", cell).get_group("pin", "pad").get_groups("timing")[0]
@@ -55,7 +56,7 @@ def test_timing_index_is_the_kits():
 def test_input_index_is_the_kits():
     from liberty.parser import parse_liberty
 
-    from icpadlimits import kit
+    from icpadlimits.spice import kit
     library = parse_liberty(kit.io_liberty(kit.corner("tt").kit_table).read_text())
     index = limits.specification()["input_index"]
     for cell in ("sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut16mA", "sg13g2_IOPadInOut30mA"):

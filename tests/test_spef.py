@@ -5,9 +5,13 @@ import re
 import numpy as np
 import pytest
 
-from icpadlimits import CharacterisationError, kit, mapping, paths, pisections, raw, runs, spef, wires
-from icpadlimits.currents import crossing
-from icpadlimits.spef import Net, Pin, Wire
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit, raw, runs
+from icpadlimits.wire import pisections, wires
+from icpadlimits.views import spef
+from icpadlimits.benches import mapping, paths
+from icpadlimits.wire.currents import crossing
+from icpadlimits.views.spef import Net, Pin, Wire
 
 TT = kit.corner("tt")
 PORT = Pin("a", "I")

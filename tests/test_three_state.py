@@ -6,7 +6,7 @@ from string import Template
 
 import pytest
 
-from icpadlimits import kit, netlist, runs
+from icpadlimits.spice import kit, netlist, runs
 
 CASES = Path(__file__).parent / "cases"
 CELLS = [f"sg13g2_IOPad{kind}{strength}mA" for kind in ("TriOut", "InOut") for strength in (4, 16, 30)]

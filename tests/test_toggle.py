@@ -1,6 +1,9 @@
 import pytest
 
-from icpadlimits import CharacterisationError, kit, toggle
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit
+from icpadlimits.wire import wired
+from icpadlimits.characterise import toggle
 
 FINGER = "Xclamp.Xclamp_g0:pad"
 

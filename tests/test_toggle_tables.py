@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from icpadlimits import kit, netlist, raw, segments, toggle
+from icpadlimits.spice import kit, raw
+from icpadlimits.wire import segments, wired
+from icpadlimits.characterise import toggle
 
 LIBRARY = Path(__file__).resolve().parents[1] / "lib" / "sg13g2_io_pads_tt.lib"
 CELL = "sg13g2_IOPadOut4mA"
@@ -37,13 +39,13 @@ def test_average_table_against_charge_over_the_swing():
 
 @pytest.mark.slow
 def test_rms_table_against_the_integral_of_the_square_in_the_raw_file(tmp_path):
-    netlist.write_netlists(tmp_path, [TT])
+    wired.write_netlists(tmp_path, [TT])
     keys = segments.segment_keys(segments.cell_segments(CELL))
-    job = toggle.ToggleRun(CELL, TT, (LOAD_PF * 1e-12,), str(netlist.wired_path(tmp_path, TT)), str(tmp_path / "run"), keys)
+    job = toggle.ToggleRun(CELL, TT, (LOAD_PF * 1e-12,), str(wired.wired_path(tmp_path, TT)), str(tmp_path / "run"), keys)
     toggle.simulate(job)
     half = toggle.half_period(CELL, LOAD_PF * 1e-12, IOVDD)
     plot = raw.read(tmp_path / "run" / "run.raw")[0]
-    current = plot[f"i(v.xdut.{netlist.sensor_of(keys)['n_c0_pad_m2']})"]
+    current = plot[f"i(v.xdut.{wired.sensor_of(keys)['n_c0_pad_m2']})"]
     # One rise and one fall: the run's one period, which starts from the operating point with the pad low.
     window = (plot.time >= toggle.DELAY) & (plot.time <= toggle.DELAY + 2 * half)
     square = np.trapezoid(current[window] ** 2, plot.time[window])

@@ -4,7 +4,9 @@ from string import Template
 
 import pytest
 
-from icpadlimits import CharacterisationError, kit, netlist, runs, segments
+from icpadlimits import CharacterisationError
+from icpadlimits.spice import kit, netlist, runs
+from icpadlimits.wire import segments, wired
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_IOPadOut16mA"
@@ -48,7 +50,7 @@ def chain_of(lines, segment):
     resistors = {line.split()[1]: line.split() for line in lines if line.startswith(f"R{prefix}")}
     capacitors = [line.split() for line in lines if line.startswith(f"C{prefix}")]
     node, total, count = f"s_{segment.name}", 0.0, 0
-    while node != netlist.node_name(segment.end):
+    while node != wired.node_name(segment.end):
         _, _, node, value = resistors.pop(node)
         total, count = total + float(value), count + 1
     assert not resistors and all(words[2] == GROUND for words in capacitors)
@@ -58,9 +60,9 @@ def chain_of(lines, segment):
 # Every finger terminal through its sensor and chain
 
 def test_finger_terminals_reach_their_nets_only_through_the_chain(plain, small):
-    lines = cell_lines(netlist.wired_netlist(plain, small, resistance, capacitance, SECTIONS))
+    lines = cell_lines(wired.wired_netlist(plain, small, resistance, capacitance, SECTIONS))
     for segment in small:
-        start = netlist.node_name(segment.start)
+        start = wired.node_name(segment.start)
         if ":" in segment.start:
             (terminal,) = segments.terminals(segment.start)
             path, net = terminal.split(":")
@@ -79,8 +81,8 @@ def test_finger_terminals_reach_their_nets_only_through_the_chain(plain, small):
 
 
 def test_wired_cell_keeps_every_clamp_element_and_leaves_other_cells(plain, small):
-    wired = netlist.wired_netlist(plain, small, resistance, capacitance, SECTIONS)
-    lines = cell_lines(wired)
+    text = wired.wired_netlist(plain, small, resistance, capacitance, SECTIONS)
+    lines = cell_lines(text)
     parts = netlist.subcircuits(plain)
     for instance, master in (("Xnclamp", "sg13g2_clamp_n8n8d"), ("Xpclamp", "sg13g2_clamp_p8n8d")):
         inner = [line.split()[0] for line in parts[master][1] if not line.startswith("*")]
@@ -88,14 +90,14 @@ def test_wired_cell_keeps_every_clamp_element_and_leaves_other_cells(plain, smal
             f"{instance}_{name}" for name in inner)
     assert not [line for line in lines if line.split()[0] in ("Xnclamp", "Xpclamp")]
     for cell in ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA"):
-        assert cell_lines(wired, cell) == cell_lines(plain, cell)
+        assert cell_lines(text, cell) == cell_lines(plain, cell)
 
 
 def test_joined_node_connects_both_fingers(plain, small):
     joined = "Xnclamp.Xclamp_g0:pad+Xnclamp.Xclamp_g1:pad"
     table = [dataclasses.replace(s, start=joined) if s.name == "n_g0_pad" else s for s in small if s.name != "n_g1_pad"]
-    lines = cell_lines(netlist.wired_netlist(plain, table, resistance, capacitance, SECTIONS))
-    node = netlist.node_name(joined)
+    lines = cell_lines(wired.wired_netlist(plain, table, resistance, capacitance, SECTIONS))
+    node = wired.node_name(joined)
     for finger in ("Xclamp_g0", "Xclamp_g1"):
         positions, _ = finger_terminals(plain, "Xnclamp", finger)
         device = next(line.split() for line in lines if line.split()[0] == f"Xnclamp_{finger}")
@@ -107,14 +109,14 @@ def test_joined_node_connects_both_fingers(plain, small):
 def test_segment_of_an_unknown_cell_fails(plain, small):
     stray = dataclasses.replace(small[0], cell="sg13g2_IOPadMadeUp")
     with pytest.raises(CharacterisationError, match="sg13g2_IOPadMadeUp"):
-        netlist.wired_netlist(plain, [*small, stray], resistance, capacitance, SECTIONS)
+        wired.wired_netlist(plain, [*small, stray], resistance, capacitance, SECTIONS)
 
 
 @pytest.mark.parametrize("start", ["Xnclamp.Xclamp_g99:iovss", "Xnclamp.Xclamp_g0:gate", "Xmissing.Xclamp_g0:pad"])
 def test_segment_of_an_unknown_finger_terminal_fails(plain, small, start):
     stray = dataclasses.replace(small[0], name="stray", start=start)
     with pytest.raises(CharacterisationError, match="no finger terminal"):
-        netlist.wired_netlist(plain, [*small, stray], resistance, capacitance, SECTIONS)
+        wired.wired_netlist(plain, [*small, stray], resistance, capacitance, SECTIONS)
 
 
 # Includes
@@ -140,7 +142,7 @@ def test_read_with_includes_fails_on_a_missing_file(tmp_path):
 
 def test_wired_netlist_keeps_the_plain_delays(tmp_path, capsys):
     corner = kit.corner("tt")
-    plain_path, wired_path = netlist.write_netlists(tmp_path, [kit.corner("tt")])
+    plain_path, wired_path = wired.write_netlists(tmp_path, [kit.corner("tt")])
     template = Template((CASES / "pad_edges.sp").read_text())
     ports = " ".join(netlist.subcircuits(plain_path.read_text())[CELL.lower()][0])
     delays = {}

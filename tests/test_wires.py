@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from icpadlimits import CharacterisationError, wires
+from icpadlimits import CharacterisationError
+from icpadlimits.wire import wires
 
 
 def test_lecture_wire_example():

@@ -10,7 +10,9 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from icpadlimits import CharacterisationError, kit, netlist, segments  # noqa: E402
+from icpadlimits import CharacterisationError  # noqa: E402
+from icpadlimits.spice import kit, netlist  # noqa: E402
+from icpadlimits.wire import segments  # noqa: E402
 
 CELLS = {"sg13g2_IOPadOut4mA": ("sg13g2_Clamp_N2N2D", "sg13g2_Clamp_P2N2D"),
          "sg13g2_IOPadOut16mA": ("sg13g2_Clamp_N8N8D", "sg13g2_Clamp_P8N8D"),
@@ -291,7 +293,7 @@ def read_layout(kit_name=kit.KIT):
 
 
 def measure(cell, clamps, layout, kit_name=kit.KIT):
-    """The segments of one pad cell, each a table of the keys of icpadlimits.segments.KEYS."""
+    """The segments of one pad cell, each a table of the keys of icpadlimits.wire.segments.KEYS."""
     # Straps of both clamps
     geometry = Geometry(cell, layout, kit_name)
     dbu = geometry.dbu

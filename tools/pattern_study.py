@@ -5,7 +5,9 @@ import json
 import sys
 from pathlib import Path
 
-from icpadlimits import kit, limits, segments, toggle
+from icpadlimits.spice import kit
+from icpadlimits.wire import limits, segments
+from icpadlimits.characterise import toggle
 
 CELL = "sg13g2_IOPadOut4mA"
 CORNER = "tt"

@@ -8,8 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from icpadlimits import CharacterisationError, pisections, runs  # noqa: E402
-from icpadlimits.pisections import BOUND, C_TOTAL, COUNTS, MODELS, R_TOTAL, RATIOS, REFERENCE_SECTIONS  # noqa: E402
+from icpadlimits import CharacterisationError  # noqa: E402
+from icpadlimits.spice import runs  # noqa: E402
+from icpadlimits.wire import pisections  # noqa: E402
+from icpadlimits.wire.pisections import BOUND, C_TOTAL, COUNTS, MODELS, R_TOTAL, RATIOS, REFERENCE_SECTIONS  # noqa: E402
 
 GENERATOR = "tools/pi_section_study.py"
 
@@ -88,7 +90,7 @@ def report_text(result, table, wall, workers):
         "",
         "## Design",
         "",
-        "The deck `icpadlimits/decks/line.sp` drives a line of total resistance R and capacitance C from a ramp",
+        "The deck `icpadlimits/spice/decks/line.sp` drives a line of total resistance R and capacitance C from a ramp",
         "source through a driver resistance Rtr into a load capacitance Cload. One deck holds one pair of ratios",
         "Rtr/R and Cload/C, and in it every model at every count shares the source with the reference, a chain of",
         f"{REFERENCE_SECTIONS} L sections. ngspice runs one deck a process, and the decks run side by side in a process",

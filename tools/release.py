@@ -15,7 +15,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from icpadlimits import config, flow, kit, paths  # noqa: E402
+from icpadlimits import config, flow  # noqa: E402
+from icpadlimits.spice import kit  # noqa: E402
+from icpadlimits.benches import paths  # noqa: E402
 
 BUILD = "build-release"
 CONFIGURATION = "signoff/icpads_release.toml"
@@ -118,7 +120,7 @@ def timed_paths(python, revision):
         folder = ROOT / BUILD / "paths" / corner
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
-        done = subprocess.run([python, "-m", "icpadlimits.paths", "--paths", PATHS, "--corner", corner, "--build", BUILD,
+        done = subprocess.run([python, "-m", "icpadlimits.benches.paths", "--paths", PATHS, "--corner", corner, "--build", BUILD,
                                "--folder", str(folder)], cwd=ROOT, capture_output=True, text=True)
         (folder / "bench.txt").write_text(done.stdout + done.stderr)
         if done.returncode:
@@ -142,7 +144,7 @@ def main(argv=None):
                                     "--jobs", str(args.jobs)])
     if status:
         return status
-    status, times["plots"] = timed([python, "-m", "icpadlimits.plots", "--build", BUILD])
+    status, times["plots"] = timed([python, "-m", "icpadlimits.views.plots", "--build", BUILD])
     if status:
         return status
     for pattern in COPIED:

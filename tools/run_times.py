@@ -6,7 +6,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from icpadlimits import runs
+from icpadlimits.spice import runs
 
 KINDS = ("arc tables", "toggle runs", "max_capacitance search", "table entries", "pins and drive")
 

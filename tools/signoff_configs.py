@@ -4,7 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from icpadlimits import kit, liberty, measure, paths, reference
+from icpadlimits import config
+from icpadlimits.spice import kit
+from icpadlimits.characterise import measure
+from icpadlimits.benches import paths, reference
 
 ROOT = Path(__file__).resolve().parent.parent
 ALL_CELLS = list(kit.IO_CELLS)
@@ -85,7 +88,7 @@ def corner_block(name, build):
 
 def kit_median_block(corners, build):
     compared = [name for name in corners if name in reference.MEDIAN_CORNERS]
-    lines = ["[[bench]]", 'name = "kit_median"', f'command = ".venv/bin/python -m icpadlimits.reference --build {build}"', "",
+    lines = ["[[bench]]", 'name = "kit_median"', f'command = ".venv/bin/python -m icpadlimits.benches.reference --build {build}"', "",
              "[[spec]]", 'name = "kit_median"', 'figure = "kit_median.kit_median_error_pct"', "max = 25", 'unit = "%"']
     if compared != corners:
         if not compared:
@@ -113,7 +116,7 @@ def timed_path_blocks(cells, corners, build):
              "there wait for our own Liberty of the stdcell clock drivers") if left else (None, None)
     kinds = sorted({kind for cell in cells for kind in paths.kinds_of(cell)}, key=paths.KINDS.index)
     lines = ["[[bench]]", 'name = "timed_paths"',
-             f'command = ".venv/bin/python -m icpadlimits.paths --paths {TIMED_PATHS} --build {build}"', ""]
+             f'command = ".venv/bin/python -m icpadlimits.benches.paths --paths {TIMED_PATHS} --build {build}"', ""]
     for kind in kinds:
         lines += spec_lines(f"timed_path_{kind}", f"timed_paths.{kind}_path_worst_error_pct", "max = 10", "%",
                             TIMED_PATH_ABOUT[kind], *named)
@@ -128,7 +131,7 @@ def timed_path_blocks(cells, corners, build):
 
 def mapping_block(corners, build):
     return ["[[bench]]", 'name = "mapping"',
-            f'command = ".venv/bin/python -m icpadlimits.mapping --build {build} --corners {" ".join(corners)}"',
+            f'command = ".venv/bin/python -m icpadlimits.benches.mapping --build {build} --corners {" ".join(corners)}"',
             'no_corners = "the bench simulates nothing: it maps the library of the corner that signoff names, or of '
             "every corner of the configuration where it names none, each with the kit's stdcells of its nearest "
             'corner"', ""] + \
@@ -140,7 +143,7 @@ def mapping_block(corners, build):
 def cell_blocks(cell, build, corners):
     short = cell.removeprefix("sg13g2_IOPad").lower()
     kinds = ["playback"] + (["untimed", "padcap"] if measure.three_state(cell) else [])
-    models = liberty.left_out()
+    models = config.left_out(kit.IO_CELLS, kit.corners())
     kept = [name for name in corners if (cell, name) not in models]
     named = ""
     if kept != corners:
@@ -151,7 +154,7 @@ def cell_blocks(cell, build, corners):
     for kind in kinds:
         bench = f"{BENCH_NAMES[kind]}_{short}"
         lines += ["[[bench]]", f'name = "{bench}"', f'cell = "{cell}"',
-                  f'command = ".venv/bin/python -m icpadlimits.{kind} --cell {cell} --build {build}"', ""]
+                  f'command = ".venv/bin/python -m icpadlimits.benches.{BENCH_NAMES[kind]} --cell {cell} --build {build}"', ""]
         for name, figure, bound, unit, about in SPECS[kind]:
             about = about.format(p2c=" and pad-to-p2c" if "p2c" in kit.ports(cell) else "")
             lines += ["[[spec]]", f'name = "{name}_{short}"', f'figure = "{bench}.{figure}"', bound]

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from icpadlimits import kit, measure, netlist, runs, segments, toggle
+from icpadlimits.spice import kit, runs
+from icpadlimits.wire import segments, wired
+from icpadlimits.characterise import measure, toggle
 
 STRICT = "reltol=1e-4 abstol=1e-13 chgtol=1e-16"
 CANDIDATES = {"strict": STRICT,
@@ -37,7 +39,7 @@ def sample_jobs(build):
             jobs.append(("arc", next(job for job in measure.arc_jobs(build, cell, corner, 0.0) if job.arc == arc)))
         for cell in TOGGLE_CELLS:
             folder = Path(build, "runs", cell, name, "toggle_study")
-            jobs.append(("toggle", toggle.ToggleRun(cell, corner, TOGGLE_LOADS, str(netlist.wired_path(build, corner).resolve()),
+            jobs.append(("toggle", toggle.ToggleRun(cell, corner, TOGGLE_LOADS, str(wired.wired_path(build, corner).resolve()),
                                                     str(folder), segments.segment_keys(segments.cell_segments(cell)))))
     return jobs
 
@@ -102,7 +104,7 @@ def main(argv=None):
     parser.add_argument("--out", default="reports/solver_options.md")
     parser.add_argument("--jobs", type=int, default=runs.pool_size())
     args = parser.parse_args(argv)
-    netlist.write_netlists(args.build, [kit.corner(name) for name in CORNERS])
+    wired.write_netlists(args.build, [kit.corner(name) for name in CORNERS])
     # Start afresh, so that every run of every setting is timed alike.
     shutil.rmtree(Path(args.build, "solver_study"), ignore_errors=True)
     jobs = sample_jobs(args.build)

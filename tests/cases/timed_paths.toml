@@ -1,4 +1,4 @@
-# The fixed cases of the timed-path bench (python -m icpadlimits.paths). Each configuration times the
+# The fixed cases of the timed-path bench (python -m icpadlimits.benches.paths). Each configuration times the
 # kinds below through every pad of its library that has the kind's pins. Wires are drawn at the
 # minimum width of Metal2 and Metal3. Slews are 10% to 90% at the pad and in the stdcell library's
 # own thresholds at a stdcell input port.

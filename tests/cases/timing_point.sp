@@ -1,4 +1,4 @@
-* One c2p-to-pad timing point of an output pad, written apart from icpadlimits/decks/arc.sp:
+* One c2p-to-pad timing point of an output pad, written apart from icpadlimits/spice/decks/arc.sp:
 * a piecewise-linear input, default solver settings and .meas lines.
 ${models}
 .include "${netlist}"

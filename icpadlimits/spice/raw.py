@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CharacterisationError
+from .. import CharacterisationError
 
 
 @dataclass

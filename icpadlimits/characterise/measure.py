@@ -8,8 +8,11 @@ from string import Template
 
 import numpy as np
 
-from . import CharacterisationError, kit, limits, netlist, raw, runs, toggle
-from .currents import crossing
+from .. import CharacterisationError
+from ..spice import kit, netlist, raw, runs
+from ..wire import limits
+from . import toggle
+from ..wire.currents import crossing
 
 START = 2e-9
 MAX_STEP = 100e-12
@@ -86,7 +89,10 @@ def timeline(job, corner, slew, load):
 
 def trimmed(after, node, rail, swing):
     """Lines that stop the next transient once node has come within TRIM of the rail it moves to after
-    the time after. The figures end at 10% of the swing from that rail, so nothing after is read."""
+    the time after. The figures end at 10% of the swing from that rail, so nothing after is read.
+
+    ngspice sets a breakpoint at the time of the condition, so after must not fall on a source's corner:
+    a breakpoint that coincides with one stops the run with "timestep too small"."""
     level = rail - TRIM * swing if rail > 0 else TRIM * swing
     return ["delete all", f"stop when time > {after:.9g} when v({node}) {'>' if rail > 0 else '<'} {level:.6g}"]
 
@@ -103,11 +109,11 @@ def steps(job, corner, slew, load):
     if job.arc == "c2p_pad":
         hold = at["second"] - at["first"] - ramp
         lines.append(f"alter @vc2p[pulse] = [ 0 {vdd} {START:.9g} {ramp:.9g} {ramp:.9g} {hold:.9g} {2 * stop:.9g} ]")
-        return lines + trimmed(at["second"], "pad", 0, iovdd) + transient
+        return lines + trimmed(at["second"] + ramp / 2, "pad", 0, iovdd) + transient
     if job.arc == "pad_p2c":
         lines.append("alter @vpad[pwl] = " + pwl((0, 0), (at["first"], 0), (at["first"] + ramp, iovdd),
                                                  (at["second"], iovdd), (at["second"] + ramp, 0), (stop, 0)))
-        return lines + trimmed(at["second"], "p2c", 0, vdd) + transient
+        return lines + trimmed(at["second"] + ramp / 2, "p2c", 0, vdd) + transient
     quick = 0.1e-9
     if job.arc == "enable":
         # The pad falls from iovdd in the first transient and rises from ground in the second, each held at its
@@ -117,7 +123,7 @@ def steps(job, corner, slew, load):
         for level, start, rail in ((0, iovdd, 0), (vdd, 0, iovdd)):
             lines += [f"alter @vc2p[pwl] = {pwl((0, level), (stop, level))}", enable, hold,
                       f"alter @vhold_to[pwl] = {pwl((0, start), (stop, start))}",
-                      *trimmed(at["first"], "pad", rail, iovdd), *transient]
+                      *trimmed(at["first"] + ramp / 2, "pad", rail, iovdd), *transient]
         return lines
     low, high = HELD_AT * iovdd, (1 - HELD_AT) * iovdd
     lines += ["alter @vc2p[pwl] = " + pwl((0, 0), (at["enable"], 0), (at["enable"] + quick, vdd), (stop, vdd)),
@@ -132,7 +138,7 @@ def deck(job):
     if job.arc not in ARCS:
         raise CharacterisationError(f"no arc {job.arc!r}; the arcs are {', '.join(ARCS)}")
     lines = [line for slew, load in points(job) for line in steps(job, corner, slew, load)]
-    template = Template(resources.files("icpadlimits").joinpath(f"decks/{ARCS[job.arc]['deck']}.sp").read_text())
+    template = Template(resources.files("icpadlimits").joinpath(f"spice/decks/{ARCS[job.arc]['deck']}.sp").read_text())
     fixture = kit.fixture(job.cell, corner) if job.arc == "c2p_pad" else kit.fixture(job.cell, corner).replace(
         f"Vc2p_en c2p_en 0 {corner.vdd}", "")
     return template.substitute(cell=job.cell, ports=" ".join(kit.ports(job.cell)), fixture=fixture, corner=corner.name,

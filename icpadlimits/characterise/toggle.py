@@ -9,7 +9,9 @@ from string import Template
 
 import numpy as np
 
-from . import CharacterisationError, currents, kit, limits, netlist, raw, runs, segments
+from .. import CharacterisationError
+from ..spice import kit, netlist, raw, runs
+from ..wire import currents, limits, segments, wired
 
 RAMP = limits.specification()["toggle_input_ramp_ns"] * 1e-9
 DELAY = 1e-9
@@ -57,7 +59,7 @@ class ToggleRun:
 def deck(job):
     corner = job.corner
     halves = job.half_periods or tuple(half_period(job.cell, load, corner.iovdd) for load in job.loads)
-    sensors = sorted(set(netlist.sensor_of(job.segments).values()))
+    sensors = sorted(set(wired.sensor_of(job.segments).values()))
     saves = " ".join(["v(pad)", "v(c2p)", *(f"i(v.xdut.{sensor})" for sensor in sensors)])
     if not 0 < job.duty < 1 or any(job.duty * 2 * half <= 2 * RAMP or (1 - job.duty) * 2 * half <= 2 * RAMP for half in halves):
         raise CharacterisationError(f"{job.cell}: a toggle run needs each level to last longer than two input ramps")
@@ -68,7 +70,7 @@ def deck(job):
                   f"alter @vc2p[pulse] = [ 0 {corner.vdd} {DELAY:.6g} {RAMP:.6g} {RAMP:.6g} {job.duty * period - RAMP:.6g} {period:.6g} ]",
                   f"tran {step:.6g} {DELAY + job.periods * period + TAIL:.6g} 0 {step:.6g}",
                   "write run.raw"]
-    template = Template(resources.files("icpadlimits").joinpath("decks/toggle.sp").read_text())
+    template = Template(resources.files("icpadlimits").joinpath("spice/decks/toggle.sp").read_text())
     models = job.models or "\n".join(kit.model_lines(corner))
     text = template.substitute(cell=job.cell, ports=" ".join(kit.ports(job.cell)), fixture=kit.fixture(job.cell, corner),
                                corner=corner.name, models=models,
@@ -107,7 +109,7 @@ def chunk_jobs(build, cell, corner, chunks):
     keys = segments.segment_keys(segments.cell_segments(cell))
     loads = rate_index_loads()
     return [ToggleRun(cell, corner, tuple(loads[k * LOADS_PER_JOB:(k + 1) * LOADS_PER_JOB]),
-                      str(netlist.wired_path(build, corner).resolve()), str(Path(build, "runs", cell, corner.name, f"toggle_{k:02d}")), keys)
+                      str(wired.wired_path(build, corner).resolve()), str(Path(build, "runs", cell, corner.name, f"toggle_{k:02d}")), keys)
             for k in chunks if k * LOADS_PER_JOB < len(loads)]
 
 
@@ -141,7 +143,7 @@ def needs_more_loads(build, cell, corner):
 def direct_run(build, cell, corner, load, toggle_rate, tag, periods=DIRECT_PERIODS, duty=0.5):
     """A run at one load and toggle rate, measured over its last period; duty is the high share of a period."""
     half = 1 / toggle_rate
-    job = ToggleRun(cell, corner, (load,), str(netlist.wired_path(build, corner).resolve()),
+    job = ToggleRun(cell, corner, (load,), str(wired.wired_path(build, corner).resolve()),
                     str(Path(build, "runs", cell, corner.name, f"direct_{tag}")),
                     segments.segment_keys(segments.cell_segments(cell)), (half,), periods, duty=duty,
                     step_scale=DIRECT_STEP_SCALE)
@@ -213,7 +215,7 @@ def measure_plot(plot, load, half, corner, segments, periods):
     delay_fall = currents.crossing(time, pad, 0.5 * swing, input_fall, False) - input_fall
     slew_rise = pad_rise + input_rise - currents.crossing(time, pad, 0.1 * swing, input_rise, True)
     slew_fall = pad_fall + input_fall - currents.crossing(time, pad, 0.9 * swing, input_fall, False)
-    figures, signs, sensors = {}, senses(segments), netlist.sensor_of(segments)
+    figures, signs, sensors = {}, senses(segments), wired.sensor_of(segments)
     for name, branch, *_ in segments:
         current = plot[f"i(v.xdut.{sensors[name]})"]
         figures[name] = currents.segment_figures(name, branch, signs[name], time, current, (rise_start, fall_start),
@@ -241,7 +243,7 @@ def measure_steady(plot, load, half, corner, segments, periods, duty=0.5):
         except CharacterisationError:
             moment = None
         settle[edge] = moment - origin - RAMP / 2 if moment is not None and moment <= stop else None
-    signs, figures, sensors = senses(segments), {}, netlist.sensor_of(segments)
+    signs, figures, sensors = senses(segments), {}, wired.sensor_of(segments)
     window = (time >= start) & (time <= end)
     for name, branch, *_ in segments:
         current = signs[name] * plot[f"i(v.xdut.{sensors[name]})"]

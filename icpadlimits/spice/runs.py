@@ -13,7 +13,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import CharacterisationError, kit
+from .. import CharacterisationError
+from . import kit
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"no such command|unable to open|undefined parameter|could not find", re.I | re.M)

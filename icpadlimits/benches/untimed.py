@@ -5,7 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CharacterisationError, benches, limits, measure, reference, runs
+from .. import CharacterisationError
+from ..spice import bench_command, runs
+from ..wire import limits
+from ..characterise import measure
+from . import reference
 
 BOUND, FLOOR = 0.05, 2e-12
 ARCS = {"three_state_disable": "disable", "pad_to_p2c": "pad_p2c"}
@@ -82,7 +86,7 @@ def bench(cell, corner, build, folder, netlist_source=None, header=None):
 
 
 def main(argv=None):
-    return benches.main("untimed", bench, argv)
+    return bench_command.main("untimed", bench, argv)
 
 
 if __name__ == "__main__":

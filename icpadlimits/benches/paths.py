@@ -9,8 +9,13 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from . import CharacterisationError, benches, config, kit, limits, mapping, measure, pisections, raw, reference, runs, spef, wires
-from .currents import crossing
+from .. import CharacterisationError, config
+from ..spice import bench_command, kit, raw, runs
+from ..wire import limits, pisections, wires
+from ..characterise import measure
+from ..views import spef
+from . import mapping, reference
+from ..wire.currents import crossing
 
 KINDS = ("out", "enable", "in")
 CASE_KEYS = {
@@ -341,7 +346,7 @@ def deck(path, item, corner, shape, netlist, models, stdcells, stdcell_ports):
         tag = end_edge[0]
         copies += copy_lines(path, item, corner, shape, stdcell_ports, start_edge, end_edge)
         saved += [f"v({item.start}_{tag})", f"v({item.end}_{tag})"]
-    template = Template(resources.files("icpadlimits").joinpath("decks/path.sp").read_text())
+    template = Template(resources.files("icpadlimits").joinpath("spice/decks/path.sp").read_text())
     return template.substitute(path=path.name, corner=corner.name, models=models or "\n".join(kit.model_lines(corner)),
                                stdcells=stdcells, netlist=netlist, temp=corner.temp, vdd=corner.vdd, iovdd=corner.iovdd,
                                copies="\n".join(copies), step=f"{step:.6g}", stop=f"{stop:.9g}", saved=" ".join(saved))
@@ -539,11 +544,11 @@ def accuracy_section(outputs, source):
 
 
 def main(argv=None):
-    found = benches.parser("paths")
+    found = bench_command.parser("paths")
     found.add_argument("--paths", required=True, help="the committed path cases")
     # Take the build's plain netlist, the one that the configuration names, because signoff gives a bench
     # without a cell an empty netlist.
-    return benches.finish("paths", found.parse_args(argv), lambda args: bench(
+    return bench_command.finish("paths", found.parse_args(argv), lambda args: bench(
         args.paths, kit.corner(args.corner), args.build, args.folder, None, os.environ.get("SIGNOFF_HEADER")))
 
 

@@ -4,7 +4,10 @@ import json
 import math
 from pathlib import Path
 
-from . import CharacterisationError, figures, limits, measure, netlist, padcap, runs, segments, toggle
+from .. import CharacterisationError
+from ..spice import runs
+from ..wire import limits, segments, wired
+from . import figures, measure, padcap, toggle
 
 
 def path(build, cell, corner):
@@ -79,7 +82,7 @@ def search(build, cell, corner):
     if not meets:
         raise CharacterisationError(f"{cell} at {corner.name}: the run at max_capacitance {max_cap:.4g} F and the rated "
                                     f"toggle rate misses its limits ({'; '.join(misses)})")
-    slow = toggle.ToggleRun(cell, corner, (max_cap,), str(netlist.wired_path(build, corner).resolve()),
+    slow = toggle.ToggleRun(cell, corner, (max_cap,), str(wired.wired_path(build, corner).resolve()),
                             str(Path(build, "runs", cell, corner.name, "at_max_capacitance")), segments.segment_keys(cell_segs))
     toggle.simulate(slow)
     at_max = toggle.measure(slow.folder)["loads"][0]

@@ -7,7 +7,10 @@ from pathlib import Path
 
 import matplotlib.pyplot as plt
 
-from . import CharacterisationError, kit, limits, max_capacitance
+from .. import CharacterisationError
+from ..spice import kit
+from ..wire import limits
+from ..characterise import max_capacitance
 
 # Fixed ids and no date, so that the same limits give the same file.
 STYLE = {"svg.hashsalt": "icpadlimits", "svg.fonttype": "none", "font.size": 8}
@@ -63,7 +66,7 @@ def corners_plot(build, cell, corners):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m icpadlimits.plots", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m icpadlimits.views.plots", description=__doc__)
     parser.add_argument("--build", default="build")
     parser.add_argument("--cells", nargs="+", default=list(kit.IO_CELLS))
     parser.add_argument("--corners", nargs="+", default=list(kit.corners()))

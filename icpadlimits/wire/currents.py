@@ -4,7 +4,7 @@ from dataclasses import dataclass, asdict
 
 import numpy as np
 
-from . import CharacterisationError
+from .. import CharacterisationError
 
 REVERSE_SHARE_LIMIT = 0.10
 SETTLE_FRACTION = 0.01

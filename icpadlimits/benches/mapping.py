@@ -7,7 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import CharacterisationError, benches, kit, reference
+from .. import CharacterisationError
+from ..spice import bench_command, kit
+from . import reference
 
 PROBLEM = re.compile(r"warning|error", re.I)
 SUPPLIES = ("vss", "vdd", "iovss", "iovdd")
@@ -178,7 +180,7 @@ def bench(corners, build, folder):
 
 
 def main(argv=None):
-    found = benches.parser("mapping")
+    found = bench_command.parser("mapping")
     found.add_argument("--corners", nargs="+", help="map the library of each of these corners in one run")
     args = found.parse_args(argv)
     names = args.corners or ([args.corner] if args.corner else [])
@@ -186,7 +188,7 @@ def main(argv=None):
     if args.corners and args.corner in args.corners:
         names = [args.corner]
     args.corner = " ".join(names) or None
-    return benches.finish("mapping", args, lambda args: bench([kit.corner(name) for name in names], args.build, args.folder))
+    return bench_command.finish("mapping", args, lambda args: bench([kit.corner(name) for name in names], args.build, args.folder))
 
 
 if __name__ == "__main__":

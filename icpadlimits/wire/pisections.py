@@ -12,7 +12,8 @@ from string import Template
 import numpy as np
 from scipy.optimize import brentq
 
-from . import CharacterisationError, raw, runs
+from .. import CharacterisationError
+from ..spice import raw, runs
 
 MODELS = ("pi", "T", "L")
 COUNTS = (1, 2, 4, 8, 16, 32, 64, 128)
@@ -150,7 +151,7 @@ def deck(rtr_ratio, cload_ratio, models=MODELS, counts=COUNTS):
             lines.append(f"C{circuit.name}_load {far} 0 {cload:.12g}")
     stop = SETTLE * max(elmore_delay(circuit.model, circuit.n, R_TOTAL, C_TOTAL, rtr, cload)
                         for circuit in circuits(models, counts))
-    template = Template(resources.files("icpadlimits").joinpath("decks/line.sp").read_text())
+    template = Template(resources.files("icpadlimits").joinpath("spice/decks/line.sp").read_text())
     return template.substitute(rtr_ratio=f"{rtr_ratio:g}", cload_ratio=f"{cload_ratio:g}", r_total=f"{R_TOTAL:g}",
                                c_total=f"{C_TOTAL:g}", rise=f"{RISE:.6g}", circuits="\n".join(lines), reltol=f"{RELTOL:g}",
                                vectors=" ".join(["v(in)"] + [f"v({circuit.name}_b)" for circuit in circuits(models, counts)]),

@@ -7,7 +7,7 @@ from functools import lru_cache
 from importlib import resources
 from pathlib import Path
 
-from . import CharacterisationError
+from .. import CharacterisationError
 
 LIMIT_TEMPERATURE_C = 105.0
 LAYER_NAMES = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")

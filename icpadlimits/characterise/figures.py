@@ -3,7 +3,8 @@
 import json
 from pathlib import Path
 
-from . import CharacterisationError, measure, padcap, pins, toggle
+from .. import CharacterisationError
+from . import measure, padcap, pins, toggle
 
 
 def path(build, cell, corner):

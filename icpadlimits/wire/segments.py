@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
-from . import CharacterisationError, kit
+from .. import CharacterisationError
+from ..spice import kit
 
 BRANCHES = ("pull_up", "pull_down", "output")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import CharacterisationError, kit
+from .. import CharacterisationError
+from ..spice import kit
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
@@ -107,7 +108,7 @@ def accuracy_report(libraries):
     """The text of reports/accuracy.md from {corner: our Liberty's path}: the kit median of each corner that the kit ships tables for."""
     # Title and preamble
     lines = ["# Accuracy against the kit", "",
-             "Written by icpadlimits.reference from the Liberty of this build and the kit's sg13g2_io Liberty of the same "
+             "Written by icpadlimits.benches.reference from the Liberty of this build and the kit's sg13g2_io Liberty of the same "
              "corner. Each entry of our c2p-to-pad delay and transition tables is compared with the kit's at the kit's "
              "index points, on the plain netlist, for the c2p-to-pad, enable and pad-to-p2c arcs. Disable arcs stay out, "
              "because the kit's follow another definition. The figure is the median of the relative error, and its bound is 25%. "
@@ -127,7 +128,7 @@ def accuracy_report(libraries):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m icpadlimits.reference")
+    parser = argparse.ArgumentParser(prog="python -m icpadlimits.benches.reference")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--build", default="build")
     parser.add_argument("--kit", default=kit.KIT)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
-from . import CharacterisationError, config
+from .. import CharacterisationError, config
 
 KIT = "ihp-sg13g2"
 IO_CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA",

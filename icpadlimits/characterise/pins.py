@@ -4,7 +4,8 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from . import CharacterisationError, kit, netlist, runs
+from .. import CharacterisationError
+from ..spice import kit, netlist, runs
 
 INPUT_PINS = ("c2p", "c2p_en")
 
@@ -19,7 +20,7 @@ def folder(build, cell, corner, name):
 
 def plain_deck(deck_name, build, cell, corner, fixture=None, **values):
     """A deck of decks/DECK_NAME.sp on the plain netlist."""
-    template = Template(resources.files("icpadlimits").joinpath(f"decks/{deck_name}.sp").read_text())
+    template = Template(resources.files("icpadlimits").joinpath(f"spice/decks/{deck_name}.sp").read_text())
     return template.substitute(cell=cell, ports=" ".join(kit.ports(cell)),
                                fixture=kit.fixture(cell, corner) if fixture is None else fixture,
                                corner=corner.name, models="\n".join(kit.model_lines(corner)),

@@ -4,11 +4,12 @@ import argparse
 import os
 import sys
 
-from . import CharacterisationError, kit, liberty
+from .. import CharacterisationError, config
+from . import kit
 
 
 def parser(name):
-    found = argparse.ArgumentParser(prog=f"python -m icpadlimits.{name}")
+    found = argparse.ArgumentParser(prog=f"python -m icpadlimits.benches.{name}")
     found.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     found.add_argument("--build", default="build")
     found.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
@@ -36,7 +37,7 @@ def main(name, run, argv=None):
     found.add_argument("--cell", required=True)
 
     def cell_run(args):
-        left = liberty.left_out().get((args.cell, args.corner))
+        left = config.left_out(kit.IO_CELLS, kit.corners()).get((args.cell, args.corner))
         if left:
             # The spec rows of the cell leave this corner out with the reason, so nothing is judged here.
             return [f"* {args.cell} is left out of the {args.corner} library: it misses {left['gate']} by {left['error_pct']:.2f}%"]

@@ -4,10 +4,11 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import CharacterisationError, __version__, pisections, wires
+from .. import CharacterisationError, __version__
+from ..wire import pisections, wires
 
 HEADER = ('*SPEF "IEEE 1481-1998"', '*DESIGN "{design}"', '*DATE ""', '*VENDOR "icpadlimits"',
-          '*PROGRAM "icpadlimits.spef"', f'*VERSION "{__version__}"', '*DESIGN_FLOW "PIN_CAP NONE"',
+          '*PROGRAM "icpadlimits.views.spef"', f'*VERSION "{__version__}"', '*DESIGN_FLOW "PIN_CAP NONE"',
           "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM",
           "*L_UNIT 1 HENRY")
 

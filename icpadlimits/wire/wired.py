@@ -1,106 +1,11 @@
-"""The netlist stage: the kit's sg13g2_io netlist with the antenna-diode workaround, and its wired copy."""
+"""The wired netlist: each driver finger reached through the pi sections of its measured straps."""
 
 import re
 from pathlib import Path
 
-from . import CharacterisationError, kit, pisections, segments, wires
-
-DIODE_SUBCIRCUITS = ("dantenna", "dpantenna")
-DIODE_MODELS = ("darea", "dperim", "dcorner", "dparea", "dpperim", "dpcorner")
-SUFFIX = "_icpad"
-REMOVED = ("tt",)
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends\b[^\n]*$", re.I | re.M | re.S)
-
-
-def subcircuits(text):
-    """{name: (ports, body lines)} of a SPICE netlist, names in lower case."""
-    text = re.sub(r"\n\+", " ", text)
-    found = {match[1].lower(): (match[2].split(), [line for line in match[3].splitlines() if line.strip()])
-             for match in SUBCKT.finditer(text)}
-    return found
-
-
-def read_kit_netlist(path):
-    """The kit's netlist text, checked to hold every output and bidirectional pad."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterisationError(f"the kit netlist {path} is missing")
-    text = path.read_text(errors="replace")
-    parts = subcircuits(text)
-    missing = [cell for cell in kit.IO_CELLS if cell.lower() not in parts]
-    if missing:
-        raise CharacterisationError(f"the kit netlist {path} is garbled or incomplete: no .subckt for {', '.join(missing)}")
-    if len(re.findall(r"^\.subckt\b", text, re.I | re.M)) != len(re.findall(r"^\.ends\b", text, re.I | re.M)):
-        raise CharacterisationError(f"the kit netlist {path} is garbled: .subckt and .ends lines do not pair")
-    return text
-
-
-def diode_workaround(diode_text):
-    """Copies of dantenna and dpantenna and their model cards without tt, renamed with the suffix _icpad.
-
-    With both tt and nbv in the card, ngspice 45 stops with "timestep too small" as soon as a gate
-    antenna diode is forward biased by a few millivolts, which every clamp's gate does on the falling
-    edge. Removing tt alone cures the stall and keeps nbv, whose soft breakdown knee sets the diodes'
-    reverse leakage, so the DC currents stay the kit's. Without tt a forward-biased antenna diode
-    stores no charge, and these diodes are forward biased only by millivolts for a moment.
-    """
-    lines = []
-    for model in DIODE_MODELS:
-        card = re.search(rf"^\.model\s+{model}\s+d\s*\((.*?)\)\s*$", diode_text, re.I | re.M | re.S)
-        if not card:
-            raise CharacterisationError(f"the kit diode library has no model card {model}")
-        body = card[1].replace("\n+", " ")
-        for name in REMOVED:
-            body = re.sub(rf"\b{name}\s*=\s*\S+", "", body, flags=re.I)
-        lines.append(f".model {model}{SUFFIX} D ({' '.join(body.split())})")
-    for name in DIODE_SUBCIRCUITS:
-        block = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\s+{name}\b", diode_text, re.I | re.M | re.S)
-        if not block:
-            raise CharacterisationError(f"the kit diode library has no subcircuit {name}")
-        text = re.sub(rf"\b({name})\b", rf"\1{SUFFIX}", block[0])
-        text = re.sub(rf"\b({'|'.join(DIODE_MODELS)})\b", rf"\1{SUFFIX}", text)
-        lines.append(text)
-    return "\n".join(lines) + "\n"
-
-
-def rename_diodes(text):
-    return re.sub(rf"(?<![\w.])({'|'.join(DIODE_SUBCIRCUITS)})(?![\w.])", rf"\1{SUFFIX}", text)
-
-
-SUBSTRATE = "sub!"
-
-
-def tie_substrate(text):
-    """The body terminal of the kit's rppd resistors, the node sub!, tied to ground.
-
-    The kit names the substrate sub! inside each subcircuit without a .global line, so every rppd body
-    floats on its own node. At tt_1p5 the first operating point of sg13g2_IOPadInOut4mA's c2p table
-    then failed through gmin and source stepping, with "singular matrix" at the secondary protection's
-    sub!. The substrate lies at iovss and vss, which every deck holds at 0 V, so we tie it to node 0.
-    """
-    return re.sub(rf"(?<=\s){re.escape(SUBSTRATE)}(?=\s)", "0", text)
-
-
-def plain_netlist(kit_name=kit.KIT):
-    """The kit's netlist with its antenna diodes renamed to the copies without tt, the copies
-    prepended, and its resistor bodies tied to ground."""
-    source = kit.io_netlist(kit_name)
-    text = read_kit_netlist(source)
-    header = (f"* sg13g2_io pads for icpadlimits, written by icpadlimits.netlist from the kit netlist\n"
-              f"* {source.name}, with dantenna and dpantenna replaced by copies without tt, and the\n"
-              f"* substrate node {SUBSTRATE} of the rppd resistors tied to ground (see netlist.py).\n")
-    return header + diode_workaround(kit.diode_library(kit_name).read_text()) + tie_substrate(rename_diodes(text))
-
-
-def write_plain(build, kit_name=kit.KIT):
-    path = plain_path(build)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(plain_netlist(kit_name))
-    return path
-
-
-def plain_path(build):
-    return Path(build) / "netlists" / "sg13g2_io_pads.sp"
+from .. import CharacterisationError
+from ..spice import netlist
+from . import pisections, segments, wires
 
 
 def wired_path(build, corner):
@@ -119,7 +24,7 @@ def wired_text(plain_text, corner):
 
 def write_netlists(build, corners):
     """The plain netlist and, for each corner, the wired one with that corner's wire resistance."""
-    plain = write_plain(build)
+    plain = netlist.write_plain(build)
     written = [plain]
     for corner in corners:
         path = wired_path(build, corner)
@@ -230,7 +135,7 @@ def wired_netlist(plain_text, segments, resistance, capacitance, sections):
     so each such run becomes one chain of pi sections with its summed R and C, read by one zero-volt
     source at its start. Runs of milliohm pieces would otherwise stall ngspice with "timestep too small".
     """
-    parts = subcircuits(plain_text)
+    parts = netlist.subcircuits(plain_text)
     by_cell = {}
     for segment in segments:
         by_cell.setdefault(segment.cell, []).append(segment)
@@ -252,18 +157,3 @@ def wired_netlist(plain_text, segments, resistance, capacitance, sections):
         block = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*\n", text, re.I | re.M | re.S)
         text = text[:block.start()] + _wired_cell(cell, parts, chains) + text[block.end():]
     return text
-
-
-def read_with_includes(path, depth=4):
-    """A netlist's text with its .include lines replaced by the files they name."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterisationError(f"the netlist {path} is missing")
-    if depth == 0:
-        raise CharacterisationError(f"{path}: .include nests too deep")
-
-    def inline(match):
-        target = Path(match[1].strip("\"'"))
-        return read_with_includes(target if target.is_absolute() else path.parent / target, depth - 1)
-
-    return re.sub(r"(?im)^\.include\s+(\S+)\s*$", inline, path.read_text(errors="replace"))

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CharacterisationError, config, wires
+from .. import CharacterisationError, config
+from . import wires
 
 
 @functools.cache

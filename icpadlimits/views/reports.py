@@ -4,7 +4,9 @@ import csv
 import io
 import math
 
-from . import CharacterisationError, figures, limits, segments, toggle, wires
+from .. import CharacterisationError
+from ..wire import limits, segments, wires
+from ..characterise import figures, toggle
 
 
 def sig(value, digits=4):

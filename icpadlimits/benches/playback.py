@@ -5,14 +5,17 @@ import math
 import sys
 from pathlib import Path
 
-from . import benches, limits, measure, netlist, raw, reference, runs, segments, toggle
+from ..spice import bench_command, netlist, raw, runs
+from ..wire import limits, segments, wired
+from ..characterise import measure, toggle
+from . import reference
 
 ABOVE = 1.05
 
 
 def wired_from(source, corner):
     """The wired netlist built from the netlist that signoff hands the bench."""
-    return netlist.wired_text(netlist.read_with_includes(source), corner)
+    return wired.wired_text(netlist.read_with_includes(source), corner)
 
 
 def playback_points(result):
@@ -80,11 +83,11 @@ def bench(cell, corner, build, folder, netlist_source=None, header=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if netlist_source:
-        wired = folder / "wired.sp"
-        wired.write_text(wired_from(netlist_source, corner))
+        wired_netlist = folder / "wired.sp"
+        wired_netlist.write_text(wired_from(netlist_source, corner))
     else:
-        wired = netlist.wired_path(build, corner)
-    common = (cell, corner, str(Path(wired).resolve()), header and f'.include "{Path(header).resolve()}"' or "", str(folder))
+        wired_netlist = wired.wired_path(build, corner)
+    common = (cell, corner, str(Path(wired_netlist).resolve()), header and f'.include "{Path(header).resolve()}"' or "", str(folder))
     points = playback_points(result)
     jobs, judged = [], []
     for index, (load, rates, settle) in enumerate(points):
@@ -117,7 +120,7 @@ def bench(cell, corner, build, folder, netlist_source=None, header=None):
 
 
 def main(argv=None):
-    return benches.main("playback", bench, argv)
+    return bench_command.main("playback", bench, argv)
 
 
 if __name__ == "__main__":

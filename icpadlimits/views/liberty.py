@@ -3,10 +3,13 @@
 import re
 from importlib import resources
 
-from . import CharacterisationError, config, kit, limits, measure, padcap
+from .. import CharacterisationError, config
+from ..spice import kit
+from ..wire import limits
+from ..characterise import measure, padcap
 
 HEADER = """/* sg13g2_io_pads_{corner}: output pads of the IHP SG13G2 I/O library at corner {corner}.
-   Written by icpadlimits.liberty from icpadlimits' own ngspice runs; do not edit, rebuild instead.
+   Written by icpadlimits.views.liberty from icpadlimits' own ngspice runs; do not edit, rebuild instead.
    Loads: every load index and max_capacitance is the total output net capacitance that a reader
    sums, the external load plus the capacitance written on the pad pin. An output pad's pin carries
    capacitance 0, because the pad's own capacitance is inside its tables.
@@ -25,15 +28,6 @@ UNRATED = """
    activation energy and current exponent for its metals are at hand to derate them to {temp} C. This
    library therefore carries no current_type average table, and its max_capacitance follows the
    Joule bound and settling alone. The average-current limits of this corner are unmet."""
-
-
-LEFT_OUT = "data/left_out.toml"
-
-
-def left_out(path=None):
-    """{(cell, corner name): entry} of the models that miss an accuracy gate and stay out of the libraries."""
-    path = path if path is not None else resources.files("icpadlimits").joinpath(LEFT_OUT)
-    return config.check_left_out(config.read_toml(path), path, kit.IO_CELLS, kit.corners())
 
 
 def number(value):
@@ -60,7 +54,7 @@ def library(c, cells):
     corner = c.name
     unrated = "" if "average" in limits.current_types(c.temp) else UNRATED.format(temp=number(c.temp))
     notes = "".join(LEFT_OUT_NOTE.format(cell=cell, gate=entry["gate"], run=entry["run"], error=f"{entry['error_pct']:.2f}%")
-                    for (cell, name), entry in left_out().items() if name == corner)
+                    for (cell, name), entry in config.left_out(kit.IO_CELLS, kit.corners()).items() if name == corner)
     lines = [HEADER.format(corner=corner, unrated=unrated, left_out=notes), f"library (sg13g2_io_pads_{corner}) {{"]
     add = lines.append
     for key, value in (("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),

@@ -1,0 +1,1 @@
+"""Writers of Liberty, SPEF, reports and plots."""

@@ -7,7 +7,7 @@ recomputes the claims of Lecture 2: Wires and Wire Models (slide 30, "Wire Delay
 
 ## Design
 
-The deck `icpadlimits/decks/line.sp` drives a line of total resistance R and capacitance C from a ramp
+The deck `icpadlimits/spice/decks/line.sp` drives a line of total resistance R and capacitance C from a ramp
 source through a driver resistance Rtr into a load capacitance Cload. One deck holds one pair of ratios
 Rtr/R and Cload/C, and in it every model at every count shares the source with the reference, a chain of
 1000 L sections. ngspice runs one deck a process, and the decks run side by side in a process
