@@ -205,9 +205,10 @@ Review of the corners
      - high
      - The levers of the budget are measured, and the sample of 18 cell-corners, which took 67
        minutes on two cores with them, shrinks to 10: one pad of each kind at tt and InOut4mA at the
-       seven other corners. The cell-corners left out stay in the release run, and a cell-by-cell
-       check holds CI's cells to the committed release.
-     - The two-core runs of ``.ci/run`` in ``reports/runtime.md``, ``tests/test_rebuilt.py``.
+       seven other corners. The cell-corners left out stay in the release run, and signoff's rebuilt
+       check holds the files that CI builds to the release's copies of the sample.
+     - The two-core runs of ``.ci/run`` in ``reports/runtime.md``, the ``[[rebuilt]]`` entries of CI's
+       configurations.
    * - One sample configuration with four cells at seven corners would judge 17 cell-corners that CI
        never builds.
      - high
@@ -351,7 +352,7 @@ Found while building
      - low
      - The header names every cell left out at its corner, whatever cells the run asked for.
      - ``tests/test_left_out.py::test_the_committed_library_has_the_header_that_a_sample_writes``, and
-       ``icpadlimits.rebuilt`` in CI.
+       signoff's rebuilt check of the sample's ss library in CI.
    * - OpenSTA gives an output port's slew in the thresholds of the first library it read, so an
        in path ending at a stdcell showed a slew 33% above ngspice's.
      - low

@@ -61,6 +61,14 @@ decks set ``gmin`` to 1e-11 S: at the default 1e-12 S the first time point of an
 at 3.3 V. A run with any ngspice error, no raw file or a short raw file fails its job, and no figure
 is ever defaulted.
 
+The package stands in five folders, each of which imports only from itself and the folders before
+it: ``spice`` (the kit, corners, plain netlist, run folders, pool, raw reader and deck templates),
+``wire`` (the wire method and the wired netlist), ``characterise`` (the stages), ``views`` (Liberty,
+SPEF, reports and plots) and ``benches`` (signoff's benches). ``config.py`` reads and checks the
+input files, the list of left-out models among them, and imports no folder. The stage driver
+``flow.py`` and the command line ``cli.py`` stand above every folder. ``tests/test_layout.py`` reads
+every import and fails on one against that order and on any circle.
+
 Netlist
 -------
 
@@ -223,8 +231,9 @@ Currents
 --------
 
 A toggle run drives ``c2p`` with a square wave whose half period is 10 ns plus four times the
-load's charge over the pad's rated current, long enough for every edge to settle. It runs two
-periods and discards the first. Its maximum step is the longer of 20 ps and 1/400 of half a period.
+load's charge over the pad's rated current, long enough for every edge to settle. It runs one
+period from the operating point with the pad low, which stands for a pad that settled in the half
+period before. Its maximum step is the longer of 20 ps and 1/400 of half a period.
 While choosing it we compared Out16mA at 2, 20 and 50 pF with 20 ps throughout: no segment's charge
 or integral of the square of its current moved by more than 0.11%. The tests do not rerun this
 comparison. For each edge and segment the measure stage computes the charge
@@ -310,7 +319,8 @@ A table entry starts from the settled edges of the toggle run: the rate at which
 charge or integral of the square, scaled to that rate, meets the limit. A settled edge carries the
 whole swing, so this rate holds only where the pad comes within 1% of its rail within half a period
 at it. Where the pad does not, but still settles to 10% of its rail, the entry comes from direct
-square-wave runs at that load, three periods long and measured over the last. Secant steps on the
+square-wave runs at that load, two periods long and measured over the last, at four times the
+toggle run's maximum step. Secant steps on the
 use of the limit against the rate, from the settled-edge rate and never above the settling rate,
 close on a use between 0.99 and 1 in at most eight runs, and the rate of that run is the entry.
 Where the pad no longer settles to 10% of its rail at the settled-edge rate, or where the use stays
@@ -364,8 +374,8 @@ written tables run to the first index load at or above ``max_capacitance``.
 Timing
 ------
 
-``decks/arc.sp`` runs one c2p-to-pad table in one ngspice process, one transient a point, each with a
-rising and a falling input ramp. An input ramp is straight, and its 10% to 90% time is the table's
+``spice/decks/arc.sp`` runs one c2p-to-pad table in one ngspice process, one transient a point, each
+with a rising and a falling input ramp. An input ramp is straight, and its 10% to 90% time is the table's
 slew. Delay runs from the input's 50% of vdd to the pad's 50% of iovdd, and transition from the
 pad's 10% to its 90%, interpolated between time points. Each cell's index is its own kit index,
 so that the kit median compares like with like, and its loads continue above the kit's last point
@@ -374,6 +384,12 @@ longer of 100 ps and 1/400 of the run, and inside it the edges set their own ste
 it we compared one Out16mA table at 100 ps with 20 ps throughout (0.7% at most) and one Out4mA table
 of 1 to 50 pF at 1/400 of the run with 100 ps throughout (0.05% at most). The tests do not rerun
 these comparisons.
+
+A table transient stops once its last edge has come within 5% of the rail it moves to, through
+ngspice's ``stop when``, since nothing after the 10% point is read. The condition's time lies at the
+input's 50% point, because ngspice sets a breakpoint there, and a breakpoint on a source's corner
+stopped InOut16mA's table at tt with "timestep too small". The disable table runs to its end, since
+its last figure is a current whose sign the deck does not fix.
 
 Three-state arcs
 ----------------
@@ -385,7 +401,8 @@ TriOut and InOut pads have definitions of their own.
 Arc                 Definition
 =================== =================================================================================
 three_state_enable  The pad is held at the rail opposite to the one it will be driven to, through
-                    100 Ohm, which lets go 0.5 ns before ``c2p_en`` starts to rise. Delay runs from
+                    100 Ohm, which lets go 0.5 ns before ``c2p_en`` starts to rise. Each edge is a
+                    transient of its own from its own operating point. Delay runs from
                     ``c2p_en``'s 50% to the pad's 50%, and transition from the pad's 10% to its 90%.
 three_state_disable A source holds the pad 10% of iovdd from the rail it is driven to, so the driver
                     carries a steady current. Delay runs from ``c2p_en``'s 50% to that current
@@ -517,10 +534,14 @@ sample leaves out are built and signed off by the release run.
 
 The three configurations come from ``tools/signoff_configs.py``, and a test holds the committed files
 to it. Every committed library and report, the accuracy report and the plots come from the release
-run that ``reports/release.md`` names. signoff's rebuilt check compares whole files, which a sample
-cannot rebuild, so ``icpadlimits.rebuilt`` compares, after CI's sign-off, each library that the
-sample built with the committed one group by group, and each cell's section of the limit report and
-its rows of the drive and design-point reports, and fails CI on any difference.
+run that ``reports/release.md`` names. The release run also writes, from the figures of its own
+build, the files that CI's sample build writes: the Liberty, the limit, drive and design-point
+reports of each sample corner with the sample's cells, and the sample's accuracy report. It commits
+them under ``lib/sample/`` and ``reports/sample/``. Each sample configuration names the files of its
+corners in ``[[rebuilt]]`` entries, so signoff's rebuilt check compares each whole file that CI has
+just built with the release's copy, Liberty figures within 1%. A copy that the release did not write
+fails that check. The per-load segment table ``reports/segments_CORNER.csv`` is bulk and is not
+committed.
 
 Checks
 ------
@@ -530,55 +551,55 @@ simulates each cell's logic, its delay and transition tables at grid points and 
 its ``c2p`` capacitance again. What it does not judge, our own checks judge, each as a signoff bench
 with a binding ``[[spec]]`` row or as a test.
 
-======================== ==================================== ================================================ =====================
-Check                    Run by                               What it holds                                    Bound
-======================== ==================================== ================================================ =====================
-kit median               bench ``kit_median``                 every entry of our delay and transition tables   median 25%
-                         (``icpadlimits.benches.reference``)          against the kit's sg13g2_io tables of the same
-                                                              corner at the kit's index points; fails where
-                                                              a corner's kit table is missing, and prints no
-                                                              figure at sf and fs, which the row leaves out
-untimed arcs             benches ``untimed_*``                the disable and pad-to-p2c arcs, and on the      5% or 2 ps
-                         (``icpadlimits.benches.untimed``)            three-state pads the c2p and enable arcs at the
-                                                              index less the pin capacitance, between grid
-                                                              points and at one grid point
-pad capacitance          benches ``pad_capacitance_*``        the driver-off pad capacitance against a         5%
-                         (``icpadlimits.benches.pad_capacitance``)             small-signal second simulation
-playback                 benches ``playback_*``               each toggle-rate table and the settling rate     5%
-                         (``icpadlimits.benches.playback``)           at the midpoint of every interval of the index;
-                                                              where an end is a bound, the run goes at the
-                                                              lesser of the table's and the settling rate and
-                                                              only a use above 1 counts
-``max_capacitance``      benches ``playback_*``               the rated toggle rate passes at                  both
-                                                              ``max_capacitance`` and fails 5% above it
-``max_transition``       benches ``playback_*``               the written figure against the transition        5%
-                                                              tables at ``max_capacitance``
-pin capacitance          ``tests/test_capacitance.py``        charge over swing of ``c2p`` and of an InOut     10%
-                                                              pad's ``c2p_en`` against a constant-current
-                                                              drive
-three-state logic        ``tests/test_three_state.py``        a disabled pad follows a 100 kOhm pull to each   10% of the rail
-                                                              rail in 300 ns, where signoff's pull is sized
-                                                              for a standard cell
-toggle-rate tables       ``tests/test_toggle_tables.py``,     each table against a figure worked out at one    10%, and exact
-                         ``tests/test_limits.py``             load; each table at least the rated rate at
-                                                              ``max_capacitance``
-timed paths              bench ``timed_paths``                OpenSTA's arrival over a stdcell, a wire in      10% on the worst
-                         (``icpadlimits.benches.paths``)              SPEF, the pad and a board load, or a board edge  path of each kind
-                                                              through the pad and a wire into a stdcell,
-                                                              against ngspice on the same path
-SDF                      bench ``timed_paths``                the pad's IOPATH in the SDF that OpenSTA writes  0.5%
-                                                              against our table at the path's slew and load;
-                                                              OpenSTA reads SPEF and SDF back                  no error or warning
-mapping                  bench ``mapping``                    Yosys maps a pad ring of each written library's  no error or warning
-                         (``icpadlimits.benches.mapping``),           own cells with the kit's standard cells of the
-                         ``tests/test_mapping.py``            nearest corner, OpenSTA links and times it; the
-                                                              test does so on each committed library
-run folders              ``tests/test_flow.py``               a reused, interrupted or changed build folder    equal to a clean
-                                                              gives the library of a clean build, and an       build
-                                                              unchanged one runs no ngspice
-planted faults           ``[[fault]]`` entries                four patches in ``tests/faults/``, each of       each fails its test
-                                                              which must fail a named test or spec row
-======================== ==================================== ================================================ =====================
+======================== ============================================== ================================================ =====================
+Check                    Run by                                         What it holds                                    Bound
+======================== ============================================== ================================================ =====================
+kit median               bench ``kit_median``                           every entry of our delay and transition tables   median 25%
+                         (``icpadlimits.benches.reference``)            against the kit's sg13g2_io tables of the same
+                                                                        corner at the kit's index points; fails where
+                                                                        a corner's kit table is missing, and prints no
+                                                                        figure at sf and fs, which the row leaves out
+untimed arcs             benches ``untimed_*``                          the disable and pad-to-p2c arcs, and on the      5% or 2 ps
+                         (``icpadlimits.benches.untimed``)              three-state pads the c2p and enable arcs at the
+                                                                        index less the pin capacitance, between grid
+                                                                        points and at one grid point
+pad capacitance          benches ``pad_capacitance_*``                  the driver-off pad capacitance against a         5%
+                         (``icpadlimits.benches.pad_capacitance``)      small-signal second simulation
+playback                 benches ``playback_*``                         each toggle-rate table and the settling rate     5%
+                         (``icpadlimits.benches.playback``)             at the midpoint of every interval of the index;
+                                                                        where an end is a bound, the run goes at the
+                                                                        lesser of the table's and the settling rate and
+                                                                        only a use above 1 counts
+``max_capacitance``      benches ``playback_*``                         the rated toggle rate passes at                  both
+                                                                        ``max_capacitance`` and fails 5% above it
+``max_transition``       benches ``playback_*``                         the written figure against the transition        5%
+                                                                        tables at ``max_capacitance``
+pin capacitance          ``tests/test_capacitance.py``                  charge over swing of ``c2p`` and of an InOut     10%
+                                                                        pad's ``c2p_en`` against a constant-current
+                                                                        drive
+three-state logic        ``tests/test_three_state.py``                  a disabled pad follows a 100 kOhm pull to each   10% of the rail
+                                                                        rail in 300 ns, where signoff's pull is sized
+                                                                        for a standard cell
+toggle-rate tables       ``tests/test_toggle_tables.py``,               each table against a figure worked out at one    10%, and exact
+                         ``tests/test_limits.py``                       load; each table at least the rated rate at
+                                                                        ``max_capacitance``
+timed paths              bench ``timed_paths``                          OpenSTA's arrival over a stdcell, a wire in      10% on the worst
+                         (``icpadlimits.benches.paths``)                SPEF, the pad and a board load, or a board edge  path of each kind
+                                                                        through the pad and a wire into a stdcell,
+                                                                        against ngspice on the same path
+SDF                      bench ``timed_paths``                          the pad's IOPATH in the SDF that OpenSTA writes  0.5%
+                                                                        against our table at the path's slew and load;
+                                                                        OpenSTA reads SPEF and SDF back                  no error or warning
+mapping                  bench ``mapping``                              Yosys maps a pad ring of each written library's  no error or warning
+                         (``icpadlimits.benches.mapping``),             own cells with the kit's standard cells of the
+                         ``tests/test_mapping.py``                      nearest corner, OpenSTA links and times it; the
+                                                                        test does so on each committed library
+run folders              ``tests/test_flow.py``                         a reused, interrupted or changed build folder    equal to a clean
+                                                                        gives the library of a clean build, and an       build
+                                                                        unchanged one runs no ngspice
+planted faults           ``[[fault]]`` entries                          four patches in ``tests/faults/``, each of       each fails its test
+                                                                        which must fail a named test or spec row
+======================== ============================================== ================================================ =====================
 
 The items that signoff misses on the three-state pads, where it loads the pad with the index value
 itself and pulls a disabled pad with a conductance sized for a standard cell, stand in

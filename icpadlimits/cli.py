@@ -1,4 +1,4 @@
-"""Command line: icpadlimits run [--cells ... --corners ... | --configs ...] [--build DIR] [--stages ...] [--jobs N]."""
+"""Command line of icpadlimits."""
 
 import argparse
 import sys

@@ -1,4 +1,4 @@
-"""Checks of the corner table, the specification and the default run, made as each file is read."""
+"""Checks of the configuration files as they are read."""
 
 import math
 import re
@@ -15,7 +15,7 @@ PARASITIC_CORNERS = ("typ", "bcs", "wcs")
 
 
 class _Refused(Exception):
-    """Why a kind refuses a value, as the end of a sentence that starts with the key and value."""
+    """Its message ends a sentence that starts with the key and value."""
 
 
 @dataclass(frozen=True)
@@ -25,7 +25,6 @@ class Optional:
 
 @dataclass(frozen=True)
 class Each:
-    """A table of any word names, each holding one kind."""
     kind: object
 
 
@@ -85,7 +84,7 @@ def _count(value):
 
 
 def _rising(value):
-    """Two points at least, since a Liberty reader interpolates between the two around a point."""
+    """Needs two points at least, since a Liberty reader interpolates between the two around a point."""
     if not isinstance(value, list) or len(value) < 2:
         raise _Refused("is not a list of two or more numbers")
     points = []
@@ -122,7 +121,7 @@ SPECIFICATION = {
     "full_swing_fraction": _fraction,
     "table_entry_tolerance": _fraction,
     "table_entry_runs": _count,
-    # Above 1, or the extension loads never reach max_capacitance.
+    # Must be above 1, or the extension loads never reach max_capacitance.
     "timing_extension_ratio": _above(1),
     "rated_toggles_per_microsecond": Each(_positive),
     "timing_index": Each(INDEX),
@@ -222,7 +221,6 @@ def check_run(table, path, cells, corners):
 
 
 def check_left_out(table, path, cells, corners):
-    """{(cell, corner): entry} of the models left out of the written libraries, each named once."""
     if set(table) - {"model"} or not isinstance(table.get("model", []), list):
         _refuse(path, "holds only [[model]] tables")
     found = {}
@@ -242,8 +240,6 @@ def check_left_out(table, path, cells, corners):
 
 
 def signoff_pairs(path, cells, corners):
-    """(cell, corner name) of every cell of a signoff configuration at every corner of it, since signoff
-    judges each cell of a configuration at each of its corners."""
     table = read_toml(path)
     library, found = table.get("library"), table.get("corner")
     if not isinstance(library, dict) or not isinstance(library.get("cells"), list):
@@ -261,6 +257,5 @@ LEFT_OUT_FILE = "data/left_out.toml"
 
 
 def left_out(cells, corners, path=None):
-    """{(cell, corner name): entry} of the models that miss an accuracy gate and stay out of the libraries."""
     path = path if path is not None else resources.files("icpadlimits").joinpath(LEFT_OUT_FILE)
     return check_left_out(read_toml(path), path, cells, corners)

@@ -1,4 +1,4 @@
-"""The stage driver: netlist, simulate, measure, limits and write, each over every cell and corner at once."""
+"""Stage driver over every cell and corner at once."""
 
 import collections
 import json
@@ -27,7 +27,6 @@ def simulate_job(job):
 
 
 def label(job):
-    """(kind, cell, corner) of a simulate job, for the progress lines."""
     if isinstance(job, toggle.ToggleRun):
         return f"toggle {Path(job.folder).name}", job.cell, job.corner.name
     if isinstance(job, measure.ArcTable):
@@ -40,8 +39,7 @@ WEIGHTS = {"enable": 3, "c2p_pad": 2, "disable": 1, "pad_p2c": 1}
 
 
 def expected_cost(job):
-    """A rough weight of a simulate job, so that the pool starts the longest first and no long job is
-    left for its tail: simulated points, an enable point counting three."""
+    """A rough weight so that the pool starts the longest jobs first and leaves none for its tail."""
     if isinstance(job, measure.ArcTable):
         return WEIGHTS[job.arc] * len(measure.points(job))
     if isinstance(job, toggle.ToggleRun):
@@ -50,8 +48,7 @@ def expected_cost(job):
 
 
 def simulate_cells(build, pairs):
-    """Every run of each (cell, corner) pair, side by side, the longest first. The pad capacitance comes
-    first, since the timing runs take it off their loads."""
+    """The pad capacitance runs first because the timing runs take it off their loads."""
     runs.pool_map(simulate_job, [("pad_capacitance", build, cell, corner) for cell, corner in pairs if measure.three_state(cell)], label)
     jobs = []
     for cell, corner in pairs:
@@ -78,7 +75,6 @@ def measure_cells(build, pairs):
 
 
 def output_paths(corner):
-    """{output: path under the build} of a corner's Liberty and reports."""
     return {"library": Path("lib", f"sg13g2_io_pads_{corner.name}.lib"), "limits": Path("reports", f"limits_{corner.name}.md"),
             "drive": Path("reports", f"drive_{corner.name}.md"), "segments": Path("reports", f"segments_{corner.name}.csv"),
             "design_point": Path("reports", f"segments_max_capacitance_{corner.name}.csv")}
@@ -89,7 +85,6 @@ def library_path(corner):
 
 
 def corner_outputs(build, cells, corner):
-    """{path under the build: text} of the corner's Liberty and reports."""
     entries, limit_lines, segment_rows, design_rows = [], [], [], []
     left = [cell for cell in cells if (cell, corner.name) in config.left_out(kit.IO_CELLS, kit.corners())]
     for cell in cells:
@@ -106,9 +101,8 @@ def corner_outputs(build, cells, corner):
 
 
 def write_outputs(build, pairs, into=None):
-    """Every corner's Liberty and reports, and the accuracy report of every library in the folder into
-    (default: the build), each under a temporary name that is renamed only once all of them are written,
-    so a failed write leaves nothing that looks whole."""
+    """Writes each file under a temporary name and renames them all at the end, so that a failed
+    write leaves nothing that looks whole."""
     build = Path(build)
     into = Path(into) if into is not None else build
     corners = list(dict.fromkeys(corner for _, corner in pairs))
@@ -123,7 +117,7 @@ def write_outputs(build, pairs, into=None):
         written[final].write_text(text)
     accuracy = into / "reports" / "accuracy.md"
     written[accuracy] = accuracy.with_name(accuracy.name + PARTIAL)
-    # Every corner of the folder, so that a run of some corners keeps the sections of the others.
+    # Report every corner in the folder so that a run of some corners keeps the sections of the others.
     libraries = {}
     for corner in kit.corners().values():
         found = into / library_path(corner)
@@ -136,7 +130,7 @@ def write_outputs(build, pairs, into=None):
 
 
 def clear_outputs(build, corners):
-    """Removes the outputs that this run will write again, so that none of an earlier run is left to look current."""
+    """Removes the outputs that this run writes, so that no output of an earlier run looks current."""
     for corner in corners:
         for relative in output_paths(corner).values():
             for path in (Path(build, relative), Path(build, str(relative) + PARTIAL)):
@@ -145,8 +139,6 @@ def clear_outputs(build, corners):
 
 
 def check_request(pairs, stages):
-    """Refuses a run that names a cell and corner twice, an unknown cell or corner, or a stage twice or
-    not at all, before anything runs."""
     if not pairs:
         raise CharacterisationError("no cell and corner to run")
     config.check_names("cell", list(dict.fromkeys(cell for cell, _ in pairs)), kit.IO_CELLS)
@@ -164,13 +156,11 @@ def announce(text):
 
 
 def run(build, cells, corners, stages=STAGES):
-    """Runs the stages in order for every cell at every corner."""
     config.check_names("cell", cells, kit.IO_CELLS)
     return run_pairs(build, [(cell, corner) for corner in corners for cell in cells], stages)
 
 
 def run_pairs(build, pairs, stages=STAGES):
-    """Runs the stages in order, each over every (cell, corner) pair at once, and records how long each took."""
     check_request(pairs, stages)
     corners = list(dict.fromkeys(corner for _, corner in pairs))
     times = {}

@@ -1,4 +1,4 @@
-"""Measure the wire segments of the output drivers from the kit's GDS and write icpadlimits/data/segments.toml."""
+"""Writes icpadlimits/data/segments.toml from the kit GDS."""
 
 import argparse
 import re
@@ -32,8 +32,6 @@ def um(value, dbu):
 
 
 class Geometry:
-    """The flattened pad cell on the layers that the straps use, with nets named by its labels."""
-
     def __init__(self, cell_name, layout, kit_name=kit.KIT):
         # Pad cell and layers
         self.layout = layout
@@ -83,7 +81,6 @@ class Geometry:
         self.l2n, self.diffusion = l2n, diffusion
 
     def net_name(self, polygon):
-        """The label that names the net of a diffusion polygon."""
         inside = db.Region(polygon).sized(-1)
         point = next(inside.each()).bbox().center()
         net = self.l2n.probe_net(self.diffusion, point)
@@ -92,7 +89,6 @@ class Geometry:
         return net.name
 
     def piece(self, layer, box, point):
-        """The part of a layer's metal inside the rows of a box that holds a point, as (bbox, area)."""
         window = db.Region(db.Box(self.cell.bbox().left, box.bottom, self.cell.bbox().right, box.top))
         found = (self.region[layer] & window).interacting(db.Region(db.Box(point, point).enlarged(1)))
         if found.count() != 1:
@@ -101,7 +97,7 @@ class Geometry:
 
 
 def kit_fingers(cell, clamps, kit_name=kit.KIT):
-    """{clamp cell: (instance name, {finger: (drain net, source net), ...}, kind)} from the kit netlist."""
+    """Returns {clamp: (instance, {finger: (drain net, source net)}, kind)}."""
     parts = netlist.subcircuits(netlist.read_kit_netlist(kit.io_netlist(kit_name)))
     pad_ports, pad_lines = parts[cell.lower()]
     found = {}
@@ -128,7 +124,6 @@ def finger_name(gate, row, rows):
 
 
 def clamp_straps(geometry, clamp, bbox, instance, fingers, kind):
-    """The straps of one clamp: each with its diffusion's net, fingers, rows and measured boxes."""
     # Gates by row
     region = geometry.region
     area = db.Region(bbox)
@@ -165,7 +160,6 @@ def clamp_straps(geometry, clamp, bbox, instance, fingers, kind):
 
 
 def cut_row(cuts, what):
-    """A row of cuts along a strap: its count, its positions along y, one cut's size and the row's centre."""
     if cuts.is_empty():
         raise CharacterisationError(f"{what} has no cuts")
     sizes = {(cut.bbox().width(), cut.bbox().height()) for cut in cuts.each()}
@@ -176,7 +170,6 @@ def cut_row(cuts, what):
 
 
 def spread(below, above, what):
-    """The pitch and the count of copies of the metal between two rows of cuts."""
     rows = (below["rows"], above["rows"])
     if min(len(positions) for positions in rows) < 2:
         raise CharacterisationError(f"{what} has fewer than two cuts along it below or above")
@@ -240,7 +233,7 @@ def segment(name, branch, layer, box, area, start, end, dbu):
 
 
 def lateral(name, branch, layer, box, area, below, above, dbu):
-    """The metal of a strap between two rows of cuts, as copies one pitch long."""
+    """We model the metal between two rows of cuts as copies one pitch long."""
     pitch, count = spread(below, above, f"the {layer} strap at {box}")
     return {"name": name, "branch": branch, "layer": layer,
             "width_um": round(area / box.height() * dbu, 4), "length_um": um(pitch, dbu),
@@ -255,12 +248,10 @@ def cut_segment(name, branch, layer, row, dbu):
 
 
 def chain(pieces, nodes):
-    """Pieces joined in series through nodes, the first piece from nodes[0] and the last to nodes[-1]."""
     return [dict(piece, **{"from": start, "to": end}) for piece, start, end in zip(pieces, nodes, nodes[1:])]
 
 
 def rise(strap, stem, base, branch, dbu):
-    """The contacts, Metal1 strap and Via1 of a strap, and for a supply strap its Metal2 strip and Via2."""
     pieces = [cut_segment(f"{stem}_cont", branch, "Cont", strap["cont"], dbu),
               lateral(f"{stem}_m1", branch, "Metal1", strap["metal1"], strap["metal1_area"], strap["cont"], strap["via1"], dbu),
               cut_segment(f"{stem}_via1", branch, "Via1", strap["via1"], dbu)]
@@ -293,7 +284,6 @@ def read_layout(kit_name=kit.KIT):
 
 
 def measure(cell, clamps, layout, kit_name=kit.KIT):
-    """The segments of one pad cell, each a table of the keys of icpadlimits.wire.segments.KEYS."""
     # Straps of both clamps
     geometry = Geometry(cell, layout, kit_name)
     dbu = geometry.dbu

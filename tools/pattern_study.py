@@ -1,4 +1,4 @@
-"""Writes reports/pattern_study.md: direct runs of a square wave against unequal half periods, and above the settling rate."""
+"""Writes reports/pattern_study.md from direct runs of unequal and fast data patterns."""
 
 import argparse
 import json

@@ -1,4 +1,4 @@
-"""Runs the pi-section study and writes reports/pi_sections.md and icpadlimits/data/pi_sections.toml."""
+"""Writes reports/pi_sections.md and icpadlimits/data/pi_sections.toml from the pi-section study."""
 
 import argparse
 import sys
@@ -25,7 +25,6 @@ def ratio(value):
 
 
 def summary(result):
-    """Per model, the smallest count, its worst error and point, and the same for the count below it."""
     table = {}
     for model in MODELS:
         n = result.smallest(model)

@@ -1,4 +1,4 @@
-"""Prints the ngspice CPU seconds of a build by cell, corner and kind of run, from each run folder's usage record."""
+"""Prints a build's ngspice CPU seconds by cell, corner and kind of run."""
 
 import argparse
 import json
@@ -12,7 +12,6 @@ KINDS = ("arc tables", "toggle runs", "max_capacitance search", "table entries",
 
 
 def kind(name):
-    """The kind of a run folder, by the name that its job gives it."""
     if name.startswith("arc_"):
         return "arc tables"
     if name.startswith("toggle_") or name == "at_max_capacitance":
@@ -25,7 +24,6 @@ def kind(name):
 
 
 def collect(build):
-    """{(cell, corner): {kind: CPU seconds}}, and the folders that hold no usage record."""
     found, missing = defaultdict(lambda: dict.fromkeys(KINDS, 0.0)), []
     for record in sorted(Path(build, "runs").glob(f"*/*/*/{runs.RECORD}")):
         folder = record.parent

@@ -1,4 +1,4 @@
-"""Writes the signoff configurations of CI's sample and of the release run from one table of cells and corners."""
+"""Writes the signoff configurations of CI's sample and of the release run."""
 
 import argparse
 import sys
@@ -15,16 +15,11 @@ ALL_CORNERS = ["tt", "ss", "ff", "sf", "fs", "tt_1p5", "ss_1p35", "ff_1p65"]
 FAULTS = [("rms_returns_average", "tests/test_currents.py::test_pulse_train_average_and_rms"),
           ("branches_exchanged", "tests/test_segments.py::test_segment_map_matches_the_gds"),
           ("width_halved", "tests/test_segments.py::test_widths_match_the_polygons")]
-# Faults that a spec row catches: signoff runs that row alone on the patched copy.
+# Faults that a spec row catches
 SPEC_FAULTS = [("spef_resistance_unit", "timed_path_out")]
 
-# CI builds and signs off a fixed sample of the release set, because the whole set takes hours. The
-# sample of the corners issue, the nine pads at tt, two pads at ss and ff and one at the five other
-# corners, took 67 minutes of CI on two cores (reports/runtime.md), over the 45 that CI may take there,
-# so it shrinks to one pad of each kind at tt and the weakest bidirectional pad, which holds every arc
-# and bench, at the seven other corners. signoff judges every cell of a configuration at every corner
-# of it, so each configuration holds only cells that it judges at all of its corners. The release
-# run holds every pad at every corner.
+# CI signs off a fixed sample of the release set, because the whole set takes hours.
+# Each configuration holds only cells that it judges at all of its corners, because signoff judges every cell at every corner.
 CONFIGURATIONS = {
     "icpads": {"about": "CI's sample: one pad of each kind at tt",
                "cells": ["sg13g2_IOPadOut4mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"], "corners": ["tt"],
@@ -36,8 +31,8 @@ CONFIGURATIONS = {
                        "build": "build-release", "faults": True},
 }
 SAMPLE = ("icpads", "icpads_corners")
-# The files of a corner that CI's sample build writes and the release run commits under lib/sample and
-# reports/sample; reports/segments_CORNER.csv, every segment at every load, is bulk and stays uncommitted.
+# Sample files of a corner
+# We leave reports/segments_CORNER.csv out, because it holds every segment at every load.
 SAMPLE_FILES = ("lib/sg13g2_io_pads_{corner}.lib", "reports/limits_{corner}.md", "reports/drive_{corner}.md",
                 "reports/segments_max_capacitance_{corner}.csv")
 SAMPLE_WHOLE = "reports/accuracy.md"
@@ -165,14 +160,12 @@ def cell_blocks(cell, build, corners):
 
 
 def sample_committed(built):
-    """The committed copy of a file of the sample build: lib/X to lib/sample/X, reports/X to reports/sample/X."""
     folder, name = built.split("/", 1)
     return f"{folder}/sample/{name}"
 
 
 def rebuilt_blocks(name, corners, build):
-    """A [[rebuilt]] entry for each file that the sample build writes at the configuration's corners; the
-    first sample configuration names the accuracy report, which covers every corner of the build."""
+    """Only the first sample configuration names the accuracy report, because it covers every corner of the build."""
     files = [pattern.format(corner=corner) for corner in corners for pattern in SAMPLE_FILES]
     files += [SAMPLE_WHOLE] if name == SAMPLE[0] else []
     lines = ["# The release run writes these files of the sample build beside its own (tools/release.py)."]

@@ -1,4 +1,4 @@
-"""Writes reports/solver_options.md: looser ngspice tolerances against the decks' own on a fixed sample of tables and toggle runs."""
+"""Writes reports/solver_options.md by comparing looser ngspice tolerances with the decks' own."""
 
 import argparse
 import re
@@ -25,8 +25,8 @@ TOGGLE_CELLS = ("sg13g2_IOPadOut16mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadIn
 TOGGLE_LOADS = (2.744e-12, 10.5414e-12, 28.9255e-12)
 CORNERS = ("tt", "ss")
 BOUND = 0.005
-# Segment figures below this share of the largest of their kind in a run are reverse or crowbar
-# flows whose relative error says nothing of the limits, so they are left out of the comparison.
+# Leave out figures below this share of the largest of their kind in a run, because they are reverse
+# or crowbar flows whose relative error says nothing of the limits.
 SIGNIFICANT = 0.01
 OPTIONS = re.compile(r"^\.options method=gear reltol=\S+ abstol=\S+ chgtol=\S+", re.M)
 
@@ -65,7 +65,6 @@ def run_one(arguments):
 
 
 def figures_of(kind, found):
-    """{(figure kind, name): value} of one run."""
     values = {}
     if kind == "arc":
         for table in measure.TABLES:
@@ -88,7 +87,6 @@ def figures_of(kind, found):
 
 
 def deviations(strict, loose, label):
-    """{figure kind: (largest relative deviation, where)} over the figures that matter."""
     worst = {}
     for kind in sorted({kind for kind, _ in strict}):
         names = [name for found, name in strict if found == kind]

@@ -1,1 +1,1 @@
-"""signoff's benches: playback, untimed arcs, pad capacitance, timed paths, mapping and the kit median."""
+"""The benches that signoff runs."""

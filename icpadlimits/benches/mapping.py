@@ -1,5 +1,4 @@
-"""The mapping check. Yosys maps a pad ring of every cell of our library with the kit's stdcells of the nearest
-corner, and OpenSTA links it and times a path to each pad and from each bidirectional one."""
+"""Yosys maps a ring of our pad cells and OpenSTA times it."""
 
 import re
 import shutil
@@ -20,7 +19,6 @@ MARK = "mapping path"
 
 
 def library_cells(path):
-    """The names of the library's cells in the file's order."""
     return reference.cell_names(reference.read(path))
 
 
@@ -29,8 +27,6 @@ def instance_name(cell):
 
 
 def ring_paths(cells):
-    """(instance, cell, pin, port, direction) of each path that OpenSTA times: one to each pad port through
-    the pad pin, and one from each bidirectional pad port through p2c."""
     paths = []
     for cell in cells:
         name = instance_name(cell)
@@ -41,8 +37,6 @@ def ring_paths(cells):
 
 
 def ring_verilog(cells):
-    """A module ring with one instance of each cell: a counter clocked from clk_pad drives c2p and c2p_en,
-    the p2c of each bidirectional pad feeds the counter, and each pad pin is a port of the module."""
     if not cells:
         raise CharacterisationError("the library holds no pad cell")
     if len(set(cells)) != len(cells):
@@ -77,13 +71,10 @@ def ring_verilog(cells):
 
 
 def scan(tool, text):
-    """Each line of a tool's output that names a warning or an error, as a problem."""
     return [f"{tool}: {line.strip()}" for line in text.splitlines() if PROBLEM.search(line)]
 
 
 def run_tool(name, arguments, folder):
-    """Runs a tool in the folder, keeps its output in NAME.log and returns it. Raises where the tool is
-    missing or exits non-zero."""
     path = shutil.which(name)
     if not path:
         raise CharacterisationError(f"{name} is not on PATH")
@@ -114,7 +105,6 @@ def sta_script(library, stdcells, cells):
 
 
 def reports(output):
-    """{(direction, port): text} of each report in OpenSTA's output, split at the lines that the script puts."""
     found, key = {}, None
     for line in output.splitlines():
         if line.startswith(MARK + " "):
@@ -127,8 +117,6 @@ def reports(output):
 
 
 def map_library(library, stdcells, folder):
-    """Maps and times the ring of the library's cells in the folder and returns the problems, none where
-    both tools run cleanly, every instance survives and each path is timed."""
     library, stdcells, folder = Path(library).resolve(), Path(stdcells).resolve(), Path(folder)
     cells = library_cells(library)
     if not cells:
@@ -168,7 +156,6 @@ def map_library(library, stdcells, folder):
 
 
 def bench(corners, build, folder):
-    """Maps the library of each corner, in folder itself for one corner and in a folder a corner for more."""
     problems = []
     for corner in corners:
         library = Path(build, "lib", f"sg13g2_io_pads_{corner.name}.lib")
@@ -184,7 +171,7 @@ def main(argv=None):
     found.add_argument("--corners", nargs="+", help="map the library of each of these corners in one run")
     args = found.parse_args(argv)
     names = args.corners or ([args.corner] if args.corner else [])
-    # Under signoff, which runs the bench once a corner, map only that corner's library.
+    # Map only the named corner's library, because signoff runs the bench once a corner.
     if args.corners and args.corner in args.corners:
         names = [args.corner]
     args.corner = " ".join(names) or None

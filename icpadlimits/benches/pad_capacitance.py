@@ -1,4 +1,4 @@
-"""The pad capacitance bench: charge over swing against the small-signal capacitance averaged over the swing."""
+"""Pad capacitance from charge over swing against the small-signal capacitance."""
 
 import math
 import os
@@ -13,7 +13,7 @@ from ..characterise import padcap
 
 
 def capacitance_curve(folder, cell, corner, points):
-    """(bias volts, small-signal capacitance in farad) that the second run printed."""
+    """Returns bias in volts and small-signal capacitance in farad."""
     log, figures = runs.logged_figures(folder, padcap.SECOND_DECK)
     found = sorted(name for name in figures if name.startswith("cap_"))
     expected = [f"cap_{index:04d}" for index in range(points)]
@@ -31,7 +31,7 @@ def average_capacitance(volts, values):
 
 
 def second(build, cell, corner, points=padcap.POINTS, frequency=padcap.FREQUENCY, c2p_high=False):
-    """The small-signal capacitance averaged over the swing, in farad, from a run in build/runs/CELL/CORNER/pad_capacitance_ac."""
+    """Returns the capacitance in farad, averaged over the swing."""
     folder = padcap.run_folder(build, cell, corner, padcap.SECOND_DECK)
     padcap.run_job((padcap.SECOND_DECK, cell, corner, padcap.plain_path(build), "\n".join(kit.model_lines(corner)), folder, c2p_high,
              points, frequency))
@@ -39,14 +39,12 @@ def second(build, cell, corner, points=padcap.POINTS, frequency=padcap.FREQUENCY
 
 
 def error_pct(charge, second_value):
-    """The larger distance of the rising and falling charge over swing from the second simulation, in percent."""
     if not second_value > 0:
         raise CharacterisationError(f"the second simulation's capacitance is not positive ({second_value:.3g} F)")
     return 100 * max(abs(charge["rise"] / second_value - 1), abs(charge["fall"] / second_value - 1))
 
 
 def corner_agrees(corner, environ):
-    """Raises where signoff sets a corner figure that differs from our corner table."""
     for key, ours in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_VDDIO", corner.iovdd), ("SIGNOFF_TEMP", corner.temp)):
         given = environ.get(key, "")
         if given and not math.isclose(float(given), ours, abs_tol=1e-9):
@@ -54,8 +52,6 @@ def corner_agrees(corner, environ):
 
 
 def bench(cell, corner, folder, build="build", netlist_source=None, header=None, points=padcap.POINTS):
-    """Both simulations of one cell side by side, and the lines that signoff reads."""
-
     # Netlist and models
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

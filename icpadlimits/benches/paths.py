@@ -1,4 +1,4 @@
-"""Timed paths through the pads: OpenSTA's arrival with our Liberty and SPEF against ngspice over the whole path."""
+"""OpenSTA's arrival through the pads against ngspice over the whole path."""
 
 import math
 import os
@@ -77,7 +77,6 @@ def _value(kind, value, where):
 
 
 def read_cases(path):
-    """{kind: {key: value}} of the committed path cases, checked as they are read."""
     path = Path(path)
     table = config.read_toml(path)
     unknown = set(table) - set(KINDS)
@@ -121,7 +120,7 @@ def kinds_of(cell):
 
 
 def timed_paths(cases, library):
-    """Every path of the cases through every pad of the library that has the kind's pins, loads in farad."""
+    """Loads are in farad, while the cases give pF."""
     found = []
     for cell in reference.cell_names(library):
         for kind in kinds_of(cell):
@@ -146,7 +145,7 @@ def timed_paths(cases, library):
     return found
 
 
-# The design of a path: ports, its one wired net, constants and edges
+# Path design
 
 @dataclass(frozen=True)
 class Design:
@@ -213,13 +212,12 @@ def sta_script(path, item, libraries, spef_name="path.spef"):
 
 
 def run_sta(folder, script):
-    """OpenSTA's output for a script in folder, kept in sta.log; a tool that fails raises."""
     (Path(folder) / "run.tcl").write_text(script)
     return mapping.run_tool("sta", ["-no_init", "-exit", "run.tcl"], folder)
 
 
 def reported_paths(output, end, edges):
-    """{end edge: {"arrival": s, "slew": s, "pins": {pin: (slew s, arrival s)}}} from the reports of each edge."""
+    """Returns arrivals and slews in seconds, not in OpenSTA's nanoseconds."""
     sections = re.split(r"^== path (\w+) (\w+)\s*$", output, flags=re.M)
     found = {}
     for start_edge, end_edge, body in zip(sections[1::3], sections[2::3], sections[3::3]):
@@ -242,7 +240,7 @@ def reported_paths(output, end, edges):
 
 
 def sdf_iopath(text, instance, related, pin):
-    """(rise, fall) in seconds of an IOPATH in SDF, the last value of each triple, which is the max."""
+    """Returns (rise, fall) in seconds, each the max, which is the last value of its triple."""
     cells = re.split(r"\(CELL\s", text)[1:]
     for cell in cells:
         if re.search(rf"\(INSTANCE\s+{re.escape(instance)}\s*\)", cell):
@@ -263,7 +261,6 @@ def subcircuit_ports(text, cell):
 
 
 def slew_share(library_text, what):
-    """The share of the swing between a library's slew thresholds, the same for both edges."""
     found = {(level, edge): float(value) for level, edge, value in THRESHOLD.findall(library_text)}
     if len(found) != 4 or found[("lower", "rise")] != found[("lower", "fall")] or found[("upper", "rise")] != found[("upper", "fall")]:
         raise CharacterisationError(f"{what} does not state one pair of slew thresholds for both edges")
@@ -271,7 +268,6 @@ def slew_share(library_text, what):
 
 
 def fine_line(net, corner, first, last, tag):
-    """SPICE lines of a net's wires as FINE_SECTIONS pi sections each, from node first to node last."""
     lines, nodes = [], [first] + [f"core_{tag}_{number}" for number in range(1, len(net.wires))] + [last]
     for number, wire in enumerate(net.wires):
         resistance, capacitance = spef.wire_rc(wire, corner)
@@ -286,7 +282,7 @@ def _instance(name, cell, ports, connections):
 
 @dataclass(frozen=True)
 class Waveforms:
-    """What a path's deck needs to know of the libraries: start and end swings and the start's ramp share."""
+    """start_share is the share of the start's swing between its library's slew thresholds."""
     start_swing: float
     end_swing: float
     start_share: float
@@ -307,7 +303,6 @@ def stop_time(path, corner, item, shape):
 
 
 def copy_lines(path, item, corner, shape, stdcell_ports, start_edge, end_edge):
-    """One copy of the path whose end moves in end_edge, its nodes suffixed with the edge's first letter."""
     tag = end_edge[0]
     ramp = item.input_slew * 1e-9 / shape.start_share
     low, high = (0, shape.start_swing) if start_edge == "rise" else (shape.start_swing, 0)
@@ -331,7 +326,7 @@ def copy_lines(path, item, corner, shape, stdcell_ports, start_edge, end_edge):
     lines += fine_line(item.net, corner, f"core_{tag}", driven, tag)
     lines += [_instance(f"pad_{tag}", path.cell, ports, pad), f"Cload_{tag} pad_{tag} 0 {path.load:.6g}"]
     if path.kind == "enable":
-        # Hold the pad at the other rail until just before the edge, as the enable tables were taken.
+        # Hold the pad at the other rail until just before the edge, as in the runs of the enable tables.
         target = 0 if end_edge == "rise" else corner.iovdd
         lines += [f"Vhold_{tag} hold_{tag} 0 PWL(0 1 {START - RELEASE:.9g} 1 {START - RELEASE + QUICK:.9g} 0)",
                   f"Bhold_{tag} pad_{tag} 0 I = v(hold_{tag}) * (v(pad_{tag}) - {target:g}) / {measure.HOLD_OHMS:g}"]
@@ -353,7 +348,6 @@ def deck(path, item, corner, shape, netlist, models, stdcells, stdcell_ports):
 
 
 def simulated(plot, item, shape, stop):
-    """{end edge: {"arrival": s, "slew": s}} of the run, each edge from its own copy of the path."""
     time = plot.time
     if time[-1] < stop * (1 - 1e-6):
         raise CharacterisationError(f"the run stops at {time[-1]:.4g} s, before {stop:.4g} s")
@@ -409,7 +403,6 @@ def rows_of(path, sta, spice):
 
 
 def worst(rows):
-    """The row of the largest arrival error in size, the first of equal ones."""
     if not rows:
         raise CharacterisationError("no timed path to judge")
     return max(rows, key=lambda row: abs(row.error))
@@ -418,7 +411,7 @@ def worst(rows):
 # The SDF check
 
 def table_delays(library, cell, slew_rise, slew_fall, load):
-    """(cell_rise, cell_fall) in seconds of the c2p arc of our library at the given c2p slews and total load."""
+    """Slews and delays are in seconds and the load in farad, not the Liberty's ns and pF."""
     pin = pad_pin(library, cell)
     for timing in pin.get_groups("timing"):
         if str(timing["related_pin"]).strip('"') == "c2p":
@@ -432,7 +425,6 @@ def table_delays(library, cell, slew_rise, slew_fall, load):
 
 
 def sdf_error(library, path, sta, sdf_text):
-    """Largest relative gap between the pad's c2p IOPATH in SDF and our tables at the path's c2p slews and load."""
     total = path.load + float(pad_pin(library, path.cell)["capacitance"]) * 1e-12
     slews = [sta[edge]["pins"]["pad_cell/c2p"][0] for edge in ("rise", "fall")]
     expected = table_delays(library, path.cell, *slews, total)
@@ -456,8 +448,7 @@ def simulate(job):
 
 
 def bench(cases_path, corner, build, folder, netlist_source=None, header=None, spef_text=None):
-    """The bench's printed lines at a corner. spef_text, where given, maps (path, written SPEF) to the
-    SPEF that OpenSTA reads, for tests of the bench itself."""
+    """spef_text, where given, maps (path, written SPEF) to the SPEF that OpenSTA reads, for tests of the bench."""
     if not corner.stdcell_table:
         return [f"* the kit ships no stdcell Liberty at {corner.name}, so no path is timed there"]
     cases = read_cases(cases_path)
@@ -522,7 +513,6 @@ def bench(cases_path, corner, build, folder, netlist_source=None, header=None, s
 
 
 def accuracy_section(outputs, source):
-    """Markdown lines of the timed-path figures of each corner, from the bench's printed lines."""
     lines = ["## Timed paths", "",
              f"Written from {source}. Each figure is the worst arrival error of its kind of path over every pad of the "
              "corner's library, OpenSTA with our Liberty, the kit's stdcell Liberty and our SPEF against ngspice with "
@@ -546,8 +536,7 @@ def accuracy_section(outputs, source):
 def main(argv=None):
     found = bench_command.parser("paths")
     found.add_argument("--paths", required=True, help="the committed path cases")
-    # Take the build's plain netlist, the one that the configuration names, because signoff gives a bench
-    # without a cell an empty netlist.
+    # Take the build's plain netlist, because signoff gives a bench without a cell an empty netlist.
     return bench_command.finish("paths", found.parse_args(argv), lambda args: bench(
         args.paths, kit.corner(args.corner), args.build, args.folder, None, os.environ.get("SIGNOFF_HEADER")))
 

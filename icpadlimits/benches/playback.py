@@ -1,4 +1,4 @@
-"""Playback: direct ngspice runs at loads and rates that the toggle-rate tables never saw."""
+"""Direct ngspice runs at loads and rates that the toggle-rate tables never saw."""
 
 import json
 import math
@@ -14,15 +14,12 @@ ABOVE = 1.05
 
 
 def wired_from(source, corner):
-    """The wired netlist built from the netlist that signoff hands the bench."""
     return wired.wired_text(netlist.read_with_includes(source), corner)
 
 
 def playback_points(result):
-    """(load, {current type: (rate, judged as a limit)}, settling rate) at the geometric midpoint of each interval.
-
-    An interval with a bound at either end is judged only for use above 1, at the lesser of its rate
-    and the settling rate, since the pad does not toggle above that."""
+    """An interval with a bound at either end is judged only for use above 1, at the lesser of its rate
+    and the settling rate, because the pad does not toggle faster than that."""
     table, tables = result["table"], result["tables"]
     points = []
     for k, (low, high) in enumerate(zip(table, table[1:])):
@@ -58,12 +55,9 @@ def run_job(job):
 
 
 def transition_lines(build, cell, corner):
-    """The written max_transition of the pad against the written transition tables at max_capacitance.
-
-    max_transition comes from a toggle run at max_capacitance on the wired netlist, the tables from the
-    c2p-to-pad runs on the plain netlist, so the two are separate simulations of one figure. The toggle
-    input ramp is straight, so its 10% to 90% slew is 0.8 of the ramp.
-    """
+    """max_transition comes from a toggle run on the wired netlist and the tables from runs on the plain
+    netlist, so the two are separate simulations of one figure. The toggle input ramp is straight, so its
+    10% to 90% slew is 0.8 of the ramp."""
     group = reference.cell_group(reference.read(Path(build, "lib", f"sg13g2_io_pads_{corner.name}.lib")), cell)
     pad = group.get_group("pin", "pad")
     written, load = float(pad["max_transition"]), float(pad["max_capacitance"])

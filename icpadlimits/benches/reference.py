@@ -1,4 +1,4 @@
-"""The kit median: our delay and slew tables against the kit's sg13g2_io tables of the same corner."""
+"""Our delay and slew tables against the kit's sg13g2_io tables of the same corner."""
 
 import argparse
 import os
@@ -29,12 +29,11 @@ def read(path):
 
 
 def cell_names(library):
-    """The names of a library's cells in the file's order."""
     return [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
 
 
 def cell_group(library, cell):
-    """Looks the cell up by name, because liberty-parser asserts where the cell is missing."""
+    """We search the cells ourselves, because liberty-parser asserts where the cell is missing."""
     found = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
     if len(found) != 1:
         raise CharacterisationError(f"the library has no cell {cell}" if not found else f"the library has {cell} twice")
@@ -42,7 +41,6 @@ def cell_group(library, cell):
 
 
 def arcs(library, cell):
-    """{(related pin, pin, table, timing type): (slews, loads, values)} of a cell's compared arcs."""
     group = cell_group(library, cell)
     found = {}
     for pin in group.get_groups("pin"):
@@ -60,7 +58,6 @@ def arcs(library, cell):
 
 
 def compare(ours, theirs, cells):
-    """One row a compared entry, (cell, table, slew, load, ours, kit, relative error, arc)."""
     rows = []
     for cell in cells:
         mine, kits = arcs(ours, cell), arcs(theirs, cell)
@@ -94,7 +91,6 @@ def kit_library(corner, kit_name=kit.KIT):
 
 
 def summary(rows):
-    """Median per cell and arc, for delay and transition tables apart, in percent."""
     lines = ["| Cell | Arc | Delay (%) | Transition (%) | Entries |", "|---|---|---:|---:|---:|"]
     for cell, arc in sorted({(row[0], row[7]) for row in rows}):
         mine = [row for row in rows if row[0] == cell and row[7] == arc]
@@ -105,7 +101,6 @@ def summary(rows):
 
 
 def accuracy_report(libraries):
-    """The text of reports/accuracy.md from {corner: our Liberty's path}: the kit median of each corner that the kit ships tables for."""
     # Title and preamble
     lines = ["# Accuracy against the kit", "",
              "Written by icpadlimits.benches.reference from the Liberty of this build and the kit's sg13g2_io Liberty of the same "
@@ -138,7 +133,7 @@ def main(argv=None):
             raise CharacterisationError("give --corner, or run under signoff")
         corner = kit.corner(args.corner)
         if corner.name not in MEDIAN_CORNERS and not corner.kit_table:
-            # The spec row names the corners of the kit's tables, so nothing is judged here.
+            # Judge nothing here, because the spec row names only the corners of the kit's tables.
             print(f"* the kit ships no sg13g2_io tables at {corner.name}; no kit median is taken there")
             return 0
         theirs = read(kit_library(corner, args.kit))

@@ -16,7 +16,6 @@ ARCS = {"three_state_disable": "disable", "pad_to_p2c": "pad_p2c"}
 
 
 def table_points(slews, loads):
-    """Midpoints of the first and last interval of each index and of the middle one of both, then one grid point."""
     def middle(index, k):
         return (index[k] + index[k + 1]) / 2
     last_slew, last_load = len(slews) - 2, len(loads) - 2
@@ -25,7 +24,7 @@ def table_points(slews, loads):
 
 
 def written_arcs(library, cell):
-    """{arc: (slews ns, loads pF, {table: values ns}, pin capacitance pF)} of the arcs that we run ourselves."""
+    """Slews and table values are in ns, loads and the pin capacitance in pF."""
     group = reference.cell_group(library, cell)
     pad = group.get_group("pin", "pad")
     shift = float(pad["capacitance"])

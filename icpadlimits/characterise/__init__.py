@@ -1,1 +1,1 @@
-"""The stages: toggle runs, arc tables, pins, pad capacitance, figures and the max_capacitance search."""
+"""Characterisation stages."""

@@ -1,4 +1,4 @@
-"""The measure stage: the figures of one cell at one corner, from the runs of its present inputs."""
+"""Measure stage of one cell at one corner."""
 
 import json
 from pathlib import Path
@@ -12,12 +12,11 @@ def path(build, cell, corner):
 
 
 def pad_figures(build, cell, corner):
-    """The pad pin's driver-off capacitance of each edge in farad, None for an output pad."""
+    """Driver-off capacitance of each edge in farad."""
     return padcap.measure(build, cell, corner) if measure.three_state(cell) else None
 
 
 def pad_capacitance(build, cell, corner):
-    """The mean of the pad pin's two edges; 0 for an output pad."""
     return padcap.mean_capacitance(pad_figures(build, cell, corner))
 
 

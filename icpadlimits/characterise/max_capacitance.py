@@ -1,4 +1,4 @@
-"""The limits stage: max_capacitance by direct runs, max_transition, and the entries of the toggle-rate tables."""
+"""Limits stage of max_capacitance, max_transition and the toggle-rate tables."""
 
 import json
 import math
@@ -22,7 +22,6 @@ def read(build, cell, corner):
 
 
 def search(build, cell, corner):
-    """The table over the index, max_capacitance by secant steps with direct runs, and max_transition."""
     found = figures.read(build, cell, corner)
     cell_segs = segments.cell_segments(cell)
     rows = limits.table(found, cell_segs, corner)
@@ -58,7 +57,7 @@ def search(build, cell, corner):
             k += 1
         if k < len(rows) or rows[-1]["load"] >= ceiling * (1 - 1e-9):
             break
-        # Direct runs pass beyond the toggle runs, so the index takes its next job of loads.
+        # Run the next job of index loads, since direct runs still pass beyond the toggle runs.
         done = len(toggle.current_chunks(build, cell, corner))
         toggle.simulate(toggle.chunk_jobs(build, cell, corner, [done])[0])
         found = figures.measure_cell(build, cell, corner)
@@ -103,7 +102,6 @@ def search_job(arguments):
 
 
 def extension_jobs(build, cell, corner):
-    """The timing tables of the pad arcs at the loads above the kit's index, up to max_capacitance."""
     found, result = figures.read(build, cell, corner), read(build, cell, corner)
     shift = padcap.mean_capacitance(found["pad_capacitance"])
     loads = measure.extension_loads(cell, result["max_capacitance"] + shift)
@@ -111,14 +109,12 @@ def extension_jobs(build, cell, corner):
 
 
 def entry_jobs(build, cell, corner):
-    """(build, cell, corner, table index, current type) of every table entry that needs direct runs."""
     result = read(build, cell, corner)
     return [(build, cell, corner, k, current_type) for k, entry in enumerate(result["table"])
             for current_type in limits.current_types(corner.temp) if limits.entry_source(entry, current_type) == "direct runs"]
 
 
 def search_entry(arguments):
-    """The toggle rate of one table entry from direct square-wave runs at its load, by secant steps."""
     build, cell, corner, k, current_type = arguments
     entry = read(build, cell, corner)["table"][k]
     cell_segs, spec = segments.cell_segments(cell), limits.specification()
@@ -137,8 +133,6 @@ def search_entry(arguments):
 
 
 def written_tables(result, searched, corner):
-    """The toggle rate of each current type that holds at the corner at each table load, with its binding
-    segment and source."""
     found = {(item["index"], item["current_type"]): item for item in searched}
     tables = {}
     for current_type in limits.current_types(corner.temp):
@@ -164,7 +158,6 @@ def label(job):
 
 
 def second_job(job):
-    """A timing extension table or a table entry's search, which the pool runs side by side."""
     if isinstance(job, measure.ArcTable):
         measure.simulate(job)
         return measure.measure_job(job)
@@ -172,8 +165,7 @@ def second_job(job):
 
 
 def find_all(build, pairs):
-    """max_capacitance of each (cell, corner) pair, then the timing tables above the kit's index and every
-    table entry that needs direct runs, side by side, the timing tables first since they take longest."""
+    """The timing extension tables go first since they take longest."""
     runs.pool_map(search_job, [(build, cell, corner) for cell, corner in pairs], label)
     jobs = [job for cell, corner in pairs for job in extension_jobs(build, cell, corner)]
     jobs += sorted((job for cell, corner in pairs for job in entry_jobs(build, cell, corner)), key=lambda job: -job[3])
@@ -183,7 +175,7 @@ def find_all(build, pairs):
         extension = {job.arc: table for job, table in zip(jobs, done)
                      if isinstance(job, measure.ArcTable) and (job.cell, job.corner) == (cell, corner)}
         if extension and measure.three_state(cell):
-            # The disable run holds the pad with a source, so its table at the index serves every load.
+            # Reuse the disable table at every load, since its run holds the pad with a source.
             disable = figures.read(build, cell, corner)["timing"]["disable"]
             extension["disable"] = measure.load_independent(disable, extension["c2p_pad"]["loads"])
         result["timing_extension"] = extension

@@ -1,4 +1,4 @@
-"""Delay and transition tables of a pad's arcs, one ngspice run a table, one transient a point."""
+"""Delay and transition tables of a pad's arcs."""
 
 import json
 from dataclasses import dataclass, asdict
@@ -32,12 +32,11 @@ ARCS = {
 
 
 def max_step(stop):
-    """The longer of 100 ps and 1/400 of the run. The edges set their own steps below it."""
+    """A loose cap is enough, since ngspice places its own breakpoints at the source edges."""
     return max(MAX_STEP, stop / 400)
 
 
 def ramp_time(slew):
-    """The whole ramp of a straight input edge whose 10% to 90% time is slew."""
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
@@ -59,8 +58,8 @@ class ArcTable:
 
 
 def points(job):
-    """The (slew, load) points that the deck runs. The disable deck holds the pad with a source and has
-    no load, so one run a slew serves every load of the index."""
+    """The disable deck holds the pad with a source and has no load, so one run a slew serves every
+    load of the index."""
     if job.arc == "disable":
         return [(slew, job.loads[0]) for slew in job.slews]
     return [(slew, load) for slew in job.slews for load in job.loads]
@@ -71,8 +70,7 @@ def pwl(*corners):
 
 
 def timeline(job, corner, slew, load):
-    """(stop, {name: time}) of one point, the event times of the deck's sources and the measurement.
-    An enable point runs two transients, one an edge, each over (0, stop)."""
+    """An enable point runs two transients, one for each edge, each over (0, stop)."""
     ramp, external = ramp_time(slew), load - job.shift
     if job.arc == "pad_p2c":
         hold = 5e-9 + ramp
@@ -88,17 +86,14 @@ def timeline(job, corner, slew, load):
 
 
 def trimmed(after, node, rail, swing):
-    """Lines that stop the next transient once node has come within TRIM of the rail it moves to after
-    the time after. The figures end at 10% of the swing from that rail, so nothing after is read.
-
-    ngspice sets a breakpoint at the time of the condition, so after must not fall on a source's corner:
-    a breakpoint that coincides with one stops the run with "timestep too small"."""
+    """The figures end at 10% of the swing from the rail, so the trimmed tail is never read. The time
+    after must not fall on a source corner, because ngspice sets a breakpoint at the condition and one
+    that coincides with a corner stops the run with "timestep too small"."""
     level = rail - TRIM * swing if rail > 0 else TRIM * swing
     return ["delete all", f"stop when time > {after:.9g} when v({node}) {'>' if rail > 0 else '<'} {level:.6g}"]
 
 
 def steps(job, corner, slew, load):
-    """The alter and tran lines of one point."""
     stop, at = timeline(job, corner, slew, load)
     ramp, vdd, iovdd = ramp_time(slew), corner.vdd, corner.iovdd
     step = max_step(stop)
@@ -116,8 +111,7 @@ def steps(job, corner, slew, load):
         return lines + trimmed(at["second"] + ramp / 2, "p2c", 0, vdd) + transient
     quick = 0.1e-9
     if job.arc == "enable":
-        # The pad falls from iovdd in the first transient and rises from ground in the second, each held at its
-        # start through the hold resistance from its operating point until just before c2p_en rises.
+        # Falling pad, then rising pad
         enable = "alter @vc2p_en[pwl] = " + pwl((0, 0), (at["first"], 0), (at["first"] + ramp, vdd), (stop, vdd))
         hold = "alter @vhold_on[pwl] = " + pwl((0, 1), (at["release"], 1), (at["release"] + quick, 0), (stop, 0))
         for level, start, rail in ((0, iovdd, 0), (vdd, 0, iovdd)):
@@ -156,13 +150,11 @@ def simulate(job):
 
 
 def measure_job(job):
-    """The tables of a job's run, which must be complete and of the job's present inputs."""
     runs.require_current(job.folder, deck(job), job_files(job))
     return measure(job.folder)
 
 
 def edge_figures(time, source, out, source_swing, out_swing, start, rising, out_rising=None):
-    """Delay from the input's 50% to the output's 50%, and the output's 10% to 90% transition."""
     out_rising = rising if out_rising is None else out_rising
     moment = crossing(time, source, DELAY_LEVEL * source_swing, start, rising)
     out_at = crossing(time, out, DELAY_LEVEL * out_swing, start, out_rising)
@@ -170,13 +162,13 @@ def edge_figures(time, source, out, source_swing, out_swing, start, rising, out_
     last = crossing(time, out, (SLEW_HIGH if out_rising else SLEW_LOW) * out_swing, start, out_rising)
     if out_at < start:
         raise CharacterisationError(f"the output crosses 50% before its input moves at {start:.4g} s")
-    # A slow input edge can cross an input stage's threshold before its own 50%, so a delay may be negative.
+    # Allow a negative delay, since a slow input edge can cross an input stage's threshold before its own 50%.
     return out_at - moment, last - first
 
 
 def disable_figures(time, enable, current, vdd, start):
-    """c2p_en's 50% to the driver's current falling to 10% of its value before the edge, and the
-    current's fall from 90% to 10% of that value."""
+    """Delay runs from c2p_en's 50% to the driver current falling to 10% of its value before the
+    edge. The transition is that current's fall from 90% to 10%."""
     held = abs(float(np.interp(start, time, current)))
     if held <= 0:
         raise CharacterisationError(f"the driver carries no current before the disable edge at {start:.4g} s")
@@ -192,13 +184,12 @@ def plots_per_point(job):
 
 
 def check_end(job, plot, stop, slew, level_time):
-    """A transient must run to its stop, or to the trim after its last edge, which only a crossing reached."""
+    """A run may stop before its stop time only through the trim after its last edge."""
     if plot.time[-1] < stop * (1 - 1e-6) and (job.arc == "disable" or plot.time[-1] <= level_time):
         raise CharacterisationError(f"{job.folder}: the run at slew {slew:.3g} s stops early, at {plot.time[-1]:.4g} s")
 
 
 def point_figures(job, corner, plots, slew, load):
-    """cell_rise, rise_transition, cell_fall and fall_transition of one point, None where not written."""
     stop, at = timeline(job, corner, slew, load)
     for plot in plots:
         check_end(job, plot, stop, slew, at.get("second", at["first"]))
@@ -237,7 +228,6 @@ def point_figures(job, corner, plots, slew, load):
 
 
 def measure(folder):
-    """The tables of one arc, in seconds, with the arc's pins and kind."""
     folder = Path(folder)
     if not (folder / runs.RECORD).is_file():
         raise CharacterisationError(f"{folder} holds no complete arc table run")
@@ -266,7 +256,6 @@ def measure(folder):
 
 
 def timing_index(cell):
-    """(slews, loads) in seconds and farad: the kit's index of the cell."""
     spec = limits.specification()
     if cell not in spec["timing_index"]:
         raise CharacterisationError(f"the specification gives no timing index for {cell}")
@@ -275,7 +264,6 @@ def timing_index(cell):
 
 
 def extension_loads(cell, max_capacitance):
-    """Loads above the kit's index, at the specification's ratio, up to the first at or above max_capacitance."""
     spec = limits.specification()
     loads, ceiling = [timing_index(cell)[1][-1]], spec["load_ceiling_pf"] * 1e-12
     while loads[-1] < max_capacitance * (1 - 1e-9):
@@ -284,7 +272,6 @@ def extension_loads(cell, max_capacitance):
 
 
 def cell_arcs(cell):
-    """The arcs that a cell's Liberty carries, by the pins it has."""
     ports = kit.ports(cell)
     return ("c2p_pad",) + (("enable", "disable") if "c2p_en" in ports else ()) + (("pad_p2c",) if "p2c" in ports else ())
 
@@ -294,8 +281,7 @@ def three_state(cell):
 
 
 def arc_jobs(build, cell, corner, shift, loads=None, suffix=""):
-    """One table a job. Pad loads are the written index less the pad pin's own capacitance. With loads,
-    only the pad arcs that depend on the load, at those loads."""
+    """Pad loads are the written index less the pad pin's own capacitance."""
     plain = str(netlist.plain_path(build).resolve())
     jobs = []
     for arc in cell_arcs(cell):
@@ -312,7 +298,6 @@ def arc_jobs(build, cell, corner, shift, loads=None, suffix=""):
 
 
 def load_independent(table, loads):
-    """A disable table, whose run holds the pad with a source, over other loads: each row's one value."""
     if table["arc"] != "disable":
         raise CharacterisationError(f"the {table['arc']} table depends on its load")
     widened = dict(table, loads=list(loads))

@@ -28,7 +28,6 @@ def run_folder(build, cell, corner, deck_name=DECK):
 
 
 def pad_ports(netlist_text, cell):
-    """Ports in the netlist's order. Raises unless the cell is a three-state pad whose every port we hold."""
     parts = netlist.subcircuits(netlist_text)
     if cell.lower() not in parts:
         raise CharacterisationError(f"the netlist has no .subckt {cell}")
@@ -49,7 +48,7 @@ def bias_points(iovdd, points):
 
 
 def point_lines(volts, frequency):
-    """One AC point a bias, printed as cap_K. Each point's plots are destroyed so that the run stays linear in time."""
+    """Destroys each point's plots so that the run time stays linear in the number of points."""
     lines = []
     for index, volt in enumerate(volts):
         lines += [f"alter vpad dc = {volt:.9g}",
@@ -69,7 +68,6 @@ def deck(deck_name, cell, corner, netlist_path, models, ports, c2p_high=False, *
 
 
 def job_deck(job):
-    """The deck of a job (kind, cell, corner, netlist path, models, folder, c2p_high, points, frequency)."""
     kind, cell, corner, netlist_path, models, folder, c2p_high, points, frequency = job
     ports = pad_ports(netlist.read_with_includes(netlist_path), cell)
     if kind == DECK:
@@ -84,7 +82,6 @@ def run_job(job):
 
 
 def charge_figures(folder, cell, corner):
-    """Charge over swing of each edge, in farad."""
     figures = runs.logged_figures(folder, DECK, ("charge_rise", "charge_fall"))[1]
     return runs.charge_over_swing(figures, corner.iovdd, f"{cell} at {corner.name}: pad")
 
@@ -95,17 +92,14 @@ def charge_job(build, cell, corner, c2p_high=False):
 
 
 def simulate(build, cell, corner, c2p_high=False):
-    """Charge over swing on the plain netlist, in build/runs/CELL/CORNER/pad_capacitance."""
     return run_job(charge_job(build, cell, corner, c2p_high))
 
 
 def measure(build, cell, corner, c2p_high=False):
-    """{"rise": F, "fall": F} of the run that simulate wrote, which must be of the present inputs."""
     job = charge_job(build, cell, corner, c2p_high)
     runs.require_current(job[5], job_deck(job))
     return charge_figures(job[5], cell, corner)
 
 
 def mean_capacitance(found):
-    """The mean of a pad pin's rise and fall capacitance, 0 where the pad has none written."""
     return 0.0 if not found else (found["rise"] + found["fall"]) / 2

@@ -19,7 +19,6 @@ def folder(build, cell, corner, name):
 
 
 def plain_deck(deck_name, build, cell, corner, fixture=None, **values):
-    """A deck of decks/DECK_NAME.sp on the plain netlist."""
     template = Template(resources.files("icpadlimits").joinpath(f"spice/decks/{deck_name}.sp").read_text())
     return template.substitute(cell=cell, ports=" ".join(kit.ports(cell)),
                                fixture=kit.fixture(cell, corner) if fixture is None else fixture,
@@ -29,7 +28,6 @@ def plain_deck(deck_name, build, cell, corner, fixture=None, **values):
 
 
 def capacitance_deck(build, cell, corner, pin):
-    """An input pin ramped through a source, rising then falling; c2p is held low while c2p_en moves."""
     if pin not in kit.ports(cell) or pin not in INPUT_PINS:
         raise CharacterisationError(f"{cell} has no input pin {pin}")
     held = [line for line in kit.fixture(cell, corner).split("\n") if line and not line.startswith(f"V{pin} ")]
@@ -38,7 +36,7 @@ def capacitance_deck(build, cell, corner, pin):
 
 
 def drive_deck(build, cell, corner):
-    """DC current of the pad held 0.4 V from the rail that it is driven to, low and high."""
+    """Holds the pad 0.4 V from the rail it is driven to, then at the other rail."""
     return plain_deck("drive", build, cell, corner, pad_high=f"{corner.iovdd - 0.4:.6g}")
 
 
@@ -55,13 +53,11 @@ def simulate_drive(build, cell, corner):
 
 
 def current_figures(run_folder, deck, what, names):
-    """The named figures that a run of the present deck printed; a stale, missing or short run raises."""
     runs.require_current(run_folder, deck)
     return runs.logged_figures(run_folder, what, names)[1]
 
 
 def measure_drive(build, cell, corner):
-    """The pad's sink and source current held 0.4 V from the rail that it is driven to, and held at the other rail."""
     names = ("drive_low_sink", "drive_high_source", "drive_low_short", "drive_high_short")
     figures = current_figures(folder(build, cell, corner, "drive"), drive_deck(build, cell, corner), "drive", names)
     if any(figures[name] <= 0 for name in names):
@@ -73,7 +69,6 @@ def measure_drive(build, cell, corner):
 
 
 def measure_capacitance(build, cell, corner, pin="c2p"):
-    """Charge over swing of an input pin for each edge, in farad."""
     figures = current_figures(folder(build, cell, corner, run_name(pin)), capacitance_deck(build, cell, corner, pin),
                               run_name(pin), ("charge_rise", "charge_fall"))
     return runs.charge_over_swing(figures, corner.vdd, f"{cell} at {corner.name}: {pin}")

@@ -1,4 +1,4 @@
-"""Toggle runs: a square wave on c2p into a load on the pad, the current of every segment recorded."""
+"""Toggle runs of a square wave on c2p into a load on the pad."""
 
 import json
 import re
@@ -25,7 +25,7 @@ DIRECT_STEP_SCALE = 4
 
 
 def max_step(half):
-    """The longer of 20 ps and 1/400 of half a period; inside it the edges set their own steps."""
+    """A loose cap is enough, since ngspice places its own breakpoints at the source edges."""
     return max(MAX_STEP, half / 400)
 
 
@@ -37,7 +37,6 @@ def rating_ma(cell):
 
 
 def half_period(cell, load, iovdd):
-    """Long enough for every edge to settle: 10 ns plus four times the load's charge over the rated current."""
     return 10e-9 + 4 * load * iovdd / (rating_ma(cell) * 1e-3)
 
 
@@ -105,7 +104,6 @@ def chunk_count():
 
 
 def chunk_jobs(build, cell, corner, chunks):
-    """Toggle runs of the rate index, a few loads a job; chunks picks which jobs of the index."""
     keys = segments.segment_keys(segments.cell_segments(cell))
     loads = rate_index_loads()
     return [ToggleRun(cell, corner, tuple(loads[k * LOADS_PER_JOB:(k + 1) * LOADS_PER_JOB]),
@@ -114,7 +112,6 @@ def chunk_jobs(build, cell, corner, chunks):
 
 
 def current_chunks(build, cell, corner):
-    """The toggle runs of the index that the build holds for the present inputs, up to the first that it does not."""
     found = []
     for job in chunk_jobs(build, cell, corner, range(chunk_count())):
         if not is_current(job):
@@ -131,7 +128,6 @@ def measured_loads(build, cell, corner):
 
 
 def needs_more_loads(build, cell, corner):
-    """Whether the toggle runs so far stop short of a load that fails the rated toggle rate, below the ceiling."""
     rows = measured_loads(build, cell, corner)
     done = {row["load"] for row in rows}
     if all(load in done for load in rate_index_loads()):
@@ -141,7 +137,7 @@ def needs_more_loads(build, cell, corner):
 
 
 def direct_run(build, cell, corner, load, toggle_rate, tag, periods=DIRECT_PERIODS, duty=0.5):
-    """A run at one load and toggle rate, measured over its last period; duty is the high share of a period."""
+    """A toggle is one transition, so half a period is 1 / toggle_rate. duty is the high share of a period."""
     half = 1 / toggle_rate
     job = ToggleRun(cell, corner, (load,), str(wired.wired_path(build, corner).resolve()),
                     str(Path(build, "runs", cell, corner.name, f"direct_{tag}")),
@@ -152,12 +148,9 @@ def direct_run(build, cell, corner, load, toggle_rate, tag, periods=DIRECT_PERIO
 
 
 def senses(segments):
-    """The sign of each segment's forward current in its from-to frame, from where its path ends.
-
-    segments are (name, branch, start, end) in series order from device to port. A path that ends at
-    the pad carries forward current from start to end on a pull-up or output segment; one that ends at
-    a supply rail carries it from start to end only on a pull-down segment.
-    """
+    """The sign is +1 where forward current runs from start to end. A path that ends at the pad carries
+    it that way on a pull-up or output segment, and one that ends at a supply rail only on a pull-down
+    segment."""
     following = {}
     for name, _, start, end in segments:
         if start in following:
@@ -180,7 +173,6 @@ def senses(segments):
 
 
 def measure(folder):
-    """Figures of each load of a toggle run folder."""
     folder = Path(folder)
     if not (folder / runs.RECORD).is_file():
         raise CharacterisationError(f"{folder} holds no complete toggle run")
@@ -196,8 +188,8 @@ def measure(folder):
 
 
 def measure_plot(plot, load, half, corner, segments, periods):
-    """Figures of the last period of a run. A run of one period starts from the operating point with the pad
-    low, which stands for a pad that settled in the half period before."""
+    """A run of one period starts from the operating point with the pad low, which stands for a pad
+    that settled in the half period before."""
     time, pad = plot.time, plot["v(pad)"]
     period = 2 * half
     rise_start = DELAY + (periods - 1) * period
@@ -226,9 +218,7 @@ def measure_plot(plot, load, half, corner, segments, periods):
 
 
 def measure_steady(plot, load, half, corner, segments, periods, duty=0.5):
-    """Average, RMS, peak and reverse share of each segment over the last period of a run at a given
-    rate, and the pad's settling. The pad's settle time is None where it does not come within 10% of
-    its rail before the next edge."""
+    """A settle time is None where the pad does not come within 10% of its rail before the next edge."""
     time, pad = plot.time, plot["v(pad)"]
     period = 2 * half
     start = DELAY + (periods - 1) * period

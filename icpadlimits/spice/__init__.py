@@ -1,1 +1,1 @@
-"""Kit and corner access, netlists, run folders and the pool, raw files and deck templates."""
+"""Kit access, netlists, ngspice runs and raw files."""

@@ -1,4 +1,4 @@
-"""The command line shared by our signoff benches: the corner, build and run folder that signoff names."""
+"""Command line shared by the signoff benches."""
 
 import argparse
 import os
@@ -17,7 +17,6 @@ def parser(name):
 
 
 def finish(name, args, run):
-    """Prints the lines of run(args). Exits 2 without a corner or folder, and 1 where the check cannot run."""
     if not args.corner or not args.folder:
         print(f"{name}: give --corner and --folder, or run under signoff", file=sys.stderr)
         return 2
@@ -31,15 +30,13 @@ def finish(name, args, run):
 
 
 def main(name, run, argv=None):
-    """Parses a cell bench's arguments, runs run(cell, corner, build, folder, netlist, header) and prints
-    its lines. signoff's corner, run folder, netlist and model header come from its environment."""
     found = parser(name)
     found.add_argument("--cell", required=True)
 
     def cell_run(args):
         left = config.left_out(kit.IO_CELLS, kit.corners()).get((args.cell, args.corner))
         if left:
-            # The spec rows of the cell leave this corner out with the reason, so nothing is judged here.
+            # Cell left out at this corner
             return [f"* {args.cell} is left out of the {args.corner} library: it misses {left['gate']} by {left['error_pct']:.2f}%"]
         return run(args.cell, kit.corner(args.corner), args.build, args.folder, os.environ.get("SIGNOFF_NETLIST"),
                    os.environ.get("SIGNOFF_HEADER"))

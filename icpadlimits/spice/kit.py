@@ -1,4 +1,4 @@
-"""Where the kit's files lie, the corner table, and the model lines of a corner."""
+"""Kit file paths, corners and model lines."""
 
 import os
 from dataclasses import dataclass
@@ -77,7 +77,6 @@ def corners_path():
 
 
 def corners(path=None):
-    """Every corner of the corner table, checked as it is read."""
     path = Path(path) if path is not None else corners_path()
     return {name: Corner(name=name, **values) for name, values in config.check_corners(config.read_toml(path), path).items()}
 
@@ -90,8 +89,6 @@ def corner(name):
 
 
 def nearest_stdcell_table(corner):
-    """The kit's stdcell Liberty of the corner, or where it ships none, that of the corner with the same
-    supply and temperature and typical devices."""
     if corner.stdcell_table:
         return corner.stdcell_table
     for other in corners().values():
@@ -101,7 +98,7 @@ def nearest_stdcell_table(corner):
 
 
 def model_lines(corner, kit=KIT):
-    """The .lib lines of a corner, in the same sections that signoff loads for this kit."""
+    """Keep the sections that signoff loads for this kit, so that both simulate the same models."""
     folder = models_folder(kit)
     diode = corner.process if corner.process in ("ss", "ff") else "tt"
     sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
@@ -119,7 +116,7 @@ P2C_LOAD = 20e-15
 
 
 def ports(cell):
-    """The cell's ports in the kit netlist's order."""
+    """Keep the order of the kit netlist's .subckt line, since decks connect the cell by position."""
     if cell.startswith("sg13g2_IOPadInOut"):
         return ("vss", "vdd", "iovss", "iovdd", "p2c", "c2p", "c2p_en", "pad")
     if cell.startswith("sg13g2_IOPadTriOut"):
@@ -130,7 +127,7 @@ def ports(cell):
 
 
 def fixture(cell, corner, enable=True):
-    """SPICE lines that hold a cell's other pins: c2p_en at a level, and p2c loaded as a core input would load it."""
+    """P2C_LOAD stands for the core input that p2c drives."""
     lines = []
     if "c2p_en" in ports(cell):
         lines.append(f"Vc2p_en c2p_en 0 {corner.vdd if enable else 0}")

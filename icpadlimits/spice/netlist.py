@@ -1,4 +1,4 @@
-"""The netlist stage: the kit's sg13g2_io netlist with the antenna-diode workaround, and its wired copy."""
+"""The kit's sg13g2_io netlist with the diode and substrate workarounds."""
 
 import re
 from pathlib import Path
@@ -14,7 +14,7 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends\b[^\n]*$", re.I | r
 
 
 def subcircuits(text):
-    """{name: (ports, body lines)} of a SPICE netlist, names in lower case."""
+    """Returns {name: (ports, body lines)} with the names in lower case."""
     text = re.sub(r"\n\+", " ", text)
     found = {match[1].lower(): (match[2].split(), [line for line in match[3].splitlines() if line.strip()])
              for match in SUBCKT.finditer(text)}
@@ -22,7 +22,6 @@ def subcircuits(text):
 
 
 def read_kit_netlist(path):
-    """The kit's netlist text, checked to hold every output and bidirectional pad."""
     path = Path(path)
     if not path.is_file():
         raise CharacterisationError(f"the kit netlist {path} is missing")
@@ -37,13 +36,11 @@ def read_kit_netlist(path):
 
 
 def diode_workaround(diode_text):
-    """Copies of dantenna and dpantenna and their model cards without tt, renamed with the suffix _icpad.
+    """Copy the antenna diodes without tt, because ngspice 45 stops with "timestep too small" when a card
+    with both tt and nbv is forward biased by a few millivolts, as every clamp gate is on the falling edge.
 
-    With both tt and nbv in the card, ngspice 45 stops with "timestep too small" as soon as a gate
-    antenna diode is forward biased by a few millivolts, which every clamp's gate does on the falling
-    edge. Removing tt alone cures the stall and keeps nbv, whose soft breakdown knee sets the diodes'
-    reverse leakage, so the DC currents stay the kit's. Without tt a forward-biased antenna diode
-    stores no charge, and these diodes are forward biased only by millivolts for a moment.
+    We keep nbv, which sets the reverse leakage, so the DC currents stay the kit's. The charge that tt
+    would store is negligible at a few millivolts of forward bias.
     """
     lines = []
     for model in DIODE_MODELS:
@@ -72,19 +69,15 @@ SUBSTRATE = "sub!"
 
 
 def tie_substrate(text):
-    """The body terminal of the kit's rppd resistors, the node sub!, tied to ground.
+    """Tie the rppd body node sub! to node 0, because the kit has no .global line for it and each body
+    then floats, which can stop the operating point with "singular matrix".
 
-    The kit names the substrate sub! inside each subcircuit without a .global line, so every rppd body
-    floats on its own node. At tt_1p5 the first operating point of sg13g2_IOPadInOut4mA's c2p table
-    then failed through gmin and source stepping, with "singular matrix" at the secondary protection's
-    sub!. The substrate lies at iovss and vss, which every deck holds at 0 V, so we tie it to node 0.
+    The substrate lies at iovss and vss, which every deck holds at 0 V.
     """
     return re.sub(rf"(?<=\s){re.escape(SUBSTRATE)}(?=\s)", "0", text)
 
 
 def plain_netlist(kit_name=kit.KIT):
-    """The kit's netlist with its antenna diodes renamed to the copies without tt, the copies
-    prepended, and its resistor bodies tied to ground."""
     source = kit.io_netlist(kit_name)
     text = read_kit_netlist(source)
     header = (f"* sg13g2_io pads for icpadlimits, written by icpadlimits.spice.netlist from the kit netlist\n"
@@ -105,7 +98,6 @@ def plain_path(build):
 
 
 def read_with_includes(path, depth=4):
-    """A netlist's text with its .include lines replaced by the files they name."""
     path = Path(path)
     if not path.is_file():
         raise CharacterisationError(f"the netlist {path} is missing")

@@ -1,4 +1,4 @@
-"""Reader of ngspice's binary raw files, one plot or several written one after another."""
+"""Reader of ngspice binary raw files."""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -30,7 +30,6 @@ class Plot:
 
 
 def read(path, expect_points=None):
-    """All plots of a binary raw file. A short or garbled file raises, and nothing is padded."""
     path = Path(path)
     if not path.is_file():
         raise CharacterisationError(f"no raw file {path}")

@@ -1,4 +1,4 @@
-"""One ngspice process a job, in its own run folder, single threaded, side by side in a process pool."""
+"""ngspice runs in their own folders, side by side in a process pool."""
 
 import hashlib
 import json
@@ -41,7 +41,7 @@ def ngspice():
 
 RECORD = "inputs.json"
 USAGE = "usage.json"
-# A .lib line with one word opens a section of a library; with two it names a library file and a section.
+# Match .lib only with a file and a section, since a .lib line with one word names no file.
 INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc)[ \t]+\"?([^\"\s]+)\"?|^[ \t]*\.lib[ \t]+\"?([^\"\s]+)\"?[ \t]+\w", re.I | re.M)
 _digests = {}
 
@@ -63,7 +63,6 @@ def file_digest(path):
 
 
 def included_files(text, folder, found, depth=6):
-    """Every file that text names in an include or lib line, and the files that those include in turn."""
     for name in (include or library for include, library in INCLUDE.findall(text)):
         path = Path(name) if Path(name).is_absolute() else Path(folder, name)
         key = str(path)
@@ -76,8 +75,7 @@ def included_files(text, folder, found, depth=6):
 
 
 def inputs(deck, files=None):
-    """What a run is made of: the deck, the ngspice set-up with its compiled models, every file that the
-    deck includes, at any depth, by content, and the job's own files."""
+    """Records every input by content, so that any change to the deck or an included file runs the job again."""
     files = files or {}
     spiceinit = kit.spiceinit_lines()
     compiled = {line.split(maxsplit=1)[1]: file_digest(line.split(maxsplit=1)[1]) for line in spiceinit if line.startswith("osdi ")}
@@ -87,7 +85,6 @@ def inputs(deck, files=None):
 
 
 def current(folder, deck, files=None):
-    """Whether folder holds a complete run of exactly these inputs."""
     record = Path(folder) / RECORD
     if not record.is_file() or not (Path(folder) / "run.log").is_file():
         return False
@@ -104,16 +101,13 @@ def require_current(folder, deck, files=None):
 
 
 def printed(log):
-    """{name: value} of the figures that a run printed as name = number."""
     return {name.lower(): float(value) for name, value in MEASURE.findall(log)}
 
 
 def run(deck, folder, allow=(), files=None):
-    """Runs a deck in folder, unless the folder holds a complete run of the same inputs already.
+    """Write the input record last, so that an interrupted run leaves a folder that runs again.
 
-    files are the job's own files, written beside the deck. The record of the inputs is written
-    last, so a folder without it is incomplete and runs again. Any ngspice error fails the job,
-    except log lines matching a pattern in allow.
+    Log lines that match a pattern in allow do not fail the job.
     """
     folder = Path(folder)
     files = files or {}
@@ -132,7 +126,7 @@ def run(deck, folder, allow=(), files=None):
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "run.log").write_text(done.stdout)
-    # CPU seconds of this ngspice, for the runtime report; a worker runs one ngspice at a time.
+    # Children usage holds only this ngspice, because a worker runs one at a time.
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     (folder / USAGE).write_text(json.dumps({"cpu_seconds": round(cpu, 3)}) + "\n")
     errors = [line for line in done.stdout.splitlines() if ERROR.search(line)
@@ -148,7 +142,6 @@ PROGRESS = False
 
 
 def pool_size():
-    """The command line's --jobs, else the cores this process may use."""
     return WORKERS or len(os.sched_getaffinity(0)) or 1
 
 
@@ -159,8 +152,6 @@ def _timed(function, job):
 
 
 class Progress:
-    """One line on stderr a finished job: its count, kind, cell, corner and seconds, and the time left."""
-
     def __init__(self, total, label):
         self.total, self.label, self.done, self.start = total, label, 0, time.monotonic()
 
@@ -174,8 +165,6 @@ class Progress:
 
 
 def pool_map(function, jobs, label=None, workers=None):
-    """Runs independent jobs in a process pool, one ngspice a core; results keep the jobs' order.
-    With label, which gives a job's (kind, cell, corner), and PROGRESS set, each finished job prints a line."""
     jobs = list(jobs)
     progress = Progress(len(jobs), label) if label and PROGRESS else None
     count = min(workers or pool_size(), len(jobs))
@@ -202,7 +191,6 @@ def pool_map(function, jobs, label=None, workers=None):
 
 
 def logged_figures(folder, what, names=()):
-    """(log path, {name: value}) that a run printed; a missing run or a missing named figure raises."""
     log = Path(folder) / "run.log"
     if not log.is_file() or not (Path(folder) / RECORD).is_file():
         raise CharacterisationError(f"no complete {what} run in {folder}")
@@ -213,7 +201,7 @@ def logged_figures(folder, what, names=()):
 
 
 def charge_over_swing(figures, swing, what):
-    """Capacitance of a pin ramped through a source, from the charge_rise and charge_fall it printed, in farad."""
+    """Returns the capacitance in farad."""
     # The source's current is positive into its plus terminal, so charge into the pin reads negative.
     rise, fall = -figures["charge_rise"] / swing, figures["charge_fall"] / swing
     if not (rise > 0 and fall > 0):

@@ -1,4 +1,4 @@
-"""Writes one Liberty library a corner from the measured figures and limits."""
+"""Liberty library of one corner."""
 
 import re
 from importlib import resources
@@ -39,7 +39,6 @@ def row(values):
 
 
 def cell_area(cell, kit_name=kit.KIT):
-    """The cell's area from the kit's LEF, so that the views agree."""
     text = kit.kit_path("libs.ref", "sg13g2_io", "lef", "sg13g2_io.lef", kit=kit_name).read_text()
     match = re.search(rf"^MACRO {re.escape(cell)}\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)
     if not match:
@@ -48,9 +47,8 @@ def cell_area(cell, kit_name=kit.KIT):
 
 
 def library(c, cells):
-    """Liberty text of one corner. cells is a list of dicts with the figures of each output pad. The header
-    names every cell left out at the corner, whether or not the run asked for it, so that a library of
-    some cells has the header of the library of all."""
+    """The header names every cell left out at the corner, even one the run did not ask for, so that a
+    library of some cells has the header of the library of all."""
     corner = c.name
     unrated = "" if "average" in limits.current_types(c.temp) else UNRATED.format(temp=number(c.temp))
     notes = "".join(LEFT_OUT_NOTE.format(cell=cell, gate=entry["gate"], run=entry["run"], error=f"{entry['error_pct']:.2f}%")
@@ -93,8 +91,6 @@ def library(c, cells):
 
 
 def check_toggle_tables(cell):
-    """Both toggle-rate tables on rising loads with one positive rate a load, and each at least the rated
-    toggle rate at max_capacitance, as a reader interpolates it."""
     loads, tables = cell["em_loads_pf"], cell["em_tables"]
     if not loads or any(b <= a for a, b in zip(loads, loads[1:])):
         raise CharacterisationError(f"{cell['name']}: the toggle-rate tables need rising loads")
@@ -109,7 +105,6 @@ def template_name(cell, timing):
 
 
 def templates(cell):
-    """One template a distinct index of the cell's arcs."""
     found = {}
     for timing in cell["timing"].values():
         name = template_name(cell, timing)
@@ -183,8 +178,8 @@ def _timing(cell, timing):
 
 
 def written_timing(timing, max_capacitance):
-    """An arc's tables in ns and pF. Pad loads are cut after the first at or above max_capacitance, and
-    never below the kit's index; the input index of pad to p2c is written whole."""
+    """Converts to ns and pF. Pad loads end at the first at or above max_capacitance but never
+    short of the kit's index."""
     loads = timing["loads"]
     keep = len(loads)
     if timing.get("pin", "pad") == "pad":
@@ -201,7 +196,6 @@ def written_timing(timing, max_capacitance):
 
 
 def extended(timing, extension):
-    """An arc's tables with the columns of its extension loads appended."""
     if not extension:
         return timing
     if extension["slews"] != timing["slews"] or extension["loads"][0] <= timing["loads"][-1]:
@@ -218,7 +212,7 @@ def capacitance_entry(found):
 
 
 def cell_entry(cell, figures, result, corner):
-    """What the writer needs of one cell, in ns and pF, every pad load the total that a reader sums."""
+    """Every pad load is the total that a reader sums, the external load plus the pad pin capacitance."""
     shift = padcap.mean_capacitance(figures["pad_capacitance"])
     max_cap = result["max_capacitance"] + shift
     timing = {arc: written_timing(extended(figures["timing"][arc], result["timing_extension"].get(arc)), max_cap)

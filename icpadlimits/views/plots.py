@@ -1,4 +1,4 @@
-"""Plots of the toggle-rate limit against load: every cell at a corner, and one cell at every corner."""
+"""Plots of the toggle-rate limit against load."""
 
 import argparse
 import io
@@ -12,13 +12,13 @@ from ..spice import kit
 from ..wire import limits
 from ..characterise import max_capacitance
 
-# Fixed ids and no date, so that the same limits give the same file.
+# Fix the ids and drop the date so that the same limits give the same file.
 STYLE = {"svg.hashsalt": "icpadlimits", "svg.fonttype": "none", "font.size": 8}
 ACROSS_CORNERS = "sg13g2_IOPadInOut16mA"
 
 
 def lowest_rates(result):
-    """(loads in pF, lowest toggle rate of each load in toggles per us): the least of the written tables and settling."""
+    """Loads in pF and the lowest toggle rate of each load in toggles per us."""
     loads, rates = [], []
     for k, row in enumerate(result["table"]):
         found = [column[k]["toggle_rate"] for column in result["tables"].values()] + [row["settle_toggle_rate"]]
@@ -38,7 +38,6 @@ def curve(axes, result, label):
 
 
 def figure_text(title, results):
-    """SVG text of one plot of (label, limits result) pairs."""
     with plt.rc_context(STYLE):
         figure, axes = plt.subplots(figsize=(6.4, 4.2))
         for label, result in results:

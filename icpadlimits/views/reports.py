@@ -1,4 +1,4 @@
-"""The reports of a corner: limits, drive, and the current of every segment."""
+"""Limit, drive and segment reports of a corner."""
 
 import csv
 import io
@@ -14,7 +14,6 @@ def sig(value, digits=4):
 
 
 def layer_sources(cell_segs):
-    """(layer, input, source) of every layer input that the cell's limits used."""
     table = wires.layers()
     lines, metal = [], None
     for name in sorted({s.layer for s in cell_segs}):
@@ -38,7 +37,6 @@ def layer_sources(cell_segs):
 
 
 def segment_row(cell, corner, load, toggle_rate, segment, currents, kind, limit):
-    """Average, RMS and peak current of one segment at a load and toggle rate, against its limit."""
     used = None if limit is None else (currents["rms"] if kind == "joule" else abs(currents["average"])) / limit
     return {"cell": cell, "corner": corner.name, "load_pf": sig(load * 1e12), "toggle_rate_per_us": sig(toggle_rate * 1e-6),
             "segment": segment.name, "branch": segment.branch, "layer": segment.layer, "width_um": segment.width_um,
@@ -50,7 +48,7 @@ def segment_row(cell, corner, load, toggle_rate, segment, currents, kind, limit)
 
 
 def scaled_currents(figures, toggle_rate):
-    """Average, RMS and peak current at a toggle rate from the per-edge figures of settled edges."""
+    """A period holds two toggles, one rise and one fall, so the edge pair repeats at half the toggle rate."""
     frequency = toggle_rate / 2
     return {"average": frequency * abs(figures["rise"]["charge"] + figures["fall"]["charge"]),
             "rms": math.sqrt(frequency * (figures["rise"]["square"] + figures["fall"]["square"])),
@@ -58,7 +56,7 @@ def scaled_currents(figures, toggle_rate):
 
 
 def segment_rows(cell, corner, found, result):
-    """Every segment at each table load, at the lowest settled-edge rate of that load, from the settled edges."""
+    """Each table load is reported at its lowest settled-edge rate."""
     cell_segs = segments.cell_segments(cell)
     by_load = {row["load"]: row for row in found["loads"]}
     bounds = {segment.name: limits.segment_bound(segment, corner.temp) for segment in cell_segs}
@@ -69,7 +67,6 @@ def segment_rows(cell, corner, found, result):
 
 
 def design_point_rows(cell, corner, result):
-    """Every segment at max_capacitance and the rated toggle rate, from the direct run there."""
     run = result["design_point"]
     rows = []
     for segment in segments.cell_segments(cell):
@@ -88,7 +85,7 @@ def csv_text(rows):
 
 
 def drive_report(build, cells, corner):
-    """The DC drive of each pad against the current in its name, a sanity figure that gates nothing."""
+    """The drive figures are a sanity check and gate nothing."""
     lines = [f"# Drive current at {corner.name}", "",
              f"Written by icpadlimits.flow from the drive runs of this build: DC operating points with the pad held 0.4 V "
              f"from the rail that it is driven to, and held at the other rail "
@@ -104,7 +101,6 @@ def drive_report(build, cells, corner):
 
 
 def derating_sentence(corner):
-    """What the DC current limits are at a corner: as the document rates them, derated, or not rated."""
     factor = wires.em_derating(corner.temp)
     if factor is None:
         return (f"The document rates its DC current limits at {wires.LIMIT_TEMPERATURE_C:g} C, and no published activation "

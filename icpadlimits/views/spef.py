@@ -1,4 +1,4 @@
-"""SPEF (IEEE 1481) of on-chip wires given by layer, width and length, as chains of pi sections."""
+"""SPEF of on-chip wires as chains of pi sections."""
 
 import math
 import re
@@ -22,7 +22,7 @@ class Wire:
 
 @dataclass(frozen=True)
 class Pin:
-    """A net's end: an instance pin (instance, pin and cell given) or a port (instance empty)."""
+    """An empty instance makes the pin a port of the design."""
     name: str
     direction: str
     instance: str = ""
@@ -35,7 +35,6 @@ class Pin:
 
 @dataclass(frozen=True)
 class Net:
-    """A net from its driver through its wires, in order, to one load."""
     name: str
     driver: Pin
     load: Pin
@@ -43,8 +42,7 @@ class Net:
 
 
 def wire_rc(wire, corner):
-    """Resistance in ohm and capacitance in farad of one wire at a corner: sheet resistance at the corner's
-    res column and temperature, area and fringe capacitance at its cap column."""
+    """Returns ohm and farad."""
     if not isinstance(wire, Wire):
         raise CharacterisationError(f"{wire!r} is not a wire")
     if wires.is_cut(wire.layer):
@@ -60,8 +58,6 @@ def wire_rc(wire, corner):
 
 
 def elements(net, corner, sections):
-    """(resistors, capacitors) of a net: resistors as (node, node, ohm), capacitors as {node: farad}, with
-    each wire as sections pi sections and inner nodes NET:1, NET:2 and so on."""
     if not net.wires:
         raise CharacterisationError(f"the net {net.name} has no wire")
     if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
@@ -100,7 +96,6 @@ def d_net(net, corner, sections):
 
 
 def text(design, nets, corner, sections=None):
-    """The SPEF of a design's wired nets at a corner, with the pi count of the pi-section study unless given."""
     sections = pisections.section_count() if sections is None else sections
     names = [net.name for net in nets]
     if len(set(names)) != len(names):

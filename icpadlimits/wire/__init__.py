@@ -1,1 +1,1 @@
-"""The wire method: resistance and limits, segments, the wired netlist, pi sections and currents."""
+"""Wire resistance, current limits, segments and the wired netlist."""

@@ -1,4 +1,4 @@
-"""Per-edge figures of segment currents, and average, RMS and peak current at any toggle rate."""
+"""Segment current figures per edge and at any toggle rate."""
 
 from dataclasses import dataclass, asdict
 
@@ -11,7 +11,6 @@ SETTLE_FRACTION = 0.01
 
 
 def integral(time, values, start, stop):
-    """Trapezoidal integral of a sampled waveform between two times, interpolating at the ends."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     if not time[0] <= start < stop <= time[-1]:
         raise CharacterisationError(f"window {start:.4g} to {stop:.4g} s lies outside the run (0 to {time[-1]:.4g} s)")
@@ -30,7 +29,6 @@ def rms(time, values, start, stop):
 
 
 def crossing(time, values, level, start, rising):
-    """First time after start at which the waveform crosses level in the given sense, interpolated."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     index = max(int(np.searchsorted(time, start)) - 1, 0)
     above = values[index:] > level
@@ -79,7 +77,6 @@ class SegmentFigures:
 
 
 def settle_time(time, values, start, stop, threshold):
-    """Time from start until the waveform last exceeds threshold in magnitude before stop."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     inside = (time >= start) & (time <= stop)
     loud = np.nonzero(np.abs(values[inside]) > threshold)[0]
@@ -92,11 +89,11 @@ def settle_time(time, values, start, stop, threshold):
 
 
 def segment_figures(name, branch, sense, time, current, rise, fall, start_rise, start_fall):
-    """Figures of one segment over one period: rise=(a, b) and fall=(b, c) are the edge windows.
+    """Current is positive from the segment's start to its end. sense (+1 or -1) is the sign of the
+    forward current in that frame, which runs from iovdd towards the pad for pull_up, from the pad
+    towards iovss for pull_down, and towards the pad for output.
 
-    Current is positive in the segment's from-to sense, and sense (+1 or -1) is the sign that its
-    forward current has in that frame: from iovdd towards the pad for pull_up, from the pad towards
-    iovss for pull_down, towards the pad for output. Settling is counted from the input's 50% times.
+    Settling counts from the input's 50% times, not from the window starts.
     """
     time, current = np.asarray(time, float), np.asarray(current, float)
     if branch not in ("pull_up", "pull_down", "output"):
@@ -121,7 +118,6 @@ def segment_figures(name, branch, sense, time, current, rise, fall, start_rise, 
 
 
 def check_map(figures, sense):
-    """The segment map holds on this run: each segment moves charge the way its branch says."""
     name, branch = figures.name, figures.branch
     rise, fall = sense * figures.rise.charge, sense * figures.fall.charge
     if branch == "output":

@@ -1,4 +1,4 @@
-"""Limits: the frequency-versus-load table, max_capacitance and max_transition of a driver."""
+"""Toggle rate limits of a driver against its load."""
 
 import functools
 import math
@@ -14,13 +14,12 @@ from . import wires
 
 @functools.cache
 def specification():
-    """The figures of the icpadlimits specification, checked as they are read."""
     path = Path(str(resources.files("icpadlimits").joinpath("data/specification.toml")))
     return config.check_specification(config.read_toml(path), path)
 
 
 def rated_toggle_rate(cell):
-    """The specification's rated toggle rate of a pad, in toggles per second."""
+    """Returns toggles per second, from the specification's toggles per microsecond."""
     rates = specification()["rated_toggles_per_microsecond"]
     if cell not in rates:
         raise CharacterisationError(f"the specification gives no rated toggle rate for {cell}")
@@ -28,11 +27,8 @@ def rated_toggle_rate(cell):
 
 
 def rate_index(first, ratio, ceiling):
-    """The geometric toggle-rate index from first up to the ceiling, which closes it.
-
-    A point within a part in a million of the ceiling is taken as the ceiling, so that rounding
-    never writes the ceiling twice.
-    """
+    """A point within a part in a million of the ceiling counts as the ceiling, so that rounding never
+    writes the ceiling twice."""
     if not 1 < ratio <= 1.4:
         raise CharacterisationError(f"the index step ratio {ratio} is outside (1, 1.4]")
     if not 0 < first < ceiling:
@@ -56,16 +52,16 @@ class SegmentLimit:
 
 
 def current_types(corner_temp):
-    """The current types whose limits hold at a corner: rms always, and average where the document's DC
-    limits hold at the corner's temperature or are derated to it."""
     if wires.em_derating(corner_temp) is None:
         return {"rms": CURRENT_TYPES["rms"]}
     return dict(CURRENT_TYPES)
 
 
 def segment_bound(segment, corner_temp):
-    """(kind, limit in A): electromigration on a unidirectional segment, the Joule bound on a bidirectional
-    one. The limit is None on a unidirectional segment at a corner where the DC limits do not hold."""
+    """Returns the limit in ampere. Output segments carry current both ways and take the Joule bound.
+
+    The limit is None where the DC limits do not hold at the corner's temperature.
+    """
     layer = wires.layers()[segment.layer]
     if segment.branch == "output":
         return "joule", segment.count * wires.joule_limit_ma(layer, segment.width_um, corner_temp) * 1e-3
@@ -76,8 +72,6 @@ def segment_bound(segment, corner_temp):
 
 
 def segment_limit(segment, figures, corner_temp):
-    """The highest toggle rate at which one segment meets its limit, from its per-edge figures; None where
-    the segment has no limit at the corner."""
     kind, limit = segment_bound(segment, corner_temp)
     if limit is None:
         return None
@@ -89,13 +83,12 @@ def segment_limit(segment, figures, corner_temp):
 
 
 def settle_toggle_rate(row):
-    """The pad must come within 10% of its rail, on both edges, within half a period."""
+    """The pad settles when it comes within 10% of its rail on both edges within half a period."""
     settle = max(row["pad_settle_rise"], row["pad_settle_fall"])
     return 1 / settle, settle
 
 
 def load_limit(row, segments, corner_temp):
-    """The table entry of one load: the highest toggle rate of each current type and the lowest of all, with what binds."""
     found = [segment_limit(segment, row["segments"][segment.name], corner_temp) for segment in segments]
     found = [item for item in found if item is not None]
     rate, settle = settle_toggle_rate(row)
@@ -116,12 +109,10 @@ def load_limit(row, segments, corner_temp):
 
 
 def entry_source(entry, current_type):
-    """How a table entry is found from its settled-edge rate.
+    """The entry comes from settled edges where the pad reaches its full swing within half a period.
 
-    "settled edges" where the pad comes within the full-swing fraction of its rail within half a period
-    at that rate; "direct runs" where it does not, but still settles to 10% of its rail; "bound" where
-    the pad does not toggle at that rate, so the settled-edge rate, which overstates each edge's
-    charge, stands as a lower bound of the limit.
+    It comes from direct runs where the pad only settles to 10% of its rail. Where the pad does not
+    toggle at that rate, the settled-edge rate overstates each edge's charge and stands as a lower bound.
     """
     rate = entry[current_type]["toggle_rate"]
     if entry["full_swing_time"] <= 1 / rate:
@@ -138,7 +129,6 @@ def table(figures, segments, corner):
 
 
 def interpolate(loads, values, load):
-    """Linear interpolation, as a Liberty reader does between table points; no extrapolation."""
     loads, values = np.asarray(loads, float), np.asarray(values, float)
     if np.any(np.diff(loads) <= 0):
         raise CharacterisationError("table loads must rise strictly")
@@ -148,8 +138,6 @@ def interpolate(loads, values, load):
 
 
 def uses(run, segments, corner):
-    """Each segment's use of its limit in a direct run: net average current over the electromigration
-    limit, RMS current over the Joule bound."""
     found = {}
     for segment in segments:
         kind, limit = segment_bound(segment, corner.temp)
@@ -161,7 +149,6 @@ def uses(run, segments, corner):
 
 
 def table_use(run, segments, corner, current_type):
-    """(use, segment) of the most used segment of one current type in a direct run."""
     kind = CURRENT_TYPES[current_type]
     used = {name: use for name, (found, use, _) in uses(run, segments, corner).items() if found == kind}
     if not used:
@@ -171,8 +158,6 @@ def table_use(run, segments, corner, current_type):
 
 
 def run_use(run, segments, corner, toggle_rate):
-    """The largest use of a direct run: each segment's use of its limit, and each edge's settle time
-    over half a period. An edge that does not settle gives infinity."""
     found = [use for _, use, _ in uses(run, segments, corner).values()]
     for edge in ("rise", "fall"):
         settle = run[f"pad_settle_{edge}"]
@@ -181,10 +166,6 @@ def run_use(run, segments, corner, toggle_rate):
 
 
 def meets_rated(run, segments, corner, toggle_rate):
-    """Whether a direct run at the rated toggle rate meets every limit and settles within half a period.
-
-    run holds the steady-state figures of the last period (average, rms of each segment; pad settle times).
-    """
     half = 1 / toggle_rate
     failures = []
     for name, (kind, use, limit) in uses(run, segments, corner).items():
@@ -197,9 +178,6 @@ def meets_rated(run, segments, corner, toggle_rate):
 
 
 def secant_rate(use_at, first, ceiling, tolerance, steps):
-    """The toggle rate at which use_at gives a use within tolerance below 1, by secant steps on use
-    against rate from first, never above ceiling. Returns (rate, [(rate, use), ...]), with rate None
-    where the use at the ceiling stays below 1 - tolerance."""
     if not 0 < first <= ceiling:
         raise CharacterisationError(f"the search must start between 0 and its ceiling, not at {first:.4g}")
     target, points, rate = 1 - tolerance / 2, [], first
@@ -221,10 +199,7 @@ def secant_rate(use_at, first, ceiling, tolerance, steps):
 
 
 def agreement(tables, max_capacitance, rated, expected=CURRENT_TYPES):
-    """What keeps the library from agreeing with itself: each current type's table, read linearly as a
-    reader reads it, must give at least the rated toggle rate at max_capacitance. tables maps a
-    current type to (loads, rates) in the library's units; expected names the types whose limits hold
-    at the corner, and a table of any other type fails."""
+    """tables maps a current type to (loads, rates) in the library's units."""
     failures = [f"no {current_type} table" for current_type in expected if current_type not in tables]
     for current_type, (loads, rates) in tables.items():
         if current_type not in CURRENT_TYPES:
@@ -252,17 +227,13 @@ def round_down(load, margin):
 
 
 def secant_load(use_at, low, high, tolerance, steps):
-    """The largest load whose use stays at or below 1, from a passing low and a failing high, to a
-    relative tolerance on the load.
+    """Close the bracket by secant steps, because the use rises nearly linearly with load but is far
+    from proportional to it, so a use near 1 does not bound the load.
 
-    use_at(load) gives a direct run's largest use, which rises nearly linearly with load but is far
-    from proportional to it, so a use near 1 does not bound the load. Each step takes the secant of
-    the bracket's ends to where the use reaches 1 and runs just below that load. Once the secant
-    puts the limit within the tolerance of the passing end, the step runs at the passing end plus the
-    tolerance instead, whose failure closes the bracket. An end kept twice in a row has its distance
-    from 1 halved (the Illinois step), so that a bent use cannot hold one end for good, and a failing
-    end where the pad does not settle at all gives the geometric midpoint. Returns (low, use at low,
-    high, runs).
+    Each step runs just below the secant's load, or at the passing end plus the tolerance once the
+    secant lies that close, so that a failure there closes the bracket. An end kept twice in a row has
+    its distance from 1 halved (the Illinois step), so that a bent use cannot hold one end for good. A
+    failing end where the pad does not settle gives the geometric midpoint instead.
     """
     low_use, high_use = use_at(low), use_at(high)
     if low_use > 1 or high_use <= 1:
@@ -299,7 +270,6 @@ def secant_load(use_at, low, high, tolerance, steps):
 
 
 def interpolate_table(first_index, second_index, values, first, second):
-    """Bilinear interpolation in a two-index table, as a Liberty reader does inside the table."""
     first_index, second_index = np.asarray(first_index, float), np.asarray(second_index, float)
     values = np.asarray(values, float)
     if values.shape != (len(first_index), len(second_index)):

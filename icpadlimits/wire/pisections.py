@@ -1,4 +1,4 @@
-"""RC ladder models of a wire (pi, T and L sections), their Elmore delays, and the study that picks the pi count."""
+"""RC ladder models of a wire and the study that picks the pi count."""
 
 import math
 import re
@@ -37,7 +37,6 @@ def _check(model, n):
 
 
 def _elements(model, n, r, c):
-    """Series resistors and shunt capacitors in order along the line, on nodes numbered from 0 at the near end."""
     _check(model, n)
     elements, node = [], 0
     for _ in range(n):
@@ -55,7 +54,6 @@ def _elements(model, n, r, c):
 
 
 def elmore_delay(model, n, r, c, rtr=0.0, cload=0.0):
-    """First moment of the step response at the far end of an n-section ladder driven through rtr into cload."""
     if min(r, c, rtr, cload) < 0:
         raise CharacterisationError("a ladder's resistances and capacitances must not be negative")
     elements, last = _elements(model, n, r, c)
@@ -69,7 +67,6 @@ def elmore_delay(model, n, r, c, rtr=0.0, cload=0.0):
 
 
 def ladder_lines(name, model, node_a, node_b, r_total, c_total, n, ground="0"):
-    """SPICE lines of an n-section ladder from node_a to node_b, with inner nodes NAME_1, NAME_2 and so on."""
     if not re.fullmatch(r"\w+", str(name)):
         raise CharacterisationError(f"a ladder name must be letters, digits and underscores, not {name!r}")
     if node_a == node_b:
@@ -89,12 +86,10 @@ def ladder_lines(name, model, node_a, node_b, r_total, c_total, n, ground="0"):
 
 
 def pi_chain(name, node_a, node_b, r_total, c_total, n, ground="0"):
-    """SPICE lines of n pi sections (C/2n, R/n, C/2n each) from node_a to node_b."""
     return ladder_lines(name, "pi", node_a, node_b, r_total, c_total, n, ground)
 
 
 def section_count(path=None):
-    """The pi count that the committed study found within its bound over every driver and load ratio."""
     source = Path(path) if path is not None else resources.files("icpadlimits").joinpath(DATA)
     try:
         table = tomllib.loads(source.read_text())
@@ -111,7 +106,7 @@ def section_count(path=None):
 
 
 def distributed_delay():
-    """50% delay of an ideal distributed RC line with an ideal step at one end and the other end open, in units of RC."""
+    """Returns the 50% delay of an open distributed RC line under an ideal step, in units of RC."""
     def far_end(t):
         terms = np.arange(200)
         rates = ((2 * terms + 1) * math.pi / 2) ** 2
@@ -129,19 +124,16 @@ class Circuit:
 
 
 def circuits(models=MODELS, counts=COUNTS):
-    """The reference first, then every model at every count."""
     return [Circuit("ref", "L", REFERENCE_SECTIONS)] + [Circuit(f"{model.lower()}{n}", model, n)
                                                        for model in models for n in counts]
 
 
 def deck(rtr_ratio, cload_ratio, models=MODELS, counts=COUNTS):
-    """line.sp filled for one driver and load ratio, every circuit driven from the same ramp."""
     rtr, cload = rtr_ratio * R_TOTAL, cload_ratio * C_TOTAL
     lines = []
     for circuit in circuits(models, counts):
         near, far = f"{circuit.name}_a", f"{circuit.name}_b"
-        # Drive the line from the source node itself when Rtr is 0, because ngspice sets a zero resistor to 1e-12 Ohm
-        # and the solution loses accuracy.
+        # Drive from the source node when Rtr is 0, because ngspice makes a zero resistor 1e-12 ohm and loses accuracy.
         if rtr > 0:
             lines.append(f"R{circuit.name}_driver in {near} {rtr:.12g}")
         else:
@@ -184,7 +176,7 @@ def _run_point(job):
 
 @dataclass
 class Study:
-    """50% delays and first moments of every circuit at every (Rtr/R, Cload/C) point."""
+    """points maps (Rtr/R, Cload/C) to {circuit: (50% delay, first moment)}."""
     ratios: tuple
     models: tuple
     counts: tuple
@@ -195,21 +187,18 @@ class Study:
         return self.points[point][name][0]
 
     def error(self, model, n, point, share=False):
-        """Delay error against the reference, relative to the whole delay or, with share, to the wire's share of it."""
+        """With share, the error is relative to the wire's share of the delay, without the lumped driver and load term."""
         reference = self.delay("ref", point)
         lumped = math.log(2) * point[0] * R_TOTAL * point[1] * C_TOTAL
         return (self.delay(f"{model.lower()}{n}", point) - reference) / (reference - lumped if share else reference)
 
     def worst(self, model, n, share=False):
-        """The largest delay error of a model over every point, and that point."""
         return max(((self.error(model, n, point, share), point) for point in self.points), key=lambda pair: abs(pair[0]))
 
     def smallest(self, model, share=False):
-        """The smallest count whose error stays within the bound at every point, or None."""
         return next((n for n in self.counts if abs(self.worst(model, n, share)[0]) <= BOUND), None)
 
     def moment_mismatch(self):
-        """The largest relative gap between a simulated first moment and elmore_delay(), with its circuit and point."""
         gaps = []
         for point, figures in self.points.items():
             rtr, cload = point[0] * R_TOTAL, point[1] * C_TOTAL
@@ -220,7 +209,6 @@ class Study:
 
 
 def study(folder, ratios=RATIOS, models=MODELS, counts=COUNTS, points=None, workers=None):
-    """Runs one deck per (Rtr/R, Cload/C) point, side by side; points defaults to every pair of ratios."""
     points = list(points) if points is not None else [(rtr, cload) for rtr in ratios for cload in ratios]
     jobs = [(Path(folder) / f"rtr{rtr:g}_cload{cload:g}", rtr, cload, tuple(models), tuple(counts))
             for rtr, cload in points]

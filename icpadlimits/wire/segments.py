@@ -1,4 +1,4 @@
-"""The wire segments of each driver, as measured from the kit's GDS by tools/measure_segments.py."""
+"""Wire segments of each driver, measured from the kit's GDS."""
 
 import re
 import tomllib
@@ -39,7 +39,7 @@ def data_path():
 
 
 def terminals(node):
-    """The finger terminals that a node names; one diffusion shared by two fingers names both, joined by '+'."""
+    """A diffusion shared by two fingers names both terminals, joined by '+'."""
     return node.split("+")
 
 
@@ -70,7 +70,6 @@ def _segment(table, index, path):
 
 
 def load(path=None):
-    """Every segment of segments.toml; a missing or garbled file, branch or layer raises."""
     path = Path(path) if path is not None else data_path()
     if not path.is_file():
         raise CharacterisationError(f"the segment file {path} is missing; run tools/measure_segments.py")
@@ -91,7 +90,6 @@ def load(path=None):
 
 
 def cell_segments(cell, segments=None):
-    """The segments of a cell, pull-up first, then pull-down, then output."""
     segments = load() if segments is None else segments
     found = sorted((segment for segment in segments if segment.cell == cell), key=lambda segment: BRANCHES.index(segment.branch))
     if not found:
@@ -100,17 +98,15 @@ def cell_segments(cell, segments=None):
 
 
 def segment_keys(segments):
-    """(name, branch, from, to) of each segment, the form in which a run's job records them."""
     return tuple((segment.name, segment.branch, segment.start, segment.end) for segment in segments)
 
 
 def is_cut(segment):
-    """Whether a segment is a row of contacts or vias, its count the number of cuts."""
+    """A cut segment is a row of contacts or vias, and its count is the number of cuts."""
     return segment.layer in CUTS
 
 
 def kit_layers(kit_name=kit.KIT):
-    """{name: (GDS layer, datatype)} of the drawing and text layers, read from the kit's KLayout LVS deck."""
     path = kit.kit_path("libs.tech", "klayout", "tech", "lvs", "rule_decks", "layers_definitions.lvs", kit=kit_name)
     pattern = re.compile(r"^(\w+)_(drw|text|pin)\s*=\s*(?:get_polygons|labels)\((\d+),\s*(\d+)\)", re.M)
     found = {f"{name}_{kind}": (int(layer), int(datatype)) for name, kind, layer, datatype in pattern.findall(path.read_text())}
@@ -120,7 +116,6 @@ def kit_layers(kit_name=kit.KIT):
 
 
 def gds_name(layer):
-    """The kit deck's name of one of our metal or cut layers, e.g. metal2 for Metal2 or topvia1 for TopVia1."""
     if layer not in LAYERS:
         raise CharacterisationError(f"no layer {layer!r}; the layers are {', '.join(LAYERS)}")
     return layer.lower()

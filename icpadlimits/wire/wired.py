@@ -1,4 +1,4 @@
-"""The wired netlist: each driver finger reached through the pi sections of its measured straps."""
+"""Wired netlist with each driver finger reached through its measured straps."""
 
 import re
 from pathlib import Path
@@ -13,7 +13,6 @@ def wired_path(build, corner):
 
 
 def wired_text(plain_text, corner):
-    """The wired netlist of every measured cell, its wires at the corner's own resistance and capacitance."""
     table = segments.load()
     return wired_netlist(
         plain_text, [segment for cell in sorted({s.cell for s in table}) for segment in segments.cell_segments(cell, table)],
@@ -23,7 +22,6 @@ def wired_text(plain_text, corner):
 
 
 def write_netlists(build, corners):
-    """The plain netlist and, for each corner, the wired one with that corner's wire resistance."""
     plain = netlist.write_plain(build)
     written = [plain]
     for corner in corners:
@@ -37,7 +35,6 @@ FINGER_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def node_name(node):
-    """A SPICE node for a segment end: ports stay, finger terminals and named nodes get a prefix."""
     if ":" in node:
         return "t_" + re.sub(r"\W", "_", node.replace(":", "_"))
     if node in ("pad", "iovdd", "iovss"):
@@ -46,7 +43,7 @@ def node_name(node):
 
 
 def _wired_cell(cell, parts, chains):
-    """The pad cell with its clamps flattened, each finger terminal connected through its segment chain."""
+    """Flattens the clamps, so that each finger terminal can connect through its segment chain."""
     ports, lines = parts[cell.lower()]
     starts = {terminal: node_name(node) for node in chains if ":" in node for terminal in node.split("+")}
     unused = set(starts)
@@ -89,11 +86,9 @@ def _wired_cell(cell, parts, chains):
 
 
 def series_runs(segments):
-    """The segments grouped into runs in series: each run joins two junctions, terminals or ports.
+    """segments may also be the tuples of segments.segment_keys().
 
-    segments are objects or tuples with name, start and end. Within a run no current branches off,
-    so one sensor at the run's start reads the current of every segment in it. Returns a list of runs,
-    each a list of segments in order from its start.
+    No current branches off within a run, so one sensor at its start reads every segment in it.
     """
     def fields(segment):
         return (segment.name, segment.start, segment.end) if hasattr(segment, "name") else (segment[0], segment[2], segment[3])
@@ -122,19 +117,13 @@ def series_runs(segments):
 
 
 def sensor_of(segments):
-    """{segment name: the name of the sensor that reads its current}."""
     return {(item.name if hasattr(item, "name") else item[0]): f"vseg_{(run[0].name if hasattr(run[0], 'name') else run[0][0])}".lower()
             for run in series_runs(segments) for item in run}
 
 
 def wired_netlist(plain_text, segments, resistance, capacitance, sections):
-    """The plain netlist with each pad cell that has segments rewritten as its wired copy.
-
-    resistance(segment) and capacitance(segment) give a segment's total R and C; sections is the pi
-    section count of the study. Segments in series with no junction between them carry one current,
-    so each such run becomes one chain of pi sections with its summed R and C, read by one zero-volt
-    source at its start. Runs of milliohm pieces would otherwise stall ngspice with "timestep too small".
-    """
+    """Merge each series run into one pi chain with its summed R and C, because runs of milliohm pieces
+    stall ngspice with "timestep too small"."""
     parts = netlist.subcircuits(plain_text)
     by_cell = {}
     for segment in segments:

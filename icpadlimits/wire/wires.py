@@ -1,4 +1,4 @@
-"""Metal and cut layer inputs, wire resistance, and the electromigration and Joule limits of a wire segment."""
+"""Metal and cut layers, wire resistance and current limits."""
 
 import math
 import tomllib
@@ -60,11 +60,8 @@ class Layer:
 
 @dataclass(frozen=True)
 class Cut:
-    """A contact or via layer, with its resistance in ohm and its current limit per cut.
-
-    current_fixed_ma shares the name of the metal layers' fixed limit, since the document gives a cut
-    one fixed current whatever its size.
-    """
+    """Resistance is in ohm per cut. current_fixed_ma is the limit per cut, named as the metal layers'
+    fixed limit because the document gives a cut one current whatever its size."""
     name: str
     resistance_min: float
     resistance_target: float
@@ -80,7 +77,6 @@ def default_path():
 
 
 def load(path=None):
-    """Every layer of the file at path (the package's layers.toml by default), checked entry by entry."""
     path = default_path() if path is None else Path(path)
     try:
         table = tomllib.loads(path.read_text())
@@ -195,7 +191,6 @@ def _cuts(found):
 
 
 def _column_nm(name, entries):
-    """Dielectric from the bottom of a layer down to the silicon surface, isolators and lower metal levels."""
     total, level, visited = 0.0, name, {name}
     while True:
         isolator = entries[level]["isolator_below_nm"]
@@ -317,8 +312,7 @@ DERATING_KEYS = {"activation_energy_ev", "current_exponent", "source"}
 
 
 def derating(path=None):
-    """(activation energy in eV, current exponent, source) of Black's equation from the layer file, or
-    None where the file gives none."""
+    """Returns (activation energy in eV, current exponent, source), or None where the file gives none."""
     path = default_path() if path is None else Path(path)
     try:
         table = tomllib.loads(path.read_text()).get("derating")
@@ -343,16 +337,15 @@ def _file_derating():
 
 
 def black_factor(temp_c, rating_c, activation_energy_ev, current_exponent):
-    """The share of a current limit rated at rating_c that gives the same lifetime at temp_c, by Black's
-    equation MTTF = A J^-n exp(Ea / kT): J = J_rated exp(Ea / (n k) (1 / T - 1 / T_rated))."""
+    """Black's equation MTTF = A J^-n exp(Ea / kT) at equal lifetime gives
+    J = J_rated exp(Ea / (n k) (1 / T - 1 / T_rated))."""
     hot, rated = float(temp_c) + 273.15, float(rating_c) + 273.15
     return math.exp(activation_energy_ev / (current_exponent * BOLTZMANN_EV_PER_K) * (1 / hot - 1 / rated))
 
 
 def em_derating(corner_temp_c, parameters="file"):
-    """The factor on the document's DC current limits at a corner: 1 at or below their rating
-    temperature, Black's factor above it, and None above it where no parameters are given, since the
-    limit rated at 105 C does not hold there."""
+    """Returns None above the rating temperature where no parameters are given, since the limit rated at
+    105 C does not hold there."""
     if float(corner_temp_c) <= LIMIT_TEMPERATURE_C:
         return 1.0
     parameters = _file_derating() if parameters == "file" else parameters
@@ -363,20 +356,20 @@ def em_derating(corner_temp_c, parameters="file"):
 
 
 def wire_temperature(corner_temp_c):
-    """The current limits hold at 105 C, so a cold corner is evaluated with a 105 C wire."""
+    """Evaluate a cold corner with a 105 C wire, because the current limits are rated at 105 C."""
     return max(LIMIT_TEMPERATURE_C, float(corner_temp_c))
 
 
 def sheet_resistance(layer, res, temp_c):
-    """Sheet resistance in ohm at temp_c, for res "bcs" (minimum), "typ" (target) or "wcs" (maximum)."""
+    """Returns ohm per square. res "bcs" takes the minimum, "typ" the target and "wcs" the maximum."""
     layer = _metal(layer, "sheet resistance")
     at_reference = getattr(layer, f"sheet_resistance_{_column(res)}")
     return at_reference * (1 + layer.tc1_per_k * (temp_c - layer.reference_temperature_c))
 
 
 def effective_width_um(layer, width_um):
-    """Drawn width plus the line width delta, with the sign of R = Rs L / (W + dW) in SG13G2 Process
-    Specification, Rev. 1.2, section 4, A.i."""
+    """The delta adds to the drawn width, as in R = Rs L / (W + dW) of SG13G2 Process Specification,
+    Rev. 1.2, section 4, A.i."""
     layer = _metal(layer, "line width")
     effective = width_um + layer.width_delta_um
     if width_um <= 0 or effective <= 0:
@@ -391,11 +384,8 @@ def _column(res):
 
 
 def resistance(layer, width_um, length_um, res, temp_c):
-    """Resistance in ohm of a wire, or of one cut of a cut layer.
-
-    A cut takes the document's value per cut at the corner's column, whatever its drawn size and
-    temperature, because the document gives it per cut and with no temperature coefficient.
-    """
+    """Returns ohm. A cut takes the document's value per cut whatever its size and temperature, because
+    the document gives no temperature coefficient for cuts."""
     if length_um < 0:
         raise CharacterisationError(f"wire length {length_um} um is negative")
     if is_cut(layer):
@@ -409,9 +399,9 @@ def oxide_column_um(layer, over_field=True):
 
 
 def em_limit_ma(layer, width_um):
-    """DC current limit in mA by SG13G2 Process Specification, Rev. 1.2, section 2.15.
+    """Returns mA, from SG13G2 Process Specification, Rev. 1.2, section 2.15.
 
-    A wire narrower than the fixed form's narrowest width raises, since the document gives it no
+    A wire narrower than the narrowest width of the fixed limit raises, since the document gives it no
     limit. A cut layer gives its current per cut whatever width is passed.
     """
     layer = _layer(layer)
@@ -430,10 +420,9 @@ def em_limit_ma(layer, width_um):
 
 
 def joule_limit_ma(layer, width_um, corner_temp_c, over_field=True):
-    """RMS current in mA that heats the wire by the allowed rise, by the oxide model of Lecture 2:
-    Wires and Wire Models, slide Wire Heating.
+    """Returns RMS current in mA, from the oxide heating model of the lecture Wires and Wire Models.
 
-    R_sq is the specification's maximum at the wire temperature, because metal resistance does not
+    R_sq takes the specification's maximum at the wire temperature, because metal resistance does not
     follow transistor speed. A cut layer raises, because cuts here carry current one way only.
     """
     layer = _metal(layer, "Joule bound")
@@ -445,32 +434,30 @@ def joule_limit_ma(layer, width_um, corner_temp_c, over_field=True):
 
 
 def wire_rc(r_sq, c_per_um, width_um, length_um):
-    """Resistance in ohm and capacitance in farad of a wire, with c_per_um in farad per micrometre."""
+    """c_per_um is in farad per micrometre."""
     if width_um <= 0 or length_um < 0:
         raise CharacterisationError(f"wire of width {width_um} um and length {length_um} um")
     return r_sq * length_um / width_um, c_per_um * length_um
 
 
 def half_rc(r_sq, c_per_um, width_um, length_um):
-    """Elmore delay in seconds of a distributed RC line, RC/2."""
     wire_resistance, wire_capacitance = wire_rc(r_sq, c_per_um, width_um, length_um)
     return wire_resistance * wire_capacitance / 2
 
 
 def plate_gap_um(layer):
-    """The oxide between a wire and the plate of its area capacitance: the isolator below, and for a
-    wire on the lowest level the shallow trench too, since the document measures that one over field."""
+    """A wire on the lowest level adds the shallow trench, since the document measures its area
+    capacitance over field."""
     layer = _metal(layer, "plate gap")
     return layer.isolator_um + (layer.trench_um if layer.lower_level == SILICON else 0.0)
 
 
 def fringe_capacitance(layer, length_um, cap):
-    """Fringe capacitance of both edges of a wire in farad, for cap "bcs", "typ" or "wcs".
+    """Returns farad for both edges, each by the Yuan and Trick model
+    eps (pi / ln(1 + 2H/T + sqrt(2H/T (2H/T + 2))) - T/4H), with H the plate gap and T the thickness.
 
-    Each edge takes the Yuan and Trick model of Lecture 2: Wires and Wire Models, slides Fringe
-    Capacitance and Edge Capacitance, eps (pi / ln(1 + 2H/T + sqrt(2H/T (2H/T + 2))) - T/4H), with H
-    the plate gap and T the metal thickness. The permittivity is the one that the document's area
-    capacitance implies over that gap, so fringe and area capacitance move together between corners.
+    We take the permittivity that the document's area capacitance implies over the gap, so that fringe
+    and area capacitance move together between corners.
     """
     layer = _metal(layer, "fringe capacitance")
     if cap not in RESISTANCE_COLUMNS:
@@ -485,11 +472,8 @@ def fringe_capacitance(layer, length_um, cap):
 
 
 def capacitance(layer, width_um, length_um, cap):
-    """Area capacitance of a wire to the level below, in farad, for cap "bcs", "typ" or "wcs".
-
-    Fringe capacitance is left out here, and fringe_capacitance() gives it. A cut has none of its
-    own, since the metal above and below it holds the area.
-    """
+    """Returns the area capacitance in farad, without fringe capacitance. A cut has none of its own,
+    since the metal above and below it holds the area."""
     layer = _layer(layer)
     if cap not in RESISTANCE_COLUMNS:
         raise CharacterisationError(f"cap corner {cap!r} is not one of {', '.join(RESISTANCE_COLUMNS)}")

@@ -41,15 +41,16 @@ a garbled corner table, gives one line that starts with `icpadlimits:`.
 
 `.ci/run` does what CI does: it installs the Debian packages that it needs, runs `make test`, builds
 CI's sample afresh with `make sample`, runs `signoff run` on `signoff/icpads.toml` (one pad of each
-kind at tt) and `signoff/icpads_corners.toml` (InOut4mA at the seven other corners), compares the
-sample's cells with the committed release (`python -m icpadlimits.rebuilt`), and prints
-`signoff/pending`. `doc/method.rst` gives the sample's reason, and `reports/runtime.md` its times.
+kind at tt) and `signoff/icpads_corners.toml` (InOut4mA at the seven other corners), whose
+`[[rebuilt]]` entries hold each file of the sample build to the release's copy under `lib/sample/`
+and `reports/sample/`, and prints `signoff/pending`. `doc/method.rst` gives the sample's reason, and `reports/runtime.md` its times.
 
 ## Committed libraries and reports
 
 | Files | Made by |
 |---|---|
-| `lib/sg13g2_io_pads_CORNER.lib`, `reports/limits_CORNER.md`, `reports/drive_CORNER.md`, `reports/segments_max_capacitance_CORNER.csv` of all eight corners, `reports/accuracy.md`, `reports/toggle_rate_*.svg` | the release run named in `reports/release.md`; CI rebuilds the cells of its sample and `icpadlimits.rebuilt` holds them to these files cell by cell |
+| `lib/sg13g2_io_pads_CORNER.lib`, `reports/limits_CORNER.md`, `reports/drive_CORNER.md`, `reports/segments_max_capacitance_CORNER.csv` of all eight corners, `reports/accuracy.md`, `reports/toggle_rate_*.svg` | the release run named in `reports/release.md` |
+| the same files of CI's sample, with the sample's cells and corners, under `lib/sample/` and `reports/sample/` | the same release run, from its own figures; signoff's rebuilt check holds the files that CI builds to them |
 | `reports/pi_sections.md`, `reports/pattern_study.md`, `reports/solver_options.md` | their tools in `tools/` |
 | `reports/runtime.md`, `reports/release.md` | measured runs, as each says |
 
@@ -65,10 +66,15 @@ The three configurations in `signoff/` come from `tools/signoff_configs.py`.
 
 | Path | Contents |
 |---|---|
-| `icpadlimits/` | the package: the stage driver `flow.py`, a module a job (`toggle.py`, `measure.py`, `pins.py`, `padcap.py`, `figures.py`, `max_capacitance.py`, `reports.py`, `liberty.py`), the SPEF writer `spef.py`, the benches (among them the timed paths `paths.py` and the mapping `mapping.py`), its SPICE deck templates (`decks/`), its OpenSTA script (`sta/`) and inputs (`data/`) |
-| `tools/` | generators of committed files (`measure_segments.py`, `pi_section_study.py`, `pattern_study.py`, `solver_study.py`, `signoff_configs.py`), the release run (`release.py`) and the sum of ngspice CPU time (`run_times.py`) |
+| `icpadlimits/spice/` | kit and corner access, the plain netlist, run folders and the pool, the raw-file reader, the benches' command line, and the SPICE deck templates (`decks/`) |
+| `icpadlimits/wire/` | the wire method: wire resistance and limits, segments, the wired netlist, the pi-section study, segment currents, limits against load and rate |
+| `icpadlimits/characterise/` | the stages: toggle runs, arc tables, pin capacitance and drive, pad capacitance, figures, the `max_capacitance` search |
+| `icpadlimits/views/` | writers of Liberty, SPEF, reports and plots |
+| `icpadlimits/benches/` | signoff's benches: playback, untimed arcs, pad capacitance, timed paths, mapping, kit median |
+| `icpadlimits/` | the stage driver `flow.py`, the command line `cli.py`, the checked input files `config.py`, the inputs (`data/`) and the OpenSTA script (`sta/`); each folder above imports only from itself and those before it |
+| `tools/` | generators of committed files (`measure_segments.py`, `pi_section_study.py`, `pattern_study.py`, `solver_study.py`, `lever_study.py`, `signoff_configs.py`), the release run (`release.py`) and the sum of ngspice CPU time (`run_times.py`) |
 | `signoff/` | the two configurations of CI's sample, the release configuration, and `pending` |
 | `tests/` | tests, with inputs we write in `cases/` (among them the timed-path cases), planted faults in `faults/` |
-| `lib/`, `reports/` | committed Liberty and short reports, as the table above gives them |
+| `lib/`, `reports/`, `lib/sample/`, `reports/sample/` | committed Liberty and short reports, as the table above gives them |
 | `doc/` | specification, method and design review |
 | `Makefile` | `make run` and `make test` |
