@@ -385,12 +385,6 @@ it we compared one Out16mA table at 100 ps with 20 ps throughout (0.7% at most) 
 of 1 to 50 pF at 1/400 of the run with 100 ps throughout (0.05% at most). The tests do not rerun
 these comparisons.
 
-A table transient stops once its last edge has come within 5% of the rail it moves to, through
-ngspice's ``stop when``, since nothing after the 10% point is read. The condition's time lies at the
-input's 50% point, because ngspice sets a breakpoint there, and a breakpoint on a source's corner
-stopped InOut16mA's table at tt with "timestep too small". The disable table runs to its end, since
-its last figure is a current whose sign the deck does not fix.
-
 Three-state arcs
 ----------------
 

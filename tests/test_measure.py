@@ -69,32 +69,8 @@ def test_the_enable_table_runs_each_edge_from_its_own_operating_point():
     lines = measure.steps(job, kit.corner("tt"), 0.1e-9, 2e-12)
     assert sum(line.startswith("tran ") for line in lines) == 2
     first, second = "\n".join(lines).split("write run.raw")[:2]
-    assert "@vc2p[pwl] = [ 0 0 " in first and "@vhold_to[pwl] = [ 0 3.3 " in first and "v(pad) < 0.165" in first
-    assert "@vc2p[pwl] = [ 0 1.2 " in second and "@vhold_to[pwl] = [ 0 0 " in second and "v(pad) > 3.135" in second
-
-
-@pytest.mark.parametrize("rail, sense, level", [(0, "<", 0.165), (3.3, ">", 3.135)])
-def test_a_table_run_stops_once_its_last_edge_is_near_the_rail(rail, sense, level):
-    deleted, stop = measure.trimmed(5e-9, "pad", rail, 3.3)
-    assert deleted == "delete all"
-    assert stop == f"stop when time > 5e-09 when v(pad) {sense} {level:g}"
-
-
-class Plot:
-    def __init__(self, end):
-        self.time = np.linspace(0, end, 11)
-
-
-@pytest.mark.parametrize("arc, end, passes", [
-    ("c2p_pad", 20e-9, True), ("c2p_pad", 12e-9, True), ("c2p_pad", 9e-9, False), ("disable", 19e-9, False),
-])
-def test_a_run_ends_at_its_stop_or_after_its_last_edge(arc, end, passes):
-    job = measure.ArcTable("sg13g2_IOPadTriOut4mA", kit.corner("tt"), (0.1e-9,), (2e-12,), "netlist.sp", "folder", arc=arc)
-    if passes:
-        measure.check_end(job, Plot(end), 20e-9, 0.1e-9, 10e-9)
-    else:
-        with pytest.raises(CharacterisationError, match="stops early"):
-            measure.check_end(job, Plot(end), 20e-9, 0.1e-9, 10e-9)
+    assert "@vc2p[pwl] = [ 0 0 " in first and "@vhold_to[pwl] = [ 0 3.3 " in first
+    assert "@vc2p[pwl] = [ 0 1.2 " in second and "@vhold_to[pwl] = [ 0 0 " in second
 
 
 def disable_table(rows):

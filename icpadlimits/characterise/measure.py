@@ -21,7 +21,6 @@ HOLD_OHMS = 100.0
 HELD_AT = 0.1
 CURRENT_LEFT = 0.1
 DISABLE_SETTLE = 5e-9
-TRIM = 0.05
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ARCS = {
     "c2p_pad": {"deck": "arc", "related": "c2p", "pin": "pad", "type": "combinational", "sense": "positive_unate"},
@@ -85,14 +84,6 @@ def timeline(job, corner, slew, load):
     return second + ramp + DISABLE_SETTLE, {"first": START, "enable": enable, "second": second}
 
 
-def trimmed(after, node, rail, swing):
-    """The figures end at 10% of the swing from the rail, so the trimmed tail is never read. The time
-    after must not fall on a source corner, because ngspice sets a breakpoint at the condition and one
-    that coincides with a corner stops the run with "timestep too small"."""
-    level = rail - TRIM * swing if rail > 0 else TRIM * swing
-    return ["delete all", f"stop when time > {after:.9g} when v({node}) {'>' if rail > 0 else '<'} {level:.6g}"]
-
-
 def steps(job, corner, slew, load):
     stop, at = timeline(job, corner, slew, load)
     ramp, vdd, iovdd = ramp_time(slew), corner.vdd, corner.iovdd
@@ -104,20 +95,19 @@ def steps(job, corner, slew, load):
     if job.arc == "c2p_pad":
         hold = at["second"] - at["first"] - ramp
         lines.append(f"alter @vc2p[pulse] = [ 0 {vdd} {START:.9g} {ramp:.9g} {ramp:.9g} {hold:.9g} {2 * stop:.9g} ]")
-        return lines + trimmed(at["second"] + ramp / 2, "pad", 0, iovdd) + transient
+        return lines + transient
     if job.arc == "pad_p2c":
         lines.append("alter @vpad[pwl] = " + pwl((0, 0), (at["first"], 0), (at["first"] + ramp, iovdd),
                                                  (at["second"], iovdd), (at["second"] + ramp, 0), (stop, 0)))
-        return lines + trimmed(at["second"] + ramp / 2, "p2c", 0, vdd) + transient
+        return lines + transient
     quick = 0.1e-9
     if job.arc == "enable":
         # Falling pad, then rising pad
         enable = "alter @vc2p_en[pwl] = " + pwl((0, 0), (at["first"], 0), (at["first"] + ramp, vdd), (stop, vdd))
         hold = "alter @vhold_on[pwl] = " + pwl((0, 1), (at["release"], 1), (at["release"] + quick, 0), (stop, 0))
-        for level, start, rail in ((0, iovdd, 0), (vdd, 0, iovdd)):
+        for level, start in ((0, iovdd), (vdd, 0)):
             lines += [f"alter @vc2p[pwl] = {pwl((0, level), (stop, level))}", enable, hold,
-                      f"alter @vhold_to[pwl] = {pwl((0, start), (stop, start))}",
-                      *trimmed(at["first"] + ramp / 2, "pad", rail, iovdd), *transient]
+                      f"alter @vhold_to[pwl] = {pwl((0, start), (stop, start))}", *transient]
         return lines
     low, high = HELD_AT * iovdd, (1 - HELD_AT) * iovdd
     lines += ["alter @vc2p[pwl] = " + pwl((0, 0), (at["enable"], 0), (at["enable"] + quick, vdd), (stop, vdd)),
@@ -183,16 +173,10 @@ def plots_per_point(job):
     return 2 if job.arc == "enable" else 1
 
 
-def check_end(job, plot, stop, slew, level_time):
-    """A run may stop before its stop time only through the trim after its last edge."""
-    if plot.time[-1] < stop * (1 - 1e-6) and (job.arc == "disable" or plot.time[-1] <= level_time):
-        raise CharacterisationError(f"{job.folder}: the run at slew {slew:.3g} s stops early, at {plot.time[-1]:.4g} s")
-
-
 def point_figures(job, corner, plots, slew, load):
     stop, at = timeline(job, corner, slew, load)
-    for plot in plots:
-        check_end(job, plot, stop, slew, at.get("second", at["first"]))
+    if any(plot.time[-1] < stop * (1 - 1e-6) for plot in plots):
+        raise CharacterisationError(f"{job.folder}: the run at slew {slew:.3g} s and load {load:.3g} F stops early")
     plot = plots[0]
     time = plot.time
     vdd, iovdd = corner.vdd, corner.iovdd
