@@ -62,8 +62,8 @@ def test_ff_toggle_rate_from_the_sensor_charge(tmp_path):
     half = toggle.half_period(cell, load_pf * 1e-12, corner.iovdd)
     plot = raw.read(tmp_path / "run" / "run.raw")[0]
     current = plot[f"i(v.xdut.{wired.sensor_of(keys)['p_c0_r0_pad_m2']})"]
-    # One rise and one fall: the second period, whose edges start from settled levels.
-    window = (plot.time >= toggle.DELAY + 2 * half) & (plot.time <= toggle.DELAY + 4 * half)
+    # One rise and one fall: the run's one period, which starts from the operating point with the pad low.
+    window = (plot.time >= toggle.DELAY) & (plot.time <= toggle.DELAY + 2 * half)
     charge = abs(np.trapezoid(current[window], plot.time[window]))
     worked_out_per_ns = 2 * PULL_UP_COLUMN_EM_MA * 1e-3 / charge * 1e-9
     pad = library("ff").get_group("cell", cell).get_group("pin", "pad")

@@ -186,16 +186,16 @@ of the release build after that second search (14439 s before it, 15194 s after)
 
 ## Run-cost levers
 
-Written by tools/lever_study.py. It built sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut16mA at tt and ss twice into `build-levers/`, once with the package and decks of commit cfa6891 and once with those of commit 0916da2, and compares every figure that both builds hold. A charge or integral of i squared is judged against the larger of its segment's two edges, every other figure against itself. A lever is kept only where every figure of the kinds that it moves stays within 0.5%.
+Written by tools/lever_study.py. It built sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut16mA at tt and ss twice into `build-levers/`, once with the package and decks of commit cfa6891 and once with those of commit 411a296, and compares every figure that both builds hold. A charge or integral of i squared is judged against the larger of its segment's two edges, every other figure against itself. A lever is kept only where every figure of the kinds that it moves stays within 0.5%.
 
 | Figures | Compared | Largest change | Where |
 |---|---:|---:|---|
-| delays | 462 | 0.039% | enable extension cell_fall[6][2] |
-| transitions | 462 | 0.486% | pad_p2c fall_transition[0][4] |
+| delays | 462 | 0.042% | enable extension cell_fall[6][2] |
+| transitions | 462 | 0.232% | enable rise_transition[1][1] |
 | capacitances | 6 | 0.030% | c2p fall |
 | toggle delays and transitions | 72 | 0.048% | toggle at 1 pF delay_rise |
 | charges | 3264 | 0.016% | toggle at 40.5 pF pad_bar_m2 rise charge |
-| integrals of i squared | 3264 | 0.014% | toggle at 40.5 pF p_c0_r1_pad_m2 rise square |
+| integrals of i squared | 3264 | 0.014% | toggle at 40.5 pF p_c0_r1_pad_m2_below rise square |
 | uses | 14 | 0.070% | direct run at 34.0539 pF |
 | limits | 26 | 0.044% | average toggle rate at 20.66 pF |
 
@@ -203,11 +203,11 @@ Figures that only one build holds: 72. These are the direct runs of the `max_cap
 
 | Kind of run | Baseline CPU (s) | Levers CPU (s) | Ratio |
 |---|---:|---:|---:|
-| c2p and pad-to-p2c tables | 374 | 372 | 0.99 |
-| enable tables | 365 | 235 | 0.64 |
+| c2p and pad-to-p2c tables | 374 | 267 | 0.71 |
+| enable tables | 365 | 214 | 0.59 |
 | disable tables | 61 | 35 | 0.57 |
 | toggle runs | 227 | 150 | 0.66 |
 | direct runs | 377 | 207 | 0.55 |
 | capacitance runs | 89 | 41 | 0.46 |
 | drive runs | 3 | 3 | 1.04 |
-| all | 1496 | 1043 | 0.70 |
+| all | 1496 | 917 | 0.61 |
