@@ -4,6 +4,7 @@ baseline commit and with today's, every figure compared and the ngspice CPU time
 import argparse
 import json
 import math
+import shutil
 import subprocess
 import sys
 from collections import defaultdict
@@ -132,10 +133,12 @@ def baseline_source(revision, folder):
     return folder
 
 
-def section(revision, head, cells, corners, changes, only, times):
+def section(revision, head, cells, corners, changes, only, times, jobs, fresh):
     lines = [HEADING, "",
              f"Written by tools/lever_study.py. It built {', '.join(cells)} at {' and '.join(corners)} twice into "
              f"`{BUILD}/`, once with the package and decks of commit {revision} and once with those of commit {head}, "
+             + (f"each from an empty build folder with {jobs} runs side by side, " if fresh else
+                "reusing the run folders of earlier builds whose inputs were unchanged, ") +
              "and compares every figure that both builds hold. A charge or integral of i squared is judged against the "
              "larger of its segment's two edges, every other figure against itself. A lever is kept only where every "
              f"figure of the kinds that it moves stays within {BOUND:.1%}.", "",
@@ -170,19 +173,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--baseline", required=True, help="the commit whose decks the levers are held to")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--fresh", action="store_true", help="empty both build folders first, so that both builds are timed")
     args = parser.parse_args(argv)
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                           check=True).stdout.strip()
     revision = subprocess.run(["git", "rev-parse", "--short", args.baseline], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
     folders = {"baseline": ROOT / BUILD / "baseline", "current": ROOT / BUILD / "current"}
+    if args.fresh:
+        for folder in folders.values():
+            shutil.rmtree(folder, ignore_errors=True)
     build(baseline_source(revision, ROOT / BUILD / "baseline-source"), folders["baseline"], CELLS, CORNERS, args.jobs)
     build(ROOT, folders["current"], CELLS, CORNERS, args.jobs)
     rows = {name: [row for cell in CELLS for corner in CORNERS
                    for row in figure_rows(folder, cell, corner)] for name, folder in folders.items()}
     changes, only = compare(rows["baseline"], rows["current"])
     times = [cpu_by_kind(folders[name]) for name in ("baseline", "current")]
-    write_section(section(revision, head, CELLS, CORNERS, changes, only, times))
+    write_section(section(revision, head, CELLS, CORNERS, changes, only, times, args.jobs, args.fresh))
     return 0
 
 
