@@ -261,6 +261,45 @@ Review of the timed paths
      - The ``timed_paths`` bench and its rows. ``tests/test_paths.py``. Pending:
        ``icpadlimits:paths:sf_fs``.
 
+Review of the folders, levers and antenna cards
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The simulated netlist stripped both ``nbv`` and ``tt`` from the antenna diodes, which removed
+       their reverse tail. Out30mA drew 0.0034 nA from iovdd at tt with the pad high against 0.908 nA
+       with the kit's cards, and 0.38 against 4.64 nA at ss, so every leakage figure would be wrong,
+       and signoff, which simulates the same netlist, would agree with it.
+     - high
+     - The copies drop ``tt`` alone, which cures the stall by itself. Out30mA's DC iovdd current on
+       the plain netlist is the kit cards' to four digits, 0.9075 nA at tt and 4.6383 nA at ss. The
+       pending row of the ss leakage case goes.
+     - ``tests/test_netlist.py::test_pad_dc_iovdd_current_equals_the_kit_cards`` (2%),
+       ``test_workaround_keeps_the_diodes_reverse_leakage``, the stall tests, and signoff's logic and
+       arcs checks of every pad at tt in the release run.
+   * - The run-cost levers were taken to halve the release's ngspice time, while the c2p and
+       pad-to-p2c tables gain little from them, and CI had 161 s left of its 45 minutes on two
+       cores.
+     - medium
+     - Each lever is measured on a fixed sample against the decks before it and kept only where
+       every figure stays within 0.5%. Stopping the tables after their last edge is not taken.
+     - ``tools/lever_study.py`` and its section of ``reports/runtime.md``, the release run's time in
+       ``reports/release.md``, and the two-core ``.ci/run`` in ``reports/runtime.md``.
+   * - A folder order cannot hold in the flat package. The netlist builder imports the wire models,
+       the bench runner imports the Liberty writer's list of left-out cells, and the pad capacitance
+       stage holds its bench's entry point, so the benches, the Liberty writer and the pad
+       capacitance stage import each other in a circle.
+     - low
+     - The wired netlist builder is in ``wire``, the left-out list is read by ``config.py``, and the
+       pad capacitance bench is in ``benches``.
+     - ``tests/test_layout.py``, which fails on an import against the order and on any circle.
+
 Found while building
 --------------------
 
@@ -297,7 +336,8 @@ Found while building
    * - With only ``nbv`` removed from the antenna diodes, signoff's run of sg13g2_IOPadInOut4mA at tt
        failed its first operating point.
      - high
-     - The copies drop ``tt`` as well.
+     - The copies dropped ``tt`` as well. Since ``sub!`` is tied to ground, the copies drop ``tt``
+       alone, as the review of the folders, levers and antenna cards below gives.
      - signoff's logic and arcs checks on the nine pads, ``tests/test_netlist.py``.
    * - Near the pad's settling the table fails the rated toggle rate at a load where a direct run
        still passes, so the bisection's bracket did not hold.
@@ -370,3 +410,10 @@ Found while building
      - low
      - The bench prints no SDF figure there, so its row fails, and still prints the path figures.
      - ``tests/test_paths.py::test_the_bench_times_out4ma_within_the_bound_and_a_tenfold_wire_resistance_shows``.
+   * - Stopping a table's transient after its last edge with ngspice's ``stop when time > T`` sets a
+       breakpoint at T. Where T fell on the c2p source's corner, InOut16mA's c2p table at tt stopped
+       with "timestep too small". With T at the input's 50% point the runs passed, but the extra
+       breakpoint moved a pad-to-p2c fall transition by 0.486%, near the 0.5% that a lever may move.
+     - medium
+     - The lever is not taken, and the table runs go to their stop.
+     - The lever study runs at commits 0916da2 and 411a296 in ``reports/runtime.md``.

@@ -184,9 +184,34 @@ of the release build after that second search (14439 s before it, 15194 s after)
 | sg13g2_IOPadTriOut4mA | ff_1p65 | 89 | 20 | 15 | 4 | 14 | 143 |
 | all | all | 7745 | 2545 | 1830 | 1935 | 1140 | 15194 |
 
+## Levers of this release
+
+Each lever changes one kind of run. The section below, written by `tools/lever_study.py`, holds a
+fixed sample built with the decks of commit cfa6891 and with those of this release, each from an
+empty build folder on an otherwise idle machine. A lever is taken only where every figure of the
+kinds that it moves stays within 0.5% of the decks before it. The c2p and pad-to-p2c tables run the
+same decks in both builds, so their ratio of 0.89 shows how far the CPU time of one kind of run moves
+between two builds on this machine.
+
+| Lever | Kind of run | Time ratio | Largest change of what it moves | Taken |
+|---|---|---:|---|---|
+| direct runs over two periods, at four times the maximum step | direct runs | 0.48 | use 0.070%, table rate 0.044% | yes |
+| enable table with each edge a transient of its own from its own operating point | enable tables | 0.65 | delay 0.042%, transition 0.232% | yes |
+| toggle runs over one period from the operating point | toggle runs | 0.56 | charge 0.016%, integral of i squared 0.014%, delay 0.048% | yes |
+| capacitance runs at a 20 ps maximum step | capacitance runs | 0.41 | capacitance 0.030% | yes |
+| disable table above the kit's index taken from the table at the index, whose deck is the same | disable tables | 0.47 | none | yes |
+| c2p, pad-to-p2c and enable tables stopped once the last edge is within 5% of its rail | c2p and pad-to-p2c tables | not timed apart | transition 0.486% (a pad-to-p2c fall transition, study run at commit 0916da2) | no |
+| identical parallel fingers merged into one device | all | not measured here | transition 0.78% (the plan's measurement) | no |
+
+Stopping the tables early needs ngspice's `stop when`, whose time condition sets a breakpoint. Where
+that breakpoint fell on the source's corner, InOut16mA's c2p table at tt stopped with "timestep too
+small", and at the input's 50% point it moved a pad-to-p2c transition by 0.486%, close to the bound,
+so the lever is not taken. Over the sample the taken levers bring the ngspice time to 0.64 of the
+decks before them.
+
 ## Run-cost levers
 
-Written by tools/lever_study.py. It built sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut16mA at tt and ss twice into `build-levers/`, once with the package and decks of commit cfa6891 and once with those of commit 411a296, and compares every figure that both builds hold. A charge or integral of i squared is judged against the larger of its segment's two edges, every other figure against itself. A lever is kept only where every figure of the kinds that it moves stays within 0.5%.
+Written by tools/lever_study.py. It built sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut16mA at tt and ss twice into `build-levers/`, once with the package and decks of commit cfa6891 and once with those of commit 666659b, each from an empty build folder with 8 runs side by side, and compares every figure that both builds hold. A charge or integral of i squared is judged against the larger of its segment's two edges, every other figure against itself. A lever is kept only where every figure of the kinds that it moves stays within 0.5%.
 
 | Figures | Compared | Largest change | Where |
 |---|---:|---:|---|
@@ -195,7 +220,7 @@ Written by tools/lever_study.py. It built sg13g2_IOPadOut16mA, sg13g2_IOPadTriOu
 | capacitances | 6 | 0.030% | c2p fall |
 | toggle delays and transitions | 72 | 0.048% | toggle at 1 pF delay_rise |
 | charges | 3264 | 0.016% | toggle at 40.5 pF pad_bar_m2 rise charge |
-| integrals of i squared | 3264 | 0.014% | toggle at 40.5 pF p_c0_r1_pad_m2_below rise square |
+| integrals of i squared | 3264 | 0.014% | toggle at 40.5 pF p_c0_r1_pad_via1 rise square |
 | uses | 14 | 0.070% | direct run at 34.0539 pF |
 | limits | 26 | 0.044% | average toggle rate at 20.66 pF |
 
@@ -203,11 +228,11 @@ Figures that only one build holds: 72. These are the direct runs of the `max_cap
 
 | Kind of run | Baseline CPU (s) | Levers CPU (s) | Ratio |
 |---|---:|---:|---:|
-| c2p and pad-to-p2c tables | 374 | 267 | 0.71 |
-| enable tables | 365 | 214 | 0.59 |
-| disable tables | 61 | 35 | 0.57 |
-| toggle runs | 227 | 150 | 0.66 |
-| direct runs | 377 | 207 | 0.55 |
-| capacitance runs | 89 | 41 | 0.46 |
-| drive runs | 3 | 3 | 1.04 |
-| all | 1496 | 917 | 0.61 |
+| c2p and pad-to-p2c tables | 368 | 329 | 0.89 |
+| enable tables | 359 | 235 | 0.65 |
+| disable tables | 61 | 29 | 0.47 |
+| toggle runs | 229 | 129 | 0.56 |
+| direct runs | 355 | 171 | 0.48 |
+| capacitance runs | 86 | 35 | 0.41 |
+| drive runs | 3 | 3 | 0.94 |
+| all | 1462 | 930 | 0.64 |
