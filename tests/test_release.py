@@ -61,3 +61,50 @@ def test_a_rebuilt_entry_outside_the_sample_build_or_none_at_all_fails(tmp_path)
     (tmp_path / "b.toml").write_text('kind = "models"\n')
     with pytest.raises(SystemExit, match="name no file"):
         release.sample_files(tmp_path, ["b.toml"])
+
+
+import release_changes  # noqa: E402
+
+LIBRARY = """library (x) {
+  cell (a) {
+    area : 10;
+    pin (pad) {
+      max_capacitance : {cap};
+      timing () {
+        cell_rise (t) {
+          index_1 ("0.1, 1");
+          values ( \\
+            "{first}, 2", \\
+            "3, 4" \\
+          );
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def library(cap=14.0, first=1.0):
+    return LIBRARY.replace("{cap}", str(cap)).replace("{first}", str(first))
+
+
+@pytest.mark.parametrize("old, new", [((14.0, 1.0), (14.07, 1.002)), ((14.07, 1.002), (14.0, 1.0))])
+def test_the_largest_change_wins_in_either_order(old, new):
+    worst, where, count, only = release_changes.changes(library(*old), library(*new))
+    assert where[1] == "max_capacitance" and worst == pytest.approx(0.07 / old[0])
+    assert count == 8 and only == []
+
+
+def test_a_figure_near_zero_is_judged_against_a_share_of_its_table():
+    worst, where, _, _ = release_changes.changes(library(first=0.001), library(first=0.002))
+    assert where[1] == "values" and worst == pytest.approx(0.001 / (0.01 * 4))
+
+
+def test_a_garbled_library_fails():
+    with pytest.raises(ValueError, match="never closes"):
+        release_changes.figures(library().rsplit("}", 1)[0])
+    with pytest.raises(ValueError, match="never opened"):
+        release_changes.figures("}\n")
+    with pytest.raises(ValueError, match="never closes"):
+        release_changes.figures(library().replace("          );\n", ""))

@@ -19,6 +19,8 @@ from icpadlimits import config, flow  # noqa: E402
 from icpadlimits.spice import kit  # noqa: E402
 from icpadlimits.benches import paths  # noqa: E402
 
+import release_changes  # noqa: E402
+
 BUILD = "build-release"
 CONFIGURATION = "signoff/icpads_release.toml"
 COPIED = ("lib/sg13g2_io_pads_*.lib", "reports/limits_*.md", "reports/drive_*.md", "reports/segments_max_capacitance_*.csv",
@@ -168,6 +170,8 @@ def main(argv=None):
     checks = [(name, check["status"]) for name, check in json.loads(report.read_text())["checks"].items()]
     (ROOT / "reports" / "release.md").write_text(release_report(revision, times, cpu_seconds(), args.jobs, verdict, checks,
                                                                 open_items(report)))
+    # The libraries of the run's commit are the last release's, since this run's are not committed yet.
+    release_changes.main(["--since", revision])
     return 0 if verdict.startswith(("SIGNOFF PASS", "SIGNOFF OPEN")) else 1
 
 

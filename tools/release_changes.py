@@ -1,0 +1,116 @@
+"""Adds to reports/release.md the largest change of every Liberty figure against the libraries of an earlier commit."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORT = ROOT / "reports" / "release.md"
+HEADING = "## Change against the last release"
+GROUP = re.compile(r"^\s*(\w+)\s*\(([^)]*)\)\s*\{\s*$")
+ATTRIBUTE = re.compile(r"^\s*(\w+)\s*:\s*([-+0-9.eE]+)\s*;\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+# A figure below this share of its table's largest is judged against that share, so that a delay near zero
+# does not read as a large change.
+FLOOR = 0.01
+
+
+def figures(text):
+    """{(group path, attribute, index): value} of every number in a Liberty library's groups."""
+    found, path, lines = {}, [], text.splitlines()
+    k = 0
+    while k < len(lines):
+        line = lines[k]
+        match = GROUP.match(line)
+        if match:
+            path.append(f"{match[1]}({match[2].strip()})")
+        elif line.strip() == "}":
+            if not path:
+                raise ValueError(f"line {k + 1} closes a group that was never opened")
+            path.pop()
+        elif (attribute := ATTRIBUTE.match(line)):
+            found[("/".join(path), attribute[1], 0)] = float(attribute[2])
+        elif (table := re.match(r"^\s*(values|index_\d)\s*\(", line)):
+            body = [line]
+            while not body[-1].rstrip().endswith(");"):
+                k += 1
+                if k == len(lines):
+                    raise ValueError("a values table never closes")
+                body.append(lines[k])
+            numbers = [float(value) for value in NUMBER.findall(" ".join(body).split("(", 1)[1])]
+            for index, value in enumerate(numbers):
+                found[("/".join(path), table[1], index)] = value
+        k += 1
+    if path:
+        raise ValueError(f"the group {path[-1]} never closes")
+    return found
+
+
+def changes(old, new):
+    """(largest relative change, its key, figures compared, keys in one library only)."""
+    before, after = figures(old), figures(new)
+    largest = {}
+    for (path, name, _), value in before.items():
+        largest[(path, name)] = max(largest.get((path, name), 0.0), abs(value))
+    worst, where, count = 0.0, None, 0
+    for key in before.keys() & after.keys():
+        scale = max(abs(before[key]), FLOOR * largest[key[:2]])
+        change = abs(after[key] - before[key]) / scale if scale else (0.0 if after[key] == before[key] else float("inf"))
+        count += 1
+        if where is None or change > worst:
+            worst, where = change, key
+    return worst, where, count, sorted(before.keys() ^ after.keys())
+
+
+def committed(revision, path):
+    """The file's text at the revision, or None where the revision does not hold it."""
+    done = subprocess.run(["git", "show", f"{revision}:{path}"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout if done.returncode == 0 else None
+
+
+def section(revision, rows):
+    lines = [HEADING, "",
+             f"Written by tools/release_changes.py. Every number of each library's groups against the library of commit "
+             f"{revision}, judged against itself, or against {FLOOR:.0%} of the largest number of its table where it is "
+             "smaller. The headers are not compared.", "",
+             "| Library | Figures compared | Largest change | Where | In one library only |", "|---|---:|---:|---|---:|"]
+    for name, found in rows.items():
+        if found is None:
+            lines.append(f"| {name} | 0 | | a new library | |")
+            continue
+        worst, where, count, only = found
+        place = f"{where[0]} {where[1]}[{where[2]}]" if where else "none"
+        lines.append(f"| {name} | {count} | {100 * worst:.3f}% | {place} | {len(only)} |")
+    return lines
+
+
+def write_section(lines, path=REPORT):
+    text = path.read_text().rstrip("\n").split("\n")
+    if HEADING in text:
+        start = text.index(HEADING)
+        end = next((k for k in range(start + 1, len(text)) if text[k].startswith("## ")), len(text))
+        text = text[:start] + lines + ([""] + text[end:] if end < len(text) else [])
+    else:
+        text += [""] + lines
+    path.write_text("\n".join(text) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--since", required=True, help="the commit that holds the last release's libraries")
+    args = parser.parse_args(argv)
+    rows = {}
+    for path in sorted((ROOT / "lib").glob("sg13g2_io_pads_*.lib")):
+        before = committed(args.since, str(path.relative_to(ROOT)))
+        rows[path.name] = changes(before, path.read_text()) if before is not None else None
+    if not rows:
+        print("release_changes: no library under lib/", file=sys.stderr)
+        return 1
+    write_section(section(args.since, rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
