@@ -319,7 +319,7 @@ A table entry starts from the settled edges of the toggle run: the rate at which
 charge or integral of the square, scaled to that rate, meets the limit. A settled edge carries the
 whole swing, so this rate holds only where the pad comes within 1% of its rail within half a period
 at it. Where the pad does not, but still settles to 10% of its rail, the entry comes from direct
-square-wave runs at that load, two periods long and measured over the last, at four times the
+square-wave runs at that load, three periods long and measured over the last, at four times the
 toggle run's maximum step. Secant steps on the
 use of the limit against the rate, from the settled-edge rate and never above the settling rate,
 close on a use between 0.99 and 1 in at most eight runs, and the rate of that run is the entry.

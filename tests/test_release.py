@@ -108,3 +108,28 @@ def test_a_garbled_library_fails():
         release_changes.figures("}\n")
     with pytest.raises(ValueError, match="never closes"):
         release_changes.figures(library().replace("          );\n", ""))
+
+
+TWO_TIMINGS = """library (x) {
+  cell (a) {
+    pin (pad) {
+      timing () {
+        cell_rise (t) {
+          values ("1, 2");
+        }
+      }
+      timing () {
+        cell_rise (t) {
+          values ("{second}, 4");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_groups_of_one_name_under_one_pin_are_told_apart():
+    worst, where, count, _ = release_changes.changes(TWO_TIMINGS.replace("{second}", "3"), TWO_TIMINGS.replace("{second}", "3.3"))
+    assert count == 4 and worst == pytest.approx(0.1)
+    assert where == ("library(x)/cell(a)/pin(pad)/timing()#2/cell_rise(t)", "values", 0)

@@ -75,3 +75,28 @@ def test_deck_runs_each_load_at_its_half_period():
     assert "alter cload 5e-12" in text
     assert f"{2 * halves[1]:.6g} ]" in text
     assert ".save v(pad) v(c2p) i(v.xdut.vseg_strap)\n.control" in text
+
+
+SETTLING_CELL, SETTLING_LOAD = "sg13g2_IOPadTriOut4mA", 12.2946e-12
+
+
+@pytest.mark.slow
+def test_a_direct_run_at_the_settling_limit_settles_over_three_periods_and_not_over_two(tmp_path, capsys):
+    from icpadlimits.spice import raw
+    from icpadlimits.wire import limits, segments
+    corner = kit.corner("ss")
+    wired.write_netlists(tmp_path, [corner])
+    rated = limits.rated_toggle_rate(SETTLING_CELL)
+    cell_segments = segments.cell_segments(SETTLING_CELL)
+    run = toggle.direct_run(tmp_path, SETTLING_CELL, corner, SETTLING_LOAD, rated, "three")
+    use = limits.run_use(run, cell_segments, corner, rated)
+    keys = segments.segment_keys(cell_segments)
+    short = toggle.ToggleRun(SETTLING_CELL, corner, (SETTLING_LOAD,), str(wired.wired_path(tmp_path, corner).resolve()),
+                             str(tmp_path / "two"), keys, (1 / rated,), 2, step_scale=toggle.DIRECT_STEP_SCALE)
+    toggle.simulate(short)
+    two = toggle.measure_steady(raw.read(tmp_path / "two" / "run.raw")[0], SETTLING_LOAD, 1 / rated, corner, keys, 2)
+    with capsys.disabled():
+        print(f"\n{SETTLING_CELL} at ss, {SETTLING_LOAD * 1e12:g} pF: use {use:.4f} over {toggle.DIRECT_PERIODS} periods, "
+              f"rise settle over two periods {two['pad_settle_rise']}")
+    assert toggle.DIRECT_PERIODS == 3 and use == pytest.approx(0.9972, abs=0.002)
+    assert two["pad_settle_rise"] is None

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = "build-levers"
-CELLS = ("sg13g2_IOPadOut16mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut16mA")
+CELLS = ("sg13g2_IOPadOut16mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut16mA", "sg13g2_IOPadTriOut4mA")
 CORNERS = ("tt", "ss")
 BOUND = 0.005
 REPORT = ROOT / "reports" / "runtime.md"

@@ -20,16 +20,23 @@ FLOOR = 0.01
 def figures(text):
     """{(group path, attribute, index): value} of every number in a Liberty library's groups."""
     found, path, lines = {}, [], text.splitlines()
+    # Groups of one name and argument under one parent, such as a pin's timing groups, are told apart by their order.
+    seen = [{}]
     k = 0
     while k < len(lines):
         line = lines[k]
         match = GROUP.match(line)
         if match:
-            path.append(f"{match[1]}({match[2].strip()})")
+            name = f"{match[1]}({match[2].strip()})"
+            count = seen[-1].get(name, 0) + 1
+            seen[-1][name] = count
+            path.append(name if count == 1 else f"{name}#{count}")
+            seen.append({})
         elif line.strip() == "}":
             if not path:
                 raise ValueError(f"line {k + 1} closes a group that was never opened")
             path.pop()
+            seen.pop()
         elif (attribute := ATTRIBUTE.match(line)):
             found[("/".join(path), attribute[1], 0)] = float(attribute[2])
         elif (table := re.match(r"^\s*(values|index_\d)\s*\(", line)):

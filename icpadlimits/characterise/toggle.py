@@ -20,7 +20,8 @@ TAIL = 0.5e-9
 PORTS = ("pad", "iovdd", "iovss")
 LOADS_PER_JOB = 3
 FIRST_CHUNKS = 3
-DIRECT_PERIODS = 2
+# Run three periods, since two left TriOut4mA's rise at ss unsettled at 12.29 pF, where three and four agree.
+DIRECT_PERIODS = 3
 DIRECT_STEP_SCALE = 4
 
 
