@@ -272,17 +272,18 @@ Review of the folders, levers and antenna cards
      - Severity
      - Fix
      - Covered by
-   * - The simulated netlist stripped both ``nbv`` and ``tt`` from the antenna diodes, which removed
-       their reverse tail. Out30mA drew 0.0034 nA from iovdd at tt with the pad high against 0.908 nA
-       with the kit's cards, and 0.38 against 4.64 nA at ss, so every leakage figure would be wrong,
-       and signoff, which simulates the same netlist, would agree with it.
+   * - The simulated netlist strips both ``nbv`` and ``tt`` from the antenna diodes, which removes
+       their reverse tail. Out30mA draws 0.0034 nA from iovdd at tt with the pad high against 0.9075 nA
+       with the kit's cards, and 0.3834 against 4.6383 nA at ss, so every leakage figure would be
+       wrong, and signoff, which simulates the same netlist, would agree with it.
      - high
-     - The copies drop ``tt`` alone, which cures the stall by itself. Out30mA's DC iovdd current on
-       the plain netlist is the kit cards' to four digits, 0.9075 nA at tt and 4.6383 nA at ss. The
-       pending row of the ss leakage case goes.
-     - ``tests/test_netlist.py::test_pad_dc_iovdd_current_equals_the_kit_cards`` (2%),
-       ``test_workaround_keeps_the_diodes_reverse_leakage``, the stall tests, and signoff's logic and
-       arcs checks of every pad at tt in the release run.
+     - None in this change. Copies without ``tt`` alone were built and run in a release at commit
+       338d76c. A playback run of Out4mA at ff stalled, and signoff's operating points of four
+       three-state pads failed at tt_1p5 and ss_1p35, also with ``nbv`` removed from the gate and
+       secondary protection diodes alone. The copies drop both again, and the leakage stands unmet.
+     - ``tests/test_netlist.py::test_pad_dc_iovdd_current_equals_the_kit_cards`` (2%, a listed miss),
+       ``test_copies_that_keep_nbv_stall_a_toggle_run_at_ff``. Pending:
+       ``icpadlimits:case:antenna_leakage``.
    * - The run-cost levers were taken to halve the release's ngspice time, while the c2p and
        pad-to-p2c tables gain little from them, and CI had 161 s left of its 45 minutes on two
        cores.

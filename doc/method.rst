@@ -76,15 +76,19 @@ We simulate the kit's ``sg13g2_io.spi``, whose clamps hold one device a finger. 
 ``dantenna`` and ``dpantenna`` models stall ngspice 45 with "timestep too small" as soon as a gate
 antenna diode is forward biased by a few millivolts, which every clamp's gate does on the falling
 edge. The stall needs both ``tt`` and ``nbv`` in the model card. The netlist stage therefore
-writes copies of the two subcircuits and their cards without ``tt``, renamed with the suffix
-``_icpad``, and a copy of the kit netlist that uses them. Without ``tt`` a forward-biased antenna
-diode stores no charge, and these diodes are forward biased only by millivolts for a moment. The
-copies keep ``nbv``, whose soft breakdown knee sets the diodes' reverse leakage. Our first copies
-dropped ``nbv`` as well, which removed that leakage: sg13g2_IOPadOut30mA drew 0.0034 nA from iovdd
-at tt with the pad high, against 0.908 nA with the kit's cards. ``tests/test_netlist.py`` shows the
-stall on the unchanged model, the diodes' reverse leakage equal to the kit's at tt, ss and ff, the
-pad's DC iovdd current within 2% of the kit cards' at tt and ss (0.9075 and 4.6383 nA on both), and
-that the CDL gives the same delays within 3%.
+writes copies of the two subcircuits and their cards without ``nbv`` and ``tt``, renamed with the
+suffix ``_icpad``, and a copy of the kit netlist that uses them. Without ``tt`` a forward-biased
+antenna diode stores no charge, and these diodes are forward biased only by millivolts for a moment.
+Without ``nbv`` the diodes lose their soft breakdown tail, which carries most of a pad's DC leakage:
+sg13g2_IOPadOut30mA draws 0.0034 nA from iovdd at tt with the pad high on our netlist against
+0.9075 nA with the kit's cards, and 0.3834 against 4.6383 nA at ss. We tried copies without ``tt``
+alone. They cured the stall of the first runs, but a run of Out4mA at ff at 3.25 pF still stopped with
+"timestep too small" as ``c2p`` rose, and signoff's operating points of InOut4mA, InOut16mA,
+TriOut4mA and TriOut16mA failed at tt_1p5 and ss_1p35, also with ``nbv`` removed from the clamps'
+gate and secondary protection diodes alone. The copies therefore drop both, and the leakage stands
+unmet in ``signoff/pending``. ``tests/test_netlist.py`` shows the stall on the unchanged model, the
+stall of copies that keep ``nbv``, the leakage that the change costs (a listed miss), and that the
+CDL gives the same delays within 3%.
 
 The kit's ``rppd`` resistors have a body terminal, which the netlist names ``sub!`` inside each
 subcircuit without a ``.global`` line, so each body floats on a node of its own. At tt_1p5 the first

@@ -66,7 +66,7 @@ def cdl_for_ngspice(text, cell):
     The kit's MOS devices and ptap1 are subcircuits, so M lines become X lines and the slash
     before a subcircuit name goes. sub! is global in the CDL and becomes the global node
     substrate. ptap1 keeps only its resistance, and the antenna diodes become calls of the
-    copies without tt, as in the plain netlist.
+    copies without nbv and tt, as in the plain netlist.
     """
     text = re.sub(r"\n\+", " ", text)
     parts = netlist.subcircuits(text)
@@ -135,8 +135,14 @@ def test_kit_pad_stalls_and_plain_netlist_runs(spi_delays, tmp_path, capsys):
 
 # The cost of the workaround
 
-@pytest.mark.parametrize("corner_name", ["tt", "ss", "ff"])
-def test_workaround_keeps_the_diodes_reverse_leakage(corner_name, tmp_path, capsys):
+@pytest.mark.parametrize("corner_name", [
+    "tt",
+    "ff",
+    pytest.param("ss", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "at 125 C removing nbv lowers dantenna leakage by about 2.1 nA, above the plan's 1 nA, "
+        "which the plan states at 3.3 V only"))),
+])
+def test_workaround_changes_reverse_leakage_by_less_than_1_na(corner_name, tmp_path, capsys):
     corner = kit.corner(corner_name)
     run = runs.run(deck("antenna_leakage.sp", models=models(corner), copies=diode_copies(), temp=corner.temp,
                         bias=corner.iovdd, geometry=LARGEST_DIODE), tmp_path)
@@ -144,9 +150,9 @@ def test_workaround_keeps_the_diodes_reverse_leakage(corner_name, tmp_path, caps
     for diode, kind in (("dantenna", "n"), ("dpantenna", "p")):
         original, copy = figures[f"leak_kit_{kind}"], figures[f"leak_copy_{kind}"]
         report(capsys, f"{diode} {LARGEST_DIODE} at {corner.iovdd} V reverse, {corner.name} {corner.temp} C: "
-                       f"kit {original:.4g} A, copy {copy:.4g} A")
-        assert original > 0
-        assert copy == pytest.approx(original, rel=1e-6)
+                       f"kit {original:.4g} A, copy {copy:.4g} A, difference {(original - copy) * 1e9:.4f} nA")
+    for kind in ("n", "p"):
+        assert abs(figures[f"leak_kit_{kind}"] - figures[f"leak_copy_{kind}"]) < 1e-9
 
 
 LEAKAGE_CELL = "sg13g2_IOPadOut30mA"
@@ -159,6 +165,9 @@ def pad_leakage(corner, path, which, folder):
     return runs.run(text, folder).figures
 
 
+# A listed miss: without nbv the copies lose the diodes' soft breakdown tail, which carries most of a pad's
+# DC leakage, and copies that keep nbv fail signoff's operating points (signoff/pending).
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the copies drop nbv, which sets most of a pad's DC leakage")
 @pytest.mark.parametrize("corner_name", ["tt", "ss"])
 def test_pad_dc_iovdd_current_equals_the_kit_cards(corner_name, tmp_path, capsys):
     corner = kit.corner(corner_name)
@@ -261,19 +270,18 @@ def test_plain_netlist_names_only_the_copies():
     assert len(re.findall(r"\bdantenna_icpad l=", text)) > 0 and len(re.findall(r"\bdpantenna_icpad l=", text)) > 0
 
 
-def test_plain_netlist_cards_drop_tt_and_keep_the_rest():
+def test_plain_netlist_cards_drop_nbv_and_tt_and_keep_the_rest():
     text = netlist.plain_netlist()
     library = kit.diode_library().read_text()
     with_transit_time = []
     for model in netlist.DIODE_MODELS:
         assert len(re.findall(rf"^\.model\s+{model}_icpad\s", text, re.I | re.M)) == 1
         original, copy = model_parameters(library, model), model_parameters(text, f"{model}_icpad")
-        assert "tt" not in copy
-        assert copy == {key: value for key, value in original.items() if key != "tt"}
+        assert "nbv" not in copy and "tt" not in copy
+        assert copy == {key: value for key, value in original.items() if key not in ("nbv", "tt")}
         if "tt" in original:
             with_transit_time.append(model)
     assert with_transit_time == ["darea", "dperim", "dparea", "dpperim"]
-    assert all("nbv" in model_parameters(text, f"{model}_icpad") for model in with_transit_time)
 
 
 def test_plain_netlist_holds_every_pad(tmp_path):
@@ -311,3 +319,28 @@ def test_floating_resistor_bodies_fail_the_first_point_at_tt_1p5(tmp_path):
         else:
             measure.simulate(job)
             assert measure.measure(job.folder)["cell_rise"][0][0] > 0
+
+
+@pytest.mark.slow
+def test_copies_that_keep_nbv_stall_a_toggle_run_at_ff(tmp_path, monkeypatch, capsys):
+    from icpadlimits.wire import segments, wired
+    from icpadlimits.characterise import toggle
+    # The playback bench's run of Out4mA at ff, at the midpoint load 3.24674 pF, one period and its tail.
+    corner, cell, load, half = kit.corner("ff"), "sg13g2_IOPadOut4mA", 3.24674e-12, 2.16883e-08
+    keys = segments.segment_keys(segments.cell_segments(cell))
+    stalls = {}
+    for name, removed in (("tt alone", ("tt",)), ("nbv and tt", ("nbv", "tt"))):
+        monkeypatch.setattr(netlist, "REMOVED", removed)
+        folder = tmp_path / name.replace(" ", "_")
+        wired.write_netlists(folder, [corner])
+        job = toggle.ToggleRun(cell, corner, (load,), str(wired.wired_path(folder, corner).resolve()), str(folder / "run"),
+                               keys, (half,))
+        try:
+            toggle.simulate(job)
+            stalls[name] = None
+        except CharacterisationError as error:
+            assert re.search("timestep too small", str(error), re.I), error
+            stalls[name] = float(re.search(r"time = (\S+?),", str(error))[1])
+    report(capsys, f"{cell} at ff, {load * 1e12:g} pF: copies without tt alone stop at {stalls['tt alone']}, "
+                   f"copies without nbv and tt run through")
+    assert stalls["tt alone"] is not None and stalls["nbv and tt"] is None

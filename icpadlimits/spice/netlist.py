@@ -9,7 +9,7 @@ from . import kit
 DIODE_SUBCIRCUITS = ("dantenna", "dpantenna")
 DIODE_MODELS = ("darea", "dperim", "dcorner", "dparea", "dpperim", "dpcorner")
 SUFFIX = "_icpad"
-REMOVED = ("tt",)
+REMOVED = ("nbv", "tt")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends\b[^\n]*$", re.I | re.M | re.S)
 
 
@@ -36,11 +36,12 @@ def read_kit_netlist(path):
 
 
 def diode_workaround(diode_text):
-    """Copy the antenna diodes without tt, because ngspice 45 stops with "timestep too small" when a card
-    with both tt and nbv is forward biased by a few millivolts, as every clamp gate is on the falling edge.
+    """Copy the antenna diodes without nbv and tt, because ngspice 45 stops with "timestep too small" when
+    a card with both is forward biased by a few millivolts, as every clamp gate is on the falling edge.
 
-    We keep nbv, which sets the reverse leakage, so the DC currents stay the kit's. The charge that tt
-    would store is negligible at a few millivolts of forward bias.
+    Copies without tt alone stall again, in a playback run of Out4mA at ff, and fail signoff's operating
+    points at tt_1p5 and ss_1p35 while the pads' DC diodes keep nbv, so nbv goes too. That removes the diodes'
+    soft breakdown tail, and with it most of a pad's DC leakage (tests/test_netlist.py).
     """
     lines = []
     for model in DIODE_MODELS:
@@ -81,7 +82,7 @@ def plain_netlist(kit_name=kit.KIT):
     source = kit.io_netlist(kit_name)
     text = read_kit_netlist(source)
     header = (f"* sg13g2_io pads for icpadlimits, written by icpadlimits.spice.netlist from the kit netlist\n"
-              f"* {source.name}, with dantenna and dpantenna replaced by copies without tt, and the\n"
+              f"* {source.name}, with dantenna and dpantenna replaced by copies without nbv and tt, and the\n"
               f"* substrate node {SUBSTRATE} of the rppd resistors tied to ground (see netlist.py).\n")
     return header + diode_workaround(kit.diode_library(kit_name).read_text()) + tie_substrate(rename_diodes(text))
 

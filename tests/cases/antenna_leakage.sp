@@ -1,4 +1,4 @@
-* Reverse leakage at ${bias} V of the kit's antenna diodes and of their copies without tt
+* Reverse leakage at ${bias} V of the kit's antenna diodes and of their copies without nbv
 ${models}
 ${copies}
 .temp ${temp}
