@@ -79,9 +79,10 @@ def committed(revision, path):
 
 def section(revision, rows):
     lines = [HEADING, "",
-             f"Written by tools/release_changes.py. Every number of each library's groups against the library of commit "
-             f"{revision}, judged against itself, or against {FLOOR:.0%} of the largest number of its table where it is "
-             "smaller. The headers are not compared.", "",
+             f"Written by tools/release_changes.py. Every number of each library's groups against the library that "
+             f"commit {revision} holds, the last release's, judged against itself, or against {FLOOR:.0%} of the largest "
+             "number of its table where it is smaller. The headers are not compared. A pin's timing groups are numbered "
+             "in the library's order, so on a pad pin timing() is the c2p arc, #2 the enable arc and #3 the disable arc.", "",
              "| Library | Figures compared | Largest change | Where | In one library only |", "|---|---:|---:|---|---:|"]
     for name, found in rows.items():
         if found is None:

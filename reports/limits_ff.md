@@ -8,12 +8,12 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 560.9 | p_c0_r0_pad_m2 | direct runs | 554.8 | n_c0_pad_m2 | direct runs | 720.5 | 554.8 | n_c0_pad_m2 |
-| 1.4 | 419.3 | p_c0_r0_pad_m2 | direct runs | 394.2 | n_c0_pad_m2 | settled edges | 600.5 | 394.2 | n_c0_pad_m2 |
+| 1 | 560.9 | p_c0_r0_pad_m2 | direct runs | 554.8 | n_c0_pad_m2 | direct runs | 720.6 | 554.8 | n_c0_pad_m2 |
+| 1.4 | 419.3 | p_c0_r0_pad_m2 | direct runs | 394.2 | n_c0_pad_m2 | settled edges | 600.6 | 394.2 | n_c0_pad_m2 |
 | 1.96 | 309.6 | p_c0_r0_pad_m2 | settled edges | 280.7 | n_c0_pad_m2 | settled edges | 487.2 | 280.7 | n_c0_pad_m2 |
 | 2.744 | 226.5 | p_c0_r0_pad_m2 | settled edges | 200.1 | n_c0_pad_m2 | settled edges | 385.4 | 200.1 | n_c0_pad_m2 |
 | 3.842 | 164.6 | p_c0_r0_pad_m2 | settled edges | 142.8 | n_c0_pad_m2 | settled edges | 298.2 | 142.8 | n_c0_pad_m2 |
-| 5.378 | 119 | p_c0_r0_pad_m2 | settled edges | 102 | n_c0_pad_m2 | settled edges | 226.5 | 102 | n_c0_pad_m2 |
+| 5.378 | 119 | p_c0_r0_pad_m2 | settled edges | 102 | n_c0_pad_m2 | settled edges | 226.4 | 102 | n_c0_pad_m2 |
 | 7.53 | 85.76 | p_c0_r0_pad_m2 | settled edges | 72.81 | n_c0_pad_m2 | settled edges | 169.4 | 72.81 | n_c0_pad_m2 |
 | 10.54 | 61.64 | p_c0_r0_pad_m2 | settled edges | 52 | n_c0_pad_m2 | settled edges | 125.2 | 52 | n_c0_pad_m2 |
 | 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.14 | n_c0_pad_m2 | settled edges | 91.74 | 37.14 | n_c0_pad_m2 |
@@ -24,7 +24,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 10.73 pF | secant steps with direct runs: 10.95 pF passes at a use of 0.9992, 11.17 pF fails; rounded down by 2% |
-| max_transition | 6.894 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_transition | 6.892 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -64,25 +64,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1044 | p_c0_r0_pad_m2 | bound | 5194 | n_c3_pad_m2 | bound | 883.9 | 883.9 | settling |
+| 1 | 1044 | p_c0_r0_pad_m2 | bound | 5193 | n_c3_pad_m2 | bound | 883.7 | 883.7 | settling |
 | 1.4 | 928.7 | p_c3_r0_pad_m2 | bound | 3155 | n_c3_pad_m2 | bound | 821.6 | 821.6 | settling |
-| 1.96 | 798.7 | p_c3_r0_pad_m2 | bound | 1936 | n_c0_pad_m2 | bound | 753.1 | 753.1 | settling |
-| 2.744 | 662.7 | p_c3_r0_pad_m2 | bound | 1209 | n_c3_pad_m2 | bound | 678.7 | 662.7 | p_c3_r0_pad_m2 |
-| 3.842 | 536.8 | p_c0_r0_pad_m2 | direct runs | 773.4 | n_c3_pad_m2 | bound | 598.6 | 536.8 | p_c0_r0_pad_m2 |
-| 5.378 | 412.3 | p_c0_r0_pad_m2 | direct runs | 507.2 | n_c0_pad_m2 | direct runs | 514.8 | 412.3 | p_c0_r0_pad_m2 |
-| 7.53 | 312.3 | p_c3_r0_pad_m2 | direct runs | 340 | n_c0_pad_m2 | direct runs | 431.3 | 312.3 | p_c3_r0_pad_m2 |
-| 10.54 | 232.2 | p_c0_r0_pad_m2 | settled edges | 231.9 | n_c3_pad_m2 | settled edges | 351.8 | 231.9 | n_c3_pad_m2 |
+| 1.96 | 798.7 | p_c3_r0_pad_m2 | bound | 1936 | n_c3_pad_m2 | bound | 753.1 | 753.1 | settling |
+| 2.744 | 662.7 | p_c0_r0_pad_m2 | bound | 1209 | n_c3_pad_m2 | bound | 678.7 | 662.7 | p_c0_r0_pad_m2 |
+| 3.842 | 536.4 | p_c3_r0_pad_m2 | direct runs | 773.4 | n_c3_pad_m2 | bound | 598.6 | 536.4 | p_c3_r0_pad_m2 |
+| 5.378 | 412.3 | p_c0_r0_pad_m2 | direct runs | 507.2 | n_c3_pad_m2 | direct runs | 514.8 | 412.3 | p_c0_r0_pad_m2 |
+| 7.53 | 312.3 | p_c0_r0_pad_m2 | direct runs | 340 | n_c0_pad_m2 | direct runs | 431.3 | 312.3 | p_c0_r0_pad_m2 |
+| 10.54 | 232.2 | p_c3_r0_pad_m2 | settled edges | 231.9 | n_c3_pad_m2 | settled edges | 351.8 | 231.9 | n_c3_pad_m2 |
 | 14.76 | 170.3 | p_c0_r0_pad_m2 | settled edges | 160.4 | n_c0_pad_m2 | settled edges | 279.9 | 160.4 | n_c0_pad_m2 |
-| 20.66 | 123.8 | p_c0_r0_pad_m2 | settled edges | 112 | n_c3_pad_m2 | settled edges | 217.6 | 112 | n_c3_pad_m2 |
-| 28.93 | 89.38 | p_c0_r0_pad_m2 | settled edges | 78.7 | n_c3_pad_m2 | settled edges | 165.9 | 78.7 | n_c3_pad_m2 |
+| 20.66 | 123.8 | p_c0_r0_pad_m2 | settled edges | 112 | n_c0_pad_m2 | settled edges | 217.6 | 112 | n_c0_pad_m2 |
+| 28.93 | 89.38 | p_c3_r0_pad_m2 | settled edges | 78.7 | n_c3_pad_m2 | settled edges | 165.9 | 78.7 | n_c3_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.45 pF | secant steps with direct runs: 22.91 pF passes at a use of 0.9974, 23.08 pF fails; rounded down by 2% |
-| max_transition | 3.646 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 22.44 pF | secant steps with direct runs: 22.9 pF passes at a use of 0.9974, 23.07 pF fails; rounded down by 2% |
+| max_transition | 3.644 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -124,12 +124,12 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 721.3 | p_c0_r0_pad_m2 | bound | 2.104e+04 | n_c0_pad_m2 | bound | 785.5 | 721.3 | p_c0_r0_pad_m2 |
 | 1.4 | 696.5 | p_c0_r0_pad_m2 | bound | 1.25e+04 | n_c0_pad_m2 | bound | 743.6 | 696.5 | p_c0_r0_pad_m2 |
-| 1.96 | 662.6 | p_c0_r0_pad_m2 | bound | 7388 | n_c0_pad_m2 | bound | 697.9 | 662.6 | p_c0_r0_pad_m2 |
-| 2.744 | 617.9 | p_c0_r0_pad_m2 | bound | 4359 | n_c0_pad_m2 | bound | 648.4 | 617.9 | p_c0_r0_pad_m2 |
+| 1.96 | 662.6 | p_c0_r0_pad_m2 | bound | 7388 | n_c0_pad_m2 | bound | 697.7 | 662.6 | p_c0_r0_pad_m2 |
+| 2.744 | 617.9 | p_c0_r0_pad_m2 | bound | 4359 | n_c0_pad_m2 | bound | 648.3 | 617.9 | p_c0_r0_pad_m2 |
 | 3.842 | 561.5 | p_c0_r0_pad_m2 | bound | 2581 | n_c0_pad_m2 | bound | 595.7 | 561.5 | p_c0_r0_pad_m2 |
 | 5.378 | 494.4 | p_c0_r0_pad_m2 | bound | 1542 | n_c0_pad_m2 | bound | 540.1 | 494.4 | p_c0_r0_pad_m2 |
-| 7.53 | 448.4 | p_c0_r0_pad_m2 | direct runs | 936.8 | n_c0_pad_m2 | bound | 482.1 | 448.4 | p_c0_r0_pad_m2 |
-| 10.54 | 349.2 | p_c0_r0_pad_m2 | direct runs | 582.5 | n_c0_pad_m2 | bound | 421.9 | 349.2 | p_c0_r0_pad_m2 |
+| 7.53 | 447.8 | p_c0_r0_pad_m2 | direct runs | 936.8 | n_c0_pad_m2 | bound | 482.2 | 447.8 | p_c0_r0_pad_m2 |
+| 10.54 | 348.9 | p_c0_r0_pad_m2 | direct runs | 582.5 | n_c0_pad_m2 | bound | 421.9 | 348.9 | p_c0_r0_pad_m2 |
 | 14.76 | 272.3 | p_c0_r0_pad_m2 | direct runs | 372.5 | n_c0_pad_m2 | bound | 360.8 | 272.3 | p_c0_r0_pad_m2 |
 | 20.66 | 209.1 | p_c0_r0_pad_m2 | settled edges | 244.7 | n_c0_pad_m2 | direct runs | 300.7 | 209.1 | p_c0_r0_pad_m2 |
 | 28.93 | 156.9 | p_c0_r0_pad_m2 | settled edges | 164.4 | n_c0_pad_m2 | settled edges | 244.3 | 156.9 | p_c0_r0_pad_m2 |
@@ -139,8 +139,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.37 pF | secant steps with direct runs: 21.81 pF passes at a use of 0.9970, 22.24 pF fails; rounded down by 2% |
-| max_transition | 2.029 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 21.36 pF | secant steps with direct runs: 21.79 pF passes at a use of 0.9970, 22.23 pF fails; rounded down by 2% |
+| max_transition | 2.027 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -180,10 +180,10 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 565.3 | p_c0_r0_pad_m2 | direct runs | 551.1 | n_c0_pad_m2 | direct runs | 706.4 | 551.1 | n_c0_pad_m2 |
-| 1.4 | 421.3 | p_c0_r0_pad_m2 | direct runs | 392.4 | n_c0_pad_m2 | settled edges | 590.7 | 392.4 | n_c0_pad_m2 |
-| 1.96 | 310.5 | p_c0_r0_pad_m2 | settled edges | 279.8 | n_c0_pad_m2 | settled edges | 480.7 | 279.8 | n_c0_pad_m2 |
-| 2.744 | 226.9 | p_c0_r0_pad_m2 | settled edges | 199.7 | n_c0_pad_m2 | settled edges | 381.3 | 199.7 | n_c0_pad_m2 |
+| 1 | 565.3 | p_c0_r0_pad_m2 | direct runs | 551.1 | n_c0_pad_m2 | direct runs | 706.1 | 551.1 | n_c0_pad_m2 |
+| 1.4 | 421.3 | p_c0_r0_pad_m2 | direct runs | 392.3 | n_c0_pad_m2 | settled edges | 590.5 | 392.3 | n_c0_pad_m2 |
+| 1.96 | 310.5 | p_c0_r0_pad_m2 | settled edges | 279.8 | n_c0_pad_m2 | settled edges | 480.5 | 279.8 | n_c0_pad_m2 |
+| 2.744 | 226.9 | p_c0_r0_pad_m2 | settled edges | 199.7 | n_c0_pad_m2 | settled edges | 381.2 | 199.7 | n_c0_pad_m2 |
 | 3.842 | 164.7 | p_c0_r0_pad_m2 | settled edges | 142.6 | n_c0_pad_m2 | settled edges | 295.7 | 142.6 | n_c0_pad_m2 |
 | 5.378 | 119.1 | p_c0_r0_pad_m2 | settled edges | 101.9 | n_c0_pad_m2 | settled edges | 225 | 101.9 | n_c0_pad_m2 |
 | 7.53 | 85.79 | p_c0_r0_pad_m2 | settled edges | 72.76 | n_c0_pad_m2 | settled edges | 168.6 | 72.76 | n_c0_pad_m2 |
@@ -195,8 +195,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.73 pF | secant steps with direct runs: 10.94 pF passes at a use of 0.9992, 11.16 pF fails; rounded down by 2% |
-| max_transition | 6.89 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 10.72 pF | secant steps with direct runs: 10.94 pF passes at a use of 0.9992, 11.16 pF fails; rounded down by 2% |
+| max_transition | 6.888 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -232,29 +232,29 @@ Written by icpadlimits.flow from the toggle runs of this build at corner ff (ff,
 
 ## Frequency against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.152 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1521 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1099 | p_c3_r0_pad_m2 | bound | 5092 | n_c0_pad_m2 | bound | 863.2 | 863.2 | settling |
-| 1.4 | 969.5 | p_c0_r0_pad_m2 | bound | 3099 | n_c0_pad_m2 | bound | 803.5 | 803.5 | settling |
-| 1.96 | 826.6 | p_c0_r0_pad_m2 | bound | 1907 | n_c0_pad_m2 | bound | 737.8 | 737.8 | settling |
-| 2.744 | 680.1 | p_c3_r0_pad_m2 | bound | 1195 | n_c3_pad_m2 | bound | 666 | 666 | settling |
-| 3.842 | 547.3 | p_c0_r0_pad_m2 | direct runs | 766.6 | n_c0_pad_m2 | bound | 588.7 | 547.3 | p_c0_r0_pad_m2 |
-| 5.378 | 417.5 | p_c3_r0_pad_m2 | direct runs | 504 | n_c0_pad_m2 | direct runs | 507.6 | 417.5 | p_c3_r0_pad_m2 |
-| 7.53 | 314.9 | p_c0_r0_pad_m2 | direct runs | 338.5 | n_c0_pad_m2 | direct runs | 426.3 | 314.9 | p_c0_r0_pad_m2 |
+| 1 | 1099 | p_c3_r0_pad_m2 | bound | 5092 | n_c0_pad_m2 | bound | 862.6 | 862.6 | settling |
+| 1.4 | 969.5 | p_c0_r0_pad_m2 | bound | 3099 | n_c3_pad_m2 | bound | 803 | 803 | settling |
+| 1.96 | 826.6 | p_c0_r0_pad_m2 | bound | 1907 | n_c0_pad_m2 | bound | 737.4 | 737.4 | settling |
+| 2.744 | 680.1 | p_c3_r0_pad_m2 | bound | 1195 | n_c3_pad_m2 | bound | 665.7 | 665.7 | settling |
+| 3.842 | 546.7 | p_c3_r0_pad_m2 | direct runs | 766.6 | n_c0_pad_m2 | bound | 588.5 | 546.7 | p_c3_r0_pad_m2 |
+| 5.378 | 417.5 | p_c3_r0_pad_m2 | direct runs | 504 | n_c3_pad_m2 | direct runs | 507.4 | 417.5 | p_c3_r0_pad_m2 |
+| 7.53 | 314.9 | p_c3_r0_pad_m2 | direct runs | 338.5 | n_c3_pad_m2 | direct runs | 426.1 | 314.9 | p_c3_r0_pad_m2 |
 | 10.54 | 233.3 | p_c3_r0_pad_m2 | settled edges | 231.3 | n_c3_pad_m2 | settled edges | 348.4 | 231.3 | n_c3_pad_m2 |
-| 14.76 | 170.8 | p_c3_r0_pad_m2 | settled edges | 160.1 | n_c3_pad_m2 | settled edges | 277.7 | 160.1 | n_c3_pad_m2 |
-| 20.66 | 124 | p_c0_r0_pad_m2 | settled edges | 111.8 | n_c0_pad_m2 | settled edges | 216.3 | 111.8 | n_c0_pad_m2 |
-| 28.93 | 89.47 | p_c0_r0_pad_m2 | settled edges | 78.65 | n_c3_pad_m2 | settled edges | 165.2 | 78.65 | n_c3_pad_m2 |
+| 14.76 | 170.8 | p_c3_r0_pad_m2 | settled edges | 160.1 | n_c0_pad_m2 | settled edges | 277.6 | 160.1 | n_c0_pad_m2 |
+| 20.66 | 124 | p_c0_r0_pad_m2 | settled edges | 111.8 | n_c0_pad_m2 | settled edges | 216.2 | 111.8 | n_c0_pad_m2 |
+| 28.93 | 89.47 | p_c0_r0_pad_m2 | settled edges | 78.65 | n_c3_pad_m2 | settled edges | 165.1 | 78.65 | n_c3_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.43 pF | secant steps with direct runs: 22.89 pF passes at a use of 0.9974, 23.06 pF fails; rounded down by 2% |
-| max_transition | 3.643 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 22.42 pF | secant steps with direct runs: 22.88 pF passes at a use of 0.9974, 23.04 pF fails; rounded down by 2% |
+| max_transition | 3.64 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -290,19 +290,19 @@ Written by icpadlimits.flow from the toggle runs of this build at corner ff (ff,
 
 ## Frequency against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2074 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2075 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 751 | p_c0_r0_pad_m2 | bound | 2.084e+04 | n_c0_pad_m2 | bound | 769.4 | 751 | p_c0_r0_pad_m2 |
-| 1.4 | 723.6 | p_c0_r0_pad_m2 | bound | 1.237e+04 | n_c0_pad_m2 | bound | 729 | 723.6 | p_c0_r0_pad_m2 |
-| 1.96 | 686.6 | p_c0_r0_pad_m2 | bound | 7306 | n_c0_pad_m2 | bound | 684.8 | 684.8 | settling |
-| 2.744 | 638 | p_c0_r0_pad_m2 | bound | 4311 | n_c0_pad_m2 | bound | 636.9 | 636.9 | settling |
-| 3.842 | 577.4 | p_c0_r0_pad_m2 | bound | 2554 | n_c0_pad_m2 | bound | 586 | 577.4 | p_c0_r0_pad_m2 |
-| 5.378 | 506 | p_c0_r0_pad_m2 | bound | 1528 | n_c0_pad_m2 | bound | 532.3 | 506 | p_c0_r0_pad_m2 |
-| 7.53 | 460 | p_c0_r0_pad_m2 | direct runs | 929.5 | n_c0_pad_m2 | bound | 475.8 | 460 | p_c0_r0_pad_m2 |
-| 10.54 | 354.4 | p_c0_r0_pad_m2 | direct runs | 579 | n_c0_pad_m2 | bound | 417 | 354.4 | p_c0_r0_pad_m2 |
-| 14.76 | 274.9 | p_c0_r0_pad_m2 | direct runs | 370.8 | n_c0_pad_m2 | bound | 357.2 | 274.9 | p_c0_r0_pad_m2 |
+| 1 | 751.1 | p_c0_r0_pad_m2 | bound | 2.084e+04 | n_c0_pad_m2 | bound | 769.1 | 751.1 | p_c0_r0_pad_m2 |
+| 1.4 | 723.7 | p_c0_r0_pad_m2 | bound | 1.237e+04 | n_c0_pad_m2 | bound | 728.9 | 723.7 | p_c0_r0_pad_m2 |
+| 1.96 | 686.7 | p_c0_r0_pad_m2 | bound | 7307 | n_c0_pad_m2 | bound | 684.5 | 684.5 | settling |
+| 2.744 | 638.1 | p_c0_r0_pad_m2 | bound | 4312 | n_c0_pad_m2 | bound | 636.7 | 636.7 | settling |
+| 3.842 | 577.4 | p_c0_r0_pad_m2 | bound | 2554 | n_c0_pad_m2 | bound | 585.8 | 577.4 | p_c0_r0_pad_m2 |
+| 5.378 | 506 | p_c0_r0_pad_m2 | bound | 1528 | n_c0_pad_m2 | bound | 532.1 | 506 | p_c0_r0_pad_m2 |
+| 7.53 | 459.1 | p_c0_r0_pad_m2 | direct runs | 929.5 | n_c0_pad_m2 | bound | 475.6 | 459.1 | p_c0_r0_pad_m2 |
+| 10.54 | 354.1 | p_c0_r0_pad_m2 | direct runs | 579 | n_c0_pad_m2 | bound | 416.9 | 354.1 | p_c0_r0_pad_m2 |
+| 14.76 | 274.9 | p_c0_r0_pad_m2 | direct runs | 370.8 | n_c0_pad_m2 | bound | 357.1 | 274.9 | p_c0_r0_pad_m2 |
 | 20.66 | 210.4 | p_c0_r0_pad_m2 | settled edges | 243.9 | n_c0_pad_m2 | direct runs | 298.2 | 210.4 | p_c0_r0_pad_m2 |
 | 28.93 | 157.5 | p_c0_r0_pad_m2 | settled edges | 164.1 | n_c0_pad_m2 | settled edges | 242.6 | 157.5 | p_c0_r0_pad_m2 |
 
@@ -311,8 +311,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.53 pF | secant steps with direct runs: 21.97 pF passes at a use of 0.9971, 22.4 pF fails; rounded down by 2% |
-| max_transition | 2.041 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 21.51 pF | secant steps with direct runs: 21.95 pF passes at a use of 0.9971, 22.39 pF fails; rounded down by 2% |
+| max_transition | 2.04 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -352,12 +352,12 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 556.6 | p_c0_r0_pad_m2 | direct runs | 541.7 | n_c0_pad_m2 | direct runs | 700.1 | 541.7 | n_c0_pad_m2 |
-| 1.4 | 416.4 | p_c0_r0_pad_m2 | direct runs | 387.5 | n_c0_pad_m2 | settled edges | 586.2 | 387.5 | n_c0_pad_m2 |
-| 1.96 | 307.8 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 477.7 | 277.3 | n_c0_pad_m2 |
-| 2.744 | 225.4 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 379.4 | 198.4 | n_c0_pad_m2 |
-| 3.842 | 164 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 294.6 | 141.9 | n_c0_pad_m2 |
-| 5.378 | 118.7 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 224.4 | 101.5 | n_c0_pad_m2 |
+| 1 | 556.6 | p_c0_r0_pad_m2 | direct runs | 541.7 | n_c0_pad_m2 | direct runs | 699.8 | 541.7 | n_c0_pad_m2 |
+| 1.4 | 416.4 | p_c0_r0_pad_m2 | direct runs | 387.5 | n_c0_pad_m2 | settled edges | 586 | 387.5 | n_c0_pad_m2 |
+| 1.96 | 307.8 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 477.5 | 277.3 | n_c0_pad_m2 |
+| 2.744 | 225.4 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 379.3 | 198.4 | n_c0_pad_m2 |
+| 3.842 | 164 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 294.5 | 141.9 | n_c0_pad_m2 |
+| 5.378 | 118.7 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 224.3 | 101.5 | n_c0_pad_m2 |
 | 7.53 | 85.58 | p_c0_r0_pad_m2 | settled edges | 72.58 | n_c0_pad_m2 | settled edges | 168.2 | 72.58 | n_c0_pad_m2 |
 | 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 124.6 | 51.89 | n_c0_pad_m2 |
 | 14.76 | 44.18 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.39 | 37.08 | n_c0_pad_m2 |
@@ -367,8 +367,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.71 pF | secant steps with direct runs: 10.92 pF passes at a use of 0.9991, 11.14 pF fails; rounded down by 2% |
-| max_transition | 6.89 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 10.7 pF | secant steps with direct runs: 10.92 pF passes at a use of 0.9991, 11.14 pF fails; rounded down by 2% |
+| max_transition | 6.888 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -408,15 +408,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1094 | p_c3_r0_pad_m2 | bound | 4985 | n_c0_pad_m2 | bound | 861.3 | 861.3 | settling |
-| 1.4 | 965.6 | p_c3_r0_pad_m2 | bound | 3054 | n_c0_pad_m2 | bound | 802.1 | 802.1 | settling |
-| 1.96 | 823.7 | p_c0_r0_pad_m2 | bound | 1887 | n_c3_pad_m2 | bound | 736.6 | 736.6 | settling |
-| 2.744 | 678 | p_c0_r0_pad_m2 | bound | 1186 | n_c0_pad_m2 | bound | 665 | 665 | settling |
-| 3.842 | 545.5 | p_c3_r0_pad_m2 | direct runs | 762.8 | n_c0_pad_m2 | bound | 587.8 | 545.5 | p_c3_r0_pad_m2 |
-| 5.378 | 416.7 | p_c0_r0_pad_m2 | direct runs | 502.4 | n_c3_pad_m2 | direct runs | 507 | 416.7 | p_c0_r0_pad_m2 |
-| 7.53 | 314.4 | p_c3_r0_pad_m2 | direct runs | 337.8 | n_c3_pad_m2 | direct runs | 425.7 | 314.4 | p_c3_r0_pad_m2 |
-| 10.54 | 233 | p_c0_r0_pad_m2 | settled edges | 231 | n_c0_pad_m2 | settled edges | 348.1 | 231 | n_c0_pad_m2 |
-| 14.76 | 170.6 | p_c0_r0_pad_m2 | settled edges | 159.9 | n_c0_pad_m2 | settled edges | 277.4 | 159.9 | n_c0_pad_m2 |
+| 1 | 1094 | p_c3_r0_pad_m2 | bound | 4985 | n_c0_pad_m2 | bound | 860.8 | 860.8 | settling |
+| 1.4 | 965.7 | p_c3_r0_pad_m2 | bound | 3054 | n_c3_pad_m2 | bound | 801.6 | 801.6 | settling |
+| 1.96 | 823.7 | p_c0_r0_pad_m2 | bound | 1887 | n_c0_pad_m2 | bound | 736.3 | 736.3 | settling |
+| 2.744 | 678 | p_c0_r0_pad_m2 | bound | 1186 | n_c3_pad_m2 | bound | 664.7 | 664.7 | settling |
+| 3.842 | 545.8 | p_c0_r0_pad_m2 | direct runs | 762.8 | n_c3_pad_m2 | bound | 587.7 | 545.8 | p_c0_r0_pad_m2 |
+| 5.378 | 416.7 | p_c0_r0_pad_m2 | direct runs | 502.4 | n_c0_pad_m2 | direct runs | 506.8 | 416.7 | p_c0_r0_pad_m2 |
+| 7.53 | 314.4 | p_c3_r0_pad_m2 | direct runs | 337.8 | n_c3_pad_m2 | direct runs | 425.6 | 314.4 | p_c3_r0_pad_m2 |
+| 10.54 | 233 | p_c0_r0_pad_m2 | settled edges | 231 | n_c0_pad_m2 | settled edges | 348 | 231 | n_c0_pad_m2 |
+| 14.76 | 170.6 | p_c0_r0_pad_m2 | settled edges | 159.9 | n_c3_pad_m2 | settled edges | 277.4 | 159.9 | n_c3_pad_m2 |
 | 20.66 | 123.9 | p_c0_r0_pad_m2 | settled edges | 111.7 | n_c3_pad_m2 | settled edges | 216.1 | 111.7 | n_c3_pad_m2 |
 | 28.93 | 89.42 | p_c3_r0_pad_m2 | settled edges | 78.6 | n_c3_pad_m2 | settled edges | 165.1 | 78.6 | n_c3_pad_m2 |
 
@@ -425,8 +425,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.42 pF | secant steps with direct runs: 22.87 pF passes at a use of 0.9974, 23.04 pF fails; rounded down by 2% |
-| max_transition | 3.643 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 22.4 pF | secant steps with direct runs: 22.86 pF passes at a use of 0.9974, 23.03 pF fails; rounded down by 2% |
+| max_transition | 3.641 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -466,15 +466,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 750 | p_c0_r0_pad_m2 | bound | 2.034e+04 | n_c0_pad_m2 | bound | 768.3 | 750 | p_c0_r0_pad_m2 |
-| 1.4 | 722.7 | p_c0_r0_pad_m2 | bound | 1.216e+04 | n_c0_pad_m2 | bound | 728.1 | 722.7 | p_c0_r0_pad_m2 |
-| 1.96 | 685.8 | p_c0_r0_pad_m2 | bound | 7216 | n_c0_pad_m2 | bound | 684 | 684 | settling |
-| 2.744 | 637.3 | p_c0_r0_pad_m2 | bound | 4274 | n_c0_pad_m2 | bound | 636.4 | 636.4 | settling |
-| 3.842 | 576.7 | p_c0_r0_pad_m2 | bound | 2538 | n_c0_pad_m2 | bound | 585.7 | 576.7 | p_c0_r0_pad_m2 |
-| 5.378 | 505.5 | p_c0_r0_pad_m2 | bound | 1521 | n_c0_pad_m2 | bound | 531.8 | 505.5 | p_c0_r0_pad_m2 |
-| 7.53 | 459.1 | p_c0_r0_pad_m2 | direct runs | 926.8 | n_c0_pad_m2 | bound | 475.5 | 459.1 | p_c0_r0_pad_m2 |
-| 10.54 | 354 | p_c0_r0_pad_m2 | direct runs | 577.9 | n_c0_pad_m2 | bound | 416.9 | 354 | p_c0_r0_pad_m2 |
-| 14.76 | 274.7 | p_c0_r0_pad_m2 | direct runs | 370.4 | n_c0_pad_m2 | bound | 357.1 | 274.7 | p_c0_r0_pad_m2 |
+| 1 | 750.1 | p_c0_r0_pad_m2 | bound | 2.034e+04 | n_c0_pad_m2 | bound | 767.9 | 750.1 | p_c0_r0_pad_m2 |
+| 1.4 | 722.8 | p_c0_r0_pad_m2 | bound | 1.216e+04 | n_c0_pad_m2 | bound | 727.7 | 722.8 | p_c0_r0_pad_m2 |
+| 1.96 | 685.8 | p_c0_r0_pad_m2 | bound | 7217 | n_c0_pad_m2 | bound | 683.8 | 683.8 | settling |
+| 2.744 | 637.3 | p_c0_r0_pad_m2 | bound | 4274 | n_c0_pad_m2 | bound | 636.1 | 636.1 | settling |
+| 3.842 | 576.7 | p_c0_r0_pad_m2 | bound | 2538 | n_c0_pad_m2 | bound | 585.4 | 576.7 | p_c0_r0_pad_m2 |
+| 5.378 | 505.5 | p_c0_r0_pad_m2 | bound | 1521 | n_c0_pad_m2 | bound | 531.6 | 505.5 | p_c0_r0_pad_m2 |
+| 7.53 | 459.2 | p_c0_r0_pad_m2 | direct runs | 926.8 | n_c0_pad_m2 | bound | 475.4 | 459.2 | p_c0_r0_pad_m2 |
+| 10.54 | 354.2 | p_c0_r0_pad_m2 | direct runs | 577.9 | n_c0_pad_m2 | bound | 416.7 | 354.2 | p_c0_r0_pad_m2 |
+| 14.76 | 274.7 | p_c0_r0_pad_m2 | direct runs | 370.4 | n_c0_pad_m2 | bound | 357 | 274.7 | p_c0_r0_pad_m2 |
 | 20.66 | 210.3 | p_c0_r0_pad_m2 | settled edges | 243.8 | n_c0_pad_m2 | direct runs | 298.1 | 210.3 | p_c0_r0_pad_m2 |
 | 28.93 | 157.4 | p_c0_r0_pad_m2 | settled edges | 164 | n_c0_pad_m2 | settled edges | 242.5 | 157.4 | p_c0_r0_pad_m2 |
 

@@ -8,9 +8,9 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 560.6 | p_c0_r0_pad_m2 | direct runs | 553.9 | n_c0_pad_m2 | direct runs | 733.2 | 553.9 | n_c0_pad_m2 |
-| 1.4 | 419.2 | p_c0_r0_pad_m2 | settled edges | 393.7 | n_c0_pad_m2 | settled edges | 609.2 | 393.7 | n_c0_pad_m2 |
-| 1.96 | 309.5 | p_c0_r0_pad_m2 | settled edges | 280.4 | n_c0_pad_m2 | settled edges | 492.9 | 280.4 | n_c0_pad_m2 |
+| 1 | 560.6 | p_c0_r0_pad_m2 | direct runs | 553.9 | n_c0_pad_m2 | direct runs | 733.1 | 553.9 | n_c0_pad_m2 |
+| 1.4 | 419.2 | p_c0_r0_pad_m2 | settled edges | 393.7 | n_c0_pad_m2 | settled edges | 609.3 | 393.7 | n_c0_pad_m2 |
+| 1.96 | 309.6 | p_c0_r0_pad_m2 | settled edges | 280.4 | n_c0_pad_m2 | settled edges | 492.9 | 280.4 | n_c0_pad_m2 |
 | 2.744 | 226.5 | p_c0_r0_pad_m2 | settled edges | 200 | n_c0_pad_m2 | settled edges | 388.9 | 200 | n_c0_pad_m2 |
 | 3.842 | 164.6 | p_c0_r0_pad_m2 | settled edges | 142.8 | n_c0_pad_m2 | settled edges | 300.3 | 142.8 | n_c0_pad_m2 |
 | 5.378 | 119 | p_c0_r0_pad_m2 | settled edges | 101.9 | n_c0_pad_m2 | settled edges | 227.7 | 101.9 | n_c0_pad_m2 |
@@ -23,8 +23,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.73 pF | secant steps with direct runs: 10.95 pF passes at a use of 0.9992, 11.17 pF fails; rounded down by 2% |
-| max_transition | 6.893 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 10.73 pF | secant steps with direct runs: 10.95 pF passes at a use of 0.9992, 11.16 pF fails; rounded down by 2% |
+| max_transition | 6.891 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -64,25 +64,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1030 | p_c0_r0_pad_m2 | bound | 5219 | n_c3_pad_m2 | bound | 903.3 | 903.3 | settling |
-| 1.4 | 918.1 | p_c3_r0_pad_m2 | bound | 3168 | n_c0_pad_m2 | bound | 837.9 | 837.9 | settling |
+| 1 | 1030 | p_c0_r0_pad_m2 | bound | 5218 | n_c3_pad_m2 | bound | 902.9 | 902.9 | settling |
+| 1.4 | 918.1 | p_c3_r0_pad_m2 | bound | 3168 | n_c3_pad_m2 | bound | 837.9 | 837.9 | settling |
 | 1.96 | 791.4 | p_c3_r0_pad_m2 | bound | 1942 | n_c0_pad_m2 | bound | 766.9 | 766.9 | settling |
-| 2.744 | 658 | p_c0_r0_pad_m2 | bound | 1212 | n_c0_pad_m2 | bound | 689.6 | 658 | p_c0_r0_pad_m2 |
-| 3.842 | 536.2 | p_c3_r0_pad_m2 | direct runs | 774.9 | n_c3_pad_m2 | bound | 607 | 536.2 | p_c3_r0_pad_m2 |
-| 5.378 | 410.9 | p_c0_r0_pad_m2 | direct runs | 507.8 | n_c3_pad_m2 | direct runs | 521.3 | 410.9 | p_c0_r0_pad_m2 |
+| 2.744 | 658 | p_c3_r0_pad_m2 | bound | 1212 | n_c3_pad_m2 | bound | 689.6 | 658 | p_c3_r0_pad_m2 |
+| 3.842 | 535.9 | p_c3_r0_pad_m2 | direct runs | 774.9 | n_c0_pad_m2 | bound | 607 | 535.9 | p_c3_r0_pad_m2 |
+| 5.378 | 410.9 | p_c3_r0_pad_m2 | direct runs | 507.8 | n_c3_pad_m2 | direct runs | 521.3 | 410.9 | p_c3_r0_pad_m2 |
 | 7.53 | 311.6 | p_c0_r0_pad_m2 | settled edges | 340.2 | n_c0_pad_m2 | direct runs | 435.9 | 311.6 | p_c0_r0_pad_m2 |
-| 10.54 | 231.8 | p_c0_r0_pad_m2 | settled edges | 232.1 | n_c3_pad_m2 | settled edges | 354.8 | 231.8 | p_c0_r0_pad_m2 |
-| 14.76 | 170.1 | p_c0_r0_pad_m2 | settled edges | 160.4 | n_c3_pad_m2 | settled edges | 281.7 | 160.4 | n_c3_pad_m2 |
-| 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 112 | n_c0_pad_m2 | settled edges | 218.7 | 112 | n_c0_pad_m2 |
-| 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.71 | n_c0_pad_m2 | settled edges | 166.6 | 78.71 | n_c0_pad_m2 |
+| 10.54 | 231.8 | p_c3_r0_pad_m2 | settled edges | 232.1 | n_c0_pad_m2 | settled edges | 354.8 | 231.8 | p_c3_r0_pad_m2 |
+| 14.76 | 170.1 | p_c0_r0_pad_m2 | settled edges | 160.4 | n_c0_pad_m2 | settled edges | 281.7 | 160.4 | n_c0_pad_m2 |
+| 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 112 | n_c3_pad_m2 | settled edges | 218.7 | 112 | n_c3_pad_m2 |
+| 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.71 | n_c3_pad_m2 | settled edges | 166.6 | 78.71 | n_c3_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.46 pF | secant steps with direct runs: 22.92 pF passes at a use of 0.9974, 23.09 pF fails; rounded down by 2% |
-| max_transition | 3.646 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 22.44 pF | secant steps with direct runs: 22.9 pF passes at a use of 0.9974, 23.07 pF fails; rounded down by 2% |
+| max_transition | 3.644 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -122,14 +122,14 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 714.7 | p_c0_r0_pad_m2 | bound | 2.11e+04 | n_c0_pad_m2 | bound | 800.3 | 714.7 | p_c0_r0_pad_m2 |
-| 1.4 | 690.4 | p_c0_r0_pad_m2 | bound | 1.254e+04 | n_c0_pad_m2 | bound | 757.3 | 690.4 | p_c0_r0_pad_m2 |
-| 1.96 | 657.2 | p_c0_r0_pad_m2 | bound | 7408 | n_c0_pad_m2 | bound | 709.6 | 657.2 | p_c0_r0_pad_m2 |
+| 1 | 714.7 | p_c0_r0_pad_m2 | bound | 2.11e+04 | n_c0_pad_m2 | bound | 800.4 | 714.7 | p_c0_r0_pad_m2 |
+| 1.4 | 690.4 | p_c0_r0_pad_m2 | bound | 1.254e+04 | n_c0_pad_m2 | bound | 757.2 | 690.4 | p_c0_r0_pad_m2 |
+| 1.96 | 657.2 | p_c0_r0_pad_m2 | bound | 7408 | n_c0_pad_m2 | bound | 709.3 | 657.2 | p_c0_r0_pad_m2 |
 | 2.744 | 613.3 | p_c0_r0_pad_m2 | bound | 4371 | n_c0_pad_m2 | bound | 658.4 | 613.3 | p_c0_r0_pad_m2 |
 | 3.842 | 557.8 | p_c0_r0_pad_m2 | bound | 2587 | n_c0_pad_m2 | bound | 604.2 | 557.8 | p_c0_r0_pad_m2 |
-| 5.378 | 491.7 | p_c0_r0_pad_m2 | bound | 1546 | n_c0_pad_m2 | bound | 547.1 | 491.7 | p_c0_r0_pad_m2 |
-| 7.53 | 454.1 | p_c0_r0_pad_m2 | direct runs | 938.4 | n_c0_pad_m2 | bound | 487.6 | 454.1 | p_c0_r0_pad_m2 |
-| 10.54 | 349.1 | p_c0_r0_pad_m2 | direct runs | 583.3 | n_c0_pad_m2 | bound | 426.2 | 349.1 | p_c0_r0_pad_m2 |
+| 5.378 | 491.7 | p_c0_r0_pad_m2 | bound | 1546 | n_c0_pad_m2 | bound | 547.2 | 491.7 | p_c0_r0_pad_m2 |
+| 7.53 | 453.6 | p_c0_r0_pad_m2 | direct runs | 938.4 | n_c0_pad_m2 | bound | 487.7 | 453.6 | p_c0_r0_pad_m2 |
+| 10.54 | 348.8 | p_c0_r0_pad_m2 | direct runs | 583.3 | n_c0_pad_m2 | bound | 426.1 | 348.8 | p_c0_r0_pad_m2 |
 | 14.76 | 271.7 | p_c0_r0_pad_m2 | direct runs | 372.8 | n_c0_pad_m2 | bound | 363.9 | 271.7 | p_c0_r0_pad_m2 |
 | 20.66 | 208.8 | p_c0_r0_pad_m2 | settled edges | 244.8 | n_c0_pad_m2 | direct runs | 302.9 | 208.8 | p_c0_r0_pad_m2 |
 | 28.93 | 156.7 | p_c0_r0_pad_m2 | settled edges | 164.5 | n_c0_pad_m2 | settled edges | 245.7 | 156.7 | p_c0_r0_pad_m2 |
@@ -139,8 +139,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.35 pF | secant steps with direct runs: 21.78 pF passes at a use of 0.9971, 22.22 pF fails; rounded down by 2% |
-| max_transition | 2.027 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 21.33 pF | secant steps with direct runs: 21.77 pF passes at a use of 0.9971, 22.21 pF fails; rounded down by 2% |
+| max_transition | 2.025 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -180,11 +180,11 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 563.4 | p_c0_r0_pad_m2 | direct runs | 551.5 | n_c0_pad_m2 | direct runs | 725.6 | 551.5 | n_c0_pad_m2 |
-| 1.4 | 420.4 | p_c0_r0_pad_m2 | settled edges | 392.5 | n_c0_pad_m2 | settled edges | 604.1 | 392.5 | n_c0_pad_m2 |
-| 1.96 | 310.1 | p_c0_r0_pad_m2 | settled edges | 279.8 | n_c0_pad_m2 | settled edges | 489.6 | 279.8 | n_c0_pad_m2 |
-| 2.744 | 226.7 | p_c0_r0_pad_m2 | settled edges | 199.7 | n_c0_pad_m2 | settled edges | 386.9 | 199.7 | n_c0_pad_m2 |
-| 3.842 | 164.7 | p_c0_r0_pad_m2 | settled edges | 142.6 | n_c0_pad_m2 | settled edges | 299.1 | 142.6 | n_c0_pad_m2 |
+| 1 | 563.4 | p_c0_r0_pad_m2 | direct runs | 551.5 | n_c0_pad_m2 | direct runs | 725.7 | 551.5 | n_c0_pad_m2 |
+| 1.4 | 420.4 | p_c0_r0_pad_m2 | direct runs | 392.5 | n_c0_pad_m2 | settled edges | 604 | 392.5 | n_c0_pad_m2 |
+| 1.96 | 310.1 | p_c0_r0_pad_m2 | settled edges | 279.8 | n_c0_pad_m2 | settled edges | 489.5 | 279.8 | n_c0_pad_m2 |
+| 2.744 | 226.7 | p_c0_r0_pad_m2 | settled edges | 199.7 | n_c0_pad_m2 | settled edges | 386.8 | 199.7 | n_c0_pad_m2 |
+| 3.842 | 164.7 | p_c0_r0_pad_m2 | settled edges | 142.6 | n_c0_pad_m2 | settled edges | 299 | 142.6 | n_c0_pad_m2 |
 | 5.378 | 119.1 | p_c0_r0_pad_m2 | settled edges | 101.9 | n_c0_pad_m2 | settled edges | 226.9 | 101.9 | n_c0_pad_m2 |
 | 7.53 | 85.78 | p_c0_r0_pad_m2 | settled edges | 72.76 | n_c0_pad_m2 | settled edges | 169.7 | 72.76 | n_c0_pad_m2 |
 | 10.54 | 61.65 | p_c0_r0_pad_m2 | settled edges | 51.98 | n_c0_pad_m2 | settled edges | 125.4 | 51.98 | n_c0_pad_m2 |
@@ -195,8 +195,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.73 pF | secant steps with direct runs: 10.94 pF passes at a use of 0.9992, 11.16 pF fails; rounded down by 2% |
-| max_transition | 6.89 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 10.72 pF | secant steps with direct runs: 10.94 pF passes at a use of 0.9992, 11.16 pF fails; rounded down by 2% |
+| max_transition | 6.888 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -232,16 +232,16 @@ Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65
 
 ## Frequency against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.152 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1521 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1061 | p_c3_r0_pad_m2 | bound | 5159 | n_c0_pad_m2 | bound | 892.3 | 892.3 | settling |
-| 1.4 | 941.5 | p_c0_r0_pad_m2 | bound | 3135 | n_c3_pad_m2 | bound | 828.3 | 828.3 | settling |
-| 1.96 | 807.5 | p_c0_r0_pad_m2 | bound | 1925 | n_c3_pad_m2 | bound | 758.8 | 758.8 | settling |
-| 2.744 | 668.2 | p_c3_r0_pad_m2 | bound | 1204 | n_c3_pad_m2 | bound | 683.1 | 668.2 | p_c3_r0_pad_m2 |
-| 3.842 | 542.2 | p_c3_r0_pad_m2 | direct runs | 770.8 | n_c0_pad_m2 | bound | 602 | 542.2 | p_c3_r0_pad_m2 |
-| 5.378 | 414 | p_c3_r0_pad_m2 | direct runs | 505.9 | n_c3_pad_m2 | direct runs | 517.6 | 414 | p_c3_r0_pad_m2 |
+| 1 | 1061 | p_c3_r0_pad_m2 | bound | 5159 | n_c0_pad_m2 | bound | 891.8 | 891.8 | settling |
+| 1.4 | 941.6 | p_c0_r0_pad_m2 | bound | 3135 | n_c0_pad_m2 | bound | 828 | 828 | settling |
+| 1.96 | 807.6 | p_c0_r0_pad_m2 | bound | 1925 | n_c0_pad_m2 | bound | 758.6 | 758.6 | settling |
+| 2.744 | 668.2 | p_c3_r0_pad_m2 | bound | 1204 | n_c0_pad_m2 | bound | 682.9 | 668.2 | p_c3_r0_pad_m2 |
+| 3.842 | 541.8 | p_c3_r0_pad_m2 | direct runs | 770.8 | n_c0_pad_m2 | bound | 601.9 | 541.8 | p_c3_r0_pad_m2 |
+| 5.378 | 414 | p_c3_r0_pad_m2 | direct runs | 505.9 | n_c3_pad_m2 | direct runs | 517.5 | 414 | p_c3_r0_pad_m2 |
 | 7.53 | 313.1 | p_c3_r0_pad_m2 | direct runs | 339.4 | n_c0_pad_m2 | direct runs | 433.2 | 313.1 | p_c3_r0_pad_m2 |
 | 10.54 | 232.5 | p_c3_r0_pad_m2 | settled edges | 231.7 | n_c3_pad_m2 | settled edges | 353.1 | 231.7 | n_c3_pad_m2 |
 | 14.76 | 170.4 | p_c3_r0_pad_m2 | settled edges | 160.3 | n_c0_pad_m2 | settled edges | 280.6 | 160.3 | n_c0_pad_m2 |
@@ -253,8 +253,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.45 pF | secant steps with direct runs: 22.9 pF passes at a use of 0.9974, 23.07 pF fails; rounded down by 2% |
-| max_transition | 3.644 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 22.43 pF | secant steps with direct runs: 22.89 pF passes at a use of 0.9974, 23.06 pF fails; rounded down by 2% |
+| max_transition | 3.643 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -290,29 +290,29 @@ Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65
 
 ## Frequency against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2074 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2075 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 731.6 | p_c0_r0_pad_m2 | bound | 2.098e+04 | n_c0_pad_m2 | bound | 792.2 | 731.6 | p_c0_r0_pad_m2 |
-| 1.4 | 705.8 | p_c0_r0_pad_m2 | bound | 1.246e+04 | n_c0_pad_m2 | bound | 749.2 | 705.8 | p_c0_r0_pad_m2 |
-| 1.96 | 670.9 | p_c0_r0_pad_m2 | bound | 7361 | n_c0_pad_m2 | bound | 702.9 | 670.9 | p_c0_r0_pad_m2 |
-| 2.744 | 624.8 | p_c0_r0_pad_m2 | bound | 4343 | n_c0_pad_m2 | bound | 652.5 | 624.8 | p_c0_r0_pad_m2 |
-| 3.842 | 566.9 | p_c0_r0_pad_m2 | bound | 2571 | n_c0_pad_m2 | bound | 599.2 | 566.9 | p_c0_r0_pad_m2 |
-| 5.378 | 498.4 | p_c0_r0_pad_m2 | bound | 1537 | n_c0_pad_m2 | bound | 543.1 | 498.4 | p_c0_r0_pad_m2 |
-| 7.53 | 460 | p_c0_r0_pad_m2 | direct runs | 934.2 | n_c0_pad_m2 | bound | 484.4 | 460 | p_c0_r0_pad_m2 |
-| 10.54 | 352 | p_c0_r0_pad_m2 | direct runs | 581.3 | n_c0_pad_m2 | bound | 423.6 | 352 | p_c0_r0_pad_m2 |
-| 14.76 | 273.2 | p_c0_r0_pad_m2 | direct runs | 371.9 | n_c0_pad_m2 | bound | 362.1 | 273.2 | p_c0_r0_pad_m2 |
+| 1 | 731.6 | p_c0_r0_pad_m2 | bound | 2.099e+04 | n_c0_pad_m2 | bound | 791.8 | 731.6 | p_c0_r0_pad_m2 |
+| 1.4 | 705.9 | p_c0_r0_pad_m2 | bound | 1.246e+04 | n_c0_pad_m2 | bound | 749.5 | 705.9 | p_c0_r0_pad_m2 |
+| 1.96 | 670.9 | p_c0_r0_pad_m2 | bound | 7362 | n_c0_pad_m2 | bound | 702.4 | 670.9 | p_c0_r0_pad_m2 |
+| 2.744 | 624.8 | p_c0_r0_pad_m2 | bound | 4343 | n_c0_pad_m2 | bound | 652.3 | 624.8 | p_c0_r0_pad_m2 |
+| 3.842 | 566.9 | p_c0_r0_pad_m2 | bound | 2572 | n_c0_pad_m2 | bound | 599 | 566.9 | p_c0_r0_pad_m2 |
+| 5.378 | 498.4 | p_c0_r0_pad_m2 | bound | 1537 | n_c0_pad_m2 | bound | 543 | 498.4 | p_c0_r0_pad_m2 |
+| 7.53 | 459.3 | p_c0_r0_pad_m2 | direct runs | 934.2 | n_c0_pad_m2 | bound | 484.3 | 459.3 | p_c0_r0_pad_m2 |
+| 10.54 | 351.7 | p_c0_r0_pad_m2 | direct runs | 581.3 | n_c0_pad_m2 | bound | 423.7 | 351.7 | p_c0_r0_pad_m2 |
+| 14.76 | 273.2 | p_c0_r0_pad_m2 | direct runs | 371.9 | n_c0_pad_m2 | bound | 362 | 273.2 | p_c0_r0_pad_m2 |
 | 20.66 | 209.5 | p_c0_r0_pad_m2 | settled edges | 244.4 | n_c0_pad_m2 | direct runs | 301.6 | 209.5 | p_c0_r0_pad_m2 |
-| 28.93 | 157.1 | p_c0_r0_pad_m2 | settled edges | 164.3 | n_c0_pad_m2 | settled edges | 244.9 | 157.1 | p_c0_r0_pad_m2 |
+| 28.93 | 157.1 | p_c0_r0_pad_m2 | settled edges | 164.3 | n_c0_pad_m2 | settled edges | 244.8 | 157.1 | p_c0_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.44 pF | secant steps with direct runs: 21.88 pF passes at a use of 0.9971, 22.31 pF fails; rounded down by 2% |
-| max_transition | 2.034 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 21.42 pF | secant steps with direct runs: 21.86 pF passes at a use of 0.9971, 22.3 pF fails; rounded down by 2% |
+| max_transition | 2.033 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -348,13 +348,13 @@ Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65
 
 ## Frequency against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1235 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1236 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 554.7 | p_c0_r0_pad_m2 | direct runs | 542 | n_c0_pad_m2 | direct runs | 719 | 542 | n_c0_pad_m2 |
-| 1.4 | 415.5 | p_c0_r0_pad_m2 | settled edges | 387.6 | n_c0_pad_m2 | settled edges | 599.5 | 387.6 | n_c0_pad_m2 |
-| 1.96 | 307.4 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 486.5 | 277.3 | n_c0_pad_m2 |
+| 1 | 554.7 | p_c0_r0_pad_m2 | direct runs | 542 | n_c0_pad_m2 | direct runs | 718.8 | 542 | n_c0_pad_m2 |
+| 1.4 | 415.5 | p_c0_r0_pad_m2 | settled edges | 387.6 | n_c0_pad_m2 | settled edges | 599.3 | 387.6 | n_c0_pad_m2 |
+| 1.96 | 307.4 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 486.4 | 277.3 | n_c0_pad_m2 |
 | 2.744 | 225.3 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 384.9 | 198.4 | n_c0_pad_m2 |
 | 3.842 | 163.9 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 297.9 | 141.9 | n_c0_pad_m2 |
 | 5.378 | 118.6 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 226.3 | 101.5 | n_c0_pad_m2 |
@@ -367,8 +367,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.71 pF | secant steps with direct runs: 10.92 pF passes at a use of 0.9991, 11.14 pF fails; rounded down by 2% |
-| max_transition | 6.89 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 10.7 pF | secant steps with direct runs: 10.92 pF passes at a use of 0.9991, 11.14 pF fails; rounded down by 2% |
+| max_transition | 6.889 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -408,16 +408,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1057 | p_c3_r0_pad_m2 | bound | 5049 | n_c0_pad_m2 | bound | 890.1 | 890.1 | settling |
-| 1.4 | 937.9 | p_c3_r0_pad_m2 | bound | 3089 | n_c3_pad_m2 | bound | 826.7 | 826.7 | settling |
-| 1.96 | 804.7 | p_c0_r0_pad_m2 | bound | 1906 | n_c3_pad_m2 | bound | 757.8 | 757.8 | settling |
-| 2.744 | 666.2 | p_c0_r0_pad_m2 | bound | 1195 | n_c0_pad_m2 | bound | 682 | 666.2 | p_c0_r0_pad_m2 |
-| 3.842 | 540.4 | p_c0_r0_pad_m2 | direct runs | 767.1 | n_c3_pad_m2 | bound | 601 | 540.4 | p_c0_r0_pad_m2 |
-| 5.378 | 413.1 | p_c0_r0_pad_m2 | direct runs | 504.3 | n_c0_pad_m2 | direct runs | 516.9 | 413.1 | p_c0_r0_pad_m2 |
+| 1 | 1057 | p_c3_r0_pad_m2 | bound | 5050 | n_c3_pad_m2 | bound | 889.7 | 889.7 | settling |
+| 1.4 | 937.9 | p_c3_r0_pad_m2 | bound | 3089 | n_c0_pad_m2 | bound | 826.4 | 826.4 | settling |
+| 1.96 | 804.8 | p_c0_r0_pad_m2 | bound | 1906 | n_c3_pad_m2 | bound | 757.6 | 757.6 | settling |
+| 2.744 | 666.2 | p_c0_r0_pad_m2 | bound | 1195 | n_c3_pad_m2 | bound | 681.8 | 666.2 | p_c0_r0_pad_m2 |
+| 3.842 | 540.6 | p_c3_r0_pad_m2 | direct runs | 767.1 | n_c0_pad_m2 | bound | 600.9 | 540.6 | p_c3_r0_pad_m2 |
+| 5.378 | 413.1 | p_c0_r0_pad_m2 | direct runs | 504.3 | n_c3_pad_m2 | direct runs | 516.8 | 413.1 | p_c0_r0_pad_m2 |
 | 7.53 | 312.6 | p_c3_r0_pad_m2 | direct runs | 338.7 | n_c3_pad_m2 | direct runs | 432.7 | 312.6 | p_c3_r0_pad_m2 |
 | 10.54 | 232.2 | p_c0_r0_pad_m2 | settled edges | 231.4 | n_c0_pad_m2 | settled edges | 352.7 | 231.4 | n_c0_pad_m2 |
-| 14.76 | 170.3 | p_c0_r0_pad_m2 | settled edges | 160.1 | n_c0_pad_m2 | settled edges | 280.4 | 160.1 | n_c0_pad_m2 |
-| 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 111.8 | n_c3_pad_m2 | settled edges | 217.9 | 111.8 | n_c3_pad_m2 |
+| 14.76 | 170.3 | p_c0_r0_pad_m2 | settled edges | 160.1 | n_c3_pad_m2 | settled edges | 280.3 | 160.1 | n_c3_pad_m2 |
+| 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 111.8 | n_c0_pad_m2 | settled edges | 217.9 | 111.8 | n_c0_pad_m2 |
 | 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.63 | n_c0_pad_m2 | settled edges | 166.1 | 78.63 | n_c0_pad_m2 |
 
 ## Pad limits
@@ -425,8 +425,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.43 pF | secant steps with direct runs: 22.89 pF passes at a use of 0.9974, 23.06 pF fails; rounded down by 2% |
-| max_transition | 3.644 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 22.42 pF | secant steps with direct runs: 22.87 pF passes at a use of 0.9974, 23.04 pF fails; rounded down by 2% |
+| max_transition | 3.643 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -466,16 +466,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 730.6 | p_c0_r0_pad_m2 | bound | 2.049e+04 | n_c0_pad_m2 | bound | 791 | 730.6 | p_c0_r0_pad_m2 |
-| 1.4 | 705 | p_c0_r0_pad_m2 | bound | 1.225e+04 | n_c0_pad_m2 | bound | 748.6 | 705 | p_c0_r0_pad_m2 |
-| 1.96 | 670.1 | p_c0_r0_pad_m2 | bound | 7275 | n_c0_pad_m2 | bound | 702 | 670.1 | p_c0_r0_pad_m2 |
-| 2.744 | 624.1 | p_c0_r0_pad_m2 | bound | 4306 | n_c0_pad_m2 | bound | 651.9 | 624.1 | p_c0_r0_pad_m2 |
-| 3.842 | 566.3 | p_c0_r0_pad_m2 | bound | 2556 | n_c0_pad_m2 | bound | 598.6 | 566.3 | p_c0_r0_pad_m2 |
-| 5.378 | 497.9 | p_c0_r0_pad_m2 | bound | 1531 | n_c0_pad_m2 | bound | 542.6 | 497.9 | p_c0_r0_pad_m2 |
-| 7.53 | 459.1 | p_c0_r0_pad_m2 | direct runs | 931.6 | n_c0_pad_m2 | bound | 484.1 | 459.1 | p_c0_r0_pad_m2 |
-| 10.54 | 351.6 | p_c0_r0_pad_m2 | direct runs | 580.2 | n_c0_pad_m2 | bound | 423.4 | 351.6 | p_c0_r0_pad_m2 |
-| 14.76 | 273 | p_c0_r0_pad_m2 | direct runs | 371.4 | n_c0_pad_m2 | bound | 361.9 | 273 | p_c0_r0_pad_m2 |
-| 20.66 | 209.4 | p_c0_r0_pad_m2 | settled edges | 244.2 | n_c0_pad_m2 | direct runs | 301.5 | 209.4 | p_c0_r0_pad_m2 |
+| 1 | 730.6 | p_c0_r0_pad_m2 | bound | 2.05e+04 | n_c0_pad_m2 | bound | 790.8 | 730.6 | p_c0_r0_pad_m2 |
+| 1.4 | 705 | p_c0_r0_pad_m2 | bound | 1.226e+04 | n_c0_pad_m2 | bound | 748.5 | 705 | p_c0_r0_pad_m2 |
+| 1.96 | 670.1 | p_c0_r0_pad_m2 | bound | 7275 | n_c0_pad_m2 | bound | 701.7 | 670.1 | p_c0_r0_pad_m2 |
+| 2.744 | 624.1 | p_c0_r0_pad_m2 | bound | 4306 | n_c0_pad_m2 | bound | 651.6 | 624.1 | p_c0_r0_pad_m2 |
+| 3.842 | 566.3 | p_c0_r0_pad_m2 | bound | 2556 | n_c0_pad_m2 | bound | 598.4 | 566.3 | p_c0_r0_pad_m2 |
+| 5.378 | 497.9 | p_c0_r0_pad_m2 | bound | 1531 | n_c0_pad_m2 | bound | 542.5 | 497.9 | p_c0_r0_pad_m2 |
+| 7.53 | 459.2 | p_c0_r0_pad_m2 | direct runs | 931.6 | n_c0_pad_m2 | bound | 484 | 459.2 | p_c0_r0_pad_m2 |
+| 10.54 | 351.7 | p_c0_r0_pad_m2 | direct runs | 580.2 | n_c0_pad_m2 | bound | 423.4 | 351.7 | p_c0_r0_pad_m2 |
+| 14.76 | 273 | p_c0_r0_pad_m2 | direct runs | 371.4 | n_c0_pad_m2 | bound | 361.8 | 273 | p_c0_r0_pad_m2 |
+| 20.66 | 209.5 | p_c0_r0_pad_m2 | settled edges | 244.2 | n_c0_pad_m2 | direct runs | 301.5 | 209.5 | p_c0_r0_pad_m2 |
 | 28.93 | 157 | p_c0_r0_pad_m2 | settled edges | 164.2 | n_c0_pad_m2 | settled edges | 244.8 | 157 | p_c0_r0_pad_m2 |
 
 ## Pad limits
@@ -483,7 +483,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.42 pF | secant steps with direct runs: 21.86 pF passes at a use of 0.9971, 22.29 pF fails; rounded down by 2% |
+| max_capacitance | 21.43 pF | secant steps with direct runs: 21.86 pF passes at a use of 0.9971, 22.3 pF fails; rounded down by 2% |
 | max_transition | 2.034 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

@@ -15,7 +15,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 3.842 | 190.8 | p_c0_r0_pad_m2 | direct runs | 242.9 | n_c0_pad_m2 | bound | 194.6 | 190.8 | p_c0_r0_pad_m2 |
 | 5.378 | 137.5 | p_c0_r0_pad_m2 | direct runs | 173.5 | n_c0_pad_m2 | bound | 147.4 | 137.5 | p_c0_r0_pad_m2 |
 | 7.53 | 98.87 | p_c0_r0_pad_m2 | direct runs | 124 | n_c0_pad_m2 | bound | 110 | 98.87 | p_c0_r0_pad_m2 |
-| 10.54 | 70.97 | p_c0_r0_pad_m2 | direct runs | 88.56 | n_c0_pad_m2 | bound | 81.15 | 70.97 | p_c0_r0_pad_m2 |
+| 10.54 | 70.96 | p_c0_r0_pad_m2 | direct runs | 88.56 | n_c0_pad_m2 | bound | 81.15 | 70.96 | p_c0_r0_pad_m2 |
 | 14.76 | 50.87 | p_c0_r0_pad_m2 | direct runs | 63.27 | n_c0_pad_m2 | bound | 59.37 | 50.87 | p_c0_r0_pad_m2 |
 | 20.66 | 36.43 | p_c0_r0_pad_m2 | direct runs | 45.2 | n_c0_pad_m2 | bound | 43.15 | 36.43 | p_c0_r0_pad_m2 |
 
@@ -65,26 +65,26 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1175 | p_c0_r0_pad_m2 | bound | 8384 | n_c3_pad_m2 | bound | 626.2 | 626.2 | settling |
-| 1.4 | 1039 | p_c3_r0_pad_m2 | bound | 5152 | n_c0_pad_m2 | bound | 581 | 581 | settling |
-| 1.96 | 887.8 | p_c0_r0_pad_m2 | bound | 3195 | n_c3_pad_m2 | bound | 530.4 | 530.4 | settling |
-| 2.744 | 732.6 | p_c3_r0_pad_m2 | bound | 2014 | n_c3_pad_m2 | bound | 474.8 | 474.8 | settling |
-| 3.842 | 584.4 | p_c0_r0_pad_m2 | bound | 1297 | n_c0_pad_m2 | bound | 415.2 | 415.2 | settling |
+| 1 | 1175 | p_c0_r0_pad_m2 | bound | 8384 | n_c0_pad_m2 | bound | 626.2 | 626.2 | settling |
+| 1.4 | 1039 | p_c3_r0_pad_m2 | bound | 5152 | n_c3_pad_m2 | bound | 581 | 581 | settling |
+| 1.96 | 887.8 | p_c0_r0_pad_m2 | bound | 3195 | n_c0_pad_m2 | bound | 530.4 | 530.4 | settling |
+| 2.744 | 732.6 | p_c0_r0_pad_m2 | bound | 2014 | n_c0_pad_m2 | bound | 474.8 | 474.8 | settling |
+| 3.842 | 584.4 | p_c0_r0_pad_m2 | bound | 1297 | n_c3_pad_m2 | bound | 415.2 | 415.2 | settling |
 | 5.378 | 452.4 | p_c0_r0_pad_m2 | bound | 854.7 | n_c0_pad_m2 | bound | 353.8 | 353.8 | settling |
 | 7.53 | 341.9 | p_c0_r0_pad_m2 | bound | 575 | n_c0_pad_m2 | bound | 293.4 | 293.4 | settling |
-| 10.54 | 253.8 | p_c3_r0_pad_m2 | bound | 393.2 | n_c0_pad_m2 | bound | 237 | 237 | settling |
+| 10.54 | 253.8 | p_c3_r0_pad_m2 | bound | 393.2 | n_c3_pad_m2 | bound | 237 | 237 | settling |
 | 14.76 | 186 | p_c0_r0_pad_m2 | bound | 272.3 | n_c0_pad_m2 | bound | 186.8 | 186 | p_c0_r0_pad_m2 |
-| 20.66 | 143.6 | p_c3_r0_pad_m2 | direct runs | 190.3 | n_c0_pad_m2 | bound | 144.1 | 143.6 | p_c3_r0_pad_m2 |
-| 28.93 | 103.3 | p_c3_r0_pad_m2 | direct runs | 133.9 | n_c0_pad_m2 | bound | 109.2 | 103.3 | p_c3_r0_pad_m2 |
-| 40.5 | 74.15 | p_c0_r0_pad_m2 | direct runs | 94.64 | n_c3_pad_m2 | bound | 81.53 | 74.15 | p_c0_r0_pad_m2 |
+| 20.66 | 143.6 | p_c0_r0_pad_m2 | direct runs | 190.3 | n_c0_pad_m2 | bound | 144.1 | 143.6 | p_c0_r0_pad_m2 |
+| 28.93 | 103.3 | p_c0_r0_pad_m2 | direct runs | 133.9 | n_c3_pad_m2 | bound | 109.2 | 103.3 | p_c0_r0_pad_m2 |
+| 40.5 | 74.14 | p_c3_r0_pad_m2 | direct runs | 94.64 | n_c3_pad_m2 | bound | 81.53 | 74.14 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 29.04 pF | secant steps with direct runs: 29.63 pF passes at a use of 0.9881, 30.22 pF fails; rounded down by 2% |
-| max_transition | 7.252 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 29.03 pF | secant steps with direct runs: 29.62 pF passes at a use of 0.9881, 30.21 pF fails; rounded down by 2% |
+| max_transition | 7.25 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.974 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -124,9 +124,9 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 830.3 | p_c0_r0_pad_m2 | bound | 3.315e+04 | n_c0_pad_m2 | bound | 550.9 | 550.9 | settling |
-| 1.4 | 798.7 | p_c0_r0_pad_m2 | bound | 1.981e+04 | n_c0_pad_m2 | bound | 541.4 | 541.4 | settling |
-| 1.96 | 756.2 | p_c0_r0_pad_m2 | bound | 1.178e+04 | n_c0_pad_m2 | bound | 508.3 | 508.3 | settling |
+| 1 | 830.2 | p_c0_r0_pad_m2 | bound | 3.315e+04 | n_c0_pad_m2 | bound | 550.9 | 550.9 | settling |
+| 1.4 | 798.6 | p_c0_r0_pad_m2 | bound | 1.981e+04 | n_c0_pad_m2 | bound | 541.4 | 541.4 | settling |
+| 1.96 | 756.2 | p_c0_r0_pad_m2 | bound | 1.178e+04 | n_c0_pad_m2 | bound | 508.1 | 508.1 | settling |
 | 2.744 | 701 | p_c0_r0_pad_m2 | bound | 7005 | n_c0_pad_m2 | bound | 471.7 | 471.7 | settling |
 | 3.842 | 632.8 | p_c0_r0_pad_m2 | bound | 4185 | n_c0_pad_m2 | bound | 432.3 | 432.3 | settling |
 | 5.378 | 553.4 | p_c0_r0_pad_m2 | bound | 2526 | n_c0_pad_m2 | bound | 390 | 390 | settling |
@@ -141,7 +141,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.93 pF | secant steps with direct runs: 21.36 pF passes at a use of 0.9814, 21.72 pF fails; rounded down by 2% |
+| max_capacitance | 20.93 pF | secant steps with direct runs: 21.36 pF passes at a use of 0.9818, 21.72 pF fails; rounded down by 2% |
 | max_transition | 2.992 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.849 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -182,14 +182,14 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 614.6 | p_c0_r0_pad_m2 | bound | 927.6 | n_c0_pad_m2 | bound | 467.6 | 467.6 | settling |
-| 1.4 | 458.3 | p_c0_r0_pad_m2 | bound | 663.1 | n_c0_pad_m2 | bound | 389.4 | 389.4 | settling |
+| 1 | 614.6 | p_c0_r0_pad_m2 | bound | 927.6 | n_c0_pad_m2 | bound | 467.4 | 467.4 | settling |
+| 1.4 | 458.3 | p_c0_r0_pad_m2 | bound | 663.1 | n_c0_pad_m2 | bound | 389.3 | 389.3 | settling |
 | 1.96 | 337.9 | p_c0_r0_pad_m2 | bound | 474.1 | n_c0_pad_m2 | bound | 315.5 | 315.5 | settling |
-| 2.744 | 247.1 | p_c0_r0_pad_m2 | bound | 339 | n_c0_pad_m2 | bound | 249.4 | 247.1 | p_c0_r0_pad_m2 |
+| 2.744 | 247.1 | p_c0_r0_pad_m2 | bound | 339 | n_c0_pad_m2 | bound | 249.3 | 247.1 | p_c0_r0_pad_m2 |
 | 3.842 | 191.2 | p_c0_r0_pad_m2 | direct runs | 242.4 | n_c0_pad_m2 | bound | 192.8 | 191.2 | p_c0_r0_pad_m2 |
 | 5.378 | 137.7 | p_c0_r0_pad_m2 | direct runs | 173.3 | n_c0_pad_m2 | bound | 146.3 | 137.7 | p_c0_r0_pad_m2 |
-| 7.53 | 98.96 | p_c0_r0_pad_m2 | direct runs | 123.8 | n_c0_pad_m2 | bound | 109.4 | 98.96 | p_c0_r0_pad_m2 |
-| 10.54 | 71.01 | p_c0_r0_pad_m2 | direct runs | 88.5 | n_c0_pad_m2 | bound | 80.83 | 71.01 | p_c0_r0_pad_m2 |
+| 7.53 | 98.95 | p_c0_r0_pad_m2 | direct runs | 123.8 | n_c0_pad_m2 | bound | 109.4 | 98.95 | p_c0_r0_pad_m2 |
+| 10.54 | 71.01 | p_c0_r0_pad_m2 | direct runs | 88.5 | n_c0_pad_m2 | bound | 80.82 | 71.01 | p_c0_r0_pad_m2 |
 | 14.76 | 50.89 | p_c0_r0_pad_m2 | direct runs | 63.24 | n_c0_pad_m2 | bound | 59.19 | 50.89 | p_c0_r0_pad_m2 |
 | 20.66 | 36.44 | p_c0_r0_pad_m2 | direct runs | 45.18 | n_c0_pad_m2 | bound | 43.06 | 36.44 | p_c0_r0_pad_m2 |
 
@@ -198,7 +198,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 14.8 pF | secant steps with direct runs: 15.1 pF passes at a use of 0.9985, 15.41 pF fails; rounded down by 2% |
+| max_capacitance | 14.8 pF | secant steps with direct runs: 15.1 pF passes at a use of 0.9985, 15.4 pF fails; rounded down by 2% |
 | max_transition | 14.7 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -239,26 +239,26 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1257 | p_c3_r0_pad_m2 | bound | 8166 | n_c0_pad_m2 | bound | 607.6 | 607.6 | settling |
-| 1.4 | 1099 | p_c0_r0_pad_m2 | bound | 5031 | n_c0_pad_m2 | bound | 564.9 | 564.9 | settling |
-| 1.96 | 928.3 | p_c3_r0_pad_m2 | bound | 3131 | n_c3_pad_m2 | bound | 517 | 517 | settling |
-| 2.744 | 757.6 | p_c3_r0_pad_m2 | bound | 1982 | n_c0_pad_m2 | bound | 463.9 | 463.9 | settling |
-| 3.842 | 598.4 | p_c3_r0_pad_m2 | bound | 1281 | n_c3_pad_m2 | bound | 406.8 | 406.8 | settling |
-| 5.378 | 459.7 | p_c3_r0_pad_m2 | bound | 847.5 | n_c3_pad_m2 | bound | 347.7 | 347.7 | settling |
+| 1 | 1257 | p_c3_r0_pad_m2 | bound | 8166 | n_c0_pad_m2 | bound | 607.3 | 607.3 | settling |
+| 1.4 | 1099 | p_c0_r0_pad_m2 | bound | 5031 | n_c0_pad_m2 | bound | 564.8 | 564.8 | settling |
+| 1.96 | 928.3 | p_c3_r0_pad_m2 | bound | 3131 | n_c3_pad_m2 | bound | 516.8 | 516.8 | settling |
+| 2.744 | 757.6 | p_c3_r0_pad_m2 | bound | 1982 | n_c0_pad_m2 | bound | 463.8 | 463.8 | settling |
+| 3.842 | 598.4 | p_c3_r0_pad_m2 | bound | 1281 | n_c3_pad_m2 | bound | 406.7 | 406.7 | settling |
+| 5.378 | 459.7 | p_c3_r0_pad_m2 | bound | 847.5 | n_c3_pad_m2 | bound | 347.6 | 347.6 | settling |
 | 7.53 | 345.5 | p_c3_r0_pad_m2 | bound | 571.6 | n_c3_pad_m2 | bound | 289.2 | 289.2 | settling |
 | 10.54 | 255.4 | p_c0_r0_pad_m2 | bound | 391.7 | n_c0_pad_m2 | bound | 234.2 | 234.2 | settling |
 | 14.76 | 186.7 | p_c3_r0_pad_m2 | bound | 271.6 | n_c3_pad_m2 | bound | 185.1 | 185.1 | settling |
 | 20.66 | 135.4 | p_c3_r0_pad_m2 | bound | 190 | n_c0_pad_m2 | bound | 143.1 | 135.4 | p_c3_r0_pad_m2 |
 | 28.93 | 103.5 | p_c3_r0_pad_m2 | direct runs | 133.8 | n_c3_pad_m2 | bound | 108.6 | 103.5 | p_c3_r0_pad_m2 |
-| 40.5 | 74.24 | p_c0_r0_pad_m2 | direct runs | 94.58 | n_c3_pad_m2 | bound | 81.2 | 74.24 | p_c0_r0_pad_m2 |
+| 40.5 | 74.23 | p_c0_r0_pad_m2 | direct runs | 94.58 | n_c0_pad_m2 | bound | 81.19 | 74.23 | p_c0_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 29.09 pF | secant steps with direct runs: 29.68 pF passes at a use of 0.9881, 30.28 pF fails; rounded down by 2% |
-| max_transition | 7.265 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 29.08 pF | secant steps with direct runs: 29.68 pF passes at a use of 0.9881, 30.27 pF fails; rounded down by 2% |
+| max_transition | 7.263 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.974 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -298,15 +298,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 877.3 | p_c0_r0_pad_m2 | bound | 3.269e+04 | n_c0_pad_m2 | bound | 533.7 | 533.7 | settling |
-| 1.4 | 841.3 | p_c0_r0_pad_m2 | bound | 1.952e+04 | n_c0_pad_m2 | bound | 526.1 | 526.1 | settling |
-| 1.96 | 793.4 | p_c0_r0_pad_m2 | bound | 1.161e+04 | n_c0_pad_m2 | bound | 496 | 496 | settling |
-| 2.744 | 731.9 | p_c0_r0_pad_m2 | bound | 6901 | n_c0_pad_m2 | bound | 461.2 | 461.2 | settling |
-| 3.842 | 656.8 | p_c0_r0_pad_m2 | bound | 4126 | n_c0_pad_m2 | bound | 423.3 | 423.3 | settling |
-| 5.378 | 570.7 | p_c0_r0_pad_m2 | bound | 2494 | n_c0_pad_m2 | bound | 382.7 | 382.7 | settling |
+| 1 | 877.3 | p_c0_r0_pad_m2 | bound | 3.27e+04 | n_c0_pad_m2 | bound | 533.7 | 533.7 | settling |
+| 1.4 | 841.4 | p_c0_r0_pad_m2 | bound | 1.953e+04 | n_c0_pad_m2 | bound | 526.1 | 526.1 | settling |
+| 1.96 | 793.5 | p_c0_r0_pad_m2 | bound | 1.161e+04 | n_c0_pad_m2 | bound | 495.9 | 495.9 | settling |
+| 2.744 | 731.9 | p_c0_r0_pad_m2 | bound | 6902 | n_c0_pad_m2 | bound | 461 | 461 | settling |
+| 3.842 | 656.8 | p_c0_r0_pad_m2 | bound | 4126 | n_c0_pad_m2 | bound | 423.2 | 423.2 | settling |
+| 5.378 | 570.7 | p_c0_r0_pad_m2 | bound | 2494 | n_c0_pad_m2 | bound | 382.6 | 382.6 | settling |
 | 7.53 | 478.6 | p_c0_r0_pad_m2 | bound | 1533 | n_c0_pad_m2 | bound | 339.4 | 339.4 | settling |
 | 10.54 | 387.4 | p_c0_r0_pad_m2 | bound | 963.8 | n_c0_pad_m2 | bound | 294.5 | 294.5 | settling |
-| 14.76 | 303.4 | p_c0_r0_pad_m2 | bound | 621.5 | n_c0_pad_m2 | bound | 249.3 | 249.3 | settling |
+| 14.76 | 303.4 | p_c0_r0_pad_m2 | bound | 621.5 | n_c0_pad_m2 | bound | 249.2 | 249.2 | settling |
 | 20.66 | 231.3 | p_c0_r0_pad_m2 | bound | 410.8 | n_c0_pad_m2 | bound | 205.5 | 205.5 | settling |
 
 ## Pad limits
@@ -314,8 +314,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.65 pF | secant steps with direct runs: 21.07 pF passes at a use of 0.9830, 21.36 pF fails; rounded down by 2% |
-| max_transition | 2.957 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 20.65 pF | secant steps with direct runs: 21.07 pF passes at a use of 0.9833, 21.36 pF fails; rounded down by 2% |
+| max_transition | 2.956 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.835 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -355,14 +355,14 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 605.4 | p_c0_r0_pad_m2 | bound | 912.1 | n_c0_pad_m2 | bound | 463.3 | 463.3 | settling |
-| 1.4 | 453.1 | p_c0_r0_pad_m2 | bound | 655.1 | n_c0_pad_m2 | bound | 386.4 | 386.4 | settling |
-| 1.96 | 335.1 | p_c0_r0_pad_m2 | bound | 470 | n_c0_pad_m2 | bound | 313.6 | 313.6 | settling |
-| 2.744 | 245.5 | p_c0_r0_pad_m2 | bound | 336.9 | n_c0_pad_m2 | bound | 248.2 | 245.5 | p_c0_r0_pad_m2 |
-| 3.842 | 190.4 | p_c0_r0_pad_m2 | direct runs | 241.3 | n_c0_pad_m2 | bound | 192 | 190.4 | p_c0_r0_pad_m2 |
-| 5.378 | 137.3 | p_c0_r0_pad_m2 | direct runs | 172.7 | n_c0_pad_m2 | bound | 145.9 | 137.3 | p_c0_r0_pad_m2 |
+| 1 | 605.4 | p_c0_r0_pad_m2 | bound | 912.1 | n_c0_pad_m2 | bound | 463.2 | 463.2 | settling |
+| 1.4 | 453.1 | p_c0_r0_pad_m2 | bound | 655.1 | n_c0_pad_m2 | bound | 386.3 | 386.3 | settling |
+| 1.96 | 335.1 | p_c0_r0_pad_m2 | bound | 470 | n_c0_pad_m2 | bound | 313.5 | 313.5 | settling |
+| 2.744 | 245.5 | p_c0_r0_pad_m2 | bound | 336.9 | n_c0_pad_m2 | bound | 248.1 | 245.5 | p_c0_r0_pad_m2 |
+| 3.842 | 190.3 | p_c0_r0_pad_m2 | direct runs | 241.3 | n_c0_pad_m2 | bound | 192 | 190.3 | p_c0_r0_pad_m2 |
+| 5.378 | 137.2 | p_c0_r0_pad_m2 | direct runs | 172.7 | n_c0_pad_m2 | bound | 145.9 | 137.2 | p_c0_r0_pad_m2 |
 | 7.53 | 98.73 | p_c0_r0_pad_m2 | direct runs | 123.6 | n_c0_pad_m2 | bound | 109.1 | 98.73 | p_c0_r0_pad_m2 |
-| 10.54 | 70.89 | p_c0_r0_pad_m2 | direct runs | 88.35 | n_c0_pad_m2 | bound | 80.7 | 70.89 | p_c0_r0_pad_m2 |
+| 10.54 | 70.89 | p_c0_r0_pad_m2 | direct runs | 88.35 | n_c0_pad_m2 | bound | 80.69 | 70.89 | p_c0_r0_pad_m2 |
 | 14.76 | 50.83 | p_c0_r0_pad_m2 | direct runs | 63.16 | n_c0_pad_m2 | bound | 59.12 | 50.83 | p_c0_r0_pad_m2 |
 | 20.66 | 36.41 | p_c0_r0_pad_m2 | direct runs | 45.14 | n_c0_pad_m2 | bound | 43.02 | 36.41 | p_c0_r0_pad_m2 |
 
@@ -371,7 +371,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 14.78 pF | secant steps with direct runs: 15.08 pF passes at a use of 0.9984, 15.39 pF fails; rounded down by 2% |
+| max_capacitance | 14.78 pF | secant steps with direct runs: 15.08 pF passes at a use of 0.9984, 15.38 pF fails; rounded down by 2% |
 | max_transition | 14.7 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -412,26 +412,26 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1250 | p_c3_r0_pad_m2 | bound | 7986 | n_c0_pad_m2 | bound | 605.9 | 605.9 | settling |
-| 1.4 | 1093 | p_c0_r0_pad_m2 | bound | 4952 | n_c0_pad_m2 | bound | 563.5 | 563.5 | settling |
-| 1.96 | 924.3 | p_c3_r0_pad_m2 | bound | 3096 | n_c0_pad_m2 | bound | 515.8 | 515.8 | settling |
-| 2.744 | 754.8 | p_c0_r0_pad_m2 | bound | 1966 | n_c3_pad_m2 | bound | 463 | 463 | settling |
-| 3.842 | 596.6 | p_c3_r0_pad_m2 | bound | 1275 | n_c0_pad_m2 | bound | 406.1 | 406.1 | settling |
-| 5.378 | 458.6 | p_c3_r0_pad_m2 | bound | 844.4 | n_c0_pad_m2 | bound | 347.1 | 347.1 | settling |
+| 1 | 1250 | p_c3_r0_pad_m2 | bound | 7987 | n_c0_pad_m2 | bound | 605.7 | 605.7 | settling |
+| 1.4 | 1093 | p_c0_r0_pad_m2 | bound | 4952 | n_c3_pad_m2 | bound | 563.2 | 563.2 | settling |
+| 1.96 | 924.3 | p_c3_r0_pad_m2 | bound | 3096 | n_c0_pad_m2 | bound | 515.6 | 515.6 | settling |
+| 2.744 | 754.8 | p_c0_r0_pad_m2 | bound | 1966 | n_c0_pad_m2 | bound | 462.9 | 462.9 | settling |
+| 3.842 | 596.6 | p_c3_r0_pad_m2 | bound | 1275 | n_c0_pad_m2 | bound | 406 | 406 | settling |
+| 5.378 | 458.6 | p_c3_r0_pad_m2 | bound | 844.4 | n_c0_pad_m2 | bound | 347 | 347 | settling |
 | 7.53 | 344.8 | p_c3_r0_pad_m2 | bound | 570.2 | n_c3_pad_m2 | bound | 288.8 | 288.8 | settling |
-| 10.54 | 255.1 | p_c0_r0_pad_m2 | bound | 391 | n_c0_pad_m2 | bound | 234 | 234 | settling |
+| 10.54 | 255.1 | p_c0_r0_pad_m2 | bound | 391 | n_c3_pad_m2 | bound | 233.9 | 233.9 | settling |
 | 14.76 | 186.5 | p_c3_r0_pad_m2 | bound | 271.3 | n_c3_pad_m2 | bound | 184.9 | 184.9 | settling |
 | 20.66 | 135.3 | p_c3_r0_pad_m2 | bound | 189.9 | n_c3_pad_m2 | bound | 143 | 135.3 | p_c3_r0_pad_m2 |
-| 28.93 | 103.5 | p_c3_r0_pad_m2 | direct runs | 133.7 | n_c0_pad_m2 | bound | 108.5 | 103.5 | p_c3_r0_pad_m2 |
-| 40.5 | 74.21 | p_c3_r0_pad_m2 | direct runs | 94.54 | n_c3_pad_m2 | bound | 81.16 | 74.21 | p_c3_r0_pad_m2 |
+| 28.93 | 103.4 | p_c3_r0_pad_m2 | direct runs | 133.7 | n_c0_pad_m2 | bound | 108.5 | 103.4 | p_c3_r0_pad_m2 |
+| 40.5 | 74.2 | p_c3_r0_pad_m2 | direct runs | 94.54 | n_c0_pad_m2 | bound | 81.16 | 74.2 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 29.07 pF | secant steps with direct runs: 29.67 pF passes at a use of 0.9881, 30.26 pF fails; rounded down by 2% |
-| max_transition | 7.266 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 29.07 pF | secant steps with direct runs: 29.66 pF passes at a use of 0.9881, 30.25 pF fails; rounded down by 2% |
+| max_transition | 7.264 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.974 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -471,13 +471,13 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 875.9 | p_c0_r0_pad_m2 | bound | 3.193e+04 | n_c0_pad_m2 | bound | 533.3 | 533.3 | settling |
-| 1.4 | 840 | p_c0_r0_pad_m2 | bound | 1.919e+04 | n_c0_pad_m2 | bound | 525.7 | 525.7 | settling |
-| 1.96 | 792.2 | p_c0_r0_pad_m2 | bound | 1.146e+04 | n_c0_pad_m2 | bound | 495.2 | 495.2 | settling |
-| 2.744 | 730.8 | p_c0_r0_pad_m2 | bound | 6840 | n_c0_pad_m2 | bound | 460.6 | 460.6 | settling |
-| 3.842 | 655.8 | p_c0_r0_pad_m2 | bound | 4100 | n_c0_pad_m2 | bound | 422.9 | 422.9 | settling |
+| 1 | 876 | p_c0_r0_pad_m2 | bound | 3.193e+04 | n_c0_pad_m2 | bound | 533.3 | 533.3 | settling |
+| 1.4 | 840.1 | p_c0_r0_pad_m2 | bound | 1.919e+04 | n_c0_pad_m2 | bound | 525.7 | 525.7 | settling |
+| 1.96 | 792.2 | p_c0_r0_pad_m2 | bound | 1.146e+04 | n_c0_pad_m2 | bound | 495.1 | 495.1 | settling |
+| 2.744 | 730.8 | p_c0_r0_pad_m2 | bound | 6841 | n_c0_pad_m2 | bound | 460.5 | 460.5 | settling |
+| 3.842 | 655.9 | p_c0_r0_pad_m2 | bound | 4100 | n_c0_pad_m2 | bound | 422.7 | 422.7 | settling |
 | 5.378 | 569.9 | p_c0_r0_pad_m2 | bound | 2483 | n_c0_pad_m2 | bound | 382.2 | 382.2 | settling |
-| 7.53 | 478 | p_c0_r0_pad_m2 | bound | 1529 | n_c0_pad_m2 | bound | 339.2 | 339.2 | settling |
+| 7.53 | 478 | p_c0_r0_pad_m2 | bound | 1529 | n_c0_pad_m2 | bound | 339.1 | 339.1 | settling |
 | 10.54 | 387 | p_c0_r0_pad_m2 | bound | 961.8 | n_c0_pad_m2 | bound | 294.3 | 294.3 | settling |
 | 14.76 | 303.2 | p_c0_r0_pad_m2 | bound | 620.6 | n_c0_pad_m2 | bound | 249.1 | 249.1 | settling |
 | 20.66 | 231.1 | p_c0_r0_pad_m2 | bound | 410.5 | n_c0_pad_m2 | bound | 205.4 | 205.4 | settling |
@@ -487,7 +487,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.65 pF | secant steps with direct runs: 21.07 pF passes at a use of 0.9835, 21.36 pF fails; rounded down by 2% |
+| max_capacitance | 20.65 pF | secant steps with direct runs: 21.07 pF passes at a use of 0.9837, 21.36 pF fails; rounded down by 2% |
 | max_transition | 2.959 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.835 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

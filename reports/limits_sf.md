@@ -12,10 +12,10 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 1.4 | 455.8 | p_c0_r0_pad_m2 | bound | 657.9 | n_c0_pad_m2 | bound | 426.2 | 426.2 | settling |
 | 1.96 | 349.2 | p_c0_r0_pad_m2 | direct runs | 469.4 | n_c0_pad_m2 | bound | 349.2 | 349.2 | p_c0_r0_pad_m2 |
 | 2.744 | 256.2 | p_c0_r0_pad_m2 | direct runs | 335.1 | n_c0_pad_m2 | bound | 278 | 256.2 | p_c0_r0_pad_m2 |
-| 3.842 | 186 | p_c0_r0_pad_m2 | direct runs | 239.3 | n_c0_pad_m2 | bound | 214.7 | 186 | p_c0_r0_pad_m2 |
+| 3.842 | 185.9 | p_c0_r0_pad_m2 | direct runs | 239.3 | n_c0_pad_m2 | bound | 214.7 | 185.9 | p_c0_r0_pad_m2 |
 | 5.378 | 134.4 | p_c0_r0_pad_m2 | direct runs | 170.9 | n_c0_pad_m2 | bound | 162.8 | 134.4 | p_c0_r0_pad_m2 |
 | 7.53 | 96.79 | p_c0_r0_pad_m2 | direct runs | 122.1 | n_c0_pad_m2 | bound | 121.7 | 96.79 | p_c0_r0_pad_m2 |
-| 10.54 | 69.55 | p_c0_r0_pad_m2 | direct runs | 87.23 | n_c0_pad_m2 | bound | 89.85 | 69.55 | p_c0_r0_pad_m2 |
+| 10.54 | 69.55 | p_c0_r0_pad_m2 | direct runs | 87.23 | n_c0_pad_m2 | bound | 89.84 | 69.55 | p_c0_r0_pad_m2 |
 | 14.76 | 49.89 | p_c0_r0_pad_m2 | direct runs | 62.31 | n_c0_pad_m2 | bound | 65.77 | 49.89 | p_c0_r0_pad_m2 |
 
 ## Pad limits
@@ -64,25 +64,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1234 | p_c0_r0_pad_m2 | bound | 8221 | n_c0_pad_m2 | bound | 611.5 | 611.5 | settling |
+| 1 | 1234 | p_c0_r0_pad_m2 | bound | 8221 | n_c0_pad_m2 | bound | 611.4 | 611.4 | settling |
 | 1.4 | 1083 | p_c3_r0_pad_m2 | bound | 5039 | n_c3_pad_m2 | bound | 571.3 | 571.3 | settling |
-| 1.96 | 919.2 | p_c0_r0_pad_m2 | bound | 3122 | n_c0_pad_m2 | bound | 526.5 | 526.5 | settling |
-| 2.744 | 752.6 | p_c0_r0_pad_m2 | bound | 1971 | n_c3_pad_m2 | bound | 477.1 | 477.1 | settling |
+| 1.96 | 919.2 | p_c0_r0_pad_m2 | bound | 3122 | n_c3_pad_m2 | bound | 526.5 | 526.5 | settling |
+| 2.744 | 752.6 | p_c0_r0_pad_m2 | bound | 1971 | n_c0_pad_m2 | bound | 477.1 | 477.1 | settling |
 | 3.842 | 596 | p_c0_r0_pad_m2 | bound | 1272 | n_c0_pad_m2 | bound | 423.6 | 423.6 | settling |
 | 5.378 | 458.6 | p_c0_r0_pad_m2 | bound | 840.4 | n_c0_pad_m2 | bound | 367.1 | 367.1 | settling |
 | 7.53 | 345 | p_c0_r0_pad_m2 | bound | 566.1 | n_c0_pad_m2 | bound | 309.9 | 309.9 | settling |
-| 10.54 | 255.3 | p_c3_r0_pad_m2 | bound | 387.4 | n_c0_pad_m2 | bound | 254.6 | 254.6 | settling |
-| 14.76 | 194.5 | p_c3_r0_pad_m2 | direct runs | 268.4 | n_c0_pad_m2 | bound | 203.9 | 194.5 | p_c3_r0_pad_m2 |
-| 20.66 | 140.7 | p_c0_r0_pad_m2 | direct runs | 187.6 | n_c0_pad_m2 | bound | 159.4 | 140.7 | p_c0_r0_pad_m2 |
-| 28.93 | 101.3 | p_c3_r0_pad_m2 | direct runs | 132 | n_c3_pad_m2 | bound | 122.2 | 101.3 | p_c3_r0_pad_m2 |
+| 10.54 | 255.3 | p_c3_r0_pad_m2 | bound | 387.4 | n_c3_pad_m2 | bound | 254.6 | 254.6 | settling |
+| 14.76 | 194.4 | p_c0_r0_pad_m2 | direct runs | 268.4 | n_c0_pad_m2 | bound | 203.9 | 194.4 | p_c0_r0_pad_m2 |
+| 20.66 | 140.6 | p_c0_r0_pad_m2 | direct runs | 187.6 | n_c0_pad_m2 | bound | 159.4 | 140.6 | p_c0_r0_pad_m2 |
+| 28.93 | 101.3 | p_c0_r0_pad_m2 | direct runs | 132 | n_c3_pad_m2 | bound | 122.2 | 101.3 | p_c0_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 28.85 pF | secant steps with direct runs: 29.44 pF passes at a use of 0.9980, 30.03 pF fails; rounded down by 2% |
-| max_transition | 6.428 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 28.84 pF | secant steps with direct runs: 29.43 pF passes at a use of 0.9979, 30.01 pF fails; rounded down by 2% |
+| max_transition | 6.426 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.983 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -125,10 +125,10 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 1 | 881.4 | p_c0_r0_pad_m2 | bound | 3.36e+04 | n_c0_pad_m2 | bound | 505 | 505 | settling |
 | 1.4 | 845.9 | p_c0_r0_pad_m2 | bound | 1.996e+04 | n_c0_pad_m2 | bound | 497.4 | 497.4 | settling |
 | 1.96 | 798.5 | p_c0_r0_pad_m2 | bound | 1.18e+04 | n_c0_pad_m2 | bound | 485.1 | 485.1 | settling |
-| 2.744 | 737.3 | p_c0_r0_pad_m2 | bound | 6966 | n_c0_pad_m2 | bound | 457 | 457 | settling |
+| 2.744 | 737.3 | p_c0_r0_pad_m2 | bound | 6966 | n_c0_pad_m2 | bound | 456.9 | 456.9 | settling |
 | 3.842 | 662.2 | p_c0_r0_pad_m2 | bound | 4134 | n_c0_pad_m2 | bound | 421.5 | 421.5 | settling |
 | 5.378 | 575.5 | p_c0_r0_pad_m2 | bound | 2483 | n_c0_pad_m2 | bound | 383.9 | 383.9 | settling |
-| 7.53 | 482.4 | p_c0_r0_pad_m2 | bound | 1519 | n_c0_pad_m2 | bound | 344.1 | 344.1 | settling |
+| 7.53 | 482.4 | p_c0_r0_pad_m2 | bound | 1519 | n_c0_pad_m2 | bound | 344.2 | 344.2 | settling |
 | 10.54 | 390 | p_c0_r0_pad_m2 | bound | 953.2 | n_c0_pad_m2 | bound | 302.7 | 302.7 | settling |
 | 14.76 | 305 | p_c0_r0_pad_m2 | bound | 614.5 | n_c0_pad_m2 | bound | 260.2 | 260.2 | settling |
 | 20.66 | 232.2 | p_c0_r0_pad_m2 | bound | 406.2 | n_c0_pad_m2 | bound | 218.1 | 218.1 | settling |
@@ -139,7 +139,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 23.15 pF | secant steps with direct runs: 23.62 pF passes at a use of 0.9834, 24.1 pF fails; rounded down by 2% |
+| max_capacitance | 23.15 pF | secant steps with direct runs: 23.62 pF passes at a use of 0.9838, 24.1 pF fails; rounded down by 2% |
 | max_transition | 3.009 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.916 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -176,15 +176,15 @@ Written by icpadlimits.flow from the toggle runs of this build at corner sf (sf,
 
 ## Frequency against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1098 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1099 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 614 | p_c0_r0_pad_m2 | bound | 917.2 | n_c0_pad_m2 | bound | 493 | 493 | settling |
-| 1.4 | 458.1 | p_c0_r0_pad_m2 | bound | 655 | n_c0_pad_m2 | bound | 417 | 417 | settling |
+| 1 | 614 | p_c0_r0_pad_m2 | bound | 917.2 | n_c0_pad_m2 | bound | 492.8 | 492.8 | settling |
+| 1.4 | 458 | p_c0_r0_pad_m2 | bound | 655 | n_c0_pad_m2 | bound | 416.7 | 416.7 | settling |
 | 1.96 | 337.8 | p_c0_r0_pad_m2 | bound | 467.9 | n_c0_pad_m2 | bound | 340.8 | 337.8 | p_c0_r0_pad_m2 |
 | 2.744 | 257.3 | p_c0_r0_pad_m2 | direct runs | 334.4 | n_c0_pad_m2 | bound | 270.9 | 257.3 | p_c0_r0_pad_m2 |
-| 3.842 | 186.5 | p_c0_r0_pad_m2 | direct runs | 239 | n_c0_pad_m2 | bound | 210.4 | 186.5 | p_c0_r0_pad_m2 |
+| 3.842 | 186.4 | p_c0_r0_pad_m2 | direct runs | 239 | n_c0_pad_m2 | bound | 210.4 | 186.4 | p_c0_r0_pad_m2 |
 | 5.378 | 134.6 | p_c0_r0_pad_m2 | direct runs | 170.8 | n_c0_pad_m2 | bound | 160.3 | 134.6 | p_c0_r0_pad_m2 |
 | 7.53 | 96.9 | p_c0_r0_pad_m2 | direct runs | 122 | n_c0_pad_m2 | bound | 120.2 | 96.9 | p_c0_r0_pad_m2 |
 | 10.54 | 69.6 | p_c0_r0_pad_m2 | direct runs | 87.18 | n_c0_pad_m2 | bound | 89.06 | 69.6 | p_c0_r0_pad_m2 |
@@ -195,7 +195,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9961, 15.05 pF fails; rounded down by 2% |
+| max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9962, 15.05 pF fails; rounded down by 2% |
 | max_transition | 12.82 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.980 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -236,25 +236,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1309 | p_c3_r0_pad_m2 | bound | 8035 | n_c3_pad_m2 | bound | 592.8 | 592.8 | settling |
-| 1.4 | 1137 | p_c0_r0_pad_m2 | bound | 4939 | n_c0_pad_m2 | bound | 555 | 555 | settling |
-| 1.96 | 954.9 | p_c3_r0_pad_m2 | bound | 3071 | n_c0_pad_m2 | bound | 512.5 | 512.5 | settling |
-| 2.744 | 774.2 | p_c3_r0_pad_m2 | bound | 1946 | n_c3_pad_m2 | bound | 465.6 | 465.6 | settling |
-| 3.842 | 607.9 | p_c3_r0_pad_m2 | bound | 1261 | n_c3_pad_m2 | bound | 414.5 | 414.5 | settling |
-| 5.378 | 464.7 | p_c3_r0_pad_m2 | bound | 835.2 | n_c3_pad_m2 | bound | 360.3 | 360.3 | settling |
-| 7.53 | 348 | p_c3_r0_pad_m2 | bound | 563.7 | n_c3_pad_m2 | bound | 305 | 305 | settling |
-| 10.54 | 256.6 | p_c0_r0_pad_m2 | bound | 386.3 | n_c0_pad_m2 | bound | 251.3 | 251.3 | settling |
-| 14.76 | 195.5 | p_c0_r0_pad_m2 | direct runs | 267.9 | n_c3_pad_m2 | bound | 201.7 | 195.5 | p_c0_r0_pad_m2 |
-| 20.66 | 141.1 | p_c0_r0_pad_m2 | direct runs | 187.4 | n_c3_pad_m2 | bound | 158.1 | 141.1 | p_c0_r0_pad_m2 |
-| 28.93 | 101.5 | p_c0_r0_pad_m2 | direct runs | 131.9 | n_c3_pad_m2 | bound | 121.4 | 101.5 | p_c0_r0_pad_m2 |
+| 1 | 1309 | p_c3_r0_pad_m2 | bound | 8035 | n_c3_pad_m2 | bound | 592.4 | 592.4 | settling |
+| 1.4 | 1138 | p_c0_r0_pad_m2 | bound | 4939 | n_c0_pad_m2 | bound | 554.5 | 554.5 | settling |
+| 1.96 | 954.9 | p_c3_r0_pad_m2 | bound | 3071 | n_c3_pad_m2 | bound | 512.3 | 512.3 | settling |
+| 2.744 | 774.2 | p_c3_r0_pad_m2 | bound | 1946 | n_c3_pad_m2 | bound | 465.4 | 465.4 | settling |
+| 3.842 | 607.9 | p_c3_r0_pad_m2 | bound | 1261 | n_c3_pad_m2 | bound | 414.3 | 414.3 | settling |
+| 5.378 | 464.7 | p_c3_r0_pad_m2 | bound | 835.2 | n_c3_pad_m2 | bound | 360.1 | 360.1 | settling |
+| 7.53 | 348 | p_c3_r0_pad_m2 | bound | 563.7 | n_c3_pad_m2 | bound | 304.9 | 304.9 | settling |
+| 10.54 | 256.6 | p_c0_r0_pad_m2 | bound | 386.3 | n_c0_pad_m2 | bound | 251.2 | 251.2 | settling |
+| 14.76 | 195.4 | p_c3_r0_pad_m2 | direct runs | 267.9 | n_c3_pad_m2 | bound | 201.7 | 195.4 | p_c3_r0_pad_m2 |
+| 20.66 | 141.1 | p_c3_r0_pad_m2 | direct runs | 187.4 | n_c0_pad_m2 | bound | 158.1 | 141.1 | p_c3_r0_pad_m2 |
+| 28.93 | 101.5 | p_c3_r0_pad_m2 | direct runs | 131.9 | n_c3_pad_m2 | bound | 121.4 | 101.5 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 28.92 pF | secant steps with direct runs: 29.51 pF passes at a use of 0.9981, 30.1 pF fails; rounded down by 2% |
-| max_transition | 6.441 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 28.9 pF | secant steps with direct runs: 29.49 pF passes at a use of 0.9981, 30.08 pF fails; rounded down by 2% |
+| max_transition | 6.439 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.983 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -294,16 +294,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 926.2 | p_c0_r0_pad_m2 | bound | 3.316e+04 | n_c0_pad_m2 | bound | 491 | 491 | settling |
-| 1.4 | 886.5 | p_c0_r0_pad_m2 | bound | 1.969e+04 | n_c0_pad_m2 | bound | 483.5 | 483.5 | settling |
-| 1.96 | 833.6 | p_c0_r0_pad_m2 | bound | 1.163e+04 | n_c0_pad_m2 | bound | 471.3 | 471.3 | settling |
-| 2.744 | 766.1 | p_c0_r0_pad_m2 | bound | 6873 | n_c0_pad_m2 | bound | 446.5 | 446.5 | settling |
-| 3.842 | 684.3 | p_c0_r0_pad_m2 | bound | 4084 | n_c0_pad_m2 | bound | 412.5 | 412.5 | settling |
-| 5.378 | 591.1 | p_c0_r0_pad_m2 | bound | 2456 | n_c0_pad_m2 | bound | 376.4 | 376.4 | settling |
-| 7.53 | 492.5 | p_c0_r0_pad_m2 | bound | 1506 | n_c0_pad_m2 | bound | 338.2 | 338.2 | settling |
-| 10.54 | 395.9 | p_c0_r0_pad_m2 | bound | 947 | n_c0_pad_m2 | bound | 298 | 298 | settling |
+| 1 | 926.4 | p_c0_r0_pad_m2 | bound | 3.317e+04 | n_c0_pad_m2 | bound | 491 | 491 | settling |
+| 1.4 | 886.6 | p_c0_r0_pad_m2 | bound | 1.969e+04 | n_c0_pad_m2 | bound | 483.5 | 483.5 | settling |
+| 1.96 | 833.7 | p_c0_r0_pad_m2 | bound | 1.163e+04 | n_c0_pad_m2 | bound | 471.4 | 471.4 | settling |
+| 2.744 | 766.2 | p_c0_r0_pad_m2 | bound | 6873 | n_c0_pad_m2 | bound | 446.3 | 446.3 | settling |
+| 3.842 | 684.3 | p_c0_r0_pad_m2 | bound | 4084 | n_c0_pad_m2 | bound | 412.4 | 412.4 | settling |
+| 5.378 | 591.1 | p_c0_r0_pad_m2 | bound | 2456 | n_c0_pad_m2 | bound | 376.2 | 376.2 | settling |
+| 7.53 | 492.5 | p_c0_r0_pad_m2 | bound | 1506 | n_c0_pad_m2 | bound | 338 | 338 | settling |
+| 10.54 | 395.9 | p_c0_r0_pad_m2 | bound | 947 | n_c0_pad_m2 | bound | 297.9 | 297.9 | settling |
 | 14.76 | 308.2 | p_c0_r0_pad_m2 | bound | 611.7 | n_c0_pad_m2 | bound | 256.7 | 256.7 | settling |
-| 20.66 | 233.8 | p_c0_r0_pad_m2 | bound | 404.9 | n_c0_pad_m2 | bound | 215.7 | 215.7 | settling |
+| 20.66 | 233.8 | p_c0_r0_pad_m2 | bound | 404.9 | n_c0_pad_m2 | bound | 215.6 | 215.6 | settling |
 | 28.93 | 173.8 | p_c0_r0_pad_m2 | bound | 273.5 | n_c0_pad_m2 | bound | 176.5 | 173.8 | p_c0_r0_pad_m2 |
 
 ## Pad limits
@@ -311,7 +311,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9830, 23.62 pF fails; rounded down by 2% |
+| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9834, 23.62 pF fails; rounded down by 2% |
 | max_transition | 2.945 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.898 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -352,13 +352,13 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 604.9 | p_c0_r0_pad_m2 | bound | 901.9 | n_c0_pad_m2 | bound | 489.1 | 489.1 | settling |
-| 1.4 | 452.9 | p_c0_r0_pad_m2 | bound | 647 | n_c0_pad_m2 | bound | 414 | 414 | settling |
+| 1 | 604.8 | p_c0_r0_pad_m2 | bound | 901.9 | n_c0_pad_m2 | bound | 488.7 | 488.7 | settling |
+| 1.4 | 452.9 | p_c0_r0_pad_m2 | bound | 647 | n_c0_pad_m2 | bound | 413.9 | 413.9 | settling |
 | 1.96 | 335 | p_c0_r0_pad_m2 | bound | 463.8 | n_c0_pad_m2 | bound | 338.9 | 335 | p_c0_r0_pad_m2 |
 | 2.744 | 255.8 | p_c0_r0_pad_m2 | direct runs | 332.3 | n_c0_pad_m2 | bound | 269.6 | 255.8 | p_c0_r0_pad_m2 |
 | 3.842 | 185.6 | p_c0_r0_pad_m2 | direct runs | 237.9 | n_c0_pad_m2 | bound | 209.7 | 185.6 | p_c0_r0_pad_m2 |
 | 5.378 | 134.2 | p_c0_r0_pad_m2 | direct runs | 170.2 | n_c0_pad_m2 | bound | 159.9 | 134.2 | p_c0_r0_pad_m2 |
-| 7.53 | 96.68 | p_c0_r0_pad_m2 | direct runs | 121.7 | n_c0_pad_m2 | bound | 120 | 96.68 | p_c0_r0_pad_m2 |
+| 7.53 | 96.67 | p_c0_r0_pad_m2 | direct runs | 121.7 | n_c0_pad_m2 | bound | 120 | 96.67 | p_c0_r0_pad_m2 |
 | 10.54 | 69.49 | p_c0_r0_pad_m2 | direct runs | 87.04 | n_c0_pad_m2 | bound | 88.93 | 69.49 | p_c0_r0_pad_m2 |
 | 14.76 | 49.86 | p_c0_r0_pad_m2 | direct runs | 62.21 | n_c0_pad_m2 | bound | 65.27 | 49.86 | p_c0_r0_pad_m2 |
 
@@ -408,25 +408,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1302 | p_c3_r0_pad_m2 | bound | 7859 | n_c0_pad_m2 | bound | 591.4 | 591.4 | settling |
-| 1.4 | 1132 | p_c0_r0_pad_m2 | bound | 4862 | n_c3_pad_m2 | bound | 553.7 | 553.7 | settling |
-| 1.96 | 950.7 | p_c3_r0_pad_m2 | bound | 3038 | n_c0_pad_m2 | bound | 511.5 | 511.5 | settling |
-| 2.744 | 771.3 | p_c3_r0_pad_m2 | bound | 1931 | n_c3_pad_m2 | bound | 464.9 | 464.9 | settling |
-| 3.842 | 606 | p_c3_r0_pad_m2 | bound | 1254 | n_c0_pad_m2 | bound | 413.9 | 413.9 | settling |
-| 5.378 | 463.6 | p_c3_r0_pad_m2 | bound | 832.2 | n_c3_pad_m2 | bound | 359.7 | 359.7 | settling |
-| 7.53 | 347.3 | p_c3_r0_pad_m2 | bound | 562.4 | n_c3_pad_m2 | bound | 304.6 | 304.6 | settling |
-| 10.54 | 256.2 | p_c0_r0_pad_m2 | bound | 385.7 | n_c0_pad_m2 | bound | 251 | 251 | settling |
-| 14.76 | 195.3 | p_c0_r0_pad_m2 | direct runs | 267.6 | n_c3_pad_m2 | bound | 201.5 | 195.3 | p_c0_r0_pad_m2 |
-| 20.66 | 141 | p_c0_r0_pad_m2 | direct runs | 187.2 | n_c3_pad_m2 | bound | 158 | 141 | p_c0_r0_pad_m2 |
-| 28.93 | 101.5 | p_c3_r0_pad_m2 | direct runs | 131.8 | n_c0_pad_m2 | bound | 121.3 | 101.5 | p_c3_r0_pad_m2 |
+| 1 | 1302 | p_c3_r0_pad_m2 | bound | 7860 | n_c0_pad_m2 | bound | 590.9 | 590.9 | settling |
+| 1.4 | 1132 | p_c0_r0_pad_m2 | bound | 4862 | n_c3_pad_m2 | bound | 553.3 | 553.3 | settling |
+| 1.96 | 950.7 | p_c3_r0_pad_m2 | bound | 3038 | n_c3_pad_m2 | bound | 511.2 | 511.2 | settling |
+| 2.744 | 771.3 | p_c0_r0_pad_m2 | bound | 1931 | n_c3_pad_m2 | bound | 464.6 | 464.6 | settling |
+| 3.842 | 606 | p_c3_r0_pad_m2 | bound | 1254 | n_c0_pad_m2 | bound | 413.6 | 413.6 | settling |
+| 5.378 | 463.6 | p_c3_r0_pad_m2 | bound | 832.2 | n_c3_pad_m2 | bound | 359.6 | 359.6 | settling |
+| 7.53 | 347.3 | p_c3_r0_pad_m2 | bound | 562.4 | n_c3_pad_m2 | bound | 304.5 | 304.5 | settling |
+| 10.54 | 256.2 | p_c0_r0_pad_m2 | bound | 385.7 | n_c0_pad_m2 | bound | 250.9 | 250.9 | settling |
+| 14.76 | 195.2 | p_c3_r0_pad_m2 | direct runs | 267.6 | n_c3_pad_m2 | bound | 201.5 | 195.2 | p_c3_r0_pad_m2 |
+| 20.66 | 141 | p_c3_r0_pad_m2 | direct runs | 187.2 | n_c3_pad_m2 | bound | 158 | 141 | p_c3_r0_pad_m2 |
+| 28.93 | 101.4 | p_c3_r0_pad_m2 | direct runs | 131.8 | n_c3_pad_m2 | bound | 121.3 | 101.4 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 28.9 pF | secant steps with direct runs: 29.49 pF passes at a use of 0.9981, 30.08 pF fails; rounded down by 2% |
-| max_transition | 6.441 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 28.89 pF | secant steps with direct runs: 29.48 pF passes at a use of 0.9981, 30.07 pF fails; rounded down by 2% |
+| max_transition | 6.439 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.983 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -466,24 +466,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 924.8 | p_c0_r0_pad_m2 | bound | 3.237e+04 | n_c0_pad_m2 | bound | 490.7 | 490.7 | settling |
-| 1.4 | 885 | p_c0_r0_pad_m2 | bound | 1.935e+04 | n_c0_pad_m2 | bound | 483.1 | 483.1 | settling |
+| 1 | 924.9 | p_c0_r0_pad_m2 | bound | 3.238e+04 | n_c0_pad_m2 | bound | 490.7 | 490.7 | settling |
+| 1.4 | 885.1 | p_c0_r0_pad_m2 | bound | 1.935e+04 | n_c0_pad_m2 | bound | 483.1 | 483.1 | settling |
 | 1.96 | 832.3 | p_c0_r0_pad_m2 | bound | 1.149e+04 | n_c0_pad_m2 | bound | 471 | 471 | settling |
-| 2.744 | 764.9 | p_c0_r0_pad_m2 | bound | 6811 | n_c0_pad_m2 | bound | 446 | 446 | settling |
-| 3.842 | 683.2 | p_c0_r0_pad_m2 | bound | 4058 | n_c0_pad_m2 | bound | 412.1 | 412.1 | settling |
-| 5.378 | 590.3 | p_c0_r0_pad_m2 | bound | 2445 | n_c0_pad_m2 | bound | 376.1 | 376.1 | settling |
-| 7.53 | 491.9 | p_c0_r0_pad_m2 | bound | 1502 | n_c0_pad_m2 | bound | 337.9 | 337.9 | settling |
-| 10.54 | 395.5 | p_c0_r0_pad_m2 | bound | 945.1 | n_c0_pad_m2 | bound | 297.8 | 297.8 | settling |
-| 14.76 | 308 | p_c0_r0_pad_m2 | bound | 610.9 | n_c0_pad_m2 | bound | 256.6 | 256.6 | settling |
-| 20.66 | 233.6 | p_c0_r0_pad_m2 | bound | 404.6 | n_c0_pad_m2 | bound | 215.6 | 215.6 | settling |
-| 28.93 | 173.8 | p_c0_r0_pad_m2 | bound | 273.3 | n_c0_pad_m2 | bound | 176.5 | 173.8 | p_c0_r0_pad_m2 |
+| 2.744 | 765 | p_c0_r0_pad_m2 | bound | 6812 | n_c0_pad_m2 | bound | 445.8 | 445.8 | settling |
+| 3.842 | 683.2 | p_c0_r0_pad_m2 | bound | 4058 | n_c0_pad_m2 | bound | 412 | 412 | settling |
+| 5.378 | 590.3 | p_c0_r0_pad_m2 | bound | 2446 | n_c0_pad_m2 | bound | 375.9 | 375.9 | settling |
+| 7.53 | 491.9 | p_c0_r0_pad_m2 | bound | 1502 | n_c0_pad_m2 | bound | 337.7 | 337.7 | settling |
+| 10.54 | 395.5 | p_c0_r0_pad_m2 | bound | 945.1 | n_c0_pad_m2 | bound | 297.7 | 297.7 | settling |
+| 14.76 | 308 | p_c0_r0_pad_m2 | bound | 610.9 | n_c0_pad_m2 | bound | 256.5 | 256.5 | settling |
+| 20.66 | 233.6 | p_c0_r0_pad_m2 | bound | 404.6 | n_c0_pad_m2 | bound | 215.5 | 215.5 | settling |
+| 28.93 | 173.8 | p_c0_r0_pad_m2 | bound | 273.3 | n_c0_pad_m2 | bound | 176.4 | 173.8 | p_c0_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9836, 23.62 pF fails; rounded down by 2% |
+| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9838, 23.62 pF fails; rounded down by 2% |
 | max_transition | 2.947 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.898 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

@@ -16,14 +16,14 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 5.378 | not rated | n/a | n/a | 306.8 | n_c0_pad_m2 | bound | 99.1 | 99.1 | settling |
 | 7.53 | not rated | n/a | n/a | 219.3 | n_c0_pad_m2 | bound | 74.66 | 74.66 | settling |
 | 10.54 | not rated | n/a | n/a | 156.7 | n_c0_pad_m2 | bound | 55.5 | 55.5 | settling |
-| 14.76 | not rated | n/a | n/a | 112 | n_c0_pad_m2 | bound | 40.84 | 40.84 | settling |
+| 14.76 | not rated | n/a | n/a | 112 | n_c0_pad_m2 | bound | 40.83 | 40.83 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 12.05 pF | secant steps with direct runs: 12.29 pF passes at a use of 0.9935, 12.41 pF fails; rounded down by 2% |
+| max_capacitance | 12.05 pF | secant steps with direct runs: 12.29 pF passes at a use of 0.9936, 12.41 pF fails; rounded down by 2% |
 | max_transition | 17.18 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.577 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -66,23 +66,23 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1.405e+04 | n_c0_pad_m2 | bound | 372.4 | 372.4 | settling |
 | 1.4 | not rated | n/a | n/a | 8708 | n_c0_pad_m2 | bound | 349.6 | 349.6 | settling |
-| 1.96 | not rated | n/a | n/a | 5449 | n_c3_pad_m2 | bound | 322.7 | 322.7 | settling |
-| 2.744 | not rated | n/a | n/a | 3467 | n_c0_pad_m2 | bound | 292.6 | 292.6 | settling |
+| 1.96 | not rated | n/a | n/a | 5449 | n_c0_pad_m2 | bound | 322.7 | 322.7 | settling |
+| 2.744 | not rated | n/a | n/a | 3467 | n_c3_pad_m2 | bound | 292.5 | 292.5 | settling |
 | 3.842 | not rated | n/a | n/a | 2252 | n_c0_pad_m2 | bound | 259.5 | 259.5 | settling |
-| 5.378 | not rated | n/a | n/a | 1494 | n_c3_pad_m2 | bound | 224.5 | 224.5 | settling |
+| 5.378 | not rated | n/a | n/a | 1494 | n_c0_pad_m2 | bound | 224.5 | 224.5 | settling |
 | 7.53 | not rated | n/a | n/a | 1010 | n_c3_pad_m2 | bound | 189.1 | 189.1 | settling |
 | 10.54 | not rated | n/a | n/a | 692.6 | n_c0_pad_m2 | bound | 155 | 155 | settling |
 | 14.76 | not rated | n/a | n/a | 480.5 | n_c0_pad_m2 | bound | 123.8 | 123.8 | settling |
-| 20.66 | not rated | n/a | n/a | 336.2 | n_c3_pad_m2 | bound | 96.65 | 96.65 | settling |
+| 20.66 | not rated | n/a | n/a | 336.2 | n_c3_pad_m2 | bound | 96.64 | 96.64 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 19.64 pF | secant steps with direct runs: 20.04 pF passes at a use of 0.9930, 20.44 pF fails; rounded down by 2% |
+| max_capacitance | 19.64 pF | secant steps with direct runs: 20.04 pF passes at a use of 0.9931, 20.44 pF fails; rounded down by 2% |
 | max_transition | 7.1 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.517 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| highest use at the design point | 0.518 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
 
@@ -128,14 +128,14 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 3.842 | not rated | n/a | n/a | 7091 | n_c0_pad_m2 | bound | 264.5 | 264.5 | settling |
 | 5.378 | not rated | n/a | n/a | 4299 | n_c0_pad_m2 | bound | 244 | 244 | settling |
 | 7.53 | not rated | n/a | n/a | 2654 | n_c0_pad_m2 | bound | 218.2 | 218.2 | settling |
-| 10.54 | not rated | n/a | n/a | 1677 | n_c0_pad_m2 | bound | 191.1 | 191.1 | settling |
+| 10.54 | not rated | n/a | n/a | 1677 | n_c0_pad_m2 | bound | 191.2 | 191.2 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 9.426 pF | secant steps with direct runs: 9.618 pF passes at a use of 0.9882, 9.767 pF fails; rounded down by 2% |
+| max_capacitance | 9.426 pF | secant steps with direct runs: 9.618 pF passes at a use of 0.9886, 9.767 pF fails; rounded down by 2% |
 | max_transition | 2.4 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.322 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -176,22 +176,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1635 | n_c0_pad_m2 | bound | 289.2 | 289.2 | settling |
+| 1 | not rated | n/a | n/a | 1635 | n_c0_pad_m2 | bound | 289.1 | 289.1 | settling |
 | 1.4 | not rated | n/a | n/a | 1171 | n_c0_pad_m2 | bound | 245.5 | 245.5 | settling |
 | 1.96 | not rated | n/a | n/a | 837.9 | n_c0_pad_m2 | bound | 202.7 | 202.7 | settling |
-| 2.744 | not rated | n/a | n/a | 599.4 | n_c0_pad_m2 | bound | 163 | 163 | settling |
+| 2.744 | not rated | n/a | n/a | 599.4 | n_c0_pad_m2 | bound | 162.9 | 162.9 | settling |
 | 3.842 | not rated | n/a | n/a | 428.7 | n_c0_pad_m2 | bound | 127.8 | 127.8 | settling |
 | 5.378 | not rated | n/a | n/a | 306.5 | n_c0_pad_m2 | bound | 98.21 | 98.21 | settling |
-| 7.53 | not rated | n/a | n/a | 219.1 | n_c0_pad_m2 | bound | 74.16 | 74.16 | settling |
+| 7.53 | not rated | n/a | n/a | 219.1 | n_c0_pad_m2 | bound | 74.15 | 74.15 | settling |
 | 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 55.22 | 55.22 | settling |
-| 14.76 | not rated | n/a | n/a | 112 | n_c0_pad_m2 | bound | 40.68 | 40.68 | settling |
+| 14.76 | not rated | n/a | n/a | 111.9 | n_c0_pad_m2 | bound | 40.68 | 40.68 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 12.05 pF | secant steps with direct runs: 12.29 pF passes at a use of 0.9972, 12.41 pF fails; rounded down by 2% |
+| max_capacitance | 12.05 pF | secant steps with direct runs: 12.29 pF passes at a use of 0.9973, 12.41 pF fails; rounded down by 2% |
 | max_transition | 17.18 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.577 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -232,24 +232,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.37e+04 | n_c0_pad_m2 | bound | 357.7 | 357.7 | settling |
-| 1.4 | not rated | n/a | n/a | 8519 | n_c3_pad_m2 | bound | 338.9 | 338.9 | settling |
-| 1.96 | not rated | n/a | n/a | 5351 | n_c0_pad_m2 | bound | 313.6 | 313.6 | settling |
-| 2.744 | not rated | n/a | n/a | 3419 | n_c3_pad_m2 | bound | 285 | 285 | settling |
-| 3.842 | not rated | n/a | n/a | 2229 | n_c3_pad_m2 | bound | 253.5 | 253.5 | settling |
+| 1 | not rated | n/a | n/a | 1.37e+04 | n_c3_pad_m2 | bound | 357.7 | 357.7 | settling |
+| 1.4 | not rated | n/a | n/a | 8519 | n_c3_pad_m2 | bound | 338.8 | 338.8 | settling |
+| 1.96 | not rated | n/a | n/a | 5351 | n_c0_pad_m2 | bound | 313.5 | 313.5 | settling |
+| 2.744 | not rated | n/a | n/a | 3419 | n_c0_pad_m2 | bound | 284.9 | 284.9 | settling |
+| 3.842 | not rated | n/a | n/a | 2229 | n_c3_pad_m2 | bound | 253.4 | 253.4 | settling |
 | 5.378 | not rated | n/a | n/a | 1484 | n_c0_pad_m2 | bound | 220 | 220 | settling |
 | 7.53 | not rated | n/a | n/a | 1005 | n_c0_pad_m2 | bound | 185.9 | 185.9 | settling |
-| 10.54 | not rated | n/a | n/a | 690.4 | n_c3_pad_m2 | bound | 152.9 | 152.9 | settling |
-| 14.76 | not rated | n/a | n/a | 479.6 | n_c3_pad_m2 | bound | 122.5 | 122.5 | settling |
-| 20.66 | not rated | n/a | n/a | 335.8 | n_c0_pad_m2 | bound | 95.8 | 95.8 | settling |
+| 10.54 | not rated | n/a | n/a | 690.4 | n_c0_pad_m2 | bound | 152.8 | 152.8 | settling |
+| 14.76 | not rated | n/a | n/a | 479.6 | n_c3_pad_m2 | bound | 122.4 | 122.4 | settling |
+| 20.66 | not rated | n/a | n/a | 335.8 | n_c0_pad_m2 | bound | 95.79 | 95.79 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 19.24 pF | secant steps with direct runs: 19.64 pF passes at a use of 0.9877, 19.94 pF fails; rounded down by 2% |
-| max_transition | 6.962 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 19.24 pF | secant steps with direct runs: 19.64 pF passes at a use of 0.9878, 19.94 pF fails; rounded down by 2% |
+| max_transition | 6.961 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.514 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -289,12 +289,12 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 5.501e+04 | n_c0_pad_m2 | bound | 290 | 290 | settling |
+| 1 | not rated | n/a | n/a | 5.502e+04 | n_c0_pad_m2 | bound | 290 | 290 | settling |
 | 1.4 | not rated | n/a | n/a | 3.29e+04 | n_c0_pad_m2 | bound | 285.8 | 285.8 | settling |
 | 1.96 | not rated | n/a | n/a | 1.958e+04 | n_c0_pad_m2 | bound | 279.3 | 279.3 | settling |
-| 2.744 | not rated | n/a | n/a | 1.166e+04 | n_c0_pad_m2 | bound | 269.8 | 269.8 | settling |
+| 2.744 | not rated | n/a | n/a | 1.167e+04 | n_c0_pad_m2 | bound | 269.8 | 269.8 | settling |
 | 3.842 | not rated | n/a | n/a | 6995 | n_c0_pad_m2 | bound | 257.2 | 257.2 | settling |
-| 5.378 | not rated | n/a | n/a | 4248 | n_c0_pad_m2 | bound | 238.7 | 238.7 | settling |
+| 5.378 | not rated | n/a | n/a | 4248 | n_c0_pad_m2 | bound | 238.6 | 238.6 | settling |
 | 7.53 | not rated | n/a | n/a | 2628 | n_c0_pad_m2 | bound | 214 | 214 | settling |
 | 10.54 | not rated | n/a | n/a | 1665 | n_c0_pad_m2 | bound | 187.9 | 187.9 | settling |
 
@@ -303,7 +303,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9857, 9.353 pF fails; rounded down by 2% |
+| max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9862, 9.353 pF fails; rounded down by 2% |
 | max_transition | 2.299 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.314 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -344,22 +344,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1608 | n_c0_pad_m2 | bound | 286.9 | 286.9 | settling |
-| 1.4 | not rated | n/a | n/a | 1157 | n_c0_pad_m2 | bound | 243.9 | 243.9 | settling |
+| 1 | not rated | n/a | n/a | 1608 | n_c0_pad_m2 | bound | 286.8 | 286.8 | settling |
+| 1.4 | not rated | n/a | n/a | 1157 | n_c0_pad_m2 | bound | 243.8 | 243.8 | settling |
 | 1.96 | not rated | n/a | n/a | 830.7 | n_c0_pad_m2 | bound | 201.6 | 201.6 | settling |
 | 2.744 | not rated | n/a | n/a | 595.7 | n_c0_pad_m2 | bound | 162.2 | 162.2 | settling |
 | 3.842 | not rated | n/a | n/a | 426.8 | n_c0_pad_m2 | bound | 127.4 | 127.4 | settling |
-| 5.378 | not rated | n/a | n/a | 305.5 | n_c0_pad_m2 | bound | 97.95 | 97.95 | settling |
-| 7.53 | not rated | n/a | n/a | 218.6 | n_c0_pad_m2 | bound | 74.01 | 74.01 | settling |
-| 10.54 | not rated | n/a | n/a | 156.4 | n_c0_pad_m2 | bound | 55.14 | 55.14 | settling |
-| 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 40.64 | 40.64 | settling |
+| 5.378 | not rated | n/a | n/a | 305.5 | n_c0_pad_m2 | bound | 97.94 | 97.94 | settling |
+| 7.53 | not rated | n/a | n/a | 218.6 | n_c0_pad_m2 | bound | 74 | 74 | settling |
+| 10.54 | not rated | n/a | n/a | 156.4 | n_c0_pad_m2 | bound | 55.13 | 55.13 | settling |
+| 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 40.63 | 40.63 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 11.81 pF | secant steps with direct runs: 12.05 pF passes at a use of 0.9835, 12.29 pF fails; rounded down by 2% |
+| max_capacitance | 11.81 pF | secant steps with direct runs: 12.05 pF passes at a use of 0.9836, 12.29 pF fails; rounded down by 2% |
 | max_transition | 16.88 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.574 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -401,22 +401,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1.34e+04 | n_c3_pad_m2 | bound | 357.1 | 357.1 | settling |
-| 1.4 | not rated | n/a | n/a | 8384 | n_c0_pad_m2 | bound | 338.1 | 338.1 | settling |
-| 1.96 | not rated | n/a | n/a | 5292 | n_c3_pad_m2 | bound | 312.9 | 312.9 | settling |
-| 2.744 | not rated | n/a | n/a | 3392 | n_c0_pad_m2 | bound | 284.4 | 284.4 | settling |
-| 3.842 | not rated | n/a | n/a | 2217 | n_c0_pad_m2 | bound | 253.1 | 253.1 | settling |
-| 5.378 | not rated | n/a | n/a | 1478 | n_c0_pad_m2 | bound | 219.7 | 219.7 | settling |
-| 7.53 | not rated | n/a | n/a | 1002 | n_c3_pad_m2 | bound | 185.7 | 185.7 | settling |
+| 1.4 | not rated | n/a | n/a | 8384 | n_c0_pad_m2 | bound | 337.9 | 337.9 | settling |
+| 1.96 | not rated | n/a | n/a | 5292 | n_c3_pad_m2 | bound | 312.8 | 312.8 | settling |
+| 2.744 | not rated | n/a | n/a | 3392 | n_c0_pad_m2 | bound | 284.3 | 284.3 | settling |
+| 3.842 | not rated | n/a | n/a | 2217 | n_c0_pad_m2 | bound | 253 | 253 | settling |
+| 5.378 | not rated | n/a | n/a | 1478 | n_c0_pad_m2 | bound | 219.6 | 219.6 | settling |
+| 7.53 | not rated | n/a | n/a | 1002 | n_c0_pad_m2 | bound | 185.6 | 185.6 | settling |
 | 10.54 | not rated | n/a | n/a | 689.2 | n_c0_pad_m2 | bound | 152.7 | 152.7 | settling |
-| 14.76 | not rated | n/a | n/a | 479 | n_c3_pad_m2 | bound | 122.4 | 122.4 | settling |
-| 20.66 | not rated | n/a | n/a | 335.5 | n_c3_pad_m2 | bound | 95.74 | 95.74 | settling |
+| 14.76 | not rated | n/a | n/a | 479 | n_c3_pad_m2 | bound | 122.3 | 122.3 | settling |
+| 20.66 | not rated | n/a | n/a | 335.5 | n_c0_pad_m2 | bound | 95.73 | 95.73 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 19.24 pF | secant steps with direct runs: 19.64 pF passes at a use of 0.9884, 19.94 pF fails; rounded down by 2% |
+| max_capacitance | 19.24 pF | secant steps with direct runs: 19.64 pF passes at a use of 0.9886, 19.94 pF fails; rounded down by 2% |
 | max_transition | 6.968 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.514 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -458,21 +458,21 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 5.37e+04 | n_c0_pad_m2 | bound | 289.8 | 289.8 | settling |
-| 1.4 | not rated | n/a | n/a | 3.232e+04 | n_c0_pad_m2 | bound | 285.6 | 285.6 | settling |
-| 1.96 | not rated | n/a | n/a | 1.933e+04 | n_c0_pad_m2 | bound | 279.1 | 279.1 | settling |
+| 1.4 | not rated | n/a | n/a | 3.233e+04 | n_c0_pad_m2 | bound | 285.6 | 285.6 | settling |
+| 1.96 | not rated | n/a | n/a | 1.934e+04 | n_c0_pad_m2 | bound | 279.1 | 279.1 | settling |
 | 2.744 | not rated | n/a | n/a | 1.156e+04 | n_c0_pad_m2 | bound | 269.6 | 269.6 | settling |
 | 3.842 | not rated | n/a | n/a | 6950 | n_c0_pad_m2 | bound | 257 | 257 | settling |
-| 5.378 | not rated | n/a | n/a | 4229 | n_c0_pad_m2 | bound | 238.5 | 238.5 | settling |
+| 5.378 | not rated | n/a | n/a | 4229 | n_c0_pad_m2 | bound | 238.4 | 238.4 | settling |
 | 7.53 | not rated | n/a | n/a | 2620 | n_c0_pad_m2 | bound | 213.8 | 213.8 | settling |
-| 10.54 | not rated | n/a | n/a | 1662 | n_c0_pad_m2 | bound | 187.8 | 187.8 | settling |
+| 10.54 | not rated | n/a | n/a | 1662 | n_c0_pad_m2 | bound | 187.7 | 187.7 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9864, 9.353 pF fails; rounded down by 2% |
-| max_transition | 2.301 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9868, 9.353 pF fails; rounded down by 2% |
+| max_transition | 2.302 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.314 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.

@@ -15,8 +15,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 3.842 | not rated | n/a | n/a | 428.7 | n_c0_pad_m2 | bound | 134.9 | 134.9 | settling |
 | 5.378 | not rated | n/a | n/a | 306.5 | n_c0_pad_m2 | bound | 102.3 | 102.3 | settling |
 | 7.53 | not rated | n/a | n/a | 219.1 | n_c0_pad_m2 | bound | 76.49 | 76.49 | settling |
-| 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 56.51 | 56.51 | settling |
-| 14.76 | not rated | n/a | n/a | 112 | n_c0_pad_m2 | bound | 41.38 | 41.38 | settling |
+| 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 56.5 | 56.5 | settling |
+| 14.76 | not rated | n/a | n/a | 111.9 | n_c0_pad_m2 | bound | 41.37 | 41.37 | settling |
 
 ## Pad limits
 
@@ -25,7 +25,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 12.16 pF | secant steps with direct runs: 12.41 pF passes at a use of 0.9912, 12.66 pF fails; rounded down by 2% |
 | max_transition | 17.34 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.578 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| highest use at the design point | 0.579 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
 
@@ -66,12 +66,12 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1.417e+04 | n_c3_pad_m2 | bound | 424 | 424 | settling |
 | 1.4 | not rated | n/a | n/a | 8770 | n_c3_pad_m2 | bound | 393.8 | 393.8 | settling |
-| 1.96 | not rated | n/a | n/a | 5479 | n_c0_pad_m2 | bound | 360 | 360 | settling |
-| 2.744 | not rated | n/a | n/a | 3480 | n_c0_pad_m2 | bound | 322.9 | 322.9 | settling |
+| 1.96 | not rated | n/a | n/a | 5479 | n_c3_pad_m2 | bound | 360 | 360 | settling |
+| 2.744 | not rated | n/a | n/a | 3480 | n_c0_pad_m2 | bound | 322.8 | 322.8 | settling |
 | 3.842 | not rated | n/a | n/a | 2258 | n_c3_pad_m2 | bound | 283 | 283 | settling |
-| 5.378 | not rated | n/a | n/a | 1496 | n_c3_pad_m2 | bound | 241.9 | 241.9 | settling |
-| 7.53 | not rated | n/a | n/a | 1011 | n_c0_pad_m2 | bound | 201.3 | 201.3 | settling |
-| 10.54 | not rated | n/a | n/a | 692.9 | n_c0_pad_m2 | bound | 163.1 | 163.1 | settling |
+| 5.378 | not rated | n/a | n/a | 1496 | n_c0_pad_m2 | bound | 241.9 | 241.9 | settling |
+| 7.53 | not rated | n/a | n/a | 1011 | n_c3_pad_m2 | bound | 201.3 | 201.3 | settling |
+| 10.54 | not rated | n/a | n/a | 692.9 | n_c3_pad_m2 | bound | 163.1 | 163.1 | settling |
 | 14.76 | not rated | n/a | n/a | 480.6 | n_c3_pad_m2 | bound | 129 | 129 | settling |
 | 20.66 | not rated | n/a | n/a | 336.2 | n_c3_pad_m2 | bound | 99.73 | 99.73 | settling |
 
@@ -80,7 +80,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9880, 21.07 pF fails; rounded down by 2% |
+| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9881, 21.07 pF fails; rounded down by 2% |
 | max_transition | 7.313 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.522 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -135,9 +135,9 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.54 pF | secant steps with direct runs: 10.75 pF passes at a use of 0.9872, 10.9 pF fails; rounded down by 2% |
+| max_capacitance | 10.54 pF | secant steps with direct runs: 10.75 pF passes at a use of 0.9876, 10.9 pF fails; rounded down by 2% |
 | max_transition | 2.578 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.345 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| highest use at the design point | 0.346 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
 
@@ -176,15 +176,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1629 | n_c0_pad_m2 | bound | 322.9 | 322.9 | settling |
+| 1 | not rated | n/a | n/a | 1629 | n_c0_pad_m2 | bound | 322.8 | 322.8 | settling |
 | 1.4 | not rated | n/a | n/a | 1167 | n_c0_pad_m2 | bound | 269.4 | 269.4 | settling |
 | 1.96 | not rated | n/a | n/a | 836.2 | n_c0_pad_m2 | bound | 218.7 | 218.7 | settling |
 | 2.744 | not rated | n/a | n/a | 598.6 | n_c0_pad_m2 | bound | 173.1 | 173.1 | settling |
 | 3.842 | not rated | n/a | n/a | 428.2 | n_c0_pad_m2 | bound | 134 | 134 | settling |
 | 5.378 | not rated | n/a | n/a | 306.3 | n_c0_pad_m2 | bound | 101.8 | 101.8 | settling |
-| 7.53 | not rated | n/a | n/a | 219 | n_c0_pad_m2 | bound | 76.2 | 76.2 | settling |
-| 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 56.35 | 56.35 | settling |
-| 14.76 | not rated | n/a | n/a | 111.9 | n_c0_pad_m2 | bound | 41.29 | 41.29 | settling |
+| 7.53 | not rated | n/a | n/a | 219 | n_c0_pad_m2 | bound | 76.19 | 76.19 | settling |
+| 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 56.34 | 56.34 | settling |
+| 14.76 | not rated | n/a | n/a | 111.9 | n_c0_pad_m2 | bound | 41.28 | 41.28 | settling |
 
 ## Pad limits
 
@@ -232,15 +232,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.395e+04 | n_c3_pad_m2 | bound | 415.2 | 415.2 | settling |
-| 1.4 | not rated | n/a | n/a | 8648 | n_c3_pad_m2 | bound | 386.2 | 386.2 | settling |
-| 1.96 | not rated | n/a | n/a | 5415 | n_c3_pad_m2 | bound | 353.6 | 353.6 | settling |
+| 1 | not rated | n/a | n/a | 1.395e+04 | n_c0_pad_m2 | bound | 415.1 | 415.1 | settling |
+| 1.4 | not rated | n/a | n/a | 8648 | n_c3_pad_m2 | bound | 386.1 | 386.1 | settling |
+| 1.96 | not rated | n/a | n/a | 5415 | n_c3_pad_m2 | bound | 353.5 | 353.5 | settling |
 | 2.744 | not rated | n/a | n/a | 3449 | n_c0_pad_m2 | bound | 317.7 | 317.7 | settling |
-| 3.842 | not rated | n/a | n/a | 2243 | n_c3_pad_m2 | bound | 279.1 | 279.1 | settling |
+| 3.842 | not rated | n/a | n/a | 2243 | n_c3_pad_m2 | bound | 279 | 279 | settling |
 | 5.378 | not rated | n/a | n/a | 1489 | n_c3_pad_m2 | bound | 239 | 239 | settling |
 | 7.53 | not rated | n/a | n/a | 1007 | n_c0_pad_m2 | bound | 199.3 | 199.3 | settling |
 | 10.54 | not rated | n/a | n/a | 691.4 | n_c0_pad_m2 | bound | 161.8 | 161.8 | settling |
-| 14.76 | not rated | n/a | n/a | 480 | n_c3_pad_m2 | bound | 128.1 | 128.1 | settling |
+| 14.76 | not rated | n/a | n/a | 480 | n_c0_pad_m2 | bound | 128.1 | 128.1 | settling |
 | 20.66 | not rated | n/a | n/a | 336 | n_c0_pad_m2 | bound | 99.23 | 99.23 | settling |
 
 ## Pad limits
@@ -248,7 +248,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9926, 21.07 pF fails; rounded down by 2% |
+| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9927, 21.07 pF fails; rounded down by 2% |
 | max_transition | 7.313 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.523 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -289,13 +289,13 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 5.576e+04 | n_c0_pad_m2 | bound | 380 | 380 | settling |
-| 1.4 | not rated | n/a | n/a | 3.335e+04 | n_c0_pad_m2 | bound | 360.4 | 360.4 | settling |
-| 1.96 | not rated | n/a | n/a | 1.985e+04 | n_c0_pad_m2 | bound | 338.6 | 338.6 | settling |
-| 2.744 | not rated | n/a | n/a | 1.181e+04 | n_c0_pad_m2 | bound | 314.8 | 314.8 | settling |
+| 1 | not rated | n/a | n/a | 5.576e+04 | n_c0_pad_m2 | bound | 379.9 | 379.9 | settling |
+| 1.4 | not rated | n/a | n/a | 3.335e+04 | n_c0_pad_m2 | bound | 360.3 | 360.3 | settling |
+| 1.96 | not rated | n/a | n/a | 1.985e+04 | n_c0_pad_m2 | bound | 338.5 | 338.5 | settling |
+| 2.744 | not rated | n/a | n/a | 1.181e+04 | n_c0_pad_m2 | bound | 314.7 | 314.7 | settling |
 | 3.842 | not rated | n/a | n/a | 7075 | n_c0_pad_m2 | bound | 288.9 | 288.9 | settling |
 | 5.378 | not rated | n/a | n/a | 4290 | n_c0_pad_m2 | bound | 261.2 | 261.2 | settling |
-| 7.53 | not rated | n/a | n/a | 2649 | n_c0_pad_m2 | bound | 232 | 232 | settling |
+| 7.53 | not rated | n/a | n/a | 2649 | n_c0_pad_m2 | bound | 231.9 | 231.9 | settling |
 | 10.54 | not rated | n/a | n/a | 1675 | n_c0_pad_m2 | bound | 201.6 | 201.6 | settling |
 
 ## Pad limits
@@ -303,7 +303,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.33 pF | secant steps with direct runs: 10.54 pF passes at a use of 0.9881, 10.75 pF fails; rounded down by 2% |
+| max_capacitance | 10.33 pF | secant steps with direct runs: 10.54 pF passes at a use of 0.9885, 10.75 pF fails; rounded down by 2% |
 | max_transition | 2.523 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.342 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -344,14 +344,14 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1602 | n_c0_pad_m2 | bound | 320.1 | 320.1 | settling |
+| 1 | not rated | n/a | n/a | 1602 | n_c0_pad_m2 | bound | 320 | 320 | settling |
 | 1.4 | not rated | n/a | n/a | 1153 | n_c0_pad_m2 | bound | 267.4 | 267.4 | settling |
 | 1.96 | not rated | n/a | n/a | 829 | n_c0_pad_m2 | bound | 217.4 | 217.4 | settling |
 | 2.744 | not rated | n/a | n/a | 594.8 | n_c0_pad_m2 | bound | 172.3 | 172.3 | settling |
 | 3.842 | not rated | n/a | n/a | 426.3 | n_c0_pad_m2 | bound | 133.5 | 133.5 | settling |
 | 5.378 | not rated | n/a | n/a | 305.3 | n_c0_pad_m2 | bound | 101.5 | 101.5 | settling |
-| 7.53 | not rated | n/a | n/a | 218.5 | n_c0_pad_m2 | bound | 76.04 | 76.04 | settling |
-| 10.54 | not rated | n/a | n/a | 156.3 | n_c0_pad_m2 | bound | 56.26 | 56.26 | settling |
+| 7.53 | not rated | n/a | n/a | 218.5 | n_c0_pad_m2 | bound | 76.03 | 76.03 | settling |
+| 10.54 | not rated | n/a | n/a | 156.3 | n_c0_pad_m2 | bound | 56.25 | 56.25 | settling |
 | 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 41.24 | 41.24 | settling |
 
 ## Pad limits
@@ -400,23 +400,23 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.364e+04 | n_c0_pad_m2 | bound | 414 | 414 | settling |
-| 1.4 | not rated | n/a | n/a | 8510 | n_c0_pad_m2 | bound | 385.1 | 385.1 | settling |
-| 1.96 | not rated | n/a | n/a | 5355 | n_c3_pad_m2 | bound | 352.8 | 352.8 | settling |
+| 1 | not rated | n/a | n/a | 1.364e+04 | n_c0_pad_m2 | bound | 413.8 | 413.8 | settling |
+| 1.4 | not rated | n/a | n/a | 8510 | n_c0_pad_m2 | bound | 385 | 385 | settling |
+| 1.96 | not rated | n/a | n/a | 5355 | n_c3_pad_m2 | bound | 352.7 | 352.7 | settling |
 | 2.744 | not rated | n/a | n/a | 3422 | n_c0_pad_m2 | bound | 317 | 317 | settling |
-| 3.842 | not rated | n/a | n/a | 2231 | n_c0_pad_m2 | bound | 278.6 | 278.6 | settling |
-| 5.378 | not rated | n/a | n/a | 1484 | n_c3_pad_m2 | bound | 238.6 | 238.6 | settling |
+| 3.842 | not rated | n/a | n/a | 2231 | n_c0_pad_m2 | bound | 278.5 | 278.5 | settling |
+| 5.378 | not rated | n/a | n/a | 1484 | n_c0_pad_m2 | bound | 238.6 | 238.6 | settling |
 | 7.53 | not rated | n/a | n/a | 1005 | n_c3_pad_m2 | bound | 199 | 199 | settling |
 | 10.54 | not rated | n/a | n/a | 690.2 | n_c3_pad_m2 | bound | 161.6 | 161.6 | settling |
 | 14.76 | not rated | n/a | n/a | 479.4 | n_c3_pad_m2 | bound | 128 | 128 | settling |
-| 20.66 | not rated | n/a | n/a | 335.7 | n_c0_pad_m2 | bound | 99.17 | 99.17 | settling |
+| 20.66 | not rated | n/a | n/a | 335.7 | n_c0_pad_m2 | bound | 99.16 | 99.16 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9932, 21.07 pF fails; rounded down by 2% |
+| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9933, 21.07 pF fails; rounded down by 2% |
 | max_transition | 7.319 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.523 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -457,13 +457,13 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 5.442e+04 | n_c0_pad_m2 | bound | 379.1 | 379.1 | settling |
-| 1.4 | not rated | n/a | n/a | 3.277e+04 | n_c0_pad_m2 | bound | 359.7 | 359.7 | settling |
-| 1.96 | not rated | n/a | n/a | 1.959e+04 | n_c0_pad_m2 | bound | 338.1 | 338.1 | settling |
-| 2.744 | not rated | n/a | n/a | 1.171e+04 | n_c0_pad_m2 | bound | 314.3 | 314.3 | settling |
-| 3.842 | not rated | n/a | n/a | 7030 | n_c0_pad_m2 | bound | 288.6 | 288.6 | settling |
-| 5.378 | not rated | n/a | n/a | 4270 | n_c0_pad_m2 | bound | 261 | 261 | settling |
-| 7.53 | not rated | n/a | n/a | 2641 | n_c0_pad_m2 | bound | 231.8 | 231.8 | settling |
+| 1 | not rated | n/a | n/a | 5.443e+04 | n_c0_pad_m2 | bound | 379.1 | 379.1 | settling |
+| 1.4 | not rated | n/a | n/a | 3.277e+04 | n_c0_pad_m2 | bound | 359.6 | 359.6 | settling |
+| 1.96 | not rated | n/a | n/a | 1.959e+04 | n_c0_pad_m2 | bound | 338 | 338 | settling |
+| 2.744 | not rated | n/a | n/a | 1.171e+04 | n_c0_pad_m2 | bound | 314.2 | 314.2 | settling |
+| 3.842 | not rated | n/a | n/a | 7030 | n_c0_pad_m2 | bound | 288.5 | 288.5 | settling |
+| 5.378 | not rated | n/a | n/a | 4270 | n_c0_pad_m2 | bound | 260.9 | 260.9 | settling |
+| 7.53 | not rated | n/a | n/a | 2641 | n_c0_pad_m2 | bound | 231.7 | 231.7 | settling |
 | 10.54 | not rated | n/a | n/a | 1671 | n_c0_pad_m2 | bound | 201.4 | 201.4 | settling |
 
 ## Pad limits
@@ -471,7 +471,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.33 pF | secant steps with direct runs: 10.54 pF passes at a use of 0.9888, 10.75 pF fails; rounded down by 2% |
+| max_capacitance | 10.33 pF | secant steps with direct runs: 10.54 pF passes at a use of 0.9889, 10.75 pF fails; rounded down by 2% |
 | max_transition | 2.525 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.342 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

@@ -11,19 +11,19 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 1 | 609.1 | p_c0_r0_pad_m2 | bound | 928.7 | n_c0_pad_m2 | bound | 497.8 | 497.8 | settling |
 | 1.4 | 455.8 | p_c0_r0_pad_m2 | bound | 662.3 | n_c0_pad_m2 | bound | 415.6 | 415.6 | settling |
 | 1.96 | 336.9 | p_c0_r0_pad_m2 | bound | 472.7 | n_c0_pad_m2 | bound | 337.5 | 336.9 | p_c0_r0_pad_m2 |
-| 2.744 | 258.3 | p_c0_r0_pad_m2 | direct runs | 337.6 | n_c0_pad_m2 | bound | 267.3 | 258.3 | p_c0_r0_pad_m2 |
+| 2.744 | 258.2 | p_c0_r0_pad_m2 | direct runs | 337.6 | n_c0_pad_m2 | bound | 267.3 | 258.2 | p_c0_r0_pad_m2 |
 | 3.842 | 187.3 | p_c0_r0_pad_m2 | direct runs | 241.2 | n_c0_pad_m2 | bound | 207 | 187.3 | p_c0_r0_pad_m2 |
-| 5.378 | 135.3 | p_c0_r0_pad_m2 | direct runs | 172.3 | n_c0_pad_m2 | bound | 157.3 | 135.3 | p_c0_r0_pad_m2 |
-| 7.53 | 97.38 | p_c0_r0_pad_m2 | direct runs | 123.1 | n_c0_pad_m2 | bound | 117.8 | 97.38 | p_c0_r0_pad_m2 |
-| 10.54 | 69.96 | p_c0_r0_pad_m2 | direct runs | 87.93 | n_c0_pad_m2 | bound | 87.1 | 69.96 | p_c0_r0_pad_m2 |
-| 14.76 | 50.18 | p_c0_r0_pad_m2 | direct runs | 62.82 | n_c0_pad_m2 | bound | 63.83 | 50.18 | p_c0_r0_pad_m2 |
+| 5.378 | 135.2 | p_c0_r0_pad_m2 | direct runs | 172.3 | n_c0_pad_m2 | bound | 157.3 | 135.2 | p_c0_r0_pad_m2 |
+| 7.53 | 97.37 | p_c0_r0_pad_m2 | direct runs | 123.1 | n_c0_pad_m2 | bound | 117.8 | 97.37 | p_c0_r0_pad_m2 |
+| 10.54 | 69.95 | p_c0_r0_pad_m2 | direct runs | 87.93 | n_c0_pad_m2 | bound | 87.1 | 69.95 | p_c0_r0_pad_m2 |
+| 14.76 | 50.17 | p_c0_r0_pad_m2 | direct runs | 62.82 | n_c0_pad_m2 | bound | 63.83 | 50.17 | p_c0_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9921, 15.05 pF fails; rounded down by 2% |
+| max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9922, 15.05 pF fails; rounded down by 2% |
 | max_transition | 13.29 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.977 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -65,25 +65,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1204 | p_c0_r0_pad_m2 | bound | 8277 | n_c0_pad_m2 | bound | 627 | 627 | settling |
-| 1.4 | 1061 | p_c3_r0_pad_m2 | bound | 5078 | n_c3_pad_m2 | bound | 583.5 | 583.5 | settling |
-| 1.96 | 903.5 | p_c0_r0_pad_m2 | bound | 3147 | n_c0_pad_m2 | bound | 535 | 535 | settling |
-| 2.744 | 742.7 | p_c0_r0_pad_m2 | bound | 1985 | n_c0_pad_m2 | bound | 481.5 | 481.5 | settling |
+| 1.4 | 1061 | p_c3_r0_pad_m2 | bound | 5078 | n_c0_pad_m2 | bound | 583.5 | 583.5 | settling |
+| 1.96 | 903.5 | p_c0_r0_pad_m2 | bound | 3147 | n_c3_pad_m2 | bound | 534.9 | 534.9 | settling |
+| 2.744 | 742.7 | p_c3_r0_pad_m2 | bound | 1985 | n_c3_pad_m2 | bound | 481.5 | 481.5 | settling |
 | 3.842 | 590.3 | p_c0_r0_pad_m2 | bound | 1281 | n_c0_pad_m2 | bound | 423.9 | 423.9 | settling |
 | 5.378 | 455.6 | p_c0_r0_pad_m2 | bound | 845.4 | n_c0_pad_m2 | bound | 364 | 364 | settling |
 | 7.53 | 343.5 | p_c0_r0_pad_m2 | bound | 569.4 | n_c0_pad_m2 | bound | 304.2 | 304.2 | settling |
 | 10.54 | 254.6 | p_c3_r0_pad_m2 | bound | 389.8 | n_c0_pad_m2 | bound | 247.6 | 247.6 | settling |
-| 14.76 | 195.7 | p_c3_r0_pad_m2 | direct runs | 270.1 | n_c0_pad_m2 | bound | 196.5 | 195.7 | p_c3_r0_pad_m2 |
-| 20.66 | 141.4 | p_c3_r0_pad_m2 | direct runs | 188.9 | n_c0_pad_m2 | bound | 152.5 | 141.4 | p_c3_r0_pad_m2 |
-| 28.93 | 101.9 | p_c3_r0_pad_m2 | direct runs | 132.9 | n_c3_pad_m2 | bound | 116.1 | 101.9 | p_c3_r0_pad_m2 |
-| 40.5 | 73.16 | p_c3_r0_pad_m2 | direct runs | 93.95 | n_c3_pad_m2 | bound | 87.04 | 73.16 | p_c3_r0_pad_m2 |
+| 14.76 | 195.5 | p_c0_r0_pad_m2 | direct runs | 270.1 | n_c0_pad_m2 | bound | 196.5 | 195.5 | p_c0_r0_pad_m2 |
+| 20.66 | 141.4 | p_c0_r0_pad_m2 | direct runs | 188.9 | n_c0_pad_m2 | bound | 152.5 | 141.4 | p_c0_r0_pad_m2 |
+| 28.93 | 101.8 | p_c3_r0_pad_m2 | direct runs | 132.9 | n_c0_pad_m2 | bound | 116.1 | 101.8 | p_c3_r0_pad_m2 |
+| 40.5 | 73.14 | p_c0_r0_pad_m2 | direct runs | 93.95 | n_c3_pad_m2 | bound | 87.04 | 73.14 | p_c0_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 29.03 pF | secant steps with direct runs: 29.62 pF passes at a use of 0.9984, 30.21 pF fails; rounded down by 2% |
-| max_transition | 6.72 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 29.02 pF | secant steps with direct runs: 29.61 pF passes at a use of 0.9984, 30.2 pF fails; rounded down by 2% |
+| max_transition | 6.718 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.983 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -125,7 +125,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 854.5 | p_c0_r0_pad_m2 | bound | 3.33e+04 | n_c0_pad_m2 | bound | 534 | 534 | settling |
 | 1.4 | 821.2 | p_c0_r0_pad_m2 | bound | 1.985e+04 | n_c0_pad_m2 | bound | 526.4 | 526.4 | settling |
-| 1.96 | 776.4 | p_c0_r0_pad_m2 | bound | 1.176e+04 | n_c0_pad_m2 | bound | 504.7 | 504.7 | settling |
+| 1.96 | 776.4 | p_c0_r0_pad_m2 | bound | 1.176e+04 | n_c0_pad_m2 | bound | 504.8 | 504.8 | settling |
 | 2.744 | 718.4 | p_c0_r0_pad_m2 | bound | 6969 | n_c0_pad_m2 | bound | 469.4 | 469.4 | settling |
 | 3.842 | 647 | p_c0_r0_pad_m2 | bound | 4149 | n_c0_pad_m2 | bound | 431.4 | 431.4 | settling |
 | 5.378 | 564.1 | p_c0_r0_pad_m2 | bound | 2497 | n_c0_pad_m2 | bound | 390.8 | 390.8 | settling |
@@ -140,7 +140,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.3 pF | secant steps with direct runs: 22.75 pF passes at a use of 0.9843, 23.18 pF fails; rounded down by 2% |
+| max_capacitance | 22.3 pF | secant steps with direct runs: 22.75 pF passes at a use of 0.9847, 23.18 pF fails; rounded down by 2% |
 | max_transition | 2.977 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.891 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -177,17 +177,17 @@ Written by icpadlimits.flow from the toggle runs of this build at corner tt (tt,
 
 ## Frequency against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1099 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.11 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 614.5 | p_c0_r0_pad_m2 | bound | 921.9 | n_c0_pad_m2 | bound | 485.5 | 485.5 | settling |
-| 1.4 | 458.3 | p_c0_r0_pad_m2 | bound | 658.8 | n_c0_pad_m2 | bound | 407 | 407 | settling |
-| 1.96 | 337.9 | p_c0_r0_pad_m2 | bound | 471 | n_c0_pad_m2 | bound | 331.8 | 331.8 | settling |
-| 2.744 | 259.3 | p_c0_r0_pad_m2 | direct runs | 336.7 | n_c0_pad_m2 | bound | 263.7 | 259.3 | p_c0_r0_pad_m2 |
+| 1 | 614.5 | p_c0_r0_pad_m2 | bound | 921.9 | n_c0_pad_m2 | bound | 485.3 | 485.3 | settling |
+| 1.4 | 458.3 | p_c0_r0_pad_m2 | bound | 658.8 | n_c0_pad_m2 | bound | 406.8 | 406.8 | settling |
+| 1.96 | 337.9 | p_c0_r0_pad_m2 | bound | 471 | n_c0_pad_m2 | bound | 331.7 | 331.7 | settling |
+| 2.744 | 259.2 | p_c0_r0_pad_m2 | direct runs | 336.7 | n_c0_pad_m2 | bound | 263.7 | 259.2 | p_c0_r0_pad_m2 |
 | 3.842 | 187.7 | p_c0_r0_pad_m2 | direct runs | 240.7 | n_c0_pad_m2 | bound | 204.8 | 187.7 | p_c0_r0_pad_m2 |
-| 5.378 | 135.5 | p_c0_r0_pad_m2 | direct runs | 172.1 | n_c0_pad_m2 | bound | 156.1 | 135.5 | p_c0_r0_pad_m2 |
-| 7.53 | 97.48 | p_c0_r0_pad_m2 | direct runs | 123 | n_c0_pad_m2 | bound | 117.1 | 97.48 | p_c0_r0_pad_m2 |
+| 5.378 | 135.4 | p_c0_r0_pad_m2 | direct runs | 172.1 | n_c0_pad_m2 | bound | 156.1 | 135.4 | p_c0_r0_pad_m2 |
+| 7.53 | 97.47 | p_c0_r0_pad_m2 | direct runs | 123 | n_c0_pad_m2 | bound | 117.1 | 97.47 | p_c0_r0_pad_m2 |
 | 10.54 | 70 | p_c0_r0_pad_m2 | direct runs | 87.88 | n_c0_pad_m2 | bound | 86.71 | 70 | p_c0_r0_pad_m2 |
 | 14.76 | 50.2 | p_c0_r0_pad_m2 | direct runs | 62.79 | n_c0_pad_m2 | bound | 63.62 | 50.2 | p_c0_r0_pad_m2 |
 
@@ -237,26 +237,26 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1284 | p_c3_r0_pad_m2 | bound | 8070 | n_c3_pad_m2 | bound | 608 | 608 | settling |
-| 1.4 | 1119 | p_c0_r0_pad_m2 | bound | 4965 | n_c3_pad_m2 | bound | 566.9 | 566.9 | settling |
-| 1.96 | 942.5 | p_c3_r0_pad_m2 | bound | 3089 | n_c3_pad_m2 | bound | 521 | 521 | settling |
-| 2.744 | 766.5 | p_c3_r0_pad_m2 | bound | 1956 | n_c3_pad_m2 | bound | 470.1 | 470.1 | settling |
-| 3.842 | 603.5 | p_c3_r0_pad_m2 | bound | 1267 | n_c3_pad_m2 | bound | 415 | 415 | settling |
-| 5.378 | 462.4 | p_c3_r0_pad_m2 | bound | 839 | n_c3_pad_m2 | bound | 357.4 | 357.4 | settling |
-| 7.53 | 346.8 | p_c3_r0_pad_m2 | bound | 566.5 | n_c0_pad_m2 | bound | 299.6 | 299.6 | settling |
+| 1 | 1284 | p_c3_r0_pad_m2 | bound | 8071 | n_c0_pad_m2 | bound | 607.6 | 607.6 | settling |
+| 1.4 | 1119 | p_c0_r0_pad_m2 | bound | 4965 | n_c0_pad_m2 | bound | 566.6 | 566.6 | settling |
+| 1.96 | 942.5 | p_c3_r0_pad_m2 | bound | 3089 | n_c3_pad_m2 | bound | 520.7 | 520.7 | settling |
+| 2.744 | 766.5 | p_c3_r0_pad_m2 | bound | 1956 | n_c0_pad_m2 | bound | 469.9 | 469.9 | settling |
+| 3.842 | 603.5 | p_c3_r0_pad_m2 | bound | 1267 | n_c0_pad_m2 | bound | 414.9 | 414.9 | settling |
+| 5.378 | 462.4 | p_c3_r0_pad_m2 | bound | 839 | n_c3_pad_m2 | bound | 357.3 | 357.3 | settling |
+| 7.53 | 346.8 | p_c3_r0_pad_m2 | bound | 566.6 | n_c3_pad_m2 | bound | 299.5 | 299.5 | settling |
 | 10.54 | 256.1 | p_c0_r0_pad_m2 | bound | 388.5 | n_c0_pad_m2 | bound | 244.5 | 244.5 | settling |
-| 14.76 | 187 | p_c3_r0_pad_m2 | bound | 269.5 | n_c3_pad_m2 | bound | 194.6 | 187 | p_c3_r0_pad_m2 |
-| 20.66 | 141.9 | p_c0_r0_pad_m2 | direct runs | 188.6 | n_c0_pad_m2 | bound | 151.3 | 141.9 | p_c0_r0_pad_m2 |
-| 28.93 | 102.1 | p_c3_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 115.4 | 102.1 | p_c3_r0_pad_m2 |
-| 40.5 | 73.25 | p_c0_r0_pad_m2 | direct runs | 93.9 | n_c0_pad_m2 | bound | 86.65 | 73.25 | p_c0_r0_pad_m2 |
+| 14.76 | 187 | p_c3_r0_pad_m2 | bound | 269.5 | n_c3_pad_m2 | bound | 194.5 | 187 | p_c3_r0_pad_m2 |
+| 20.66 | 141.9 | p_c3_r0_pad_m2 | direct runs | 188.6 | n_c3_pad_m2 | bound | 151.3 | 141.9 | p_c3_r0_pad_m2 |
+| 28.93 | 102 | p_c3_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 115.4 | 102 | p_c3_r0_pad_m2 |
+| 40.5 | 73.23 | p_c3_r0_pad_m2 | direct runs | 93.9 | n_c3_pad_m2 | bound | 86.65 | 73.23 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 29.09 pF | secant steps with direct runs: 29.69 pF passes at a use of 0.9985, 30.28 pF fails; rounded down by 2% |
-| max_transition | 6.735 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 29.08 pF | secant steps with direct runs: 29.68 pF passes at a use of 0.9985, 30.27 pF fails; rounded down by 2% |
+| max_transition | 6.733 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -296,16 +296,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 901.4 | p_c0_r0_pad_m2 | bound | 3.284e+04 | n_c0_pad_m2 | bound | 518.6 | 518.6 | settling |
+| 1 | 901.5 | p_c0_r0_pad_m2 | bound | 3.285e+04 | n_c0_pad_m2 | bound | 518.6 | 518.6 | settling |
 | 1.4 | 863.6 | p_c0_r0_pad_m2 | bound | 1.956e+04 | n_c0_pad_m2 | bound | 510.9 | 510.9 | settling |
-| 1.96 | 813.3 | p_c0_r0_pad_m2 | bound | 1.159e+04 | n_c0_pad_m2 | bound | 492.4 | 492.4 | settling |
-| 2.744 | 748.9 | p_c0_r0_pad_m2 | bound | 6868 | n_c0_pad_m2 | bound | 458.6 | 458.6 | settling |
-| 3.842 | 670.5 | p_c0_r0_pad_m2 | bound | 4093 | n_c0_pad_m2 | bound | 422.2 | 422.2 | settling |
-| 5.378 | 580.9 | p_c0_r0_pad_m2 | bound | 2467 | n_c0_pad_m2 | bound | 383.3 | 383.3 | settling |
-| 7.53 | 485.6 | p_c0_r0_pad_m2 | bound | 1514 | n_c0_pad_m2 | bound | 342 | 342 | settling |
+| 1.96 | 813.3 | p_c0_r0_pad_m2 | bound | 1.159e+04 | n_c0_pad_m2 | bound | 492.2 | 492.2 | settling |
+| 2.744 | 748.9 | p_c0_r0_pad_m2 | bound | 6868 | n_c0_pad_m2 | bound | 458.5 | 458.5 | settling |
+| 3.842 | 670.5 | p_c0_r0_pad_m2 | bound | 4093 | n_c0_pad_m2 | bound | 422.1 | 422.1 | settling |
+| 5.378 | 580.9 | p_c0_r0_pad_m2 | bound | 2467 | n_c0_pad_m2 | bound | 383.2 | 383.2 | settling |
+| 7.53 | 485.6 | p_c0_r0_pad_m2 | bound | 1514 | n_c0_pad_m2 | bound | 341.9 | 341.9 | settling |
 | 10.54 | 391.7 | p_c0_r0_pad_m2 | bound | 952.1 | n_c0_pad_m2 | bound | 298.9 | 298.9 | settling |
 | 14.76 | 305.9 | p_c0_r0_pad_m2 | bound | 614.7 | n_c0_pad_m2 | bound | 255.1 | 255.1 | settling |
-| 20.66 | 232.6 | p_c0_r0_pad_m2 | bound | 406.9 | n_c0_pad_m2 | bound | 212.2 | 212.2 | settling |
+| 20.66 | 232.6 | p_c0_r0_pad_m2 | bound | 406.9 | n_c0_pad_m2 | bound | 212.1 | 212.1 | settling |
 | 28.93 | 173.2 | p_c0_r0_pad_m2 | bound | 274.9 | n_c0_pad_m2 | bound | 171.9 | 171.9 | settling |
 
 ## Pad limits
@@ -313,7 +313,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.86 pF | secant steps with direct runs: 22.31 pF passes at a use of 0.9826, 22.75 pF fails; rounded down by 2% |
+| max_capacitance | 21.86 pF | secant steps with direct runs: 22.31 pF passes at a use of 0.9831, 22.75 pF fails; rounded down by 2% |
 | max_transition | 2.927 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.873 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -354,14 +354,14 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 605.3 | p_c0_r0_pad_m2 | bound | 906.5 | n_c0_pad_m2 | bound | 481.3 | 481.3 | settling |
-| 1.4 | 453.1 | p_c0_r0_pad_m2 | bound | 650.9 | n_c0_pad_m2 | bound | 404 | 404 | settling |
-| 1.96 | 335.1 | p_c0_r0_pad_m2 | bound | 466.9 | n_c0_pad_m2 | bound | 329.9 | 329.9 | settling |
-| 2.744 | 257.7 | p_c0_r0_pad_m2 | direct runs | 334.6 | n_c0_pad_m2 | bound | 262.5 | 257.7 | p_c0_r0_pad_m2 |
+| 1 | 605.3 | p_c0_r0_pad_m2 | bound | 906.5 | n_c0_pad_m2 | bound | 481.1 | 481.1 | settling |
+| 1.4 | 453.1 | p_c0_r0_pad_m2 | bound | 650.9 | n_c0_pad_m2 | bound | 403.9 | 403.9 | settling |
+| 1.96 | 335.1 | p_c0_r0_pad_m2 | bound | 466.9 | n_c0_pad_m2 | bound | 329.8 | 329.8 | settling |
+| 2.744 | 257.7 | p_c0_r0_pad_m2 | direct runs | 334.6 | n_c0_pad_m2 | bound | 262.4 | 257.7 | p_c0_r0_pad_m2 |
 | 3.842 | 186.9 | p_c0_r0_pad_m2 | direct runs | 239.6 | n_c0_pad_m2 | bound | 204.1 | 186.9 | p_c0_r0_pad_m2 |
 | 5.378 | 135 | p_c0_r0_pad_m2 | direct runs | 171.5 | n_c0_pad_m2 | bound | 155.6 | 135 | p_c0_r0_pad_m2 |
 | 7.53 | 97.25 | p_c0_r0_pad_m2 | direct runs | 122.7 | n_c0_pad_m2 | bound | 116.8 | 97.25 | p_c0_r0_pad_m2 |
-| 10.54 | 69.89 | p_c0_r0_pad_m2 | direct runs | 87.73 | n_c0_pad_m2 | bound | 86.58 | 69.89 | p_c0_r0_pad_m2 |
+| 10.54 | 69.89 | p_c0_r0_pad_m2 | direct runs | 87.73 | n_c0_pad_m2 | bound | 86.57 | 69.89 | p_c0_r0_pad_m2 |
 | 14.76 | 50.14 | p_c0_r0_pad_m2 | direct runs | 62.72 | n_c0_pad_m2 | bound | 63.55 | 50.14 | p_c0_r0_pad_m2 |
 
 ## Pad limits
@@ -410,27 +410,27 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1277 | p_c3_r0_pad_m2 | bound | 7893 | n_c0_pad_m2 | bound | 606.5 | 606.5 | settling |
-| 1.4 | 1114 | p_c0_r0_pad_m2 | bound | 4888 | n_c3_pad_m2 | bound | 565.6 | 565.6 | settling |
-| 1.96 | 938.4 | p_c3_r0_pad_m2 | bound | 3055 | n_c0_pad_m2 | bound | 519.8 | 519.8 | settling |
-| 2.744 | 763.6 | p_c3_r0_pad_m2 | bound | 1941 | n_c0_pad_m2 | bound | 469.2 | 469.2 | settling |
-| 3.842 | 601.7 | p_c3_r0_pad_m2 | bound | 1260 | n_c3_pad_m2 | bound | 414.3 | 414.3 | settling |
-| 5.378 | 461.3 | p_c3_r0_pad_m2 | bound | 836.1 | n_c0_pad_m2 | bound | 356.8 | 356.8 | settling |
-| 7.53 | 346.2 | p_c3_r0_pad_m2 | bound | 565.2 | n_c0_pad_m2 | bound | 299.2 | 299.2 | settling |
+| 1 | 1277 | p_c3_r0_pad_m2 | bound | 7893 | n_c0_pad_m2 | bound | 606 | 606 | settling |
+| 1.4 | 1114 | p_c0_r0_pad_m2 | bound | 4888 | n_c0_pad_m2 | bound | 565.3 | 565.3 | settling |
+| 1.96 | 938.4 | p_c3_r0_pad_m2 | bound | 3055 | n_c0_pad_m2 | bound | 519.6 | 519.6 | settling |
+| 2.744 | 763.6 | p_c3_r0_pad_m2 | bound | 1941 | n_c0_pad_m2 | bound | 469 | 469 | settling |
+| 3.842 | 601.7 | p_c3_r0_pad_m2 | bound | 1260 | n_c0_pad_m2 | bound | 414.2 | 414.2 | settling |
+| 5.378 | 461.3 | p_c3_r0_pad_m2 | bound | 836.1 | n_c0_pad_m2 | bound | 356.7 | 356.7 | settling |
+| 7.53 | 346.2 | p_c3_r0_pad_m2 | bound | 565.2 | n_c3_pad_m2 | bound | 299.1 | 299.1 | settling |
 | 10.54 | 255.7 | p_c0_r0_pad_m2 | bound | 387.8 | n_c0_pad_m2 | bound | 244.2 | 244.2 | settling |
 | 14.76 | 186.8 | p_c3_r0_pad_m2 | bound | 269.2 | n_c3_pad_m2 | bound | 194.4 | 186.8 | p_c3_r0_pad_m2 |
 | 20.66 | 141.8 | p_c3_r0_pad_m2 | direct runs | 188.4 | n_c3_pad_m2 | bound | 151.2 | 141.8 | p_c3_r0_pad_m2 |
 | 28.93 | 102 | p_c3_r0_pad_m2 | direct runs | 132.7 | n_c0_pad_m2 | bound | 115.4 | 102 | p_c3_r0_pad_m2 |
-| 40.5 | 73.22 | p_c0_r0_pad_m2 | direct runs | 93.86 | n_c0_pad_m2 | bound | 86.62 | 73.22 | p_c0_r0_pad_m2 |
+| 40.5 | 73.2 | p_c3_r0_pad_m2 | direct runs | 93.86 | n_c0_pad_m2 | bound | 86.62 | 73.2 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 29.07 pF | secant steps with direct runs: 29.67 pF passes at a use of 0.9985, 30.26 pF fails; rounded down by 2% |
-| max_transition | 6.735 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| max_capacitance | 29.06 pF | secant steps with direct runs: 29.66 pF passes at a use of 0.9985, 30.25 pF fails; rounded down by 2% |
+| max_transition | 6.733 ns | the pad's 10% to 90% transition at max_capacitance |
+| highest use at the design point | 0.983 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
 
@@ -465,28 +465,28 @@ Written by icpadlimits.flow from the toggle runs of this build at corner tt (tt,
 
 ## Frequency against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.236 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2361 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 900 | p_c0_r0_pad_m2 | bound | 3.207e+04 | n_c0_pad_m2 | bound | 518.3 | 518.3 | settling |
-| 1.4 | 862.2 | p_c0_r0_pad_m2 | bound | 1.922e+04 | n_c0_pad_m2 | bound | 510.5 | 510.5 | settling |
-| 1.96 | 812 | p_c0_r0_pad_m2 | bound | 1.144e+04 | n_c0_pad_m2 | bound | 491.7 | 491.7 | settling |
-| 2.744 | 747.7 | p_c0_r0_pad_m2 | bound | 6807 | n_c0_pad_m2 | bound | 458.2 | 458.2 | settling |
-| 3.842 | 669.5 | p_c0_r0_pad_m2 | bound | 4067 | n_c0_pad_m2 | bound | 421.8 | 421.8 | settling |
-| 5.378 | 580.1 | p_c0_r0_pad_m2 | bound | 2456 | n_c0_pad_m2 | bound | 382.9 | 382.9 | settling |
-| 7.53 | 485 | p_c0_r0_pad_m2 | bound | 1510 | n_c0_pad_m2 | bound | 341.8 | 341.8 | settling |
-| 10.54 | 391.3 | p_c0_r0_pad_m2 | bound | 950.1 | n_c0_pad_m2 | bound | 298.8 | 298.8 | settling |
-| 14.76 | 305.6 | p_c0_r0_pad_m2 | bound | 613.9 | n_c0_pad_m2 | bound | 255 | 255 | settling |
-| 20.66 | 232.4 | p_c0_r0_pad_m2 | bound | 406.5 | n_c0_pad_m2 | bound | 212.1 | 212.1 | settling |
-| 28.93 | 173.2 | p_c0_r0_pad_m2 | bound | 274.8 | n_c0_pad_m2 | bound | 171.9 | 171.9 | settling |
+| 1.4 | 862.3 | p_c0_r0_pad_m2 | bound | 1.922e+04 | n_c0_pad_m2 | bound | 510.5 | 510.5 | settling |
+| 1.96 | 812.1 | p_c0_r0_pad_m2 | bound | 1.145e+04 | n_c0_pad_m2 | bound | 491.5 | 491.5 | settling |
+| 2.744 | 747.7 | p_c0_r0_pad_m2 | bound | 6807 | n_c0_pad_m2 | bound | 457.9 | 457.9 | settling |
+| 3.842 | 669.5 | p_c0_r0_pad_m2 | bound | 4067 | n_c0_pad_m2 | bound | 421.7 | 421.7 | settling |
+| 5.378 | 580.1 | p_c0_r0_pad_m2 | bound | 2456 | n_c0_pad_m2 | bound | 382.8 | 382.8 | settling |
+| 7.53 | 485 | p_c0_r0_pad_m2 | bound | 1510 | n_c0_pad_m2 | bound | 341.7 | 341.7 | settling |
+| 10.54 | 391.3 | p_c0_r0_pad_m2 | bound | 950.1 | n_c0_pad_m2 | bound | 298.7 | 298.7 | settling |
+| 14.76 | 305.6 | p_c0_r0_pad_m2 | bound | 613.9 | n_c0_pad_m2 | bound | 254.9 | 254.9 | settling |
+| 20.66 | 232.4 | p_c0_r0_pad_m2 | bound | 406.5 | n_c0_pad_m2 | bound | 212 | 212 | settling |
+| 28.93 | 173.2 | p_c0_r0_pad_m2 | bound | 274.8 | n_c0_pad_m2 | bound | 171.8 | 171.8 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.86 pF | secant steps with direct runs: 22.31 pF passes at a use of 0.9831, 22.75 pF fails; rounded down by 2% |
+| max_capacitance | 21.86 pF | secant steps with direct runs: 22.31 pF passes at a use of 0.9834, 22.75 pF fails; rounded down by 2% |
 | max_transition | 2.928 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.873 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

@@ -1,16 +1,17 @@
 # Release run
 
-Written by tools/release.py from the release run at commit 4131185: every pad at every corner, built into build-release and signed off with `signoff/icpads_release.toml`, on 6 cores.
+Written by tools/release.py from the release run at commit b7e8d6c: every pad at every corner, built into build-release and signed off with `signoff/icpads_release.toml`, on 8 cores.
 
 | Step | Wall time (s) |
 |---|---:|
-| build | 2807 |
-| plots | 6 |
-| paths | 118 |
-| signoff | 2408 |
-| whole run | 5339 |
+| build | 1654 |
+| plots | 5 |
+| sample | 8 |
+| paths | 102 |
+| signoff | 1575 |
+| whole run | 3344 |
 
-The run's processes took 29298 s of CPU time, 4883 s over 6 cores.
+The run's processes took 23825 s of CPU time, 2978 s over 8 cores.
 
 ## Verdict
 
@@ -89,34 +90,34 @@ Each is open under the row of `signoff/pending` that its last column gives, or f
 | arcs | fail | sg13g2_IOPadTriOut4mA/tt/slew/c2p-pad/fall/between | the table gives 1262 ps at slew 485 ps (a straight ramp), load 1500 fF; ngspice 1349 ps (-6.4%, allowed 67.4 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/tt/slew/c2p_en-pad~pos/fall | the table gives 848.2 ps at slew 170 ps (a straight ramp), load 1000 fF, pad starting at 3.3 V; ngspice 936.3 ps (-9.4%, allowed 46.8 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/ss/slew/c2p-pad/fall/between | the table gives 1987 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 2133 ps (-6.8%, allowed 107 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ss/slew/c2p-pad/rise/between | the table gives 2129 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 2281 ps (-6.7%, allowed 114 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ff/slew/c2p-pad/rise/between | the table gives 967.2 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 1028 ps (-5.9%, allowed 51.4 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ff/slew/c2p_en-pad~pos/rise/between | the table gives 967.4 ps at slew 1880 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 1029 ps (-6.0%, allowed 51.5 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ss/slew/c2p-pad/rise/between | the table gives 2129 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 2281 ps (-6.6%, allowed 114 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ff/slew/c2p-pad/rise/between | the table gives 967.2 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 1027 ps (-5.9%, allowed 51.4 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ff/slew/c2p_en-pad~pos/rise/between | the table gives 967.3 ps at slew 1880 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 1028 ps (-5.9%, allowed 51.4 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p-pad/fall | the table gives 1760 ps at slew 170 ps (a straight ramp), load 2000 fF; ngspice 1856 ps (-5.2%, allowed 92.8 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p-pad/rise/between | the table gives 1287 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 1374 ps (-6.3%, allowed 68.7 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p_en-pad~pos/fall | the table gives 1760 ps at slew 170 ps (a straight ramp), load 2000 fF, pad starting at 3.3 V; ngspice 1857 ps (-5.3%, allowed 92.9 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p_en-pad~pos/rise | the table gives 1696 ps at slew 20 ps (a straight ramp), load 2000 fF, pad starting at 0 V; ngspice 1787 ps (-5.1%, allowed 89.4 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p_en-pad~pos/rise/between | the table gives 1288 ps at slew 250 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 1374 ps (-6.3%, allowed 68.7 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/fs/slew/c2p-pad/rise/between | the table gives 1490 ps at slew 135 ps (a straight ramp), load 1500 fF; ngspice 1592 ps (-6.5%, allowed 79.6 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/fs/slew/c2p_en-pad~pos/rise | the table gives 1011 ps at slew 170 ps (a straight ramp), load 1000 fF, pad starting at 0 V; ngspice 1115 ps (-9.3%, allowed 55.7 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p_en-pad~pos/rise/between | the table gives 1288 ps at slew 250 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 1374 ps (-6.2%, allowed 68.7 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/fs/slew/c2p-pad/rise/between | the table gives 1489 ps at slew 135 ps (a straight ramp), load 1500 fF; ngspice 1591 ps (-6.4%, allowed 79.5 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/fs/slew/c2p_en-pad~pos/rise | the table gives 1012 ps at slew 170 ps (a straight ramp), load 1000 fF, pad starting at 0 V; ngspice 1115 ps (-9.2%, allowed 55.7 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/tt_1p5/slew/c2p-pad/rise/between | the table gives 1381 ps at slew 135 ps (a straight ramp), load 1500 fF; ngspice 1475 ps (-6.4%, allowed 73.8 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/tt_1p5/slew/c2p_en-pad~pos/rise | the table gives 1821 ps at slew 170 ps (a straight ramp), load 2000 fF, pad starting at 0 V; ngspice 1919 ps (-5.1%, allowed 95.9 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ss_1p35/slew/c2p-pad/fall/between | the table gives 1984 ps at slew 485 ps (a straight ramp), load 1500 fF; ngspice 2130 ps (-6.9%, allowed 107 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/tt_1p5/slew/c2p_en-pad~pos/rise | the table gives 1822 ps at slew 170 ps (a straight ramp), load 2000 fF, pad starting at 0 V; ngspice 1919 ps (-5.0%, allowed 95.9 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ss_1p35/slew/c2p-pad/fall/between | the table gives 1984 ps at slew 485 ps (a straight ramp), load 1500 fF; ngspice 2131 ps (-6.9%, allowed 107 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/ss_1p35/slew/c2p-pad/rise | the table gives 2810 ps at slew 20 ps (a straight ramp), load 2000 fF; ngspice 2971 ps (-5.4%, allowed 149 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut4mA/ss_1p35/slew/c2p_en-pad~pos/rise | the table gives 2811 ps at slew 20 ps (a straight ramp), load 2000 fF, pad starting at 0 V; ngspice 2972 ps (-5.4%, allowed 149 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut16mA/tt/slew/c2p_en-pad~pos/fall/between | the table gives 428.3 ps at slew 950 ps (a straight ramp), load 1500 fF, pad starting at 3.3 V; ngspice 457.5 ps (-6.4%, allowed 22.9 ps) from c2p=0 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut16mA/tt/slew/c2p_en-pad~pos/rise/between | the table gives 557.7 ps at slew 485 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 590.2 ps (-5.5%, allowed 29.5 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut16mA/ss/slew/c2p-pad/rise | the table gives 655.8 ps at slew 1260 ps (a straight ramp), load 1000 fF; ngspice 709.2 ps (-7.5%, allowed 35.5 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut16mA/fs/slew/c2p_en-pad~pos/rise/between | the table gives 569.7 ps at slew 950 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 603.8 ps (-5.6%, allowed 30.2 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut16mA/tt_1p5/slew/c2p_en-pad~pos/fall/between | the table gives 424.9 ps at slew 1880 ps (a straight ramp), load 1500 fF, pad starting at 3.3 V; ngspice 454.5 ps (-6.5%, allowed 22.7 ps) from c2p=0 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut16mA/fs/slew/c2p_en-pad~pos/rise/between | the table gives 568.9 ps at slew 950 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 603.8 ps (-5.8%, allowed 30.2 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut16mA/tt_1p5/slew/c2p_en-pad~pos/fall/between | the table gives 425 ps at slew 1880 ps (a straight ramp), load 1500 fF, pad starting at 3.3 V; ngspice 454.5 ps (-6.5%, allowed 22.7 ps) from c2p=0 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut16mA/ss_1p35/slew/c2p_en-pad~pos/fall/between | the table gives 671.3 ps at slew 485 ps (a straight ramp), load 1500 fF, pad starting at 3 V; ngspice 719.6 ps (-6.7%, allowed 36 ps) from c2p=0 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut30mA/tt/slew/c2p-pad/rise/between | the table gives 503.3 ps at slew 1880 ps (a straight ramp), load 1500 fF; ngspice 544.9 ps (-7.6%, allowed 27.2 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut30mA/sf/slew/c2p-pad/rise/between | the table gives 514 ps at slew 250 ps (a straight ramp), load 1500 fF; ngspice 555.3 ps (-7.4%, allowed 27.8 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut30mA/sf/slew/c2p_en-pad~pos/fall | the table gives 301.6 ps at slew 1260 ps (a straight ramp), load 1000 fF, pad starting at 3.3 V; ngspice 329.4 ps (-8.4%, allowed 16.5 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut30mA/sf/slew/c2p_en-pad~pos/fall | the table gives 301.6 ps at slew 1260 ps (a straight ramp), load 1000 fF, pad starting at 3.3 V; ngspice 329.4 ps (-8.5%, allowed 16.5 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut30mA/fs/slew/c2p-pad/rise/between | the table gives 497 ps at slew 1880 ps (a straight ramp), load 1500 fF; ngspice 538.6 ps (-7.7%, allowed 26.9 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut30mA/ss_1p35/slew/c2p_en-pad~pos/rise | the table gives 674.1 ps at slew 170 ps (a straight ramp), load 1000 fF, pad starting at 0 V; ngspice 729.8 ps (-7.6%, allowed 36.5 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut30mA/ss_1p35/slew/c2p_en-pad~pos/rise | the table gives 674.2 ps at slew 170 ps (a straight ramp), load 1000 fF, pad starting at 0 V; ngspice 729.8 ps (-7.6%, allowed 36.5 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadTriOut30mA/ff_1p65/slew/c2p-pad/rise | the table gives 301.9 ps at slew 100 ps (a straight ramp), load 1000 fF; ngspice 332.2 ps (-9.1%, allowed 16.6 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/tt/slew/c2p-pad/fall | the table gives 847.2 ps at slew 170 ps (a straight ramp), load 1000 fF; ngspice 950.8 ps (-10.9%, allowed 47.5 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/tt/slew/c2p-pad/fall | the table gives 847.1 ps at slew 170 ps (a straight ramp), load 1000 fF; ngspice 950.8 ps (-10.9%, allowed 47.5 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadInOut4mA/ss/slew/c2p-pad/fall | the table gives 2628 ps at slew 640 ps (a straight ramp), load 2000 fF; ngspice 2801 ps (-6.2%, allowed 140 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadInOut4mA/ss/slew/c2p-pad/rise | the table gives 1445 ps at slew 1260 ps (a straight ramp), load 1000 fF; ngspice 1624 ps (-11.0%, allowed 81.2 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadInOut4mA/sf/slew/c2p-pad/fall/between | the table gives 1323 ps at slew 135 ps (a straight ramp), load 1500 fF; ngspice 1432 ps (-7.6%, allowed 71.6 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
@@ -124,7 +125,7 @@ Each is open under the row of `signoff/pending` that its last column gives, or f
 | arcs | fail | sg13g2_IOPadInOut4mA/tt_1p5/slew/c2p-pad/rise | the table gives 1821 ps at slew 330 ps (a straight ramp), load 2000 fF; ngspice 1935 ps (-5.9%, allowed 96.8 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadInOut4mA/ff_1p65/delay/c2p-pad/fall | the table gives 668.6 ps at slew 640 ps (a straight ramp), load 1000 fF; ngspice 706.6 ps (-5.4%, allowed 35.3 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadInOut4mA/ff_1p65/slew/c2p-pad/fall | the table gives 598.8 ps at slew 640 ps (a straight ramp), load 1000 fF; ngspice 669.5 ps (-10.6%, allowed 33.5 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/ff_1p65/slew/c2p-pad/rise | the table gives 657 ps at slew 1260 ps (a straight ramp), load 1000 fF; ngspice 732.8 ps (-10.4%, allowed 36.6 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/ff_1p65/slew/c2p-pad/rise | the table gives 657 ps at slew 1260 ps (a straight ramp), load 1000 fF; ngspice 732.8 ps (-10.3%, allowed 36.6 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadInOut16mA/tt_1p5/slew/c2p-pad/rise | the table gives 651.2 ps at slew 1260 ps (a straight ramp), load 2000 fF; ngspice 686.7 ps (-5.2%, allowed 34.3 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadInOut16mA/tt_1p5/slew/c2p-pad/rise/between | the table gives 542.4 ps at slew 250 ps (a straight ramp), load 1500 fF; ngspice 582.7 ps (-6.9%, allowed 29.1 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadInOut16mA/ss_1p35/slew/c2p-pad/rise | the table gives 651.1 ps at slew 640 ps (a straight ramp), load 1000 fF; ngspice 714.2 ps (-8.8%, allowed 35.7 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
@@ -132,3 +133,18 @@ Each is open under the row of `signoff/pending` that its last column gives, or f
 | arcs | fail | sg13g2_IOPadInOut30mA/ff/slew/c2p-pad/rise/between | the table gives 368.5 ps at slew 250 ps (a straight ramp), load 1500 fF; ngspice 402.2 ps (-8.4%, allowed 20.1 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadInOut30mA/ss_1p35/slew/c2p-pad/rise/between | the table gives 973.9 ps at slew 485 ps (a straight ramp), load 2500 fF; ngspice 1026 ps (-5.1%, allowed 51.3 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 | arcs | fail | sg13g2_IOPadInOut30mA/ff_1p65/slew/c2p-pad/rise | the table gives 435.9 ps at slew 20 ps (a straight ramp), load 2000 fF; ngspice 460.6 ps (-5.4%, allowed 23 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+
+## Change against the last release
+
+Written by tools/release_changes.py. Every number of each library's groups against the library that commit b7e8d6c holds, the last release's, judged against itself, or against 1% of the largest number of its table where it is smaller. The headers are not compared. A pin's timing groups are numbered in the library's order, so on a pad pin timing() is the c2p arc, #2 the enable arc and #3 the disable arc.
+
+| Library | Figures compared | Largest change | Where | In one library only |
+|---|---:|---:|---|---:|
+| sg13g2_io_pads_ff.lib | 7269 | 0.483% | library(sg13g2_io_pads_ff)/cell(sg13g2_IOPadInOut16mA)/pin(pad)/timing()#2/rise_transition(timing_sg13g2_IOPadInOut16mA) values[57] | 0 |
+| sg13g2_io_pads_ff_1p65.lib | 7269 | 0.430% | library(sg13g2_io_pads_ff_1p65)/cell(sg13g2_IOPadTriOut30mA)/pin(pad)/timing()#2/rise_transition(timing_sg13g2_IOPadTriOut30mA) values[54] | 0 |
+| sg13g2_io_pads_fs.lib | 7322 | 0.431% | library(sg13g2_io_pads_fs)/cell(sg13g2_IOPadTriOut16mA)/pin(pad)/timing()#2/rise_transition(timing_sg13g2_IOPadTriOut16mA) values[46] | 0 |
+| sg13g2_io_pads_sf.lib | 7496 | 0.423% | library(sg13g2_io_pads_sf)/cell(sg13g2_IOPadTriOut30mA)/pin(pad)/timing()#2/rise_transition(timing_sg13g2_IOPadTriOut30mA) values[4] | 0 |
+| sg13g2_io_pads_ss.lib | 5896 | 0.413% | library(sg13g2_io_pads_ss)/cell(sg13g2_IOPadTriOut30mA)/pin(pad)/timing()#2/fall_transition(timing_sg13g2_IOPadTriOut30mA) values[39] | 0 |
+| sg13g2_io_pads_ss_1p35.lib | 6659 | 0.391% | library(sg13g2_io_pads_ss_1p35)/cell(sg13g2_IOPadTriOut16mA)/pin(pad)/timing()#2/rise_transition(timing_sg13g2_IOPadTriOut16mA) values[25] | 0 |
+| sg13g2_io_pads_tt.lib | 7317 | 0.360% | library(sg13g2_io_pads_tt)/cell(sg13g2_IOPadTriOut30mA)/pin(pad)/timing()#2/rise_transition(timing_sg13g2_IOPadTriOut30mA) values[53] | 0 |
+| sg13g2_io_pads_tt_1p5.lib | 7511 | 0.345% | library(sg13g2_io_pads_tt_1p5)/cell(sg13g2_IOPadTriOut30mA)/pin(pad)/timing()#2/rise_transition(timing_sg13g2_IOPadTriOut30mA) values[59] | 0 |

@@ -1,0 +1,9 @@
+# Drive current at tt
+
+Written by icpadlimits.flow from the drive runs of this build: DC operating points with the pad held 0.4 V from the rail that it is driven to, and held at the other rail (tt, vdd 1.2 V, iovdd 3.3 V, 25 C). The figures are reported against the current in each cell's name and gate nothing.
+
+| Cell | Rating (mA) | Sink at 0.4 V (mA) | Sink at iovdd (mA) | Source at iovdd - 0.4 V (mA) | Source at 0 V (mA) |
+|---|---:|---:|---:|---:|---:|
+| sg13g2_IOPadOut4mA | 4 | 1.675 | 4.002 | 1.381 | 3.996 |
+| sg13g2_IOPadTriOut16mA | 16 | 6.699 | 16.01 | 5.524 | 15.98 |
+| sg13g2_IOPadInOut30mA | 30 | 12.56 | 30.02 | 10.36 | 29.97 |
