@@ -417,4 +417,14 @@ Found while building
        breakpoint moved a pad-to-p2c fall transition by 0.486%, near the 0.5% that a lever may move.
      - medium
      - The lever is not taken, and the table runs go to their stop.
-     - The lever study runs at commits 0916da2 and 411a296 in ``reports/runtime.md``.
+     - The lever study run at commit 0916da2, whose figure ``reports/runtime.md`` gives.
+   * - Direct runs over two periods, a lever that the study's sample of 16 mA pads passed within
+       0.07%, left TriOut4mA's rise at ss unsettled at 12.29 pF, where three and four periods use
+       0.9972 of the half period. The release run at commit 338d76c therefore put its
+       ``max_capacitance`` 1.9% below the last release's.
+     - high
+     - Direct runs keep three periods and take only the larger step, and the study's sample takes
+       TriOut4mA.
+     - ``tests/test_toggle.py::test_a_direct_run_at_the_settling_limit_settles_over_three_periods_and_not_over_two``,
+       the lever study in ``reports/runtime.md``, and the release report's change against the last
+       release.

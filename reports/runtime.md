@@ -105,84 +105,110 @@ build took 2807 s on six cores and its sign-off, with the timed-path and mapping
 (`reports/release.md`), while `.ci/run` held the other two cores. Every library came out equal to
 the earlier release's but for the two cells that it leaves out at ss.
 
+That release's ngspice runs took 15194 CPU seconds by kind of run: arc tables 7745, toggle runs
+2545, the `max_capacitance` search 1830, table entries 1935, pins and drive 1140.
+
+## Release runs of this release
+
+Both runs below built every pad at every corner from an empty build folder on eight cores, and
+`reports/release.md` holds the report of the second. Nothing else ran on the machine during the
+second. During the first one's sign-off we ran a few ngspice runs of our own at the lowest priority.
+
+| Release run | Build (s) | Sign-off (s) | Whole run (s) | ngspice CPU (s) | Verdict |
+|---|---:|---:|---:|---:|---|
+| commit 338d76c | 1669 | 1649 | 3439 | 10960 | SIGNOFF FAIL |
+| commit b7e8d6c | 1654 | 1575 | 3344 | 10899 | SIGNOFF OPEN |
+
+The run at commit 338d76c simulated antenna diode copies that kept `nbv`, and signoff's operating
+points at tt_1p5 and ss_1p35 failed on four three-state pads, as did a playback run of Out4mA at ff.
+Its direct runs of two periods also put TriOut4mA's `max_capacitance` at ss 1.9% below the last
+release's. Both were undone before the run at commit b7e8d6c, whose every Liberty figure lies within
+0.483% of the last release's (`reports/release.md`).
+
+The whole run took 55 min 44 s, over the target of 45 minutes on eight cores. The build took 27 min
+34 s (simulate 1008 s, limits 579 s, write 55 s) and the sign-off 26 min 15 s, so sign-off holds 47%
+of the run, and no lever of ours shortens it. The build's ngspice time is 0.72 of the last release's,
+and its share by kind of run is arc tables 60%, toggle runs 13%, the `max_capacitance` search 11%,
+table entries 13% and pins and drive 3%.
+
 The table gives the ngspice CPU seconds of each cell and corner by kind of run, from the run folders
-of the release build after that second search (14439 s before it, 15194 s after).
+of the release run at commit b7e8d6c.
 
 | Cell | Corner | arc tables | toggle runs | max_capacitance search | table entries | pins and drive | All |
 |---|---|---:|---:|---:|---:|---:|---:|
-| sg13g2_IOPadInOut16mA | tt | 179 | 47 | 29 | 56 | 17 | 328 |
-| sg13g2_IOPadInOut30mA | tt | 233 | 54 | 31 | 0 | 22 | 340 |
-| sg13g2_IOPadInOut4mA | tt | 108 | 25 | 19 | 71 | 11 | 234 |
-| sg13g2_IOPadOut16mA | tt | 31 | 29 | 23 | 40 | 6 | 129 |
-| sg13g2_IOPadOut30mA | tt | 33 | 39 | 23 | 10 | 10 | 115 |
-| sg13g2_IOPadOut4mA | tt | 15 | 18 | 14 | 43 | 3 | 94 |
-| sg13g2_IOPadTriOut16mA | tt | 125 | 31 | 33 | 57 | 15 | 261 |
-| sg13g2_IOPadTriOut30mA | tt | 150 | 45 | 29 | 0 | 22 | 245 |
-| sg13g2_IOPadTriOut4mA | tt | 79 | 25 | 16 | 59 | 12 | 191 |
-| sg13g2_IOPadInOut16mA | ss | 161 | 42 | 36 | 0 | 15 | 254 |
-| sg13g2_IOPadInOut30mA | ss | 171 | 44 | 32 | 0 | 22 | 270 |
-| sg13g2_IOPadInOut4mA | ss | 97 | 24 | 24 | 0 | 15 | 159 |
-| sg13g2_IOPadOut16mA | ss | 26 | 21 | 23 | 0 | 6 | 76 |
-| sg13g2_IOPadOut30mA | ss | 38 | 25 | 24 | 0 | 8 | 96 |
-| sg13g2_IOPadOut4mA | ss | 17 | 11 | 15 | 0 | 3 | 47 |
-| sg13g2_IOPadTriOut16mA | ss | 111 | 32 | 34 | 0 | 17 | 193 |
-| sg13g2_IOPadTriOut30mA | ss | 110 | 39 | 29 | 0 | 26 | 204 |
-| sg13g2_IOPadTriOut4mA | ss | 74 | 17 | 25 | 0 | 10 | 126 |
-| sg13g2_IOPadInOut16mA | ff | 220 | 51 | 29 | 24 | 16 | 340 |
-| sg13g2_IOPadInOut30mA | ff | 237 | 71 | 30 | 80 | 27 | 445 |
-| sg13g2_IOPadInOut4mA | ff | 122 | 28 | 20 | 8 | 11 | 188 |
-| sg13g2_IOPadOut16mA | ff | 24 | 28 | 17 | 16 | 5 | 91 |
-| sg13g2_IOPadOut30mA | ff | 31 | 45 | 18 | 57 | 7 | 157 |
-| sg13g2_IOPadOut4mA | ff | 15 | 12 | 9 | 4 | 3 | 43 |
-| sg13g2_IOPadTriOut16mA | ff | 156 | 39 | 22 | 18 | 16 | 251 |
-| sg13g2_IOPadTriOut30mA | ff | 171 | 55 | 24 | 61 | 20 | 331 |
-| sg13g2_IOPadTriOut4mA | ff | 71 | 22 | 13 | 6 | 9 | 121 |
-| sg13g2_IOPadInOut16mA | sf | 171 | 49 | 33 | 45 | 21 | 319 |
-| sg13g2_IOPadInOut30mA | sf | 225 | 63 | 39 | 14 | 30 | 371 |
-| sg13g2_IOPadInOut4mA | sf | 107 | 33 | 21 | 81 | 13 | 255 |
-| sg13g2_IOPadOut16mA | sf | 31 | 28 | 22 | 28 | 8 | 117 |
-| sg13g2_IOPadOut30mA | sf | 32 | 41 | 29 | 8 | 11 | 120 |
-| sg13g2_IOPadOut4mA | sf | 17 | 19 | 8 | 51 | 5 | 99 |
-| sg13g2_IOPadTriOut16mA | sf | 126 | 35 | 31 | 41 | 20 | 253 |
-| sg13g2_IOPadTriOut30mA | sf | 168 | 48 | 30 | 9 | 25 | 280 |
-| sg13g2_IOPadTriOut4mA | sf | 76 | 26 | 17 | 68 | 14 | 202 |
-| sg13g2_IOPadInOut16mA | fs | 170 | 49 | 47 | 45 | 24 | 335 |
-| sg13g2_IOPadInOut30mA | fs | 225 | 69 | 43 | 0 | 30 | 366 |
-| sg13g2_IOPadInOut4mA | fs | 102 | 32 | 27 | 71 | 16 | 248 |
-| sg13g2_IOPadOut16mA | fs | 25 | 28 | 26 | 38 | 8 | 124 |
-| sg13g2_IOPadOut30mA | fs | 33 | 44 | 25 | 0 | 10 | 111 |
-| sg13g2_IOPadOut4mA | fs | 14 | 16 | 12 | 42 | 4 | 89 |
-| sg13g2_IOPadTriOut16mA | fs | 125 | 39 | 38 | 45 | 21 | 267 |
-| sg13g2_IOPadTriOut30mA | fs | 146 | 52 | 34 | 0 | 29 | 261 |
-| sg13g2_IOPadTriOut4mA | fs | 69 | 27 | 22 | 59 | 14 | 190 |
-| sg13g2_IOPadInOut16mA | tt_1p5 | 190 | 49 | 33 | 58 | 24 | 354 |
-| sg13g2_IOPadInOut30mA | tt_1p5 | 274 | 67 | 39 | 10 | 32 | 423 |
-| sg13g2_IOPadInOut4mA | tt_1p5 | 113 | 32 | 23 | 78 | 17 | 263 |
-| sg13g2_IOPadOut16mA | tt_1p5 | 25 | 29 | 23 | 40 | 8 | 124 |
-| sg13g2_IOPadOut30mA | tt_1p5 | 27 | 46 | 34 | 11 | 12 | 129 |
-| sg13g2_IOPadOut4mA | tt_1p5 | 13 | 19 | 12 | 44 | 4 | 92 |
-| sg13g2_IOPadTriOut16mA | tt_1p5 | 126 | 39 | 31 | 50 | 21 | 267 |
-| sg13g2_IOPadTriOut30mA | tt_1p5 | 180 | 53 | 33 | 9 | 28 | 303 |
-| sg13g2_IOPadTriOut4mA | tt_1p5 | 70 | 27 | 16 | 64 | 13 | 189 |
-| sg13g2_IOPadInOut16mA | ss_1p35 | 185 | 43 | 37 | 0 | 24 | 289 |
-| sg13g2_IOPadInOut30mA | ss_1p35 | 224 | 42 | 35 | 0 | 33 | 333 |
-| sg13g2_IOPadInOut4mA | ss_1p35 | 124 | 22 | 26 | 0 | 17 | 190 |
-| sg13g2_IOPadOut16mA | ss_1p35 | 21 | 22 | 25 | 0 | 8 | 76 |
-| sg13g2_IOPadOut30mA | ss_1p35 | 30 | 29 | 25 | 0 | 12 | 97 |
-| sg13g2_IOPadOut4mA | ss_1p35 | 14 | 11 | 12 | 0 | 5 | 42 |
-| sg13g2_IOPadTriOut16mA | ss_1p35 | 119 | 33 | 33 | 0 | 23 | 208 |
-| sg13g2_IOPadTriOut30mA | ss_1p35 | 147 | 37 | 31 | 0 | 30 | 245 |
-| sg13g2_IOPadTriOut4mA | ss_1p35 | 74 | 21 | 21 | 0 | 14 | 130 |
-| sg13g2_IOPadInOut16mA | ff_1p65 | 221 | 42 | 29 | 30 | 24 | 345 |
-| sg13g2_IOPadInOut30mA | ff_1p65 | 254 | 57 | 31 | 95 | 30 | 468 |
-| sg13g2_IOPadInOut4mA | ff_1p65 | 133 | 21 | 20 | 6 | 17 | 197 |
-| sg13g2_IOPadOut16mA | ff_1p65 | 26 | 26 | 17 | 17 | 7 | 94 |
-| sg13g2_IOPadOut30mA | ff_1p65 | 37 | 39 | 19 | 59 | 12 | 166 |
-| sg13g2_IOPadOut4mA | ff_1p65 | 19 | 13 | 11 | 3 | 5 | 51 |
-| sg13g2_IOPadTriOut16mA | ff_1p65 | 154 | 36 | 24 | 27 | 21 | 263 |
-| sg13g2_IOPadTriOut30mA | ff_1p65 | 185 | 56 | 26 | 74 | 31 | 373 |
-| sg13g2_IOPadTriOut4mA | ff_1p65 | 89 | 20 | 15 | 4 | 14 | 143 |
-| all | all | 7745 | 2545 | 1830 | 1935 | 1140 | 15194 |
+| sg13g2_IOPadInOut16mA | tt | 154 | 30 | 21 | 43 | 6 | 254 |
+| sg13g2_IOPadInOut30mA | tt | 197 | 38 | 24 | 0 | 7 | 268 |
+| sg13g2_IOPadInOut4mA | tt | 94 | 18 | 15 | 47 | 4 | 178 |
+| sg13g2_IOPadOut16mA | tt | 30 | 17 | 13 | 22 | 2 | 83 |
+| sg13g2_IOPadOut30mA | tt | 29 | 27 | 14 | 6 | 4 | 80 |
+| sg13g2_IOPadOut4mA | tt | 16 | 9 | 7 | 29 | 1 | 62 |
+| sg13g2_IOPadTriOut16mA | tt | 106 | 22 | 18 | 33 | 5 | 184 |
+| sg13g2_IOPadTriOut30mA | tt | 126 | 29 | 20 | 0 | 7 | 183 |
+| sg13g2_IOPadTriOut4mA | tt | 62 | 16 | 10 | 42 | 4 | 134 |
+| sg13g2_IOPadInOut16mA | ss | 137 | 25 | 24 | 0 | 6 | 191 |
+| sg13g2_IOPadInOut30mA | ss | 138 | 25 | 21 | 0 | 8 | 192 |
+| sg13g2_IOPadInOut4mA | ss | 100 | 13 | 16 | 0 | 4 | 133 |
+| sg13g2_IOPadOut16mA | ss | 26 | 16 | 13 | 0 | 2 | 57 |
+| sg13g2_IOPadOut30mA | ss | 28 | 20 | 14 | 0 | 2 | 64 |
+| sg13g2_IOPadOut4mA | ss | 20 | 8 | 9 | 0 | 1 | 37 |
+| sg13g2_IOPadTriOut16mA | ss | 87 | 22 | 17 | 0 | 5 | 131 |
+| sg13g2_IOPadTriOut30mA | ss | 76 | 21 | 18 | 0 | 8 | 122 |
+| sg13g2_IOPadTriOut4mA | ss | 57 | 11 | 11 | 0 | 3 | 82 |
+| sg13g2_IOPadInOut16mA | ff | 166 | 27 | 15 | 19 | 6 | 233 |
+| sg13g2_IOPadInOut30mA | ff | 211 | 39 | 22 | 70 | 8 | 350 |
+| sg13g2_IOPadInOut4mA | ff | 97 | 11 | 11 | 7 | 5 | 131 |
+| sg13g2_IOPadOut16mA | ff | 24 | 16 | 9 | 14 | 2 | 65 |
+| sg13g2_IOPadOut30mA | ff | 29 | 26 | 11 | 46 | 3 | 115 |
+| sg13g2_IOPadOut4mA | ff | 14 | 7 | 6 | 4 | 1 | 32 |
+| sg13g2_IOPadTriOut16mA | ff | 107 | 22 | 12 | 14 | 5 | 160 |
+| sg13g2_IOPadTriOut30mA | ff | 136 | 27 | 15 | 49 | 8 | 235 |
+| sg13g2_IOPadTriOut4mA | ff | 60 | 11 | 7 | 5 | 4 | 87 |
+| sg13g2_IOPadInOut16mA | sf | 159 | 25 | 21 | 30 | 7 | 241 |
+| sg13g2_IOPadInOut30mA | sf | 209 | 35 | 23 | 7 | 8 | 281 |
+| sg13g2_IOPadInOut4mA | sf | 107 | 19 | 13 | 64 | 4 | 208 |
+| sg13g2_IOPadOut16mA | sf | 34 | 15 | 12 | 18 | 2 | 81 |
+| sg13g2_IOPadOut30mA | sf | 38 | 26 | 17 | 4 | 2 | 88 |
+| sg13g2_IOPadOut4mA | sf | 17 | 7 | 6 | 32 | 1 | 63 |
+| sg13g2_IOPadTriOut16mA | sf | 109 | 22 | 17 | 24 | 5 | 178 |
+| sg13g2_IOPadTriOut30mA | sf | 154 | 30 | 17 | 7 | 9 | 217 |
+| sg13g2_IOPadTriOut4mA | sf | 62 | 13 | 8 | 49 | 4 | 137 |
+| sg13g2_IOPadInOut16mA | fs | 171 | 22 | 29 | 28 | 7 | 257 |
+| sg13g2_IOPadInOut30mA | fs | 213 | 27 | 33 | 0 | 10 | 283 |
+| sg13g2_IOPadInOut4mA | fs | 115 | 17 | 17 | 50 | 5 | 204 |
+| sg13g2_IOPadOut16mA | fs | 34 | 16 | 13 | 22 | 2 | 87 |
+| sg13g2_IOPadOut30mA | fs | 34 | 19 | 16 | 0 | 3 | 73 |
+| sg13g2_IOPadOut4mA | fs | 18 | 8 | 7 | 27 | 1 | 61 |
+| sg13g2_IOPadTriOut16mA | fs | 105 | 16 | 19 | 23 | 6 | 170 |
+| sg13g2_IOPadTriOut30mA | fs | 132 | 27 | 21 | 0 | 7 | 188 |
+| sg13g2_IOPadTriOut4mA | fs | 70 | 12 | 14 | 39 | 3 | 138 |
+| sg13g2_IOPadInOut16mA | tt_1p5 | 160 | 25 | 23 | 44 | 6 | 257 |
+| sg13g2_IOPadInOut30mA | tt_1p5 | 208 | 36 | 32 | 9 | 9 | 294 |
+| sg13g2_IOPadInOut4mA | tt_1p5 | 103 | 14 | 15 | 55 | 4 | 190 |
+| sg13g2_IOPadOut16mA | tt_1p5 | 35 | 14 | 16 | 24 | 2 | 92 |
+| sg13g2_IOPadOut30mA | tt_1p5 | 40 | 20 | 17 | 4 | 4 | 85 |
+| sg13g2_IOPadOut4mA | tt_1p5 | 21 | 7 | 7 | 30 | 1 | 65 |
+| sg13g2_IOPadTriOut16mA | tt_1p5 | 112 | 19 | 20 | 34 | 8 | 193 |
+| sg13g2_IOPadTriOut30mA | tt_1p5 | 145 | 27 | 25 | 7 | 8 | 212 |
+| sg13g2_IOPadTriOut4mA | tt_1p5 | 69 | 11 | 11 | 43 | 4 | 139 |
+| sg13g2_IOPadInOut16mA | ss_1p35 | 128 | 23 | 29 | 0 | 7 | 187 |
+| sg13g2_IOPadInOut30mA | ss_1p35 | 162 | 23 | 36 | 0 | 9 | 230 |
+| sg13g2_IOPadInOut4mA | ss_1p35 | 93 | 12 | 16 | 0 | 5 | 126 |
+| sg13g2_IOPadOut16mA | ss_1p35 | 27 | 16 | 16 | 0 | 3 | 63 |
+| sg13g2_IOPadOut30mA | ss_1p35 | 37 | 17 | 19 | 0 | 4 | 78 |
+| sg13g2_IOPadOut4mA | ss_1p35 | 16 | 8 | 9 | 0 | 2 | 35 |
+| sg13g2_IOPadTriOut16mA | ss_1p35 | 86 | 17 | 22 | 0 | 6 | 131 |
+| sg13g2_IOPadTriOut30mA | ss_1p35 | 95 | 19 | 25 | 0 | 9 | 148 |
+| sg13g2_IOPadTriOut4mA | ss_1p35 | 65 | 10 | 17 | 0 | 4 | 97 |
+| sg13g2_IOPadInOut16mA | ff_1p65 | 168 | 23 | 22 | 22 | 8 | 243 |
+| sg13g2_IOPadInOut30mA | ff_1p65 | 202 | 32 | 29 | 82 | 11 | 357 |
+| sg13g2_IOPadInOut4mA | ff_1p65 | 110 | 11 | 15 | 5 | 5 | 145 |
+| sg13g2_IOPadOut16mA | ff_1p65 | 27 | 17 | 13 | 11 | 2 | 69 |
+| sg13g2_IOPadOut30mA | ff_1p65 | 37 | 21 | 16 | 46 | 3 | 124 |
+| sg13g2_IOPadOut4mA | ff_1p65 | 18 | 7 | 7 | 2 | 2 | 36 |
+| sg13g2_IOPadTriOut16mA | ff_1p65 | 115 | 20 | 18 | 20 | 7 | 179 |
+| sg13g2_IOPadTriOut30mA | ff_1p65 | 121 | 24 | 21 | 64 | 8 | 237 |
+| sg13g2_IOPadTriOut4mA | ff_1p65 | 61 | 9 | 12 | 6 | 6 | 93 |
+| all | all | 6569 | 1393 | 1205 | 1379 | 353 | 10899 |
 
 ## Levers of this release
 
