@@ -7,8 +7,9 @@ import math
 import shutil
 import subprocess
 import sys
-from collections import defaultdict
 from pathlib import Path
+
+import report_sections
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = "build-levers"
@@ -158,15 +159,7 @@ def section(revision, head, cells, corners, changes, only, times, jobs, fresh):
 
 
 def write_section(lines, path=REPORT):
-    """Replaces the section under HEADING in path, or appends it."""
-    text = path.read_text().rstrip("\n").split("\n")
-    if HEADING in text:
-        start = text.index(HEADING)
-        end = next((k for k in range(start + 1, len(text)) if text[k].startswith("## ")), len(text))
-        text = text[:start] + lines + ([""] + text[end:] if end < len(text) else [])
-    else:
-        text += [""] + lines
-    path.write_text("\n".join(text) + "\n")
+    report_sections.write_section(path, HEADING, lines)
 
 
 def main(argv=None):

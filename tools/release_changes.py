@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import report_sections
+
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "reports" / "release.md"
 HEADING = "## Change against the last release"
@@ -95,14 +97,7 @@ def section(revision, rows):
 
 
 def write_section(lines, path=REPORT):
-    text = path.read_text().rstrip("\n").split("\n")
-    if HEADING in text:
-        start = text.index(HEADING)
-        end = next((k for k in range(start + 1, len(text)) if text[k].startswith("## ")), len(text))
-        text = text[:start] + lines + ([""] + text[end:] if end < len(text) else [])
-    else:
-        text += [""] + lines
-    path.write_text("\n".join(text) + "\n")
+    report_sections.write_section(path, HEADING, lines)
 
 
 def main(argv=None):

@@ -1,8 +1,5 @@
 """Pad pin capacitance of the three-state and bidirectional pads with the driver off."""
 
-import math
-import os
-import sys
 from importlib import resources
 from pathlib import Path
 from string import Template

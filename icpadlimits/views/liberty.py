@@ -1,7 +1,6 @@
 """Liberty library of one corner."""
 
 import re
-from importlib import resources
 
 from .. import CharacterisationError, config
 from ..spice import kit
