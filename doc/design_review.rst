@@ -428,3 +428,9 @@ Found while building
      - ``tests/test_toggle.py::test_a_direct_run_at_the_settling_limit_settles_over_three_periods_and_not_over_two``,
        the lever study in ``reports/runtime.md``, and the release report's change against the last
        release.
+   * - The lever study keyed each figure by its name alone, so the figures of one cell and corner hid
+       those of the others, and its first runs compared only the sample's last cell and corner.
+     - medium
+     - Each name is led by its cell and corner, and the comparison refuses a name that stands twice in
+       one build.
+     - ``tests/test_lever_study.py``, and the study's run after the fix in ``reports/runtime.md``.

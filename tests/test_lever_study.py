@@ -76,3 +76,20 @@ def test_the_section_replaces_its_own_part_of_the_report(tmp_path):
     assert report.read_text() == f"# Runtime\n\n## Before\n\ntext\n\n{lever_study.HEADING}\n\nnew\n\n## After\n\nkept\n"
     lever_study.write_section([lever_study.HEADING, "", "newer"], report)
     assert "newer" in report.read_text() and "\nnew\n" not in report.read_text()
+
+
+def test_a_name_that_stands_twice_fails():
+    with pytest.raises(ValueError, match="stands twice"):
+        lever_study.compare([("delays", "a", 1.0, 1.0), ("delays", "a", 2.0, 2.0)], [("delays", "a", 1.0, 1.0)])
+
+
+def test_the_figures_of_each_cell_and_corner_keep_their_own_names(tmp_path):
+    for cell, use in (("sg13g2_IOPadOut4mA", 0.5), ("sg13g2_IOPadOut16mA", 0.7)):
+        for kind, text in (("figures", {"timing": {}, "capacitance": {}, "pad_capacitance": None, "loads": []}),
+                           ("limits", {"direct_runs": [{"load": 1e-12, "use": use}], "max_capacitance": 1e-12,
+                                       "max_transition": 1e-9})):
+            (tmp_path / kind / cell).mkdir(parents=True, exist_ok=True)
+            (tmp_path / kind / cell / "tt.json").write_text(json.dumps(text))
+    rows = lever_study.sample_rows(tmp_path, ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA"), ("tt",))
+    uses = {name: value for kind, name, value, _ in rows if kind == "uses"}
+    assert uses == {"sg13g2_IOPadOut4mA tt direct run at 1 pF": 0.5, "sg13g2_IOPadOut16mA tt direct run at 1 pF": 0.7}

@@ -100,11 +100,19 @@ def figure_rows(build, cell, corner):
         yield "limits", name, result[name], result[name]
 
 
+def sample_rows(folder, cells=CELLS, corners=CORNERS):
+    """The figures of every cell and corner of a build, each name led by its cell and corner."""
+    return [(kind, f"{cell} {corner} {name}", value, scale) for cell in cells for corner in corners
+            for kind, name, value, scale in figure_rows(folder, cell, corner)]
+
+
 def compare(baseline, current):
     """{kind: (figures compared, worst relative change, its name)} over the figures that both builds hold,
     and the names that only one of them holds."""
     old = {(kind, name): (value, scale) for kind, name, value, scale in baseline}
     new = {(kind, name): value for kind, name, value, _ in current}
+    if len(old) != len(baseline) or len(new) != len(current):
+        raise ValueError("a figure's name stands twice in one build, so one would hide the other")
     worst = {kind: [0, 0.0, ""] for kind in FIGURE_KINDS}
     for key in old.keys() & new.keys():
         (value, scale), found = old[key], new[key]
@@ -178,8 +186,7 @@ def main(argv=None):
             shutil.rmtree(folder, ignore_errors=True)
     build(baseline_source(revision, ROOT / BUILD / "baseline-source"), folders["baseline"], CELLS, CORNERS, args.jobs)
     build(ROOT, folders["current"], CELLS, CORNERS, args.jobs)
-    rows = {name: [row for cell in CELLS for corner in CORNERS
-                   for row in figure_rows(folder, cell, corner)] for name, folder in folders.items()}
+    rows = {name: sample_rows(folder) for name, folder in folders.items()}
     changes, only = compare(rows["baseline"], rows["current"])
     times = [cpu_by_kind(folders[name]) for name in ("baseline", "current")]
     write_section(section(revision, head, CELLS, CORNERS, changes, only, times, args.jobs, args.fresh))
