@@ -81,6 +81,22 @@ its first 21 minutes, and the same steps ran slower than at 4131185: the tests 3
 42 min 19 s on two cores with the machine otherwise idle, inside the 45 minutes: the tests 357 s, the
 build simulate 806 s and limits 502 s, and both sign-offs ended SIGNOFF OPEN.
 
+## CI's sample with the levers on two cores
+
+`.ci/run` at commit ef94ada, which holds the package in folders, the taken levers, signoff's
+`[[rebuilt]]` entries and the release's sample files, took 33 min 13 s on two cores, inside the 45
+minutes and 9 minutes under the 42 min 19 s at commit 71b08b0. It ran on a clean clone with `CI=true`,
+an empty HOME and no standard input, held to cores 0 and 1 by `taskset`, while the lever study ran on
+the other six cores for most of it. Both sign-offs ended SIGNOFF OPEN with only signoff's three-state
+items open, and the rebuilt check passed 5 of 5 and 28 of 28 files.
+
+| Step | Two cores (s) |
+|---|---:|
+| tests (`make test`), 759 passed and three expected failures | 292 |
+| build of the sample (simulate 534, measure 5, limits 309, write 7) | 857 |
+| package installation, both sign-offs and the pending list | 844 |
+| whole `.ci/run` | 1993 |
+
 ## Levers
 
 | Lever | Measured | Taken |
@@ -213,52 +229,55 @@ of the release run at commit b7e8d6c.
 ## Levers of this release
 
 Each lever changes one kind of run. The section below, written by `tools/lever_study.py`, holds a
-fixed sample built with the decks of commit cfa6891 and with those of this release, each from an
-empty build folder on an otherwise idle machine. A lever is taken only where every figure of the
+fixed sample, the 16 mA pad of each kind and TriOut4mA at tt and ss, built with the package and
+decks of the last release (commit a3cb36c) and with those of this release, each from an empty build
+folder on eight cores with nothing else running. A lever is taken only where every figure of the
 kinds that it moves stays within 0.5% of the decks before it. The c2p and pad-to-p2c tables run the
-same decks in both builds, so their ratio of 0.89 shows how far the CPU time of one kind of run moves
+same decks in both builds, so their ratio of 0.97 shows how far the CPU time of one kind of run moves
 between two builds on this machine.
 
 | Lever | Kind of run | Time ratio | Largest change of what it moves | Taken |
 |---|---|---:|---|---|
-| direct runs over two periods, at four times the maximum step | direct runs | 0.48 | use 0.070%, table rate 0.044% | yes |
-| enable table with each edge a transient of its own from its own operating point | enable tables | 0.65 | delay 0.042%, transition 0.232% | yes |
-| toggle runs over one period from the operating point | toggle runs | 0.56 | charge 0.016%, integral of i squared 0.014%, delay 0.048% | yes |
-| capacitance runs at a 20 ps maximum step | capacitance runs | 0.41 | capacitance 0.030% | yes |
-| disable table above the kit's index taken from the table at the index, whose deck is the same | disable tables | 0.47 | none | yes |
+| direct runs at four times the maximum step | direct runs | 0.69 | use 0.045%, table rate 0.065% | yes |
+| direct runs over two periods in place of three | direct runs | not timed apart | TriOut4mA's rise at ss did not settle at 12.29 pF, where three periods use 0.9972 of the half period (release run at commit 338d76c) | no |
+| enable table with each edge a transient of its own from its own operating point | enable tables | 0.66 | delay 0.051%, transition 0.320% | yes |
+| toggle runs over one period from the operating point | toggle runs | 0.63 | charge 0.029%, integral of i squared 0.029%, delay and transition 0.147% | yes |
+| capacitance runs at a 20 ps maximum step | capacitance runs | 0.39 | capacitance 0.087% | yes |
+| disable table above the kit's index taken from the table at the index, whose deck is the same | disable tables | 0.56 | none | yes |
 | c2p, pad-to-p2c and enable tables stopped once the last edge is within 5% of its rail | c2p and pad-to-p2c tables | not timed apart | transition 0.486% (a pad-to-p2c fall transition, study run at commit 0916da2) | no |
 | identical parallel fingers merged into one device | all | not measured here | transition 0.78% (the plan's measurement) | no |
 
 Stopping the tables early needs ngspice's `stop when`, whose time condition sets a breakpoint. Where
 that breakpoint fell on the source's corner, InOut16mA's c2p table at tt stopped with "timestep too
 small", and at the input's 50% point it moved a pad-to-p2c transition by 0.486%, close to the bound,
-so the lever is not taken. Over the sample the taken levers bring the ngspice time to 0.64 of the
-decks before them.
+so the lever is not taken. That study run compared only the last cell and corner of its sample, a
+fault of the tool that is mended since. Over the sample the taken levers bring the ngspice time to
+0.72 of the last release's decks, as over the whole release set (10899 against 15194 CPU seconds).
 
 ## Run-cost levers
 
-Written by tools/lever_study.py. It built sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut16mA at tt and ss twice into `build-levers/`, once with the package and decks of commit cfa6891 and once with those of commit 666659b, each from an empty build folder with 8 runs side by side, and compares every figure that both builds hold. A charge or integral of i squared is judged against the larger of its segment's two edges, every other figure against itself. A lever is kept only where every figure of the kinds that it moves stays within 0.5%.
+Written by tools/lever_study.py. It built sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut16mA, sg13g2_IOPadTriOut4mA at tt and ss twice into `build-levers/`, once with the package and decks of commit a3cb36c and once with those of commit 7e15ad3, each from an empty build folder with 8 runs side by side, and compares every figure that both builds hold. A charge or integral of i squared is judged against the larger of its segment's two edges, every other figure against itself. A lever is kept only where every figure of the kinds that it moves stays within 0.5%.
 
 | Figures | Compared | Largest change | Where |
 |---|---:|---:|---|
-| delays | 462 | 0.042% | enable extension cell_fall[6][2] |
-| transitions | 462 | 0.232% | enable rise_transition[1][1] |
-| capacitances | 6 | 0.030% | c2p fall |
-| toggle delays and transitions | 72 | 0.048% | toggle at 1 pF delay_rise |
-| charges | 3264 | 0.016% | toggle at 40.5 pF pad_bar_m2 rise charge |
-| integrals of i squared | 3264 | 0.014% | toggle at 40.5 pF p_c0_r1_pad_via1 rise square |
-| uses | 14 | 0.070% | direct run at 34.0539 pF |
-| limits | 26 | 0.044% | average toggle rate at 20.66 pF |
+| delays | 2394 | 0.051% | sg13g2_IOPadTriOut16mA ss c2p_pad cell_fall[1][0] |
+| transitions | 2394 | 0.320% | sg13g2_IOPadTriOut16mA ss enable rise_transition[5][0] |
+| capacitances | 40 | 0.087% | sg13g2_IOPadOut16mA ss c2p rise |
+| toggle delays and transitions | 558 | 0.147% | sg13g2_IOPadInOut16mA tt toggle at 1 pF slew_rise |
+| charges | 21516 | 0.029% | sg13g2_IOPadTriOut4mA ss toggle at 14.76 pF pad_bar_m2 rise charge |
+| integrals of i squared | 21516 | 0.029% | sg13g2_IOPadTriOut4mA ss toggle at 14.76 pF p_c0_r1_pad_m2 rise square |
+| uses | 41 | 0.045% | sg13g2_IOPadTriOut16mA tt average entry at 14.76 pF, 1.8698e+08 |
+| limits | 145 | 0.065% | sg13g2_IOPadOut16mA tt average toggle rate at 14.76 pF |
 
-Figures that only one build holds: 72. These are the direct runs of the `max_capacitance` search and of the table entries whose loads or rates follow the uses found before them.
+Figures that only one build holds: 104. These are the direct runs of the `max_capacitance` search and of the table entries whose loads or rates follow the uses found before them.
 
 | Kind of run | Baseline CPU (s) | Levers CPU (s) | Ratio |
 |---|---:|---:|---:|
-| c2p and pad-to-p2c tables | 368 | 329 | 0.89 |
-| enable tables | 359 | 235 | 0.65 |
-| disable tables | 61 | 29 | 0.47 |
-| toggle runs | 229 | 129 | 0.56 |
-| direct runs | 355 | 171 | 0.48 |
-| capacitance runs | 86 | 35 | 0.41 |
-| drive runs | 3 | 3 | 0.94 |
-| all | 1462 | 930 | 0.64 |
+| c2p and pad-to-p2c tables | 428 | 415 | 0.97 |
+| enable tables | 455 | 300 | 0.66 |
+| disable tables | 81 | 46 | 0.56 |
+| toggle runs | 279 | 175 | 0.63 |
+| direct runs | 420 | 292 | 0.69 |
+| capacitance runs | 112 | 43 | 0.39 |
+| drive runs | 4 | 4 | 1.00 |
+| all | 1780 | 1275 | 0.72 |
