@@ -23,20 +23,32 @@ def parser(defaults, corner_names):
     top = argparse.ArgumentParser(prog="icpadlimits", description=DESCRIPTION)
     sub = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
     run = sub.add_parser("run", help="characterise pads and write Liberty and reports", description=DESCRIPTION)
-    run.add_argument("--cells", nargs="+", default=defaults["cells"], metavar="CELL",
+    run.add_argument("--cells", nargs="+", action="append", metavar="CELL",
                      help=f"cells to characterise, each once, from: {', '.join(kit.IO_CELLS)} (default: all nine)")
-    run.add_argument("--corners", nargs="+", default=defaults["corners"], metavar="CORNER",
+    run.add_argument("--corners", nargs="+", action="append", metavar="CORNER",
                      help=f"corners of icpadlimits/data/corners.toml, each once, from: {', '.join(corner_names)} "
                           f"(default: {' '.join(defaults['corners'])})")
-    run.add_argument("--configs", nargs="+", metavar="TOML",
+    run.add_argument("--configs", nargs="+", action="append", metavar="TOML",
                      help="signoff configurations whose cells to characterise at their corners, in place of --cells and --corners")
     run.add_argument("--build", default="build", metavar="DIR",
                      help="build folder; its run folders are reused where their inputs are unchanged (default: build)")
-    run.add_argument("--stages", nargs="+", default=list(flow.STAGES), metavar="STAGE",
+    run.add_argument("--stages", nargs="+", action="append", metavar="STAGE",
                      help=f"stages to run, each once, from: {', '.join(flow.STAGES)} (default: all, in that order)")
     run.add_argument("--jobs", type=int, default=runs.pool_size(), metavar="N",
                      help=f"ngspice runs side by side, one a core (default: the {runs.pool_size()} cores this process may use)")
     return top
+
+
+REPEATABLE = ("cells", "corners", "configs", "stages")
+
+
+def once(args):
+    """Each list option given at most once, since a second would replace the first without a word."""
+    for option in REPEATABLE:
+        given = getattr(args, option)
+        if given is not None and len(given) > 1:
+            raise CharacterisationError(f"--{option} is given {len(given)} times; give it once with all its values")
+        setattr(args, option, given[0] if given else None)
 
 
 def main(argv=None):
@@ -48,16 +60,19 @@ def main(argv=None):
         return 1
     args = parser(defaults, list(corner_table)).parse_args(argv)
     try:
+        once(args)
         if args.jobs < 1:
             raise CharacterisationError(f"--jobs must be 1 or more, not {args.jobs}")
         if args.configs:
-            if args.cells != defaults["cells"] or args.corners != defaults["corners"]:
+            if args.cells is not None or args.corners is not None:
                 raise CharacterisationError("give --configs, or --cells and --corners, not both")
             pairs = [pair for path in args.configs for pair in config.signoff_pairs(path, kit.IO_CELLS, list(corner_table))]
         else:
-            config.check_names("cell", args.cells, kit.IO_CELLS)
-            config.check_names("corner", args.corners, list(corner_table))
-            pairs = [(cell, name) for name in args.corners for cell in args.cells]
+            cells, corners = args.cells or defaults["cells"], args.corners or defaults["corners"]
+            config.check_names("cell", cells, kit.IO_CELLS)
+            config.check_names("corner", corners, list(corner_table))
+            pairs = [(cell, name) for name in corners for cell in cells]
+        args.stages = args.stages or list(flow.STAGES)
         config.check_names("stage", args.stages, flow.STAGES)
         runs.WORKERS, runs.PROGRESS = args.jobs, True
         stages = [stage for stage in flow.STAGES if stage in args.stages]

@@ -173,6 +173,12 @@ def run_pairs(build, pairs, stages=STAGES):
             action()
             times[stage] = times.get(stage, 0) + time.time() - start
 
+    # Refuse before anything is removed
+    if build.exists() and not build.is_dir():
+        raise CharacterisationError(f"the build folder {build} is a file")
+    netlist.read_kit_netlist(kit.io_netlist())
+    if not kit.diode_library().is_file():
+        raise CharacterisationError(f"the kit diode library {kit.diode_library()} is missing")
     if "write" in stages:
         clear_outputs(build, corners)
     timed("netlist", lambda: wired.write_netlists(build, corners))

@@ -102,6 +102,9 @@ def test_measure_reads_only_the_chunks_of_the_present_inputs(small, tmp_path):
     (["--stages", "nokit"], "no stage 'nokit'"),
     (["--stages", "write", "write"], "stage write is given twice"),
     (["--jobs", "0"], "--jobs must be 1 or more"),
+    (["--cells", CELL, "--cells", "sg13g2_IOPadOut16mA"], "--cells is given 2 times"),
+    (["--corners", "tt", "--corners", "ss"], "--corners is given 2 times"),
+    (["--stages", "netlist", "--stages", "write"], "--stages is given 2 times"),
 ])
 def test_bad_requests_are_refused_before_any_run(tmp_path, capsys, argv, message):
     build = tmp_path / "build"
@@ -169,3 +172,29 @@ def test_garbled_corner_table_is_refused(tmp_path, text, message):
     with pytest.raises(CharacterisationError, match=message) as caught:
         kit.corners(path)
     assert "\n" not in str(caught.value)
+
+
+def earlier_outputs(build):
+    for relative in ("lib/sg13g2_io_pads_tt.lib", "reports/limits_tt.md"):
+        (build / relative).parent.mkdir(parents=True, exist_ok=True)
+        (build / relative).write_text("earlier\n")
+
+
+@pytest.mark.parametrize("root", ["", "nokit"])
+def test_a_run_without_the_kit_removes_nothing(tmp_path, capsys, monkeypatch, root):
+    build = tmp_path / "build"
+    earlier_outputs(build)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / root) if root else "")
+    assert cli.main(["run", "--build", str(build), "--cells", CELL]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("icpadlimits: ") and error.count("\n") == 1 and ("PDK_ROOT" in error or "is missing" in error)
+    assert (build / "lib" / "sg13g2_io_pads_tt.lib").read_text() == "earlier\n"
+    assert (build / "reports" / "limits_tt.md").read_text() == "earlier\n"
+
+
+def test_a_build_folder_that_is_a_file_is_refused(tmp_path, capsys):
+    build = tmp_path / "build"
+    build.write_text("not a folder\n")
+    assert cli.main(["run", "--build", str(build), "--cells", CELL]) == 1
+    error = capsys.readouterr().err
+    assert error == f"icpadlimits: the build folder {build} is a file\n"

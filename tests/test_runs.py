@@ -2,6 +2,9 @@
 
 import json
 
+import pytest
+
+from icpadlimits import CharacterisationError
 from icpadlimits.spice import runs
 
 
@@ -37,3 +40,20 @@ def test_a_folder_without_its_record_or_of_another_deck_is_not_current(tmp_path)
     assert not runs.current(folder, deck + "* another line\n")
     (folder / runs.RECORD).unlink()
     assert not runs.current(folder, deck)
+
+
+def test_a_deck_whose_raw_file_ngspice_cannot_write_fails(tmp_path):
+    deck = "* a raw file into a missing folder\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nwrite missing/run.raw\n.endc\n.end\n"
+    with pytest.raises(CharacterisationError, match="it wrote no missing/run.raw"):
+        runs.run(deck, tmp_path / "run")
+    assert not (tmp_path / "run" / runs.RECORD).exists()
+
+
+def test_a_deck_that_writes_its_raw_file_passes(tmp_path):
+    deck = "* a raw file\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nwrite run.raw\n.endc\n.end\n"
+    assert runs.run(deck, tmp_path / "run").raw.stat().st_size > 0
+
+
+@pytest.mark.parametrize("code, text", [(0, "exit 0"), (1, "exit 1"), (-15, "killed by SIGTERM"), (-9, "killed by SIGKILL")])
+def test_the_exit_of_ngspice_names_a_signal(code, text):
+    assert runs.exit_text(code) == text

@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -18,6 +19,7 @@ from . import kit
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"no such command|unable to open|undefined parameter|could not find", re.I | re.M)
+WRITE = re.compile(r"^\s*write\s+(\S+)", re.I | re.M)
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
 
 
@@ -132,9 +134,23 @@ def run(deck, folder, allow=(), files=None):
     errors = [line for line in done.stdout.splitlines() if ERROR.search(line)
               and not any(re.search(pattern, line, re.I) for pattern in allow)]
     if done.returncode != 0 or errors:
-        raise CharacterisationError(f"ngspice failed in {folder} (exit {done.returncode}): {'; '.join(errors[:3]) or 'no message'}")
+        raise CharacterisationError(f"ngspice failed in {folder} ({exit_text(done.returncode)}): {'; '.join(errors[:3]) or 'no message'}")
+    # ngspice exits 0 when it cannot write a raw file, so each file that the deck writes must be there.
+    unwritten = [name for name in dict.fromkeys(WRITE.findall(deck)) if not (folder / name).is_file() or not (folder / name).stat().st_size]
+    if unwritten:
+        raise CharacterisationError(f"ngspice failed in {folder}: it wrote no {', '.join(unwritten)}")
     (folder / RECORD).write_text(json.dumps(inputs(deck, files), indent=1))
     return Result(folder, done.stdout, printed(done.stdout))
+
+
+def exit_text(code):
+    """ngspice's exit status, or the signal that killed it."""
+    if code < 0:
+        try:
+            return f"killed by {signal.Signals(-code).name}"
+        except ValueError:
+            return f"killed by signal {-code}"
+    return f"exit {code}"
 
 
 WORKERS = None

@@ -33,11 +33,12 @@ The main job writes `build/lib/sg13g2_io_pads_CORNER.lib` and `build/reports/`.
 | `--stages STAGE ...` | some of netlist, simulate, measure, limits and write | all five |
 | `--jobs N` | ngspice runs side by side | the cores that the process may use |
 
-`--help` lists the valid values. A build folder may be reused: a run folder whose recorded inputs
+`--help` lists the valid values. Each list option is given once, and a second one is refused, since it would replace the first. A build folder may be reused: a run folder whose recorded inputs
 equal those of the job is not run again, and any other is. Each finished job prints one line on
 standard error with its count, kind, cell, corner and seconds and the time left in its batch. Plain
 lines serve here, so no progress package is used. A refused request, such as a cell named twice or
-a garbled corner table, gives one line that starts with `icpadlimits:`.
+a garbled corner table, gives one line that starts with `icpadlimits:`. A run checks the kit and the
+build folder before it removes any earlier output.
 
 `.ci/run` does what CI does: it installs the Debian packages that it needs, runs `make test`, builds
 CI's sample afresh with `make sample`, runs `signoff run` on `signoff/icpads.toml` (one pad of each
