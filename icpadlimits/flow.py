@@ -86,7 +86,7 @@ def library_path(corner):
 
 def corner_outputs(build, cells, corner):
     entries, limit_lines, segment_rows, design_rows = [], [], [], []
-    left = [cell for cell in cells if (cell, corner.name) in config.left_out(kit.IO_CELLS, kit.corners())]
+    left = [cell for cell in cells if (cell, corner.name) in kit.left_out()]
     for cell in cells:
         found, result = figures.read(build, cell, corner), max_capacitance.read(build, cell, corner)
         if cell not in left:

@@ -23,14 +23,14 @@ def check(models):
 
 
 def test_the_committed_list_names_each_model_with_its_error():
-    models = config.left_out(kit.IO_CELLS, kit.corners())
+    models = kit.left_out()
     assert ("sg13g2_IOPadOut16mA", "ss") in models and ("sg13g2_IOPadOut30mA", "ss") in models
     assert all(entry["error_pct"] > 10 and entry["gate"] == "timed_path_out" for entry in models.values())
 
 
 def test_every_left_out_model_stands_on_the_pending_list():
     pending = (ROOT / "signoff" / "pending").read_text()
-    for cell, corner in config.left_out(kit.IO_CELLS, kit.corners()):
+    for cell, corner in kit.left_out():
         assert f"icpadlimits:model:{cell}/{corner} " in pending
 
 
@@ -55,7 +55,7 @@ def test_a_file_of_other_tables_is_refused(tmp_path):
     path = tmp_path / "left_out.toml"
     path.write_text("[cell]\nname = 'sg13g2_IOPadOut16mA'\n")
     with pytest.raises(CharacterisationError, match="holds only"):
-        config.left_out(kit.IO_CELLS, kit.corners(), path)
+        kit.left_out(path)
 
 
 def test_the_library_names_what_it_leaves_out_at_its_corner_only():

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import lever_study  # noqa: E402
+import report_sections  # noqa: E402
 
 
 @pytest.mark.parametrize("name, kind", [
@@ -72,9 +73,9 @@ def test_cpu_time_counts_complete_runs_by_kind(tmp_path):
 def test_the_section_replaces_its_own_part_of_the_report(tmp_path):
     report = tmp_path / "runtime.md"
     report.write_text(f"# Runtime\n\n## Before\n\ntext\n\n{lever_study.HEADING}\n\nold\n\n## After\n\nkept\n")
-    lever_study.write_section([lever_study.HEADING, "", "new"], report)
+    report_sections.write_section(report, lever_study.HEADING, [lever_study.HEADING, "", "new"])
     assert report.read_text() == f"# Runtime\n\n## Before\n\ntext\n\n{lever_study.HEADING}\n\nnew\n\n## After\n\nkept\n"
-    lever_study.write_section([lever_study.HEADING, "", "newer"], report)
+    report_sections.write_section(report, lever_study.HEADING, [lever_study.HEADING, "", "newer"])
     assert "newer" in report.read_text() and "\nnew\n" not in report.read_text()
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from icpadlimits import CharacterisationError, config
+from icpadlimits import CharacterisationError
 from icpadlimits.spice import kit
 from icpadlimits.benches import mapping
 from library_copies import committed, keep_cells
@@ -48,7 +48,7 @@ def test_every_corner_names_a_stdcell_library():
 
 def kept_cells(corner):
     """The pads of the committed library of a corner: every pad but those left out there."""
-    return [cell for cell in kit.IO_CELLS if (cell, corner) not in config.left_out(kit.IO_CELLS, kit.corners())]
+    return [cell for cell in kit.IO_CELLS if (cell, corner) not in kit.left_out()]
 
 
 @pytest.fixture(scope="module", params=sorted(STDCELLS))

@@ -166,10 +166,6 @@ def section(revision, head, cells, corners, changes, only, times, jobs, fresh):
     return lines
 
 
-def write_section(lines, path=REPORT):
-    report_sections.write_section(path, HEADING, lines)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--baseline", required=True, help="the commit whose decks the levers are held to")
@@ -189,7 +185,8 @@ def main(argv=None):
     rows = {name: sample_rows(folder) for name, folder in folders.items()}
     changes, only = compare(rows["baseline"], rows["current"])
     times = [cpu_by_kind(folders[name]) for name in ("baseline", "current")]
-    write_section(section(revision, head, CELLS, CORNERS, changes, only, times, args.jobs, args.fresh))
+    lines = section(revision, head, CELLS, CORNERS, changes, only, times, args.jobs, args.fresh)
+    report_sections.write_section(REPORT, HEADING, lines)
     return 0
 
 

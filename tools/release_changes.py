@@ -96,10 +96,6 @@ def section(revision, rows):
     return lines
 
 
-def write_section(lines, path=REPORT):
-    report_sections.write_section(path, HEADING, lines)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--since", required=True, help="the commit that holds the last release's libraries")
@@ -111,7 +107,7 @@ def main(argv=None):
     if not rows:
         print("release_changes: no library under lib/", file=sys.stderr)
         return 1
-    write_section(section(args.since, rows))
+    report_sections.write_section(REPORT, HEADING, section(args.since, rows))
     return 0
 
 

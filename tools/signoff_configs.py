@@ -4,7 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-from icpadlimits import config
 from icpadlimits.spice import kit
 from icpadlimits.characterise import measure
 from icpadlimits.benches import paths, reference
@@ -138,7 +137,7 @@ def mapping_block(corners, build):
 def cell_blocks(cell, build, corners):
     short = cell.removeprefix("sg13g2_IOPad").lower()
     kinds = ["playback"] + (["untimed", "padcap"] if measure.three_state(cell) else [])
-    models = config.left_out(kit.IO_CELLS, kit.corners())
+    models = kit.left_out()
     kept = [name for name in corners if (cell, name) not in models]
     named = ""
     if kept != corners:

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from .. import CharacterisationError, config
+from .. import CharacterisationError
 from . import kit
 
 
@@ -34,7 +34,7 @@ def main(name, run, argv=None):
     found.add_argument("--cell", required=True)
 
     def cell_run(args):
-        left = config.left_out(kit.IO_CELLS, kit.corners()).get((args.cell, args.corner))
+        left = kit.left_out().get((args.cell, args.corner))
         if left:
             # Cell left out at this corner
             return [f"* {args.cell} is left out of the {args.corner} library: it misses {left['gate']} by {left['error_pct']:.2f}%"]

@@ -134,3 +134,7 @@ def fixture(cell, corner, enable=True):
     if "p2c" in ports(cell):
         lines.append(f"Cp2c p2c 0 {P2C_LOAD:g}")
     return "\n".join(lines)
+
+
+def left_out(path=None):
+    return config.left_out(IO_CELLS, corners(), path)

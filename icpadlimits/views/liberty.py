@@ -2,7 +2,7 @@
 
 import re
 
-from .. import CharacterisationError, config
+from .. import CharacterisationError
 from ..spice import kit
 from ..wire import limits
 from ..characterise import measure, padcap
@@ -51,7 +51,7 @@ def library(c, cells):
     corner = c.name
     unrated = "" if "average" in limits.current_types(c.temp) else UNRATED.format(temp=number(c.temp))
     notes = "".join(LEFT_OUT_NOTE.format(cell=cell, gate=entry["gate"], run=entry["run"], error=f"{entry['error_pct']:.2f}%")
-                    for (cell, name), entry in config.left_out(kit.IO_CELLS, kit.corners()).items() if name == corner)
+                    for (cell, name), entry in kit.left_out().items() if name == corner)
     lines = [HEADER.format(corner=corner, unrated=unrated, left_out=notes), f"library (sg13g2_io_pads_{corner}) {{"]
     add = lines.append
     for key, value in (("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),
