@@ -82,7 +82,7 @@ antenna diode stores no charge, and these diodes are forward biased only by mill
 Without ``nbv`` the diodes lose their soft breakdown tail, which carries most of a pad's DC leakage:
 sg13g2_IOPadOut30mA draws 0.0034 nA from iovdd at tt with the pad high on our netlist against
 0.9075 nA with the kit's cards, and 0.3834 against 4.6383 nA at ss. We tried copies without ``tt``
-alone. They cured the stall of the first runs, but a run of Out4mA at ff at 3.25 pF still stopped with
+alone in the release run at commit 338d76c. They cured the stall of the first runs, but a run of Out4mA at ff at 3.25 pF still stopped with
 "timestep too small" as ``c2p`` rose, and signoff's operating points of InOut4mA, InOut16mA,
 TriOut4mA and TriOut16mA failed at tt_1p5 and ss_1p35, also with ``nbv`` removed from the clamps'
 gate and secondary protection diodes alone. The copies therefore drop both, and the leakage stands
