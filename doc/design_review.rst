@@ -277,13 +277,15 @@ Review of the folders, levers and antenna cards
        with the kit's cards, and 0.3834 against 4.6383 nA at ss, so every leakage figure would be
        wrong, and signoff, which simulates the same netlist, would agree with it.
      - high
-     - None in this change. Copies without ``tt`` alone were built and run in a release at commit
-       338d76c. A playback run of Out4mA at ff stalled, and signoff's operating points of four
-       three-state pads failed at tt_1p5 and ss_1p35, also with ``nbv`` removed from the gate and
-       secondary protection diodes alone. The copies drop both again, and the leakage stands unmet.
-     - ``tests/test_netlist.py::test_pad_dc_iovdd_current_equals_the_kit_cards`` (2%, a listed miss),
-       ``test_copies_that_keep_nbv_stall_a_toggle_run_at_ff``. Pending:
-       ``icpadlimits:case:antenna_leakage``.
+     - Copies without ``tt`` alone, run in the release at commit 338d76c, kept the 35 pA step at which
+       ngspice starts the breakdown branch of ``darea`` and ``dperim``, stalled a playback run of Out4mA
+       at ff and failed signoff's operating points of four three-state pads at tt_1p5 and ss_1p35. The
+       copies now drop ``tt`` and move each soft breakdown into a behavioural source that follows the
+       card from zero without a step.
+     - ``tests/test_netlist.py::test_pad_dc_iovdd_current_equals_the_kit_cards`` (2%),
+       ``test_breakdown_source_follows_the_kit_card``,
+       ``test_copies_that_keep_the_kit_breakdown_stall_a_toggle_run_at_ff``, signoff's logic and arcs
+       checks of the release run.
    * - The run-cost levers were taken to halve the release's ngspice time, while the c2p and
        pad-to-p2c tables gain little from them, and CI had 161 s left of its 45 minutes on two
        cores.

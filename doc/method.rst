@@ -75,20 +75,31 @@ Netlist
 We simulate the kit's ``sg13g2_io.spi``, whose clamps hold one device a finger. The kit's
 ``dantenna`` and ``dpantenna`` models stall ngspice 45 with "timestep too small" as soon as a gate
 antenna diode is forward biased by a few millivolts, which every clamp's gate does on the falling
-edge. The stall needs both ``tt`` and ``nbv`` in the model card. The netlist stage therefore
-writes copies of the two subcircuits and their cards without ``nbv`` and ``tt``, renamed with the
-suffix ``_icpad``, and a copy of the kit netlist that uses them. Without ``tt`` a forward-biased
-antenna diode stores no charge, and these diodes are forward biased only by millivolts for a moment.
-Without ``nbv`` the diodes lose their soft breakdown tail, which carries most of a pad's DC leakage:
-sg13g2_IOPadOut30mA draws 0.0034 nA from iovdd at tt with the pad high on our netlist against
-0.9075 nA with the kit's cards, and 0.3834 against 4.6383 nA at ss. We tried copies without ``tt``
-alone in the release run at commit 338d76c. They cured the stall of the first runs, but a run of Out4mA at ff at 3.25 pF still stopped with
-"timestep too small" as ``c2p`` rose, and signoff's operating points of InOut4mA, InOut16mA,
-TriOut4mA and TriOut16mA failed at tt_1p5 and ss_1p35, also with ``nbv`` removed from the clamps'
-gate and secondary protection diodes alone. The copies therefore drop both, and the leakage stands
-unmet in ``signoff/pending``. ``tests/test_netlist.py`` shows the stall on the unchanged model, the
-stall of copies that keep ``nbv``, the leakage that the change costs (a listed miss), and that the
-CDL gives the same delays within 3%.
+edge. The cause lies in how ngspice places the breakdown knee. It solves for the voltage at which the
+breakdown branch carries ``ibv``, and with ``nbv`` of 48.9 and 112.1 the cards ``darea`` and
+``dperim`` put that knee below zero. Their breakdown branch then starts 3 vt into reverse bias with a
+step of about 35 pA at 27 C, and with ``tt`` a step of stored charge as well.
+
+The netlist stage writes copies of the two subcircuits, renamed with the suffix ``_icpad``, and a
+copy of the kit netlist that uses them. Every card loses ``tt``, so a forward-biased antenna diode
+stores no charge, and these diodes are forward biased only by millivolts for a moment. Each card
+with ``nbv`` also loses ``bv``, ``ibv``, ``nbv`` and ``tcv``, and each diode of such a card gets a
+behavioural current source beside it that carries the card's soft breakdown. In reverse bias the
+source gives ngspice's breakdown branch, ``ibv exp((vr - bv(T)) / (nbv vt))``, times
+``1 - exp(-vr / vt)``, so it starts from zero without a step. In forward bias it saturates at a tenth
+of its zero-bias value with the same slope at zero, so the current rises with the voltage everywhere.
+From 0.5 V to 3.6 V of reverse bias the copy stays within 0.2% of the kit's card at -40, 27 and
+125 C, and sg13g2_IOPadOut30mA draws the same DC current from iovdd with the pad high as with the
+kit's cards within 2% at tt and ss.
+
+Two earlier cures fell short. Copies without ``nbv`` and ``tt`` lost the soft breakdown tail, which
+carries most of a pad's DC leakage (0.0034 against 0.9075 nA for Out30mA at tt). Copies without
+``tt`` alone, tried in the release run at commit 338d76c, kept the current step. A run of Out4mA at
+ff at 3.25 pF stopped with "timestep too small", and signoff's operating points of InOut4mA,
+InOut16mA, TriOut4mA and TriOut16mA failed at tt_1p5 and ss_1p35. ``tests/test_netlist.py`` shows
+the stall on the unchanged model, the stall of copies that keep the card's breakdown, the sweep of
+each copy against the kit's card, the pad's DC current, and that the CDL gives the same delays
+within 3%.
 
 The kit's ``rppd`` resistors have a body terminal, which the netlist names ``sub!`` inside each
 subcircuit without a ``.global`` line, so each body floats on a node of its own. At tt_1p5 the first

@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 from string import Template
 
+import numpy as np
 import pytest
 
 from icpadlimits import CharacterisationError
@@ -66,7 +67,7 @@ def cdl_for_ngspice(text, cell):
     The kit's MOS devices and ptap1 are subcircuits, so M lines become X lines and the slash
     before a subcircuit name goes. sub! is global in the CDL and becomes the global node
     substrate. ptap1 keeps only its resistance, and the antenna diodes become calls of the
-    copies without nbv and tt, as in the plain netlist.
+    copies of the plain netlist.
     """
     text = re.sub(r"\n\+", " ", text)
     parts = netlist.subcircuits(text)
@@ -135,13 +136,7 @@ def test_kit_pad_stalls_and_plain_netlist_runs(spi_delays, tmp_path, capsys):
 
 # The cost of the workaround
 
-@pytest.mark.parametrize("corner_name", [
-    "tt",
-    "ff",
-    pytest.param("ss", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "at 125 C removing nbv lowers dantenna leakage by about 2.1 nA, above the plan's 1 nA, "
-        "which the plan states at 3.3 V only"))),
-])
+@pytest.mark.parametrize("corner_name", ["tt", "ff", "ss"])
 def test_workaround_changes_reverse_leakage_by_less_than_1_na(corner_name, tmp_path, capsys):
     corner = kit.corner(corner_name)
     run = runs.run(deck("antenna_leakage.sp", models=models(corner), copies=diode_copies(), temp=corner.temp,
@@ -165,9 +160,6 @@ def pad_leakage(corner, path, which, folder):
     return runs.run(text, folder).figures
 
 
-# A listed miss: without nbv the copies lose the diodes' soft breakdown tail, which carries most of a pad's
-# DC leakage, and copies that keep nbv fail signoff's operating points (signoff/pending).
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the copies drop nbv, which sets most of a pad's DC leakage")
 @pytest.mark.parametrize("corner_name", ["tt", "ss"])
 def test_pad_dc_iovdd_current_equals_the_kit_cards(corner_name, tmp_path, capsys):
     corner = kit.corner(corner_name)
@@ -180,6 +172,29 @@ def test_pad_dc_iovdd_current_equals_the_kit_cards(corner_name, tmp_path, capsys
     assert ours["pad_level"] > 0.9 * corner.iovdd
     assert theirs["iovdd_current"] > 0
     assert ours["iovdd_current"] == pytest.approx(theirs["iovdd_current"], rel=0.02)
+
+
+SWEEP_POINTS = (-0.8, -0.6, -0.3, 0.0, 0.2, 0.5, 1.08, 1.2, 1.32, 3.0, 3.3, 3.6)
+
+
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+@pytest.mark.parametrize("geometry", [LARGEST_DIODE, "l=0.64u w=0.48u"])
+def test_breakdown_source_follows_the_kit_card(geometry, temp, tmp_path, capsys):
+    corner = kit.corner("tt")
+    runs.run(deck("antenna_sweep.sp", models=models(corner), copies=diode_copies(), temp=temp, geometry=geometry),
+             tmp_path)
+    table = np.loadtxt(tmp_path / "sweep.txt")
+    bias, theirs, ours = table[:, 0], table[:, 1], table[:, 3]
+    rows = [int(np.argmin(abs(bias - point))) for point in SWEEP_POINTS]
+    report(capsys, f"dantenna {geometry} at {temp} C, reverse bias V: kit A, copy A\n" + "\n".join(
+        f"  {bias[row]:+.2f}  {theirs[row]:.4e}  {ours[row]:.4e}" for row in rows))
+    reverse = bias >= 0.5
+    assert reverse.sum() > 300
+    assert np.all(abs(ours[reverse] / theirs[reverse] - 1) < 0.002)
+    zero_bias_tail = theirs[int(np.argmin(abs(bias - 0.2)))]
+    forward = bias <= -0.05
+    assert np.all(abs(ours[forward] - theirs[forward]) < netlist.FORWARD_SHARE * zero_bias_tail + 1e-3 * abs(theirs[forward]))
+    assert np.all(np.diff(ours) > 0)
 
 
 # The CDL against the .spi
@@ -270,18 +285,40 @@ def test_plain_netlist_names_only_the_copies():
     assert len(re.findall(r"\bdantenna_icpad l=", text)) > 0 and len(re.findall(r"\bdpantenna_icpad l=", text)) > 0
 
 
-def test_plain_netlist_cards_drop_nbv_and_tt_and_keep_the_rest():
+def test_plain_netlist_cards_drop_tt_and_move_soft_breakdown_into_sources():
     text = netlist.plain_netlist()
     library = kit.diode_library().read_text()
-    with_transit_time = []
+    sourced, with_transit_time = [], []
     for model in netlist.DIODE_MODELS:
         assert len(re.findall(rf"^\.model\s+{model}_icpad\s", text, re.I | re.M)) == 1
         original, copy = model_parameters(library, model), model_parameters(text, f"{model}_icpad")
-        assert "nbv" not in copy and "tt" not in copy
-        assert copy == {key: value for key, value in original.items() if key not in ("nbv", "tt")}
+        dropped = ("tt", "bv", "ibv", "nbv", "tcv") if "nbv" in original else ("tt",)
+        assert copy == {key: value for key, value in original.items() if key not in dropped}
+        if "nbv" in original:
+            sourced.append(model)
         if "tt" in original:
             with_transit_time.append(model)
-    assert with_transit_time == ["darea", "dperim", "dparea", "dpperim"]
+    assert sourced == with_transit_time == ["darea", "dperim", "dparea", "dpperim"]
+    parts = netlist.subcircuits(text)
+    for name in netlist.DIODE_SUBCIRCUITS:
+        lines = parts[f"{name}_icpad"][1]
+        for index, line in enumerate(lines):
+            device = re.match(r"(D\w+) (\S+) (\S+) (\w+)_icpad ", line)
+            if device and device[4] in sourced:
+                assert lines[index + 1].startswith(f"B{device[1]}tail {device[3]} {device[2]} I=")
+        assert sum(line.startswith("B") for line in lines) == 2
+
+
+def test_diode_card_with_nbv_but_no_bv_fails():
+    text = kit.diode_library().read_text()
+    with pytest.raises(CharacterisationError, match="darea gives nbv without bv and ibv"):
+        netlist.diode_workaround(re.sub(r"(\.MODEL darea D \(.*?) bv=11\.64", r"\1", text))
+
+
+def test_antenna_diode_with_a_multiplier_fails():
+    text = kit.diode_library().read_text()
+    with pytest.raises(CharacterisationError, match="D1 in dantenna has parameters other than area: area=DEV_A m=2"):
+        netlist.diode_workaround(text.replace("D1 1 2 darea area=DEV_A", "D1 1 2 darea area=DEV_A m=2"))
 
 
 def test_plain_netlist_holds_every_pad(tmp_path):
@@ -322,16 +359,16 @@ def test_floating_resistor_bodies_fail_the_first_point_at_tt_1p5(tmp_path):
 
 
 @pytest.mark.slow
-def test_copies_that_keep_nbv_stall_a_toggle_run_at_ff(tmp_path, monkeypatch, capsys):
+def test_copies_that_keep_the_kit_breakdown_stall_a_toggle_run_at_ff(tmp_path, monkeypatch, capsys):
     from icpadlimits.wire import segments, wired
     from icpadlimits.characterise import toggle
     # The playback bench's run of Out4mA at ff, at the midpoint load 3.24674 pF, one period and its tail.
     corner, cell, load, half = kit.corner("ff"), "sg13g2_IOPadOut4mA", 3.24674e-12, 2.16883e-08
     keys = segments.segment_keys(segments.cell_segments(cell))
     stalls = {}
-    for name, removed in (("tt alone", ("tt",)), ("nbv and tt", ("nbv", "tt"))):
-        monkeypatch.setattr(netlist, "REMOVED", removed)
-        folder = tmp_path / name.replace(" ", "_")
+    for name, tail in (("card", ()), ("source", netlist.TAIL)):
+        monkeypatch.setattr(netlist, "TAIL", tail)
+        folder = tmp_path / name
         wired.write_netlists(folder, [corner])
         job = toggle.ToggleRun(cell, corner, (load,), str(wired.wired_path(folder, corner).resolve()), str(folder / "run"),
                                keys, (half,))
@@ -341,6 +378,6 @@ def test_copies_that_keep_nbv_stall_a_toggle_run_at_ff(tmp_path, monkeypatch, ca
         except CharacterisationError as error:
             assert re.search("timestep too small", str(error), re.I), error
             stalls[name] = float(re.search(r"time = (\S+?),", str(error))[1])
-    report(capsys, f"{cell} at ff, {load * 1e12:g} pF: copies without tt alone stop at {stalls['tt alone']}, "
-                   f"copies without nbv and tt run through")
-    assert stalls["tt alone"] is not None and stalls["nbv and tt"] is None
+    report(capsys, f"{cell} at ff, {load * 1e12:g} pF: copies without tt that keep the kit's breakdown stop at "
+                   f"{stalls['card']} s, copies with the breakdown as a source run through")
+    assert stalls["card"] is not None and stalls["source"] is None

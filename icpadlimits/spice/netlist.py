@@ -9,7 +9,10 @@ from . import kit
 DIODE_SUBCIRCUITS = ("dantenna", "dpantenna")
 DIODE_MODELS = ("darea", "dperim", "dcorner", "dparea", "dpperim", "dpcorner")
 SUFFIX = "_icpad"
-REMOVED = ("nbv", "tt")
+REMOVED = ("tt",)
+TAIL = ("bv", "ibv", "nbv", "tcv")
+BOLTZMANN_OVER_CHARGE = 8.6173303e-5
+FORWARD_SHARE = 0.1
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends\b[^\n]*$", re.I | re.M | re.S)
 
 
@@ -35,28 +38,67 @@ def read_kit_netlist(path):
     return text
 
 
-def diode_workaround(diode_text):
-    """Copy the antenna diodes without nbv and tt, because ngspice 45 stops with "timestep too small" when
-    a card with both is forward biased by a few millivolts, as every clamp gate is on the falling edge.
+def card_parameters(body):
+    return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", body)}
 
-    Copies without tt alone stall again, in a playback run of Out4mA at ff, and fail signoff's operating
-    points at tt_1p5 and ss_1p35 while the pads' DC diodes keep nbv, so nbv goes too. That removes the diodes'
-    soft breakdown tail, and with it most of a pad's DC leakage (tests/test_netlist.py).
+
+def tail_source(name, anode, cathode, tail):
+    """The sub-breakdown current of a diode card as a behavioural source, in amperes from cathode to anode.
+
+    In reverse bias it is ngspice's breakdown branch, ibv exp((vr - bv(T)) / (nbv vt)), times 1 - exp(-vr / vt),
+    so that it starts from zero. In forward bias it saturates at a tenth of its zero-bias value, with the
+    same slope at zero, so that the current rises with the voltage everywhere.
     """
-    lines = []
+    thermal = f"({BOLTZMANN_OVER_CHARGE}*(temper+273.15))"
+    emission = f"({tail['nbv']}*{thermal})"
+    reverse = f"v({cathode},{anode})"
+    knee = f"({tail['bv']}-{tail.get('tcv', '0')}*(temper-{tail.get('tnom', '27')}))"
+    onset = (f"({reverse}>0 ? exp({reverse}/{emission})-exp({reverse}/{emission}-{reverse}/{thermal}) "
+             f": -{FORWARD_SHARE}*(1-exp({reverse}/({FORWARD_SHARE}*{thermal}))))")
+    return f"B{name}tail {cathode} {anode} I={tail['ibv']}*exp(-{knee}/{emission})*{onset}"
+
+
+def diode_workaround(diode_text):
+    """Copy the antenna diodes without tt, and move each card's soft breakdown into a behavioural source.
+
+    ngspice 45 computes the breakdown knee of darea and dperim below zero, so their breakdown branch starts at
+    3 vt of reverse bias with a step of some 35 pA, and with tt a step of charge. With both, a clamp gate
+    forward biased by a few millivolts stops the transient with "timestep too small". Without tt alone, the
+    current step still stalls a toggle run of Out4mA at ff and fails operating points at tt_1p5 and ss_1p35.
+    The source keeps the kit's reverse current within 0.2% from 0.5 V to 3.6 V at -40, 27 and 125 C without
+    the step (tests/test_netlist.py).
+    """
+    lines, tails = [], {}
     for model in DIODE_MODELS:
         card = re.search(rf"^\.model\s+{model}\s+d\s*\((.*?)\)\s*$", diode_text, re.I | re.M | re.S)
         if not card:
             raise CharacterisationError(f"the kit diode library has no model card {model}")
         body = card[1].replace("\n+", " ")
-        for name in REMOVED:
+        parameters = card_parameters(body)
+        sourced = TAIL and "nbv" in parameters
+        removed = REMOVED + (TAIL if sourced else ())
+        if sourced:
+            if not {"bv", "ibv"} <= set(parameters):
+                raise CharacterisationError(f"the kit diode card {model} gives nbv without bv and ibv")
+            tails[model] = parameters
+        for name in removed:
             body = re.sub(rf"\b{name}\s*=\s*\S+", "", body, flags=re.I)
         lines.append(f".model {model}{SUFFIX} D ({' '.join(body.split())})")
     for name in DIODE_SUBCIRCUITS:
         block = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\s+{name}\b", diode_text, re.I | re.M | re.S)
         if not block:
             raise CharacterisationError(f"the kit diode library has no subcircuit {name}")
-        text = re.sub(rf"\b({name})\b", rf"\1{SUFFIX}", block[0])
+        copied = []
+        for line in block[0].splitlines():
+            copied.append(line)
+            device = re.match(r"^(D\w*)\s+(\S+)\s+(\S+)\s+(\w+)(.*)$", line.strip(), re.I)
+            if not device or device[4].lower() not in tails:
+                continue
+            if not re.fullmatch(r"\s*area\s*=\s*\S+\s*", device[5], re.I):
+                raise CharacterisationError(f"the kit diode {device[1]} in {name} has parameters other than area: "
+                                            f"{device[5].strip()}")
+            copied.append(tail_source(device[1], device[2], device[3], tails[device[4].lower()]))
+        text = re.sub(rf"\b({name})\b", rf"\1{SUFFIX}", "\n".join(copied))
         text = re.sub(rf"\b({'|'.join(DIODE_MODELS)})\b", rf"\1{SUFFIX}", text)
         lines.append(text)
     return "\n".join(lines) + "\n"
@@ -82,8 +124,9 @@ def plain_netlist(kit_name=kit.KIT):
     source = kit.io_netlist(kit_name)
     text = read_kit_netlist(source)
     header = (f"* sg13g2_io pads for icpadlimits, written by icpadlimits.spice.netlist from the kit netlist\n"
-              f"* {source.name}, with dantenna and dpantenna replaced by copies without nbv and tt, and the\n"
-              f"* substrate node {SUBSTRATE} of the rppd resistors tied to ground (see netlist.py).\n")
+              f"* {source.name}, with dantenna and dpantenna replaced by copies without tt whose soft breakdown is a\n"
+              f"* behavioural source, and the substrate node {SUBSTRATE} of the rppd resistors tied to ground\n"
+              f"* (see netlist.py).\n")
     return header + diode_workaround(kit.diode_library(kit_name).read_text()) + tie_substrate(rename_diodes(text))
 
 

@@ -1,4 +1,4 @@
-* Reverse leakage at ${bias} V of the kit's antenna diodes and of their copies without nbv
+* Reverse leakage at ${bias} V of the kit's antenna diodes and of their copies
 ${models}
 ${copies}
 .temp ${temp}
