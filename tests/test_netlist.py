@@ -292,13 +292,14 @@ def test_plain_netlist_cards_drop_tt_and_move_soft_breakdown_into_sources():
     for model in netlist.DIODE_MODELS:
         assert len(re.findall(rf"^\.model\s+{model}_icpad\s", text, re.I | re.M)) == 1
         original, copy = model_parameters(library, model), model_parameters(text, f"{model}_icpad")
-        dropped = ("tt", "bv", "ibv", "nbv", "tcv") if "nbv" in original else ("tt",)
+        sourced_here = "nbv" in original and netlist.zero_bias_tail(original) >= netlist.ABSTOL
+        dropped = ("tt", "bv", "ibv", "nbv", "tcv") if sourced_here else ("tt",)
         assert copy == {key: value for key, value in original.items() if key not in dropped}
-        if "nbv" in original:
+        if sourced_here:
             sourced.append(model)
         if "tt" in original:
             with_transit_time.append(model)
-    assert sourced == with_transit_time == ["darea", "dperim", "dparea", "dpperim"]
+    assert sourced == ["darea"] and with_transit_time == ["darea", "dperim", "dparea", "dpperim"]
     parts = netlist.subcircuits(text)
     for name in netlist.DIODE_SUBCIRCUITS:
         lines = parts[f"{name}_icpad"][1]
@@ -306,7 +307,14 @@ def test_plain_netlist_cards_drop_tt_and_move_soft_breakdown_into_sources():
             device = re.match(r"(D\w+) (\S+) (\S+) (\w+)_icpad ", line)
             if device and device[4] in sourced:
                 assert lines[index + 1].startswith(f"B{device[1]}tail {device[3]} {device[2]} I=")
-        assert sum(line.startswith("B") for line in lines) == 2
+        assert sum(line.startswith("B") for line in lines) == (name == "dantenna")
+
+
+@pytest.mark.parametrize("model, low, high", [("darea", 3.4e-11, 3.6e-11), ("dperim", 9e-19, 1.2e-18),
+                                              ("dparea", 1e-24, 1e-23), ("dpperim", 1e-26, 1e-24)])
+def test_zero_bias_tail_of_each_card(model, low, high):
+    parameters = model_parameters(kit.diode_library().read_text(), model)
+    assert low < netlist.zero_bias_tail(parameters) < high
 
 
 def test_diode_card_with_nbv_but_no_bv_fails():

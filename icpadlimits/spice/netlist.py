@@ -1,5 +1,6 @@
 """The kit's sg13g2_io netlist with the diode and substrate workarounds."""
 
+import math
 import re
 from pathlib import Path
 
@@ -13,6 +14,7 @@ REMOVED = ("tt",)
 TAIL = ("bv", "ibv", "nbv", "tcv")
 BOLTZMANN_OVER_CHARGE = 8.6173303e-5
 FORWARD_SHARE = 0.1
+ABSTOL = 1e-12
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends\b[^\n]*$", re.I | re.M | re.S)
 
 
@@ -42,6 +44,13 @@ def card_parameters(body):
     return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", body)}
 
 
+def zero_bias_tail(parameters):
+    """ibv exp(-bv / (nbv vt)) at tnom in amperes, the size of ngspice's step where its knee lies below zero."""
+    tnom = float(parameters.get("tnom", "27"))
+    return float(parameters["ibv"]) * math.exp(-float(parameters["bv"]) / (float(parameters["nbv"]) * BOLTZMANN_OVER_CHARGE
+                                                                            * (tnom + 273.15)))
+
+
 def tail_source(name, anode, cathode, tail):
     """The sub-breakdown current of a diode card as a behavioural source, in amperes from cathode to anode.
 
@@ -62,11 +71,12 @@ def diode_workaround(diode_text):
     """Copy the antenna diodes without tt, and move each card's soft breakdown into a behavioural source.
 
     ngspice 45 computes the breakdown knee of darea and dperim below zero, so their breakdown branch starts at
-    3 vt of reverse bias with a step of some 35 pA, and with tt a step of charge. With both, a clamp gate
+    3 vt of reverse bias with a step, some 35 pA for darea, and with tt a step of charge. With both, a clamp gate
     forward biased by a few millivolts stops the transient with "timestep too small". Without tt alone, the
     current step still stalls a toggle run of Out4mA at ff and fails operating points at tt_1p5 and ss_1p35.
     The source keeps the kit's reverse current within 0.2% from 0.5 V to 3.6 V at -40, 27 and 125 C without
-    the step (tests/test_netlist.py).
+    the step (tests/test_netlist.py). A card whose step stays below ngspice's default abstol keeps its
+    breakdown, because each source costs run time: dperim's step is about 1e-18 A.
     """
     lines, tails = [], {}
     for model in DIODE_MODELS:
@@ -75,11 +85,11 @@ def diode_workaround(diode_text):
             raise CharacterisationError(f"the kit diode library has no model card {model}")
         body = card[1].replace("\n+", " ")
         parameters = card_parameters(body)
-        sourced = TAIL and "nbv" in parameters
+        if "nbv" in parameters and not {"bv", "ibv"} <= set(parameters):
+            raise CharacterisationError(f"the kit diode card {model} gives nbv without bv and ibv")
+        sourced = TAIL and "nbv" in parameters and zero_bias_tail(parameters) >= ABSTOL
         removed = REMOVED + (TAIL if sourced else ())
         if sourced:
-            if not {"bv", "ibv"} <= set(parameters):
-                raise CharacterisationError(f"the kit diode card {model} gives nbv without bv and ibv")
             tails[model] = parameters
         for name in removed:
             body = re.sub(rf"\b{name}\s*=\s*\S+", "", body, flags=re.I)
