@@ -280,8 +280,9 @@ Review of the folders, levers and antenna cards
      - Copies without ``tt`` alone, run in the release at commit 338d76c, kept the 35 pA step at which
        ngspice starts the breakdown branch of ``darea`` and ``dperim``, stalled a playback run of Out4mA
        at ff and failed signoff's operating points of four three-state pads at tt_1p5 and ss_1p35. The
-       copies now drop ``tt`` and move each soft breakdown into a behavioural source that follows the
-       card from zero without a step.
+       copies now drop ``tt`` and move ``darea``'s soft breakdown into a behavioural source that
+       follows the card from zero without a step. The other cards keep theirs, since their steps lie
+       below 1 pA.
      - ``tests/test_netlist.py::test_pad_dc_iovdd_current_equals_the_kit_cards`` (2%),
        ``test_breakdown_source_follows_the_kit_card``,
        ``test_copies_that_keep_the_kit_breakdown_stall_a_toggle_run_at_ff``, signoff's logic and arcs
@@ -436,3 +437,55 @@ Found while building
      - Each name is led by its cell and corner, and the comparison refuses a name that stands twice in
        one build.
      - ``tests/test_lever_study.py``, and the study's run after the fix in ``reports/runtime.md``.
+   * - The write stage read figures and limits without knowing what made them. After tt's
+       temperature went from 85 C back to 25 C, ``--stages write`` wrote a 25 C library with the
+       85 C ``max_capacitance`` and ``max_transition``, and after a kit change that failed the
+       simulate stage it wrote the old figures with exit 0.
+     - high
+     - Each figures and limits file records its corner, data tables and run records, and a stage that
+       reads one builds the present decks and refuses it where they differ. A run without the
+       netlist stage checks the build's netlists first.
+     - ``tests/test_records.py``.
+   * - A run record took a quoted include path only up to its first space, so with a build folder
+       ``x y`` and a file ``x`` beside it the record named ``x``, and a sheet-resistance change then
+       reran nothing.
+     - high
+     - A quoted name is read whole, and decks name the build's netlists relative to the run folder.
+     - ``tests/test_records.py::test_a_changed_netlist_under_a_path_with_a_space_reruns``.
+   * - A run log cut inside its last number read 4.002e-0 for 4.002e-03, so ``drive_tt.md`` gave
+       4002 mA, and a raw file cut short was refused on every rerun without running again.
+     - high
+     - The record holds the size of the log and of each written file after a check of each raw
+       file's headers and sizes, and a folder whose outputs differ runs again.
+     - ``tests/test_records.py::test_a_cut_output_makes_the_folder_run_again``.
+   * - Two flows in one build folder ran the same jobs in the same folders, and killing the main
+       process left the workers and their ngspice writing into the build for minutes.
+     - medium
+     - A flow holds an OS lock on the build folder and a second one is refused in one line. ngspice
+       runs in a process group of its own and dies with its worker, the workers die with the flow,
+       and an interrupt ends in one line.
+     - ``tests/test_runs.py``, ``tests/test_interrupts.py``.
+   * - A run of one cell replaced the corner's nine-cell library with a one-cell library.
+     - medium
+     - A corner's library holds every cell whose figures and limits in the build are current, and
+       the run names those it adds and those it leaves out.
+     - ``tests/test_records.py::test_a_run_of_one_cell_keeps_the_other_current_cells``.
+   * - Decks and records held absolute paths, so a build folder that was moved reran every job.
+     - low
+     - Paths inside a build are relative to the run folder.
+     - ``tests/test_records.py::test_a_moved_build_reruns_nothing``.
+   * - A garbled specification, a kit finger line missing a node, a read-only build folder and a
+       full disk ended in tracebacks, a kit table that names no file was caught only in the write
+       stage, and ``loads_pf = []`` dropped a timed path without a word.
+     - low
+     - Each is refused in one line that names the file and the key, and the kit tables are checked
+       before the netlist stage.
+     - ``tests/test_specification.py``, ``tests/test_wired.py``, ``tests/test_runs.py``,
+       ``tests/test_reference.py``, ``tests/test_paths.py``.
+   * - ``lifetime_years`` in the wire table was read but never used, and the source of the area
+       capacitance that a report names was never read.
+     - low
+     - ``lifetime_years`` is removed, since converting the document's limits to another lifetime
+       needs a current exponent that no document gives. The report names the source of the column
+       that the corner takes.
+     - ``tests/test_layers.py``.

@@ -35,13 +35,33 @@ A run folder holds the deck, the job's own file where it has one, the log and th
 record of the inputs that made it: the deck, the ngspice set-up with the compiled device models
 that it loads, and every file that the deck names in an ``.include`` or ``.lib`` line and those that
 these include in turn, such as the kit's model cards below its corner libraries, each by the SHA-256
-of its content. The record is written last, once ngspice has finished
-without error. A folder is reused only where its record equals the inputs of the job that would run
-there now. Any other folder is emptied and run again, and the measure stage reads only folders
-whose record matches, so a build folder can be reused after an input has changed, or after a run was
-killed, without mixing old and new results. The write stage writes every library and report under a
-temporary name and renames them only once all are written, and a run that will write a corner first
-removes that corner's earlier outputs.
+of its content. A quoted name may hold spaces. Decks name the build's netlists relative to the run
+folder, and the record keeps each name as the deck writes it, so a build folder that is moved or
+copied whole reruns nothing. The record also holds the size of the log and of each file that the
+deck writes, after each raw file's headers and sizes have been checked. The record is written last,
+once ngspice has finished without error. A folder is reused only where its record equals the inputs
+of the job that would run there now and every output still has its recorded size. Any other folder
+is emptied and run again, so a run that was killed, or whose log or raw file was cut short later,
+runs again rather than failing on every rerun.
+
+Each figures file and each limits file holds a record of what made it: the corner as it was, the
+SHA-256 of the wire, pi-section, segment and specification tables, and the digest of the record of
+every run folder that it read. A limits file also holds the digest of the figures file that it
+started from. A stage that reads figures first builds the decks that the present inputs give and
+refuses the file, in one line, unless every run it names is still a run of those inputs and no
+other run has taken its place. A stage that reads limits refuses them likewise when their figures,
+corner, tables or direct runs have changed. A run that leaves out the netlist stage first checks
+that the build's netlists are those that the present kit and wire tables give. Figures and limits
+are written under a temporary name and renamed, so an interrupted write leaves the earlier file.
+
+A corner's library holds every cell of the run and every other cell whose figures and limits in
+the build are current, and the run names these on standard error, as it names a cell it leaves out
+because its files are not current. One flow at a time may use a build folder. The flow holds a
+lock on ``flow.lock`` in it, which the system drops when the flow ends, and a second flow is
+refused in one line that names the first. An interrupt stops the queued jobs, ends the workers
+and their ngspice, and ends in one line. The write stage writes every library and report under a
+temporary name and renames them only once all are written, and a run that will write a corner
+first removes that corner's earlier outputs, once every check has passed.
 
 A corner is read once from ``icpadlimits/data/corners.toml``, checked as ``specification.toml`` and
 ``default_run.toml`` are, and travels as one object to every stage. A file with a syntax error, a
@@ -82,9 +102,12 @@ step of about 35 pA at 27 C, and with ``tt`` a step of stored charge as well.
 
 The netlist stage writes copies of the two subcircuits, renamed with the suffix ``_icpad``, and a
 copy of the kit netlist that uses them. Every card loses ``tt``, so a forward-biased antenna diode
-stores no charge, and these diodes are forward biased only by millivolts for a moment. Each card
-with ``nbv`` also loses ``bv``, ``ibv``, ``nbv`` and ``tcv``, and each diode of such a card gets a
-behavioural current source beside it that carries the card's soft breakdown. In reverse bias the
+stores no charge, and these diodes are forward biased only by millivolts for a moment. The card
+``darea``, whose step at zero bias is 35 pA, also loses ``bv``, ``ibv``, ``nbv`` and ``tcv``, and each
+diode of that card gets a behavioural current source beside it that carries the card's soft
+breakdown. The cards whose step stays below ngspice's default ``abstol`` of 1 pA keep their
+breakdown, since each source costs run time. That is ``dperim``, whose step is about 1e-18 A, and
+``dparea`` and ``dpperim``, whose knee lies above zero. In reverse bias the
 source gives ngspice's breakdown branch, ``ibv exp((vr - bv(T)) / (nbv vt))``, times
 ``1 - exp(-vr / vt)``, so it starts from zero without a step. In forward bias it saturates at a tenth
 of its zero-bias value with the same slope at zero, so the current rises with the voltage everywhere.

@@ -129,6 +129,28 @@ def write_outputs(build, pairs, into=None):
     return [final for final in written]
 
 
+def library_pairs(build, pairs):
+    """The run's pairs and, at each of its corners, every other cell whose figures and limits in the build are current."""
+    corners = list(dict.fromkeys(corner for _, corner in pairs))
+    found = set(pairs)
+    for corner in corners:
+        others = []
+        for cell in kit.IO_CELLS:
+            if (cell, corner) in found or not figures.path(build, cell, corner).is_file():
+                continue
+            try:
+                figures.read(build, cell, corner)
+                max_capacitance.read(build, cell, corner)
+            except CharacterisationError as error:
+                announce(f"icpadlimits: the {corner.name} library leaves out {cell}: {error}")
+                continue
+            others.append(cell)
+            found.add((cell, corner))
+        if others:
+            announce(f"icpadlimits: the {corner.name} library also holds {', '.join(others)} from earlier runs of this build")
+    return [(cell, corner) for corner in corners for cell in kit.IO_CELLS if (cell, corner) in found]
+
+
 def clear_outputs(build, corners):
     """Removes the outputs that this run writes, so that no output of an earlier run looks current."""
     for corner in corners:
@@ -179,12 +201,16 @@ def run_pairs(build, pairs, stages=STAGES):
     netlist.read_kit_netlist(kit.io_netlist())
     if not kit.diode_library().is_file():
         raise CharacterisationError(f"the kit diode library {kit.diode_library()} is missing")
-    if "write" in stages:
-        clear_outputs(build, corners)
-    timed("netlist", lambda: wired.write_netlists(build, corners))
-    timed("simulate", lambda: simulate_cells(build, pairs))
-    timed("measure", lambda: measure_cells(build, pairs))
-    timed("limits", lambda: max_capacitance.find_all(build, pairs))
-    timed("write", lambda: write_outputs(build, pairs))
-    (build / "stage_times.json").write_text(json.dumps(times, indent=1))
+    reference.kit_libraries(kit.corners().values())
+    if "netlist" not in stages:
+        wired.check_netlists(build, corners)
+    with runs.build_lock(build):
+        if "write" in stages:
+            clear_outputs(build, corners)
+        timed("netlist", lambda: wired.write_netlists(build, corners))
+        timed("simulate", lambda: simulate_cells(build, pairs))
+        timed("measure", lambda: measure_cells(build, pairs))
+        timed("limits", lambda: max_capacitance.find_all(build, pairs))
+        timed("write", lambda: write_outputs(build, library_pairs(build, pairs)))
+        runs.write(build / "stage_times.json", json.dumps(times, indent=1))
     return times

@@ -57,7 +57,7 @@ def finished_run(folder, deck, log):
     """A run folder as a finished run of deck leaves it, with log as its log."""
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(log)
-    (folder / runs.RECORD).write_text(json.dumps(runs.inputs(deck)))
+    runs.write_record(folder, deck)
 
 
 @pytest.mark.parametrize("read, deck, folder, what", READERS)

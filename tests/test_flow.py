@@ -158,7 +158,8 @@ def test_the_sample_configurations_ask_for_distinct_cells_and_corners():
 
 def test_write_on_an_empty_build_is_refused(tmp_path, capsys):
     assert cli.main(["run", "--build", str(tmp_path), "--stages", "write"]) == 1
-    assert "run the measure stage" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "run the netlist stage again" in error and error.count("\n") == 1
 
 
 @pytest.mark.parametrize("text, message", [

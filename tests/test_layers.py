@@ -1,10 +1,13 @@
+import dataclasses
 import re
 import tomllib
+from types import SimpleNamespace
 
 import pytest
 
 from icpadlimits import CharacterisationError
 from icpadlimits.spice import kit
+from icpadlimits.views import reports
 from icpadlimits.wire import wires
 
 SPECIFICATION = "SG13G2 Process Specification, Rev. 1.2, section "
@@ -60,7 +63,6 @@ def test_every_value_has_a_source():
 def test_current_limits_are_rated_at_the_wire_temperature():
     for layer in wires.layers().values():
         assert layer.rating_temperature_c == wires.LIMIT_TEMPERATURE_C
-        assert layer.lifetime_years == 11
         assert layer.sources["current_fixed_ma"].startswith(SPECIFICATION + "2.15")
 
 
@@ -97,10 +99,41 @@ def test_garbled_file_fails(tmp_path):
     ("min = 73\ntarget = 88", "min = 90\ntarget = 88", "min <= target"),
     ("temperature_c = 105", "temperature_c = 125", "rated at"),
     ("fixed_ma = 0.36\n", "", "both fixed_ma"),
+    ("min = 54\ntarget = 68", "min = 69\ntarget = 68", "area_capacitance_af_per_um2 needs min <= target"),
 ])
 def test_wrong_entry_fails(tmp_path, old, new, message):
     with pytest.raises(CharacterisationError, match=message):
         wires.layers(rewritten(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("fixed_ma = 0.36", "fixed_ma = -0.36", "layers.Metal1.current_limit.fixed_ma"),
+    ("fixed_ma = 0.36", "fixed_ma = 0", "layers.Metal1.current_limit.fixed_ma"),
+    ("min = 54\ntarget = 68", "min = -54\ntarget = 68", "layers.Metal2.area_capacitance_af_per_um2"),
+    ("min = 54\ntarget = 68", "min = 0\ntarget = 68", "layers.Metal2.area_capacitance_af_per_um2"),
+])
+def test_a_value_at_or_below_zero_is_refused_under_its_key(tmp_path, old, new, key):
+    path = rewritten(tmp_path, old, new)
+    with pytest.raises(CharacterisationError) as error:
+        wires.layers(path)
+    assert str(error.value) == f"the layer file {path}: {key} must be positive"
+
+
+def test_a_current_limit_takes_no_lifetime(tmp_path):
+    path = rewritten(tmp_path, "temperature_c = 105\n", "temperature_c = 105\nlifetime_years = 11\n")
+    with pytest.raises(CharacterisationError, match=r"layers.Metal1.current_limit lacks \[\] or has unknown \['lifetime_years'\]"):
+        wires.layers(path)
+
+
+@pytest.mark.parametrize("corner, column", [("ff", "min"), ("tt", "target"), ("ss", "max")])
+def test_the_report_names_the_source_of_the_column_that_the_corner_takes(monkeypatch, corner, column):
+    table = wires.layers()
+    metal, cut = table["Metal2"], table["Via1"]
+    metal = dataclasses.replace(metal, sources=metal.sources | {f"area_capacitance_{key}": key for key in ("min", "target", "max")})
+    cut = dataclasses.replace(cut, sources=cut.sources | {f"resistance_{key}": key for key in ("min", "target", "max")})
+    monkeypatch.setattr(wires, "layers", lambda: {"Metal2": metal, "Via1": cut})
+    rows = reports.layer_sources([SimpleNamespace(layer="Metal2"), SimpleNamespace(layer="Via1")], kit.corner(corner))
+    assert ("Metal2", "area capacitance", column) in rows and ("Via1", "resistance a cut", column) in rows
 
 
 def test_every_cut_value_has_a_source():

@@ -5,6 +5,7 @@ import json
 import pytest
 
 from icpadlimits import CharacterisationError
+from icpadlimits.characterise import max_capacitance
 from icpadlimits.spice import kit
 from icpadlimits.views import plots
 
@@ -30,6 +31,17 @@ def write(build, corner, found):
     path = build / "limits" / CELL / f"{corner}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(found))
+
+
+@pytest.fixture(autouse=True)
+def unrecorded_limits(monkeypatch):
+    """Reads the limits that these tests write, which hold no record of runs that made them."""
+    def read(build, cell, corner):
+        path = max_capacitance.path(build, cell, corner)
+        if not path.is_file():
+            raise CharacterisationError(f"no limits of {cell} at {corner.name}; run the limits stage")
+        return json.loads(path.read_text())
+    monkeypatch.setattr(max_capacitance, "read", read)
 
 
 def test_the_same_limits_give_the_same_file(tmp_path):

@@ -4,9 +4,10 @@ import dataclasses
 
 import pytest
 
-from icpadlimits import CharacterisationError
-from icpadlimits.spice import kit
+from icpadlimits import CharacterisationError, cli
+from icpadlimits.spice import kit, runs
 from icpadlimits.views import liberty
+from icpadlimits.wire import wired
 from icpadlimits.benches import reference
 
 CELL = "sg13g2_IOPadOut16mA"
@@ -79,6 +80,29 @@ def test_a_median_corner_whose_table_name_is_garbled_fails(tmp_path, monkeypatch
     assert reference.main(["--corner", "tt", "--build", str(tmp_path)]) == 1
     error = capsys.readouterr().err
     assert "sg13g2_io_typ_9p9V_3p3V_25C.lib is missing" in error
+
+
+def test_a_kit_table_that_names_no_file_is_refused_under_its_key():
+    corner = dataclasses.replace(kit.corner("tt"), kit_table="typ_9p9V_3p3V_25C")
+    with pytest.raises(CharacterisationError) as error:
+        reference.kit_library(corner)
+    assert str(error.value).startswith(f"{kit.corners_path()}: corner tt: kit_table = 'typ_9p9V_3p3V_25C' names no kit table: ")
+
+
+def stop_at_the_netlists(build, corners):
+    raise CharacterisationError("the netlist stage began")
+
+
+def test_a_run_refuses_a_kit_table_that_names_no_file_before_its_netlists(tmp_path, monkeypatch, capsys):
+    table = dict(kit.corners())
+    table["tt"] = dataclasses.replace(table["tt"], kit_table="typ_9p9V_3p3V_25C")
+    monkeypatch.setattr(kit, "corners", lambda path=None: table)
+    monkeypatch.setattr(wired, "write_netlists", stop_at_the_netlists)
+    monkeypatch.setattr(runs, "WORKERS", runs.WORKERS)
+    monkeypatch.setattr(runs, "PROGRESS", runs.PROGRESS)
+    assert cli.main(["run", "--build", str(tmp_path / "build"), "--cells", CELL, "--corners", "tt"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"icpadlimits: {kit.corners_path()}: corner tt: kit_table = ") and error.count("\n") == 1
 
 
 def test_a_listed_corner_whose_kit_table_is_missing_fails(tmp_path, capsys):

@@ -1,4 +1,8 @@
+import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -70,3 +74,15 @@ def test_corner_table_matches_the_document():
     for corner in kit.corners().values():
         row = (f"{corner.name:<9} {corner.process:<7} {corner.vdd:<9.2f} {corner.iovdd:<11.1f} {corner.temp:g} C")
         assert row in text, row
+
+
+def test_a_garbled_specification_gives_the_command_one_line(tmp_path):
+    package = Path(limits.__file__).resolve().parents[1]
+    shutil.copytree(package, tmp_path / package.name, ignore=shutil.ignore_patterns("__pycache__"))
+    garbled = tmp_path / package.name / "data" / "specification.toml"
+    garbled.write_text("load_ceiling_pf = = 50.0\n")
+    # An empty PDK_ROOT stops the run at its first kit file, so that no ngspice run starts.
+    done = subprocess.run([sys.executable, "-m", "icpadlimits.cli", "run", "--build", str(tmp_path / "build")], cwd=tmp_path,
+                          env=os.environ | {"PYTHONPATH": str(tmp_path), "PDK_ROOT": ""}, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr == f"icpadlimits: {garbled}: Invalid value (at line 1, column 19)\n"

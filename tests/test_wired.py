@@ -119,6 +119,25 @@ def test_segment_of_an_unknown_finger_terminal_fails(plain, small, start):
         wired.wired_netlist(plain, [*small, stray], resistance, capacitance, SECTIONS)
 
 
+def test_a_finger_line_missing_a_node_fails_in_one_line(plain, small):
+    _, words = finger_terminals(plain, "Xnclamp", "Xclamp_g0")
+    master = next(line.split()[-1] for line in cell_lines(plain) if line.split()[0] == "Xnclamp")
+    start = plain.lower().index(f".subckt {master.lower()} ")
+    line = " ".join(words)
+    garbled = plain[:start] + plain[start:].replace(line, " ".join(words[:2] + words[3:]), 1)
+    assert garbled != plain
+    with pytest.raises(CharacterisationError, match="finger Xclamp_g0 has 3 nodes, not drain, gate, source and bulk"):
+        wired.wired_netlist(garbled, small, resistance, capacitance, SECTIONS)
+
+
+def test_a_clamp_call_missing_a_node_fails_in_one_line(plain, small):
+    call = next(line for line in cell_lines(plain) if line.split()[0] == "Xnclamp")
+    words = call.split()
+    garbled = plain.replace(call, " ".join(words[:1] + words[2:]), 1)
+    with pytest.raises(CharacterisationError, match="line Xnclamp gives"):
+        wired.wired_netlist(garbled, small, resistance, capacitance, SECTIONS)
+
+
 # Includes
 
 def test_read_with_includes_inlines_relative_files(tmp_path):

@@ -69,8 +69,8 @@ def _value(kind, value, where):
         if not isinstance(value, list) or not value:
             raise CharacterisationError(f"{where} is not a list of wires")
         return tuple(_wire(item, where) for item in value)
-    if not isinstance(value, list) or not all(_positive(item) for item in value):
-        raise CharacterisationError(f"{where} = {value!r} is not a list of positive numbers")
+    if not isinstance(value, list) or not value or not all(_positive(item) for item in value):
+        raise CharacterisationError(f"{where} = {value!r} is not a list of one or more positive numbers")
     if kind == "shares" and any(item > 1 for item in value):
         raise CharacterisationError(f"{where} = {value!r} puts a load above max_capacitance")
     return tuple(float(item) for item in value)

@@ -61,7 +61,7 @@ def transition_lines(build, cell, corner):
     group = reference.cell_group(reference.read(Path(build, "lib", f"sg13g2_io_pads_{corner.name}.lib")), cell)
     pad = group.get_group("pin", "pad")
     written, load = float(pad["max_transition"]), float(pad["max_capacitance"])
-    slew = (measure.SLEW_HIGH - measure.SLEW_LOW) * toggle.RAMP * 1e9
+    slew = (measure.SLEW_HIGH - measure.SLEW_LOW) * toggle.ramp() * 1e9
     timing = next(t for t in pad.get_groups("timing") if str(t["related_pin"]).strip('"') == "c2p")
     tables = [timing.get_group(name) for name in ("rise_transition", "fall_transition")]
     expected = max(limits.interpolate_table(table.get_array("index_1")[0], table.get_array("index_2")[0],

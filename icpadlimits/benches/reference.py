@@ -87,7 +87,18 @@ def median(rows):
 def kit_library(corner, kit_name=kit.KIT):
     if not corner.kit_table:
         raise CharacterisationError(f"the kit ships no sg13g2_io table for corner {corner.name}, so no median can be taken there")
-    return kit.io_liberty(corner.kit_table, kit=kit_name)
+    # Check the kit's folder first, so that a missing kit is not reported as a wrong kit_table.
+    kit.kit_path("libs.ref", "sg13g2_io", "lib", kit=kit_name)
+    try:
+        return kit.io_liberty(corner.kit_table, kit=kit_name)
+    except CharacterisationError as error:
+        raise CharacterisationError(f"{kit.corners_path()}: corner {corner.name}: kit_table = {corner.kit_table!r} "
+                                    f"names no kit table: {error}") from None
+
+
+def kit_libraries(corners, kit_name=kit.KIT):
+    """The kit's sg13g2_io Liberty of each corner that names one, by corner name."""
+    return {corner.name: kit_library(corner, kit_name) for corner in corners if corner.kit_table}
 
 
 def summary(rows):
@@ -110,12 +121,13 @@ def accuracy_report(libraries):
              "The committed copy comes from the release run that reports/release.md names.", ""]
 
     # One section a corner
+    kit_files = kit_libraries(libraries)
     for corner, path in libraries.items():
         if not corner.kit_table:
             lines += [f"## {corner.name}", "", f"The kit ships no sg13g2_io table for {corner.name}, so nothing is compared.", ""]
             continue
         ours = read(path)
-        theirs = read(kit_library(corner))
+        theirs = read(kit_files[corner.name])
         rows = compare(ours, theirs, cell_names(ours))
         lines += [f"## {corner.name} against sg13g2_io_{corner.kit_table}", ""] + summary(rows)
         lines += ["", f"Median over all {len(rows)} entries: {100 * median(rows):.2f}%.", ""]

@@ -15,13 +15,26 @@ def path(build, cell, corner):
 
 
 def read(build, cell, corner):
-    found = path(build, cell, corner)
-    if not found.is_file():
-        raise CharacterisationError(f"no limits of {cell} at {corner.name} under {build}; run the limits stage")
-    return json.loads(found.read_text())
+    result = figures.load(path(build, cell, corner), f"limits of {cell} at {corner.name}", "limits")
+    what = f"the limits of {cell} at {corner.name}"
+    record = result.get("made_from")
+    figures.check_made_from(build, record, corner, what, "limits stage")
+    figures.read(build, cell, corner)
+    if record.get("figures") != figures.file_digest(build, cell, corner):
+        raise CharacterisationError(f"{what} were made from other figures than the build now holds; run the limits stage again")
+    return result
 
 
 def search(build, cell, corner):
+    with runs.reading() as used:
+        result = searched(build, cell, corner)
+    result["made_from"] = figures.made_from(build, corner, used, figures=figures.file_digest(build, cell, corner))
+    written = path(build, cell, corner)
+    figures.write_whole(written, json.dumps(result, indent=1))
+    return written
+
+
+def searched(build, cell, corner):
     found = figures.read(build, cell, corner)
     cell_segs = segments.cell_segments(cell)
     rows = limits.table(found, cell_segs, corner)
@@ -81,7 +94,7 @@ def search(build, cell, corner):
     if not meets:
         raise CharacterisationError(f"{cell} at {corner.name}: the run at max_capacitance {max_cap:.4g} F and the rated "
                                     f"toggle rate misses its limits ({'; '.join(misses)})")
-    slow = toggle.ToggleRun(cell, corner, (max_cap,), str(wired.wired_path(build, corner).resolve()),
+    slow = toggle.ToggleRun(cell, corner, (max_cap,), str(wired.wired_path(build, corner)),
                             str(Path(build, "runs", cell, corner.name, "at_max_capacitance")), segments.segment_keys(cell_segs))
     toggle.simulate(slow)
     at_max = toggle.measure(slow.folder)["loads"][0]
@@ -91,10 +104,7 @@ def search(build, cell, corner):
               "max_transition": max(at_max["slew_rise"], at_max["slew_fall"]), "design_point": design_point,
               "direct_runs": [{"load": load, "meets": verdict[0], "misses": verdict[1], "use": verdict[2] if math.isfinite(verdict[2]) else None}
                               for load, verdict in sorted(direct.items())]}
-    written = path(build, cell, corner)
-    written.parent.mkdir(parents=True, exist_ok=True)
-    written.write_text(json.dumps(result, indent=1))
-    return written
+    return result
 
 
 def search_job(arguments):
@@ -158,10 +168,17 @@ def label(job):
 
 
 def second_job(job):
-    if isinstance(job, measure.ArcTable):
-        measure.simulate(job)
-        return measure.measure_job(job)
-    return search_entry(job)
+    with runs.reading() as used:
+        if isinstance(job, measure.ArcTable):
+            measure.simulate(job)
+            found = measure.measure_job(job)
+        else:
+            found = search_entry(job)
+    return found, used
+
+
+def job_pair(job):
+    return (job.cell, job.corner) if isinstance(job, measure.ArcTable) else (job[1], job[2])
 
 
 def find_all(build, pairs):
@@ -169,11 +186,14 @@ def find_all(build, pairs):
     runs.pool_map(search_job, [(build, cell, corner) for cell, corner in pairs], label)
     jobs = [job for cell, corner in pairs for job in extension_jobs(build, cell, corner)]
     jobs += sorted((job for cell, corner in pairs for job in entry_jobs(build, cell, corner)), key=lambda job: -job[3])
-    done = runs.pool_map(second_job, jobs, label)
+    done, used = zip(*runs.pool_map(second_job, jobs, label)) if jobs else ((), ())
     for cell, corner in pairs:
         result = read(build, cell, corner)
+        for job, seen in zip(jobs, used):
+            if job_pair(job) == (cell, corner):
+                result["made_from"]["runs"].update({figures.within(build, folder): record for folder, record in seen.items()})
         extension = {job.arc: table for job, table in zip(jobs, done)
-                     if isinstance(job, measure.ArcTable) and (job.cell, job.corner) == (cell, corner)}
+                     if isinstance(job, measure.ArcTable) and job_pair(job) == (cell, corner)}
         if extension and measure.three_state(cell):
             # Reuse the disable table at every load, since its run holds the pad with a source.
             disable = figures.read(build, cell, corner)["timing"]["disable"]
@@ -182,4 +202,4 @@ def find_all(build, pairs):
         searched = [item for job, item in zip(jobs, done) if not isinstance(job, measure.ArcTable)
                     and item["cell"] == cell and job[2] == corner]
         result["tables"] = written_tables(result, searched, corner)
-        path(build, cell, corner).write_text(json.dumps(result, indent=1))
+        figures.write_whole(path(build, cell, corner), json.dumps(result, indent=1))

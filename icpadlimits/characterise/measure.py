@@ -126,13 +126,13 @@ def deck(job):
     fixture = kit.fixture(job.cell, corner) if job.arc == "c2p_pad" else kit.fixture(job.cell, corner).replace(
         f"Vc2p_en c2p_en 0 {corner.vdd}", "")
     return template.substitute(cell=job.cell, ports=" ".join(kit.ports(job.cell)), fixture=fixture, corner=corner.name,
-                               models=job.models or "\n".join(kit.model_lines(corner)), netlist=job.netlist,
+                               models=job.models or "\n".join(kit.model_lines(corner)), netlist=runs.local(job.netlist, job.folder),
                                temp=corner.temp, vdd=corner.vdd, iovdd=corner.iovdd, hold_ohms=f"{HOLD_OHMS:g}",
                                runs="\n".join(lines))
 
 
 def job_files(job):
-    return {"job.json": json.dumps(asdict(job), indent=1)}
+    return {"job.json": json.dumps({**asdict(job), "netlist": runs.local(job.netlist, job.folder), "folder": "."}, indent=1)}
 
 
 def simulate(job):
@@ -217,7 +217,7 @@ def measure(folder):
         raise CharacterisationError(f"{folder} holds no complete arc table run")
     found = json.loads((folder / "job.json").read_text())
     job = ArcTable(**{key: tuple(value) if isinstance(value, list) else value for key, value in found.items()
-                      if key != "corner"}, corner=kit.Corner(**found["corner"]))
+                      if key not in ("corner", "folder")}, corner=kit.Corner(**found["corner"]), folder=str(folder))
     corner = job.corner
     plots = raw.read(folder / "run.raw")
 
@@ -266,7 +266,7 @@ def three_state(cell):
 
 def arc_jobs(build, cell, corner, shift, loads=None, suffix=""):
     """Pad loads are the written index less the pad pin's own capacitance."""
-    plain = str(netlist.plain_path(build).resolve())
+    plain = str(netlist.plain_path(build))
     jobs = []
     for arc in cell_arcs(cell):
         if loads is not None and arc in ("pad_p2c", "disable"):

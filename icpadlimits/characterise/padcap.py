@@ -56,10 +56,10 @@ def point_lines(volts, frequency):
     return "\n".join(lines)
 
 
-def deck(deck_name, cell, corner, netlist_path, models, ports, c2p_high=False, **values):
+def deck(deck_name, cell, corner, netlist_path, models, ports, folder, c2p_high=False, **values):
     template = Template(resources.files("icpadlimits").joinpath(f"spice/decks/{deck_name}.sp").read_text())
     fixture = f"Cp2c p2c 0 {kit.P2C_LOAD:.6g}" if "p2c" in ports else ""
-    return template.substitute(cell=cell, corner=corner.name, models=models, netlist=str(Path(netlist_path).resolve()),
+    return template.substitute(cell=cell, corner=corner.name, models=models, netlist=runs.local(netlist_path, folder),
                                temp=corner.temp, vdd=corner.vdd, iovdd=corner.iovdd, c2p=corner.vdd if c2p_high else 0,
                                ports=" ".join(ports), fixture=fixture, **values)
 
@@ -68,8 +68,8 @@ def job_deck(job):
     kind, cell, corner, netlist_path, models, folder, c2p_high, points, frequency = job
     ports = pad_ports(netlist.read_with_includes(netlist_path), cell)
     if kind == DECK:
-        return deck(DECK, cell, corner, netlist_path, models, ports, c2p_high)
-    return deck(SECOND_DECK, cell, corner, netlist_path, models, ports, c2p_high, frequency=f"{frequency:.6g}",
+        return deck(DECK, cell, corner, netlist_path, models, ports, folder, c2p_high)
+    return deck(SECOND_DECK, cell, corner, netlist_path, models, ports, folder, c2p_high, frequency=f"{frequency:.6g}",
                 points=point_lines(bias_points(corner.iovdd, points), frequency))
 
 

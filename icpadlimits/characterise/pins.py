@@ -18,12 +18,12 @@ def folder(build, cell, corner, name):
     return Path(build, "runs", cell, corner.name, name)
 
 
-def plain_deck(deck_name, build, cell, corner, fixture=None, **values):
+def plain_deck(deck_name, build, cell, corner, run_folder, fixture=None, **values):
     template = Template(resources.files("icpadlimits").joinpath(f"spice/decks/{deck_name}.sp").read_text())
     return template.substitute(cell=cell, ports=" ".join(kit.ports(cell)),
                                fixture=kit.fixture(cell, corner) if fixture is None else fixture,
                                corner=corner.name, models="\n".join(kit.model_lines(corner)),
-                               netlist=str(netlist.plain_path(build).resolve()),
+                               netlist=runs.local(netlist.plain_path(build), run_folder),
                                temp=corner.temp, vdd=corner.vdd, iovdd=corner.iovdd, **values)
 
 
@@ -32,12 +32,13 @@ def capacitance_deck(build, cell, corner, pin):
         raise CharacterisationError(f"{cell} has no input pin {pin}")
     held = [line for line in kit.fixture(cell, corner).split("\n") if line and not line.startswith(f"V{pin} ")]
     held += ["Vc2p c2p 0 0"] if pin == "c2p_en" else []
-    return plain_deck("capacitance", build, cell, corner, fixture="\n".join(held), pin=pin)
+    return plain_deck("capacitance", build, cell, corner, folder(build, cell, corner, run_name(pin)), fixture="\n".join(held),
+                      pin=pin)
 
 
 def drive_deck(build, cell, corner):
     """Holds the pad 0.4 V from the rail it is driven to, then at the other rail."""
-    return plain_deck("drive", build, cell, corner, pad_high=f"{corner.iovdd - 0.4:.6g}")
+    return plain_deck("drive", build, cell, corner, folder(build, cell, corner, "drive"), pad_high=f"{corner.iovdd - 0.4:.6g}")
 
 
 def input_pins(cell):

@@ -13,7 +13,6 @@ from .. import CharacterisationError
 from ..spice import kit, netlist, raw, runs
 from ..wire import currents, limits, segments, wired
 
-RAMP = limits.specification()["toggle_input_ramp_ns"] * 1e-9
 DELAY = 1e-9
 MAX_STEP = 20e-12
 TAIL = 0.5e-9
@@ -23,6 +22,10 @@ FIRST_CHUNKS = 3
 # Run three periods, since two left TriOut4mA's rise at ss unsettled at 12.29 pF, where three and four agree.
 DIRECT_PERIODS = 3
 DIRECT_STEP_SCALE = 4
+
+
+def ramp():
+    return limits.specification()["toggle_input_ramp_ns"] * 1e-9
 
 
 def max_step(half):
@@ -61,27 +64,28 @@ def deck(job):
     halves = job.half_periods or tuple(half_period(job.cell, load, corner.iovdd) for load in job.loads)
     sensors = sorted(set(wired.sensor_of(job.segments).values()))
     saves = " ".join(["v(pad)", "v(c2p)", *(f"i(v.xdut.{sensor})" for sensor in sensors)])
-    if not 0 < job.duty < 1 or any(job.duty * 2 * half <= 2 * RAMP or (1 - job.duty) * 2 * half <= 2 * RAMP for half in halves):
+    if not 0 < job.duty < 1 or any(job.duty * 2 * half <= 2 * ramp() or (1 - job.duty) * 2 * half <= 2 * ramp() for half in halves):
         raise CharacterisationError(f"{job.cell}: a toggle run needs each level to last longer than two input ramps")
     steps = []
     for load, half in zip(job.loads, halves):
         period, step = 2 * half, job.step_scale * max_step(half)
         steps += [f"alter cload {load:.6g}",
-                  f"alter @vc2p[pulse] = [ 0 {corner.vdd} {DELAY:.6g} {RAMP:.6g} {RAMP:.6g} {job.duty * period - RAMP:.6g} {period:.6g} ]",
+                  f"alter @vc2p[pulse] = [ 0 {corner.vdd} {DELAY:.6g} {ramp():.6g} {ramp():.6g} {job.duty * period - ramp():.6g} {period:.6g} ]",
                   f"tran {step:.6g} {DELAY + job.periods * period + TAIL:.6g} 0 {step:.6g}",
                   "write run.raw"]
     template = Template(resources.files("icpadlimits").joinpath("spice/decks/toggle.sp").read_text())
     models = job.models or "\n".join(kit.model_lines(corner))
     text = template.substitute(cell=job.cell, ports=" ".join(kit.ports(job.cell)), fixture=kit.fixture(job.cell, corner),
                                corner=corner.name, models=models,
-                               netlist=job.netlist, temp=corner.temp, vdd=corner.vdd, iovdd=corner.iovdd,
-                               delay=f"{DELAY:.6g}", ramp=f"{RAMP:.6g}", width=f"{job.duty * 2 * halves[0] - RAMP:.6g}",
+                               netlist=runs.local(job.netlist, job.folder), temp=corner.temp, vdd=corner.vdd, iovdd=corner.iovdd,
+                               delay=f"{DELAY:.6g}", ramp=f"{ramp():.6g}", width=f"{job.duty * 2 * halves[0] - ramp():.6g}",
                                period=f"{2 * halves[0]:.6g}", first_load=f"{job.loads[0]:.6g}", runs="\n".join(steps))
     return text.replace(".control", f".save {saves}\n.control", 1), halves
 
 
 def job_files(job, halves):
-    return {"job.json": json.dumps({**asdict(job), "half_periods": list(halves)}, indent=1)}
+    return {"job.json": json.dumps({**asdict(job), "netlist": runs.local(job.netlist, job.folder), "folder": ".",
+                                    "half_periods": list(halves)}, indent=1)}
 
 
 def simulate(job):
@@ -108,7 +112,7 @@ def chunk_jobs(build, cell, corner, chunks):
     keys = segments.segment_keys(segments.cell_segments(cell))
     loads = rate_index_loads()
     return [ToggleRun(cell, corner, tuple(loads[k * LOADS_PER_JOB:(k + 1) * LOADS_PER_JOB]),
-                      str(wired.wired_path(build, corner).resolve()), str(Path(build, "runs", cell, corner.name, f"toggle_{k:02d}")), keys)
+                      str(wired.wired_path(build, corner)), str(Path(build, "runs", cell, corner.name, f"toggle_{k:02d}")), keys)
             for k in chunks if k * LOADS_PER_JOB < len(loads)]
 
 
@@ -140,7 +144,7 @@ def needs_more_loads(build, cell, corner):
 def direct_run(build, cell, corner, load, toggle_rate, tag, periods=DIRECT_PERIODS, duty=0.5):
     """A toggle is one transition, so half a period is 1 / toggle_rate. duty is the high share of a period."""
     half = 1 / toggle_rate
-    job = ToggleRun(cell, corner, (load,), str(wired.wired_path(build, corner).resolve()),
+    job = ToggleRun(cell, corner, (load,), str(wired.wired_path(build, corner)),
                     str(Path(build, "runs", cell, corner.name, f"direct_{tag}")),
                     segments.segment_keys(segments.cell_segments(cell)), (half,), periods, duty=duty,
                     step_scale=DIRECT_STEP_SCALE)
@@ -185,7 +189,7 @@ def measure(folder):
     results = []
     for plot, load, half in zip(plots, job["loads"], job["half_periods"]):
         results.append(measure_plot(plot, load, half, corner, job["segments"], job["periods"]))
-    return {"cell": job["cell"], "corner": corner.name, "ramp": RAMP, "loads": results}
+    return {"cell": job["cell"], "corner": corner.name, "ramp": ramp(), "loads": results}
 
 
 def measure_plot(plot, load, half, corner, segments, periods):
@@ -195,7 +199,7 @@ def measure_plot(plot, load, half, corner, segments, periods):
     period = 2 * half
     rise_start = DELAY + (periods - 1) * period
     fall_start, end = rise_start + half, rise_start + period
-    input_rise, input_fall = rise_start + RAMP / 2, fall_start + RAMP / 2
+    input_rise, input_fall = rise_start + ramp() / 2, fall_start + ramp() / 2
     if time[-1] < end * (1 - 1e-6):
         raise CharacterisationError(f"the run at {load:.3g} F stops at {time[-1]:.4g} s, before {end:.4g} s")
     swing = corner.iovdd
@@ -230,10 +234,10 @@ def measure_steady(plot, load, half, corner, segments, periods, duty=0.5):
     settle = {}
     for edge, origin, stop, level, rising in (("rise", start, middle, 0.9, True), ("fall", middle, end, 0.1, False)):
         try:
-            moment = currents.crossing(time, pad, level * swing, origin + RAMP / 2, rising)
+            moment = currents.crossing(time, pad, level * swing, origin + ramp() / 2, rising)
         except CharacterisationError:
             moment = None
-        settle[edge] = moment - origin - RAMP / 2 if moment is not None and moment <= stop else None
+        settle[edge] = moment - origin - ramp() / 2 if moment is not None and moment <= stop else None
     signs, figures, sensors = senses(segments), {}, wired.sensor_of(segments)
     window = (time >= start) & (time <= end)
     for name, branch, *_ in segments:

@@ -30,23 +30,35 @@ class Plot:
 
 
 def read(path, expect_points=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterisationError(f"no raw file {path}")
-    blob = path.read_bytes()
+    blob = _blob(path)
     plots, offset = [], 0
     while offset < len(blob):
         plot, offset = _plot(blob, offset, path)
         plots.append(plot)
-    if not plots:
-        raise CharacterisationError(f"the raw file {path} is empty")
     if expect_points is not None and any(len(plot.variables) and len(plot.data[plot.variables[0]]) < expect_points for plot in plots):
         raise CharacterisationError(f"the raw file {path} has fewer than {expect_points} points")
     return plots
 
 
-def _plot(blob, offset, path):
-    # Header
+def check(path):
+    """Walks every plot's header and size without reading the values."""
+    blob = _blob(path)
+    offset = 0
+    while offset < len(blob):
+        offset = _header(blob, offset, path)["end"]
+
+
+def _blob(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"no raw file {path}")
+    blob = path.read_bytes()
+    if not blob:
+        raise CharacterisationError(f"the raw file {path} is empty")
+    return blob
+
+
+def _header(blob, offset, path):
     mark = blob.find(b"Binary:\n", offset)
     if mark < 0:
         raise CharacterisationError(f"the raw file {path} has no binary section after byte {offset}")
@@ -75,10 +87,16 @@ def _plot(blob, offset, path):
     size = points * count * width * 8
     if start + size > len(blob):
         raise CharacterisationError(f"the raw file {path} is short: {points} points of {count} variables promised")
+    return {"fields": fields, "names": names, "count": count, "points": points, "width": width, "start": start,
+            "end": start + size}
 
-    # Values
+
+def _plot(blob, offset, path):
+    header = _header(blob, offset, path)
+    count, points, width, start = header["count"], header["points"], header["width"], header["start"]
     values = np.frombuffer(blob, dtype="<f8", count=points * count * width, offset=start).reshape(points, count * width)
     if width == 2:
         values = values[:, 0::2] + 1j * values[:, 1::2]
-    data = {name: values[:, index].copy() for index, name in enumerate(names)}
-    return Plot(fields.get("title", ""), fields.get("plotname", ""), names, data), start + size
+    data = {name: values[:, index].copy() for index, name in enumerate(header["names"])}
+    fields = header["fields"]
+    return Plot(fields.get("title", ""), fields.get("plotname", ""), header["names"], data), header["end"]

@@ -1,10 +1,14 @@
 """ngspice runs in their own folders, side by side in a process pool."""
 
+import contextlib
+import ctypes
+import fcntl
 import hashlib
 import json
 import os
 import re
 import resource
+import shlex
 import shutil
 import signal
 import subprocess
@@ -15,7 +19,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import CharacterisationError
-from . import kit
+from . import kit, raw
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"no such command|unable to open|undefined parameter|could not find", re.I | re.M)
@@ -44,7 +48,8 @@ def ngspice():
 RECORD = "inputs.json"
 USAGE = "usage.json"
 # Match .lib only with a file and a section, since a .lib line with one word names no file.
-INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc)[ \t]+\"?([^\"\s]+)\"?|^[ \t]*\.lib[ \t]+\"?([^\"\s]+)\"?[ \t]+\w", re.I | re.M)
+INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc)[ \t]+(?:\"([^\"\n]+)\"|([^\"\s]+))"
+                     r"|^[ \t]*\.lib[ \t]+(?:\"([^\"\n]+)\"|([^\"\s]+))[ \t]+\w", re.I | re.M)
 _digests = {}
 
 
@@ -65,41 +70,143 @@ def file_digest(path):
 
 
 def included_files(text, folder, found, depth=6):
-    for name in (include or library for include, library in INCLUDE.findall(text)):
+    """Keys are the names as the deck writes them, so that a build folder moved whole keeps its records."""
+    for name in (next(group for group in groups if group) for groups in INCLUDE.findall(text)):
         path = Path(name) if Path(name).is_absolute() else Path(folder, name)
-        key = str(path)
-        if key in found:
+        if name in found:
             continue
-        found[key] = file_digest(path)
+        found[name] = file_digest(path)
         if depth > 0:
             included_files(path.read_text(errors="replace"), path.parent, found, depth - 1)
     return found
 
 
-def inputs(deck, files=None):
-    """Records every input by content, so that any change to the deck or an included file runs the job again."""
+def inputs(deck, folder, files=None):
+    """Records every input by content, so that any change to the deck or an included file runs the job again.
+
+    ngspice runs in the run folder, so a relative include is read from there.
+    """
     files = files or {}
     spiceinit = kit.spiceinit_lines()
     compiled = {line.split(maxsplit=1)[1]: file_digest(line.split(maxsplit=1)[1]) for line in spiceinit if line.startswith("osdi ")}
     return {"deck": digest(deck), "spiceinit": digest("\n".join(spiceinit)), "compiled": compiled,
-            "included": dict(sorted(included_files(deck, Path.cwd(), {}).items())),
+            "included": dict(sorted(included_files(deck, folder, {}).items())),
             "files": {name: digest(text) for name, text in sorted(files.items())}}
 
 
-def current(folder, deck, files=None):
-    record = Path(folder) / RECORD
-    if not record.is_file() or not (Path(folder) / "run.log").is_file():
-        return False
+def outputs(deck, folder):
+    """The size of the log and of each file that the deck writes, checked again before any reuse."""
+    names = ["run.log", *dict.fromkeys(WRITE.findall(deck))]
+    found = {}
+    for name in names:
+        path = Path(folder, name)
+        if not path.is_file() or not path.stat().st_size:
+            raise CharacterisationError(f"ngspice failed in {folder}: it wrote no {name}")
+        if path.suffix == ".raw":
+            raw.check(path)
+        found[name] = path.stat().st_size
+    return found
+
+
+def write_record(folder, deck, files=None):
+    record = {"inputs": inputs(deck, folder, files), "outputs": outputs(deck, folder)}
+    write(Path(folder, RECORD), json.dumps(record, indent=1))
+    note(folder, record)
+
+
+def local(path, folder):
+    """path as ngspice sees it from the run folder, so that a build folder moved whole keeps its decks."""
+    return os.path.relpath(Path(path).resolve(), Path(folder).resolve())
+
+
+def recorded(folder):
     try:
-        recorded = json.loads(record.read_text())
-    except ValueError:
+        return json.loads((Path(folder) / RECORD).read_text())
+    except (OSError, ValueError):
+        return None
+
+
+def current(folder, deck, files=None):
+    """A folder is current when its record holds the present inputs and every output still has its recorded size."""
+    record = recorded(folder)
+    if not isinstance(record, dict) or record.get("inputs") != inputs(deck, folder, files):
         return False
-    return recorded == inputs(deck, files)
+    sizes = record.get("outputs")
+    if not isinstance(sizes, dict) or "run.log" not in sizes:
+        return False
+    for name, size in sizes.items():
+        path = Path(folder, name)
+        if not path.is_file() or path.stat().st_size != size:
+            return False
+    note(folder, record)
+    return True
 
 
 def require_current(folder, deck, files=None):
     if not current(folder, deck, files):
         raise CharacterisationError(f"{folder} holds no complete run of its present inputs; run the simulate stage again")
+
+
+READING = []
+
+
+def note(folder, record):
+    if READING:
+        READING[-1][str(folder)] = digest(json.dumps(record, sort_keys=True))
+
+
+def record_digest(folder):
+    record = recorded(folder)
+    return digest(json.dumps(record, sort_keys=True)) if isinstance(record, dict) else None
+
+
+@contextlib.contextmanager
+def reading():
+    """Collects {run folder: record digest} of every run that the block finds current or runs; an inner block
+    collects apart from an outer one."""
+    collector = {}
+    READING.append(collector)
+    try:
+        yield collector
+    finally:
+        READING.remove(collector)
+
+
+def system_text(error):
+    """An OSError as its path and the system's reason."""
+    paths = [name for name in (error.filename, error.filename2) if name is not None]
+    return f"{' and '.join(map(str, paths)) or 'a file'}: {error.strerror or error}"
+
+
+def write(path, text):
+    try:
+        Path(path).write_text(text)
+    except OSError as error:
+        raise CharacterisationError(f"cannot write {system_text(error)}") from error
+
+
+def empty_folder(folder):
+    try:
+        if folder.is_dir():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+    except OSError as error:
+        raise CharacterisationError(f"cannot empty the run folder {folder}: {system_text(error)}") from error
+
+
+LIBC = ctypes.CDLL(None, use_errno=True) if sys.platform == "linux" else None
+# PR_SET_PDEATHSIG of <sys/prctl.h>
+SET_PARENT_DEATH_SIGNAL = 1
+
+
+def die_with_parent(parent):
+    """Asks Linux to kill this process when its parent ends; elsewhere it does nothing."""
+    if LIBC is None:
+        return
+    LIBC.prctl(SET_PARENT_DEATH_SIGNAL, signal.SIGKILL)
+    # The parent may have ended before the request, and then no signal comes.
+    if os.getppid() != parent:
+        os.kill(os.getpid(), signal.SIGKILL)
 
 
 def printed(log):
@@ -116,30 +223,29 @@ def run(deck, folder, allow=(), files=None):
     if current(folder, deck, files):
         log = (folder / "run.log").read_text(errors="replace")
         return Result(folder, log, printed(log))
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit_lines()) + "\n")
+    empty_folder(folder)
+    write(folder / "deck.sp", deck)
+    write(folder / ".spiceinit", "\n".join(kit.spiceinit_lines()) + "\n")
     for name, text in files.items():
-        (folder / name).write_text(text)
+        write(folder / name, text)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # Start ngspice in a process group of its own, so that Ctrl-C reaches only the main process, and let it die with its parent.
+    parent = os.getpid()
     done = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                          process_group=0, preexec_fn=lambda: die_with_parent(parent))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "run.log").write_text(done.stdout)
+    write(folder / "run.log", done.stdout)
     # Children usage holds only this ngspice, because a worker runs one at a time.
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    (folder / USAGE).write_text(json.dumps({"cpu_seconds": round(cpu, 3)}) + "\n")
+    write(folder / USAGE, json.dumps({"cpu_seconds": round(cpu, 3)}) + "\n")
     errors = [line for line in done.stdout.splitlines() if ERROR.search(line)
               and not any(re.search(pattern, line, re.I) for pattern in allow)]
     if done.returncode != 0 or errors:
         raise CharacterisationError(f"ngspice failed in {folder} ({exit_text(done.returncode)}): {'; '.join(errors[:3]) or 'no message'}")
     # ngspice exits 0 when it cannot write a raw file, so each file that the deck writes must be there.
-    unwritten = [name for name in dict.fromkeys(WRITE.findall(deck)) if not (folder / name).is_file() or not (folder / name).stat().st_size]
-    if unwritten:
-        raise CharacterisationError(f"ngspice failed in {folder}: it wrote no {', '.join(unwritten)}")
-    (folder / RECORD).write_text(json.dumps(inputs(deck, files), indent=1))
+    write_record(folder, deck, files)
     return Result(folder, done.stdout, printed(done.stdout))
 
 
@@ -180,30 +286,99 @@ class Progress:
               "in this batch", file=sys.stderr, flush=True)
 
 
+class Interrupted(KeyboardInterrupt):
+    """A signal stopped a pool before all of its jobs finished."""
+
+    def __init__(self, left, total):
+        super().__init__(f"{left} of {total} jobs in the running batch did not finish")
+        self.left, self.total = left, total
+
+
+STOPPING = {signal.SIGINT, signal.SIGTERM}
+
+
+def start_worker(parent):
+    """Workers leave SIGINT and SIGTERM to the main process, and die with it."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, STOPPING)
+    die_with_parent(parent)
+
+
+def end_workers(executor):
+    """Ends the workers, whose ngspice die with them, and cancels the queued jobs."""
+    # ProcessPoolExecutor has no public way to end its workers before Python 3.14, so this reads its private table.
+    for process in list(executor._processes.values()):
+        process.terminate()
+    executor.shutdown(wait=True, cancel_futures=True)
+
+
 def pool_map(function, jobs, label=None, workers=None):
     jobs = list(jobs)
     progress = Progress(len(jobs), label) if label and PROGRESS else None
     count = min(workers or pool_size(), len(jobs))
     results = [None] * len(jobs)
     if count <= 1:
-        for k, job in enumerate(jobs):
-            results[k], seconds = _timed(function, job)
-            if progress:
-                progress.finished(job, seconds)
+        finished = 0
+        try:
+            for k, job in enumerate(jobs):
+                results[k], seconds = _timed(function, job)
+                finished += 1
+                if progress:
+                    progress.finished(job, seconds)
+        except KeyboardInterrupt as stop:
+            raise Interrupted(len(jobs) - finished, len(jobs)) from stop
         return results
-    executor = ProcessPoolExecutor(max_workers=count)
+    # Start the pool's threads and workers with SIGINT and SIGTERM blocked, since a signal that lands in a helper
+    # thread leaves the main thread waiting; the workers unblock them once started.
+    unblocked = signal.pthread_sigmask(signal.SIG_BLOCK, STOPPING)
     try:
+        executor = ProcessPoolExecutor(max_workers=count, initializer=start_worker, initargs=(os.getpid(),))
         futures = {executor.submit(_timed, function, job): k for k, job in enumerate(jobs)}
-        for future in as_completed(futures):
-            k = futures[future]
-            results[k], seconds = future.result()
-            if progress:
-                progress.finished(jobs[k], seconds)
-    except BaseException:
-        executor.shutdown(wait=True, cancel_futures=True)
-        raise
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, unblocked)
+    try:
+        try:
+            for future in as_completed(futures):
+                k = futures[future]
+                results[k], seconds = future.result()
+                if progress:
+                    progress.finished(jobs[k], seconds)
+        except KeyboardInterrupt:
+            raise
+        except BaseException:
+            executor.shutdown(wait=True, cancel_futures=True)
+            raise
+    except KeyboardInterrupt as stop:
+        left = len(jobs) - sum(future.done() for future in futures)
+        end_workers(executor)
+        raise Interrupted(left, len(jobs)) from stop
     executor.shutdown()
     return results
+
+
+@contextlib.contextmanager
+def build_lock(build):
+    """Holds the build folder for one flow; the system drops the lock when the flow ends, even by a crash."""
+    build = Path(build)
+    path = build / "flow.lock"
+    try:
+        build.mkdir(parents=True, exist_ok=True)
+        handle = open(path, "a+")
+    except OSError as error:
+        raise CharacterisationError(f"cannot lock the build folder {build}: {system_text(error)}") from error
+    with handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = " ".join(handle.read().split())
+            raise CharacterisationError(f"the build folder {build} is in use by {f'process {holder}' if holder else 'another flow'}; "
+                                        "wait for it to end or use another build folder") from None
+        handle.truncate(0)
+        handle.write(f"{os.getpid()}: {shlex.join(sys.orig_argv)}\n")
+        handle.flush()
+        yield
 
 
 def logged_figures(folder, what, names=()):

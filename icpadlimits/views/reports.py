@@ -13,14 +13,16 @@ def sig(value, digits=4):
     return float(f"{value:.{digits}g}")
 
 
-def layer_sources(cell_segs):
+def layer_sources(cell_segs, corner):
+    """Resistance and area capacitance name the source of the column that the corner's netlist takes."""
     table = wires.layers()
+    resistance, area = wires.RESISTANCE_COLUMNS[corner.res], wires.RESISTANCE_COLUMNS[corner.cap]
     lines, metal = [], None
     for name in sorted({s.layer for s in cell_segs}):
         layer = table[name]
         if wires.is_cut(layer):
             lines.append((name, "current limit a cut", layer.sources["current_fixed_ma"]))
-            lines.append((name, "resistance a cut", layer.sources["resistance_max"]))
+            lines.append((name, "resistance a cut", layer.sources[f"resistance_{resistance}"]))
             continue
         metal = layer
         lines.append((name, "electromigration limit", layer.sources["current_per_width_ma_per_um"]))
@@ -28,7 +30,7 @@ def layer_sources(cell_segs):
         lines.append((name, "temperature coefficient", layer.sources["tc1_per_k"]))
         lines.append((name, "line width delta", layer.sources["width_delta_um"]))
         lines.append((name, "dielectric column", layer.sources["column_um"]))
-        lines.append((name, "area capacitance", layer.sources["area_capacitance_max"]))
+        lines.append((name, "area capacitance", layer.sources[f"area_capacitance_{area}"]))
     if metal is None:
         raise CharacterisationError("the segments hold no metal layer")
     lines.append(("all", "oxide thermal conductivity", metal.sources["oxide_conductivity_w_per_m_k"]))
@@ -142,5 +144,5 @@ def limit_report(cell, corner, result, shift=0.0):
               "segments_max_capacitance_CORNER.csv |",
               "", "The process specification gives no peak current limit, so no peak limit is applied; peak currents are "
               "reported in the segment table.", "", "## Sources of the limits", "", "| Layer | Input | Source |", "|---|---|---|"]
-    lines += [f"| {layer} | {what} | {source} |" for layer, what, source in layer_sources(segments.cell_segments(cell))]
+    lines += [f"| {layer} | {what} | {source} |" for layer, what, source in layer_sources(segments.cell_segments(cell), corner)]
     return lines + [""]

@@ -31,6 +31,16 @@ def write_netlists(build, corners):
     return written
 
 
+def check_netlists(build, corners):
+    """Refuses netlists in the build that the present kit and wire tables would not write."""
+    plain = netlist.plain_netlist()
+    wanted = {netlist.plain_path(build): plain, **{wired_path(build, corner): wired_text(plain, corner) for corner in corners}}
+    for path, text in wanted.items():
+        if not path.is_file() or path.read_text() != text:
+            raise CharacterisationError(f"{path} is not the netlist that the present kit and wire tables give; run the netlist "
+                                        "stage again")
+
+
 FINGER_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
@@ -59,6 +69,9 @@ def _wired_cell(cell, parts, chains):
             out.append(line)
             continue
         clamp_ports, clamp_lines = parts[master]
+        if len(nets) != len(clamp_ports):
+            raise CharacterisationError(f"the kit netlist's {cell} line {words[0]} gives {len(nets)} nodes for the "
+                                        f"{len(clamp_ports)} ports of {master}")
         mapping = dict(zip(clamp_ports, nets))
         for inner in clamp_lines:
             inner_words = inner.split()
@@ -70,6 +83,9 @@ def _wired_cell(cell, parts, chains):
             model, terminals = args[-1], args[:-1]
             mapped = [mapping.get(net, f"{words[0]}_{net}") for net in terminals]
             if model.lower() in FINGER_MODELS:
+                if len(terminals) != 4:
+                    raise CharacterisationError(f"the kit netlist's {master} finger {name} has {len(terminals)} nodes, "
+                                                "not drain, gate, source and bulk")
                 drain, gate, source, bulk = terminals
                 for position, net in ((0, drain), (2, source)):
                     key = f"{words[0]}.{name}:{net}"

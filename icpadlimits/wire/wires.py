@@ -22,11 +22,11 @@ LAYER_KEYS = {"sheet_resistance_mohm": {"min", "target", "max"},
               "tc1_ppm_per_k": {"value"},
               "thickness_nm": {"value"},
               "isolator_below_nm": {"value", "lower_level"},
-              "current_limit": {"per_width_ma_per_um", "temperature_c", "lifetime_years"},
+              "current_limit": {"per_width_ma_per_um", "temperature_c"},
               "area_capacitance_af_per_um2": {"min", "target", "max"}}
 FIXED_LIMIT_KEYS = {"fixed_ma", "fixed_width_um"}
 CUT_KEYS = {"resistance_ohm": {"min", "target", "max"},
-            "current_limit": {"per_cut_ma", "temperature_c", "lifetime_years"}}
+            "current_limit": {"per_cut_ma", "temperature_c"}}
 
 
 @dataclass(frozen=True)
@@ -49,7 +49,6 @@ class Layer:
     current_fixed_ma: float | None
     fixed_width_um: tuple[float, float] | None
     rating_temperature_c: float
-    lifetime_years: float
     oxide_conductivity_w_per_m_k: float
     temperature_rise_k: float
     area_capacitance_min: float = 0.0
@@ -68,7 +67,6 @@ class Cut:
     resistance_max: float
     current_fixed_ma: float
     rating_temperature_c: float
-    lifetime_years: float
     sources: dict = field(default_factory=dict)
 
 
@@ -150,6 +148,7 @@ def _layers(table):
                          for key, keys in LAYER_KEYS.items()}
         _ordered(entries[name]["sheet_resistance_mohm"], f"layers.{name}.sheet_resistance_mohm")
         _ordered(entries[name]["line_width_delta_nm"], f"layers.{name}.line_width_delta_nm")
+        _ordered(entries[name]["area_capacitance_af_per_um2"], f"layers.{name}.area_capacitance_af_per_um2")
     for key in ("shallow_trench_nm", "oxide_conductivity_w_per_m_k", "joule_temperature_rise_k"):
         if constants[key]["value"] <= 0:
             raise CharacterisationError(f"process.{key} must be positive")
@@ -182,10 +181,9 @@ def _cuts(found):
             resistance_max=float(resistance["max"]),
             current_fixed_ma=float(limit["per_cut_ma"]),
             rating_temperature_c=float(limit["temperature_c"]),
-            lifetime_years=float(limit["lifetime_years"]),
             sources={"resistance_min": resistance["source"], "resistance_target": resistance["source"],
                      "resistance_max": resistance["source"], "current_fixed_ma": limit["source"],
-                     "rating_temperature_c": limit["source"], "lifetime_years": limit["source"]},
+                     "rating_temperature_c": limit["source"]},
         )
     return cuts
 
@@ -212,10 +210,13 @@ def _layer_from(name, entries, constants):
     resistance = entry["sheet_resistance_mohm"]
     delta = entry["line_width_delta_nm"]
     limit = entry["current_limit"]
+    area = entry["area_capacitance_af_per_um2"]
     where = f"layers.{name}"
     for key in ("thickness_nm", "isolator_below_nm", "tc1_ppm_per_k"):
         if entry[key]["value"] <= 0:
             raise CharacterisationError(f"{where}.{key} must be positive")
+    if area["min"] <= 0:
+        raise CharacterisationError(f"{where}.area_capacitance_af_per_um2 must be positive")
     if resistance["min"] <= 0 or limit["per_width_ma_per_um"] <= 0:
         raise CharacterisationError(f"{where} needs positive sheet resistance and current limit")
     if limit["temperature_c"] != LIMIT_TEMPERATURE_C:
@@ -227,8 +228,10 @@ def _layer_from(name, entries, constants):
     fixed_width = None
     if fixed:
         fixed_width = tuple(float(value) for value in limit["fixed_width_um"])
-        if len(fixed_width) != 2 or not 0 < fixed_width[0] < fixed_width[1] or limit["fixed_ma"] <= 0:
+        if len(fixed_width) != 2 or not 0 < fixed_width[0] < fixed_width[1]:
             raise CharacterisationError(f"{where}.current_limit.fixed_width_um must be two rising widths")
+        if limit["fixed_ma"] <= 0:
+            raise CharacterisationError(f"{where}.current_limit.fixed_ma must be positive")
 
     # Sources
     sources = {
@@ -249,7 +252,6 @@ def _layer_from(name, entries, constants):
         "current_fixed_ma": limit["source"],
         "fixed_width_um": limit["source"],
         "rating_temperature_c": limit["source"],
-        "lifetime_years": limit["source"],
         "oxide_conductivity_w_per_m_k": constants["oxide_conductivity_w_per_m_k"]["source"],
         "temperature_rise_k": constants["joule_temperature_rise_k"]["source"],
         "area_capacitance_min": entry["area_capacitance_af_per_um2"]["source"],
@@ -277,7 +279,6 @@ def _layer_from(name, entries, constants):
         current_fixed_ma=float(limit["fixed_ma"]) if fixed else None,
         fixed_width_um=fixed_width,
         rating_temperature_c=float(limit["temperature_c"]),
-        lifetime_years=float(limit["lifetime_years"]),
         oxide_conductivity_w_per_m_k=float(constants["oxide_conductivity_w_per_m_k"]["value"]),
         temperature_rise_k=float(constants["joule_temperature_rise_k"]["value"]),
         area_capacitance_min=entry["area_capacitance_af_per_um2"]["min"] * 1e-18,

@@ -37,8 +37,10 @@ The main job writes `build/lib/sg13g2_io_pads_CORNER.lib` and `build/reports/`.
 equal those of the job is not run again, and any other is. Each finished job prints one line on
 standard error with its count, kind, cell, corner and seconds and the time left in its batch. Plain
 lines serve here, so no progress package is used. A refused request, such as a cell named twice or
-a garbled corner table, gives one line that starts with `icpadlimits:`. A run checks the kit and the
-build folder before it removes any earlier output.
+a garbled corner table, gives one line that starts with `icpadlimits:`. A run checks the kit, the
+build folder and the netlists of a run without the netlist stage before it removes any earlier output.
+Each figures and limits file records the runs, corner and tables that made it, and a stage refuses
+one that the present inputs would not make. A build folder serves one flow at a time.
 
 `.ci/run` does what CI does: it installs the Debian packages that it needs, runs `make test`, builds
 CI's sample afresh with `make sample`, runs `signoff run` on `signoff/icpads.toml` (one pad of each
