@@ -5,7 +5,7 @@ READY := $(VENV)/.installed
 
 SAMPLE := signoff/icpads.toml signoff/icpads_corners.toml
 
-.PHONY: run sample release test
+.PHONY: run sample release test clean
 
 $(READY): pyproject.toml
 	@$(PYTHON) -c 'import venv, ensurepip' 2>/dev/null || { echo "make: $(PYTHON) cannot make a virtual environment; install Debian's python3-venv" >&2; exit 1; }
@@ -27,3 +27,7 @@ release: $(READY)
 
 test: $(READY)
 	$(VENV)/bin/python -m pytest -q
+
+# Removes the build folders of run, sample and release, and keeps .venv.
+clean:
+	rm -rf build build-release

@@ -4,7 +4,7 @@ icpadlimits specification
 Design
 ------
 
-icpadlimits characterises the output and bidirectional pads of the IHP SG13G2 I/O library
+icpadlimits characterises the output, three-state and bidirectional pads of the IHP SG13G2 I/O library
 (sg13g2_io) with ngspice on the kit's transistor netlist and device models. For each corner it
 writes a Liberty library and a short report. This document gives the figures that the method
 takes as requirements. The code reads them from ``icpadlimits/data/specification.toml``, and
@@ -13,8 +13,9 @@ takes as requirements. The code reads them from ``icpadlimits/data/specification
 Ports
 -----
 
-Every output pad has the same ports. The bidirectional and three-state pads add ``c2p_en`` and
-``p2c``, which later issues characterise.
+Every output pad has the ports below. The three-state pads add the enable ``c2p_en``, and the
+bidirectional pads add ``c2p_en`` and the core-side input ``p2c``. The libraries characterise both,
+as ``doc/method.rst`` gives.
 
 ======== ========= ============================================================
 Port     Direction Meaning

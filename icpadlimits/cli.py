@@ -121,6 +121,10 @@ def main(argv=None):
             return 128 + number
     for stage, seconds in times.items():
         print(f"{stage}: {seconds:.1f} s")
+    if "write" in stages:
+        written = [relative for name in dict.fromkeys(name for _, name in pairs)
+                   for relative in flow.output_paths(corner_table[name]).values()]
+        print(f"written under {args.build}: {', '.join(map(str, written + [flow.ACCURACY]))}")
     return 0
 
 

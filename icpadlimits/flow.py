@@ -15,6 +15,7 @@ from .benches import reference
 
 STAGES = ("netlist", "simulate", "measure", "limits", "write")
 PARTIAL = ".partial"
+ACCURACY = Path("reports", "accuracy.md")
 
 
 def simulate_job(job):
@@ -49,20 +50,22 @@ def expected_cost(job):
 
 def simulate_cells(build, pairs):
     """The pad capacitance runs first because the timing runs take it off their loads."""
-    runs.pool_map(simulate_job, [("pad_capacitance", build, cell, corner) for cell, corner in pairs if measure.three_state(cell)], label)
+    runs.pool_map(simulate_job, [("pad_capacitance", build, cell, corner) for cell, corner in pairs if measure.three_state(cell)], label,
+                  cost=expected_cost)
     jobs = []
     for cell, corner in pairs:
         jobs += measure.arc_jobs(build, cell, corner, figures.pad_capacitance(build, cell, corner))
         jobs += [("capacitance", build, cell, corner, pin) for pin in pins.input_pins(cell)]
         jobs += [("drive", build, cell, corner)] + toggle.chunk_jobs(build, cell, corner, range(toggle.FIRST_CHUNKS))
-    runs.pool_map(simulate_job, sorted(jobs, key=expected_cost, reverse=True), label)
+    runs.pool_map(simulate_job, sorted(jobs, key=expected_cost, reverse=True), label, cost=expected_cost)
 
     # Rate index upwards until the rated toggle rate fails
     for chunk in range(toggle.FIRST_CHUNKS, toggle.chunk_count()):
         waiting = [(cell, corner) for cell, corner in pairs if toggle.needs_more_loads(build, cell, corner)]
         if not waiting:
             break
-        runs.pool_map(simulate_job, [job for cell, corner in waiting for job in toggle.chunk_jobs(build, cell, corner, [chunk])], label)
+        runs.pool_map(simulate_job, [job for cell, corner in waiting for job in toggle.chunk_jobs(build, cell, corner, [chunk])], label,
+                      cost=expected_cost)
 
 
 def measure_pair(pair):
@@ -115,7 +118,7 @@ def write_outputs(build, pairs, into=None):
         final.parent.mkdir(parents=True, exist_ok=True)
         written[final] = final.with_name(final.name + PARTIAL)
         written[final].write_text(text)
-    accuracy = into / "reports" / "accuracy.md"
+    accuracy = into / ACCURACY
     written[accuracy] = accuracy.with_name(accuracy.name + PARTIAL)
     # Report every corner in the folder so that a run of some corners keeps the sections of the others.
     libraries = {}
@@ -157,7 +160,7 @@ def clear_outputs(build, corners):
         for relative in output_paths(corner).values():
             for path in (Path(build, relative), Path(build, str(relative) + PARTIAL)):
                 path.unlink(missing_ok=True)
-    Path(build, "reports", "accuracy.md").unlink(missing_ok=True)
+    Path(build, ACCURACY).unlink(missing_ok=True)
 
 
 def check_request(pairs, stages):
@@ -191,6 +194,7 @@ def run_pairs(build, pairs, stages=STAGES):
     def timed(stage, action):
         if stage in stages:
             announce(f"icpadlimits: {stage}")
+            runs.STAGE = stage
             start = time.time()
             action()
             times[stage] = times.get(stage, 0) + time.time() - start

@@ -232,6 +232,7 @@ def run(deck, folder, allow=(), files=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # Start ngspice in a process group of its own, so that Ctrl-C reaches only the main process, and let it die with its parent.
     parent = os.getpid()
+    STARTED[0] += 1
     done = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
                           process_group=0, preexec_fn=lambda: die_with_parent(parent))
@@ -261,6 +262,9 @@ def exit_text(code):
 
 WORKERS = None
 PROGRESS = False
+STAGE = ""
+# ngspice runs started in this process, so that a pool can tell a job that ran from one that reused its folders.
+STARTED = [0]
 
 
 def pool_size():
@@ -268,22 +272,40 @@ def pool_size():
 
 
 def _timed(function, job):
-    start = time.monotonic()
+    """The job's result, its seconds, and whether it started ngspice rather than reusing finished runs."""
+    start, started = time.monotonic(), STARTED[0]
     result = function(job)
-    return result, time.monotonic() - start
+    return result, time.monotonic() - start, STARTED[0] != started
 
 
 class Progress:
-    def __init__(self, total, label):
-        self.total, self.label, self.done, self.start = total, label, 0, time.monotonic()
+    """Time left in a batch from the expected cost of the jobs still to run, at the pace of the jobs that ran."""
 
-    def finished(self, job, seconds):
-        self.done += 1
-        elapsed = time.monotonic() - self.start
-        left = elapsed / self.done * (self.total - self.done)
+    def __init__(self, jobs, label, cost, workers):
+        self.label, self.cost, self.workers = label, cost, workers
+        self.total, self.left_cost = len(jobs), sum(cost(job) for job in jobs)
+        self.finished_count, self.reused, self.ran_cost, self.ran_seconds = 0, 0, 0.0, 0.0
+
+    def left_seconds(self):
+        if not self.ran_seconds:
+            return None
+        return self.left_cost / (self.ran_cost / self.ran_seconds) / self.workers
+
+    def finished(self, job, seconds, ran):
+        self.finished_count += 1
+        self.left_cost -= self.cost(job)
+        if not ran:
+            self.reused += 1
+            return
+        self.ran_cost, self.ran_seconds = self.ran_cost + self.cost(job), self.ran_seconds + seconds
         kind, cell, corner = self.label(job)
-        print(f"[{self.done}/{self.total}] {kind} {cell} {corner} {seconds:.1f} s, about {left / 60:.1f} min left "
-              "in this batch", file=sys.stderr, flush=True)
+        left = self.left_seconds()
+        print(f"[{STAGE or 'batch'} {self.finished_count}/{self.total}] {kind} {cell} {corner} {seconds:.1f} s, "
+              f"about {left / 60:.1f} min left in this batch", file=sys.stderr, flush=True)
+
+    def close(self):
+        if self.reused:
+            print(f"[{STAGE or 'batch'}] {self.reused} of {self.total} jobs reused finished runs", file=sys.stderr, flush=True)
 
 
 class Interrupted(KeyboardInterrupt):
@@ -313,21 +335,23 @@ def end_workers(executor):
     executor.shutdown(wait=True, cancel_futures=True)
 
 
-def pool_map(function, jobs, label=None, workers=None):
+def pool_map(function, jobs, label=None, workers=None, cost=None):
     jobs = list(jobs)
-    progress = Progress(len(jobs), label) if label and PROGRESS else None
     count = min(workers or pool_size(), len(jobs))
+    progress = Progress(jobs, label, cost or (lambda job: 1), max(count, 1)) if label and PROGRESS else None
     results = [None] * len(jobs)
     if count <= 1:
         finished = 0
         try:
             for k, job in enumerate(jobs):
-                results[k], seconds = _timed(function, job)
+                results[k], seconds, ran = _timed(function, job)
                 finished += 1
                 if progress:
-                    progress.finished(job, seconds)
+                    progress.finished(job, seconds, ran)
         except KeyboardInterrupt as stop:
             raise Interrupted(len(jobs) - finished, len(jobs)) from stop
+        if progress:
+            progress.close()
         return results
     # Start the pool's threads and workers with SIGINT and SIGTERM blocked, since a signal that lands in a helper
     # thread leaves the main thread waiting; the workers unblock them once started.
@@ -341,9 +365,9 @@ def pool_map(function, jobs, label=None, workers=None):
         try:
             for future in as_completed(futures):
                 k = futures[future]
-                results[k], seconds = future.result()
+                results[k], seconds, ran = future.result()
                 if progress:
-                    progress.finished(jobs[k], seconds)
+                    progress.finished(jobs[k], seconds, ran)
         except KeyboardInterrupt:
             raise
         except BaseException:
@@ -354,6 +378,8 @@ def pool_map(function, jobs, label=None, workers=None):
         end_workers(executor)
         raise Interrupted(left, len(jobs)) from stop
     executor.shutdown()
+    if progress:
+        progress.close()
     return results
 
 

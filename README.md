@@ -20,9 +20,11 @@ and installs the package with its Python dependencies there on first use:
     make test      # the tests
     make sample    # CI's sample: the cells and corners of its two signoff configurations, into build/
     make release   # the release run: every cell at every corner, into build-release/, signed off
+    make clean     # removes build/ and build-release/
 
 The main job writes `build/lib/sg13g2_io_pads_CORNER.lib` and `build/reports/`.
-`make run ARGS="..."` passes options to `python -m icpadlimits.cli run`:
+`make run ARGS="..."` passes options to `python -m icpadlimits.cli run`, which the package also
+installs as the command `icpadlimits run` in `.venv/bin`:
 
 | Option | Meaning | Default |
 |---|---|---|
@@ -34,9 +36,13 @@ The main job writes `build/lib/sg13g2_io_pads_CORNER.lib` and `build/reports/`.
 | `--jobs N` | ngspice runs side by side | the cores that the process may use |
 
 `--help` lists the valid values. Each list option is given once, and a second one is refused, since it would replace the first. A build folder may be reused: a run folder whose recorded inputs
-equal those of the job is not run again, and any other is. Each finished job prints one line on
-standard error with its count, kind, cell, corner and seconds and the time left in its batch. Plain
-lines serve here, so no progress package is used. A refused request, such as a cell named twice or
+equal those of the job is not run again, and any other is. Each job that runs ngspice prints one
+line on standard error with its stage, count, kind, cell, corner and seconds, and the time left in
+its batch from the expected cost of the jobs still to run at the pace of those that ran. Jobs that
+reuse their finished runs print no line of their own, and each batch ends with their count. Plain
+lines serve here, so no progress package is used. The run ends with each stage's time and the
+files that it wrote. `python -m icpadlimits.views.plots --build DIR` draws the toggle-rate plots
+of a build. A refused request, such as a cell named twice or
 a garbled corner table, gives one line that starts with `icpadlimits:`. A run checks the kit, the
 build folder and the netlists of a run without the netlist stage before it removes any earlier output.
 Each figures and limits file records the runs, corner and tables that made it, and a stage refuses
@@ -63,6 +69,8 @@ and `reports/sample/`, and prints `signoff/pending`. `doc/method.rst` gives the 
 OpenSTA and Yosys, simulates each cell's logic and capacitance again, and runs our own benches.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/pending` lists what is not
 met and every part of the plan that is not built yet, and no release is cut while it holds a row.
+The libraries and reports that we commit come from the last release run, a full build and
+sign-off that we make while the list still holds rows, so they are not a signed-off release.
 The three configurations in `signoff/` come from `tools/signoff_configs.py`.
 
 ## Layout
@@ -80,4 +88,4 @@ The three configurations in `signoff/` come from `tools/signoff_configs.py`.
 | `tests/` | tests, with inputs we write in `cases/` (among them the timed-path cases), planted faults in `faults/` |
 | `lib/`, `reports/`, `lib/sample/`, `reports/sample/` | committed Liberty and short reports, as the table above gives them |
 | `doc/` | specification, method and design review |
-| `Makefile` | `make run` and `make test` |
+| `Makefile` | `make run`, `make test`, `make sample`, `make release` and `make clean` |
