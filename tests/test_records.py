@@ -139,6 +139,17 @@ def test_figures_of_an_earlier_run_are_refused(build):
         figures.read(build, CELL, TT)
 
 
+def test_a_second_read_builds_no_deck_and_still_sees_a_rerun(build, monkeypatch):
+    figures.read(build, CELL, TT)
+    monkeypatch.setattr(figures, "sources", lambda *arguments: pytest.fail("the decks were built again"))
+    assert figures.read(build, CELL, TT)["cell"] == CELL
+    folder = pins.folder(build, CELL, TT, "drive")
+    (folder / "run.log").write_text("* another log\n")
+    runs.write_record(folder, pins.drive_deck(build, CELL, TT))
+    with pytest.raises(CharacterisationError, match="earlier run in .*drive"):
+        figures.read(build, CELL, TT)
+
+
 def test_figures_that_miss_a_newer_toggle_run_are_refused(build):
     job = toggle.chunk_jobs(build, CELL, TT, [1])[0]
     text, halves = toggle.deck(job)

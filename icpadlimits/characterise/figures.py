@@ -119,16 +119,26 @@ def load(found, what, stage):
         raise CharacterisationError(f"{found} is not whole; run the {stage} stage again") from None
 
 
+# Figures whose runs were found to be those of the present inputs, by build, cell, corner and content. The
+# limits and write stages read each figures file many times, and building every deck again each time took
+# minutes of a release run.
+PRESENT = set()
+
+
 def read(build, cell, corner):
     found = path(build, cell, corner)
     figures = load(found, f"figures of {cell} at {corner.name}", "measure")
     what = f"the figures of {cell} at {corner.name}"
     record = figures.get("made_from")
     check_made_from(build, record, corner, what, "simulate and measure stages")
-    shift = padcap.mean_capacitance(figures.get("pad_capacitance"))
-    if present_runs(build, cell, corner, shift, what) != record["runs"]:
-        raise CharacterisationError(f"{what} were made from other runs than the build now holds; run the measure stage "
-                                    "again")
+    key = (str(Path(build).resolve()), cell, json.dumps(dataclasses.asdict(corner), sort_keys=True),
+           runs.digest(json.dumps(figures, sort_keys=True)))
+    if key not in PRESENT:
+        shift = padcap.mean_capacitance(figures.get("pad_capacitance"))
+        if present_runs(build, cell, corner, shift, what) != record["runs"]:
+            raise CharacterisationError(f"{what} were made from other runs than the build now holds; run the measure "
+                                        "stage again")
+        PRESENT.add(key)
     return figures
 
 
