@@ -105,9 +105,9 @@ library (sg13g2_io_pads_ff) {
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.028418;
+      capacitance : 0.0284177;
       rise_capacitance : 0.0279729;
-      fall_capacitance : 0.0288632;
+      fall_capacitance : 0.0288624;
       max_transition : 2.5;
     }
     pin (pad) {
@@ -138,7 +138,7 @@ library (sg13g2_io_pads_ff) {
             "0.942087, 1.24752, 1.54951, 1.84985, 2.75028, 3.64907, 5.14786", \
             "0.957999, 1.26342, 1.56541, 1.86611, 2.76606, 3.66499, 5.16385", \
             "0.975822, 1.28125, 1.58321, 1.8839, 2.78407, 3.68346, 5.18172", \
-            "0.99011, 1.29556, 1.59724, 1.89807, 2.79815, 3.69792, 5.19572" \
+            "0.99011, 1.29556, 1.59724, 1.89807, 2.79815, 3.69787, 5.19572" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
@@ -146,12 +146,12 @@ library (sg13g2_io_pads_ff) {
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
             "0.659122, 1.27516, 1.89613, 2.51802, 4.38919, 6.2602, 9.37576", \
-            "0.658894, 1.27501, 1.89643, 2.51876, 4.38921, 6.26025, 9.3787", \
+            "0.658894, 1.27501, 1.89643, 2.51876, 4.38921, 6.26026, 9.3787", \
             "0.658913, 1.27522, 1.89621, 2.51841, 4.38882, 6.26021, 9.3791", \
             "0.658881, 1.27561, 1.89629, 2.51841, 4.38931, 6.25867, 9.3789", \
             "0.659046, 1.27518, 1.89629, 2.51858, 4.38918, 6.25955, 9.37918", \
-            "0.65882, 1.27488, 1.89631, 2.51837, 4.38936, 6.26054, 9.37896", \
-            "0.658974, 1.27506, 1.89477, 2.51939, 4.38823, 6.25991, 9.37988" \
+            "0.658821, 1.27488, 1.89631, 2.51836, 4.38936, 6.26054, 9.37896", \
+            "0.658974, 1.27507, 1.89477, 2.51939, 4.38823, 6.2608, 9.37988" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
@@ -159,12 +159,12 @@ library (sg13g2_io_pads_ff) {
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
             "0.721794, 1.02994, 1.33632, 1.64218, 2.5588, 3.4751, 5.00245", \
-            "0.739362, 1.04703, 1.35318, 1.65888, 2.57553, 3.49191, 5.0191", \
+            "0.739362, 1.04703, 1.35318, 1.65888, 2.5755, 3.49191, 5.0191", \
             "0.753521, 1.06088, 1.36692, 1.67254, 2.58913, 3.50522, 5.03207", \
-            "0.781681, 1.08873, 1.39474, 1.70041, 2.61666, 3.53305, 5.06017", \
-            "0.824703, 1.13192, 1.4379, 1.74357, 2.66002, 3.57618, 5.10336", \
-            "0.894251, 1.20195, 1.50815, 1.81394, 2.73051, 3.64672, 5.17403", \
-            "1.01467, 1.3238, 1.63039, 1.93638, 2.8535, 3.7701, 5.29731" \
+            "0.781681, 1.08871, 1.39474, 1.70041, 2.61666, 3.53305, 5.06017", \
+            "0.824703, 1.13192, 1.4379, 1.74358, 2.66002, 3.57618, 5.10336", \
+            "0.894251, 1.20195, 1.50815, 1.81375, 2.73051, 3.64672, 5.17403", \
+            "1.01467, 1.32376, 1.63039, 1.93644, 2.8535, 3.7701, 5.29731" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
@@ -174,10 +174,10 @@ library (sg13g2_io_pads_ff) {
             "0.597221, 1.18013, 1.76384, 2.34834, 4.10315, 5.85806, 8.78318", \
             "0.597974, 1.1803, 1.76438, 2.34831, 4.10313, 5.8581, 8.78321", \
             "0.598464, 1.18006, 1.76401, 2.34835, 4.10307, 5.85812, 8.78334", \
-            "0.598804, 1.18014, 1.76446, 2.3488, 4.10317, 5.85821, 8.78329", \
-            "0.598531, 1.18039, 1.76401, 2.34954, 4.10326, 5.85834, 8.78342", \
-            "0.597764, 1.17994, 1.76437, 2.34944, 4.10357, 5.85848, 8.78365", \
-            "0.595954, 1.17862, 1.76454, 2.34896, 4.10379, 5.85879, 8.784" \
+            "0.598804, 1.18014, 1.76446, 2.34879, 4.10317, 5.85821, 8.78329", \
+            "0.598531, 1.18039, 1.76401, 2.34963, 4.10326, 5.85834, 8.78342", \
+            "0.597764, 1.17994, 1.76437, 2.3499, 4.10357, 5.85848, 8.78365", \
+            "0.595954, 1.17878, 1.76454, 2.34887, 4.10378, 5.85887, 8.78401" \
           );
         }
       }
@@ -206,7 +206,7 @@ library (sg13g2_io_pads_ff) {
             "0.660645, 1.2754, 1.89625, 2.51811, 4.38727, 6.25724, 9.37489", \
             "0.660554, 1.27531, 1.89627, 2.51872, 4.38728, 6.25749, 9.37529", \
             "0.660874, 1.27531, 1.89632, 2.51868, 4.38715, 6.25788, 9.3757", \
-            "0.66058, 1.27498, 1.89647, 2.51762, 4.38741, 6.25749, 9.37561", \
+            "0.66058, 1.27498, 1.89647, 2.51762, 4.38741, 6.2575, 9.37561", \
             "0.660538, 1.2753, 1.89635, 2.51797, 4.38729, 6.25795, 9.37515", \
             "0.660732, 1.27474, 1.89567, 2.51789, 4.38775, 6.2581, 9.37599" \
           );
@@ -215,7 +215,7 @@ library (sg13g2_io_pads_ff) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.705366, 1.01523, 1.32227, 1.62847, 2.54528, 3.46163, 4.98868", \
+            "0.705365, 1.01523, 1.32227, 1.62847, 2.54528, 3.46163, 4.98868", \
             "0.719971, 1.02983, 1.33688, 1.64308, 2.55989, 3.47621, 5.00327", \
             "0.727588, 1.03745, 1.34449, 1.65069, 2.56747, 3.48387, 5.01083", \
             "0.73931, 1.04912, 1.35611, 1.66234, 2.57922, 3.49553, 5.02263", \
@@ -274,12 +274,12 @@ library (sg13g2_io_pads_ff) {
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
             "0.503551, 0.503551, 0.503551, 0.503551, 0.503551, 0.503551, 0.503551", \
-            "0.525965, 0.525965, 0.525965, 0.525965, 0.525965, 0.525965, 0.525965", \
+            "0.525946, 0.525946, 0.525946, 0.525946, 0.525946, 0.525946, 0.525946", \
             "0.541806, 0.541806, 0.541806, 0.541806, 0.541806, 0.541806, 0.541806", \
-            "0.569206, 0.569206, 0.569206, 0.569206, 0.569206, 0.569206, 0.569206", \
+            "0.569207, 0.569207, 0.569207, 0.569207, 0.569207, 0.569207, 0.569207", \
             "0.607249, 0.607249, 0.607249, 0.607249, 0.607249, 0.607249, 0.607249", \
-            "0.666307, 0.666307, 0.666307, 0.666307, 0.666307, 0.666307, 0.666307", \
-            "0.762974, 0.762974, 0.762974, 0.762974, 0.762974, 0.762974, 0.762974" \
+            "0.666306, 0.666306, 0.666306, 0.666306, 0.666306, 0.666306, 0.666306", \
+            "0.76297, 0.76297, 0.76297, 0.76297, 0.76297, 0.76297, 0.76297" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
@@ -287,9 +287,9 @@ library (sg13g2_io_pads_ff) {
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
             "0.12554, 0.12554, 0.12554, 0.12554, 0.12554, 0.12554, 0.12554", \
-            "0.125458, 0.125458, 0.125458, 0.125458, 0.125458, 0.125458, 0.125458", \
+            "0.125524, 0.125524, 0.125524, 0.125524, 0.125524, 0.125524, 0.125524", \
             "0.125438, 0.125438, 0.125438, 0.125438, 0.125438, 0.125438, 0.125438", \
-            "0.125439, 0.125439, 0.125439, 0.125439, 0.125439, 0.125439, 0.125439", \
+            "0.125436, 0.125436, 0.125436, 0.125436, 0.125436, 0.125436, 0.125436", \
             "0.125411, 0.125411, 0.125411, 0.125411, 0.125411, 0.125411, 0.125411", \
             "0.125539, 0.125539, 0.125539, 0.125539, 0.125539, 0.125539, 0.125539", \
             "0.125795, 0.125795, 0.125795, 0.125795, 0.125795, 0.125795, 0.125795" \
@@ -301,7 +301,7 @@ library (sg13g2_io_pads_ff) {
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : average;
           index_1 ("1.1234, 1.5234, 2.0834, 2.8674, 3.965, 5.50164, 7.65294, 10.6648, 14.8813");
-          values ("0.556605, 0.416393, 0.307775, 0.225419, 0.163974, 0.118678, 0.0855773, 0.0615446, 0.0441762");
+          values ("0.556605, 0.416393, 0.307775, 0.225419, 0.163974, 0.118678, 0.0855773, 0.0615446, 0.0441761");
         }
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : rms;
@@ -329,7 +329,7 @@ library (sg13g2_io_pads_ff) {
             "0.0450553, 0.0571619, 0.079735, 0.101037, 0.121681, 0.14215", \
             "0.0234085, 0.0355834, 0.0577304, 0.0792533, 0.100534, 0.121749", \
             "-0.0335138, -0.0208014, 0.001344, 0.0225433, 0.0435907, 0.064516", \
-            "-0.065446, -0.0524865, -0.0301901, -0.00901462, 0.0119746, 0.0328249", \
+            "-0.065446, -0.0524865, -0.0301901, -0.00901461, 0.0119746, 0.0328249", \
             "-0.24176, -0.227199, -0.203937, -0.18275, -0.162082, -0.141446", \
             "-0.631544, -0.614221, -0.588347, -0.566373, -0.545645, -0.525274", \
             "-1.00878, -0.989466, -0.96093, -0.937958, -0.916785, -0.89637" \
@@ -339,7 +339,7 @@ library (sg13g2_io_pads_ff) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.0385107, 0.0601917, 0.103663, 0.147098, 0.190691, 0.235076", \
+            "0.0385107, 0.0601916, 0.103663, 0.147098, 0.190691, 0.235076", \
             "0.0412543, 0.0622512, 0.106187, 0.14992, 0.193984, 0.237724", \
             "0.0469272, 0.0665082, 0.108358, 0.152151, 0.195421, 0.239688", \
             "0.0494744, 0.0689919, 0.10935, 0.153037, 0.196616, 0.24077", \
@@ -365,12 +365,12 @@ library (sg13g2_io_pads_ff) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.080377, 0.0979685, 0.129189, 0.160167, 0.190764, 0.221705", \
+            "0.080377, 0.0979686, 0.129189, 0.160167, 0.190764, 0.221705", \
             "0.0800727, 0.0977963, 0.129149, 0.159974, 0.190231, 0.221712", \
             "0.0798596, 0.0974182, 0.128642, 0.159606, 0.18987, 0.221298", \
             "0.0798485, 0.0974831, 0.128696, 0.159886, 0.190159, 0.221381", \
             "0.0797955, 0.0978139, 0.12886, 0.159982, 0.190336, 0.220927", \
-            "0.0945663, 0.110524, 0.139782, 0.168514, 0.19801, 0.227933", \
+            "0.0945663, 0.110524, 0.139782, 0.168515, 0.19801, 0.227933", \
             "0.115553, 0.132204, 0.161008, 0.188441, 0.216387, 0.24504" \
           );
         }

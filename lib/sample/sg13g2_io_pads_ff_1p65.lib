@@ -105,9 +105,9 @@ library (sg13g2_io_pads_ff_1p65) {
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.0287502;
+      capacitance : 0.0287503;
       rise_capacitance : 0.0282804;
-      fall_capacitance : 0.0292199;
+      fall_capacitance : 0.0292201;
       max_transition : 2.5;
     }
     pin (pad) {
@@ -120,7 +120,7 @@ library (sg13g2_io_pads_ff_1p65) {
       related_power_pin : iovdd;
       related_ground_pin : iovss;
       capacitance : 0.12355;
-      rise_capacitance : 0.123518;
+      rise_capacitance : 0.123519;
       fall_capacitance : 0.123582;
       max_capacitance : 10.8275;
       max_transition : 6.88863;
@@ -151,33 +151,33 @@ library (sg13g2_io_pads_ff_1p65) {
             "0.658503, 1.276, 1.89634, 2.51824, 4.38915, 6.26008, 9.37866", \
             "0.657506, 1.27592, 1.89552, 2.51864, 4.38858, 6.26016, 9.3788", \
             "0.656989, 1.27596, 1.89586, 2.51844, 4.38927, 6.26047, 9.37902", \
-            "0.657006, 1.27536, 1.8964, 2.51964, 4.38751, 6.26068, 9.37809" \
+            "0.657006, 1.27536, 1.8964, 2.51964, 4.38751, 6.26068, 9.3781" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.578941, 0.886265, 1.19227, 1.49775, 2.41417, 3.33043, 4.85732", \
+            "0.578941, 0.886219, 1.19227, 1.49775, 2.41417, 3.33043, 4.85732", \
             "0.593107, 0.899834, 1.20558, 1.51084, 2.42719, 3.34317, 4.87028", \
-            "0.605035, 0.911575, 1.21735, 1.52265, 2.43882, 3.35481, 4.88189", \
-            "0.628895, 0.935464, 1.24107, 1.54648, 2.46279, 3.37886, 4.90589", \
-            "0.668637, 0.975586, 1.28152, 1.58677, 2.5032, 3.41948, 4.94648", \
+            "0.605035, 0.911576, 1.21735, 1.52265, 2.43882, 3.35481, 4.88189", \
+            "0.628895, 0.935464, 1.24107, 1.54648, 2.46279, 3.37885, 4.90589", \
+            "0.668637, 0.975586, 1.28152, 1.58692, 2.5032, 3.41948, 4.94648", \
             "0.739932, 1.0477, 1.35413, 1.65982, 2.57629, 3.49257, 5.01992", \
-            "0.862238, 1.17158, 1.47853, 1.78434, 2.7013, 3.61786, 5.14544" \
+            "0.862238, 1.17158, 1.47853, 1.78434, 2.7013, 3.61784, 5.14542" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.598302, 1.17896, 1.76366, 2.34821, 4.10339, 5.85797, 8.78629", \
+            "0.598302, 1.1791, 1.76366, 2.34821, 4.10339, 5.85797, 8.78629", \
             "0.599189, 1.17907, 1.76364, 2.34832, 4.10345, 5.85805, 8.78636", \
-            "0.599479, 1.17929, 1.76368, 2.34824, 4.10348, 5.85822, 8.78503", \
+            "0.599477, 1.17929, 1.76367, 2.34824, 4.10348, 5.85822, 8.78503", \
             "0.599553, 1.17926, 1.76363, 2.34836, 4.10344, 5.85804, 8.7863", \
-            "0.598824, 1.17919, 1.76369, 2.34832, 4.10346, 5.8581, 8.78644", \
+            "0.598824, 1.17919, 1.76369, 2.34832, 4.10346, 5.8581, 8.78643", \
             "0.597049, 1.1791, 1.76369, 2.34843, 4.10366, 5.8582, 8.78642", \
-            "0.595067, 1.17865, 1.76311, 2.34829, 4.10369, 5.85846, 8.78288" \
+            "0.595067, 1.17863, 1.76311, 2.34829, 4.10369, 5.85837, 8.78522" \
           );
         }
       }
@@ -206,8 +206,8 @@ library (sg13g2_io_pads_ff_1p65) {
             "0.658439, 1.27617, 1.89565, 2.51833, 4.38735, 6.25706, 9.37538", \
             "0.65974, 1.27612, 1.89565, 2.5183, 4.38735, 6.2574, 9.37501", \
             "0.658515, 1.27611, 1.89564, 2.51859, 4.38736, 6.25743, 9.37526", \
-            "0.658396, 1.2762, 1.89561, 2.51795, 4.38733, 6.25774, 9.37493", \
-            "0.658368, 1.27618, 1.89574, 2.51831, 4.38758, 6.25719, 9.37495", \
+            "0.658417, 1.2762, 1.89561, 2.51795, 4.38733, 6.25774, 9.37493", \
+            "0.658369, 1.27618, 1.89574, 2.51831, 4.38758, 6.25719, 9.37495", \
             "0.659076, 1.27572, 1.89596, 2.51819, 4.38737, 6.25791, 9.37572" \
           );
         }
@@ -301,12 +301,12 @@ library (sg13g2_io_pads_ff_1p65) {
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : average;
           index_1 ("1.12355, 1.52355, 2.08355, 2.86755, 3.96515, 5.50179, 7.65309, 10.6649, 14.8814");
-          values ("0.554669, 0.415505, 0.307386, 0.225252, 0.163903, 0.118649, 0.0855661, 0.0615401, 0.0441743");
+          values ("0.554669, 0.415504, 0.307386, 0.225252, 0.163903, 0.118649, 0.0855661, 0.0615401, 0.0441742");
         }
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : rms;
           index_1 ("1.12355, 1.52355, 2.08355, 2.86755, 3.96515, 5.50179, 7.65309, 10.6649, 14.8814");
-          values ("0.541991, 0.38759, 0.277306, 0.198413, 0.14194, 0.101515, 0.0725838, 0.0518854, 0.0370827");
+          values ("0.541991, 0.38759, 0.277306, 0.198413, 0.14194, 0.101515, 0.0725838, 0.0518855, 0.0370827");
         }
       }
     }
@@ -328,7 +328,7 @@ library (sg13g2_io_pads_ff_1p65) {
           values ( \
             "0.0425044, 0.0515938, 0.0682155, 0.0842525, 0.0998435, 0.115228", \
             "0.0225769, 0.0319476, 0.0484473, 0.0642946, 0.0799971, 0.0956219", \
-            "-0.0317237, -0.0216708, -0.00472791, 0.0109834, 0.0264114, 0.0418286", \
+            "-0.0317237, -0.0216708, -0.0047279, 0.0109834, 0.0264114, 0.0418286", \
             "-0.0623405, -0.0519407, -0.0347993, -0.0190099, -0.00363208, 0.0117263", \
             "-0.231231, -0.219529, -0.200861, -0.184711, -0.16936, -0.154139", \
             "-0.602996, -0.589793, -0.568391, -0.550758, -0.534827, -0.519669", \
@@ -365,11 +365,11 @@ library (sg13g2_io_pads_ff_1p65) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.053933, 0.0669654, 0.0916895, 0.115903, 0.140134, 0.164833", \
+            "0.053933, 0.0669654, 0.0916896, 0.115903, 0.140133, 0.164833", \
             "0.0535601, 0.0667603, 0.0913514, 0.115753, 0.140147, 0.164721", \
             "0.0535733, 0.0665449, 0.0913625, 0.115693, 0.140249, 0.16476", \
             "0.053734, 0.0665625, 0.0915271, 0.115908, 0.140397, 0.164746", \
-            "0.068677, 0.080498, 0.1033, 0.12617, 0.149342, 0.172886", \
+            "0.0686771, 0.080498, 0.1033, 0.12617, 0.149342, 0.172886", \
             "0.0962464, 0.107371, 0.129669, 0.151781, 0.173452, 0.195783", \
             "0.115244, 0.126357, 0.14802, 0.170226, 0.19168, 0.21295" \
           );

@@ -105,9 +105,9 @@ library (sg13g2_io_pads_sf) {
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.027217;
+      capacitance : 0.027218;
       rise_capacitance : 0.026798;
-      fall_capacitance : 0.027636;
+      fall_capacitance : 0.0276379;
       max_transition : 2.5;
     }
     pin (pad) {
@@ -119,9 +119,9 @@ library (sg13g2_io_pads_sf) {
       input_voltage : pad;
       related_power_pin : iovdd;
       related_ground_pin : iovss;
-      capacitance : 0.128025;
-      rise_capacitance : 0.127998;
-      fall_capacitance : 0.128053;
+      capacitance : 0.128026;
+      rise_capacitance : 0.128;
+      fall_capacitance : 0.128052;
       max_capacitance : 14.5908;
       max_transition : 12.8371;
       timing () {
@@ -133,9 +133,9 @@ library (sg13g2_io_pads_sf) {
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
             "1.34117, 1.74921, 2.15267, 2.5548, 3.75925, 4.96279, 6.96773", \
-            "1.36129, 1.76932, 2.17274, 2.57499, 3.77941, 4.98269, 6.988", \
-            "1.37647, 1.78451, 2.18792, 2.59019, 3.79459, 4.99789, 7.00302", \
-            "1.40321, 1.81126, 2.21468, 2.61681, 3.82127, 5.02486, 7.03018", \
+            "1.36129, 1.76932, 2.17274, 2.57499, 3.7794, 4.98269, 6.98802", \
+            "1.37647, 1.78451, 2.18792, 2.59019, 3.79459, 4.99785, 7.00302", \
+            "1.40321, 1.81126, 2.21468, 2.61681, 3.82109, 5.02486, 7.03025", \
             "1.43881, 1.84686, 2.25031, 2.65237, 3.85668, 5.06037, 7.06538", \
             "1.48891, 1.89695, 2.30039, 2.7026, 3.9069, 5.1106, 7.11597", \
             "1.56009, 1.96812, 2.37156, 2.77387, 3.97828, 5.18188, 7.1873" \
@@ -145,13 +145,13 @@ library (sg13g2_io_pads_sf) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.876555, 1.69505, 2.52225, 3.35162, 5.84108, 8.33108, 12.4823", \
-            "0.875848, 1.69478, 2.52307, 3.3513, 5.84024, 8.33064, 12.4825", \
-            "0.877318, 1.69482, 2.52271, 3.35116, 5.84042, 8.33004, 12.4825", \
-            "0.876957, 1.69501, 2.52261, 3.35173, 5.84115, 8.33057, 12.4826", \
-            "0.876009, 1.69611, 2.52204, 3.35136, 5.84122, 8.33157, 12.4814", \
-            "0.877445, 1.69608, 2.52204, 3.35202, 5.84144, 8.3303, 12.4819", \
-            "0.878776, 1.69642, 2.52319, 3.35153, 5.84136, 8.33198, 12.483" \
+            "0.876552, 1.69506, 2.52225, 3.35162, 5.84109, 8.33108, 12.4823", \
+            "0.875848, 1.69478, 2.52307, 3.3513, 5.84024, 8.33063, 12.4825", \
+            "0.877318, 1.69483, 2.52271, 3.35116, 5.84042, 8.33075, 12.4825", \
+            "0.877005, 1.69501, 2.52261, 3.35173, 5.84076, 8.33057, 12.4823", \
+            "0.875999, 1.69611, 2.52204, 3.35136, 5.84122, 8.33157, 12.4814", \
+            "0.87745, 1.69608, 2.52204, 3.35202, 5.84144, 8.3303, 12.4819", \
+            "0.878776, 1.69642, 2.52319, 3.35153, 5.84136, 8.33197, 12.483" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
@@ -160,24 +160,24 @@ library (sg13g2_io_pads_sf) {
           values ( \
             "1.34233, 1.79762, 2.25083, 2.70349, 4.06057, 5.41738, 7.67887", \
             "1.36147, 1.81661, 2.26958, 2.72212, 4.0792, 5.43613, 7.69718", \
-            "1.37705, 1.8316, 2.28471, 2.73699, 4.09418, 5.45086, 7.71216", \
-            "1.40857, 1.86296, 2.31559, 2.76809, 4.12485, 5.48162, 7.7426", \
-            "1.45722, 1.91107, 2.36393, 2.81635, 4.17321, 5.52989, 7.79091", \
-            "1.52374, 1.97817, 2.43101, 2.88326, 4.24017, 5.59701, 7.85804", \
-            "1.62214, 2.07772, 2.53104, 2.9837, 4.34075, 5.69778, 7.95898" \
+            "1.37705, 1.8316, 2.28471, 2.73712, 4.09417, 5.45088, 7.71216", \
+            "1.40869, 1.86296, 2.31566, 2.7681, 4.12484, 5.48162, 7.74273", \
+            "1.45722, 1.91107, 2.36393, 2.81627, 4.17321, 5.52989, 7.79091", \
+            "1.52374, 1.97817, 2.43102, 2.88326, 4.24017, 5.59701, 7.85804", \
+            "1.62214, 2.07772, 2.53104, 2.9837, 4.34075, 5.69775, 7.95898" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.889658, 1.75616, 2.62653, 3.49718, 6.10964, 8.72368, 13.0806", \
-            "0.890235, 1.7562, 2.62616, 3.49734, 6.10966, 8.72375, 13.0806", \
-            "0.890658, 1.75604, 2.62598, 3.49718, 6.1097, 8.72373, 13.0807", \
-            "0.891302, 1.75658, 2.62632, 3.49719, 6.10974, 8.72377, 13.0807", \
-            "0.891357, 1.75609, 2.62659, 3.49675, 6.10978, 8.72389, 13.0807", \
+            "0.889657, 1.75616, 2.62653, 3.49719, 6.10964, 8.72368, 13.0806", \
+            "0.890238, 1.75619, 2.62616, 3.49734, 6.10966, 8.72375, 13.0806", \
+            "0.890658, 1.75604, 2.62598, 3.49737, 6.10971, 8.72375, 13.0807", \
+            "0.890912, 1.75658, 2.62628, 3.49719, 6.10974, 8.72377, 13.0807", \
+            "0.891358, 1.75609, 2.62659, 3.49743, 6.10978, 8.72389, 13.0807", \
             "0.890837, 1.75642, 2.62615, 3.49709, 6.10992, 8.72407, 13.081", \
-            "0.889477, 1.75615, 2.6268, 3.49749, 6.11031, 8.72436, 13.0812" \
+            "0.889476, 1.75615, 2.62682, 3.4975, 6.11031, 8.72437, 13.0812" \
           );
         }
       }
@@ -189,12 +189,12 @@ library (sg13g2_io_pads_sf) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.33, 1.73695, 2.13998, 2.54183, 3.74587, 4.94913, 6.95419", \
+            "1.33, 1.73694, 2.14, 2.54204, 3.74594, 4.94915, 6.95419", \
             "1.34933, 1.75633, 2.1594, 2.56127, 3.76533, 4.96848, 6.97349", \
-            "1.36476, 1.7717, 2.17473, 2.57658, 3.78062, 4.98388, 6.98885", \
-            "1.39149, 1.79847, 2.2015, 2.60354, 3.80746, 5.01062, 7.01558", \
-            "1.42781, 1.83479, 2.23784, 2.6398, 3.84366, 5.04683, 7.05188", \
-            "1.47975, 1.88673, 2.28976, 2.69181, 3.89575, 5.09898, 7.10398", \
+            "1.36476, 1.7717, 2.17473, 2.57658, 3.78061, 4.98389, 6.9889", \
+            "1.39149, 1.79847, 2.2015, 2.60338, 3.80745, 5.01061, 7.01558", \
+            "1.42781, 1.83479, 2.23776, 2.63984, 3.84377, 5.04682, 7.05194", \
+            "1.47975, 1.88672, 2.28977, 2.69172, 3.89563, 5.09898, 7.10396", \
             "1.55187, 1.95881, 2.36181, 2.76378, 3.96775, 5.17095, 7.17609" \
           );
         }
@@ -202,24 +202,24 @@ library (sg13g2_io_pads_sf) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.878792, 1.69553, 2.523, 3.35179, 5.84023, 8.32978, 12.4802", \
-            "0.878642, 1.69503, 2.52216, 3.35173, 5.84008, 8.32978, 12.4801", \
-            "0.880264, 1.69547, 2.523, 3.35179, 5.84022, 8.32978, 12.4802", \
-            "0.878345, 1.69545, 2.523, 3.35106, 5.84017, 8.32974, 12.4804", \
-            "0.880422, 1.69516, 2.52238, 3.35142, 5.84021, 8.32992, 12.4803", \
-            "0.87964, 1.69616, 2.52312, 3.3513, 5.83995, 8.32986, 12.4803", \
-            "0.880496, 1.69545, 2.52279, 3.35173, 5.84027, 8.33006, 12.4805" \
+            "0.878784, 1.69677, 2.52312, 3.35128, 5.83995, 8.32978, 12.4802", \
+            "0.877821, 1.69523, 2.52236, 3.35174, 5.84009, 8.32978, 12.4802", \
+            "0.880252, 1.69547, 2.523, 3.35179, 5.84022, 8.32978, 12.4803", \
+            "0.878433, 1.69548, 2.523, 3.35175, 5.84019, 8.32984, 12.4804", \
+            "0.879843, 1.69511, 2.52315, 3.35092, 5.84006, 8.32991, 12.4802", \
+            "0.877385, 1.6967, 2.52316, 3.35167, 5.84018, 8.32986, 12.4804", \
+            "0.880495, 1.69546, 2.52279, 3.35173, 5.84027, 8.33006, 12.4805" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.32155, 1.77899, 2.23271, 2.68578, 4.0432, 5.40004, 7.66146", \
-            "1.34256, 1.80008, 2.25377, 2.70679, 4.06414, 5.42107, 7.68227", \
+            "1.32155, 1.77899, 2.2327, 2.68578, 4.0432, 5.40003, 7.66146", \
+            "1.34256, 1.80007, 2.25377, 2.70679, 4.06414, 5.42106, 7.68227", \
             "1.3557, 1.81317, 2.26691, 2.71992, 4.07727, 5.43414, 7.69541", \
-            "1.37795, 1.83535, 2.2891, 2.74216, 4.09959, 5.45652, 7.71776", \
-            "1.41017, 1.8677, 2.32135, 2.77442, 4.13177, 5.4887, 7.74991", \
+            "1.37794, 1.83535, 2.2891, 2.74216, 4.09959, 5.45652, 7.71776", \
+            "1.41017, 1.8677, 2.32135, 2.77441, 4.13177, 5.4887, 7.74991", \
             "1.45359, 1.91103, 2.36474, 2.81781, 4.17524, 5.53208, 7.7933", \
             "1.51706, 1.97437, 2.42817, 2.88115, 4.23868, 5.59523, 7.85676" \
           );
@@ -230,11 +230,11 @@ library (sg13g2_io_pads_sf) {
           values ( \
             "0.888202, 1.75638, 2.62693, 3.49721, 6.10896, 8.72231, 13.0786", \
             "0.888175, 1.75623, 2.62637, 3.49738, 6.10892, 8.72231, 13.0786", \
-            "0.888146, 1.75632, 2.62628, 3.49738, 6.10892, 8.72232, 13.0786", \
+            "0.888146, 1.75632, 2.62627, 3.49738, 6.10892, 8.72232, 13.0786", \
             "0.88806, 1.7564, 2.62694, 3.4972, 6.1089, 8.72233, 13.0787", \
-            "0.888007, 1.75623, 2.62684, 3.49738, 6.10894, 8.72234, 13.0787", \
-            "0.888577, 1.75647, 2.62693, 3.49721, 6.10897, 8.72238, 13.0787", \
-            "0.887829, 1.75654, 2.62687, 3.49738, 6.10894, 8.72247, 13.0788" \
+            "0.888005, 1.75623, 2.62684, 3.49738, 6.10894, 8.72234, 13.0787", \
+            "0.888576, 1.75648, 2.62694, 3.49721, 6.10897, 8.72238, 13.0787", \
+            "0.887829, 1.75653, 2.62687, 3.49738, 6.10894, 8.72247, 13.0788" \
           );
         }
       }
@@ -252,7 +252,7 @@ library (sg13g2_io_pads_sf) {
             "0.876196, 0.876196, 0.876196, 0.876196, 0.876196, 0.876196, 0.876196", \
             "0.89966, 0.89966, 0.89966, 0.89966, 0.89966, 0.89966, 0.89966", \
             "0.928063, 0.928063, 0.928063, 0.928063, 0.928063, 0.928063, 0.928063", \
-            "0.965749, 0.965749, 0.965749, 0.965749, 0.965749, 0.965749, 0.965749", \
+            "0.965748, 0.965748, 0.965748, 0.965748, 0.965748, 0.965748, 0.965748", \
             "1.01118, 1.01118, 1.01118, 1.01118, 1.01118, 1.01118, 1.01118" \
           );
         }
@@ -273,12 +273,12 @@ library (sg13g2_io_pads_sf) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.993509, 0.993509, 0.993509, 0.993509, 0.993509, 0.993509, 0.993509", \
+            "0.993512, 0.993512, 0.993512, 0.993512, 0.993512, 0.993512, 0.993512", \
             "1.01703, 1.01703, 1.01703, 1.01703, 1.01703, 1.01703, 1.01703", \
-            "1.03528, 1.03528, 1.03528, 1.03528, 1.03528, 1.03528, 1.03528", \
+            "1.03547, 1.03547, 1.03547, 1.03547, 1.03547, 1.03547, 1.03547", \
             "1.0684, 1.0684, 1.0684, 1.0684, 1.0684, 1.0684, 1.0684", \
-            "1.1128, 1.1128, 1.1128, 1.1128, 1.1128, 1.1128, 1.1128", \
-            "1.16999, 1.16999, 1.16999, 1.16999, 1.16999, 1.16999, 1.16999", \
+            "1.11277, 1.11277, 1.11277, 1.11277, 1.11277, 1.11277, 1.11277", \
+            "1.17001, 1.17001, 1.17001, 1.17001, 1.17001, 1.17001, 1.17001", \
             "1.25191, 1.25191, 1.25191, 1.25191, 1.25191, 1.25191, 1.25191" \
           );
         }
@@ -286,13 +286,13 @@ library (sg13g2_io_pads_sf) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.192946, 0.192946, 0.192946, 0.192946, 0.192946, 0.192946, 0.192946", \
+            "0.192948, 0.192948, 0.192948, 0.192948, 0.192948, 0.192948, 0.192948", \
             "0.192936, 0.192936, 0.192936, 0.192936, 0.192936, 0.192936, 0.192936", \
-            "0.19294, 0.19294, 0.19294, 0.19294, 0.19294, 0.19294, 0.19294", \
-            "0.192902, 0.192902, 0.192902, 0.192902, 0.192902, 0.192902, 0.192902", \
-            "0.192855, 0.192855, 0.192855, 0.192855, 0.192855, 0.192855, 0.192855", \
-            "0.192586, 0.192586, 0.192586, 0.192586, 0.192586, 0.192586, 0.192586", \
-            "0.193105, 0.193105, 0.193105, 0.193105, 0.193105, 0.193105, 0.193105" \
+            "0.192924, 0.192924, 0.192924, 0.192924, 0.192924, 0.192924, 0.192924", \
+            "0.19292, 0.19292, 0.19292, 0.19292, 0.19292, 0.19292, 0.19292", \
+            "0.192854, 0.192854, 0.192854, 0.192854, 0.192854, 0.192854, 0.192854", \
+            "0.192575, 0.192575, 0.192575, 0.192575, 0.192575, 0.192575, 0.192575", \
+            "0.193104, 0.193104, 0.193104, 0.193104, 0.193104, 0.193104, 0.193104" \
           );
         }
       }
@@ -301,12 +301,12 @@ library (sg13g2_io_pads_sf) {
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : average;
           index_1 ("1.12803, 1.52803, 2.08803, 2.87203, 3.96963, 5.50627, 7.65756, 10.6694, 14.8859");
-          values ("0.604849, 0.452875, 0.334982, 0.255752, 0.185636, 0.134178, 0.0966737, 0.0694864, 0.0498583");
+          values ("0.604846, 0.452873, 0.334982, 0.255756, 0.185637, 0.134179, 0.0966738, 0.0694863, 0.0498583");
         }
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : rms;
           index_1 ("1.12803, 1.52803, 2.08803, 2.87203, 3.96963, 5.50627, 7.65756, 10.6694, 14.8859");
-          values ("0.901918, 0.647026, 0.46384, 0.33227, 0.237877, 0.170209, 0.121736, 0.087038, 0.0622144");
+          values ("0.901916, 0.647026, 0.46384, 0.332271, 0.237878, 0.170209, 0.121736, 0.0870379, 0.0622144");
         }
       }
     }
@@ -329,8 +329,8 @@ library (sg13g2_io_pads_sf) {
             "0.0732533, 0.0901587, 0.120224, 0.149075, 0.177596, 0.206026", \
             "0.0626399, 0.0797149, 0.110978, 0.141266, 0.170944, 0.199678", \
             "0.0260313, 0.0436474, 0.074812, 0.104658, 0.134209, 0.163647", \
-            "0.00355396, 0.0215331, 0.0528055, 0.0826292, 0.112058, 0.141348", \
-            "-0.12849, -0.108909, -0.07652, -0.0467273, -0.0175274, 0.011465", \
+            "0.00355397, 0.0215331, 0.0528056, 0.0826292, 0.112058, 0.141348", \
+            "-0.12849, -0.108909, -0.0765199, -0.0467273, -0.0175273, 0.011465", \
             "-0.438611, -0.415474, -0.380254, -0.349737, -0.32062, -0.291858", \
             "-0.747821, -0.721776, -0.683828, -0.652022, -0.622536, -0.59378" \
           );
@@ -365,12 +365,12 @@ library (sg13g2_io_pads_sf) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.116006, 0.142216, 0.190033, 0.236968, 0.284343, 0.332898", \
-            "0.116008, 0.141847, 0.189769, 0.236935, 0.284344, 0.333166", \
+            "0.116006, 0.142216, 0.190033, 0.236968, 0.284343, 0.332899", \
+            "0.116009, 0.141847, 0.189772, 0.236935, 0.284332, 0.333166", \
             "0.115993, 0.141745, 0.189667, 0.236292, 0.28421, 0.332709", \
             "0.115942, 0.142241, 0.189924, 0.236801, 0.284201, 0.333037", \
-            "0.11562, 0.142192, 0.189428, 0.236866, 0.284334, 0.332459", \
-            "0.116149, 0.142354, 0.190301, 0.237485, 0.284682, 0.333032", \
+            "0.115622, 0.142192, 0.189428, 0.236866, 0.284334, 0.332459", \
+            "0.11615, 0.142354, 0.190301, 0.237485, 0.284682, 0.333032", \
             "0.131509, 0.155145, 0.199747, 0.245524, 0.290896, 0.337817" \
           );
         }

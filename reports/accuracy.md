@@ -8,8 +8,8 @@ Written by icpadlimits.benches.reference from the Liberty of this build and the 
 |---|---|---:|---:|---:|
 | sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.88 | 8.34 | 168 |
 | sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 12.13 | 7.86 | 168 |
-| sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.40 | 4.53 | 168 |
-| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.56 | 6.12 | 168 |
+| sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.40 | 4.50 | 168 |
+| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.55 | 6.12 | 168 |
 | sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 11.99 | 7.27 | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.55 | 4.57 | 168 |
 | sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.13 | 6.58 | 168 |
@@ -33,7 +33,7 @@ Median over all 3024 entries: 7.95%.
 |---|---|---:|---:|---:|
 | sg13g2_IOPadInOut16mA | c2p to pad, combinational | 10.06 | 8.06 | 168 |
 | sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 10.65 | 9.05 | 168 |
-| sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.05 | 3.83 | 168 |
+| sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.05 | 3.84 | 168 |
 | sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.49 | 5.74 | 168 |
 | sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 10.43 | 10.29 | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.07 | 3.84 | 168 |
@@ -89,7 +89,7 @@ The kit ships no sg13g2_io table for fs, so nothing is compared.
 |---|---|---:|---:|---:|
 | sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.82 | 8.00 | 168 |
 | sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 12.69 | 7.82 | 168 |
-| sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.88 | 4.60 | 168 |
+| sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.87 | 4.60 | 168 |
 | sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.54 | 6.09 | 168 |
 | sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 12.75 | 7.21 | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.87 | 4.65 | 168 |
@@ -114,10 +114,10 @@ Median over all 3024 entries: 7.66%.
 |---|---|---:|---:|---:|
 | sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.53 | 7.73 | 168 |
 | sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 10.55 | 9.07 | 168 |
-| sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.25 | 3.93 | 168 |
+| sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.25 | 3.91 | 168 |
 | sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.29 | 5.63 | 168 |
-| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 10.91 | 10.24 | 168 |
-| sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.27 | 3.94 | 168 |
+| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 10.91 | 10.21 | 168 |
+| sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.26 | 3.94 | 168 |
 | sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.71 | 6.42 | 168 |
 | sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.82 | 6.36 | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.33 | 3.84 | 168 |
@@ -131,7 +131,7 @@ Median over all 3024 entries: 7.66%.
 | sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 8.84 | 5.30 | 168 |
 | sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 10.83 | 5.28 | 168 |
 
-Median over all 3024 entries: 7.59%.
+Median over all 3024 entries: 7.60%.
 
 ## ff_1p65 against sg13g2_io_fast_1p65V_3p6V_m40C
 
@@ -143,7 +143,7 @@ Median over all 3024 entries: 7.59%.
 | sg13g2_IOPadInOut30mA | c2p to pad, combinational | 10.13 | 7.10 | 168 |
 | sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 13.06 | 7.42 | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 5.92 | 4.87 | 168 |
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.09 | 6.74 | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.08 | 6.74 | 168 |
 | sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 13.70 | 6.70 | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 5.72 | 4.94 | 168 |
 | sg13g2_IOPadOut16mA | c2p to pad, combinational | 8.01 | 3.38 | 168 |
@@ -160,7 +160,7 @@ Median over all 3024 entries: 7.99%.
 
 ## Timed paths
 
-Written from the release run at commit b7e8d6c, by tools/release.py. Each figure is the worst arrival error of its kind of path over every pad of the corner's library, OpenSTA with our Liberty, the kit's stdcell Liberty and our SPEF against ngspice with the wire as 64 pi sections a wire (doc/method.rst, Timed paths). The bound is 10% on the arrival and 0.5% on the SDF IOPATH. Slews at the path's end are printed by the bench and not bounded.
+Written from the release run at commit 04e726c, by tools/release.py. Each figure is the worst arrival error of its kind of path over every pad of the corner's library, OpenSTA with our Liberty, the kit's stdcell Liberty and our SPEF against ngspice with the wire as 64 pi sections a wire (doc/method.rst, Timed paths). The bound is 10% on the arrival and 0.5% on the SDF IOPATH. Slews at the path's end are printed by the bench and not bounded.
 
 | Corner | Out (%) | Enable (%) | In (%) | Worst out path | SDF IOPATH (%) | OpenSTA clean |
 |---|---:|---:|---:|---|---:|---:|

@@ -64,15 +64,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1044 | p_c0_r0_pad_m2 | bound | 5193 | n_c3_pad_m2 | bound | 883.7 | 883.7 | settling |
-| 1.4 | 928.7 | p_c3_r0_pad_m2 | bound | 3155 | n_c3_pad_m2 | bound | 821.6 | 821.6 | settling |
+| 1 | 1044 | p_c3_r0_pad_m2 | bound | 5193 | n_c0_pad_m2 | bound | 883.7 | 883.7 | settling |
+| 1.4 | 928.7 | p_c0_r0_pad_m2 | bound | 3155 | n_c0_pad_m2 | bound | 821.6 | 821.6 | settling |
 | 1.96 | 798.7 | p_c3_r0_pad_m2 | bound | 1936 | n_c3_pad_m2 | bound | 753.1 | 753.1 | settling |
-| 2.744 | 662.7 | p_c0_r0_pad_m2 | bound | 1209 | n_c3_pad_m2 | bound | 678.7 | 662.7 | p_c0_r0_pad_m2 |
-| 3.842 | 536.4 | p_c3_r0_pad_m2 | direct runs | 773.4 | n_c3_pad_m2 | bound | 598.6 | 536.4 | p_c3_r0_pad_m2 |
-| 5.378 | 412.3 | p_c0_r0_pad_m2 | direct runs | 507.2 | n_c3_pad_m2 | direct runs | 514.8 | 412.3 | p_c0_r0_pad_m2 |
-| 7.53 | 312.3 | p_c0_r0_pad_m2 | direct runs | 340 | n_c0_pad_m2 | direct runs | 431.3 | 312.3 | p_c0_r0_pad_m2 |
+| 2.744 | 662.7 | p_c3_r0_pad_m2 | bound | 1209 | n_c3_pad_m2 | bound | 678.7 | 662.7 | p_c3_r0_pad_m2 |
+| 3.842 | 536.4 | p_c3_r0_pad_m2 | direct runs | 773.4 | n_c0_pad_m2 | bound | 598.6 | 536.4 | p_c3_r0_pad_m2 |
+| 5.378 | 412.3 | p_c3_r0_pad_m2 | direct runs | 507.2 | n_c3_pad_m2 | direct runs | 514.8 | 412.3 | p_c3_r0_pad_m2 |
+| 7.53 | 312.3 | p_c3_r0_pad_m2 | direct runs | 340 | n_c0_pad_m2 | direct runs | 431.3 | 312.3 | p_c3_r0_pad_m2 |
 | 10.54 | 232.2 | p_c3_r0_pad_m2 | settled edges | 231.9 | n_c3_pad_m2 | settled edges | 351.8 | 231.9 | n_c3_pad_m2 |
-| 14.76 | 170.3 | p_c0_r0_pad_m2 | settled edges | 160.4 | n_c0_pad_m2 | settled edges | 279.9 | 160.4 | n_c0_pad_m2 |
+| 14.76 | 170.3 | p_c3_r0_pad_m2 | settled edges | 160.4 | n_c0_pad_m2 | settled edges | 279.9 | 160.4 | n_c0_pad_m2 |
 | 20.66 | 123.8 | p_c0_r0_pad_m2 | settled edges | 112 | n_c0_pad_m2 | settled edges | 217.6 | 112 | n_c0_pad_m2 |
 | 28.93 | 89.38 | p_c3_r0_pad_m2 | settled edges | 78.7 | n_c3_pad_m2 | settled edges | 165.9 | 78.7 | n_c3_pad_m2 |
 
@@ -236,17 +236,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1099 | p_c3_r0_pad_m2 | bound | 5092 | n_c0_pad_m2 | bound | 862.6 | 862.6 | settling |
+| 1 | 1099 | p_c3_r0_pad_m2 | bound | 5092 | n_c3_pad_m2 | bound | 862.6 | 862.6 | settling |
 | 1.4 | 969.5 | p_c0_r0_pad_m2 | bound | 3099 | n_c3_pad_m2 | bound | 803 | 803 | settling |
 | 1.96 | 826.6 | p_c0_r0_pad_m2 | bound | 1907 | n_c0_pad_m2 | bound | 737.4 | 737.4 | settling |
 | 2.744 | 680.1 | p_c3_r0_pad_m2 | bound | 1195 | n_c3_pad_m2 | bound | 665.7 | 665.7 | settling |
 | 3.842 | 546.7 | p_c3_r0_pad_m2 | direct runs | 766.6 | n_c0_pad_m2 | bound | 588.5 | 546.7 | p_c3_r0_pad_m2 |
 | 5.378 | 417.5 | p_c3_r0_pad_m2 | direct runs | 504 | n_c3_pad_m2 | direct runs | 507.4 | 417.5 | p_c3_r0_pad_m2 |
-| 7.53 | 314.9 | p_c3_r0_pad_m2 | direct runs | 338.5 | n_c3_pad_m2 | direct runs | 426.1 | 314.9 | p_c3_r0_pad_m2 |
+| 7.53 | 314.9 | p_c0_r0_pad_m2 | direct runs | 338.5 | n_c3_pad_m2 | direct runs | 426.1 | 314.9 | p_c0_r0_pad_m2 |
 | 10.54 | 233.3 | p_c3_r0_pad_m2 | settled edges | 231.3 | n_c3_pad_m2 | settled edges | 348.4 | 231.3 | n_c3_pad_m2 |
-| 14.76 | 170.8 | p_c3_r0_pad_m2 | settled edges | 160.1 | n_c0_pad_m2 | settled edges | 277.6 | 160.1 | n_c0_pad_m2 |
+| 14.76 | 170.8 | p_c3_r0_pad_m2 | settled edges | 160.1 | n_c3_pad_m2 | settled edges | 277.6 | 160.1 | n_c3_pad_m2 |
 | 20.66 | 124 | p_c0_r0_pad_m2 | settled edges | 111.8 | n_c0_pad_m2 | settled edges | 216.2 | 111.8 | n_c0_pad_m2 |
-| 28.93 | 89.47 | p_c0_r0_pad_m2 | settled edges | 78.65 | n_c3_pad_m2 | settled edges | 165.1 | 78.65 | n_c3_pad_m2 |
+| 28.93 | 89.47 | p_c0_r0_pad_m2 | settled edges | 78.65 | n_c0_pad_m2 | settled edges | 165.1 | 78.65 | n_c0_pad_m2 |
 
 ## Pad limits
 
@@ -254,7 +254,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 22.42 pF | secant steps with direct runs: 22.88 pF passes at a use of 0.9974, 23.04 pF fails; rounded down by 2% |
-| max_transition | 3.64 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_transition | 3.641 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -409,16 +409,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1094 | p_c3_r0_pad_m2 | bound | 4985 | n_c0_pad_m2 | bound | 860.8 | 860.8 | settling |
-| 1.4 | 965.7 | p_c3_r0_pad_m2 | bound | 3054 | n_c3_pad_m2 | bound | 801.6 | 801.6 | settling |
-| 1.96 | 823.7 | p_c0_r0_pad_m2 | bound | 1887 | n_c0_pad_m2 | bound | 736.3 | 736.3 | settling |
-| 2.744 | 678 | p_c0_r0_pad_m2 | bound | 1186 | n_c3_pad_m2 | bound | 664.7 | 664.7 | settling |
-| 3.842 | 545.8 | p_c0_r0_pad_m2 | direct runs | 762.8 | n_c3_pad_m2 | bound | 587.7 | 545.8 | p_c0_r0_pad_m2 |
+| 1.4 | 965.7 | p_c0_r0_pad_m2 | bound | 3054 | n_c0_pad_m2 | bound | 801.6 | 801.6 | settling |
+| 1.96 | 823.7 | p_c3_r0_pad_m2 | bound | 1887 | n_c0_pad_m2 | bound | 736.3 | 736.3 | settling |
+| 2.744 | 678 | p_c3_r0_pad_m2 | bound | 1186 | n_c0_pad_m2 | bound | 664.7 | 664.7 | settling |
+| 3.842 | 545.8 | p_c3_r0_pad_m2 | direct runs | 762.8 | n_c3_pad_m2 | bound | 587.7 | 545.8 | p_c3_r0_pad_m2 |
 | 5.378 | 416.7 | p_c0_r0_pad_m2 | direct runs | 502.4 | n_c0_pad_m2 | direct runs | 506.8 | 416.7 | p_c0_r0_pad_m2 |
 | 7.53 | 314.4 | p_c3_r0_pad_m2 | direct runs | 337.8 | n_c3_pad_m2 | direct runs | 425.6 | 314.4 | p_c3_r0_pad_m2 |
-| 10.54 | 233 | p_c0_r0_pad_m2 | settled edges | 231 | n_c0_pad_m2 | settled edges | 348 | 231 | n_c0_pad_m2 |
-| 14.76 | 170.6 | p_c0_r0_pad_m2 | settled edges | 159.9 | n_c3_pad_m2 | settled edges | 277.4 | 159.9 | n_c3_pad_m2 |
-| 20.66 | 123.9 | p_c0_r0_pad_m2 | settled edges | 111.7 | n_c3_pad_m2 | settled edges | 216.1 | 111.7 | n_c3_pad_m2 |
-| 28.93 | 89.42 | p_c3_r0_pad_m2 | settled edges | 78.6 | n_c3_pad_m2 | settled edges | 165.1 | 78.6 | n_c3_pad_m2 |
+| 10.54 | 233 | p_c3_r0_pad_m2 | settled edges | 231 | n_c0_pad_m2 | settled edges | 348 | 231 | n_c0_pad_m2 |
+| 14.76 | 170.6 | p_c0_r0_pad_m2 | settled edges | 159.9 | n_c0_pad_m2 | settled edges | 277.4 | 159.9 | n_c0_pad_m2 |
+| 20.66 | 123.9 | p_c3_r0_pad_m2 | settled edges | 111.7 | n_c0_pad_m2 | settled edges | 216.1 | 111.7 | n_c0_pad_m2 |
+| 28.93 | 89.42 | p_c3_r0_pad_m2 | settled edges | 78.6 | n_c0_pad_m2 | settled edges | 165.1 | 78.6 | n_c0_pad_m2 |
 
 ## Pad limits
 

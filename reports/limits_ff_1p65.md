@@ -64,16 +64,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1030 | p_c0_r0_pad_m2 | bound | 5218 | n_c3_pad_m2 | bound | 902.9 | 902.9 | settling |
-| 1.4 | 918.1 | p_c3_r0_pad_m2 | bound | 3168 | n_c3_pad_m2 | bound | 837.9 | 837.9 | settling |
+| 1 | 1030 | p_c3_r0_pad_m2 | bound | 5218 | n_c3_pad_m2 | bound | 902.9 | 902.9 | settling |
+| 1.4 | 918.1 | p_c0_r0_pad_m2 | bound | 3168 | n_c0_pad_m2 | bound | 837.9 | 837.9 | settling |
 | 1.96 | 791.4 | p_c3_r0_pad_m2 | bound | 1942 | n_c0_pad_m2 | bound | 766.9 | 766.9 | settling |
 | 2.744 | 658 | p_c3_r0_pad_m2 | bound | 1212 | n_c3_pad_m2 | bound | 689.6 | 658 | p_c3_r0_pad_m2 |
-| 3.842 | 535.9 | p_c3_r0_pad_m2 | direct runs | 774.9 | n_c0_pad_m2 | bound | 607 | 535.9 | p_c3_r0_pad_m2 |
+| 3.842 | 535.9 | p_c3_r0_pad_m2 | direct runs | 774.9 | n_c3_pad_m2 | bound | 607 | 535.9 | p_c3_r0_pad_m2 |
 | 5.378 | 410.9 | p_c3_r0_pad_m2 | direct runs | 507.8 | n_c3_pad_m2 | direct runs | 521.3 | 410.9 | p_c3_r0_pad_m2 |
-| 7.53 | 311.6 | p_c0_r0_pad_m2 | settled edges | 340.2 | n_c0_pad_m2 | direct runs | 435.9 | 311.6 | p_c0_r0_pad_m2 |
-| 10.54 | 231.8 | p_c3_r0_pad_m2 | settled edges | 232.1 | n_c0_pad_m2 | settled edges | 354.8 | 231.8 | p_c3_r0_pad_m2 |
-| 14.76 | 170.1 | p_c0_r0_pad_m2 | settled edges | 160.4 | n_c0_pad_m2 | settled edges | 281.7 | 160.4 | n_c0_pad_m2 |
-| 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 112 | n_c3_pad_m2 | settled edges | 218.7 | 112 | n_c3_pad_m2 |
+| 7.53 | 311.6 | p_c3_r0_pad_m2 | settled edges | 340.2 | n_c0_pad_m2 | direct runs | 435.9 | 311.6 | p_c3_r0_pad_m2 |
+| 10.54 | 231.8 | p_c3_r0_pad_m2 | settled edges | 232.1 | n_c3_pad_m2 | settled edges | 354.8 | 231.8 | p_c3_r0_pad_m2 |
+| 14.76 | 170.1 | p_c0_r0_pad_m2 | settled edges | 160.4 | n_c3_pad_m2 | settled edges | 281.7 | 160.4 | n_c3_pad_m2 |
+| 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 112 | n_c0_pad_m2 | settled edges | 218.7 | 112 | n_c0_pad_m2 |
 | 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.71 | n_c3_pad_m2 | settled edges | 166.6 | 78.71 | n_c3_pad_m2 |
 
 ## Pad limits
@@ -128,7 +128,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 2.744 | 613.3 | p_c0_r0_pad_m2 | bound | 4371 | n_c0_pad_m2 | bound | 658.4 | 613.3 | p_c0_r0_pad_m2 |
 | 3.842 | 557.8 | p_c0_r0_pad_m2 | bound | 2587 | n_c0_pad_m2 | bound | 604.2 | 557.8 | p_c0_r0_pad_m2 |
 | 5.378 | 491.7 | p_c0_r0_pad_m2 | bound | 1546 | n_c0_pad_m2 | bound | 547.2 | 491.7 | p_c0_r0_pad_m2 |
-| 7.53 | 453.6 | p_c0_r0_pad_m2 | direct runs | 938.4 | n_c0_pad_m2 | bound | 487.7 | 453.6 | p_c0_r0_pad_m2 |
+| 7.53 | 453.5 | p_c0_r0_pad_m2 | direct runs | 938.4 | n_c0_pad_m2 | bound | 487.7 | 453.5 | p_c0_r0_pad_m2 |
 | 10.54 | 348.8 | p_c0_r0_pad_m2 | direct runs | 583.3 | n_c0_pad_m2 | bound | 426.1 | 348.8 | p_c0_r0_pad_m2 |
 | 14.76 | 271.7 | p_c0_r0_pad_m2 | direct runs | 372.8 | n_c0_pad_m2 | bound | 363.9 | 271.7 | p_c0_r0_pad_m2 |
 | 20.66 | 208.8 | p_c0_r0_pad_m2 | settled edges | 244.8 | n_c0_pad_m2 | direct runs | 302.9 | 208.8 | p_c0_r0_pad_m2 |
@@ -236,17 +236,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1061 | p_c3_r0_pad_m2 | bound | 5159 | n_c0_pad_m2 | bound | 891.8 | 891.8 | settling |
-| 1.4 | 941.6 | p_c0_r0_pad_m2 | bound | 3135 | n_c0_pad_m2 | bound | 828 | 828 | settling |
-| 1.96 | 807.6 | p_c0_r0_pad_m2 | bound | 1925 | n_c0_pad_m2 | bound | 758.6 | 758.6 | settling |
-| 2.744 | 668.2 | p_c3_r0_pad_m2 | bound | 1204 | n_c0_pad_m2 | bound | 682.9 | 668.2 | p_c3_r0_pad_m2 |
-| 3.842 | 541.8 | p_c3_r0_pad_m2 | direct runs | 770.8 | n_c0_pad_m2 | bound | 601.9 | 541.8 | p_c3_r0_pad_m2 |
-| 5.378 | 414 | p_c3_r0_pad_m2 | direct runs | 505.9 | n_c3_pad_m2 | direct runs | 517.5 | 414 | p_c3_r0_pad_m2 |
-| 7.53 | 313.1 | p_c3_r0_pad_m2 | direct runs | 339.4 | n_c0_pad_m2 | direct runs | 433.2 | 313.1 | p_c3_r0_pad_m2 |
+| 1 | 1061 | p_c3_r0_pad_m2 | bound | 5159 | n_c3_pad_m2 | bound | 891.8 | 891.8 | settling |
+| 1.4 | 941.6 | p_c0_r0_pad_m2 | bound | 3135 | n_c3_pad_m2 | bound | 828 | 828 | settling |
+| 1.96 | 807.6 | p_c0_r0_pad_m2 | bound | 1925 | n_c3_pad_m2 | bound | 758.6 | 758.6 | settling |
+| 2.744 | 668.2 | p_c3_r0_pad_m2 | bound | 1204 | n_c3_pad_m2 | bound | 682.9 | 668.2 | p_c3_r0_pad_m2 |
+| 3.842 | 541.8 | p_c0_r0_pad_m2 | direct runs | 770.8 | n_c0_pad_m2 | bound | 601.9 | 541.8 | p_c0_r0_pad_m2 |
+| 5.378 | 414 | p_c3_r0_pad_m2 | direct runs | 505.9 | n_c0_pad_m2 | direct runs | 517.5 | 414 | p_c3_r0_pad_m2 |
+| 7.53 | 313.1 | p_c3_r0_pad_m2 | direct runs | 339.4 | n_c3_pad_m2 | direct runs | 433.2 | 313.1 | p_c3_r0_pad_m2 |
 | 10.54 | 232.5 | p_c3_r0_pad_m2 | settled edges | 231.7 | n_c3_pad_m2 | settled edges | 353.1 | 231.7 | n_c3_pad_m2 |
-| 14.76 | 170.4 | p_c3_r0_pad_m2 | settled edges | 160.3 | n_c0_pad_m2 | settled edges | 280.6 | 160.3 | n_c0_pad_m2 |
+| 14.76 | 170.4 | p_c3_r0_pad_m2 | settled edges | 160.3 | n_c3_pad_m2 | settled edges | 280.6 | 160.3 | n_c3_pad_m2 |
 | 20.66 | 123.8 | p_c0_r0_pad_m2 | settled edges | 111.9 | n_c0_pad_m2 | settled edges | 218 | 111.9 | n_c0_pad_m2 |
-| 28.93 | 89.41 | p_c0_r0_pad_m2 | settled edges | 78.68 | n_c3_pad_m2 | settled edges | 166.2 | 78.68 | n_c3_pad_m2 |
+| 28.93 | 89.41 | p_c0_r0_pad_m2 | settled edges | 78.68 | n_c0_pad_m2 | settled edges | 166.2 | 78.68 | n_c0_pad_m2 |
 
 ## Pad limits
 
@@ -408,14 +408,14 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1057 | p_c3_r0_pad_m2 | bound | 5050 | n_c3_pad_m2 | bound | 889.7 | 889.7 | settling |
-| 1.4 | 937.9 | p_c3_r0_pad_m2 | bound | 3089 | n_c0_pad_m2 | bound | 826.4 | 826.4 | settling |
-| 1.96 | 804.8 | p_c0_r0_pad_m2 | bound | 1906 | n_c3_pad_m2 | bound | 757.6 | 757.6 | settling |
-| 2.744 | 666.2 | p_c0_r0_pad_m2 | bound | 1195 | n_c3_pad_m2 | bound | 681.8 | 666.2 | p_c0_r0_pad_m2 |
-| 3.842 | 540.6 | p_c3_r0_pad_m2 | direct runs | 767.1 | n_c0_pad_m2 | bound | 600.9 | 540.6 | p_c3_r0_pad_m2 |
-| 5.378 | 413.1 | p_c0_r0_pad_m2 | direct runs | 504.3 | n_c3_pad_m2 | direct runs | 516.8 | 413.1 | p_c0_r0_pad_m2 |
-| 7.53 | 312.6 | p_c3_r0_pad_m2 | direct runs | 338.7 | n_c3_pad_m2 | direct runs | 432.7 | 312.6 | p_c3_r0_pad_m2 |
-| 10.54 | 232.2 | p_c0_r0_pad_m2 | settled edges | 231.4 | n_c0_pad_m2 | settled edges | 352.7 | 231.4 | n_c0_pad_m2 |
+| 1 | 1057 | p_c0_r0_pad_m2 | bound | 5050 | n_c0_pad_m2 | bound | 889.7 | 889.7 | settling |
+| 1.4 | 937.9 | p_c0_r0_pad_m2 | bound | 3089 | n_c0_pad_m2 | bound | 826.4 | 826.4 | settling |
+| 1.96 | 804.8 | p_c3_r0_pad_m2 | bound | 1906 | n_c3_pad_m2 | bound | 757.6 | 757.6 | settling |
+| 2.744 | 666.2 | p_c0_r0_pad_m2 | bound | 1195 | n_c0_pad_m2 | bound | 681.8 | 666.2 | p_c0_r0_pad_m2 |
+| 3.842 | 540.6 | p_c0_r0_pad_m2 | direct runs | 767.1 | n_c3_pad_m2 | bound | 600.9 | 540.6 | p_c0_r0_pad_m2 |
+| 5.378 | 413.1 | p_c0_r0_pad_m2 | direct runs | 504.3 | n_c0_pad_m2 | direct runs | 516.8 | 413.1 | p_c0_r0_pad_m2 |
+| 7.53 | 312.6 | p_c0_r0_pad_m2 | direct runs | 338.7 | n_c3_pad_m2 | direct runs | 432.7 | 312.6 | p_c0_r0_pad_m2 |
+| 10.54 | 232.2 | p_c3_r0_pad_m2 | settled edges | 231.4 | n_c3_pad_m2 | settled edges | 352.7 | 231.4 | n_c3_pad_m2 |
 | 14.76 | 170.3 | p_c0_r0_pad_m2 | settled edges | 160.1 | n_c3_pad_m2 | settled edges | 280.3 | 160.1 | n_c3_pad_m2 |
 | 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 111.8 | n_c0_pad_m2 | settled edges | 217.9 | 111.8 | n_c0_pad_m2 |
 | 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.63 | n_c0_pad_m2 | settled edges | 166.1 | 78.63 | n_c0_pad_m2 |

@@ -65,18 +65,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1175 | p_c0_r0_pad_m2 | bound | 8384 | n_c0_pad_m2 | bound | 626.2 | 626.2 | settling |
-| 1.4 | 1039 | p_c3_r0_pad_m2 | bound | 5152 | n_c3_pad_m2 | bound | 581 | 581 | settling |
-| 1.96 | 887.8 | p_c0_r0_pad_m2 | bound | 3195 | n_c0_pad_m2 | bound | 530.4 | 530.4 | settling |
-| 2.744 | 732.6 | p_c0_r0_pad_m2 | bound | 2014 | n_c0_pad_m2 | bound | 474.8 | 474.8 | settling |
-| 3.842 | 584.4 | p_c0_r0_pad_m2 | bound | 1297 | n_c3_pad_m2 | bound | 415.2 | 415.2 | settling |
-| 5.378 | 452.4 | p_c0_r0_pad_m2 | bound | 854.7 | n_c0_pad_m2 | bound | 353.8 | 353.8 | settling |
+| 1 | 1175 | p_c3_r0_pad_m2 | bound | 8384 | n_c3_pad_m2 | bound | 626.2 | 626.2 | settling |
+| 1.4 | 1039 | p_c0_r0_pad_m2 | bound | 5152 | n_c3_pad_m2 | bound | 581 | 581 | settling |
+| 1.96 | 887.8 | p_c3_r0_pad_m2 | bound | 3195 | n_c3_pad_m2 | bound | 530.4 | 530.4 | settling |
+| 2.744 | 732.6 | p_c3_r0_pad_m2 | bound | 2014 | n_c3_pad_m2 | bound | 474.8 | 474.8 | settling |
+| 3.842 | 584.4 | p_c3_r0_pad_m2 | bound | 1297 | n_c0_pad_m2 | bound | 415.2 | 415.2 | settling |
+| 5.378 | 452.4 | p_c0_r0_pad_m2 | bound | 854.7 | n_c3_pad_m2 | bound | 353.8 | 353.8 | settling |
 | 7.53 | 341.9 | p_c0_r0_pad_m2 | bound | 575 | n_c0_pad_m2 | bound | 293.4 | 293.4 | settling |
-| 10.54 | 253.8 | p_c3_r0_pad_m2 | bound | 393.2 | n_c3_pad_m2 | bound | 237 | 237 | settling |
-| 14.76 | 186 | p_c0_r0_pad_m2 | bound | 272.3 | n_c0_pad_m2 | bound | 186.8 | 186 | p_c0_r0_pad_m2 |
-| 20.66 | 143.6 | p_c0_r0_pad_m2 | direct runs | 190.3 | n_c0_pad_m2 | bound | 144.1 | 143.6 | p_c0_r0_pad_m2 |
+| 10.54 | 253.8 | p_c0_r0_pad_m2 | bound | 393.2 | n_c0_pad_m2 | bound | 237 | 237 | settling |
+| 14.76 | 186 | p_c0_r0_pad_m2 | bound | 272.3 | n_c3_pad_m2 | bound | 186.8 | 186 | p_c0_r0_pad_m2 |
+| 20.66 | 143.6 | p_c3_r0_pad_m2 | direct runs | 190.3 | n_c0_pad_m2 | bound | 144.1 | 143.6 | p_c3_r0_pad_m2 |
 | 28.93 | 103.3 | p_c0_r0_pad_m2 | direct runs | 133.9 | n_c3_pad_m2 | bound | 109.2 | 103.3 | p_c0_r0_pad_m2 |
-| 40.5 | 74.14 | p_c3_r0_pad_m2 | direct runs | 94.64 | n_c3_pad_m2 | bound | 81.53 | 74.14 | p_c3_r0_pad_m2 |
+| 40.5 | 74.14 | p_c3_r0_pad_m2 | direct runs | 94.64 | n_c0_pad_m2 | bound | 81.53 | 74.14 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
@@ -241,16 +241,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1257 | p_c3_r0_pad_m2 | bound | 8166 | n_c0_pad_m2 | bound | 607.3 | 607.3 | settling |
 | 1.4 | 1099 | p_c0_r0_pad_m2 | bound | 5031 | n_c0_pad_m2 | bound | 564.8 | 564.8 | settling |
-| 1.96 | 928.3 | p_c3_r0_pad_m2 | bound | 3131 | n_c3_pad_m2 | bound | 516.8 | 516.8 | settling |
-| 2.744 | 757.6 | p_c3_r0_pad_m2 | bound | 1982 | n_c0_pad_m2 | bound | 463.8 | 463.8 | settling |
-| 3.842 | 598.4 | p_c3_r0_pad_m2 | bound | 1281 | n_c3_pad_m2 | bound | 406.7 | 406.7 | settling |
+| 1.96 | 928.3 | p_c0_r0_pad_m2 | bound | 3131 | n_c0_pad_m2 | bound | 516.8 | 516.8 | settling |
+| 2.744 | 757.6 | p_c0_r0_pad_m2 | bound | 1982 | n_c3_pad_m2 | bound | 463.8 | 463.8 | settling |
+| 3.842 | 598.4 | p_c3_r0_pad_m2 | bound | 1281 | n_c0_pad_m2 | bound | 406.7 | 406.7 | settling |
 | 5.378 | 459.7 | p_c3_r0_pad_m2 | bound | 847.5 | n_c3_pad_m2 | bound | 347.6 | 347.6 | settling |
-| 7.53 | 345.5 | p_c3_r0_pad_m2 | bound | 571.6 | n_c3_pad_m2 | bound | 289.2 | 289.2 | settling |
+| 7.53 | 345.5 | p_c0_r0_pad_m2 | bound | 571.6 | n_c3_pad_m2 | bound | 289.2 | 289.2 | settling |
 | 10.54 | 255.4 | p_c0_r0_pad_m2 | bound | 391.7 | n_c0_pad_m2 | bound | 234.2 | 234.2 | settling |
 | 14.76 | 186.7 | p_c3_r0_pad_m2 | bound | 271.6 | n_c3_pad_m2 | bound | 185.1 | 185.1 | settling |
 | 20.66 | 135.4 | p_c3_r0_pad_m2 | bound | 190 | n_c0_pad_m2 | bound | 143.1 | 135.4 | p_c3_r0_pad_m2 |
-| 28.93 | 103.5 | p_c3_r0_pad_m2 | direct runs | 133.8 | n_c3_pad_m2 | bound | 108.6 | 103.5 | p_c3_r0_pad_m2 |
-| 40.5 | 74.23 | p_c0_r0_pad_m2 | direct runs | 94.58 | n_c0_pad_m2 | bound | 81.19 | 74.23 | p_c0_r0_pad_m2 |
+| 28.93 | 103.5 | p_c0_r0_pad_m2 | direct runs | 133.8 | n_c3_pad_m2 | bound | 108.6 | 103.5 | p_c0_r0_pad_m2 |
+| 40.5 | 74.23 | p_c3_r0_pad_m2 | direct runs | 94.58 | n_c3_pad_m2 | bound | 81.19 | 74.23 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
@@ -412,18 +412,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1250 | p_c3_r0_pad_m2 | bound | 7987 | n_c0_pad_m2 | bound | 605.7 | 605.7 | settling |
-| 1.4 | 1093 | p_c0_r0_pad_m2 | bound | 4952 | n_c3_pad_m2 | bound | 563.2 | 563.2 | settling |
-| 1.96 | 924.3 | p_c3_r0_pad_m2 | bound | 3096 | n_c0_pad_m2 | bound | 515.6 | 515.6 | settling |
+| 1 | 1250 | p_c0_r0_pad_m2 | bound | 7987 | n_c0_pad_m2 | bound | 605.7 | 605.7 | settling |
+| 1.4 | 1093 | p_c3_r0_pad_m2 | bound | 4952 | n_c0_pad_m2 | bound | 563.2 | 563.2 | settling |
+| 1.96 | 924.3 | p_c0_r0_pad_m2 | bound | 3096 | n_c3_pad_m2 | bound | 515.6 | 515.6 | settling |
 | 2.744 | 754.8 | p_c0_r0_pad_m2 | bound | 1966 | n_c0_pad_m2 | bound | 462.9 | 462.9 | settling |
-| 3.842 | 596.6 | p_c3_r0_pad_m2 | bound | 1275 | n_c0_pad_m2 | bound | 406 | 406 | settling |
-| 5.378 | 458.6 | p_c3_r0_pad_m2 | bound | 844.4 | n_c0_pad_m2 | bound | 347 | 347 | settling |
-| 7.53 | 344.8 | p_c3_r0_pad_m2 | bound | 570.2 | n_c3_pad_m2 | bound | 288.8 | 288.8 | settling |
-| 10.54 | 255.1 | p_c0_r0_pad_m2 | bound | 391 | n_c3_pad_m2 | bound | 233.9 | 233.9 | settling |
+| 3.842 | 596.6 | p_c0_r0_pad_m2 | bound | 1275 | n_c3_pad_m2 | bound | 406 | 406 | settling |
+| 5.378 | 458.6 | p_c3_r0_pad_m2 | bound | 844.4 | n_c3_pad_m2 | bound | 347 | 347 | settling |
+| 7.53 | 344.8 | p_c3_r0_pad_m2 | bound | 570.2 | n_c0_pad_m2 | bound | 288.8 | 288.8 | settling |
+| 10.54 | 255.1 | p_c3_r0_pad_m2 | bound | 391 | n_c3_pad_m2 | bound | 233.9 | 233.9 | settling |
 | 14.76 | 186.5 | p_c3_r0_pad_m2 | bound | 271.3 | n_c3_pad_m2 | bound | 184.9 | 184.9 | settling |
 | 20.66 | 135.3 | p_c3_r0_pad_m2 | bound | 189.9 | n_c3_pad_m2 | bound | 143 | 135.3 | p_c3_r0_pad_m2 |
-| 28.93 | 103.4 | p_c3_r0_pad_m2 | direct runs | 133.7 | n_c0_pad_m2 | bound | 108.5 | 103.4 | p_c3_r0_pad_m2 |
-| 40.5 | 74.2 | p_c3_r0_pad_m2 | direct runs | 94.54 | n_c0_pad_m2 | bound | 81.16 | 74.2 | p_c3_r0_pad_m2 |
+| 28.93 | 103.4 | p_c0_r0_pad_m2 | direct runs | 133.7 | n_c3_pad_m2 | bound | 108.5 | 103.4 | p_c0_r0_pad_m2 |
+| 40.5 | 74.2 | p_c0_r0_pad_m2 | direct runs | 94.54 | n_c0_pad_m2 | bound | 81.16 | 74.2 | p_c0_r0_pad_m2 |
 
 ## Pad limits
 

@@ -64,17 +64,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1234 | p_c0_r0_pad_m2 | bound | 8221 | n_c0_pad_m2 | bound | 611.4 | 611.4 | settling |
-| 1.4 | 1083 | p_c3_r0_pad_m2 | bound | 5039 | n_c3_pad_m2 | bound | 571.3 | 571.3 | settling |
-| 1.96 | 919.2 | p_c0_r0_pad_m2 | bound | 3122 | n_c3_pad_m2 | bound | 526.5 | 526.5 | settling |
-| 2.744 | 752.6 | p_c0_r0_pad_m2 | bound | 1971 | n_c0_pad_m2 | bound | 477.1 | 477.1 | settling |
-| 3.842 | 596 | p_c0_r0_pad_m2 | bound | 1272 | n_c0_pad_m2 | bound | 423.6 | 423.6 | settling |
+| 1 | 1234 | p_c3_r0_pad_m2 | bound | 8221 | n_c0_pad_m2 | bound | 611.4 | 611.4 | settling |
+| 1.4 | 1083 | p_c0_r0_pad_m2 | bound | 5039 | n_c0_pad_m2 | bound | 571.3 | 571.3 | settling |
+| 1.96 | 919.2 | p_c3_r0_pad_m2 | bound | 3122 | n_c3_pad_m2 | bound | 526.5 | 526.5 | settling |
+| 2.744 | 752.6 | p_c3_r0_pad_m2 | bound | 1971 | n_c3_pad_m2 | bound | 477.1 | 477.1 | settling |
+| 3.842 | 596 | p_c3_r0_pad_m2 | bound | 1272 | n_c3_pad_m2 | bound | 423.6 | 423.6 | settling |
 | 5.378 | 458.6 | p_c0_r0_pad_m2 | bound | 840.4 | n_c0_pad_m2 | bound | 367.1 | 367.1 | settling |
 | 7.53 | 345 | p_c0_r0_pad_m2 | bound | 566.1 | n_c0_pad_m2 | bound | 309.9 | 309.9 | settling |
-| 10.54 | 255.3 | p_c3_r0_pad_m2 | bound | 387.4 | n_c3_pad_m2 | bound | 254.6 | 254.6 | settling |
-| 14.76 | 194.4 | p_c0_r0_pad_m2 | direct runs | 268.4 | n_c0_pad_m2 | bound | 203.9 | 194.4 | p_c0_r0_pad_m2 |
-| 20.66 | 140.6 | p_c0_r0_pad_m2 | direct runs | 187.6 | n_c0_pad_m2 | bound | 159.4 | 140.6 | p_c0_r0_pad_m2 |
-| 28.93 | 101.3 | p_c0_r0_pad_m2 | direct runs | 132 | n_c3_pad_m2 | bound | 122.2 | 101.3 | p_c0_r0_pad_m2 |
+| 10.54 | 255.3 | p_c0_r0_pad_m2 | bound | 387.4 | n_c0_pad_m2 | bound | 254.6 | 254.6 | settling |
+| 14.76 | 194.4 | p_c3_r0_pad_m2 | direct runs | 268.4 | n_c0_pad_m2 | bound | 203.9 | 194.4 | p_c3_r0_pad_m2 |
+| 20.66 | 140.6 | p_c3_r0_pad_m2 | direct runs | 187.6 | n_c0_pad_m2 | bound | 159.4 | 140.6 | p_c3_r0_pad_m2 |
+| 28.93 | 101.3 | p_c3_r0_pad_m2 | direct runs | 132 | n_c0_pad_m2 | bound | 122.2 | 101.3 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
@@ -186,7 +186,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 2.744 | 257.3 | p_c0_r0_pad_m2 | direct runs | 334.4 | n_c0_pad_m2 | bound | 270.9 | 257.3 | p_c0_r0_pad_m2 |
 | 3.842 | 186.4 | p_c0_r0_pad_m2 | direct runs | 239 | n_c0_pad_m2 | bound | 210.4 | 186.4 | p_c0_r0_pad_m2 |
 | 5.378 | 134.6 | p_c0_r0_pad_m2 | direct runs | 170.8 | n_c0_pad_m2 | bound | 160.3 | 134.6 | p_c0_r0_pad_m2 |
-| 7.53 | 96.9 | p_c0_r0_pad_m2 | direct runs | 122 | n_c0_pad_m2 | bound | 120.2 | 96.9 | p_c0_r0_pad_m2 |
+| 7.53 | 96.89 | p_c0_r0_pad_m2 | direct runs | 122 | n_c0_pad_m2 | bound | 120.2 | 96.89 | p_c0_r0_pad_m2 |
 | 10.54 | 69.6 | p_c0_r0_pad_m2 | direct runs | 87.18 | n_c0_pad_m2 | bound | 89.06 | 69.6 | p_c0_r0_pad_m2 |
 | 14.76 | 49.92 | p_c0_r0_pad_m2 | direct runs | 62.29 | n_c0_pad_m2 | bound | 65.35 | 49.92 | p_c0_r0_pad_m2 |
 
@@ -236,17 +236,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1309 | p_c3_r0_pad_m2 | bound | 8035 | n_c3_pad_m2 | bound | 592.4 | 592.4 | settling |
-| 1.4 | 1138 | p_c0_r0_pad_m2 | bound | 4939 | n_c0_pad_m2 | bound | 554.5 | 554.5 | settling |
+| 1 | 1309 | p_c0_r0_pad_m2 | bound | 8035 | n_c0_pad_m2 | bound | 592.4 | 592.4 | settling |
+| 1.4 | 1138 | p_c0_r0_pad_m2 | bound | 4939 | n_c3_pad_m2 | bound | 554.5 | 554.5 | settling |
 | 1.96 | 954.9 | p_c3_r0_pad_m2 | bound | 3071 | n_c3_pad_m2 | bound | 512.3 | 512.3 | settling |
 | 2.744 | 774.2 | p_c3_r0_pad_m2 | bound | 1946 | n_c3_pad_m2 | bound | 465.4 | 465.4 | settling |
 | 3.842 | 607.9 | p_c3_r0_pad_m2 | bound | 1261 | n_c3_pad_m2 | bound | 414.3 | 414.3 | settling |
 | 5.378 | 464.7 | p_c3_r0_pad_m2 | bound | 835.2 | n_c3_pad_m2 | bound | 360.1 | 360.1 | settling |
-| 7.53 | 348 | p_c3_r0_pad_m2 | bound | 563.7 | n_c3_pad_m2 | bound | 304.9 | 304.9 | settling |
+| 7.53 | 348 | p_c0_r0_pad_m2 | bound | 563.7 | n_c0_pad_m2 | bound | 304.9 | 304.9 | settling |
 | 10.54 | 256.6 | p_c0_r0_pad_m2 | bound | 386.3 | n_c0_pad_m2 | bound | 251.2 | 251.2 | settling |
-| 14.76 | 195.4 | p_c3_r0_pad_m2 | direct runs | 267.9 | n_c3_pad_m2 | bound | 201.7 | 195.4 | p_c3_r0_pad_m2 |
-| 20.66 | 141.1 | p_c3_r0_pad_m2 | direct runs | 187.4 | n_c0_pad_m2 | bound | 158.1 | 141.1 | p_c3_r0_pad_m2 |
-| 28.93 | 101.5 | p_c3_r0_pad_m2 | direct runs | 131.9 | n_c3_pad_m2 | bound | 121.4 | 101.5 | p_c3_r0_pad_m2 |
+| 14.76 | 195.4 | p_c3_r0_pad_m2 | direct runs | 267.9 | n_c0_pad_m2 | bound | 201.7 | 195.4 | p_c3_r0_pad_m2 |
+| 20.66 | 141.1 | p_c3_r0_pad_m2 | direct runs | 187.4 | n_c3_pad_m2 | bound | 158.1 | 141.1 | p_c3_r0_pad_m2 |
+| 28.93 | 101.5 | p_c0_r0_pad_m2 | direct runs | 131.9 | n_c0_pad_m2 | bound | 121.4 | 101.5 | p_c0_r0_pad_m2 |
 
 ## Pad limits
 
@@ -311,8 +311,8 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9834, 23.62 pF fails; rounded down by 2% |
-| max_transition | 2.945 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9835, 23.62 pF fails; rounded down by 2% |
+| max_transition | 2.946 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.898 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
@@ -408,17 +408,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1302 | p_c3_r0_pad_m2 | bound | 7860 | n_c0_pad_m2 | bound | 590.9 | 590.9 | settling |
-| 1.4 | 1132 | p_c0_r0_pad_m2 | bound | 4862 | n_c3_pad_m2 | bound | 553.3 | 553.3 | settling |
-| 1.96 | 950.7 | p_c3_r0_pad_m2 | bound | 3038 | n_c3_pad_m2 | bound | 511.2 | 511.2 | settling |
+| 1 | 1302 | p_c0_r0_pad_m2 | bound | 7860 | n_c3_pad_m2 | bound | 590.9 | 590.9 | settling |
+| 1.4 | 1132 | p_c3_r0_pad_m2 | bound | 4862 | n_c0_pad_m2 | bound | 553.3 | 553.3 | settling |
+| 1.96 | 950.7 | p_c0_r0_pad_m2 | bound | 3038 | n_c3_pad_m2 | bound | 511.2 | 511.2 | settling |
 | 2.744 | 771.3 | p_c0_r0_pad_m2 | bound | 1931 | n_c3_pad_m2 | bound | 464.6 | 464.6 | settling |
-| 3.842 | 606 | p_c3_r0_pad_m2 | bound | 1254 | n_c0_pad_m2 | bound | 413.6 | 413.6 | settling |
-| 5.378 | 463.6 | p_c3_r0_pad_m2 | bound | 832.2 | n_c3_pad_m2 | bound | 359.6 | 359.6 | settling |
+| 3.842 | 606 | p_c0_r0_pad_m2 | bound | 1254 | n_c3_pad_m2 | bound | 413.6 | 413.6 | settling |
+| 5.378 | 463.6 | p_c3_r0_pad_m2 | bound | 832.2 | n_c0_pad_m2 | bound | 359.6 | 359.6 | settling |
 | 7.53 | 347.3 | p_c3_r0_pad_m2 | bound | 562.4 | n_c3_pad_m2 | bound | 304.5 | 304.5 | settling |
-| 10.54 | 256.2 | p_c0_r0_pad_m2 | bound | 385.7 | n_c0_pad_m2 | bound | 250.9 | 250.9 | settling |
-| 14.76 | 195.2 | p_c3_r0_pad_m2 | direct runs | 267.6 | n_c3_pad_m2 | bound | 201.5 | 195.2 | p_c3_r0_pad_m2 |
-| 20.66 | 141 | p_c3_r0_pad_m2 | direct runs | 187.2 | n_c3_pad_m2 | bound | 158 | 141 | p_c3_r0_pad_m2 |
-| 28.93 | 101.4 | p_c3_r0_pad_m2 | direct runs | 131.8 | n_c3_pad_m2 | bound | 121.3 | 101.4 | p_c3_r0_pad_m2 |
+| 10.54 | 256.2 | p_c3_r0_pad_m2 | bound | 385.7 | n_c3_pad_m2 | bound | 250.9 | 250.9 | settling |
+| 14.76 | 195.2 | p_c0_r0_pad_m2 | direct runs | 267.6 | n_c0_pad_m2 | bound | 201.5 | 195.2 | p_c0_r0_pad_m2 |
+| 20.66 | 141 | p_c0_r0_pad_m2 | direct runs | 187.2 | n_c3_pad_m2 | bound | 158 | 141 | p_c0_r0_pad_m2 |
+| 28.93 | 101.4 | p_c0_r0_pad_m2 | direct runs | 131.8 | n_c0_pad_m2 | bound | 121.3 | 101.4 | p_c0_r0_pad_m2 |
 
 ## Pad limits
 

@@ -65,15 +65,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1.405e+04 | n_c0_pad_m2 | bound | 372.4 | 372.4 | settling |
-| 1.4 | not rated | n/a | n/a | 8708 | n_c0_pad_m2 | bound | 349.6 | 349.6 | settling |
-| 1.96 | not rated | n/a | n/a | 5449 | n_c0_pad_m2 | bound | 322.7 | 322.7 | settling |
+| 1.4 | not rated | n/a | n/a | 8708 | n_c3_pad_m2 | bound | 349.6 | 349.6 | settling |
+| 1.96 | not rated | n/a | n/a | 5449 | n_c3_pad_m2 | bound | 322.7 | 322.7 | settling |
 | 2.744 | not rated | n/a | n/a | 3467 | n_c3_pad_m2 | bound | 292.5 | 292.5 | settling |
-| 3.842 | not rated | n/a | n/a | 2252 | n_c0_pad_m2 | bound | 259.5 | 259.5 | settling |
-| 5.378 | not rated | n/a | n/a | 1494 | n_c0_pad_m2 | bound | 224.5 | 224.5 | settling |
-| 7.53 | not rated | n/a | n/a | 1010 | n_c3_pad_m2 | bound | 189.1 | 189.1 | settling |
+| 3.842 | not rated | n/a | n/a | 2252 | n_c3_pad_m2 | bound | 259.5 | 259.5 | settling |
+| 5.378 | not rated | n/a | n/a | 1494 | n_c3_pad_m2 | bound | 224.5 | 224.5 | settling |
+| 7.53 | not rated | n/a | n/a | 1010 | n_c0_pad_m2 | bound | 189.1 | 189.1 | settling |
 | 10.54 | not rated | n/a | n/a | 692.6 | n_c0_pad_m2 | bound | 155 | 155 | settling |
-| 14.76 | not rated | n/a | n/a | 480.5 | n_c0_pad_m2 | bound | 123.8 | 123.8 | settling |
-| 20.66 | not rated | n/a | n/a | 336.2 | n_c3_pad_m2 | bound | 96.64 | 96.64 | settling |
+| 14.76 | not rated | n/a | n/a | 480.5 | n_c3_pad_m2 | bound | 123.8 | 123.8 | settling |
+| 20.66 | not rated | n/a | n/a | 336.2 | n_c0_pad_m2 | bound | 96.64 | 96.64 | settling |
 
 ## Pad limits
 
@@ -232,16 +232,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.37e+04 | n_c3_pad_m2 | bound | 357.7 | 357.7 | settling |
-| 1.4 | not rated | n/a | n/a | 8519 | n_c3_pad_m2 | bound | 338.8 | 338.8 | settling |
-| 1.96 | not rated | n/a | n/a | 5351 | n_c0_pad_m2 | bound | 313.5 | 313.5 | settling |
+| 1 | not rated | n/a | n/a | 1.37e+04 | n_c0_pad_m2 | bound | 357.7 | 357.7 | settling |
+| 1.4 | not rated | n/a | n/a | 8519 | n_c0_pad_m2 | bound | 338.8 | 338.8 | settling |
+| 1.96 | not rated | n/a | n/a | 5351 | n_c3_pad_m2 | bound | 313.5 | 313.5 | settling |
 | 2.744 | not rated | n/a | n/a | 3419 | n_c0_pad_m2 | bound | 284.9 | 284.9 | settling |
-| 3.842 | not rated | n/a | n/a | 2229 | n_c3_pad_m2 | bound | 253.4 | 253.4 | settling |
-| 5.378 | not rated | n/a | n/a | 1484 | n_c0_pad_m2 | bound | 220 | 220 | settling |
+| 3.842 | not rated | n/a | n/a | 2229 | n_c0_pad_m2 | bound | 253.4 | 253.4 | settling |
+| 5.378 | not rated | n/a | n/a | 1484 | n_c3_pad_m2 | bound | 220 | 220 | settling |
 | 7.53 | not rated | n/a | n/a | 1005 | n_c0_pad_m2 | bound | 185.9 | 185.9 | settling |
 | 10.54 | not rated | n/a | n/a | 690.4 | n_c0_pad_m2 | bound | 152.8 | 152.8 | settling |
 | 14.76 | not rated | n/a | n/a | 479.6 | n_c3_pad_m2 | bound | 122.4 | 122.4 | settling |
-| 20.66 | not rated | n/a | n/a | 335.8 | n_c0_pad_m2 | bound | 95.79 | 95.79 | settling |
+| 20.66 | not rated | n/a | n/a | 335.8 | n_c3_pad_m2 | bound | 95.79 | 95.79 | settling |
 
 ## Pad limits
 
@@ -396,20 +396,20 @@ Written by icpadlimits.flow from the toggle runs of this build at corner ss (ss,
 
 ## Frequency against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.186 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1861 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1.34e+04 | n_c3_pad_m2 | bound | 357.1 | 357.1 | settling |
-| 1.4 | not rated | n/a | n/a | 8384 | n_c0_pad_m2 | bound | 337.9 | 337.9 | settling |
+| 1.4 | not rated | n/a | n/a | 8384 | n_c3_pad_m2 | bound | 337.9 | 337.9 | settling |
 | 1.96 | not rated | n/a | n/a | 5292 | n_c3_pad_m2 | bound | 312.8 | 312.8 | settling |
-| 2.744 | not rated | n/a | n/a | 3392 | n_c0_pad_m2 | bound | 284.3 | 284.3 | settling |
+| 2.744 | not rated | n/a | n/a | 3392 | n_c3_pad_m2 | bound | 284.3 | 284.3 | settling |
 | 3.842 | not rated | n/a | n/a | 2217 | n_c0_pad_m2 | bound | 253 | 253 | settling |
 | 5.378 | not rated | n/a | n/a | 1478 | n_c0_pad_m2 | bound | 219.6 | 219.6 | settling |
 | 7.53 | not rated | n/a | n/a | 1002 | n_c0_pad_m2 | bound | 185.6 | 185.6 | settling |
-| 10.54 | not rated | n/a | n/a | 689.2 | n_c0_pad_m2 | bound | 152.7 | 152.7 | settling |
-| 14.76 | not rated | n/a | n/a | 479 | n_c3_pad_m2 | bound | 122.3 | 122.3 | settling |
-| 20.66 | not rated | n/a | n/a | 335.5 | n_c0_pad_m2 | bound | 95.73 | 95.73 | settling |
+| 10.54 | not rated | n/a | n/a | 689.2 | n_c3_pad_m2 | bound | 152.7 | 152.7 | settling |
+| 14.76 | not rated | n/a | n/a | 479 | n_c0_pad_m2 | bound | 122.3 | 122.3 | settling |
+| 20.66 | not rated | n/a | n/a | 335.5 | n_c3_pad_m2 | bound | 95.73 | 95.73 | settling |
 
 ## Pad limits
 
@@ -471,7 +471,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9868, 9.353 pF fails; rounded down by 2% |
+| max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9867, 9.353 pF fails; rounded down by 2% |
 | max_transition | 2.302 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.314 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

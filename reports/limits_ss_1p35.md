@@ -10,7 +10,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1637 | n_c0_pad_m2 | bound | 328.2 | 328.2 | settling |
 | 1.4 | not rated | n/a | n/a | 1172 | n_c0_pad_m2 | bound | 273.1 | 273.1 | settling |
-| 1.96 | not rated | n/a | n/a | 838.2 | n_c0_pad_m2 | bound | 221.2 | 221.2 | settling |
+| 1.96 | not rated | n/a | n/a | 838.2 | n_c0_pad_m2 | bound | 221.1 | 221.1 | settling |
 | 2.744 | not rated | n/a | n/a | 599.6 | n_c0_pad_m2 | bound | 174.6 | 174.6 | settling |
 | 3.842 | not rated | n/a | n/a | 428.7 | n_c0_pad_m2 | bound | 134.9 | 134.9 | settling |
 | 5.378 | not rated | n/a | n/a | 306.5 | n_c0_pad_m2 | bound | 102.3 | 102.3 | settling |
@@ -64,23 +64,23 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.417e+04 | n_c3_pad_m2 | bound | 424 | 424 | settling |
+| 1 | not rated | n/a | n/a | 1.417e+04 | n_c0_pad_m2 | bound | 424 | 424 | settling |
 | 1.4 | not rated | n/a | n/a | 8770 | n_c3_pad_m2 | bound | 393.8 | 393.8 | settling |
 | 1.96 | not rated | n/a | n/a | 5479 | n_c3_pad_m2 | bound | 360 | 360 | settling |
-| 2.744 | not rated | n/a | n/a | 3480 | n_c0_pad_m2 | bound | 322.8 | 322.8 | settling |
+| 2.744 | not rated | n/a | n/a | 3480 | n_c3_pad_m2 | bound | 322.8 | 322.8 | settling |
 | 3.842 | not rated | n/a | n/a | 2258 | n_c3_pad_m2 | bound | 283 | 283 | settling |
 | 5.378 | not rated | n/a | n/a | 1496 | n_c0_pad_m2 | bound | 241.9 | 241.9 | settling |
-| 7.53 | not rated | n/a | n/a | 1011 | n_c3_pad_m2 | bound | 201.3 | 201.3 | settling |
-| 10.54 | not rated | n/a | n/a | 692.9 | n_c3_pad_m2 | bound | 163.1 | 163.1 | settling |
-| 14.76 | not rated | n/a | n/a | 480.6 | n_c3_pad_m2 | bound | 129 | 129 | settling |
-| 20.66 | not rated | n/a | n/a | 336.2 | n_c3_pad_m2 | bound | 99.73 | 99.73 | settling |
+| 7.53 | not rated | n/a | n/a | 1011 | n_c0_pad_m2 | bound | 201.3 | 201.3 | settling |
+| 10.54 | not rated | n/a | n/a | 692.9 | n_c0_pad_m2 | bound | 163.1 | 163.1 | settling |
+| 14.76 | not rated | n/a | n/a | 480.6 | n_c0_pad_m2 | bound | 129 | 129 | settling |
+| 20.66 | not rated | n/a | n/a | 336.2 | n_c0_pad_m2 | bound | 99.73 | 99.73 | settling |
 
 ## Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9881, 21.07 pF fails; rounded down by 2% |
+| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9882, 21.07 pF fails; rounded down by 2% |
 | max_transition | 7.313 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.522 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -232,15 +232,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.395e+04 | n_c0_pad_m2 | bound | 415.1 | 415.1 | settling |
-| 1.4 | not rated | n/a | n/a | 8648 | n_c3_pad_m2 | bound | 386.1 | 386.1 | settling |
-| 1.96 | not rated | n/a | n/a | 5415 | n_c3_pad_m2 | bound | 353.5 | 353.5 | settling |
+| 1 | not rated | n/a | n/a | 1.395e+04 | n_c3_pad_m2 | bound | 415.1 | 415.1 | settling |
+| 1.4 | not rated | n/a | n/a | 8648 | n_c0_pad_m2 | bound | 386.1 | 386.1 | settling |
+| 1.96 | not rated | n/a | n/a | 5415 | n_c0_pad_m2 | bound | 353.5 | 353.5 | settling |
 | 2.744 | not rated | n/a | n/a | 3449 | n_c0_pad_m2 | bound | 317.7 | 317.7 | settling |
 | 3.842 | not rated | n/a | n/a | 2243 | n_c3_pad_m2 | bound | 279 | 279 | settling |
 | 5.378 | not rated | n/a | n/a | 1489 | n_c3_pad_m2 | bound | 239 | 239 | settling |
 | 7.53 | not rated | n/a | n/a | 1007 | n_c0_pad_m2 | bound | 199.3 | 199.3 | settling |
 | 10.54 | not rated | n/a | n/a | 691.4 | n_c0_pad_m2 | bound | 161.8 | 161.8 | settling |
-| 14.76 | not rated | n/a | n/a | 480 | n_c0_pad_m2 | bound | 128.1 | 128.1 | settling |
+| 14.76 | not rated | n/a | n/a | 480 | n_c3_pad_m2 | bound | 128.1 | 128.1 | settling |
 | 20.66 | not rated | n/a | n/a | 336 | n_c0_pad_m2 | bound | 99.23 | 99.23 | settling |
 
 ## Pad limits
@@ -400,15 +400,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.364e+04 | n_c0_pad_m2 | bound | 413.8 | 413.8 | settling |
-| 1.4 | not rated | n/a | n/a | 8510 | n_c0_pad_m2 | bound | 385 | 385 | settling |
+| 1 | not rated | n/a | n/a | 1.364e+04 | n_c3_pad_m2 | bound | 413.8 | 413.8 | settling |
+| 1.4 | not rated | n/a | n/a | 8510 | n_c3_pad_m2 | bound | 385 | 385 | settling |
 | 1.96 | not rated | n/a | n/a | 5355 | n_c3_pad_m2 | bound | 352.7 | 352.7 | settling |
 | 2.744 | not rated | n/a | n/a | 3422 | n_c0_pad_m2 | bound | 317 | 317 | settling |
 | 3.842 | not rated | n/a | n/a | 2231 | n_c0_pad_m2 | bound | 278.5 | 278.5 | settling |
-| 5.378 | not rated | n/a | n/a | 1484 | n_c0_pad_m2 | bound | 238.6 | 238.6 | settling |
-| 7.53 | not rated | n/a | n/a | 1005 | n_c3_pad_m2 | bound | 199 | 199 | settling |
-| 10.54 | not rated | n/a | n/a | 690.2 | n_c3_pad_m2 | bound | 161.6 | 161.6 | settling |
-| 14.76 | not rated | n/a | n/a | 479.4 | n_c3_pad_m2 | bound | 128 | 128 | settling |
+| 5.378 | not rated | n/a | n/a | 1484 | n_c3_pad_m2 | bound | 238.6 | 238.6 | settling |
+| 7.53 | not rated | n/a | n/a | 1005 | n_c0_pad_m2 | bound | 199 | 199 | settling |
+| 10.54 | not rated | n/a | n/a | 690.2 | n_c0_pad_m2 | bound | 161.6 | 161.6 | settling |
+| 14.76 | not rated | n/a | n/a | 479.4 | n_c0_pad_m2 | bound | 128 | 128 | settling |
 | 20.66 | not rated | n/a | n/a | 335.7 | n_c0_pad_m2 | bound | 99.16 | 99.16 | settling |
 
 ## Pad limits

@@ -64,18 +64,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1204 | p_c0_r0_pad_m2 | bound | 8277 | n_c0_pad_m2 | bound | 627 | 627 | settling |
-| 1.4 | 1061 | p_c3_r0_pad_m2 | bound | 5078 | n_c0_pad_m2 | bound | 583.5 | 583.5 | settling |
-| 1.96 | 903.5 | p_c0_r0_pad_m2 | bound | 3147 | n_c3_pad_m2 | bound | 534.9 | 534.9 | settling |
-| 2.744 | 742.7 | p_c3_r0_pad_m2 | bound | 1985 | n_c3_pad_m2 | bound | 481.5 | 481.5 | settling |
-| 3.842 | 590.3 | p_c0_r0_pad_m2 | bound | 1281 | n_c0_pad_m2 | bound | 423.9 | 423.9 | settling |
+| 1 | 1204 | p_c3_r0_pad_m2 | bound | 8277 | n_c3_pad_m2 | bound | 627 | 627 | settling |
+| 1.4 | 1061 | p_c0_r0_pad_m2 | bound | 5078 | n_c0_pad_m2 | bound | 583.5 | 583.5 | settling |
+| 1.96 | 903.5 | p_c3_r0_pad_m2 | bound | 3147 | n_c3_pad_m2 | bound | 534.9 | 534.9 | settling |
+| 2.744 | 742.7 | p_c3_r0_pad_m2 | bound | 1985 | n_c0_pad_m2 | bound | 481.5 | 481.5 | settling |
+| 3.842 | 590.3 | p_c3_r0_pad_m2 | bound | 1281 | n_c3_pad_m2 | bound | 423.9 | 423.9 | settling |
 | 5.378 | 455.6 | p_c0_r0_pad_m2 | bound | 845.4 | n_c0_pad_m2 | bound | 364 | 364 | settling |
 | 7.53 | 343.5 | p_c0_r0_pad_m2 | bound | 569.4 | n_c0_pad_m2 | bound | 304.2 | 304.2 | settling |
-| 10.54 | 254.6 | p_c3_r0_pad_m2 | bound | 389.8 | n_c0_pad_m2 | bound | 247.6 | 247.6 | settling |
-| 14.76 | 195.5 | p_c0_r0_pad_m2 | direct runs | 270.1 | n_c0_pad_m2 | bound | 196.5 | 195.5 | p_c0_r0_pad_m2 |
-| 20.66 | 141.4 | p_c0_r0_pad_m2 | direct runs | 188.9 | n_c0_pad_m2 | bound | 152.5 | 141.4 | p_c0_r0_pad_m2 |
-| 28.93 | 101.8 | p_c3_r0_pad_m2 | direct runs | 132.9 | n_c0_pad_m2 | bound | 116.1 | 101.8 | p_c3_r0_pad_m2 |
-| 40.5 | 73.14 | p_c0_r0_pad_m2 | direct runs | 93.95 | n_c3_pad_m2 | bound | 87.04 | 73.14 | p_c0_r0_pad_m2 |
+| 10.54 | 254.6 | p_c0_r0_pad_m2 | bound | 389.8 | n_c0_pad_m2 | bound | 247.6 | 247.6 | settling |
+| 14.76 | 195.5 | p_c3_r0_pad_m2 | direct runs | 270.1 | n_c3_pad_m2 | bound | 196.5 | 195.5 | p_c3_r0_pad_m2 |
+| 20.66 | 141.4 | p_c3_r0_pad_m2 | direct runs | 188.9 | n_c0_pad_m2 | bound | 152.5 | 141.4 | p_c3_r0_pad_m2 |
+| 28.93 | 101.8 | p_c0_r0_pad_m2 | direct runs | 132.9 | n_c0_pad_m2 | bound | 116.1 | 101.8 | p_c0_r0_pad_m2 |
+| 40.5 | 73.14 | p_c3_r0_pad_m2 | direct runs | 93.95 | n_c0_pad_m2 | bound | 87.04 | 73.14 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
@@ -238,16 +238,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1284 | p_c3_r0_pad_m2 | bound | 8071 | n_c0_pad_m2 | bound | 607.6 | 607.6 | settling |
-| 1.4 | 1119 | p_c0_r0_pad_m2 | bound | 4965 | n_c0_pad_m2 | bound | 566.6 | 566.6 | settling |
-| 1.96 | 942.5 | p_c3_r0_pad_m2 | bound | 3089 | n_c3_pad_m2 | bound | 520.7 | 520.7 | settling |
-| 2.744 | 766.5 | p_c3_r0_pad_m2 | bound | 1956 | n_c0_pad_m2 | bound | 469.9 | 469.9 | settling |
-| 3.842 | 603.5 | p_c3_r0_pad_m2 | bound | 1267 | n_c0_pad_m2 | bound | 414.9 | 414.9 | settling |
-| 5.378 | 462.4 | p_c3_r0_pad_m2 | bound | 839 | n_c3_pad_m2 | bound | 357.3 | 357.3 | settling |
-| 7.53 | 346.8 | p_c3_r0_pad_m2 | bound | 566.6 | n_c3_pad_m2 | bound | 299.5 | 299.5 | settling |
+| 1.4 | 1119 | p_c3_r0_pad_m2 | bound | 4965 | n_c3_pad_m2 | bound | 566.6 | 566.6 | settling |
+| 1.96 | 942.5 | p_c0_r0_pad_m2 | bound | 3089 | n_c3_pad_m2 | bound | 520.7 | 520.7 | settling |
+| 2.744 | 766.5 | p_c0_r0_pad_m2 | bound | 1956 | n_c0_pad_m2 | bound | 469.9 | 469.9 | settling |
+| 3.842 | 603.5 | p_c0_r0_pad_m2 | bound | 1267 | n_c3_pad_m2 | bound | 414.9 | 414.9 | settling |
+| 5.378 | 462.4 | p_c3_r0_pad_m2 | bound | 839 | n_c0_pad_m2 | bound | 357.3 | 357.3 | settling |
+| 7.53 | 346.8 | p_c0_r0_pad_m2 | bound | 566.6 | n_c3_pad_m2 | bound | 299.5 | 299.5 | settling |
 | 10.54 | 256.1 | p_c0_r0_pad_m2 | bound | 388.5 | n_c0_pad_m2 | bound | 244.5 | 244.5 | settling |
-| 14.76 | 187 | p_c3_r0_pad_m2 | bound | 269.5 | n_c3_pad_m2 | bound | 194.5 | 187 | p_c3_r0_pad_m2 |
-| 20.66 | 141.9 | p_c3_r0_pad_m2 | direct runs | 188.6 | n_c3_pad_m2 | bound | 151.3 | 141.9 | p_c3_r0_pad_m2 |
-| 28.93 | 102 | p_c3_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 115.4 | 102 | p_c3_r0_pad_m2 |
+| 14.76 | 187 | p_c0_r0_pad_m2 | bound | 269.5 | n_c3_pad_m2 | bound | 194.5 | 187 | p_c0_r0_pad_m2 |
+| 20.66 | 141.9 | p_c0_r0_pad_m2 | direct runs | 188.6 | n_c3_pad_m2 | bound | 151.3 | 141.9 | p_c0_r0_pad_m2 |
+| 28.93 | 102 | p_c0_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 115.4 | 102 | p_c0_r0_pad_m2 |
 | 40.5 | 73.23 | p_c3_r0_pad_m2 | direct runs | 93.9 | n_c3_pad_m2 | bound | 86.65 | 73.23 | p_c3_r0_pad_m2 |
 
 ## Pad limits
@@ -361,7 +361,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 3.842 | 186.9 | p_c0_r0_pad_m2 | direct runs | 239.6 | n_c0_pad_m2 | bound | 204.1 | 186.9 | p_c0_r0_pad_m2 |
 | 5.378 | 135 | p_c0_r0_pad_m2 | direct runs | 171.5 | n_c0_pad_m2 | bound | 155.6 | 135 | p_c0_r0_pad_m2 |
 | 7.53 | 97.25 | p_c0_r0_pad_m2 | direct runs | 122.7 | n_c0_pad_m2 | bound | 116.8 | 97.25 | p_c0_r0_pad_m2 |
-| 10.54 | 69.89 | p_c0_r0_pad_m2 | direct runs | 87.73 | n_c0_pad_m2 | bound | 86.57 | 69.89 | p_c0_r0_pad_m2 |
+| 10.54 | 69.88 | p_c0_r0_pad_m2 | direct runs | 87.73 | n_c0_pad_m2 | bound | 86.57 | 69.88 | p_c0_r0_pad_m2 |
 | 14.76 | 50.14 | p_c0_r0_pad_m2 | direct runs | 62.72 | n_c0_pad_m2 | bound | 63.55 | 50.14 | p_c0_r0_pad_m2 |
 
 ## Pad limits
@@ -410,17 +410,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1277 | p_c3_r0_pad_m2 | bound | 7893 | n_c0_pad_m2 | bound | 606 | 606 | settling |
-| 1.4 | 1114 | p_c0_r0_pad_m2 | bound | 4888 | n_c0_pad_m2 | bound | 565.3 | 565.3 | settling |
-| 1.96 | 938.4 | p_c3_r0_pad_m2 | bound | 3055 | n_c0_pad_m2 | bound | 519.6 | 519.6 | settling |
-| 2.744 | 763.6 | p_c3_r0_pad_m2 | bound | 1941 | n_c0_pad_m2 | bound | 469 | 469 | settling |
-| 3.842 | 601.7 | p_c3_r0_pad_m2 | bound | 1260 | n_c0_pad_m2 | bound | 414.2 | 414.2 | settling |
-| 5.378 | 461.3 | p_c3_r0_pad_m2 | bound | 836.1 | n_c0_pad_m2 | bound | 356.7 | 356.7 | settling |
+| 1 | 1277 | p_c0_r0_pad_m2 | bound | 7893 | n_c0_pad_m2 | bound | 606 | 606 | settling |
+| 1.4 | 1114 | p_c3_r0_pad_m2 | bound | 4888 | n_c0_pad_m2 | bound | 565.3 | 565.3 | settling |
+| 1.96 | 938.4 | p_c0_r0_pad_m2 | bound | 3055 | n_c0_pad_m2 | bound | 519.6 | 519.6 | settling |
+| 2.744 | 763.6 | p_c0_r0_pad_m2 | bound | 1941 | n_c3_pad_m2 | bound | 469 | 469 | settling |
+| 3.842 | 601.7 | p_c0_r0_pad_m2 | bound | 1260 | n_c3_pad_m2 | bound | 414.2 | 414.2 | settling |
+| 5.378 | 461.3 | p_c3_r0_pad_m2 | bound | 836.1 | n_c3_pad_m2 | bound | 356.7 | 356.7 | settling |
 | 7.53 | 346.2 | p_c3_r0_pad_m2 | bound | 565.2 | n_c3_pad_m2 | bound | 299.1 | 299.1 | settling |
-| 10.54 | 255.7 | p_c0_r0_pad_m2 | bound | 387.8 | n_c0_pad_m2 | bound | 244.2 | 244.2 | settling |
+| 10.54 | 255.7 | p_c3_r0_pad_m2 | bound | 387.8 | n_c3_pad_m2 | bound | 244.2 | 244.2 | settling |
 | 14.76 | 186.8 | p_c3_r0_pad_m2 | bound | 269.2 | n_c3_pad_m2 | bound | 194.4 | 186.8 | p_c3_r0_pad_m2 |
-| 20.66 | 141.8 | p_c3_r0_pad_m2 | direct runs | 188.4 | n_c3_pad_m2 | bound | 151.2 | 141.8 | p_c3_r0_pad_m2 |
-| 28.93 | 102 | p_c3_r0_pad_m2 | direct runs | 132.7 | n_c0_pad_m2 | bound | 115.4 | 102 | p_c3_r0_pad_m2 |
+| 20.66 | 141.8 | p_c0_r0_pad_m2 | direct runs | 188.4 | n_c3_pad_m2 | bound | 151.2 | 141.8 | p_c0_r0_pad_m2 |
+| 28.93 | 102 | p_c0_r0_pad_m2 | direct runs | 132.7 | n_c3_pad_m2 | bound | 115.4 | 102 | p_c0_r0_pad_m2 |
 | 40.5 | 73.2 | p_c3_r0_pad_m2 | direct runs | 93.86 | n_c0_pad_m2 | bound | 86.62 | 73.2 | p_c3_r0_pad_m2 |
 
 ## Pad limits

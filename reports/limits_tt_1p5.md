@@ -64,18 +64,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1180 | p_c0_r0_pad_m2 | bound | 8334 | n_c0_pad_m2 | bound | 654.1 | 654.1 | settling |
-| 1.4 | 1043 | p_c3_r0_pad_m2 | bound | 5108 | n_c3_pad_m2 | bound | 606.8 | 606.8 | settling |
-| 1.96 | 891.4 | p_c0_r0_pad_m2 | bound | 3162 | n_c3_pad_m2 | bound | 554.5 | 554.5 | settling |
+| 1 | 1180 | p_c3_r0_pad_m2 | bound | 8334 | n_c0_pad_m2 | bound | 654.1 | 654.1 | settling |
+| 1.4 | 1043 | p_c0_r0_pad_m2 | bound | 5108 | n_c0_pad_m2 | bound | 606.8 | 606.8 | settling |
+| 1.96 | 891.4 | p_c3_r0_pad_m2 | bound | 3162 | n_c0_pad_m2 | bound | 554.5 | 554.5 | settling |
 | 2.744 | 735.2 | p_c3_r0_pad_m2 | bound | 1992 | n_c3_pad_m2 | bound | 497.3 | 497.3 | settling |
-| 3.842 | 586 | p_c0_r0_pad_m2 | bound | 1284 | n_c3_pad_m2 | bound | 436.1 | 436.1 | settling |
-| 5.378 | 453.3 | p_c0_r0_pad_m2 | bound | 846.8 | n_c0_pad_m2 | bound | 372.9 | 372.9 | settling |
-| 7.53 | 342.4 | p_c0_r0_pad_m2 | bound | 570 | n_c0_pad_m2 | bound | 310.5 | 310.5 | settling |
-| 10.54 | 254.1 | p_c3_r0_pad_m2 | bound | 390 | n_c3_pad_m2 | bound | 251.7 | 251.7 | settling |
-| 14.76 | 196.9 | p_c0_r0_pad_m2 | direct runs | 270.2 | n_c0_pad_m2 | bound | 199.1 | 196.9 | p_c0_r0_pad_m2 |
-| 20.66 | 141.9 | p_c0_r0_pad_m2 | direct runs | 188.9 | n_c0_pad_m2 | bound | 154 | 141.9 | p_c0_r0_pad_m2 |
-| 28.93 | 102.1 | p_c0_r0_pad_m2 | direct runs | 132.9 | n_c3_pad_m2 | bound | 117 | 102.1 | p_c0_r0_pad_m2 |
-| 40.5 | 73.23 | p_c3_r0_pad_m2 | direct runs | 93.95 | n_c3_pad_m2 | bound | 87.54 | 73.23 | p_c3_r0_pad_m2 |
+| 3.842 | 586 | p_c3_r0_pad_m2 | bound | 1284 | n_c0_pad_m2 | bound | 436.1 | 436.1 | settling |
+| 5.378 | 453.3 | p_c0_r0_pad_m2 | bound | 846.8 | n_c3_pad_m2 | bound | 372.9 | 372.9 | settling |
+| 7.53 | 342.4 | p_c0_r0_pad_m2 | bound | 570 | n_c3_pad_m2 | bound | 310.5 | 310.5 | settling |
+| 10.54 | 254.1 | p_c0_r0_pad_m2 | bound | 390 | n_c0_pad_m2 | bound | 251.7 | 251.7 | settling |
+| 14.76 | 196.9 | p_c3_r0_pad_m2 | direct runs | 270.2 | n_c0_pad_m2 | bound | 199.1 | 196.9 | p_c3_r0_pad_m2 |
+| 20.66 | 141.9 | p_c3_r0_pad_m2 | direct runs | 188.9 | n_c0_pad_m2 | bound | 154 | 141.9 | p_c3_r0_pad_m2 |
+| 28.93 | 102.1 | p_c3_r0_pad_m2 | direct runs | 132.9 | n_c3_pad_m2 | bound | 117 | 102.1 | p_c3_r0_pad_m2 |
+| 40.5 | 73.23 | p_c3_r0_pad_m2 | direct runs | 93.95 | n_c0_pad_m2 | bound | 87.54 | 73.23 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 
@@ -238,17 +238,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1226 | p_c3_r0_pad_m2 | bound | 8211 | n_c3_pad_m2 | bound | 643 | 643 | settling |
-| 1.4 | 1077 | p_c0_r0_pad_m2 | bound | 5041 | n_c3_pad_m2 | bound | 597.3 | 597.3 | settling |
-| 1.96 | 914.3 | p_c3_r0_pad_m2 | bound | 3127 | n_c3_pad_m2 | bound | 546.6 | 546.6 | settling |
-| 2.744 | 749.3 | p_c3_r0_pad_m2 | bound | 1975 | n_c3_pad_m2 | bound | 490.9 | 490.9 | settling |
-| 3.842 | 594 | p_c3_r0_pad_m2 | bound | 1275 | n_c3_pad_m2 | bound | 431.1 | 431.1 | settling |
+| 1.4 | 1077 | p_c3_r0_pad_m2 | bound | 5041 | n_c0_pad_m2 | bound | 597.3 | 597.3 | settling |
+| 1.96 | 914.3 | p_c0_r0_pad_m2 | bound | 3127 | n_c0_pad_m2 | bound | 546.6 | 546.6 | settling |
+| 2.744 | 749.3 | p_c0_r0_pad_m2 | bound | 1975 | n_c0_pad_m2 | bound | 490.9 | 490.9 | settling |
+| 3.842 | 594 | p_c3_r0_pad_m2 | bound | 1275 | n_c0_pad_m2 | bound | 431.1 | 431.1 | settling |
 | 5.378 | 457.5 | p_c3_r0_pad_m2 | bound | 842.9 | n_c3_pad_m2 | bound | 369.3 | 369.3 | settling |
-| 7.53 | 344.5 | p_c3_r0_pad_m2 | bound | 568.3 | n_c3_pad_m2 | bound | 307.9 | 307.9 | settling |
+| 7.53 | 344.5 | p_c3_r0_pad_m2 | bound | 568.3 | n_c0_pad_m2 | bound | 307.9 | 307.9 | settling |
 | 10.54 | 255 | p_c0_r0_pad_m2 | bound | 389.2 | n_c0_pad_m2 | bound | 250 | 250 | settling |
-| 14.76 | 197.4 | p_c3_r0_pad_m2 | direct runs | 269.8 | n_c3_pad_m2 | bound | 198 | 197.4 | p_c3_r0_pad_m2 |
+| 14.76 | 197.4 | p_c0_r0_pad_m2 | direct runs | 269.8 | n_c0_pad_m2 | bound | 198 | 197.4 | p_c0_r0_pad_m2 |
 | 20.66 | 142.1 | p_c3_r0_pad_m2 | direct runs | 188.7 | n_c0_pad_m2 | bound | 153.4 | 142.1 | p_c3_r0_pad_m2 |
-| 28.93 | 102.2 | p_c0_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 116.6 | 102.2 | p_c0_r0_pad_m2 |
-| 40.5 | 73.28 | p_c3_r0_pad_m2 | direct runs | 93.92 | n_c3_pad_m2 | bound | 87.34 | 73.28 | p_c3_r0_pad_m2 |
+| 28.93 | 102.2 | p_c3_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 116.6 | 102.2 | p_c3_r0_pad_m2 |
+| 40.5 | 73.28 | p_c0_r0_pad_m2 | direct runs | 93.92 | n_c3_pad_m2 | bound | 87.34 | 73.28 | p_c0_r0_pad_m2 |
 
 ## Pad limits
 
@@ -410,18 +410,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1220 | p_c3_r0_pad_m2 | bound | 8031 | n_c0_pad_m2 | bound | 641.2 | 641.2 | settling |
-| 1.4 | 1072 | p_c0_r0_pad_m2 | bound | 4963 | n_c3_pad_m2 | bound | 595.8 | 595.8 | settling |
-| 1.96 | 910.4 | p_c3_r0_pad_m2 | bound | 3093 | n_c0_pad_m2 | bound | 545.3 | 545.3 | settling |
-| 2.744 | 746.6 | p_c3_r0_pad_m2 | bound | 1960 | n_c3_pad_m2 | bound | 489.9 | 489.9 | settling |
-| 3.842 | 592.2 | p_c3_r0_pad_m2 | bound | 1269 | n_c0_pad_m2 | bound | 430.3 | 430.3 | settling |
+| 1 | 1220 | p_c0_r0_pad_m2 | bound | 8031 | n_c3_pad_m2 | bound | 641.2 | 641.2 | settling |
+| 1.4 | 1072 | p_c3_r0_pad_m2 | bound | 4963 | n_c0_pad_m2 | bound | 595.8 | 595.8 | settling |
+| 1.96 | 910.4 | p_c0_r0_pad_m2 | bound | 3093 | n_c3_pad_m2 | bound | 545.3 | 545.3 | settling |
+| 2.744 | 746.6 | p_c0_r0_pad_m2 | bound | 1960 | n_c3_pad_m2 | bound | 489.9 | 489.9 | settling |
+| 3.842 | 592.2 | p_c0_r0_pad_m2 | bound | 1269 | n_c0_pad_m2 | bound | 430.3 | 430.3 | settling |
 | 5.378 | 456.4 | p_c3_r0_pad_m2 | bound | 839.9 | n_c3_pad_m2 | bound | 368.7 | 368.7 | settling |
-| 7.53 | 343.8 | p_c3_r0_pad_m2 | bound | 566.9 | n_c0_pad_m2 | bound | 307.5 | 307.5 | settling |
-| 10.54 | 254.6 | p_c0_r0_pad_m2 | bound | 388.6 | n_c0_pad_m2 | bound | 249.7 | 249.7 | settling |
-| 14.76 | 197.2 | p_c3_r0_pad_m2 | direct runs | 269.5 | n_c3_pad_m2 | bound | 197.8 | 197.2 | p_c3_r0_pad_m2 |
-| 20.66 | 142 | p_c3_r0_pad_m2 | direct runs | 188.6 | n_c3_pad_m2 | bound | 153.3 | 142 | p_c3_r0_pad_m2 |
+| 7.53 | 343.8 | p_c3_r0_pad_m2 | bound | 566.9 | n_c3_pad_m2 | bound | 307.5 | 307.5 | settling |
+| 10.54 | 254.6 | p_c3_r0_pad_m2 | bound | 388.6 | n_c0_pad_m2 | bound | 249.7 | 249.7 | settling |
+| 14.76 | 197.2 | p_c0_r0_pad_m2 | direct runs | 269.5 | n_c0_pad_m2 | bound | 197.8 | 197.2 | p_c0_r0_pad_m2 |
+| 20.66 | 142 | p_c0_r0_pad_m2 | direct runs | 188.6 | n_c3_pad_m2 | bound | 153.3 | 142 | p_c0_r0_pad_m2 |
 | 28.93 | 102.1 | p_c0_r0_pad_m2 | direct runs | 132.8 | n_c0_pad_m2 | bound | 116.6 | 102.1 | p_c0_r0_pad_m2 |
-| 40.5 | 73.25 | p_c0_r0_pad_m2 | direct runs | 93.88 | n_c0_pad_m2 | bound | 87.3 | 73.25 | p_c0_r0_pad_m2 |
+| 40.5 | 73.25 | p_c3_r0_pad_m2 | direct runs | 93.88 | n_c3_pad_m2 | bound | 87.3 | 73.25 | p_c3_r0_pad_m2 |
 
 ## Pad limits
 

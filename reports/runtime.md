@@ -126,105 +126,118 @@ That release's ngspice runs took 15194 CPU seconds by kind of run: arc tables 77
 
 ## Release runs of this release
 
-Both runs below built every pad at every corner from an empty build folder on eight cores, and
-`reports/release.md` holds the report of the second. Nothing else ran on the machine during the
-second. During the first one's sign-off we ran a few ngspice runs of our own at the lowest priority.
+Each run below built every pad at every corner from an empty build folder on eight cores, and
+`reports/release.md` holds the report of the last. During the sign-off of the run at commit 338d76c
+we ran a few ngspice runs of our own at the lowest priority. During most of the build and sign-off
+of the run at commit 1b4f16e we ran our tests at the lowest priority beside it, so its times are
+high. Nothing else of ours ran during the other two.
 
 | Release run | Build (s) | Sign-off (s) | Whole run (s) | ngspice CPU (s) | Verdict |
 |---|---:|---:|---:|---:|---|
 | commit 338d76c | 1669 | 1649 | 3439 | 10960 | SIGNOFF FAIL |
 | commit b7e8d6c | 1654 | 1575 | 3344 | 10899 | SIGNOFF OPEN |
+| commit 1b4f16e | 2031 | 1663 | 3823 | 12959 | SIGNOFF OPEN |
+| commit 04e726c | 1901 | 1496 | 3560 | 11333 | SIGNOFF OPEN |
 
 The run at commit 338d76c simulated antenna diode copies that kept `nbv`, and signoff's operating
 points at tt_1p5 and ss_1p35 failed on four three-state pads, as did a playback run of Out4mA at ff.
 Its direct runs of two periods also put TriOut4mA's `max_capacitance` at ss 1.9% below the last
 release's. Both were undone before the run at commit b7e8d6c, whose every Liberty figure lies within
-0.483% of the last release's (`reports/release.md`).
+0.483% of the last release's.
 
-The whole run took 55 min 44 s, over the target of 45 minutes on eight cores. The build took 27 min
-34 s (simulate 1008 s, limits 579 s, write 55 s) and the sign-off 26 min 15 s, so sign-off holds 47%
-of the run, and no lever of ours shortens it. The build's ngspice time is 0.72 of the last release's,
-and its share by kind of run is arc tables 60%, toggle runs 13%, the `max_capacitance` search 11%,
-table entries 13% and pins and drive 3%.
+The runs at commits 1b4f16e and 04e726c simulate antenna diode copies that carry `darea`'s soft
+breakdown in a behavioural source (`doc/method.rst`). Their operating points all passed. In the
+first, each of the four cards with `nbv` had a source. The second keeps a source on `darea` alone,
+and its ngspice time is 1.04 of that at commit b7e8d6c. Its Liberty figures lie within 0.680% of the
+last release's, the largest change a disable fall transition of InOut16mA at fs
+(`reports/release.md`). The sources carry nanoamperes, so they move only the slowest edges.
+
+The run at commit 04e726c took 59 min 20 s, over the target of 45 minutes on eight cores. The build
+took 31 min 41 s (simulate 1037 s, limits 721 s, write 128 s) and the sign-off 24 min 56 s. Its
+limits and write stages took 142 s and 73 s longer than at commit b7e8d6c, because each read of a
+figures file then built every deck of that file's runs again to check its record. Commit cfa6dc9
+checks each file against the decks once per process and content. We have not run a release since.
+Its ngspice time by kind of run is arc tables 60%, toggle runs 11%, the `max_capacitance` search
+12%, table entries 13% and pins and drive 4%.
 
 The table gives the ngspice CPU seconds of each cell and corner by kind of run, from the run folders
-of the release run at commit b7e8d6c.
+of the release run at commit 04e726c.
 
 | Cell | Corner | arc tables | toggle runs | max_capacitance search | table entries | pins and drive | All |
 |---|---|---:|---:|---:|---:|---:|---:|
-| sg13g2_IOPadInOut16mA | tt | 154 | 30 | 21 | 43 | 6 | 254 |
-| sg13g2_IOPadInOut30mA | tt | 197 | 38 | 24 | 0 | 7 | 268 |
-| sg13g2_IOPadInOut4mA | tt | 94 | 18 | 15 | 47 | 4 | 178 |
-| sg13g2_IOPadOut16mA | tt | 30 | 17 | 13 | 22 | 2 | 83 |
-| sg13g2_IOPadOut30mA | tt | 29 | 27 | 14 | 6 | 4 | 80 |
-| sg13g2_IOPadOut4mA | tt | 16 | 9 | 7 | 29 | 1 | 62 |
-| sg13g2_IOPadTriOut16mA | tt | 106 | 22 | 18 | 33 | 5 | 184 |
-| sg13g2_IOPadTriOut30mA | tt | 126 | 29 | 20 | 0 | 7 | 183 |
-| sg13g2_IOPadTriOut4mA | tt | 62 | 16 | 10 | 42 | 4 | 134 |
-| sg13g2_IOPadInOut16mA | ss | 137 | 25 | 24 | 0 | 6 | 191 |
-| sg13g2_IOPadInOut30mA | ss | 138 | 25 | 21 | 0 | 8 | 192 |
-| sg13g2_IOPadInOut4mA | ss | 100 | 13 | 16 | 0 | 4 | 133 |
-| sg13g2_IOPadOut16mA | ss | 26 | 16 | 13 | 0 | 2 | 57 |
-| sg13g2_IOPadOut30mA | ss | 28 | 20 | 14 | 0 | 2 | 64 |
-| sg13g2_IOPadOut4mA | ss | 20 | 8 | 9 | 0 | 1 | 37 |
-| sg13g2_IOPadTriOut16mA | ss | 87 | 22 | 17 | 0 | 5 | 131 |
-| sg13g2_IOPadTriOut30mA | ss | 76 | 21 | 18 | 0 | 8 | 122 |
-| sg13g2_IOPadTriOut4mA | ss | 57 | 11 | 11 | 0 | 3 | 82 |
-| sg13g2_IOPadInOut16mA | ff | 166 | 27 | 15 | 19 | 6 | 233 |
-| sg13g2_IOPadInOut30mA | ff | 211 | 39 | 22 | 70 | 8 | 350 |
-| sg13g2_IOPadInOut4mA | ff | 97 | 11 | 11 | 7 | 5 | 131 |
-| sg13g2_IOPadOut16mA | ff | 24 | 16 | 9 | 14 | 2 | 65 |
-| sg13g2_IOPadOut30mA | ff | 29 | 26 | 11 | 46 | 3 | 115 |
-| sg13g2_IOPadOut4mA | ff | 14 | 7 | 6 | 4 | 1 | 32 |
-| sg13g2_IOPadTriOut16mA | ff | 107 | 22 | 12 | 14 | 5 | 160 |
-| sg13g2_IOPadTriOut30mA | ff | 136 | 27 | 15 | 49 | 8 | 235 |
-| sg13g2_IOPadTriOut4mA | ff | 60 | 11 | 7 | 5 | 4 | 87 |
-| sg13g2_IOPadInOut16mA | sf | 159 | 25 | 21 | 30 | 7 | 241 |
-| sg13g2_IOPadInOut30mA | sf | 209 | 35 | 23 | 7 | 8 | 281 |
-| sg13g2_IOPadInOut4mA | sf | 107 | 19 | 13 | 64 | 4 | 208 |
-| sg13g2_IOPadOut16mA | sf | 34 | 15 | 12 | 18 | 2 | 81 |
-| sg13g2_IOPadOut30mA | sf | 38 | 26 | 17 | 4 | 2 | 88 |
-| sg13g2_IOPadOut4mA | sf | 17 | 7 | 6 | 32 | 1 | 63 |
-| sg13g2_IOPadTriOut16mA | sf | 109 | 22 | 17 | 24 | 5 | 178 |
-| sg13g2_IOPadTriOut30mA | sf | 154 | 30 | 17 | 7 | 9 | 217 |
-| sg13g2_IOPadTriOut4mA | sf | 62 | 13 | 8 | 49 | 4 | 137 |
-| sg13g2_IOPadInOut16mA | fs | 171 | 22 | 29 | 28 | 7 | 257 |
-| sg13g2_IOPadInOut30mA | fs | 213 | 27 | 33 | 0 | 10 | 283 |
-| sg13g2_IOPadInOut4mA | fs | 115 | 17 | 17 | 50 | 5 | 204 |
-| sg13g2_IOPadOut16mA | fs | 34 | 16 | 13 | 22 | 2 | 87 |
-| sg13g2_IOPadOut30mA | fs | 34 | 19 | 16 | 0 | 3 | 73 |
-| sg13g2_IOPadOut4mA | fs | 18 | 8 | 7 | 27 | 1 | 61 |
-| sg13g2_IOPadTriOut16mA | fs | 105 | 16 | 19 | 23 | 6 | 170 |
-| sg13g2_IOPadTriOut30mA | fs | 132 | 27 | 21 | 0 | 7 | 188 |
-| sg13g2_IOPadTriOut4mA | fs | 70 | 12 | 14 | 39 | 3 | 138 |
-| sg13g2_IOPadInOut16mA | tt_1p5 | 160 | 25 | 23 | 44 | 6 | 257 |
-| sg13g2_IOPadInOut30mA | tt_1p5 | 208 | 36 | 32 | 9 | 9 | 294 |
-| sg13g2_IOPadInOut4mA | tt_1p5 | 103 | 14 | 15 | 55 | 4 | 190 |
-| sg13g2_IOPadOut16mA | tt_1p5 | 35 | 14 | 16 | 24 | 2 | 92 |
-| sg13g2_IOPadOut30mA | tt_1p5 | 40 | 20 | 17 | 4 | 4 | 85 |
-| sg13g2_IOPadOut4mA | tt_1p5 | 21 | 7 | 7 | 30 | 1 | 65 |
-| sg13g2_IOPadTriOut16mA | tt_1p5 | 112 | 19 | 20 | 34 | 8 | 193 |
-| sg13g2_IOPadTriOut30mA | tt_1p5 | 145 | 27 | 25 | 7 | 8 | 212 |
-| sg13g2_IOPadTriOut4mA | tt_1p5 | 69 | 11 | 11 | 43 | 4 | 139 |
-| sg13g2_IOPadInOut16mA | ss_1p35 | 128 | 23 | 29 | 0 | 7 | 187 |
-| sg13g2_IOPadInOut30mA | ss_1p35 | 162 | 23 | 36 | 0 | 9 | 230 |
-| sg13g2_IOPadInOut4mA | ss_1p35 | 93 | 12 | 16 | 0 | 5 | 126 |
-| sg13g2_IOPadOut16mA | ss_1p35 | 27 | 16 | 16 | 0 | 3 | 63 |
-| sg13g2_IOPadOut30mA | ss_1p35 | 37 | 17 | 19 | 0 | 4 | 78 |
-| sg13g2_IOPadOut4mA | ss_1p35 | 16 | 8 | 9 | 0 | 2 | 35 |
-| sg13g2_IOPadTriOut16mA | ss_1p35 | 86 | 17 | 22 | 0 | 6 | 131 |
-| sg13g2_IOPadTriOut30mA | ss_1p35 | 95 | 19 | 25 | 0 | 9 | 148 |
-| sg13g2_IOPadTriOut4mA | ss_1p35 | 65 | 10 | 17 | 0 | 4 | 97 |
-| sg13g2_IOPadInOut16mA | ff_1p65 | 168 | 23 | 22 | 22 | 8 | 243 |
-| sg13g2_IOPadInOut30mA | ff_1p65 | 202 | 32 | 29 | 82 | 11 | 357 |
-| sg13g2_IOPadInOut4mA | ff_1p65 | 110 | 11 | 15 | 5 | 5 | 145 |
-| sg13g2_IOPadOut16mA | ff_1p65 | 27 | 17 | 13 | 11 | 2 | 69 |
-| sg13g2_IOPadOut30mA | ff_1p65 | 37 | 21 | 16 | 46 | 3 | 124 |
-| sg13g2_IOPadOut4mA | ff_1p65 | 18 | 7 | 7 | 2 | 2 | 36 |
-| sg13g2_IOPadTriOut16mA | ff_1p65 | 115 | 20 | 18 | 20 | 7 | 179 |
-| sg13g2_IOPadTriOut30mA | ff_1p65 | 121 | 24 | 21 | 64 | 8 | 237 |
-| sg13g2_IOPadTriOut4mA | ff_1p65 | 61 | 9 | 12 | 6 | 6 | 93 |
-| all | all | 6569 | 1393 | 1205 | 1379 | 353 | 10899 |
+| sg13g2_IOPadInOut16mA | tt | 167 | 22 | 26 | 44 | 7 | 266 |
+| sg13g2_IOPadInOut30mA | tt | 193 | 32 | 33 | 0 | 12 | 270 |
+| sg13g2_IOPadInOut4mA | tt | 110 | 18 | 21 | 49 | 6 | 204 |
+| sg13g2_IOPadOut16mA | tt | 25 | 15 | 16 | 27 | 2 | 86 |
+| sg13g2_IOPadOut30mA | tt | 28 | 20 | 23 | 4 | 4 | 81 |
+| sg13g2_IOPadOut4mA | tt | 15 | 9 | 9 | 25 | 1 | 60 |
+| sg13g2_IOPadTriOut16mA | tt | 112 | 18 | 22 | 35 | 7 | 193 |
+| sg13g2_IOPadTriOut30mA | tt | 119 | 25 | 29 | 0 | 8 | 181 |
+| sg13g2_IOPadTriOut4mA | tt | 68 | 12 | 13 | 40 | 4 | 138 |
+| sg13g2_IOPadInOut16mA | ss | 123 | 20 | 33 | 0 | 7 | 183 |
+| sg13g2_IOPadInOut30mA | ss | 146 | 21 | 27 | 0 | 10 | 205 |
+| sg13g2_IOPadInOut4mA | ss | 95 | 12 | 24 | 0 | 5 | 135 |
+| sg13g2_IOPadOut16mA | ss | 21 | 16 | 18 | 0 | 2 | 58 |
+| sg13g2_IOPadOut30mA | ss | 27 | 18 | 18 | 0 | 4 | 66 |
+| sg13g2_IOPadOut4mA | ss | 14 | 8 | 11 | 0 | 1 | 35 |
+| sg13g2_IOPadTriOut16mA | ss | 86 | 21 | 23 | 0 | 6 | 136 |
+| sg13g2_IOPadTriOut30mA | ss | 90 | 22 | 21 | 0 | 9 | 143 |
+| sg13g2_IOPadTriOut4mA | ss | 68 | 13 | 14 | 0 | 5 | 100 |
+| sg13g2_IOPadInOut16mA | ff | 174 | 25 | 20 | 18 | 8 | 245 |
+| sg13g2_IOPadInOut30mA | ff | 214 | 35 | 29 | 68 | 9 | 354 |
+| sg13g2_IOPadInOut4mA | ff | 109 | 14 | 16 | 8 | 5 | 153 |
+| sg13g2_IOPadOut16mA | ff | 23 | 14 | 13 | 15 | 2 | 66 |
+| sg13g2_IOPadOut30mA | ff | 31 | 24 | 15 | 47 | 2 | 119 |
+| sg13g2_IOPadOut4mA | ff | 15 | 8 | 9 | 4 | 1 | 37 |
+| sg13g2_IOPadTriOut16mA | ff | 116 | 19 | 15 | 15 | 6 | 170 |
+| sg13g2_IOPadTriOut30mA | ff | 133 | 25 | 19 | 49 | 9 | 236 |
+| sg13g2_IOPadTriOut4mA | ff | 62 | 11 | 9 | 6 | 4 | 92 |
+| sg13g2_IOPadInOut16mA | sf | 175 | 23 | 32 | 31 | 9 | 270 |
+| sg13g2_IOPadInOut30mA | sf | 236 | 32 | 33 | 9 | 9 | 320 |
+| sg13g2_IOPadInOut4mA | sf | 115 | 19 | 15 | 63 | 7 | 219 |
+| sg13g2_IOPadOut16mA | sf | 40 | 14 | 14 | 16 | 3 | 88 |
+| sg13g2_IOPadOut30mA | sf | 45 | 21 | 23 | 6 | 3 | 99 |
+| sg13g2_IOPadOut4mA | sf | 19 | 8 | 7 | 35 | 2 | 70 |
+| sg13g2_IOPadTriOut16mA | sf | 126 | 19 | 23 | 28 | 7 | 203 |
+| sg13g2_IOPadTriOut30mA | sf | 155 | 29 | 25 | 7 | 9 | 225 |
+| sg13g2_IOPadTriOut4mA | sf | 80 | 17 | 13 | 50 | 4 | 164 |
+| sg13g2_IOPadInOut16mA | fs | 162 | 21 | 33 | 30 | 8 | 254 |
+| sg13g2_IOPadInOut30mA | fs | 192 | 29 | 34 | 0 | 10 | 264 |
+| sg13g2_IOPadInOut4mA | fs | 108 | 18 | 22 | 44 | 7 | 198 |
+| sg13g2_IOPadOut16mA | fs | 38 | 14 | 18 | 22 | 2 | 94 |
+| sg13g2_IOPadOut30mA | fs | 46 | 19 | 22 | 0 | 3 | 89 |
+| sg13g2_IOPadOut4mA | fs | 24 | 10 | 11 | 25 | 2 | 71 |
+| sg13g2_IOPadTriOut16mA | fs | 115 | 20 | 25 | 23 | 7 | 190 |
+| sg13g2_IOPadTriOut30mA | fs | 124 | 23 | 25 | 0 | 8 | 181 |
+| sg13g2_IOPadTriOut4mA | fs | 73 | 13 | 15 | 37 | 5 | 142 |
+| sg13g2_IOPadInOut16mA | tt_1p5 | 173 | 20 | 26 | 44 | 7 | 271 |
+| sg13g2_IOPadInOut30mA | tt_1p5 | 211 | 30 | 34 | 11 | 11 | 296 |
+| sg13g2_IOPadInOut4mA | tt_1p5 | 100 | 16 | 18 | 55 | 7 | 196 |
+| sg13g2_IOPadOut16mA | tt_1p5 | 39 | 12 | 17 | 25 | 2 | 94 |
+| sg13g2_IOPadOut30mA | tt_1p5 | 42 | 21 | 21 | 6 | 3 | 93 |
+| sg13g2_IOPadOut4mA | tt_1p5 | 21 | 8 | 7 | 30 | 1 | 68 |
+| sg13g2_IOPadTriOut16mA | tt_1p5 | 115 | 16 | 24 | 36 | 8 | 199 |
+| sg13g2_IOPadTriOut30mA | tt_1p5 | 153 | 24 | 22 | 8 | 9 | 217 |
+| sg13g2_IOPadTriOut4mA | tt_1p5 | 71 | 13 | 13 | 44 | 5 | 145 |
+| sg13g2_IOPadInOut16mA | ss_1p35 | 138 | 22 | 26 | 0 | 7 | 193 |
+| sg13g2_IOPadInOut30mA | ss_1p35 | 156 | 18 | 27 | 0 | 9 | 210 |
+| sg13g2_IOPadInOut4mA | ss_1p35 | 100 | 12 | 21 | 0 | 5 | 138 |
+| sg13g2_IOPadOut16mA | ss_1p35 | 33 | 13 | 17 | 0 | 2 | 65 |
+| sg13g2_IOPadOut30mA | ss_1p35 | 39 | 15 | 17 | 0 | 4 | 75 |
+| sg13g2_IOPadOut4mA | ss_1p35 | 21 | 6 | 8 | 0 | 2 | 37 |
+| sg13g2_IOPadTriOut16mA | ss_1p35 | 95 | 18 | 20 | 0 | 7 | 139 |
+| sg13g2_IOPadTriOut30mA | ss_1p35 | 108 | 19 | 23 | 0 | 7 | 157 |
+| sg13g2_IOPadTriOut4mA | ss_1p35 | 63 | 11 | 12 | 0 | 4 | 90 |
+| sg13g2_IOPadInOut16mA | ff_1p65 | 173 | 23 | 15 | 24 | 8 | 243 |
+| sg13g2_IOPadInOut30mA | ff_1p65 | 205 | 33 | 19 | 92 | 9 | 359 |
+| sg13g2_IOPadInOut4mA | ff_1p65 | 103 | 15 | 11 | 6 | 5 | 140 |
+| sg13g2_IOPadOut16mA | ff_1p65 | 39 | 14 | 12 | 12 | 2 | 78 |
+| sg13g2_IOPadOut30mA | ff_1p65 | 42 | 21 | 13 | 54 | 3 | 133 |
+| sg13g2_IOPadOut4mA | ff_1p65 | 21 | 5 | 6 | 3 | 2 | 36 |
+| sg13g2_IOPadTriOut16mA | ff_1p65 | 113 | 17 | 12 | 20 | 7 | 169 |
+| sg13g2_IOPadTriOut30mA | ff_1p65 | 129 | 23 | 16 | 69 | 10 | 247 |
+| sg13g2_IOPadTriOut4mA | ff_1p65 | 63 | 9 | 9 | 7 | 4 | 93 |
+| all | all | 6826 | 1299 | 1381 | 1423 | 404 | 11333 |
 
 ## Levers of this release
 

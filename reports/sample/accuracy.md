@@ -6,7 +6,7 @@ Written by icpadlimits.benches.reference from the Liberty of this build and the 
 
 | Cell | Arc | Delay (%) | Transition (%) | Entries |
 |---|---|---:|---:|---:|
-| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.56 | 6.12 | 168 |
+| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.55 | 6.12 | 168 |
 | sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 11.99 | 7.27 | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.55 | 4.57 | 168 |
 | sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.77 | 2.35 | 168 |
@@ -67,7 +67,7 @@ Median over all 504 entries: 6.93%.
 
 | Cell | Arc | Delay (%) | Transition (%) | Entries |
 |---|---|---:|---:|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.09 | 6.74 | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.08 | 6.74 | 168 |
 | sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 13.70 | 6.70 | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 5.72 | 4.94 | 168 |
 

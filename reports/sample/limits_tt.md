@@ -65,16 +65,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1284 | p_c3_r0_pad_m2 | bound | 8071 | n_c0_pad_m2 | bound | 607.6 | 607.6 | settling |
-| 1.4 | 1119 | p_c0_r0_pad_m2 | bound | 4965 | n_c0_pad_m2 | bound | 566.6 | 566.6 | settling |
-| 1.96 | 942.5 | p_c3_r0_pad_m2 | bound | 3089 | n_c3_pad_m2 | bound | 520.7 | 520.7 | settling |
-| 2.744 | 766.5 | p_c3_r0_pad_m2 | bound | 1956 | n_c0_pad_m2 | bound | 469.9 | 469.9 | settling |
-| 3.842 | 603.5 | p_c3_r0_pad_m2 | bound | 1267 | n_c0_pad_m2 | bound | 414.9 | 414.9 | settling |
-| 5.378 | 462.4 | p_c3_r0_pad_m2 | bound | 839 | n_c3_pad_m2 | bound | 357.3 | 357.3 | settling |
-| 7.53 | 346.8 | p_c3_r0_pad_m2 | bound | 566.6 | n_c3_pad_m2 | bound | 299.5 | 299.5 | settling |
+| 1.4 | 1119 | p_c3_r0_pad_m2 | bound | 4965 | n_c3_pad_m2 | bound | 566.6 | 566.6 | settling |
+| 1.96 | 942.5 | p_c0_r0_pad_m2 | bound | 3089 | n_c3_pad_m2 | bound | 520.7 | 520.7 | settling |
+| 2.744 | 766.5 | p_c0_r0_pad_m2 | bound | 1956 | n_c0_pad_m2 | bound | 469.9 | 469.9 | settling |
+| 3.842 | 603.5 | p_c0_r0_pad_m2 | bound | 1267 | n_c3_pad_m2 | bound | 414.9 | 414.9 | settling |
+| 5.378 | 462.4 | p_c3_r0_pad_m2 | bound | 839 | n_c0_pad_m2 | bound | 357.3 | 357.3 | settling |
+| 7.53 | 346.8 | p_c0_r0_pad_m2 | bound | 566.6 | n_c3_pad_m2 | bound | 299.5 | 299.5 | settling |
 | 10.54 | 256.1 | p_c0_r0_pad_m2 | bound | 388.5 | n_c0_pad_m2 | bound | 244.5 | 244.5 | settling |
-| 14.76 | 187 | p_c3_r0_pad_m2 | bound | 269.5 | n_c3_pad_m2 | bound | 194.5 | 187 | p_c3_r0_pad_m2 |
-| 20.66 | 141.9 | p_c3_r0_pad_m2 | direct runs | 188.6 | n_c3_pad_m2 | bound | 151.3 | 141.9 | p_c3_r0_pad_m2 |
-| 28.93 | 102 | p_c3_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 115.4 | 102 | p_c3_r0_pad_m2 |
+| 14.76 | 187 | p_c0_r0_pad_m2 | bound | 269.5 | n_c3_pad_m2 | bound | 194.5 | 187 | p_c0_r0_pad_m2 |
+| 20.66 | 141.9 | p_c0_r0_pad_m2 | direct runs | 188.6 | n_c3_pad_m2 | bound | 151.3 | 141.9 | p_c0_r0_pad_m2 |
+| 28.93 | 102 | p_c0_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 115.4 | 102 | p_c0_r0_pad_m2 |
 | 40.5 | 73.23 | p_c3_r0_pad_m2 | direct runs | 93.9 | n_c3_pad_m2 | bound | 86.65 | 73.23 | p_c3_r0_pad_m2 |
 
 ## Pad limits
