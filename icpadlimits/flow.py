@@ -115,9 +115,8 @@ def write_outputs(build, pairs, into=None):
     written = {}
     for relative, text in texts.items():
         final = into / relative
-        final.parent.mkdir(parents=True, exist_ok=True)
         written[final] = final.with_name(final.name + PARTIAL)
-        written[final].write_text(text)
+        runs.write(written[final], text)
     accuracy = into / ACCURACY
     written[accuracy] = accuracy.with_name(accuracy.name + PARTIAL)
     # Report every corner in the folder so that a run of some corners keeps the sections of the others.
@@ -126,7 +125,7 @@ def write_outputs(build, pairs, into=None):
         found = into / library_path(corner)
         if found in written or found.is_file():
             libraries[next((mine for mine in corners if mine.name == corner.name), corner)] = written.get(found, found)
-    written[accuracy].write_text(reference.accuracy_report(libraries))
+    runs.write(written[accuracy], reference.accuracy_report(libraries))
     for final, partial in written.items():
         partial.replace(final)
     return [final for final in written]

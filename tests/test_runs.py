@@ -116,3 +116,14 @@ def test_an_unwritable_build_folder_is_one_line(tmp_path, capsys):
     assert cli.main(["run", "--build", str(build), "--cells", CELL, "--corners", "tt", "--stages", "netlist"]) == 1
     error, = capsys.readouterr().err.splitlines()
     assert error.startswith(f"icpadlimits: cannot lock the build folder {build}") and error.endswith(f": {reason}")
+
+
+def test_a_full_disk_while_writing_the_netlists_is_one_line(tmp_path, monkeypatch):
+    from icpadlimits.spice import netlist
+
+    def full(path, *args, **kwargs):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), str(path))
+
+    monkeypatch.setattr(Path, "write_text", full)
+    with pytest.raises(CharacterisationError, match="cannot write .*sg13g2_io_pads.sp: No space left on device"):
+        netlist.write_plain(tmp_path)

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from .. import CharacterisationError
-from . import kit
+from . import kit, runs
 
 DIODE_SUBCIRCUITS = ("dantenna", "dpantenna")
 DIODE_MODELS = ("darea", "dperim", "dcorner", "dparea", "dpperim", "dpcorner")
@@ -142,8 +142,7 @@ def plain_netlist(kit_name=kit.KIT):
 
 def write_plain(build, kit_name=kit.KIT):
     path = plain_path(build)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(plain_netlist(kit_name))
+    runs.write(path, plain_netlist(kit_name))
     return path
 
 

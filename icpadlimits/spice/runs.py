@@ -180,6 +180,7 @@ def system_text(error):
 
 def write(path, text):
     try:
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(text)
     except OSError as error:
         raise CharacterisationError(f"cannot write {system_text(error)}") from error

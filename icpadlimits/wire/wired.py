@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from .. import CharacterisationError
-from ..spice import netlist
+from ..spice import netlist, runs
 from . import pisections, segments, wires
 
 
@@ -26,7 +26,7 @@ def write_netlists(build, corners):
     written = [plain]
     for corner in corners:
         path = wired_path(build, corner)
-        path.write_text(wired_text(plain.read_text(), corner))
+        runs.write(path, wired_text(plain.read_text(), corner))
         written.append(path)
     return written
 
