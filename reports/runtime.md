@@ -97,6 +97,22 @@ items open, and the rebuilt check passed 5 of 5 and 28 of 28 files.
 | package installation, both sign-offs and the pending list | 844 |
 | whole `.ci/run` | 1993 |
 
+## CI's sample with the antenna sources and the build records on two cores
+
+`.ci/run` at commit 79a525d, which holds the antenna diode source on `darea`, the records of figures
+and limits and the release run at commit 04e726c, took 34 min 18 s on two cores, inside the 45
+minutes and 65 s over the run at commit ef94ada. It ran on a clean clone with `CI=true`, an empty
+HOME and no standard input, held to cores 0 and 1 by `taskset`, while `make run` on another clone
+held the other six cores for its first six minutes. Both sign-offs ended SIGNOFF OPEN with only
+signoff's three-state items open, and the rebuilt check passed 5 of 5 and 28 of 28 files.
+
+| Step | Two cores (s) |
+|---|---:|
+| tests (`make test`), 838 passed | 321 |
+| build of the sample (simulate 514, measure 4, limits 365, write 9) | 892 |
+| package installation, both sign-offs and the pending list | 845 |
+| whole `.ci/run` | 2058 |
+
 ## Levers
 
 | Lever | Measured | Taken |
