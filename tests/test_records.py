@@ -108,9 +108,9 @@ def build(tmp_path):
     used = recorded_sources(tmp_path, CELL, TT)
     found = {"cell": CELL, "corner": "tt", "pad_capacitance": None,
              "made_from": figures.made_from(tmp_path, TT, used)}
-    figures.write_whole(figures.path(tmp_path, CELL, TT), json.dumps(found))
+    runs.write(figures.path(tmp_path, CELL, TT), json.dumps(found))
     result = {"cell": CELL, "made_from": figures.made_from(tmp_path, TT, {}, figures=figures.file_digest(tmp_path, CELL, TT))}
-    figures.write_whole(max_capacitance.path(tmp_path, CELL, TT), json.dumps(result))
+    runs.write(max_capacitance.path(tmp_path, CELL, TT), json.dumps(result))
     return tmp_path
 
 
@@ -209,7 +209,7 @@ def test_write_alone_after_a_corner_change_is_refused_in_one_line(build, monkeyp
 def test_a_run_of_one_cell_keeps_the_other_current_cells(tmp_path, monkeypatch, capsys):
     others = {"sg13g2_IOPadOut16mA": None, "sg13g2_IOPadOut30mA": "made from an earlier run"}
     for cell in (CELL, *others):
-        figures.write_whole(figures.path(tmp_path, cell, TT), "{}")
+        runs.write(figures.path(tmp_path, cell, TT), "{}")
 
     def read(build, cell, corner):
         if others.get(cell):

@@ -95,19 +95,8 @@ def measure_cell(build, cell, corner):
                    "drive": pins.measure_drive(build, cell, corner),
                    "loads": toggle.measured_loads(build, cell, corner)}
     figures["made_from"] = made_from(build, corner, used)
-    write_whole(path(build, cell, corner), json.dumps(figures, indent=1))
+    runs.write(path(build, cell, corner), json.dumps(figures, indent=1))
     return figures
-
-
-def write_whole(final, text):
-    """Writes under a temporary name and renames, so that an interrupted write leaves the earlier file or none."""
-    partial = final.with_name(final.name + ".partial")
-    try:
-        final.parent.mkdir(parents=True, exist_ok=True)
-        partial.write_text(text)
-        partial.replace(final)
-    except OSError as error:
-        raise CharacterisationError(f"cannot write {runs.system_text(error)}") from error
 
 
 def load(found, what, stage):

@@ -30,7 +30,7 @@ def search(build, cell, corner):
         result = searched(build, cell, corner)
     result["made_from"] = figures.made_from(build, corner, used, figures=figures.file_digest(build, cell, corner))
     written = path(build, cell, corner)
-    figures.write_whole(written, json.dumps(result, indent=1))
+    runs.write(written, json.dumps(result, indent=1))
     return written
 
 
@@ -202,4 +202,4 @@ def find_all(build, pairs):
         searched = [item for job, item in zip(jobs, done) if not isinstance(job, measure.ArcTable)
                     and item["cell"] == cell and job[2] == corner]
         result["tables"] = written_tables(result, searched, corner)
-        figures.write_whole(path(build, cell, corner), json.dumps(result, indent=1))
+        runs.write(path(build, cell, corner), json.dumps(result, indent=1))

@@ -134,9 +134,9 @@ def plain_netlist(kit_name=kit.KIT):
     source = kit.io_netlist(kit_name)
     text = read_kit_netlist(source)
     header = (f"* sg13g2_io pads for icpadlimits, written by icpadlimits.spice.netlist from the kit netlist\n"
-              f"* {source.name}, with dantenna and dpantenna replaced by copies without tt whose soft breakdown is a\n"
-              f"* behavioural source, and the substrate node {SUBSTRATE} of the rppd resistors tied to ground\n"
-              f"* (see netlist.py).\n")
+              f"* {source.name}, with dantenna and dpantenna replaced by copies without tt, darea's soft breakdown\n"
+              f"* carried by a behavioural source, and the substrate node {SUBSTRATE} of the rppd resistors tied to\n"
+              f"* ground (see netlist.py).\n")
     return header + diode_workaround(kit.diode_library(kit_name).read_text()) + tie_substrate(rename_diodes(text))
 
 

@@ -96,9 +96,8 @@ def inputs(deck, folder, files=None):
 
 def outputs(deck, folder):
     """The size of the log and of each file that the deck writes, checked again before any reuse."""
-    names = ["run.log", *dict.fromkeys(WRITE.findall(deck))]
-    found = {}
-    for name in names:
+    found = {"run.log": Path(folder, "run.log").stat().st_size}
+    for name in dict.fromkeys(WRITE.findall(deck)):
         path = Path(folder, name)
         if not path.is_file() or not path.stat().st_size:
             raise CharacterisationError(f"ngspice failed in {folder}: it wrote no {name}")
@@ -150,14 +149,18 @@ def require_current(folder, deck, files=None):
 READING = []
 
 
+def record_text_digest(record):
+    return digest(json.dumps(record, sort_keys=True))
+
+
 def note(folder, record):
     if READING:
-        READING[-1][str(folder)] = digest(json.dumps(record, sort_keys=True))
+        READING[-1][str(folder)] = record_text_digest(record)
 
 
 def record_digest(folder):
     record = recorded(folder)
-    return digest(json.dumps(record, sort_keys=True)) if isinstance(record, dict) else None
+    return record_text_digest(record) if isinstance(record, dict) else None
 
 
 @contextlib.contextmanager
@@ -179,11 +182,15 @@ def system_text(error):
 
 
 def write(path, text):
+    """Writes under a temporary name and renames, so that an interrupted write leaves the earlier file or none."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
     try:
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        Path(path).write_text(text)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text)
+        partial.replace(path)
     except OSError as error:
-        raise CharacterisationError(f"cannot write {system_text(error)}") from error
+        raise CharacterisationError(f"cannot write {path}: {error.strerror or error}") from error
 
 
 def empty_folder(folder):
@@ -363,21 +370,18 @@ def pool_map(function, jobs, label=None, workers=None, cost=None):
     finally:
         signal.pthread_sigmask(signal.SIG_SETMASK, unblocked)
     try:
-        try:
-            for future in as_completed(futures):
-                k = futures[future]
-                results[k], seconds, ran = future.result()
-                if progress:
-                    progress.finished(jobs[k], seconds, ran)
-        except KeyboardInterrupt:
-            raise
-        except BaseException:
-            executor.shutdown(wait=True, cancel_futures=True)
-            raise
+        for future in as_completed(futures):
+            k = futures[future]
+            results[k], seconds, ran = future.result()
+            if progress:
+                progress.finished(jobs[k], seconds, ran)
     except KeyboardInterrupt as stop:
         left = len(jobs) - sum(future.done() for future in futures)
         end_workers(executor)
         raise Interrupted(left, len(jobs)) from stop
+    except BaseException:
+        executor.shutdown(wait=True, cancel_futures=True)
+        raise
     executor.shutdown()
     if progress:
         progress.close()
