@@ -166,7 +166,8 @@ breakdown in a behavioural source (`doc/method.rst`). Their operating points all
 first, each of the four cards with `nbv` had a source. The second keeps a source on `darea` alone,
 and its ngspice time is 1.04 of that at commit b7e8d6c. Its Liberty figures lie within 0.680% of the
 last release's, the largest change a disable fall transition of InOut16mA at fs
-(`reports/release.md`). The sources carry nanoamperes, so they move only the slowest edges.
+(`reports/release.md`). That is over the 0.5% that issue 16 set for its changes, and
+`signoff/pending` lists it. Every other library stays within 0.356%.
 
 The run at commit 04e726c took 59 min 20 s, over the target of 45 minutes on eight cores. The build
 took 31 min 41 s (simulate 1037 s, limits 721 s, write 128 s) and the sign-off 24 min 56 s. Its
