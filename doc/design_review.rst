@@ -489,3 +489,33 @@ Found while building
        needs a current exponent that no document gives. The report names the source of the column
        that the corner takes.
      - ``tests/test_layers.py``.
+   * - The limit reports headed tables of toggle rates "frequency against load", while a square
+       wave of frequency f toggles at 2f, and gave no unit in the headers.
+     - medium
+     - Reports, plots and docs say toggle rate, in toggles per us, and every table header carries
+       its unit. The Liberty keeps toggles per ns and says so in its header.
+     - ``tests/test_reports.py::test_the_limit_report_speaks_of_toggle_rates_with_units``.
+   * - The limit reports named binding segments and a use without defining either, did not say
+       that a bound is the safe side, and reported cells that the ss library leaves out without a word.
+     - medium
+     - Each limit report opens with its terms, and a left-out cell's section says why it is in no
+       library.
+     - ``tests/test_reports.py::test_every_segment_name_reads_as_the_terms_define_it``,
+       ``test_a_left_out_cell_says_so_and_a_kept_one_does_not``.
+   * - The accuracy report gave only an unsigned median, so a user could not tell whether our
+       tables are faster or slower than the kit's, nor where the worst entry lies.
+     - low
+     - Each row and corner gives the signed median and the worst entry with its table, slew and load.
+     - ``tests/test_reference.py::test_the_report_gives_the_sign_and_the_worst_entry``,
+       ``test_the_worst_entry_is_the_largest_unsigned_error_in_either_order``.
+   * - At Out4mA's ``max_capacitance`` the unequal data pattern leaves the pad short of 90% of its
+       rail, which the pattern study did not say.
+     - low
+     - The study names each pattern that does not take the pad to within 10% of both rails.
+     - ``tests/test_pattern_study.py``, ``reports/pattern_study.md``.
+   * - The three-state lines of the toggle-rate plots hid under the bidirectional ones, and the
+       rated toggle rate was not drawn.
+     - low
+     - Cells with equal limits share one line named after all of them, every other line has a
+       style of its own, and each rated rate is drawn.
+     - ``tests/test_plots.py``.

@@ -343,7 +343,7 @@ t_ox is the whole column down to the silicon, with the shallow trench over field
 specification's maximum at the wire temperature, because metal resistance does not follow
 transistor speed. Cuts only ever carry one direction of current here, so a cut layer raises.
 
-The frequency-versus-load table gives, at each load of the toggle-rate index, three rates: the
+The toggle-rate-against-load table gives, at each load of the toggle-rate index, three rates: the
 highest toggle rate at which every unidirectional segment meets its electromigration limit on its
 average current, the highest at which every bidirectional segment meets its Joule bound on its RMS
 current, and the settling rate, at which the pad just comes within 10% of its rail within half a
@@ -376,7 +376,8 @@ the same average toggle rate. ``tools/pattern_study.py`` checks this with direct
 1.5 times the square wave's half period. ``reports/pattern_study.md`` gives the result of its run on
 the tt build of this release: the square wave used 0.977 of the electromigration limit and 0.871 of
 the Joule bound, the unequal pattern 0.734 and 0.766. The square wave is therefore the design point
-of the tables and of ``max_capacitance``.
+of the tables and of ``max_capacitance``. The unequal pattern's short half period leaves the pad at
+2.372 V, short of 90% of the rail, so its edges are cut short at this load, and the report says so.
 
 ``max_capacitance`` is the largest load at which a direct run at the rated toggle rate meets every
 limit and the pad settles to 10% of its rails within half a period. A direct run's use is the
@@ -502,8 +503,8 @@ figure within 0.01%.
 Reports
 -------
 
-The write stage writes, for each corner, ``reports/limits_CORNER.md`` with each cell's
-frequency-versus-load table, its pad limits and the source of every layer input it used, and
+The write stage writes, for each corner, ``reports/limits_CORNER.md`` with the terms that its tables use and each cell's
+toggle rate against load, its pad limits and the source of every layer input it used, and
 ``reports/segments_max_capacitance_CORNER.csv`` with the average, RMS and peak current and the reverse
 share of every segment in the direct run at ``max_capacitance`` and the rated toggle rate, against
 its limit. The release run commits both for every corner, and CI compares the cells of its sample

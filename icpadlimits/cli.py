@@ -124,7 +124,7 @@ def main(argv=None):
     if "write" in stages:
         written = [relative for name in dict.fromkeys(name for _, name in pairs)
                    for relative in flow.output_paths(corner_table[name]).values()]
-        print(f"written under {args.build}: {', '.join(map(str, written + [flow.ACCURACY]))}")
+        print(f"written under {args.build}: {', '.join(map(str, written + [flow.ACCURACY, flow.SUMMARY]))}")
     return 0
 
 

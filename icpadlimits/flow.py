@@ -10,12 +10,13 @@ from . import CharacterisationError, config
 from .spice import kit, netlist, runs
 from .wire import wired
 from .characterise import figures, max_capacitance, measure, padcap, pins, toggle
-from .views import liberty, reports
+from .views import liberty, reports, summary
 from .benches import reference
 
 STAGES = ("netlist", "simulate", "measure", "limits", "write")
 PARTIAL = ".partial"
 ACCURACY = Path("reports", "accuracy.md")
+SUMMARY = Path("reports", "summary.md")
 
 
 def simulate_job(job):
@@ -88,7 +89,7 @@ def library_path(corner):
 
 
 def corner_outputs(build, cells, corner):
-    entries, limit_lines, segment_rows, design_rows = [], [], [], []
+    entries, limit_lines, segment_rows, design_rows = [], reports.limit_header(corner), [], []
     left = [cell for cell in cells if (cell, corner.name) in kit.left_out()]
     for cell in cells:
         found, result = figures.read(build, cell, corner), max_capacitance.read(build, cell, corner)
@@ -117,8 +118,9 @@ def write_outputs(build, pairs, into=None):
         final = into / relative
         written[final] = final.with_name(final.name + PARTIAL)
         runs.write(written[final], text)
-    accuracy = into / ACCURACY
+    accuracy, summary_path = into / ACCURACY, into / SUMMARY
     written[accuracy] = accuracy.with_name(accuracy.name + PARTIAL)
+    written[summary_path] = summary_path.with_name(summary_path.name + PARTIAL)
     # Report every corner in the folder so that a run of some corners keeps the sections of the others.
     libraries = {}
     for corner in kit.corners().values():
@@ -126,6 +128,7 @@ def write_outputs(build, pairs, into=None):
         if found in written or found.is_file():
             libraries[next((mine for mine in corners if mine.name == corner.name), corner)] = written.get(found, found)
     runs.write(written[accuracy], reference.accuracy_report(libraries))
+    runs.write(written[summary_path], summary.summary_report(libraries))
     for final, partial in written.items():
         partial.replace(final)
     return [final for final in written]
@@ -159,7 +162,8 @@ def clear_outputs(build, corners):
         for relative in output_paths(corner).values():
             for path in (Path(build, relative), Path(build, str(relative) + PARTIAL)):
                 path.unlink(missing_ok=True)
-    Path(build, ACCURACY).unlink(missing_ok=True)
+    for whole in (ACCURACY, SUMMARY):
+        Path(build, whole).unlink(missing_ok=True)
 
 
 def check_request(pairs, stages):

@@ -120,4 +120,4 @@ def test_a_hot_limit_report_marks_the_average_column_not_rated():
               "max_transition": 1e-9, "design_point": point}
     text = "\n".join(reports.limit_report(cell, HOT, result))
     assert "| 5 | not rated | n/a | n/a | 200 |" in text and "| 200 | " + names[0] + " |" in text
-    assert "not rated at this corner" in text
+    assert "not rated at this corner" in "\n".join(reports.limit_header(HOT))

@@ -74,4 +74,4 @@ def test_a_run_ends_with_the_files_it_wrote(tmp_path, monkeypatch, capsys):
     assert written == (f"written under {tmp_path}: lib/sg13g2_io_pads_tt.lib, reports/limits_tt.md, reports/drive_tt.md, "
                        "reports/segments_tt.csv, reports/segments_max_capacitance_tt.csv, lib/sg13g2_io_pads_ss.lib, "
                        "reports/limits_ss.md, reports/drive_ss.md, reports/segments_ss.csv, "
-                       "reports/segments_max_capacitance_ss.csv, reports/accuracy.md")
+                       "reports/segments_max_capacitance_ss.csv, reports/accuracy.md, reports/summary.md")

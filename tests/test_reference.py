@@ -45,6 +45,36 @@ def test_median_of_known_errors(tmp_path):
     assert reference.median(rows) == pytest.approx(0.075, rel=1e-4)
 
 
+def test_signed_median_keeps_the_side(tmp_path):
+    errors = {"cell_rise": 0.90, "cell_fall": 0.95, "rise_transition": 0.98, "fall_transition": 1.30}
+    path = our_library(tmp_path, errors.get)
+    rows = reference.compare(reference.read(path), reference.read(kit.io_liberty(kit.corner("tt").kit_table)), [CELL])
+    # Two tables at -5% and -2% sit in the middle of four signed errors.
+    assert reference.signed_median(rows) == pytest.approx(-0.035, rel=1e-4)
+    assert reference.median(rows) == pytest.approx(0.075, rel=1e-4)
+
+
+def row(table, error):
+    return (CELL, table, 0.1, 3.0, 1 + error, 1.0, abs(error), "c2p to pad, combinational", error)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_entry_is_the_largest_unsigned_error_in_either_order(order):
+    rows = [row("cell_rise", 0.12), row("cell_fall", -0.19), row("fall_transition", 0.18)][::order]
+    found = reference.worst(rows)
+    assert found[1] == "cell_fall" and found[8] == pytest.approx(-0.19)
+    assert reference.entry_text(found) == "-19.0% in cell_fall at 0.1 ns, 3 pF (ours 0.81 ns, kit 1 ns)"
+
+
+def test_the_report_gives_the_sign_and_the_worst_entry(tmp_path):
+    errors = {"cell_rise": 1.10, "cell_fall": 0.95, "rise_transition": 1.02, "fall_transition": 1.30}
+    path = our_library(tmp_path, errors.get)
+    text = reference.accuracy_report({kit.corner("tt"): path})
+    assert "| Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) |" in text
+    assert f"| {CELL} | c2p to pad, combinational | 7.50 | +2.50 | 16.00 | +16.00 | +30.0% in fall_transition at " in text
+    assert "Median over all 168 entries: 7.50%, signed median +6.00%. Worst entry: " in text
+
+
 def test_extra_loads_above_the_kit_index_are_left_out(tmp_path):
     path = our_library(tmp_path, lambda name: 1.2, loads=LOADS + [22.5])
     rows = reference.compare(reference.read(path), reference.read(kit.io_liberty(kit.corner("tt").kit_table)), [CELL])

@@ -50,7 +50,8 @@ def test_the_sample_files_are_the_rebuilt_entries_of_ci_configurations():
     assert ("lib/sg13g2_io_pads_tt.lib", "lib/sample/sg13g2_io_pads_tt.lib") in found
     assert ("reports/accuracy.md", "reports/sample/accuracy.md") in found
     assert ("reports/limits_ff_1p65.md", "reports/sample/limits_ff_1p65.md") in found
-    assert len(found) == len(set(found)) == 4 * 8 + 1
+    assert ("reports/summary.md", "reports/sample/summary.md") in found
+    assert len(found) == len(set(found)) == 4 * 8 + 2
     assert all(committed.startswith(("lib/sample/", "reports/sample/")) for _, committed in found)
 
 

@@ -65,6 +65,7 @@ def test_each_sample_configuration_names_the_files_of_its_own_corners():
                      for corner in spec["corners"] for kind, ending in
                      (("limits", "md"), ("drive", "md"), ("segments_max_capacitance", "csv"))}
         if name == signoff_configs.SAMPLE[0]:
-            expected.add(("reports/sample/accuracy.md", "build/reports/accuracy.md"))
+            expected |= {("reports/sample/accuracy.md", "build/reports/accuracy.md"),
+                         ("reports/sample/summary.md", "build/reports/summary.md")}
         assert entries == expected
     assert "rebuilt" not in tomllib.loads(signoff_configs.configuration("icpads_release"))

@@ -43,6 +43,21 @@ def above_settling(build):
     return rows
 
 
+def swing_notes(rows, rail):
+    """A pattern whose pad stays short of 10% of either rail does not carry full edges at this load."""
+    notes = []
+    for name in dict.fromkeys(row[0] for row in rows):
+        low, high = next((row[6], row[7]) for row in rows if row[0] == name)
+        if high < 0.9 * rail or low > 0.1 * rail:
+            notes.append(f"With the {name}, the pad stays between {low:.3f} V and {high:.3f} V and does not come "
+                         f"within 10% of both rails ({0.1 * rail:.3g} V and {0.9 * rail:.3g} V of the {rail:g} V swing), because "
+                         "its shortest half period ends before the pad settles. Its edges are cut short, so their use here is not that of full edges, "
+                         "and a design that needs full edges in this pattern at this load must toggle more slowly.")
+        else:
+            notes.append(f"With the {name}, the pad comes to within 10% of both rails ({low:.3f} V and {high:.3f} V).")
+    return [" ".join(notes)]
+
+
 def report(load, rated, rows, fast_rows):
     lines = ["# Data pattern at max_capacitance", "",
              f"Written by tools/pattern_study.py from its own direct runs on the wired netlist of the build. {CELL} at {CORNER} drives "
@@ -57,11 +72,12 @@ def report(load, rated, rows, fast_rows):
     unequal = {row[1]: row[5] for row in rows if row[0] != "square wave"}
     verdict = all(unequal[key] <= square[key] for key in square)
     lines += ["", "The square wave carries the higher use of both current types." if verdict else
-              "The unequal pattern carries a higher use than the square wave in at least one current type.", "",
+              "The unequal pattern carries a higher use than the square wave in at least one current type."]
+    lines += [""] + swing_notes(rows, kit.corner(CORNER).iovdd) + ["",
               "## Above the settling rate", "",
               f"{FAST_CELL} at {CORNER} drives {FAST_LOAD * 1e12:g} pF with square waves at rates above its settling rate, "
               "each run four periods long and measured over its last.", "",
-              "| Toggle rate (per us) | Most used unidirectional segment | Use | Pad low (V) | Pad high (V) |",
+              "| Toggle rate (toggles per us) | Most used unidirectional segment | Use | Pad low (V) | Pad high (V) |",
               "|---:|---|---:|---:|---:|"]
     lines += [f"| {rate * 1e-6:g} | {binding} | {use:.3f} | {low:.3f} | {high:.3f} |" for rate, binding, use, low, high in fast_rows]
     return lines + [""], verdict

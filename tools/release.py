@@ -24,7 +24,7 @@ import release_changes  # noqa: E402
 BUILD = "build-release"
 CONFIGURATION = "signoff/icpads_release.toml"
 COPIED = ("lib/sg13g2_io_pads_*.lib", "reports/limits_*.md", "reports/drive_*.md", "reports/segments_max_capacitance_*.csv",
-          "reports/accuracy.md", "reports/toggle_rate_*.svg")
+          "reports/accuracy.md", "reports/summary.md", "reports/toggle_rate_*.svg")
 PATHS = "tests/cases/timed_paths.toml"
 ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs", "tt_1p5", "ss_1p35", "ff_1p65")
 VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")

@@ -34,7 +34,7 @@ SAMPLE = ("icpads", "icpads_corners")
 # We leave reports/segments_CORNER.csv out, because it holds every segment at every load.
 SAMPLE_FILES = ("lib/sg13g2_io_pads_{corner}.lib", "reports/limits_{corner}.md", "reports/drive_{corner}.md",
                 "reports/segments_max_capacitance_{corner}.csv")
-SAMPLE_WHOLE = "reports/accuracy.md"
+SAMPLE_WHOLE = ("reports/accuracy.md", "reports/summary.md")
 TIMED_PATHS = "tests/cases/timed_paths.toml"
 TIMED_PATH_ABOUT = {
     "out": "worst arrival error of OpenSTA against ngspice over a stdcell, a Metal2 and Metal3 wire in SPEF, c2p to pad "
@@ -164,9 +164,9 @@ def sample_committed(built):
 
 
 def rebuilt_blocks(name, corners, build):
-    """Only the first sample configuration names the accuracy report, because it covers every corner of the build."""
+    """Only the first sample configuration names the accuracy and summary reports, because they cover every corner of the build."""
     files = [pattern.format(corner=corner) for corner in corners for pattern in SAMPLE_FILES]
-    files += [SAMPLE_WHOLE] if name == SAMPLE[0] else []
+    files += list(SAMPLE_WHOLE) if name == SAMPLE[0] else []
     lines = ["# The release run writes these files of the sample build beside its own (tools/release.py)."]
     for built in files:
         lines += ["[[rebuilt]]", f'committed = "{sample_committed(built)}"', f'built = "{build}/{built}"', ""]

@@ -74,7 +74,8 @@ def compare(ours, theirs, cells):
                     if not len(row) or not len(column):
                         raise CharacterisationError(f"our {key[2]} table of {cell} lacks the kit's point {slew} ns, {load} pF")
                     value, reference = values[row[0], column[0]], kit_values[i, j]
-                    rows.append((cell, key[2], slew, load, value, reference, abs(value / reference - 1), f"{key[0]} to {key[1]}, {key[3]}"))
+                    error = value / reference - 1
+                    rows.append((cell, key[2], slew, load, value, reference, abs(error), f"{key[0]} to {key[1]}, {key[3]}", error))
     return rows
 
 
@@ -82,6 +83,23 @@ def median(rows):
     if not rows:
         raise CharacterisationError("nothing was compared")
     return float(np.median([row[6] for row in rows]))
+
+
+def signed_median(rows):
+    if not rows:
+        raise CharacterisationError("nothing was compared")
+    return float(np.median([row[8] for row in rows]))
+
+
+def worst(rows):
+    """Ties go to the first entry, so the pick does not depend on how equal errors are ordered after it."""
+    if not rows:
+        raise CharacterisationError("nothing was compared")
+    return max(rows, key=lambda row: row[6])
+
+
+def entry_text(row):
+    return f"{100 * row[8]:+.1f}% in {row[1]} at {row[2]:g} ns, {row[3]:g} pF (ours {row[4]:.4g} ns, kit {row[5]:.4g} ns)"
 
 
 def kit_library(corner, kit_name=kit.KIT):
@@ -102,12 +120,15 @@ def kit_libraries(corners, kit_name=kit.KIT):
 
 
 def summary(rows):
-    lines = ["| Cell | Arc | Delay (%) | Transition (%) | Entries |", "|---|---|---:|---:|---:|"]
+    lines = ["| Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) "
+             "| Transition signed median (%) | Worst entry | Entries |", "|---|---|---:|---:|---:|---:|---|---:|"]
     for cell, arc in sorted({(row[0], row[7]) for row in rows}):
         mine = [row for row in rows if row[0] == cell and row[7] == arc]
-        delay = median([row for row in mine if KINDS[row[1]] == "delay"])
-        transition = median([row for row in mine if KINDS[row[1]] == "transition"])
-        lines.append(f"| {cell} | {arc} | {100 * delay:.2f} | {100 * transition:.2f} | {len(mine)} |")
+        delay = [row for row in mine if KINDS[row[1]] == "delay"]
+        transition = [row for row in mine if KINDS[row[1]] == "transition"]
+        lines.append(f"| {cell} | {arc} | {100 * median(delay):.2f} | {100 * signed_median(delay):+.2f} "
+                     f"| {100 * median(transition):.2f} | {100 * signed_median(transition):+.2f} | {entry_text(worst(mine))} "
+                     f"| {len(mine)} |")
     return lines
 
 
@@ -115,9 +136,13 @@ def accuracy_report(libraries):
     # Title and preamble
     lines = ["# Accuracy against the kit", "",
              "Written by icpadlimits.benches.reference from the Liberty of this build and the kit's sg13g2_io Liberty of the same "
-             "corner. Each entry of our c2p-to-pad delay and transition tables is compared with the kit's at the kit's "
-             "index points, on the plain netlist, for the c2p-to-pad, enable and pad-to-p2c arcs. Disable arcs stay out, "
-             "because the kit's follow another definition. The figure is the median of the relative error, and its bound is 25%. "
+             "corner. Each entry of our delay and transition tables of the c2p-to-pad, enable and pad-to-p2c arcs is compared "
+             "with the kit's at the kit's index points, on the plain netlist. Disable arcs stay out, because the kit's follow "
+             "another definition. An entry's error is ours over the kit's less 1, so a positive error is slower than the kit. "
+             "The gated figure is the median of the unsigned error over a corner, and its bound is 25%. The signed median "
+             "gives the side, and the worst entry the largest unsigned error with its sign, table, input slew, load and both "
+             "values. A kit delay near zero, as on pad-to-p2c arcs with slow pad edges, makes a large relative error of a "
+             "few ps, which the median passes over. "
              "The committed copy comes from the release run that reports/release.md names.", ""]
 
     # One section a corner
@@ -129,8 +154,10 @@ def accuracy_report(libraries):
         ours = read(path)
         theirs = read(kit_files[corner.name])
         rows = compare(ours, theirs, cell_names(ours))
+        top = worst(rows)
         lines += [f"## {corner.name} against sg13g2_io_{corner.kit_table}", ""] + summary(rows)
-        lines += ["", f"Median over all {len(rows)} entries: {100 * median(rows):.2f}%.", ""]
+        lines += ["", f"Median over all {len(rows)} entries: {100 * median(rows):.2f}%, signed median "
+                  f"{100 * signed_median(rows):+.2f}%. Worst entry: {top[0]}, {top[7]}, {entry_text(top)}.", ""]
     return "\n".join(lines)
 
 

@@ -7,7 +7,8 @@ from ..spice import kit
 from ..wire import limits
 from ..characterise import measure, padcap
 
-HEADER = """/* sg13g2_io_pads_{corner}: output pads of the IHP SG13G2 I/O library at corner {corner}.
+HEADER = """/* sg13g2_io_pads_{corner}: output, three-state and bidirectional pads of the
+   IHP SG13G2 I/O library at corner {corner}.
    Written by icpadlimits.views.liberty from icpadlimits' own ngspice runs; do not edit, rebuild instead.
    Loads: every load index and max_capacitance is the total output net capacitance that a reader
    sums, the external load plus the capacitance written on the pad pin. An output pad's pin carries

@@ -5,6 +5,7 @@ import io
 import math
 
 from .. import CharacterisationError
+from ..spice import kit
 from ..wire import limits, segments, wires
 from ..characterise import figures, toggle
 
@@ -88,15 +89,23 @@ def csv_text(rows):
 
 def drive_report(build, cells, corner):
     """The drive figures are a sanity check and gate nothing."""
+    drives = {cell: figures.read(build, cell, corner)["drive"] for cell in cells}
+    first = cells[0]
+    share = drives[first]["low_sink"] / (toggle.rating_ma(first) * 1e-3)
     lines = [f"# Drive current at {corner.name}", "",
              f"Written by icpadlimits.flow from the drive runs of this build: DC operating points with the pad held 0.4 V "
              f"from the rail that it is driven to, and held at the other rail "
              f"({corner.process}, vdd {corner.vdd:g} V, iovdd {corner.iovdd:g} V, {corner.temp:g} C). "
-             "The figures are reported against the current in each cell's name and gate nothing.", "",
+             "The figures gate nothing.", "",
+             "The rating is the current in the cell's name. The kit's drive-strength notebook of the sg13g2_io library "
+             "(SimOutDriveStrength) measures it with the pad held at the other rail, as our columns at iovdd and at 0 V do. "
+             "At 0.4 V from its rail the driver's output devices are in their linear region and carry much less: "
+             f"{first.removeprefix('sg13g2_IOPad')} sinks {drives[first]['low_sink'] * 1e3:.4g} mA there, "
+             f"{100 * share:.0f}% of its rating.", "",
              "| Cell | Rating (mA) | Sink at 0.4 V (mA) | Sink at iovdd (mA) | Source at iovdd - 0.4 V (mA) | Source at 0 V (mA) |",
              "|---|---:|---:|---:|---:|---:|"]
     for cell in cells:
-        drive = figures.read(build, cell, corner)["drive"]
+        drive = drives[cell]
         lines.append(f"| {cell} | {toggle.rating_ma(cell):g} | {drive['low_sink'] * 1e3:.4g} | {drive['low_short'] * 1e3:.4g} "
                      f"| {drive['high_source'] * 1e3:.4g} | {drive['high_short'] * 1e3:.4g} |")
     return lines
@@ -114,21 +123,59 @@ def derating_sentence(corner):
             f"a factor of {factor:.4f} ({wires.derating()[2]}).")
 
 
-def limit_report(cell, corner, result, shift=0.0):
-    design_use = max(use for _, use, _ in limits.uses(result["design_point"], segments.cell_segments(cell), corner).values())
-    lines = [f"# Limits of {cell} at {corner.name}", "",
+TERMS = [
+    ("toggle rate", "transitions of the pad per us. A toggle is one transition, so a square wave of frequency f toggles at 2f. "
+                    "The Liberty writes the same rates per ns"),
+    ("average limit", "the highest toggle rate at which every unidirectional segment meets its electromigration limit on "
+                      "its average current"),
+    ("RMS limit", "the highest toggle rate at which every bidirectional segment meets its Joule bound on its RMS current"),
+    ("settling limit", "the highest toggle rate at which the pad still comes within 10% of its rail within half a period"),
+    ("lowest", "the least of the three limits of a load, which the plots draw"),
+    ("binding", "the segment that reaches its limit first at that load, or settling"),
+    ("segment name", "the clamp (p for the PMOS pull-up, n for the NMOS pull-down), then c and the pad column of a drain "
+                     "strap or s and the index of a source strap, then r and the row where the clamp has more than one, "
+                     "then the net and the piece (cont, m1, via1, m2, m2_below, via2). pad_bar_m2 is the pad pin's bar. "
+                     "segments_CORNER.csv gives each segment's branch, layer, width and length"),
+    ("use", "a segment's current over its limit: the average current over the electromigration limit on a unidirectional "
+            "segment, the RMS current over the Joule bound on a bidirectional one. A use of 1 or less meets the limit"),
+    ("settled edges", "the entry scales the charge of edges that reach the full swing, valid where the pad comes within 1% "
+                      "of its rail within half a period at that rate"),
+    ("direct runs", "the entry comes from square-wave runs at that rate, where the pad settles to 10% of its rail "
+                    "but not to 1%"),
+    ("bound", "the entry is the settled-edge rate, because the pad no longer settles to 10% of its rail at that rate or "
+              "the use stays below 0.99 at the settling rate. An edge cut short carries less charge than a settled one, "
+              "so a bound lies below the true limit, on the safe side"),
+]
+
+
+def limit_header(corner):
+    lines = [f"# Limits at {corner.name}", "",
              f"Written by icpadlimits.flow from the toggle runs of this build at corner {corner.name} "
              f"({corner.process}, vdd {corner.vdd:g} V, iovdd {corner.iovdd:g} V, {corner.temp:g} C). "
              f"Current limits take the wire at {wires.wire_temperature(corner.temp):g} C. {derating_sentence(corner)}", "",
-             "## Frequency against load", "",
+             "Each cell's section gives its toggle rate against load, its pad limits and the sources of its layer inputs. "
+             "Rates are in toggles per us here and in toggles per ns in the Liberty's em_max_toggle_rate tables.", "",
+             "## Terms", "", "| Term | Meaning |", "|---|---|"]
+    return lines + [f"| {term} | {meaning}. |" for term, meaning in TERMS] + [""]
+
+
+def left_out_note(cell, corner):
+    entry = kit.left_out().get((cell, corner.name))
+    if entry is None:
+        return []
+    return [f"The {corner.name} library leaves this cell out, because it misses the {entry['gate']} accuracy gate here by "
+            f"{entry['error_pct']:.2f}% ({entry['run']}). Its limits below are reported and are in no library.", ""]
+
+
+def limit_report(cell, corner, result, shift=0.0):
+    design_use = max(use for _, use, _ in limits.uses(result["design_point"], segments.cell_segments(cell), corner).values())
+    lines = [f"## {cell}", ""] + left_out_note(cell, corner) + [
+             "### Toggle rate against load", "",
              "Loads are the external load. The written Liberty adds the pad pin's capacitance "
-             f"({shift * 1e12:.4g} pF) to every load index and to max_capacitance. The average and RMS columns are the "
-             "library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled "
-             "edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave "
-             "runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to "
-             "10% of its rail at that rate. The lowest rate of a load is the least of the three columns.", "",
-             "| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) "
-             "| Lowest (per us) | Binding |", "|---|---|---|---|---|---|---|---|---|---|"]
+             f"({shift * 1e12:.4g} pF) to every load index and to max_capacitance. The average and RMS limits are the "
+             "library's two em_max_toggle_rate tables, and the Terms above define each column.", "",
+             "| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source "
+             "| Settling limit (toggles per us) | Lowest (toggles per us) | Binding |", "|---|---|---|---|---|---|---|---|---|---|"]
     for k, row in enumerate(result["table"]):
         columns = {current_type: column[k] for current_type, column in result["tables"].items()}
         lowest = min([(item["toggle_rate"], item["binding"]) for item in columns.values()] + [(row["settle_toggle_rate"], "settling")])
@@ -136,13 +183,14 @@ def limit_report(cell, corner, result, shift=0.0):
                  for item in (columns.get("average"), columns["rms"])]
         lines.append(f"| {row['load'] * 1e12:.4g} | {cells[0]} | {cells[1]} | {row['settle_toggle_rate'] * 1e-6:.4g} "
                      f"| {lowest[0] * 1e-6:.4g} | {lowest[1]} |")
-    lines += ["", "## Pad limits", "", "| Figure | Value | Basis |", "|---|---|---|",
-              f"| rated toggle rate | {result['rated_toggle_rate'] * 1e-6:.4g} per us | icpadlimits specification, section Rated toggle rates |",
+    lines += ["", "### Pad limits", "", "| Figure | Value | Basis |", "|---|---|---|",
+              f"| rated toggle rate | {result['rated_toggle_rate'] * 1e-6:.4g} toggles per us "
+              "| icpadlimits specification, section Rated toggle rates |",
               f"| max_capacitance | {result['max_capacitance'] * 1e12:.4g} pF | {result['max_capacitance_reason']} |",
               f"| max_transition | {result['max_transition'] * 1e9:.4g} ns | the pad's 10% to 90% transition at max_capacitance |",
               f"| highest use at the design point | {design_use:.3f} | the direct run at max_capacitance and the rated toggle rate, "
               "segments_max_capacitance_CORNER.csv |",
-              "", "The process specification gives no peak current limit, so no peak limit is applied; peak currents are "
-              "reported in the segment table.", "", "## Sources of the limits", "", "| Layer | Input | Source |", "|---|---|---|"]
+              "", "The process specification gives no peak current limit, so no peak limit is applied. The segment tables "
+              "report the peak currents.", "", "### Sources of the limits", "", "| Layer | Input | Source |", "|---|---|---|"]
     lines += [f"| {layer} | {what} | {source} |" for layer, what, source in layer_sources(segments.cell_segments(cell), corner)]
     return lines + [""]

@@ -3,9 +3,10 @@
 icpadlimits characterises the output, three-state and bidirectional pads of the IHP SG13G2 I/O
 library (sg13g2_io) with ngspice and gives their timing and their load and current-density limits.
 For each corner it writes a Liberty library with timing tables, pin capacitance,
-`max_capacitance`, `max_transition` and electromigration toggle-rate limits, and a report with the
-frequency-versus-load table and the average, RMS and peak current of every wire segment of each
-driver. The method is that of Lecture 2: Wires and Wire Models: sheet-resistance wire resistance,
+`max_capacitance`, `max_transition` and electromigration toggle-rate limits, and a report with each
+pad's toggle rate against load and the average, RMS and peak current of every wire segment of each
+driver. A toggle is one transition of the pad, so a square wave of frequency f toggles at 2f. The
+reports give toggle rates in toggles per us and the Liberty in toggles per ns. The method is that of Lecture 2: Wires and Wire Models: sheet-resistance wire resistance,
 pi sections, electromigration on unidirectional segments and Joule heating on bidirectional ones.
 `doc/method.rst` describes it and `doc/specification.rst` gives its figures.
 
@@ -22,7 +23,9 @@ and installs the package with its Python dependencies there on first use:
     make release   # the release run: every cell at every corner, into build-release/, signed off
     make clean     # removes build/ and build-release/
 
-The main job writes `build/lib/sg13g2_io_pads_CORNER.lib` and `build/reports/`. On a fresh clone
+The main job writes `build/lib/sg13g2_io_pads_CORNER.lib` and `build/reports/`. Start with
+`reports/summary.md`, which gives every pad's `max_capacitance`, `max_transition` and rated toggle rate at
+every corner beside the kit's `max_capacitance` on one page. On a fresh clone
 at commit 79a525d, `make run ARGS="--jobs 6"` on six free cores took 5 min 44 s after the
 installation and left 150 MB in `build/`.
 
@@ -43,7 +46,9 @@ equal those of the job is not run again, and any other is. Each job that runs ng
 line on standard error with its stage, count, kind, cell, corner and seconds, and the time left in
 its batch from the expected cost of the jobs still to run at the pace of those that ran. Jobs that
 reuse their finished runs print no line of their own, and each batch ends with their count. Plain
-lines serve here, so no progress package is used. The run ends with each stage's time and the
+lines serve here, so no progress package is used. No line gives the time left in the whole run,
+because the later batches depend on what the earlier ones find: the toggle runs go up the load index
+until the rated toggle rate fails, and the limit search takes as many runs as its steps need. The run ends with each stage's time and the
 files that it wrote. `python -m icpadlimits.views.plots --build DIR` draws the toggle-rate plots
 of a build. A refused request, such as a cell named twice or
 a garbled corner table, gives one line that starts with `icpadlimits:`. A run checks the kit, the
@@ -61,7 +66,7 @@ and `reports/sample/`, and prints `signoff/pending`. `doc/method.rst` gives the 
 
 | Files | Made by |
 |---|---|
-| `lib/sg13g2_io_pads_CORNER.lib`, `reports/limits_CORNER.md`, `reports/drive_CORNER.md`, `reports/segments_max_capacitance_CORNER.csv` of all eight corners, `reports/accuracy.md`, `reports/toggle_rate_*.svg` | the release run named in `reports/release.md` |
+| `lib/sg13g2_io_pads_CORNER.lib`, `reports/limits_CORNER.md`, `reports/drive_CORNER.md`, `reports/segments_max_capacitance_CORNER.csv` of all eight corners, `reports/accuracy.md`, `reports/summary.md`, `reports/toggle_rate_*.svg` | the release run named in `reports/release.md` |
 | the same files of CI's sample, with the sample's cells and corners, under `lib/sample/` and `reports/sample/` | the same release run, from its own figures; signoff's rebuilt check holds the files that CI builds to them |
 | `reports/pi_sections.md`, `reports/pattern_study.md`, `reports/solver_options.md` | their tools in `tools/` |
 | `reports/runtime.md`, `reports/release.md` | measured runs, as each says |
