@@ -379,10 +379,19 @@ Found while building
        directly, which at 1.08 V switches near the top of the input's RC tail, where a ramp-driven
        table does not look.
      - high
-     - Both cells are left out of the ss library until their model passes, by
-       ``icpadlimits/data/left_out.toml``. Out4mA holds at 9.94%.
-     - The ``timed_paths`` bench on the release build at ss. Pending:
-       ``icpadlimits:model:sg13g2_IOPadOut16mA/ss`` and ``icpadlimits:model:sg13g2_IOPadOut30mA/ss``.
+     - The arc, enable and disable decks drive ``c2p`` and ``c2p_en`` with the driver waveform of
+       sg13g2_buf_4 through 1 mm of Metal2 at each corner and edge, and the Liberty names it on both
+       pins. Both cells are back in the ss library. The out and enable cases gain a 2 pF board load.
+     - ``tests/test_measure.py::test_the_c2p_source_is_the_committed_waveform_scaled_to_the_slew``,
+       ``tests/test_liberty.py::test_driver_waveforms_are_the_committed_edges_at_each_slew``, and the
+       timed paths of each pad before and after in ``reports/accuracy.md``, from the release run that
+       ``reports/release.md`` names.
+   * - The timed-path deck drove the stdcell input with 0.1 ns between 20% and 80%, while OpenSTA
+       takes ``set_input_transition`` in the thresholds of the first library it reads, ours, and
+       looks up 0.075 ns in the stdcell's 20% and 80%.
+     - low
+     - The start ramp spans the pad library's thresholds on every kind of path.
+     - ``tests/test_paths.py::test_opensta_takes_the_input_transition_in_the_first_library_thresholds``.
    * - OpenSTA keeps one slew a pin, the largest of every arc into it, even from an arc that case
        analysis disables. On a three-state pad that is the disable arc's load-independent
        transition, so the pad's fall slew at 5 pF reads 1.40 ns on InOut30mA at tt where ngspice

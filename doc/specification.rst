@@ -60,7 +60,8 @@ indexes are the external load.
 Edges and settling
 ------------------
 
-Toggle runs drive ``c2p`` with a ramp of 0.1 ns. A pad has settled when it has come within 10% of
+Toggle runs drive ``c2p`` with the driver waveform of each edge, whose 10% to 90% time is that of a
+0 to 100% ramp of 0.1 ns (0.08 ns), and whose 50% point lies where that ramp's would. A pad has settled when it has come within 10% of
 its rail. At its rated toggle rate it must settle within half a period on both edges.
 
 Toggle-rate tables

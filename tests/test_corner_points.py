@@ -2,6 +2,7 @@
 
 from pathlib import Path
 from string import Template
+import tomllib
 
 import numpy as np
 import pytest
@@ -12,6 +13,14 @@ from icpadlimits.wire import wired
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+def driver_edge(corner, edge, slew):
+    """(time from the edge's start, share) of the committed waveform, read here apart from icpadlimits.spice.waveforms."""
+    entry = tomllib.loads((ROOT / "icpadlimits" / "data" / "driver_waveforms.toml").read_text())[corner.name][edge]
+    shares, times = np.array(entry["shares"]), np.array(entry["times"])
+    span = np.interp(0.9, shares, times) - np.interp(0.1, shares, times)
+    return list(zip(times * slew / span, shares))
 
 
 def library(corner):
@@ -26,14 +35,17 @@ def table_entry(group, name, slew_ns, load_pf):
 
 @pytest.mark.slow
 def test_ss_timing_point_from_a_deck_of_our_own(tmp_path):
-    # Out16mA took this point until it was left out of the ss library (icpadlimits/data/left_out.toml).
     corner, cell, slew_ns, load_pf = kit.corner("ss"), "sg13g2_IOPadOut4mA", 0.33, 7.0
     wired.write_netlists(tmp_path, [corner])
-    ramp, hold = slew_ns * 1e-9 / 0.8, 80e-9
+    hold = 80e-9
+    rise, fall = (driver_edge(corner, edge, slew_ns * 1e-9) for edge in ("rise", "fall"))
+    fall_start = 5e-9 + rise[-1][0] + hold
+    points = [(0, 0)] + [(5e-9 + time, share * corner.vdd) for time, share in rise]
+    points += [(fall_start + time, (1 - share) * corner.vdd) for time, share in fall]
     deck = Template((CASES / "timing_point.sp").read_text()).substitute(
         models="\n".join(kit.model_lines(corner)), netlist=netlist.plain_path(tmp_path).resolve(), temp=corner.temp,
-        vdd=corner.vdd, iovdd=corner.iovdd, cell=cell, load=f"{load_pf}p", rise_end=5e-9 + ramp,
-        fall_start=5e-9 + ramp + hold, fall_end=5e-9 + 2 * ramp + hold, stop=10e-9 + 2 * ramp + 2 * hold,
+        vdd=corner.vdd, iovdd=corner.iovdd, cell=cell, load=f"{load_pf}p",
+        c2p_points=" ".join(f"{time:.9g} {level:.9g}" for time, level in points), stop=fall_start + fall[-1][0] + hold,
         vdd_half=corner.vdd / 2, iovdd_half=corner.iovdd / 2, iovdd_low=0.1 * corner.iovdd, iovdd_high=0.9 * corner.iovdd)
     found = runs.run(deck, tmp_path / "point").figures
     timing = library("ss").get_group("cell", cell).get_group("pin", "pad").get_group("timing")

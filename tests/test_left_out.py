@@ -22,10 +22,19 @@ def check(models):
     return config.check_left_out({"model": models}, Path("left_out.toml"), kit.IO_CELLS, kit.corners())
 
 
+@pytest.fixture
+def planted(monkeypatch):
+    """Two models left out at ss, as the list held them before the driver waveforms."""
+    models = check([ENTRY, dict(ENTRY, cell="sg13g2_IOPadOut30mA", error_pct=13.55)])
+    monkeypatch.setattr(kit, "left_out", lambda path=None: models)
+    return models
+
+
 def test_the_committed_list_names_each_model_with_its_error():
     models = kit.left_out()
-    assert ("sg13g2_IOPadOut16mA", "ss") in models and ("sg13g2_IOPadOut30mA", "ss") in models
-    assert all(entry["error_pct"] > 10 and entry["gate"] == "timed_path_out" for entry in models.values())
+    assert all(entry["error_pct"] > 10 and entry["run"] for entry in models.values())
+    # The driver waveforms brought both back into the ss library.
+    assert ("sg13g2_IOPadOut16mA", "ss") not in models and ("sg13g2_IOPadOut30mA", "ss") not in models
 
 
 def test_every_left_out_model_stands_on_the_pending_list():
@@ -58,7 +67,7 @@ def test_a_file_of_other_tables_is_refused(tmp_path):
         kit.left_out(path)
 
 
-def test_the_library_names_what_it_leaves_out_at_its_corner_only():
+def test_the_library_names_what_it_leaves_out_at_its_corner_only(planted):
     text = liberty.library(kit.corner("ss"), [])
     assert "Left out: sg13g2_IOPadOut16mA misses the timed_path_out accuracy gate here by 13.70%" in text
     assert "Left out: sg13g2_IOPadOut30mA misses the timed_path_out accuracy gate here by 13.55%" in text
@@ -72,7 +81,7 @@ def test_the_committed_library_has_the_header_that_a_sample_writes():
     assert committed.startswith(header)
 
 
-def test_a_bench_of_a_left_out_model_judges_nothing(tmp_path, capsys):
+def test_a_bench_of_a_left_out_model_judges_nothing(tmp_path, capsys, planted):
     def run(*arguments):
         raise AssertionError("the bench ran")
     assert bench_command.main("playback", run, ["--cell", "sg13g2_IOPadOut16mA", "--corner", "ss", "--folder", str(tmp_path)]) == 0
@@ -80,7 +89,7 @@ def test_a_bench_of_a_left_out_model_judges_nothing(tmp_path, capsys):
     assert "left out of the ss library" in printed and "=" not in printed
 
 
-def test_the_release_configuration_leaves_the_corner_out_of_the_cell_rows_only():
+def test_the_release_configuration_leaves_the_corner_out_of_the_cell_rows_only(planted):
     table = tomllib.loads(signoff_configs.configuration("icpads_release"))
     for row in table["spec"]:
         if row["name"].endswith(("_out16ma", "_out30ma")):

@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 from icpadlimits import CharacterisationError
-from icpadlimits.spice import kit
+from icpadlimits.spice import kit, waveforms
 from icpadlimits.views import liberty
 
 CELL = "sg13g2_IOPadOut16mA"
@@ -236,3 +236,35 @@ def test_inout_library_has_every_arc(tmp_path):
     assert kinds == {("c2p", "combinational"), ("c2p_en", "three_state_enable"), ("c2p_en", "three_state_disable"),
                      ("pad", "combinational")}
     assert "three_state : \"!c2p_en\"" in text and "direction : inout" in text
+
+
+# Driver waveforms
+
+def waveform_group(text, name):
+    found = re.search(r'normalized_driver_waveform \(driver_waveform\) \{\s*driver_waveform_name : "' + name
+                      + r'";\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \((.*?)\);', text, re.S)
+    assert found, f"no driver waveform {name}"
+    rows = [numbers(line) for line in re.findall(r'"([^"]*)"', found[3])]
+    return numbers(found[1]), numbers(found[2]), rows
+
+
+@pytest.mark.parametrize("edge, name", [("rise", "core_rise"), ("fall", "core_fall")])
+def test_driver_waveforms_are_the_committed_edges_at_each_slew(library, edge, name):
+    text = library.read_text()
+    slews, shares, rows = waveform_group(text, name)
+    assert slews == SLEWS_NS and tuple(shares) == pytest.approx(waveforms.waveform("tt", edge).shares, abs=1e-6)
+    for slew, values in zip(slews, rows):
+        times, _ = waveforms.scaled("tt", edge, slew * 1e-9)
+        assert values == pytest.approx([time * 1e9 for time in times], rel=1e-5, abs=1e-9)
+        assert np.interp(0.9, shares, values) - np.interp(0.1, shares, values) == pytest.approx(slew, rel=1e-4)
+
+
+def test_each_core_input_names_its_driver_waveforms(library):
+    pin = re.search(r"pin \(c2p\) \{(.*?)\n    \}", library.read_text(), re.S)[1]
+    assert 'driver_waveform_rise : "core_rise";' in pin and 'driver_waveform_fall : "core_fall";' in pin
+
+
+def test_the_rise_and_fall_waveforms_differ_at_ss():
+    text = liberty.library(kit.corner("ss"), [figures()])
+    rise, fall = waveform_group(text, "core_rise")[2], waveform_group(text, "core_fall")[2]
+    assert rise != fall and waveform_group(liberty.library(kit.corner("tt"), [figures()]), "core_rise")[2] != rise

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from icpadlimits import CharacterisationError
-from icpadlimits.spice import kit
+from icpadlimits.spice import kit, waveforms
 from icpadlimits.characterise import measure
 from icpadlimits.benches import untimed
 
@@ -59,9 +59,64 @@ def test_each_point_runs_its_events_in_order(arc):
         times = sorted(at.values())
         assert times == list(at.values()) and times[-1] < stop
         if arc == "enable":
-            assert at["first"] > at["release"] and stop - at["first"] > measure.ramp_time(slew)
-        else:
+            assert at["first"] > at["release"] and stop - at["first"] > measure.input_time(kit.corner("tt"), slew)
+        elif arc == "pad_p2c":
             assert at["second"] - at["first"] > measure.ramp_time(slew)
+        else:
+            assert at["second"] - at["first"] > measure.input_time(kit.corner("tt"), slew)
+
+
+def pwl_pairs(line):
+    values = [float(value) for value in line.split("= [", 1)[1].rstrip(" ]").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def expected_edge(corner, edge, slew, start):
+    times, shares = waveforms.scaled(corner.name, edge, slew)
+    levels = [share * corner.vdd if edge == "rise" else (1 - share) * corner.vdd for share in shares]
+    return [(start + time, level) for time, level in zip(times, levels)]
+
+
+@pytest.mark.parametrize("corner_name, slew", [("tt", 0.1e-9), ("ss", 2.5e-9), ("ff_1p65", 0.02e-9)])
+def test_the_c2p_source_is_the_committed_waveform_scaled_to_the_slew(corner_name, slew):
+    corner = kit.corner(corner_name)
+    job = measure.ArcTable("sg13g2_IOPadOut16mA", corner, (slew,), (2e-12,), "netlist.sp", "folder")
+    stop, at = measure.timeline(job, corner, slew, 2e-12)
+    line = next(line for line in measure.steps(job, corner, slew, 2e-12) if line.startswith("alter @vc2p[pwl]"))
+    found = pwl_pairs(line)
+    rise, fall = expected_edge(corner, "rise", slew, at["first"]), expected_edge(corner, "fall", slew, at["second"])
+    assert found[0] == (0, 0) and found[-1] == pytest.approx((stop, 0))
+    assert len(found) == 2 + len(rise) + len(fall)
+    for (time, level), (want_time, want_level) in zip(found[1:-1], rise + fall):
+        assert time == pytest.approx(want_time, rel=1e-8, abs=1e-18) and level == pytest.approx(want_level, abs=1e-8)
+    # 10% to 90% of each edge
+    for edge in (rise, fall):
+        times, levels = zip(*edge)
+        shares = [level / corner.vdd for level in levels]
+        if shares[0] > shares[-1]:
+            shares = [1 - share for share in shares]
+        assert np.interp(0.9, shares, times) - np.interp(0.1, shares, times) == pytest.approx(slew, rel=1e-6)
+
+
+@pytest.mark.parametrize("arc, edges", [("enable", ["rise"]), ("disable", ["fall", "rise", "fall"])])
+def test_the_enable_source_is_the_committed_waveform(arc, edges):
+    corner = kit.corner("ss")
+    job = measure.ArcTable("sg13g2_IOPadTriOut16mA", corner, (0.33e-9,), (2e-12,), "netlist.sp", "folder", arc=arc)
+    stop, at = measure.timeline(job, corner, 0.33e-9, 2e-12)
+    line = next(line for line in measure.steps(job, corner, 0.33e-9, 2e-12) if line.startswith("alter @vc2p_en[pwl]"))
+    starts = [at["first"]] if arc == "enable" else [at["first"], at["enable"], at["second"]]
+    expected = [point for edge, start in zip(edges, starts) for point in expected_edge(corner, edge, 0.33e-9, start)]
+    found = pwl_pairs(line)[1:-1]
+    assert len(found) == len(expected)
+    for (time, level), (want_time, want_level) in zip(found, expected):
+        assert time == pytest.approx(want_time, rel=1e-8) and level == pytest.approx(want_level, abs=1e-8)
+
+
+def test_the_pad_edge_of_the_input_arc_stays_a_ramp():
+    corner = kit.corner("tt")
+    job = measure.ArcTable("sg13g2_IOPadInOut4mA", corner, (0.12e-9,), (0.024e-12,), "netlist.sp", "folder", arc="pad_p2c")
+    line = next(line for line in measure.steps(job, corner, 0.12e-9, 0.024e-12) if line.startswith("alter @vpad[pwl]"))
+    assert len(pwl_pairs(line)) == 6
 
 
 def test_the_enable_table_runs_each_edge_from_its_own_operating_point():

@@ -373,6 +373,17 @@ def test_copies_that_keep_the_kit_breakdown_stall_a_toggle_run_at_ff(tmp_path, m
     # The playback bench's run of Out4mA at ff, at the midpoint load 3.24674 pF, one period and its tail.
     corner, cell, load, half = kit.corner("ff"), "sg13g2_IOPadOut4mA", 3.24674e-12, 2.16883e-08
     keys = segments.segment_keys(segments.cell_segments(cell))
+
+    # The stall was found with the pulse source of a straight ramp that toggle runs took before the driver waveforms.
+    waveform_deck = toggle.deck
+
+    def ramp_deck(job):
+        text, halves = waveform_deck(job)
+        ramp, period = toggle.ramp(), 2 * halves[0]
+        pulse = f"0 {job.corner.vdd} {toggle.DELAY:.6g} {ramp:.6g} {ramp:.6g} {job.duty * period - ramp:.6g} {period:.6g}"
+        text = text.replace("Vc2p c2p 0 PWL(0 0 1 0)", f"Vc2p c2p 0 PULSE({pulse})")
+        return re.sub(r"^alter @vc2p\[pwl\] = .*$", f"alter @vc2p[pulse] = [ {pulse} ]", text, flags=re.M), halves
+    monkeypatch.setattr(toggle, "deck", ramp_deck)
     stalls = {}
     for name, tail in (("card", ()), ("source", netlist.TAIL)):
         monkeypatch.setattr(netlist, "TAIL", tail)

@@ -45,7 +45,7 @@ def test_the_committed_cases_read():
     (lambda text: text.replace("max_capacitance_shares = [0.9]", "max_capacitance_shares = [1.1]", 1),
      "puts a load above max_capacitance"),
     (lambda text: text.replace("input_slew_ns = 0.1", "input_slew_ns = 0", 1), "input_slew_ns = 0 is not a positive number"),
-    (lambda text: text.replace("loads_pf = [5.0]", "loads_pf = []", 1),
+    (lambda text: text.replace("loads_pf = [2.0, 5.0]", "loads_pf = []", 1),
      "[out] loads_pf = [] is not a list of one or more positive numbers"),
     (lambda text: text.replace("max_capacitance_shares = [0.9]", "max_capacitance_shares = []", 1),
      "[out] max_capacitance_shares = [] is not a list of one or more positive numbers"),
@@ -73,16 +73,16 @@ def test_each_pad_gets_the_paths_of_its_pins():
     assert ("sg13g2_IOPadOut4mA", "enable") not in kinds and ("sg13g2_IOPadTriOut4mA", "in") not in kinds
     assert {("sg13g2_IOPadInOut4mA", kind) for kind in paths.KINDS} <= kinds
     loads = sorted(path.load for path in found if path.cell == "sg13g2_IOPadOut4mA")
-    assert loads == pytest.approx([5e-12, 0.9 * 14.4627e-12])
+    assert loads == pytest.approx([2e-12, 5e-12, 0.9 * 14.4627e-12])
     assert len({path.name for path in found}) == len(found)
 
 
 def test_a_load_just_above_max_capacitance_is_refused(tmp_path):
     # Out4mA's max_capacitance at tt is 14.4627 pF.
     library = reference.read(committed("tt"))
-    at = paths.read_cases(write_cases(tmp_path, cases_text(lambda text: text.replace("loads_pf = [5.0]", "loads_pf = [14.4627]", 1))))
+    at = paths.read_cases(write_cases(tmp_path, cases_text(lambda text: text.replace("loads_pf = [2.0, 5.0]", "loads_pf = [14.4627]", 1))))
     assert max(path.load for path in paths.timed_paths(at, library) if path.cell == "sg13g2_IOPadOut4mA") == pytest.approx(14.4627e-12)
-    above = paths.read_cases(write_cases(tmp_path, cases_text(lambda text: text.replace("loads_pf = [5.0]", "loads_pf = [14.4628]", 1))))
+    above = paths.read_cases(write_cases(tmp_path, cases_text(lambda text: text.replace("loads_pf = [2.0, 5.0]", "loads_pf = [14.4628]", 1))))
     with pytest.raises(CharacterisationError, match="above its max_capacitance 14.46"):
         paths.timed_paths(above, library)
 
@@ -260,7 +260,7 @@ def test_the_bench_times_out4ma_within_the_bound_and_a_tenfold_wire_resistance_s
     assert figures(heavy)["out_path_worst_error_pct"] > 100 * paths.BOUND
     # The slower c2p edge lies past the table's last slew, so the SDF check cannot run and prints no figure.
     assert "sdf_iopath_error_pct" not in figures(heavy)
-    assert any("the SDF check of out_out4ma_5pf cannot run" in line for line in heavy)
+    assert any("the SDF check of out_out4ma_2pf cannot run" in line for line in heavy)
 
 
 def test_the_tenfold_spef_scales_every_resistor_and_nothing_else():
@@ -299,3 +299,55 @@ def test_the_accuracy_section_gives_each_corner_a_row():
     lines = paths.accuracy_section(printed, "a test")
     assert "| tt | 5.32 | none | 3.06 | out_out4ma_5pf rise | 0.0000 | 1 |" in lines
     assert "| sf | not timed | | | | | |" in lines
+
+
+def buffer_delay(tmp_path, libraries, input_slew):
+    (tmp_path / "top.v").write_text("module top (a, y);\n  input a;\n  output y;\n  sg13g2_buf_4 u1 (.A(a), .X(y));\nendmodule\n")
+    script = "".join(f"read_liberty {library}\n" for library in libraries) + (
+        "read_verilog top.v\nlink_design top\n"
+        f"set_input_transition {input_slew} [get_ports a]\nset_load 0.01 [get_ports y]\n"
+        "report_checks -unconstrained -from [get_ports a] -to [get_ports y] -digits 6\n")
+    output = paths.run_sta(tmp_path, script)
+    found = re.search(r"^\s*([0-9.]+)\s+([0-9.]+)\s+\^ u1/X", output, re.M)
+    assert found, output
+    return float(found[1])
+
+
+def test_opensta_takes_the_input_transition_in_the_first_library_thresholds(tmp_path):
+    stdcell = kit.stdcell_liberty(kit.corner("tt").stdcell_table)
+    pads = committed("tt")
+    # 0.1 ns between 10% and 90% is 0.075 ns between 20% and 80% on a ramp.
+    assert buffer_delay(tmp_path, [pads, stdcell], 0.1) == pytest.approx(buffer_delay(tmp_path, [stdcell], 0.075), abs=2e-6)
+    assert buffer_delay(tmp_path, [pads, stdcell], 0.1) != pytest.approx(buffer_delay(tmp_path, [stdcell], 0.1), abs=1e-4)
+
+
+@pytest.mark.parametrize("kind", ["out", "enable", "in"])
+def test_the_start_ramp_spans_the_pad_library_thresholds(kind):
+    path = type("Path", (), {"kind": kind})()
+    shape = paths.waveforms(path, kit.corner("tt"), (0.2, 0.8), (0.1, 0.9))
+    assert shape.start_share == pytest.approx(0.8)
+
+
+def bench_line(path, edge, error):
+    return f"* {path} {edge}: OpenSTA 1.1 ns, ngspice 1 ns, {error:+.2f}%; slew 0.5 against 0.5 ns, +0.00%"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_pad_takes_its_worst_path_in_size_in_either_order(order):
+    printed = [bench_line("out_out16ma_5pf", "rise", 13.7), bench_line("out_out16ma_2pf", "fall", -14.1),
+               bench_line("enable_inout4ma_5pf", "rise", 1.2), "* worst out path: out_out16ma_2pf fall",
+               "out_path_worst_error_pct = 14.1"][::order]
+    assert paths.pad_errors(printed) == {"sg13g2_IOPadOut16mA": pytest.approx(14.1), "sg13g2_IOPadInOut4mA": pytest.approx(1.2)}
+
+
+def test_a_path_that_names_no_pad_fails():
+    with pytest.raises(CharacterisationError, match="names no pad"):
+        paths.pad_errors([bench_line("out_nokit_5pf", "rise", 1.0)])
+
+
+def test_the_pad_section_sets_the_earlier_run_beside():
+    after = {"tt": [bench_line("out_out4ma_5pf", "rise", 4.0)], "ss": [bench_line("out_out4ma_2pf", "rise", 8.5)]}
+    before = {"tt": [bench_line("out_out4ma_5pf", "rise", 7.0)], "ss": []}
+    text = "\n".join(paths.pad_section(after, "this run", before, "the earlier run"))
+    assert "| Pad | tt | ss |" in text and "| sg13g2_IOPadOut4mA | 7.00 to 4.00 | none to 8.50 |" in text
+    assert "sg13g2_IOPadOut16mA" not in text

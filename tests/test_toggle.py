@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from icpadlimits import CharacterisationError
@@ -73,7 +74,16 @@ def test_deck_runs_each_load_at_its_half_period():
     assert halves == pytest.approx((toggle.half_period(job.cell, 1e-12, 3.3), toggle.half_period(job.cell, 5e-12, 3.3)))
     assert text.count("alter cload") == 2 and text.count("write run.raw") == 2
     assert "alter cload 5e-12" in text
-    assert f"{2 * halves[1]:.6g} ]" in text
+    assert text.count("alter @vc2p[pwl]") == 2
+    # The fall of the second load crosses 50% of vdd half a period after the rise does.
+    line = [line for line in text.splitlines() if line.startswith("alter @vc2p[pwl]")][1]
+    values = [float(value) for value in line.split("= [", 1)[1].rstrip(" ]").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    middle = len(times) // 2
+    rise = np.interp(0.5 * 1.2, levels[:middle], times[:middle])
+    fall = np.interp(0.5 * 1.2, levels[middle:][::-1], times[middle:][::-1])
+    assert rise == pytest.approx(toggle.DELAY + toggle.ramp() / 2, abs=1e-15)
+    assert fall - rise == pytest.approx(halves[1], rel=1e-9)
     assert ".save v(pad) v(c2p) i(v.xdut.vseg_strap)\n.control" in text
 
 
@@ -100,3 +110,22 @@ def test_a_direct_run_at_the_settling_limit_settles_over_three_periods_and_not_o
               f"rise settle over two periods {two['pad_settle_rise']}")
     assert toggle.DIRECT_PERIODS == 3 and use == pytest.approx(0.9972, abs=0.002)
     assert two["pad_settle_rise"] is None
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+def test_the_toggle_edges_are_the_driver_waveform_at_the_ramp_slew(corner_name):
+    corner = kit.corner(corner_name)
+    for edge, points in toggle.input_edges(corner).items():
+        times, shares = np.array([time for time, _ in points]), np.array([share for _, share in points])
+        assert np.interp(0.5, shares, times) == pytest.approx(0, abs=1e-18)
+        assert np.interp(0.9, shares, times) - np.interp(0.1, shares, times) == pytest.approx(0.8 * toggle.ramp(), rel=1e-6)
+
+
+def test_edges_that_overlap_are_refused_and_edges_just_apart_are_taken():
+    corner = kit.corner("ss")
+    edges = toggle.input_edges(corner)
+    # A level lasts from one edge's 50% point to the next's, so the edges just touch at this half period.
+    touching = max(edges["rise"][-1][0] - edges["fall"][0][0], edges["fall"][-1][0] - edges["rise"][0][0])
+    assert toggle.c2p_points(corner, touching * 1.001, 2, 0.5)
+    with pytest.raises(CharacterisationError, match="overlap"):
+        toggle.c2p_points(corner, touching * 0.999, 2, 0.5)

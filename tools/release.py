@@ -115,7 +115,18 @@ def write_sample(build, root=ROOT, configurations=SAMPLE_CONFIGURATIONS):
         shutil.copyfile(folder / built, Path(root, committed))
 
 
-def timed_paths(python, revision):
+def earlier_paths(folder):
+    """The bench output of each corner of an earlier release's build, as its timed-path step saved it."""
+    found = {}
+    for corner in ALL_CORNERS:
+        path = Path(folder, corner, "bench.txt")
+        if not path.is_file():
+            raise SystemExit(f"release: {path} is missing, so the earlier timed paths cannot be compared")
+        found[corner] = path.read_text().splitlines()
+    return found
+
+
+def timed_paths(python, revision, before=None, before_source=None):
     """Runs the timed-path bench at each corner of the release and adds its figures to reports/accuracy.md."""
     start, outputs = time.time(), {}
     for corner in ALL_CORNERS:
@@ -130,7 +141,8 @@ def timed_paths(python, revision):
             return done.returncode, time.time() - start
         outputs[corner] = done.stdout.splitlines()
     accuracy = ROOT / "reports" / "accuracy.md"
-    section = paths.accuracy_section(outputs, f"the release run at commit {revision}, by tools/release.py")
+    source = f"the release run at commit {revision}, by tools/release.py"
+    section = paths.accuracy_section(outputs, source) + paths.pad_section(outputs, source, before, before_source)
     accuracy.write_text(accuracy.read_text().rstrip("\n") + "\n\n" + "\n".join(section))
     return 0, time.time() - start
 
@@ -138,7 +150,10 @@ def timed_paths(python, revision):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--before", help="the paths folder of an earlier release build, whose timed paths the report sets beside")
+    parser.add_argument("--before-source", default="the earlier release", help="how the report names that earlier run")
     args = parser.parse_args(argv)
+    before = earlier_paths(args.before) if args.before else None
     revision = commit()
     python = str(ROOT / ".venv" / "bin" / "python")
     times = {}
@@ -155,7 +170,7 @@ def main(argv=None):
     start = time.time()
     write_sample(ROOT / BUILD)
     times["sample"] = time.time() - start
-    status, times["paths"] = timed_paths(python, revision)
+    status, times["paths"] = timed_paths(python, revision, before, args.before_source)
     if status:
         return status
     log = ROOT / BUILD / "signoff.txt"

@@ -290,9 +290,12 @@ class Waveforms:
 
 
 def waveforms(path, corner, stdcell_thresholds, pad_thresholds):
+    """OpenSTA takes set_input_transition in the slew thresholds of the first library it reads, which is the
+    pad library here, so the start's ramp spans the pad library's thresholds on every kind of path."""
+    start_share = pad_thresholds[1] - pad_thresholds[0]
     if path.kind == "in":
-        return Waveforms(corner.iovdd, corner.vdd, pad_thresholds[1] - pad_thresholds[0], stdcell_thresholds)
-    return Waveforms(corner.vdd, corner.iovdd, stdcell_thresholds[1] - stdcell_thresholds[0], pad_thresholds)
+        return Waveforms(corner.iovdd, corner.vdd, start_share, stdcell_thresholds)
+    return Waveforms(corner.vdd, corner.iovdd, start_share, pad_thresholds)
 
 
 def stop_time(path, corner, item, shape):
@@ -530,6 +533,46 @@ def accuracy_section(outputs, source):
                  for kind in KINDS]
         sdf = f"{figures['sdf_iopath_error_pct']:.4f}" if "sdf_iopath_error_pct" in figures else "did not run"
         lines.append(f"| {corner} | {' | '.join(cells)} | {worst_out} | {sdf} | {figures.get('opensta_clean', 0):.0f} |")
+    return lines + [""]
+
+
+PATH_LINE = re.compile(r"^\* (\w+) (rise|fall): OpenSTA [^,]+, ngspice [^,]+, ([+-][0-9.]+)%;")
+
+
+def pad_errors(printed):
+    """The worst arrival error in size of each pad over its paths and edges, in %, from the bench's lines."""
+    cells = {_short(cell): cell for cell in kit.IO_CELLS}
+    found = {}
+    for line in printed:
+        match = PATH_LINE.match(line)
+        if not match:
+            continue
+        short = match[1].split("_")[1]
+        if short not in cells:
+            raise CharacterisationError(f"the path {match[1]} names no pad of sg13g2_io")
+        cell = cells[short]
+        found[cell] = max(found.get(cell, 0.0), abs(float(match[3])))
+    return found
+
+
+def pad_section(outputs, source, before=None, before_source=None):
+    """One row a pad and a column a corner; with before, each entry gives the earlier figure and this one."""
+    corners = list(outputs)
+    after = {corner: pad_errors(printed) for corner, printed in outputs.items()}
+    earlier = {corner: pad_errors(printed) for corner, printed in (before or {}).items()}
+    text = (f"Written from {source}. Each entry is the worst arrival error in size of the pad's paths at the corner, in %."
+            + (f" An entry a to b gives {before_source} first and this run second." if before is not None else ""))
+    lines = ["## Timed paths of each pad", "", text, "", "| Pad | " + " | ".join(corners) + " |", "|---|" + "---:|" * len(corners)]
+    for cell in kit.IO_CELLS:
+        entries = []
+        for corner in corners:
+            now = f"{after[corner][cell]:.2f}" if cell in after[corner] else "none"
+            if before is not None:
+                then = f"{earlier[corner][cell]:.2f}" if cell in earlier.get(corner, {}) else "none"
+                now = f"{then} to {now}"
+            entries.append(now)
+        if any(entry not in ("none", "none to none") for entry in entries):
+            lines.append(f"| {cell} | " + " | ".join(entries) + " |")
     return lines + [""]
 
 

@@ -9,7 +9,7 @@ from string import Template
 import numpy as np
 
 from .. import CharacterisationError
-from ..spice import kit, netlist, raw, runs
+from ..spice import kit, netlist, raw, runs, waveforms
 from ..wire import limits
 from . import toggle
 from ..wire.currents import crossing
@@ -68,42 +68,54 @@ def pwl(*corners):
     return "[ " + " ".join(f"{value:.9g}" for corner in corners for value in corner) + " ]"
 
 
+def input_time(corner, slew):
+    """The core-side edges take the driver waveform, which runs well past a ramp's 0% to 100%."""
+    return max(waveforms.scaled(corner.name, edge, slew)[0][-1] for edge in waveforms.EDGES)
+
+
+def driven(corner, edge, slew, start, high):
+    return waveforms.pwl_points(corner.name, edge, slew, start, 0.0, high)
+
+
 def timeline(job, corner, slew, load):
     """An enable point runs two transients, one for each edge, each over (0, stop)."""
-    ramp, external = ramp_time(slew), load - job.shift
+    external = load - job.shift
     if job.arc == "pad_p2c":
+        ramp = ramp_time(slew)
         hold = 5e-9 + ramp
         return 2 * (ramp + hold) + START, {"first": START, "second": START + ramp + hold}
-    hold = settle_time(job.cell, external, corner.iovdd) + ramp
+    edge = input_time(corner, slew)
+    hold = settle_time(job.cell, external, corner.iovdd) + edge
     if job.arc == "c2p_pad":
-        return START + 2 * (ramp + hold), {"first": START, "second": START + ramp + hold}
+        return START + 2 * (edge + hold), {"first": START, "second": START + edge + hold}
     if job.arc == "enable":
-        return START + ramp + hold, {"release": START - 0.5e-9, "first": START}
-    enable = START + ramp + DISABLE_SETTLE
-    second = enable + ramp + DISABLE_SETTLE
-    return second + ramp + DISABLE_SETTLE, {"first": START, "enable": enable, "second": second}
+        return START + edge + hold, {"release": START - 0.5e-9, "first": START}
+    enable = START + edge + DISABLE_SETTLE
+    second = enable + edge + DISABLE_SETTLE
+    return second + edge + DISABLE_SETTLE, {"first": START, "enable": enable, "second": second}
 
 
 def steps(job, corner, slew, load):
     stop, at = timeline(job, corner, slew, load)
-    ramp, vdd, iovdd = ramp_time(slew), corner.vdd, corner.iovdd
+    vdd, iovdd = corner.vdd, corner.iovdd
     step = max_step(stop)
     transient = [f"tran {step:.6g} {stop:.9g} 0 {step:.6g}", "write run.raw"]
     lines = [] if job.arc == "disable" else [f"alter cload {load - job.shift:.6g}"]
 
     # Sources of the arc
     if job.arc == "c2p_pad":
-        hold = at["second"] - at["first"] - ramp
-        lines.append(f"alter @vc2p[pulse] = [ 0 {vdd} {START:.9g} {ramp:.9g} {ramp:.9g} {hold:.9g} {2 * stop:.9g} ]")
+        lines.append("alter @vc2p[pwl] = " + pwl((0, 0), *driven(corner, "rise", slew, at["first"], vdd),
+                                                 *driven(corner, "fall", slew, at["second"], vdd), (stop, 0)))
         return lines + transient
     if job.arc == "pad_p2c":
+        ramp = ramp_time(slew)
         lines.append("alter @vpad[pwl] = " + pwl((0, 0), (at["first"], 0), (at["first"] + ramp, iovdd),
                                                  (at["second"], iovdd), (at["second"] + ramp, 0), (stop, 0)))
         return lines + transient
     quick = 0.1e-9
     if job.arc == "enable":
         # Falling pad, then rising pad
-        enable = "alter @vc2p_en[pwl] = " + pwl((0, 0), (at["first"], 0), (at["first"] + ramp, vdd), (stop, vdd))
+        enable = "alter @vc2p_en[pwl] = " + pwl((0, 0), *driven(corner, "rise", slew, at["first"], vdd), (stop, vdd))
         hold = "alter @vhold_on[pwl] = " + pwl((0, 1), (at["release"], 1), (at["release"] + quick, 0), (stop, 0))
         for level, start in ((0, iovdd), (vdd, 0)):
             lines += [f"alter @vc2p[pwl] = {pwl((0, level), (stop, level))}", enable, hold,
@@ -111,8 +123,9 @@ def steps(job, corner, slew, load):
         return lines
     low, high = HELD_AT * iovdd, (1 - HELD_AT) * iovdd
     lines += ["alter @vc2p[pwl] = " + pwl((0, 0), (at["enable"], 0), (at["enable"] + quick, vdd), (stop, vdd)),
-              "alter @vc2p_en[pwl] = " + pwl((0, vdd), (at["first"], vdd), (at["first"] + ramp, 0), (at["enable"], 0),
-                                             (at["enable"] + ramp, vdd), (at["second"], vdd), (at["second"] + ramp, 0), (stop, 0)),
+              "alter @vc2p_en[pwl] = " + pwl((0, vdd), *driven(corner, "fall", slew, at["first"], vdd),
+                                             *driven(corner, "rise", slew, at["enable"], vdd),
+                                             *driven(corner, "fall", slew, at["second"], vdd), (stop, 0)),
               "alter @vhold[pwl] = " + pwl((0, low), (at["enable"], low), (at["enable"] + quick, high), (stop, high))]
     return lines + transient
 

@@ -10,10 +10,11 @@ from string import Template
 import numpy as np
 
 from .. import CharacterisationError
-from ..spice import kit, netlist, raw, runs
+from ..spice import kit, netlist, raw, runs, waveforms
 from ..wire import currents, limits, segments, wired
 
 DELAY = 1e-9
+SLEW_LOW, SLEW_HIGH = 0.1, 0.9
 MAX_STEP = 20e-12
 TAIL = 0.5e-9
 PORTS = ("pad", "iovdd", "iovss")
@@ -59,6 +60,31 @@ class ToggleRun:
     step_scale: float = 1
 
 
+def input_edges(corner):
+    """Each edge of c2p as (time from its 50% point, share), the driver waveform whose 10% to 90% time is that
+    of the specification's input ramp, so that the 50% points stay where the ramp put them."""
+    slew = (SLEW_HIGH - SLEW_LOW) * ramp()
+    edges = {}
+    for edge in waveforms.EDGES:
+        times, shares = waveforms.scaled(corner.name, edge, slew)
+        middle = waveforms.interpolate(0.5, shares, times)
+        edges[edge] = [(time - middle, share) for time, share in zip(times, shares)]
+    return edges
+
+
+def c2p_points(corner, half, periods, duty):
+    edges, vdd = input_edges(corner), corner.vdd
+    period = 2 * half
+    points = [(0.0, 0.0)]
+    for number in range(periods):
+        for edge, middle in (("rise", DELAY + number * period + ramp() / 2),
+                             ("fall", DELAY + number * period + duty * period + ramp() / 2)):
+            points += [(middle + time, share * vdd if edge == "rise" else (1 - share) * vdd) for time, share in edges[edge]]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise CharacterisationError(f"the c2p edges at {corner.name} overlap at a half period of {half:.4g} s and a duty of {duty:g}")
+    return points
+
+
 def deck(job):
     corner = job.corner
     halves = job.half_periods or tuple(half_period(job.cell, load, corner.iovdd) for load in job.loads)
@@ -69,8 +95,9 @@ def deck(job):
     steps = []
     for load, half in zip(job.loads, halves):
         period, step = 2 * half, job.step_scale * max_step(half)
+        points = c2p_points(corner, half, job.periods, job.duty)
         steps += [f"alter cload {load:.6g}",
-                  f"alter @vc2p[pulse] = [ 0 {corner.vdd} {DELAY:.6g} {ramp():.6g} {ramp():.6g} {job.duty * period - ramp():.6g} {period:.6g} ]",
+                  "alter @vc2p[pwl] = [ " + " ".join(f"{value:.9g}" for point in points for value in point) + " ]",
                   f"tran {step:.6g} {DELAY + job.periods * period + TAIL:.6g} 0 {step:.6g}",
                   "write run.raw"]
     template = Template(resources.files("icpadlimits").joinpath("spice/decks/toggle.sp").read_text())
@@ -78,8 +105,7 @@ def deck(job):
     text = template.substitute(cell=job.cell, ports=" ".join(kit.ports(job.cell)), fixture=kit.fixture(job.cell, corner),
                                corner=corner.name, models=models,
                                netlist=runs.local(job.netlist, job.folder), temp=corner.temp, vdd=corner.vdd, iovdd=corner.iovdd,
-                               delay=f"{DELAY:.6g}", ramp=f"{ramp():.6g}", width=f"{job.duty * 2 * halves[0] - ramp():.6g}",
-                               period=f"{2 * halves[0]:.6g}", first_load=f"{job.loads[0]:.6g}", runs="\n".join(steps))
+                               first_load=f"{job.loads[0]:.6g}", runs="\n".join(steps))
     return text.replace(".control", f".save {saves}\n.control", 1), halves
 
 

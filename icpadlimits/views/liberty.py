@@ -3,7 +3,7 @@
 import re
 
 from .. import CharacterisationError
-from ..spice import kit
+from ..spice import kit, waveforms
 from ..wire import limits
 from ..characterise import measure, padcap
 
@@ -18,7 +18,10 @@ HEADER = """/* sg13g2_io_pads_{corner}: output, three-state and bidirectional pa
    for its values, and we take the reciprocal of the time unit, the one frequency unit that it
    states. A pad pin carries two tables, current_type average from the electromigration limits of
    its unidirectional wires and current_type rms from the Joule bound of its bidirectional ones. A
-   toggle is one transition of the pad.{unrated}{left_out} */
+   toggle is one transition of the pad.
+   Input edges: c2p and c2p_en name the driver waveforms core_rise and core_fall, the edge of
+   sg13g2_buf_4 through 1 mm of minimum-width Metal2 into c2p at this corner, stretched in time so
+   that its 10% to 90% time is the input slew. The tables were simulated with these edges.{unrated}{left_out} */
 """
 LEFT_OUT_NOTE = """
    Left out: {cell} misses the {gate} accuracy gate here by {error} ({run}), so it is not in this
@@ -79,6 +82,7 @@ def library(c, cells):
             add(f"  lu_table_template ({template}) {{")
             add("    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;")
             add(f'    index_1 ("{row(timing["slews"])}");\n    index_2 ("{row(timing["loads"])}");\n  }}')
+    lines.extend(driver_waveform_lines(c, cells))
     for cell in cells:
         check_toggle_tables(cell)
         add(f"  em_lut_template (em_{cell['name']}) {{")
@@ -88,6 +92,29 @@ def library(c, cells):
         lines.extend(_cell(cell))
     add("}")
     return "\n".join(lines) + "\n"
+
+
+DRIVER_WAVEFORMS = {"rise": "core_rise", "fall": "core_fall"}
+
+
+def driver_waveform_lines(corner, cells):
+    """One waveform an edge, on the slews of the core-side tables, in ns from the edge's start."""
+    slews = sorted({slew for cell in cells for timing in cell["timing"].values() if timing["pin"] == "pad" for slew in timing["slews"]})
+    if not slews:
+        return []
+    shares = waveforms.waveform(corner.name, "rise").shares
+    out = ["  lu_table_template (driver_waveform) {", "    variable_1 : input_net_transition;",
+           "    variable_2 : normalized_voltage;", f'    index_1 ("{row(slews)}");', f'    index_2 ("{row(shares)}");', "  }"]
+    for edge, name in DRIVER_WAVEFORMS.items():
+        found = waveforms.waveform(corner.name, edge)
+        if found.shares != shares:
+            raise CharacterisationError(f"the {edge} driver waveform at {corner.name} has other shares than the rise")
+        values = [[time * 1e9 for time in waveforms.scaled(corner.name, edge, slew * 1e-9)[0]] for slew in slews]
+        out += ["  normalized_driver_waveform (driver_waveform) {", f'    driver_waveform_name : "{name}";',
+                f'    index_1 ("{row(slews)}");', f'    index_2 ("{row(shares)}");', "    values ( \\"]
+        out += [f'      "{row(line)}"' + (", \\" if k < len(values) - 1 else " \\") for k, line in enumerate(values)]
+        out += ["    );", "  }"]
+    return out
 
 
 def check_toggle_tables(cell):
@@ -128,7 +155,8 @@ def _cell(cell):
     for pin, found in cell["inputs"].items():
         out += [f"    pin ({pin}) {{", "      direction : input;", "      input_voltage : core;",
                 "      related_power_pin : vdd;", "      related_ground_pin : vss;", *capacitance_lines(found),
-                f"      max_transition : {number(found['max_transition'])};", "    }"]
+                f"      max_transition : {number(found['max_transition'])};",
+                *[f'      driver_waveform_{edge} : "{name}";' for edge, name in DRIVER_WAVEFORMS.items()], "    }"]
     pad = cell["pad_capacitance"]
     out += ["    pin (pad) {", f"      direction : {'inout' if cell['inout'] else 'output'};", "      is_pad : true;",
             '      function : "c2p";', *(['      three_state : "!c2p_en";'] if cell["three_state"] else []),

@@ -1,5 +1,5 @@
 * One c2p-to-pad timing point of an output pad, written apart from icpadlimits/spice/decks/arc.sp:
-* a piecewise-linear input, default solver settings and .meas lines.
+* the committed driver waveform as a piecewise-linear input, default solver settings and .meas lines.
 ${models}
 .include "${netlist}"
 .temp ${temp}
@@ -7,7 +7,7 @@ Vvdd vdd 0 ${vdd}
 Vvss vss 0 0
 Viovdd iovdd 0 ${iovdd}
 Viovss iovss 0 0
-Vc2p c2p 0 PWL(0 0 5n 0 ${rise_end} ${vdd} ${fall_start} ${vdd} ${fall_end} 0)
+Vc2p c2p 0 PWL(${c2p_points})
 Xdut vss vdd iovss iovdd c2p pad ${cell}
 Cext pad 0 ${load}
 .tran 5p ${stop}

@@ -7,7 +7,7 @@ Vvdd vdd 0 ${vdd}
 Vvss vss 0 0
 Viovdd iovdd 0 ${iovdd}
 Viovss iovss 0 0
-Vc2p c2p 0 PULSE(0 ${vdd} 1n 0.1n 0.1n 10n 100n)
+Vc2p c2p 0 PWL(0 0 1 0)
 Xdut ${ports} ${cell}
 ${fixture}
 Cload pad 0 1p

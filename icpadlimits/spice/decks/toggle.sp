@@ -1,4 +1,4 @@
-* icpadlimits toggle run: ${cell} at ${corner}, square wave on c2p, one plot a load
+* icpadlimits toggle run: ${cell} at ${corner}, square wave of driver-waveform edges on c2p, one plot a load
 ${models}
 .include "${netlist}"
 .temp ${temp}
@@ -7,7 +7,7 @@ Vvdd vdd 0 ${vdd}
 Vvss vss 0 0
 Viovdd iovdd 0 ${iovdd}
 Viovss iovss 0 0
-Vc2p c2p 0 PULSE(0 ${vdd} ${delay} ${ramp} ${ramp} ${width} ${period})
+Vc2p c2p 0 PWL(0 0 1 0)
 Xdut ${ports} ${cell}
 ${fixture}
 Cload pad 0 ${first_load}
