@@ -1,4 +1,5 @@
-/* sg13g2_io_pads_ss: output pads of the IHP SG13G2 I/O library at corner ss.
+/* sg13g2_io_pads_ss: output, three-state and bidirectional pads of the
+   IHP SG13G2 I/O library at corner ss.
    Written by icpadlimits.views.liberty from icpadlimits' own ngspice runs; do not edit, rebuild instead.
    Loads: every load index and max_capacitance is the total output net capacitance that a reader
    sums, the external load plus the capacitance written on the pad pin. An output pad's pin carries

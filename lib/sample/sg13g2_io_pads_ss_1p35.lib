@@ -1,4 +1,5 @@
-/* sg13g2_io_pads_ss_1p35: output pads of the IHP SG13G2 I/O library at corner ss_1p35.
+/* sg13g2_io_pads_ss_1p35: output, three-state and bidirectional pads of the
+   IHP SG13G2 I/O library at corner ss_1p35.
    Written by icpadlimits.views.liberty from icpadlimits' own ngspice runs; do not edit, rebuild instead.
    Loads: every load index and max_capacitance is the total output net capacitance that a reader
    sums, the external load plus the capacitance written on the pad pin. An output pad's pin carries

@@ -1,12 +1,32 @@
-# Limits of sg13g2_IOPadOut4mA at ff_1p65
+# Limits at ff_1p65
 
 Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65 (ff, vdd 1.65 V, iovdd 3.6 V, -40 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
 
-## Frequency against load
+Each cell's section gives its toggle rate against load, its pad limits and the sources of its layer inputs. Rates are in toggles per us here and in toggles per ns in the Liberty's em_max_toggle_rate tables.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+## Terms
 
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Term | Meaning |
+|---|---|
+| toggle rate | transitions of the pad per us. A toggle is one transition, so a square wave of frequency f toggles at 2f. The Liberty writes the same rates per ns. |
+| average limit | the highest toggle rate at which every unidirectional segment meets its electromigration limit on its average current. |
+| RMS limit | the highest toggle rate at which every bidirectional segment meets its Joule bound on its RMS current. |
+| settling limit | the highest toggle rate at which the pad still comes within 10% of its rail within half a period. |
+| lowest | the least of the three limits of a load, which the plots draw. |
+| binding | the segment that reaches its limit first at that load, or settling. |
+| segment name | the clamp (p for the PMOS pull-up, n for the NMOS pull-down), then c and the pad column of a drain strap or s and the index of a source strap, then r and the row where the clamp has more than one, then the net and the piece (cont, m1, via1, m2, m2_below, via2). pad_bar_m2 is the pad pin's bar. segments_CORNER.csv gives each segment's branch, layer, width and length. |
+| use | a segment's current over its limit: the average current over the electromigration limit on a unidirectional segment, the RMS current over the Joule bound on a bidirectional one. A use of 1 or less meets the limit. |
+| settled edges | the entry scales the charge of edges that reach the full swing, valid where the pad comes within 1% of its rail within half a period at that rate. |
+| direct runs | the entry comes from square-wave runs at that rate, where the pad settles to 10% of its rail but not to 1%. |
+| bound | the entry is the settled-edge rate, because the pad no longer settles to 10% of its rail at that rate or the use stays below 0.99 at the settling rate. An edge cut short carries less charge than a settled one, so a bound lies below the true limit, on the safe side. |
+
+## sg13g2_IOPadOut4mA
+
+### Toggle rate against load
+
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
+
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 560.6 | p_c0_r0_pad_m2 | direct runs | 553.9 | n_c0_pad_m2 | direct runs | 733.1 | 553.9 | n_c0_pad_m2 |
 | 1.4 | 419.2 | p_c0_r0_pad_m2 | settled edges | 393.7 | n_c0_pad_m2 | settled edges | 609.3 | 393.7 | n_c0_pad_m2 |
@@ -18,18 +38,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 61.64 | p_c0_r0_pad_m2 | settled edges | 51.99 | n_c0_pad_m2 | settled edges | 125.6 | 51.99 | n_c0_pad_m2 |
 | 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.14 | n_c0_pad_m2 | settled edges | 91.94 | 37.14 | n_c0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 10.73 pF | secant steps with direct runs: 10.95 pF passes at a use of 0.9992, 11.16 pF fails; rounded down by 2% |
 | max_transition | 6.891 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -54,15 +74,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadOut16mA at ff_1p65
+## sg13g2_IOPadOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65 (ff, vdd 1.65 V, iovdd 3.6 V, -40 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1030 | p_c3_r0_pad_m2 | bound | 5218 | n_c3_pad_m2 | bound | 902.9 | 902.9 | settling |
 | 1.4 | 918.1 | p_c0_r0_pad_m2 | bound | 3168 | n_c0_pad_m2 | bound | 837.9 | 837.9 | settling |
@@ -76,18 +94,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 112 | n_c0_pad_m2 | settled edges | 218.7 | 112 | n_c0_pad_m2 |
 | 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.71 | n_c3_pad_m2 | settled edges | 166.6 | 78.71 | n_c3_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 22.44 pF | secant steps with direct runs: 22.9 pF passes at a use of 0.9974, 23.07 pF fails; rounded down by 2% |
 | max_transition | 3.644 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -112,15 +130,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadOut30mA at ff_1p65
+## sg13g2_IOPadOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65 (ff, vdd 1.65 V, iovdd 3.6 V, -40 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 714.7 | p_c0_r0_pad_m2 | bound | 2.11e+04 | n_c0_pad_m2 | bound | 800.4 | 714.7 | p_c0_r0_pad_m2 |
 | 1.4 | 690.4 | p_c0_r0_pad_m2 | bound | 1.254e+04 | n_c0_pad_m2 | bound | 757.2 | 690.4 | p_c0_r0_pad_m2 |
@@ -134,18 +150,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 208.8 | p_c0_r0_pad_m2 | settled edges | 244.8 | n_c0_pad_m2 | direct runs | 302.9 | 208.8 | p_c0_r0_pad_m2 |
 | 28.93 | 156.7 | p_c0_r0_pad_m2 | settled edges | 164.5 | n_c0_pad_m2 | settled edges | 245.7 | 156.7 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 21.33 pF | secant steps with direct runs: 21.77 pF passes at a use of 0.9971, 22.21 pF fails; rounded down by 2% |
 | max_transition | 2.025 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -170,15 +186,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut4mA at ff_1p65
+## sg13g2_IOPadTriOut4mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65 (ff, vdd 1.65 V, iovdd 3.6 V, -40 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1046 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1046 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 563.4 | p_c0_r0_pad_m2 | direct runs | 551.5 | n_c0_pad_m2 | direct runs | 725.7 | 551.5 | n_c0_pad_m2 |
 | 1.4 | 420.4 | p_c0_r0_pad_m2 | direct runs | 392.5 | n_c0_pad_m2 | settled edges | 604 | 392.5 | n_c0_pad_m2 |
@@ -190,18 +204,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 61.65 | p_c0_r0_pad_m2 | settled edges | 51.98 | n_c0_pad_m2 | settled edges | 125.4 | 51.98 | n_c0_pad_m2 |
 | 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.13 | n_c0_pad_m2 | settled edges | 91.82 | 37.13 | n_c0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 10.72 pF | secant steps with direct runs: 10.94 pF passes at a use of 0.9992, 11.16 pF fails; rounded down by 2% |
 | max_transition | 6.888 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -226,15 +240,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut16mA at ff_1p65
+## sg13g2_IOPadTriOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65 (ff, vdd 1.65 V, iovdd 3.6 V, -40 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1521 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1521 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1061 | p_c3_r0_pad_m2 | bound | 5159 | n_c3_pad_m2 | bound | 891.8 | 891.8 | settling |
 | 1.4 | 941.6 | p_c0_r0_pad_m2 | bound | 3135 | n_c3_pad_m2 | bound | 828 | 828 | settling |
@@ -248,18 +260,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 123.8 | p_c0_r0_pad_m2 | settled edges | 111.9 | n_c0_pad_m2 | settled edges | 218 | 111.9 | n_c0_pad_m2 |
 | 28.93 | 89.41 | p_c0_r0_pad_m2 | settled edges | 78.68 | n_c0_pad_m2 | settled edges | 166.2 | 78.68 | n_c0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 22.43 pF | secant steps with direct runs: 22.89 pF passes at a use of 0.9974, 23.06 pF fails; rounded down by 2% |
 | max_transition | 3.643 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -284,15 +296,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut30mA at ff_1p65
+## sg13g2_IOPadTriOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65 (ff, vdd 1.65 V, iovdd 3.6 V, -40 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2075 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2075 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 731.6 | p_c0_r0_pad_m2 | bound | 2.099e+04 | n_c0_pad_m2 | bound | 791.8 | 731.6 | p_c0_r0_pad_m2 |
 | 1.4 | 705.9 | p_c0_r0_pad_m2 | bound | 1.246e+04 | n_c0_pad_m2 | bound | 749.5 | 705.9 | p_c0_r0_pad_m2 |
@@ -306,18 +316,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 209.5 | p_c0_r0_pad_m2 | settled edges | 244.4 | n_c0_pad_m2 | direct runs | 301.6 | 209.5 | p_c0_r0_pad_m2 |
 | 28.93 | 157.1 | p_c0_r0_pad_m2 | settled edges | 164.3 | n_c0_pad_m2 | settled edges | 244.8 | 157.1 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 21.42 pF | secant steps with direct runs: 21.86 pF passes at a use of 0.9971, 22.3 pF fails; rounded down by 2% |
 | max_transition | 2.033 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -342,15 +352,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut4mA at ff_1p65
+## sg13g2_IOPadInOut4mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65 (ff, vdd 1.65 V, iovdd 3.6 V, -40 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1236 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1236 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 554.7 | p_c0_r0_pad_m2 | direct runs | 542 | n_c0_pad_m2 | direct runs | 718.8 | 542 | n_c0_pad_m2 |
 | 1.4 | 415.5 | p_c0_r0_pad_m2 | settled edges | 387.6 | n_c0_pad_m2 | settled edges | 599.3 | 387.6 | n_c0_pad_m2 |
@@ -362,18 +370,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 125.2 | 51.89 | n_c0_pad_m2 |
 | 14.76 | 44.17 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.71 | 37.08 | n_c0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 10.7 pF | secant steps with direct runs: 10.92 pF passes at a use of 0.9991, 11.14 pF fails; rounded down by 2% |
 | max_transition | 6.889 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -398,15 +406,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut16mA at ff_1p65
+## sg13g2_IOPadInOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65 (ff, vdd 1.65 V, iovdd 3.6 V, -40 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.171 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.171 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1057 | p_c0_r0_pad_m2 | bound | 5050 | n_c0_pad_m2 | bound | 889.7 | 889.7 | settling |
 | 1.4 | 937.9 | p_c0_r0_pad_m2 | bound | 3089 | n_c0_pad_m2 | bound | 826.4 | 826.4 | settling |
@@ -420,18 +426,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 111.8 | n_c0_pad_m2 | settled edges | 217.9 | 111.8 | n_c0_pad_m2 |
 | 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.63 | n_c0_pad_m2 | settled edges | 166.1 | 78.63 | n_c0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 22.42 pF | secant steps with direct runs: 22.87 pF passes at a use of 0.9974, 23.04 pF fails; rounded down by 2% |
 | max_transition | 3.643 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -456,15 +462,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut30mA at ff_1p65
+## sg13g2_IOPadInOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ff_1p65 (ff, vdd 1.65 V, iovdd 3.6 V, -40 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2264 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2264 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 730.6 | p_c0_r0_pad_m2 | bound | 2.05e+04 | n_c0_pad_m2 | bound | 790.8 | 730.6 | p_c0_r0_pad_m2 |
 | 1.4 | 705 | p_c0_r0_pad_m2 | bound | 1.226e+04 | n_c0_pad_m2 | bound | 748.5 | 705 | p_c0_r0_pad_m2 |
@@ -478,18 +482,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 209.5 | p_c0_r0_pad_m2 | settled edges | 244.2 | n_c0_pad_m2 | direct runs | 301.5 | 209.5 | p_c0_r0_pad_m2 |
 | 28.93 | 157 | p_c0_r0_pad_m2 | settled edges | 164.2 | n_c0_pad_m2 | settled edges | 244.8 | 157 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 21.43 pF | secant steps with direct runs: 21.86 pF passes at a use of 0.9971, 22.3 pF fails; rounded down by 2% |
 | max_transition | 2.034 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|

@@ -1,12 +1,32 @@
-# Limits of sg13g2_IOPadOut4mA at fs
+# Limits at fs
 
 Written by icpadlimits.flow from the toggle runs of this build at corner fs (fs, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
 
-## Frequency against load
+Each cell's section gives its toggle rate against load, its pad limits and the sources of its layer inputs. Rates are in toggles per us here and in toggles per ns in the Liberty's em_max_toggle_rate tables.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+## Terms
 
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Term | Meaning |
+|---|---|
+| toggle rate | transitions of the pad per us. A toggle is one transition, so a square wave of frequency f toggles at 2f. The Liberty writes the same rates per ns. |
+| average limit | the highest toggle rate at which every unidirectional segment meets its electromigration limit on its average current. |
+| RMS limit | the highest toggle rate at which every bidirectional segment meets its Joule bound on its RMS current. |
+| settling limit | the highest toggle rate at which the pad still comes within 10% of its rail within half a period. |
+| lowest | the least of the three limits of a load, which the plots draw. |
+| binding | the segment that reaches its limit first at that load, or settling. |
+| segment name | the clamp (p for the PMOS pull-up, n for the NMOS pull-down), then c and the pad column of a drain strap or s and the index of a source strap, then r and the row where the clamp has more than one, then the net and the piece (cont, m1, via1, m2, m2_below, via2). pad_bar_m2 is the pad pin's bar. segments_CORNER.csv gives each segment's branch, layer, width and length. |
+| use | a segment's current over its limit: the average current over the electromigration limit on a unidirectional segment, the RMS current over the Joule bound on a bidirectional one. A use of 1 or less meets the limit. |
+| settled edges | the entry scales the charge of edges that reach the full swing, valid where the pad comes within 1% of its rail within half a period at that rate. |
+| direct runs | the entry comes from square-wave runs at that rate, where the pad settles to 10% of its rail but not to 1%. |
+| bound | the entry is the settled-edge rate, because the pad no longer settles to 10% of its rail at that rate or the use stays below 0.99 at the settling rate. An edge cut short carries less charge than a settled one, so a bound lies below the true limit, on the safe side. |
+
+## sg13g2_IOPadOut4mA
+
+### Toggle rate against load
+
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
+
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 608.8 | p_c0_r0_pad_m2 | bound | 935.5 | n_c0_pad_m2 | bound | 478.6 | 478.6 | settling |
 | 1.4 | 455.7 | p_c0_r0_pad_m2 | bound | 667.1 | n_c0_pad_m2 | bound | 397 | 397 | settling |
@@ -19,18 +39,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 14.76 | 50.87 | p_c0_r0_pad_m2 | direct runs | 63.27 | n_c0_pad_m2 | bound | 59.37 | 50.87 | p_c0_r0_pad_m2 |
 | 20.66 | 36.43 | p_c0_r0_pad_m2 | direct runs | 45.2 | n_c0_pad_m2 | bound | 43.15 | 36.43 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.79 pF | secant steps with direct runs: 15.1 pF passes at a use of 0.9984, 15.4 pF fails; rounded down by 2% |
 | max_transition | 14.69 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -55,15 +75,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadOut16mA at fs
+## sg13g2_IOPadOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner fs (fs, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1175 | p_c3_r0_pad_m2 | bound | 8384 | n_c3_pad_m2 | bound | 626.2 | 626.2 | settling |
 | 1.4 | 1039 | p_c0_r0_pad_m2 | bound | 5152 | n_c3_pad_m2 | bound | 581 | 581 | settling |
@@ -78,18 +96,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 28.93 | 103.3 | p_c0_r0_pad_m2 | direct runs | 133.9 | n_c3_pad_m2 | bound | 109.2 | 103.3 | p_c0_r0_pad_m2 |
 | 40.5 | 74.14 | p_c3_r0_pad_m2 | direct runs | 94.64 | n_c0_pad_m2 | bound | 81.53 | 74.14 | p_c3_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 29.03 pF | secant steps with direct runs: 29.62 pF passes at a use of 0.9881, 30.21 pF fails; rounded down by 2% |
 | max_transition | 7.25 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.974 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -114,15 +132,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadOut30mA at fs
+## sg13g2_IOPadOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner fs (fs, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 830.2 | p_c0_r0_pad_m2 | bound | 3.315e+04 | n_c0_pad_m2 | bound | 550.9 | 550.9 | settling |
 | 1.4 | 798.6 | p_c0_r0_pad_m2 | bound | 1.981e+04 | n_c0_pad_m2 | bound | 541.4 | 541.4 | settling |
@@ -136,18 +152,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 229.4 | p_c0_r0_pad_m2 | bound | 412.6 | n_c0_pad_m2 | bound | 207.6 | 207.6 | settling |
 | 28.93 | 171.7 | p_c0_r0_pad_m2 | bound | 278.1 | n_c0_pad_m2 | bound | 166.5 | 166.5 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 20.93 pF | secant steps with direct runs: 21.36 pF passes at a use of 0.9818, 21.72 pF fails; rounded down by 2% |
 | max_transition | 2.992 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.849 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -172,15 +188,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut4mA at fs
+## sg13g2_IOPadTriOut4mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner fs (fs, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1101 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1101 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 614.6 | p_c0_r0_pad_m2 | bound | 927.6 | n_c0_pad_m2 | bound | 467.4 | 467.4 | settling |
 | 1.4 | 458.3 | p_c0_r0_pad_m2 | bound | 663.1 | n_c0_pad_m2 | bound | 389.3 | 389.3 | settling |
@@ -193,18 +207,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 14.76 | 50.89 | p_c0_r0_pad_m2 | direct runs | 63.24 | n_c0_pad_m2 | bound | 59.19 | 50.89 | p_c0_r0_pad_m2 |
 | 20.66 | 36.44 | p_c0_r0_pad_m2 | direct runs | 45.18 | n_c0_pad_m2 | bound | 43.06 | 36.44 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.8 pF | secant steps with direct runs: 15.1 pF passes at a use of 0.9985, 15.4 pF fails; rounded down by 2% |
 | max_transition | 14.7 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -229,15 +243,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut16mA at fs
+## sg13g2_IOPadTriOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner fs (fs, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1603 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1603 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1257 | p_c3_r0_pad_m2 | bound | 8166 | n_c0_pad_m2 | bound | 607.3 | 607.3 | settling |
 | 1.4 | 1099 | p_c0_r0_pad_m2 | bound | 5031 | n_c0_pad_m2 | bound | 564.8 | 564.8 | settling |
@@ -252,18 +264,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 28.93 | 103.5 | p_c0_r0_pad_m2 | direct runs | 133.8 | n_c3_pad_m2 | bound | 108.6 | 103.5 | p_c0_r0_pad_m2 |
 | 40.5 | 74.23 | p_c3_r0_pad_m2 | direct runs | 94.58 | n_c3_pad_m2 | bound | 81.19 | 74.23 | p_c3_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 29.08 pF | secant steps with direct runs: 29.68 pF passes at a use of 0.9881, 30.27 pF fails; rounded down by 2% |
 | max_transition | 7.263 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.974 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -288,15 +300,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut30mA at fs
+## sg13g2_IOPadTriOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner fs (fs, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2188 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2188 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 877.3 | p_c0_r0_pad_m2 | bound | 3.27e+04 | n_c0_pad_m2 | bound | 533.7 | 533.7 | settling |
 | 1.4 | 841.4 | p_c0_r0_pad_m2 | bound | 1.953e+04 | n_c0_pad_m2 | bound | 526.1 | 526.1 | settling |
@@ -309,18 +319,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 14.76 | 303.4 | p_c0_r0_pad_m2 | bound | 621.5 | n_c0_pad_m2 | bound | 249.2 | 249.2 | settling |
 | 20.66 | 231.3 | p_c0_r0_pad_m2 | bound | 410.8 | n_c0_pad_m2 | bound | 205.5 | 205.5 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 20.65 pF | secant steps with direct runs: 21.07 pF passes at a use of 0.9833, 21.36 pF fails; rounded down by 2% |
 | max_transition | 2.956 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.835 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -345,15 +355,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut4mA at fs
+## sg13g2_IOPadInOut4mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner fs (fs, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1282 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1282 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 605.4 | p_c0_r0_pad_m2 | bound | 912.1 | n_c0_pad_m2 | bound | 463.2 | 463.2 | settling |
 | 1.4 | 453.1 | p_c0_r0_pad_m2 | bound | 655.1 | n_c0_pad_m2 | bound | 386.3 | 386.3 | settling |
@@ -366,18 +374,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 14.76 | 50.83 | p_c0_r0_pad_m2 | direct runs | 63.16 | n_c0_pad_m2 | bound | 59.12 | 50.83 | p_c0_r0_pad_m2 |
 | 20.66 | 36.41 | p_c0_r0_pad_m2 | direct runs | 45.14 | n_c0_pad_m2 | bound | 43.02 | 36.41 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.78 pF | secant steps with direct runs: 15.08 pF passes at a use of 0.9984, 15.38 pF fails; rounded down by 2% |
 | max_transition | 14.7 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -402,15 +410,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut16mA at fs
+## sg13g2_IOPadInOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner fs (fs, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1784 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1784 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1250 | p_c0_r0_pad_m2 | bound | 7987 | n_c0_pad_m2 | bound | 605.7 | 605.7 | settling |
 | 1.4 | 1093 | p_c3_r0_pad_m2 | bound | 4952 | n_c0_pad_m2 | bound | 563.2 | 563.2 | settling |
@@ -425,18 +431,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 28.93 | 103.4 | p_c0_r0_pad_m2 | direct runs | 133.7 | n_c3_pad_m2 | bound | 108.5 | 103.4 | p_c0_r0_pad_m2 |
 | 40.5 | 74.2 | p_c0_r0_pad_m2 | direct runs | 94.54 | n_c0_pad_m2 | bound | 81.16 | 74.2 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 29.07 pF | secant steps with direct runs: 29.66 pF passes at a use of 0.9881, 30.25 pF fails; rounded down by 2% |
 | max_transition | 7.264 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.974 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -461,15 +467,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut30mA at fs
+## sg13g2_IOPadInOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner fs (fs, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2369 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2369 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 876 | p_c0_r0_pad_m2 | bound | 3.193e+04 | n_c0_pad_m2 | bound | 533.3 | 533.3 | settling |
 | 1.4 | 840.1 | p_c0_r0_pad_m2 | bound | 1.919e+04 | n_c0_pad_m2 | bound | 525.7 | 525.7 | settling |
@@ -482,18 +486,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 14.76 | 303.2 | p_c0_r0_pad_m2 | bound | 620.6 | n_c0_pad_m2 | bound | 249.1 | 249.1 | settling |
 | 20.66 | 231.1 | p_c0_r0_pad_m2 | bound | 410.5 | n_c0_pad_m2 | bound | 205.4 | 205.4 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 20.65 pF | secant steps with direct runs: 21.07 pF passes at a use of 0.9837, 21.36 pF fails; rounded down by 2% |
 | max_transition | 2.959 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.835 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|

@@ -1,12 +1,32 @@
-# Limits of sg13g2_IOPadOut4mA at sf
+# Limits at sf
 
 Written by icpadlimits.flow from the toggle runs of this build at corner sf (sf, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
 
-## Frequency against load
+Each cell's section gives its toggle rate against load, its pad limits and the sources of its layer inputs. Rates are in toggles per us here and in toggles per ns in the Liberty's em_max_toggle_rate tables.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+## Terms
 
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Term | Meaning |
+|---|---|
+| toggle rate | transitions of the pad per us. A toggle is one transition, so a square wave of frequency f toggles at 2f. The Liberty writes the same rates per ns. |
+| average limit | the highest toggle rate at which every unidirectional segment meets its electromigration limit on its average current. |
+| RMS limit | the highest toggle rate at which every bidirectional segment meets its Joule bound on its RMS current. |
+| settling limit | the highest toggle rate at which the pad still comes within 10% of its rail within half a period. |
+| lowest | the least of the three limits of a load, which the plots draw. |
+| binding | the segment that reaches its limit first at that load, or settling. |
+| segment name | the clamp (p for the PMOS pull-up, n for the NMOS pull-down), then c and the pad column of a drain strap or s and the index of a source strap, then r and the row where the clamp has more than one, then the net and the piece (cont, m1, via1, m2, m2_below, via2). pad_bar_m2 is the pad pin's bar. segments_CORNER.csv gives each segment's branch, layer, width and length. |
+| use | a segment's current over its limit: the average current over the electromigration limit on a unidirectional segment, the RMS current over the Joule bound on a bidirectional one. A use of 1 or less meets the limit. |
+| settled edges | the entry scales the charge of edges that reach the full swing, valid where the pad comes within 1% of its rail within half a period at that rate. |
+| direct runs | the entry comes from square-wave runs at that rate, where the pad settles to 10% of its rail but not to 1%. |
+| bound | the entry is the settled-edge rate, because the pad no longer settles to 10% of its rail at that rate or the use stays below 0.99 at the settling rate. An edge cut short carries less charge than a settled one, so a bound lies below the true limit, on the safe side. |
+
+## sg13g2_IOPadOut4mA
+
+### Toggle rate against load
+
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
+
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 609.1 | p_c0_r0_pad_m2 | bound | 923 | n_c0_pad_m2 | bound | 506.1 | 506.1 | settling |
 | 1.4 | 455.8 | p_c0_r0_pad_m2 | bound | 657.9 | n_c0_pad_m2 | bound | 426.2 | 426.2 | settling |
@@ -18,18 +38,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 69.55 | p_c0_r0_pad_m2 | direct runs | 87.23 | n_c0_pad_m2 | bound | 89.84 | 69.55 | p_c0_r0_pad_m2 |
 | 14.76 | 49.89 | p_c0_r0_pad_m2 | direct runs | 62.31 | n_c0_pad_m2 | bound | 65.77 | 49.89 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9966, 15.05 pF fails; rounded down by 2% |
 | max_transition | 12.82 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -54,15 +74,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadOut16mA at sf
+## sg13g2_IOPadOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner sf (sf, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1234 | p_c3_r0_pad_m2 | bound | 8221 | n_c0_pad_m2 | bound | 611.4 | 611.4 | settling |
 | 1.4 | 1083 | p_c0_r0_pad_m2 | bound | 5039 | n_c0_pad_m2 | bound | 571.3 | 571.3 | settling |
@@ -76,18 +94,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 140.6 | p_c3_r0_pad_m2 | direct runs | 187.6 | n_c0_pad_m2 | bound | 159.4 | 140.6 | p_c3_r0_pad_m2 |
 | 28.93 | 101.3 | p_c3_r0_pad_m2 | direct runs | 132 | n_c0_pad_m2 | bound | 122.2 | 101.3 | p_c3_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 28.84 pF | secant steps with direct runs: 29.43 pF passes at a use of 0.9979, 30.01 pF fails; rounded down by 2% |
 | max_transition | 6.426 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.983 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -112,15 +130,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadOut30mA at sf
+## sg13g2_IOPadOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner sf (sf, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 881.4 | p_c0_r0_pad_m2 | bound | 3.36e+04 | n_c0_pad_m2 | bound | 505 | 505 | settling |
 | 1.4 | 845.9 | p_c0_r0_pad_m2 | bound | 1.996e+04 | n_c0_pad_m2 | bound | 497.4 | 497.4 | settling |
@@ -134,18 +150,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 232.2 | p_c0_r0_pad_m2 | bound | 406.2 | n_c0_pad_m2 | bound | 218.1 | 218.1 | settling |
 | 28.93 | 173.1 | p_c0_r0_pad_m2 | bound | 274 | n_c0_pad_m2 | bound | 178.2 | 173.1 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 23.15 pF | secant steps with direct runs: 23.62 pF passes at a use of 0.9838, 24.1 pF fails; rounded down by 2% |
 | max_transition | 3.009 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.916 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -170,15 +186,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut4mA at sf
+## sg13g2_IOPadTriOut4mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner sf (sf, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1099 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1099 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 614 | p_c0_r0_pad_m2 | bound | 917.2 | n_c0_pad_m2 | bound | 492.8 | 492.8 | settling |
 | 1.4 | 458 | p_c0_r0_pad_m2 | bound | 655 | n_c0_pad_m2 | bound | 416.7 | 416.7 | settling |
@@ -190,18 +204,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 69.6 | p_c0_r0_pad_m2 | direct runs | 87.18 | n_c0_pad_m2 | bound | 89.06 | 69.6 | p_c0_r0_pad_m2 |
 | 14.76 | 49.92 | p_c0_r0_pad_m2 | direct runs | 62.29 | n_c0_pad_m2 | bound | 65.35 | 49.92 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9962, 15.05 pF fails; rounded down by 2% |
 | max_transition | 12.82 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.980 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -226,15 +240,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut16mA at sf
+## sg13g2_IOPadTriOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner sf (sf, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1593 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1593 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1309 | p_c0_r0_pad_m2 | bound | 8035 | n_c0_pad_m2 | bound | 592.4 | 592.4 | settling |
 | 1.4 | 1138 | p_c0_r0_pad_m2 | bound | 4939 | n_c3_pad_m2 | bound | 554.5 | 554.5 | settling |
@@ -248,18 +260,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 141.1 | p_c3_r0_pad_m2 | direct runs | 187.4 | n_c3_pad_m2 | bound | 158.1 | 141.1 | p_c3_r0_pad_m2 |
 | 28.93 | 101.5 | p_c0_r0_pad_m2 | direct runs | 131.9 | n_c0_pad_m2 | bound | 121.4 | 101.5 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 28.9 pF | secant steps with direct runs: 29.49 pF passes at a use of 0.9981, 30.08 pF fails; rounded down by 2% |
 | max_transition | 6.439 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.983 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -284,15 +296,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut30mA at sf
+## sg13g2_IOPadTriOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner sf (sf, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.217 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.217 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 926.4 | p_c0_r0_pad_m2 | bound | 3.317e+04 | n_c0_pad_m2 | bound | 491 | 491 | settling |
 | 1.4 | 886.6 | p_c0_r0_pad_m2 | bound | 1.969e+04 | n_c0_pad_m2 | bound | 483.5 | 483.5 | settling |
@@ -306,18 +316,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 233.8 | p_c0_r0_pad_m2 | bound | 404.9 | n_c0_pad_m2 | bound | 215.6 | 215.6 | settling |
 | 28.93 | 173.8 | p_c0_r0_pad_m2 | bound | 273.5 | n_c0_pad_m2 | bound | 176.5 | 173.8 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9835, 23.62 pF fails; rounded down by 2% |
 | max_transition | 2.946 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.898 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -342,15 +352,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut4mA at sf
+## sg13g2_IOPadInOut4mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner sf (sf, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.128 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.128 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 604.8 | p_c0_r0_pad_m2 | bound | 901.9 | n_c0_pad_m2 | bound | 488.7 | 488.7 | settling |
 | 1.4 | 452.9 | p_c0_r0_pad_m2 | bound | 647 | n_c0_pad_m2 | bound | 413.9 | 413.9 | settling |
@@ -362,18 +370,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 69.49 | p_c0_r0_pad_m2 | direct runs | 87.04 | n_c0_pad_m2 | bound | 88.93 | 69.49 | p_c0_r0_pad_m2 |
 | 14.76 | 49.86 | p_c0_r0_pad_m2 | direct runs | 62.21 | n_c0_pad_m2 | bound | 65.27 | 49.86 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9971, 15.05 pF fails; rounded down by 2% |
 | max_transition | 12.84 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -398,15 +406,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut16mA at sf
+## sg13g2_IOPadInOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner sf (sf, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1775 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1775 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1302 | p_c0_r0_pad_m2 | bound | 7860 | n_c3_pad_m2 | bound | 590.9 | 590.9 | settling |
 | 1.4 | 1132 | p_c3_r0_pad_m2 | bound | 4862 | n_c0_pad_m2 | bound | 553.3 | 553.3 | settling |
@@ -420,18 +426,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 141 | p_c0_r0_pad_m2 | direct runs | 187.2 | n_c3_pad_m2 | bound | 158 | 141 | p_c0_r0_pad_m2 |
 | 28.93 | 101.4 | p_c0_r0_pad_m2 | direct runs | 131.8 | n_c0_pad_m2 | bound | 121.3 | 101.4 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 28.89 pF | secant steps with direct runs: 29.48 pF passes at a use of 0.9981, 30.07 pF fails; rounded down by 2% |
 | max_transition | 6.439 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.983 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -456,15 +462,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut30mA at sf
+## sg13g2_IOPadInOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner sf (sf, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2352 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2352 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 924.9 | p_c0_r0_pad_m2 | bound | 3.238e+04 | n_c0_pad_m2 | bound | 490.7 | 490.7 | settling |
 | 1.4 | 885.1 | p_c0_r0_pad_m2 | bound | 1.935e+04 | n_c0_pad_m2 | bound | 483.1 | 483.1 | settling |
@@ -478,18 +482,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 233.6 | p_c0_r0_pad_m2 | bound | 404.6 | n_c0_pad_m2 | bound | 215.5 | 215.5 | settling |
 | 28.93 | 173.8 | p_c0_r0_pad_m2 | bound | 273.3 | n_c0_pad_m2 | bound | 176.4 | 173.8 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9838, 23.62 pF fails; rounded down by 2% |
 | max_transition | 2.947 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.898 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|

@@ -1,12 +1,32 @@
-# Limits of sg13g2_IOPadOut4mA at ss
+# Limits at ss
 
 Written by icpadlimits.flow from the toggle runs of this build at corner ss (ss, vdd 1.08 V, iovdd 3 V, 125 C). Current limits take the wire at 125 C. The document rates its DC current limits at 105 C, and no published activation energy and current exponent derate them to 125 C, so the average-current limits are not rated at this corner: the average table is not written, and max_capacitance follows the Joule bound and settling alone.
 
-## Frequency against load
+Each cell's section gives its toggle rate against load, its pad limits and the sources of its layer inputs. Rates are in toggles per us here and in toggles per ns in the Liberty's em_max_toggle_rate tables.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+## Terms
 
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Term | Meaning |
+|---|---|
+| toggle rate | transitions of the pad per us. A toggle is one transition, so a square wave of frequency f toggles at 2f. The Liberty writes the same rates per ns. |
+| average limit | the highest toggle rate at which every unidirectional segment meets its electromigration limit on its average current. |
+| RMS limit | the highest toggle rate at which every bidirectional segment meets its Joule bound on its RMS current. |
+| settling limit | the highest toggle rate at which the pad still comes within 10% of its rail within half a period. |
+| lowest | the least of the three limits of a load, which the plots draw. |
+| binding | the segment that reaches its limit first at that load, or settling. |
+| segment name | the clamp (p for the PMOS pull-up, n for the NMOS pull-down), then c and the pad column of a drain strap or s and the index of a source strap, then r and the row where the clamp has more than one, then the net and the piece (cont, m1, via1, m2, m2_below, via2). pad_bar_m2 is the pad pin's bar. segments_CORNER.csv gives each segment's branch, layer, width and length. |
+| use | a segment's current over its limit: the average current over the electromigration limit on a unidirectional segment, the RMS current over the Joule bound on a bidirectional one. A use of 1 or less meets the limit. |
+| settled edges | the entry scales the charge of edges that reach the full swing, valid where the pad comes within 1% of its rail within half a period at that rate. |
+| direct runs | the entry comes from square-wave runs at that rate, where the pad settles to 10% of its rail but not to 1%. |
+| bound | the entry is the settled-edge rate, because the pad no longer settles to 10% of its rail at that rate or the use stays below 0.99 at the settling rate. An edge cut short carries less charge than a settled one, so a bound lies below the true limit, on the safe side. |
+
+## sg13g2_IOPadOut4mA
+
+### Toggle rate against load
+
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
+
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1646 | n_c0_pad_m2 | bound | 297 | 297 | settling |
 | 1.4 | not rated | n/a | n/a | 1176 | n_c0_pad_m2 | bound | 251.2 | 251.2 | settling |
@@ -18,18 +38,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | not rated | n/a | n/a | 156.7 | n_c0_pad_m2 | bound | 55.5 | 55.5 | settling |
 | 14.76 | not rated | n/a | n/a | 112 | n_c0_pad_m2 | bound | 40.83 | 40.83 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 12.05 pF | secant steps with direct runs: 12.29 pF passes at a use of 0.9936, 12.41 pF fails; rounded down by 2% |
 | max_transition | 17.18 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.577 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -54,15 +74,15 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadOut16mA at ss
+## sg13g2_IOPadOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ss (ss, vdd 1.08 V, iovdd 3 V, 125 C). Current limits take the wire at 125 C. The document rates its DC current limits at 105 C, and no published activation energy and current exponent derate them to 125 C, so the average-current limits are not rated at this corner: the average table is not written, and max_capacitance follows the Joule bound and settling alone.
+The ss library leaves this cell out, because it misses the timed_path_out accuracy gate here by 13.70% (the timed-path bench on the release build, out path at 5 pF, rising). Its limits below are reported and are in no library.
 
-## Frequency against load
+### Toggle rate against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1.405e+04 | n_c0_pad_m2 | bound | 372.4 | 372.4 | settling |
 | 1.4 | not rated | n/a | n/a | 8708 | n_c3_pad_m2 | bound | 349.6 | 349.6 | settling |
@@ -75,18 +95,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 14.76 | not rated | n/a | n/a | 480.5 | n_c3_pad_m2 | bound | 123.8 | 123.8 | settling |
 | 20.66 | not rated | n/a | n/a | 336.2 | n_c0_pad_m2 | bound | 96.64 | 96.64 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 19.64 pF | secant steps with direct runs: 20.04 pF passes at a use of 0.9931, 20.44 pF fails; rounded down by 2% |
 | max_transition | 7.1 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.518 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -111,15 +131,15 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadOut30mA at ss
+## sg13g2_IOPadOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ss (ss, vdd 1.08 V, iovdd 3 V, 125 C). Current limits take the wire at 125 C. The document rates its DC current limits at 105 C, and no published activation energy and current exponent derate them to 125 C, so the average-current limits are not rated at this corner: the average table is not written, and max_capacitance follows the Joule bound and settling alone.
+The ss library leaves this cell out, because it misses the timed_path_out accuracy gate here by 13.55% (the timed-path bench on the release build, out path at 5 pF, rising). Its limits below are reported and are in no library.
 
-## Frequency against load
+### Toggle rate against load
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 5.582e+04 | n_c0_pad_m2 | bound | 297.9 | 297.9 | settling |
 | 1.4 | not rated | n/a | n/a | 3.341e+04 | n_c0_pad_m2 | bound | 293.8 | 293.8 | settling |
@@ -130,18 +150,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 7.53 | not rated | n/a | n/a | 2654 | n_c0_pad_m2 | bound | 218.2 | 218.2 | settling |
 | 10.54 | not rated | n/a | n/a | 1677 | n_c0_pad_m2 | bound | 191.2 | 191.2 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 9.426 pF | secant steps with direct runs: 9.618 pF passes at a use of 0.9886, 9.767 pF fails; rounded down by 2% |
 | max_transition | 2.4 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.322 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -166,15 +186,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut4mA at ss
+## sg13g2_IOPadTriOut4mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ss (ss, vdd 1.08 V, iovdd 3 V, 125 C). Current limits take the wire at 125 C. The document rates its DC current limits at 105 C, and no published activation energy and current exponent derate them to 125 C, so the average-current limits are not rated at this corner: the average table is not written, and max_capacitance follows the Joule bound and settling alone.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1155 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1155 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1635 | n_c0_pad_m2 | bound | 289.1 | 289.1 | settling |
 | 1.4 | not rated | n/a | n/a | 1171 | n_c0_pad_m2 | bound | 245.5 | 245.5 | settling |
@@ -186,18 +204,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 55.22 | 55.22 | settling |
 | 14.76 | not rated | n/a | n/a | 111.9 | n_c0_pad_m2 | bound | 40.68 | 40.68 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 12.05 pF | secant steps with direct runs: 12.29 pF passes at a use of 0.9973, 12.41 pF fails; rounded down by 2% |
 | max_transition | 17.18 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.577 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -222,15 +240,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut16mA at ss
+## sg13g2_IOPadTriOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ss (ss, vdd 1.08 V, iovdd 3 V, 125 C). Current limits take the wire at 125 C. The document rates its DC current limits at 105 C, and no published activation energy and current exponent derate them to 125 C, so the average-current limits are not rated at this corner: the average table is not written, and max_capacitance follows the Joule bound and settling alone.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1684 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1684 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1.37e+04 | n_c0_pad_m2 | bound | 357.7 | 357.7 | settling |
 | 1.4 | not rated | n/a | n/a | 8519 | n_c0_pad_m2 | bound | 338.8 | 338.8 | settling |
@@ -243,18 +259,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 14.76 | not rated | n/a | n/a | 479.6 | n_c3_pad_m2 | bound | 122.4 | 122.4 | settling |
 | 20.66 | not rated | n/a | n/a | 335.8 | n_c3_pad_m2 | bound | 95.79 | 95.79 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 19.24 pF | secant steps with direct runs: 19.64 pF passes at a use of 0.9878, 19.94 pF fails; rounded down by 2% |
 | max_transition | 6.961 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.514 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -279,15 +295,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut30mA at ss
+## sg13g2_IOPadTriOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ss (ss, vdd 1.08 V, iovdd 3 V, 125 C). Current limits take the wire at 125 C. The document rates its DC current limits at 105 C, and no published activation energy and current exponent derate them to 125 C, so the average-current limits are not rated at this corner: the average table is not written, and max_capacitance follows the Joule bound and settling alone.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2301 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2301 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 5.502e+04 | n_c0_pad_m2 | bound | 290 | 290 | settling |
 | 1.4 | not rated | n/a | n/a | 3.29e+04 | n_c0_pad_m2 | bound | 285.8 | 285.8 | settling |
@@ -298,18 +312,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 7.53 | not rated | n/a | n/a | 2628 | n_c0_pad_m2 | bound | 214 | 214 | settling |
 | 10.54 | not rated | n/a | n/a | 1665 | n_c0_pad_m2 | bound | 187.9 | 187.9 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9862, 9.353 pF fails; rounded down by 2% |
 | max_transition | 2.299 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.314 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -334,15 +348,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut4mA at ss
+## sg13g2_IOPadInOut4mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ss (ss, vdd 1.08 V, iovdd 3 V, 125 C). Current limits take the wire at 125 C. The document rates its DC current limits at 105 C, and no published activation energy and current exponent derate them to 125 C, so the average-current limits are not rated at this corner: the average table is not written, and max_capacitance follows the Joule bound and settling alone.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1332 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1332 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1608 | n_c0_pad_m2 | bound | 286.8 | 286.8 | settling |
 | 1.4 | not rated | n/a | n/a | 1157 | n_c0_pad_m2 | bound | 243.8 | 243.8 | settling |
@@ -354,18 +366,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | not rated | n/a | n/a | 156.4 | n_c0_pad_m2 | bound | 55.13 | 55.13 | settling |
 | 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 40.63 | 40.63 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 11.81 pF | secant steps with direct runs: 12.05 pF passes at a use of 0.9836, 12.29 pF fails; rounded down by 2% |
 | max_transition | 16.88 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.574 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -390,15 +402,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut16mA at ss
+## sg13g2_IOPadInOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ss (ss, vdd 1.08 V, iovdd 3 V, 125 C). Current limits take the wire at 125 C. The document rates its DC current limits at 105 C, and no published activation energy and current exponent derate them to 125 C, so the average-current limits are not rated at this corner: the average table is not written, and max_capacitance follows the Joule bound and settling alone.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1861 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1861 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 1.34e+04 | n_c3_pad_m2 | bound | 357.1 | 357.1 | settling |
 | 1.4 | not rated | n/a | n/a | 8384 | n_c3_pad_m2 | bound | 337.9 | 337.9 | settling |
@@ -411,18 +421,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 14.76 | not rated | n/a | n/a | 479 | n_c0_pad_m2 | bound | 122.3 | 122.3 | settling |
 | 20.66 | not rated | n/a | n/a | 335.5 | n_c3_pad_m2 | bound | 95.73 | 95.73 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 19.24 pF | secant steps with direct runs: 19.64 pF passes at a use of 0.9886, 19.94 pF fails; rounded down by 2% |
 | max_transition | 6.968 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.514 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -447,15 +457,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut30mA at ss
+## sg13g2_IOPadInOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner ss (ss, vdd 1.08 V, iovdd 3 V, 125 C). Current limits take the wire at 125 C. The document rates its DC current limits at 105 C, and no published activation energy and current exponent derate them to 125 C, so the average-current limits are not rated at this corner: the average table is not written, and max_capacitance follows the Joule bound and settling alone.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2477 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2477 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | not rated | n/a | n/a | 5.37e+04 | n_c0_pad_m2 | bound | 289.8 | 289.8 | settling |
 | 1.4 | not rated | n/a | n/a | 3.233e+04 | n_c0_pad_m2 | bound | 285.6 | 285.6 | settling |
@@ -466,18 +474,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 7.53 | not rated | n/a | n/a | 2620 | n_c0_pad_m2 | bound | 213.8 | 213.8 | settling |
 | 10.54 | not rated | n/a | n/a | 1662 | n_c0_pad_m2 | bound | 187.7 | 187.7 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9867, 9.353 pF fails; rounded down by 2% |
 | max_transition | 2.302 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.314 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|

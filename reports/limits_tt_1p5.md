@@ -1,12 +1,32 @@
-# Limits of sg13g2_IOPadOut4mA at tt_1p5
+# Limits at tt_1p5
 
 Written by icpadlimits.flow from the toggle runs of this build at corner tt_1p5 (tt, vdd 1.5 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
 
-## Frequency against load
+Each cell's section gives its toggle rate against load, its pad limits and the sources of its layer inputs. Rates are in toggles per us here and in toggles per ns in the Liberty's em_max_toggle_rate tables.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+## Terms
 
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Term | Meaning |
+|---|---|
+| toggle rate | transitions of the pad per us. A toggle is one transition, so a square wave of frequency f toggles at 2f. The Liberty writes the same rates per ns. |
+| average limit | the highest toggle rate at which every unidirectional segment meets its electromigration limit on its average current. |
+| RMS limit | the highest toggle rate at which every bidirectional segment meets its Joule bound on its RMS current. |
+| settling limit | the highest toggle rate at which the pad still comes within 10% of its rail within half a period. |
+| lowest | the least of the three limits of a load, which the plots draw. |
+| binding | the segment that reaches its limit first at that load, or settling. |
+| segment name | the clamp (p for the PMOS pull-up, n for the NMOS pull-down), then c and the pad column of a drain strap or s and the index of a source strap, then r and the row where the clamp has more than one, then the net and the piece (cont, m1, via1, m2, m2_below, via2). pad_bar_m2 is the pad pin's bar. segments_CORNER.csv gives each segment's branch, layer, width and length. |
+| use | a segment's current over its limit: the average current over the electromigration limit on a unidirectional segment, the RMS current over the Joule bound on a bidirectional one. A use of 1 or less meets the limit. |
+| settled edges | the entry scales the charge of edges that reach the full swing, valid where the pad comes within 1% of its rail within half a period at that rate. |
+| direct runs | the entry comes from square-wave runs at that rate, where the pad settles to 10% of its rail but not to 1%. |
+| bound | the entry is the settled-edge rate, because the pad no longer settles to 10% of its rail at that rate or the use stays below 0.99 at the settling rate. An edge cut short carries less charge than a settled one, so a bound lies below the true limit, on the safe side. |
+
+## sg13g2_IOPadOut4mA
+
+### Toggle rate against load
+
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
+
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 609 | p_c0_r0_pad_m2 | bound | 925.8 | n_c0_pad_m2 | bound | 514.7 | 514.7 | settling |
 | 1.4 | 455.8 | p_c0_r0_pad_m2 | bound | 660.7 | n_c0_pad_m2 | bound | 427.3 | 427.3 | settling |
@@ -18,18 +38,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 70.06 | p_c0_r0_pad_m2 | direct runs | 87.9 | n_c0_pad_m2 | bound | 87.6 | 70.06 | p_c0_r0_pad_m2 |
 | 14.76 | 50.22 | p_c0_r0_pad_m2 | direct runs | 62.8 | n_c0_pad_m2 | bound | 64.1 | 50.22 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9914, 15.05 pF fails; rounded down by 2% |
 | max_transition | 13.29 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.976 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -54,15 +74,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadOut16mA at tt_1p5
+## sg13g2_IOPadOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner tt_1p5 (tt, vdd 1.5 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1180 | p_c3_r0_pad_m2 | bound | 8334 | n_c0_pad_m2 | bound | 654.1 | 654.1 | settling |
 | 1.4 | 1043 | p_c0_r0_pad_m2 | bound | 5108 | n_c0_pad_m2 | bound | 606.8 | 606.8 | settling |
@@ -77,18 +95,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 28.93 | 102.1 | p_c3_r0_pad_m2 | direct runs | 132.9 | n_c3_pad_m2 | bound | 117 | 102.1 | p_c3_r0_pad_m2 |
 | 40.5 | 73.23 | p_c3_r0_pad_m2 | direct runs | 93.95 | n_c0_pad_m2 | bound | 87.54 | 73.23 | p_c3_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 29.09 pF | secant steps with direct runs: 29.68 pF passes at a use of 0.9985, 30.27 pF fails; rounded down by 2% |
 | max_transition | 6.734 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -113,15 +131,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadOut30mA at tt_1p5
+## sg13g2_IOPadOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner tt_1p5 (tt, vdd 1.5 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 841.4 | p_c0_r0_pad_m2 | bound | 3.346e+04 | n_c0_pad_m2 | bound | 588.6 | 588.6 | settling |
 | 1.4 | 809.2 | p_c0_r0_pad_m2 | bound | 1.994e+04 | n_c0_pad_m2 | bound | 557.1 | 557.1 | settling |
@@ -135,18 +151,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 230.2 | p_c0_r0_pad_m2 | bound | 408.8 | n_c0_pad_m2 | bound | 217.5 | 217.5 | settling |
 | 28.93 | 172.1 | p_c0_r0_pad_m2 | bound | 275.8 | n_c0_pad_m2 | bound | 175.4 | 172.1 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9837, 23.62 pF fails; rounded down by 2% |
 | max_transition | 3.026 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.899 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -171,15 +187,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut4mA at tt_1p5
+## sg13g2_IOPadTriOut4mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner tt_1p5 (tt, vdd 1.5 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.11 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.11 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 612.5 | p_c0_r0_pad_m2 | bound | 921.1 | n_c0_pad_m2 | bound | 507.8 | 507.8 | settling |
 | 1.4 | 457.3 | p_c0_r0_pad_m2 | bound | 658.4 | n_c0_pad_m2 | bound | 422.5 | 422.5 | settling |
@@ -191,18 +205,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 70.08 | p_c0_r0_pad_m2 | direct runs | 87.87 | n_c0_pad_m2 | bound | 87.4 | 70.08 | p_c0_r0_pad_m2 |
 | 14.76 | 50.23 | p_c0_r0_pad_m2 | direct runs | 62.79 | n_c0_pad_m2 | bound | 63.99 | 50.23 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9913, 15.05 pF fails; rounded down by 2% |
 | max_transition | 13.29 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.976 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -227,15 +241,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut16mA at tt_1p5
+## sg13g2_IOPadTriOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner tt_1p5 (tt, vdd 1.5 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1598 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1598 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1226 | p_c3_r0_pad_m2 | bound | 8211 | n_c3_pad_m2 | bound | 643 | 643 | settling |
 | 1.4 | 1077 | p_c3_r0_pad_m2 | bound | 5041 | n_c0_pad_m2 | bound | 597.3 | 597.3 | settling |
@@ -250,18 +262,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 28.93 | 102.2 | p_c3_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 116.6 | 102.2 | p_c3_r0_pad_m2 |
 | 40.5 | 73.28 | p_c0_r0_pad_m2 | direct runs | 93.92 | n_c3_pad_m2 | bound | 87.34 | 73.28 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 29.12 pF | secant steps with direct runs: 29.71 pF passes at a use of 0.9986, 30.31 pF fails; rounded down by 2% |
 | max_transition | 6.741 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -286,15 +298,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut30mA at tt_1p5
+## sg13g2_IOPadTriOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner tt_1p5 (tt, vdd 1.5 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2179 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2179 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 867.9 | p_c0_r0_pad_m2 | bound | 3.32e+04 | n_c0_pad_m2 | bound | 579.8 | 579.8 | settling |
 | 1.4 | 833.3 | p_c0_r0_pad_m2 | bound | 1.977e+04 | n_c0_pad_m2 | bound | 549.1 | 549.1 | settling |
@@ -308,18 +318,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 231.3 | p_c0_r0_pad_m2 | bound | 407.9 | n_c0_pad_m2 | bound | 216.3 | 216.3 | settling |
 | 28.93 | 172.6 | p_c0_r0_pad_m2 | bound | 275.4 | n_c0_pad_m2 | bound | 174.6 | 172.6 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9887, 23.62 pF fails; rounded down by 2% |
 | max_transition | 3.026 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.896 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -344,15 +354,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut4mA at tt_1p5
+## sg13g2_IOPadInOut4mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner tt_1p5 (tt, vdd 1.5 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1283 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1283 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 603.3 | p_c0_r0_pad_m2 | bound | 905.6 | n_c0_pad_m2 | bound | 503.2 | 503.2 | settling |
 | 1.4 | 452.2 | p_c0_r0_pad_m2 | bound | 650.4 | n_c0_pad_m2 | bound | 419.3 | 419.3 | settling |
@@ -364,18 +372,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 69.96 | p_c0_r0_pad_m2 | direct runs | 87.72 | n_c0_pad_m2 | bound | 87.26 | 69.96 | p_c0_r0_pad_m2 |
 | 14.76 | 50.17 | p_c0_r0_pad_m2 | direct runs | 62.71 | n_c0_pad_m2 | bound | 63.92 | 50.17 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9922, 15.05 pF fails; rounded down by 2% |
 | max_transition | 13.31 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.977 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -400,15 +408,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut16mA at tt_1p5
+## sg13g2_IOPadInOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner tt_1p5 (tt, vdd 1.5 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1781 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1781 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1220 | p_c0_r0_pad_m2 | bound | 8031 | n_c3_pad_m2 | bound | 641.2 | 641.2 | settling |
 | 1.4 | 1072 | p_c3_r0_pad_m2 | bound | 4963 | n_c0_pad_m2 | bound | 595.8 | 595.8 | settling |
@@ -423,18 +429,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 28.93 | 102.1 | p_c0_r0_pad_m2 | direct runs | 132.8 | n_c0_pad_m2 | bound | 116.6 | 102.1 | p_c0_r0_pad_m2 |
 | 40.5 | 73.25 | p_c3_r0_pad_m2 | direct runs | 93.88 | n_c3_pad_m2 | bound | 87.3 | 73.25 | p_c3_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 29.1 pF | secant steps with direct runs: 29.69 pF passes at a use of 0.9986, 30.29 pF fails; rounded down by 2% |
 | max_transition | 6.741 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -459,15 +465,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut30mA at tt_1p5
+## sg13g2_IOPadInOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner tt_1p5 (tt, vdd 1.5 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2362 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2362 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 866.6 | p_c0_r0_pad_m2 | bound | 3.242e+04 | n_c0_pad_m2 | bound | 579 | 579 | settling |
 | 1.4 | 832 | p_c0_r0_pad_m2 | bound | 1.944e+04 | n_c0_pad_m2 | bound | 548.3 | 548.3 | settling |
@@ -481,18 +485,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 231.2 | p_c0_r0_pad_m2 | bound | 407.6 | n_c0_pad_m2 | bound | 216.2 | 216.2 | settling |
 | 28.93 | 172.6 | p_c0_r0_pad_m2 | bound | 275.2 | n_c0_pad_m2 | bound | 174.6 | 172.6 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9890, 23.62 pF fails; rounded down by 2% |
 | max_transition | 3.027 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.896 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|

@@ -1,17 +1,17 @@
 # Release run
 
-Written by tools/release.py from the release run at commit 04e726c: every pad at every corner, built into build-release and signed off with `signoff/icpads_release.toml`, on 8 cores.
+Written by tools/release.py from the release run at commit c4a76ad: every pad at every corner, built into build-release and signed off with `signoff/icpads_release.toml`, on 8 cores.
 
 | Step | Wall time (s) |
 |---|---:|
-| build | 1901 |
-| plots | 36 |
-| sample | 22 |
-| paths | 105 |
-| signoff | 1496 |
-| whole run | 3560 |
+| build | 3235 |
+| plots | 51 |
+| sample | 19 |
+| paths | 186 |
+| signoff | 2530 |
+| whole run | 6022 |
 
-The run's processes took 24101 s of CPU time, 3013 s over 8 cores.
+The run's processes took 39554 s of CPU time, 4944 s over 8 cores.
 
 ## Verdict
 
@@ -135,15 +135,15 @@ Each is open under the row of `signoff/pending` that its last column gives, or f
 
 ## Change against the last release
 
-Written by tools/release_changes.py. Every number of each library's groups against the library that commit 04e726c holds, the last release's, judged against itself, or against 1% of the largest number of its table where it is smaller. The headers are not compared. A pin's timing groups are numbered in the library's order, so on a pad pin timing() is the c2p arc, #2 the enable arc and #3 the disable arc.
+Written by tools/release_changes.py. Every number of each library's groups against the library that commit c4a76ad holds, the last release's, judged against itself, or against 1% of the largest number of its table where it is smaller. The headers are not compared. A pin's timing groups are numbered in the library's order, so on a pad pin timing() is the c2p arc, #2 the enable arc and #3 the disable arc.
 
 | Library | Figures compared | Largest change | Where | In one library only |
 |---|---:|---:|---|---:|
-| sg13g2_io_pads_ff.lib | 7269 | 0.122% | library(sg13g2_io_pads_ff)/cell(sg13g2_IOPadTriOut4mA)/pin(pad)/timing()/fall_transition(timing_sg13g2_IOPadTriOut4mA) values[42] | 0 |
-| sg13g2_io_pads_ff_1p65.lib | 7269 | 0.164% | library(sg13g2_io_pads_ff_1p65)/cell(sg13g2_IOPadTriOut30mA)/pin(pad)/timing()/fall_transition(timing_sg13g2_IOPadTriOut30mA) values[50] | 0 |
-| sg13g2_io_pads_fs.lib | 7322 | 0.680% | library(sg13g2_io_pads_fs)/cell(sg13g2_IOPadInOut16mA)/pin(pad)/timing()#3/fall_transition(timing_sg13g2_IOPadInOut16mA) values[37] | 0 |
-| sg13g2_io_pads_sf.lib | 7496 | 0.313% | library(sg13g2_io_pads_sf)/cell(sg13g2_IOPadTriOut16mA)/pin(pad)/timing()#3/fall_transition(timing_sg13g2_IOPadTriOut16mA) values[26] | 0 |
-| sg13g2_io_pads_ss.lib | 5896 | 0.210% | library(sg13g2_io_pads_ss)/cell(sg13g2_IOPadTriOut16mA)/pin(pad)/timing()/fall_transition(timing_sg13g2_IOPadTriOut16mA) values[9] | 0 |
-| sg13g2_io_pads_ss_1p35.lib | 6659 | 0.166% | library(sg13g2_io_pads_ss_1p35)/cell(sg13g2_IOPadTriOut30mA)/pin(pad)/timing()/fall_transition(timing_sg13g2_IOPadTriOut30mA) values[16] | 0 |
-| sg13g2_io_pads_tt.lib | 7317 | 0.281% | library(sg13g2_io_pads_tt)/cell(sg13g2_IOPadInOut16mA)/pin(p2c)/timing()/fall_transition(input_sg13g2_IOPadInOut16mA) values[3] | 0 |
-| sg13g2_io_pads_tt_1p5.lib | 7511 | 0.356% | library(sg13g2_io_pads_tt_1p5)/cell(sg13g2_IOPadTriOut4mA)/pin(pad)/timing()/fall_transition(timing_sg13g2_IOPadTriOut4mA) values[7] | 0 |
+| sg13g2_io_pads_ff.lib | 7269 | 0.000% | library(sg13g2_io_pads_ff)/cell(sg13g2_IOPadInOut30mA)/pin(p2c)/timing()/fall_transition(input_sg13g2_IOPadInOut30mA) values[23] | 0 |
+| sg13g2_io_pads_ff_1p65.lib | 7269 | 0.000% | library(sg13g2_io_pads_ff_1p65)/cell(sg13g2_IOPadInOut30mA)/pin(pad)/timing()/cell_fall(timing_sg13g2_IOPadInOut30mA) values[19] | 0 |
+| sg13g2_io_pads_fs.lib | 7322 | 0.000% | library(sg13g2_io_pads_fs)/cell(sg13g2_IOPadTriOut30mA)/pin(pad)/timing()#3/cell_fall(timing_sg13g2_IOPadTriOut30mA) values[3] | 0 |
+| sg13g2_io_pads_sf.lib | 7496 | 0.000% | library(sg13g2_io_pads_sf)/cell(sg13g2_IOPadInOut16mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadInOut16mA) values[22] | 0 |
+| sg13g2_io_pads_ss.lib | 5896 | 0.000% | library(sg13g2_io_pads_ss)/cell(sg13g2_IOPadTriOut4mA)/pin(pad)/timing()/cell_fall(timing_sg13g2_IOPadTriOut4mA) values[4] | 0 |
+| sg13g2_io_pads_ss_1p35.lib | 6659 | 0.000% | library(sg13g2_io_pads_ss_1p35)/cell(sg13g2_IOPadInOut30mA)/pin(pad)/timing()#3/cell_rise(timing_sg13g2_IOPadInOut30mA) index_2[3] | 0 |
+| sg13g2_io_pads_tt.lib | 7317 | 0.000% | library(sg13g2_io_pads_tt)/cell(sg13g2_IOPadInOut30mA)/pin(p2c)/timing()/rise_transition(input_sg13g2_IOPadInOut30mA) index_2[3] | 0 |
+| sg13g2_io_pads_tt_1p5.lib | 7511 | 0.000% | library(sg13g2_io_pads_tt_1p5)/lu_table_template(timing_sg13g2_IOPadInOut30mA) index_1[3] | 0 |

@@ -154,6 +154,7 @@ high. Nothing else of ours ran during the other two.
 | commit b7e8d6c | 1654 | 1575 | 3344 | 10899 | SIGNOFF OPEN |
 | commit 1b4f16e | 2031 | 1663 | 3823 | 12959 | SIGNOFF OPEN |
 | commit 04e726c | 1901 | 1496 | 3560 | 11333 | SIGNOFF OPEN |
+| commit c4a76ad | 3235 | 2530 | 6022 | 18981 | SIGNOFF OPEN |
 
 The run at commit 338d76c simulated antenna diode copies that kept `nbv`, and signoff's operating
 points at tt_1p5 and ss_1p35 failed on four three-state pads, as did a playback run of Out4mA at ff.
@@ -176,6 +177,11 @@ figures file then built every deck of that file's runs again to check its record
 checks each file against the decks once per process and content. We have not run a release since.
 Its ngspice time by kind of run is arc tables 60%, toggle runs 11%, the `max_capacitance` search
 12%, table entries 13% and pins and drive 4%.
+
+The run at commit c4a76ad changed only what a user reads, and its every Liberty figure equals the
+run's at commit 04e726c (`reports/release.md`). It shared the machine with our tests and a tt and an
+ss build during its build, and with the build of the next release run during its sign-off, so its
+times say nothing of the budget.
 
 The table gives the ngspice CPU seconds of each cell and corner by kind of run, from the run folders
 of the release run at commit 04e726c.

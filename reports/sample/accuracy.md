@@ -1,39 +1,39 @@
 # Accuracy against the kit
 
-Written by icpadlimits.benches.reference from the Liberty of this build and the kit's sg13g2_io Liberty of the same corner. Each entry of our c2p-to-pad delay and transition tables is compared with the kit's at the kit's index points, on the plain netlist, for the c2p-to-pad, enable and pad-to-p2c arcs. Disable arcs stay out, because the kit's follow another definition. The figure is the median of the relative error, and its bound is 25%. The committed copy comes from the release run that reports/release.md names.
+Written by icpadlimits.benches.reference from the Liberty of this build and the kit's sg13g2_io Liberty of the same corner. Each entry of our delay and transition tables of the c2p-to-pad, enable and pad-to-p2c arcs is compared with the kit's at the kit's index points, on the plain netlist. Disable arcs stay out, because the kit's follow another definition. An entry's error is ours over the kit's less 1, so a positive error is slower than the kit. The gated figure is the median of the unsigned error over a corner, and its bound is 25%. The signed median gives the side, and the worst entry the largest unsigned error with its sign, table, input slew, load and both values. A kit delay near zero, as on pad-to-p2c arcs with slow pad edges, makes a large relative error of a few ps, which the median passes over. The committed copy comes from the release run that reports/release.md names.
 
 ## tt against sg13g2_io_typ_1p2V_3p3V_25C
 
-| Cell | Arc | Delay (%) | Transition (%) | Entries |
-|---|---|---:|---:|---:|
-| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.55 | 6.12 | 168 |
-| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 11.99 | 7.27 | 168 |
-| sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.55 | 4.57 | 168 |
-| sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.77 | 2.35 | 168 |
-| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.71 | 7.66 | 168 |
-| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 12.97 | 6.75 | 168 |
+| Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
+|---|---|---:|---:|---:|---:|---|---:|
+| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.55 | -9.55 | 6.12 | -6.12 | -17.8% in rise_transition at 0.33 ns, 1 pF (ours 0.4119 ns, kit 0.5014 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 11.99 | -11.99 | 7.27 | -7.27 | -18.2% in fall_transition at 2.5 ns, 1 pF (ours 0.3082 ns, kit 0.3768 ns) | 168 |
+| sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.55 | -4.55 | 4.57 | -4.57 | -1049.3% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7892 ns, kit 0.08313 ns) | 168 |
+| sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.77 | -6.77 | 2.35 | -2.35 | -14.7% in cell_fall at 0.02 ns, 1 pF (ours 1.141 ns, kit 1.337 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.71 | -10.71 | 7.66 | -7.66 | -15.1% in cell_fall at 0.02 ns, 1 pF (ours 1.177 ns, kit 1.387 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 12.97 | -12.97 | 6.75 | -6.75 | -17.8% in fall_transition at 0.33 ns, 1 pF (ours 0.3298 ns, kit 0.401 ns) | 168 |
 
-Median over all 1008 entries: 8.47%.
+Median over all 1008 entries: 8.47%, signed median -8.47%. Worst entry: sg13g2_IOPadInOut30mA, pad to p2c, combinational, -1049.3% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7892 ns, kit 0.08313 ns).
 
 ## ss against sg13g2_io_slow_1p08V_3p0V_125C
 
-| Cell | Arc | Delay (%) | Transition (%) | Entries |
-|---|---|---:|---:|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.47 | 6.50 | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.92 | 6.48 | 168 |
-| sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.03 | 3.78 | 168 |
+| Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
+|---|---|---:|---:|---:|---:|---|---:|
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.47 | -9.47 | 6.50 | -6.50 | -18.1% in fall_transition at 0.02 ns, 1 pF (ours 1.338 ns, kit 1.634 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.92 | -10.92 | 6.48 | -6.48 | -18.2% in fall_transition at 2.5 ns, 1 pF (ours 1.338 ns, kit 1.635 ns) | 168 |
+| sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.03 | -4.03 | 3.78 | -3.78 | -519.5% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5462 ns, kit 0.1302 ns) | 168 |
 
-Median over all 504 entries: 7.07%.
+Median over all 504 entries: 7.07%, signed median -7.07%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -519.5% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5462 ns, kit 0.1302 ns).
 
 ## ff against sg13g2_io_fast_1p32V_3p6V_m40C
 
-| Cell | Arc | Delay (%) | Transition (%) | Entries |
-|---|---|---:|---:|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.09 | 6.83 | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.88 | 6.86 | 168 |
-| sg13g2_IOPadInOut4mA | pad to p2c, combinational | 5.11 | 4.95 | 168 |
+| Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
+|---|---|---:|---:|---:|---:|---|---:|
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.09 | -9.09 | 6.83 | -6.83 | -19.0% in cell_fall at 0.02 ns, 1 pF (ours 0.7218 ns, kit 0.8909 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.88 | -12.88 | 6.86 | -6.86 | -22.3% in cell_fall at 0.02 ns, 1 pF (ours 0.7054 ns, kit 0.9074 ns) | 168 |
+| sg13g2_IOPadInOut4mA | pad to p2c, combinational | 5.11 | -5.11 | 4.95 | -4.95 | -2021.5% in cell_rise at 3.5 ns, 0.024 pF (ours -1.009 ns, kit 0.0525 ns) | 168 |
 
-Median over all 504 entries: 7.39%.
+Median over all 504 entries: 7.39%, signed median -7.39%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -2021.5% in cell_rise at 3.5 ns, 0.024 pF (ours -1.009 ns, kit 0.0525 ns).
 
 ## sf
 
@@ -45,30 +45,30 @@ The kit ships no sg13g2_io table for fs, so nothing is compared.
 
 ## tt_1p5 against sg13g2_io_typ_1p5V_3p3V_25C
 
-| Cell | Arc | Delay (%) | Transition (%) | Entries |
-|---|---|---:|---:|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.89 | 6.59 | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.82 | 6.59 | 168 |
-| sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.87 | 4.66 | 168 |
+| Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
+|---|---|---:|---:|---:|---:|---|---:|
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.89 | -8.89 | 6.59 | -6.59 | -20.8% in cell_fall at 0.02 ns, 1 pF (ours 0.8461 ns, kit 1.069 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.82 | -12.82 | 6.59 | -6.59 | -25.6% in cell_fall at 2.5 ns, 1 pF (ours 0.8402 ns, kit 1.13 ns) | 168 |
+| sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.87 | -4.87 | 4.66 | -4.66 | -1131.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7686 ns, kit 0.07452 ns) | 168 |
 
-Median over all 504 entries: 7.22%.
+Median over all 504 entries: 7.22%, signed median -7.22%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -1131.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7686 ns, kit 0.07452 ns).
 
 ## ss_1p35 against sg13g2_io_slow_1p35V_3p0V_125C
 
-| Cell | Arc | Delay (%) | Transition (%) | Entries |
-|---|---|---:|---:|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.71 | 6.42 | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.82 | 6.36 | 168 |
-| sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.33 | 3.84 | 168 |
+| Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
+|---|---|---:|---:|---:|---:|---|---:|
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.71 | -8.71 | 6.42 | -6.42 | -20.0% in cell_fall at 0.02 ns, 1 pF (ours 1.39 ns, kit 1.739 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.82 | -10.82 | 6.36 | -6.36 | -21.7% in cell_fall at 0.02 ns, 1 pF (ours 1.354 ns, kit 1.728 ns) | 168 |
+| sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.33 | -4.33 | 3.84 | -3.84 | -569.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5368 ns, kit 0.1144 ns) | 168 |
 
-Median over all 504 entries: 6.93%.
+Median over all 504 entries: 6.93%, signed median -6.93%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -569.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5368 ns, kit 0.1144 ns).
 
 ## ff_1p65 against sg13g2_io_fast_1p65V_3p6V_m40C
 
-| Cell | Arc | Delay (%) | Transition (%) | Entries |
-|---|---|---:|---:|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.08 | 6.74 | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 13.70 | 6.70 | 168 |
-| sg13g2_IOPadInOut4mA | pad to p2c, combinational | 5.72 | 4.94 | 168 |
+| Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
+|---|---|---:|---:|---:|---:|---|---:|
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.08 | -9.08 | 6.74 | -6.74 | -21.3% in cell_fall at 0.02 ns, 1 pF (ours 0.5789 ns, kit 0.7353 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 13.70 | -13.70 | 6.70 | -6.70 | -28.9% in cell_fall at 2.5 ns, 1 pF (ours 0.5507 ns, kit 0.7749 ns) | 168 |
+| sg13g2_IOPadInOut4mA | pad to p2c, combinational | 5.72 | -5.72 | 4.94 | -4.94 | -2043.8% in cell_rise at 3.5 ns, 0.024 pF (ours -0.9608 ns, kit 0.04943 ns) | 168 |
 
-Median over all 504 entries: 7.41%.
+Median over all 504 entries: 7.41%, signed median -7.41%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -2043.8% in cell_rise at 3.5 ns, 0.024 pF (ours -0.9608 ns, kit 0.04943 ns).

@@ -1,12 +1,32 @@
-# Limits of sg13g2_IOPadInOut4mA at ff
+# Limits at ff
 
 Written by icpadlimits.flow from the toggle runs of this build at corner ff (ff, vdd 1.32 V, iovdd 3.6 V, -40 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
 
-## Frequency against load
+Each cell's section gives its toggle rate against load, its pad limits and the sources of its layer inputs. Rates are in toggles per us here and in toggles per ns in the Liberty's em_max_toggle_rate tables.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1234 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+## Terms
 
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Term | Meaning |
+|---|---|
+| toggle rate | transitions of the pad per us. A toggle is one transition, so a square wave of frequency f toggles at 2f. The Liberty writes the same rates per ns. |
+| average limit | the highest toggle rate at which every unidirectional segment meets its electromigration limit on its average current. |
+| RMS limit | the highest toggle rate at which every bidirectional segment meets its Joule bound on its RMS current. |
+| settling limit | the highest toggle rate at which the pad still comes within 10% of its rail within half a period. |
+| lowest | the least of the three limits of a load, which the plots draw. |
+| binding | the segment that reaches its limit first at that load, or settling. |
+| segment name | the clamp (p for the PMOS pull-up, n for the NMOS pull-down), then c and the pad column of a drain strap or s and the index of a source strap, then r and the row where the clamp has more than one, then the net and the piece (cont, m1, via1, m2, m2_below, via2). pad_bar_m2 is the pad pin's bar. segments_CORNER.csv gives each segment's branch, layer, width and length. |
+| use | a segment's current over its limit: the average current over the electromigration limit on a unidirectional segment, the RMS current over the Joule bound on a bidirectional one. A use of 1 or less meets the limit. |
+| settled edges | the entry scales the charge of edges that reach the full swing, valid where the pad comes within 1% of its rail within half a period at that rate. |
+| direct runs | the entry comes from square-wave runs at that rate, where the pad settles to 10% of its rail but not to 1%. |
+| bound | the entry is the settled-edge rate, because the pad no longer settles to 10% of its rail at that rate or the use stays below 0.99 at the settling rate. An edge cut short carries less charge than a settled one, so a bound lies below the true limit, on the safe side. |
+
+## sg13g2_IOPadInOut4mA
+
+### Toggle rate against load
+
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1234 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
+
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 556.6 | p_c0_r0_pad_m2 | direct runs | 541.7 | n_c0_pad_m2 | direct runs | 699.8 | 541.7 | n_c0_pad_m2 |
 | 1.4 | 416.4 | p_c0_r0_pad_m2 | direct runs | 387.5 | n_c0_pad_m2 | settled edges | 586 | 387.5 | n_c0_pad_m2 |
@@ -18,18 +38,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 124.6 | 51.89 | n_c0_pad_m2 |
 | 14.76 | 44.18 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.39 | 37.08 | n_c0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 10.7 pF | secant steps with direct runs: 10.92 pF passes at a use of 0.9991, 11.14 pF fails; rounded down by 2% |
 | max_transition | 6.888 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|

@@ -1,12 +1,32 @@
-# Limits of sg13g2_IOPadOut4mA at tt
+# Limits at tt
 
 Written by icpadlimits.flow from the toggle runs of this build at corner tt (tt, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
 
-## Frequency against load
+Each cell's section gives its toggle rate against load, its pad limits and the sources of its layer inputs. Rates are in toggles per us here and in toggles per ns in the Liberty's em_max_toggle_rate tables.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
+## Terms
 
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Term | Meaning |
+|---|---|
+| toggle rate | transitions of the pad per us. A toggle is one transition, so a square wave of frequency f toggles at 2f. The Liberty writes the same rates per ns. |
+| average limit | the highest toggle rate at which every unidirectional segment meets its electromigration limit on its average current. |
+| RMS limit | the highest toggle rate at which every bidirectional segment meets its Joule bound on its RMS current. |
+| settling limit | the highest toggle rate at which the pad still comes within 10% of its rail within half a period. |
+| lowest | the least of the three limits of a load, which the plots draw. |
+| binding | the segment that reaches its limit first at that load, or settling. |
+| segment name | the clamp (p for the PMOS pull-up, n for the NMOS pull-down), then c and the pad column of a drain strap or s and the index of a source strap, then r and the row where the clamp has more than one, then the net and the piece (cont, m1, via1, m2, m2_below, via2). pad_bar_m2 is the pad pin's bar. segments_CORNER.csv gives each segment's branch, layer, width and length. |
+| use | a segment's current over its limit: the average current over the electromigration limit on a unidirectional segment, the RMS current over the Joule bound on a bidirectional one. A use of 1 or less meets the limit. |
+| settled edges | the entry scales the charge of edges that reach the full swing, valid where the pad comes within 1% of its rail within half a period at that rate. |
+| direct runs | the entry comes from square-wave runs at that rate, where the pad settles to 10% of its rail but not to 1%. |
+| bound | the entry is the settled-edge rate, because the pad no longer settles to 10% of its rail at that rate or the use stays below 0.99 at the settling rate. An edge cut short carries less charge than a settled one, so a bound lies below the true limit, on the safe side. |
+
+## sg13g2_IOPadOut4mA
+
+### Toggle rate against load
+
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
+
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 609.1 | p_c0_r0_pad_m2 | bound | 928.7 | n_c0_pad_m2 | bound | 497.8 | 497.8 | settling |
 | 1.4 | 455.8 | p_c0_r0_pad_m2 | bound | 662.3 | n_c0_pad_m2 | bound | 415.6 | 415.6 | settling |
@@ -18,18 +38,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 10.54 | 69.95 | p_c0_r0_pad_m2 | direct runs | 87.93 | n_c0_pad_m2 | bound | 87.1 | 69.95 | p_c0_r0_pad_m2 |
 | 14.76 | 50.17 | p_c0_r0_pad_m2 | direct runs | 62.82 | n_c0_pad_m2 | bound | 63.83 | 50.17 | p_c0_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 50 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9922, 15.05 pF fails; rounded down by 2% |
 | max_transition | 13.29 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.977 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -54,15 +74,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadTriOut16mA at tt
+## sg13g2_IOPadTriOut16mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner tt (tt, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1598 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.1598 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 1284 | p_c3_r0_pad_m2 | bound | 8071 | n_c0_pad_m2 | bound | 607.6 | 607.6 | settling |
 | 1.4 | 1119 | p_c3_r0_pad_m2 | bound | 4965 | n_c3_pad_m2 | bound | 566.6 | 566.6 | settling |
@@ -77,18 +95,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 28.93 | 102 | p_c0_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 115.4 | 102 | p_c0_r0_pad_m2 |
 | 40.5 | 73.23 | p_c3_r0_pad_m2 | direct runs | 93.9 | n_c3_pad_m2 | bound | 86.65 | 73.23 | p_c3_r0_pad_m2 |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 100 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 29.08 pF | secant steps with direct runs: 29.68 pF passes at a use of 0.9985, 30.27 pF fails; rounded down by 2% |
 | max_transition | 6.733 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
@@ -113,15 +131,13 @@ The process specification gives no peak current limit, so no peak limit is appli
 | all | oxide thermal conductivity | CRC Handbook of Chemistry and Physics, section 12, table Thermal Conductivity of Glasses, vitreous silica at 50 C |
 | all | allowed Joule temperature rise | icpadlimits specification, section Joule heating |
 
-# Limits of sg13g2_IOPadInOut30mA at tt
+## sg13g2_IOPadInOut30mA
 
-Written by icpadlimits.flow from the toggle runs of this build at corner tt (tt, vdd 1.2 V, iovdd 3.3 V, 25 C). Current limits take the wire at 105 C. The DC current limits are the document's, rated at 105 C.
+### Toggle rate against load
 
-## Frequency against load
+Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2361 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
-Loads are the external load. The written Liberty adds the pad pin's capacitance (0.2361 pF) to every load index and to max_capacitance. The average and RMS columns are the library's two em_max_toggle_rate tables, which it writes in toggles per ns. Each entry comes from settled edges where the pad comes within 1% of its rail within half a period at that rate, from direct square-wave runs where it does not, and stands as a bound, the settled-edge rate, where the pad no longer settles to 10% of its rail at that rate. The lowest rate of a load is the least of the three columns.
-
-| Load (pF) | Average (per us) | Binding | Source | RMS (per us) | Binding | Source | Settling (per us) | Lowest (per us) | Binding |
+| Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 900 | p_c0_r0_pad_m2 | bound | 3.207e+04 | n_c0_pad_m2 | bound | 518.3 | 518.3 | settling |
 | 1.4 | 862.3 | p_c0_r0_pad_m2 | bound | 1.922e+04 | n_c0_pad_m2 | bound | 510.5 | 510.5 | settling |
@@ -135,18 +151,18 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | 20.66 | 232.4 | p_c0_r0_pad_m2 | bound | 406.5 | n_c0_pad_m2 | bound | 212 | 212 | settling |
 | 28.93 | 173.2 | p_c0_r0_pad_m2 | bound | 274.8 | n_c0_pad_m2 | bound | 171.8 | 171.8 | settling |
 
-## Pad limits
+### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
-| rated toggle rate | 200 per us | icpadlimits specification, section Rated toggle rates |
+| rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 21.86 pF | secant steps with direct runs: 22.31 pF passes at a use of 0.9834, 22.75 pF fails; rounded down by 2% |
 | max_transition | 2.928 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.873 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
-The process specification gives no peak current limit, so no peak limit is applied; peak currents are reported in the segment table.
+The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
-## Sources of the limits
+### Sources of the limits
 
 | Layer | Input | Source |
 |---|---|---|
