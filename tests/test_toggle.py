@@ -87,7 +87,7 @@ def test_deck_runs_each_load_at_its_half_period():
     assert ".save v(pad) v(c2p) i(v.xdut.vseg_strap)\n.control" in text
 
 
-SETTLING_CELL, SETTLING_LOAD = "sg13g2_IOPadTriOut4mA", 12.2946e-12
+SETTLING_CELL, SETTLING_LOAD = "sg13g2_IOPadTriOut4mA", 12.27e-12
 
 
 @pytest.mark.slow
@@ -108,7 +108,7 @@ def test_a_direct_run_at_the_settling_limit_settles_over_three_periods_and_not_o
     with capsys.disabled():
         print(f"\n{SETTLING_CELL} at ss, {SETTLING_LOAD * 1e12:g} pF: use {use:.4f} over {toggle.DIRECT_PERIODS} periods, "
               f"rise settle over two periods {two['pad_settle_rise']}")
-    assert toggle.DIRECT_PERIODS == 3 and use == pytest.approx(0.9972, abs=0.002)
+    assert toggle.DIRECT_PERIODS == 3 and use == pytest.approx(0.9961, abs=0.002)
     assert two["pad_settle_rise"] is None
 
 

@@ -20,7 +20,7 @@ TAIL = 0.5e-9
 PORTS = ("pad", "iovdd", "iovss")
 LOADS_PER_JOB = 3
 FIRST_CHUNKS = 3
-# Run three periods, since two left TriOut4mA's rise at ss unsettled at 12.29 pF, where three and four agree.
+# Run three periods, since two leave TriOut4mA's rise at ss unsettled at 12.27 pF, where three settle.
 DIRECT_PERIODS = 3
 DIRECT_STEP_SCALE = 4
 

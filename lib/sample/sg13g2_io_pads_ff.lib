@@ -9,7 +9,10 @@
    for its values, and we take the reciprocal of the time unit, the one frequency unit that it
    states. A pad pin carries two tables, current_type average from the electromigration limits of
    its unidirectional wires and current_type rms from the Joule bound of its bidirectional ones. A
-   toggle is one transition of the pad. */
+   toggle is one transition of the pad.
+   Input edges: c2p and c2p_en name the driver waveforms core_rise and core_fall, the edge of
+   sg13g2_buf_4 through 1 mm of minimum-width Metal2 into c2p at this corner, stretched in time so
+   that its 10% to 90% time is the input slew. The tables were simulated with these edges. */
 
 library (sg13g2_io_pads_ff) {
   delay_model : table_lookup;
@@ -66,6 +69,40 @@ library (sg13g2_io_pads_ff) {
     index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
+  lu_table_template (driver_waveform) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_rise";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.000841362, 0.0015904, 0.00250362, 0.0040221, 0.00547267, 0.00701186, 0.0087783, 0.0111113, 0.0129348, 0.0145147, 0.0157934, 0.0173863, 0.0189946, 0.0225036, 0.0285261, 0.0323305, 0.0351193, 0.0399866, 0.0451751, 0.0613394", \
+      "0, 0.00420681, 0.00795201, 0.0125181, 0.0201105, 0.0273634, 0.0350593, 0.0438915, 0.0555565, 0.0646742, 0.0725735, 0.0789669, 0.0869313, 0.0949731, 0.112518, 0.14263, 0.161653, 0.175596, 0.199933, 0.225876, 0.306697", \
+      "0, 0.00715158, 0.0135184, 0.0212808, 0.0341879, 0.0465177, 0.0596008, 0.0746155, 0.094446, 0.109946, 0.123375, 0.134244, 0.147783, 0.161454, 0.191281, 0.242472, 0.274809, 0.298514, 0.339886, 0.383988, 0.521385", \
+      "0, 0.0138825, 0.0262416, 0.0413097, 0.0663647, 0.0902991, 0.115696, 0.144842, 0.183336, 0.213425, 0.239492, 0.260591, 0.286873, 0.313411, 0.37131, 0.47068, 0.533454, 0.579468, 0.659778, 0.745389, 1.0121", \
+      "0, 0.0269236, 0.0508929, 0.0801158, 0.128707, 0.175125, 0.22438, 0.280906, 0.355562, 0.413915, 0.46447, 0.505388, 0.55636, 0.607828, 0.720116, 0.912834, 1.03458, 1.12382, 1.27957, 1.4456, 1.96286", \
+      "0, 0.0530058, 0.100195, 0.157728, 0.253392, 0.344778, 0.441747, 0.553033, 0.700012, 0.814895, 0.914426, 0.994983, 1.09533, 1.19666, 1.41773, 1.79714, 2.03682, 2.21251, 2.51915, 2.84603, 3.86438", \
+      "0, 0.10517, 0.1988, 0.312952, 0.502763, 0.684084, 0.876483, 1.09729, 1.38891, 1.61686, 1.81434, 1.97417, 2.17328, 2.37433, 2.81295, 3.56576, 4.04132, 4.38991, 4.99832, 5.64689, 7.66742" \
+    );
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_fall";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.000911512, 0.00178407, 0.00285563, 0.00461299, 0.00626727, 0.00797634, 0.00983773, 0.0122371, 0.0137828, 0.0154782, 0.0169137, 0.018409, 0.01986, 0.0228556, 0.0272325, 0.030556, 0.0334009, 0.0414619, 0.0665118, 0.076981", \
+      "0, 0.00455756, 0.00892037, 0.0142782, 0.023065, 0.0313364, 0.0398817, 0.0491887, 0.0611857, 0.068914, 0.0773911, 0.0845685, 0.0920452, 0.0993001, 0.114278, 0.136162, 0.15278, 0.167005, 0.20731, 0.332559, 0.384905", \
+      "0, 0.00774785, 0.0151646, 0.0242729, 0.0392104, 0.0532718, 0.0677989, 0.0836207, 0.104016, 0.117154, 0.131565, 0.143766, 0.156477, 0.16881, 0.194273, 0.231476, 0.259726, 0.283908, 0.352426, 0.56535, 0.654339", \
+      "0, 0.0150399, 0.0294372, 0.047118, 0.0761143, 0.10341, 0.13161, 0.162323, 0.201913, 0.227416, 0.255391, 0.279076, 0.303749, 0.32769, 0.377118, 0.449336, 0.504175, 0.551116, 0.684122, 1.09744, 1.27019", \
+      "0, 0.0291684, 0.0570904, 0.0913803, 0.147616, 0.200553, 0.255243, 0.314807, 0.391588, 0.441049, 0.495303, 0.541238, 0.589089, 0.635521, 0.73138, 0.871439, 0.977793, 1.06883, 1.32678, 2.12838, 2.46339", \
+      "0, 0.0574253, 0.112397, 0.179905, 0.290618, 0.394838, 0.502509, 0.619777, 0.770939, 0.868316, 0.975128, 1.06556, 1.15977, 1.25118, 1.4399, 1.71565, 1.92503, 2.10426, 2.6121, 4.19024, 4.8498", \
+      "0, 0.113939, 0.223009, 0.356954, 0.576624, 0.783409, 0.997042, 1.22972, 1.52964, 1.72285, 1.93478, 2.11421, 2.30113, 2.4825, 2.85695, 3.40406, 3.81951, 4.17512, 5.18274, 8.31398, 9.62263" \
+    );
+  }
   em_lut_template (em_sg13g2_IOPadInOut4mA) {
     variable_1 : total_output_net_capacitance;
     index_1 ("1.1234, 1.5234, 2.0834, 2.8674, 3.965, 5.50164, 7.65294, 10.6648, 14.8813");
@@ -100,6 +137,8 @@ library (sg13g2_io_pads_ff) {
       rise_capacitance : 0.0353083;
       fall_capacitance : 0.0350749;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (c2p_en) {
       direction : input;
@@ -110,6 +149,8 @@ library (sg13g2_io_pads_ff) {
       rise_capacitance : 0.0279729;
       fall_capacitance : 0.0288624;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (pad) {
       direction : inout;
@@ -123,8 +164,8 @@ library (sg13g2_io_pads_ff) {
       capacitance : 0.123402;
       rise_capacitance : 0.123369;
       fall_capacitance : 0.123435;
-      max_capacitance : 10.8269;
-      max_transition : 6.88847;
+      max_capacitance : 10.8271;
+      max_transition : 6.88854;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
@@ -133,52 +174,52 @@ library (sg13g2_io_pads_ff) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.90538, 1.21081, 1.51257, 1.81346, 2.71323, 3.6126, 5.11106", \
-            "0.919969, 1.22541, 1.52743, 1.8278, 2.72797, 3.62712, 5.1258", \
-            "0.928653, 1.23408, 1.53578, 1.83653, 2.73654, 3.63584, 5.13446", \
-            "0.942087, 1.24752, 1.54951, 1.84985, 2.75028, 3.64907, 5.14786", \
-            "0.957999, 1.26342, 1.56541, 1.86611, 2.76606, 3.66499, 5.16385", \
-            "0.975822, 1.28125, 1.58321, 1.8839, 2.78407, 3.68346, 5.18172", \
-            "0.99011, 1.29556, 1.59724, 1.89807, 2.79815, 3.69787, 5.19572" \
+            "0.90699, 1.21243, 1.51447, 1.81508, 2.71489, 3.61419, 5.11276", \
+            "0.922343, 1.22778, 1.52985, 1.83015, 2.73026, 3.6298, 5.12812", \
+            "0.93145, 1.23686, 1.5389, 1.83955, 2.7397, 3.63899, 5.13732", \
+            "0.944607, 1.25003, 1.55198, 1.85269, 2.75283, 3.65183, 5.15055", \
+            "0.958992, 1.26438, 1.56656, 1.86718, 2.7674, 3.66657, 5.1648", \
+            "0.977135, 1.28256, 1.58442, 1.88555, 2.78556, 3.68415, 5.18272", \
+            "0.99458, 1.29998, 1.6022, 1.9028, 2.80312, 3.7025, 5.2001" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.659122, 1.27516, 1.89613, 2.51802, 4.38919, 6.2602, 9.37576", \
-            "0.658894, 1.27501, 1.89643, 2.51876, 4.38921, 6.26026, 9.3787", \
-            "0.658913, 1.27522, 1.89621, 2.51841, 4.38882, 6.26021, 9.3791", \
-            "0.658881, 1.27561, 1.89629, 2.51841, 4.38931, 6.25867, 9.3789", \
-            "0.659046, 1.27518, 1.89629, 2.51858, 4.38918, 6.25955, 9.37918", \
-            "0.658821, 1.27488, 1.89631, 2.51836, 4.38936, 6.26054, 9.37896", \
-            "0.658974, 1.27507, 1.89477, 2.51939, 4.38823, 6.2608, 9.37988" \
+            "0.658631, 1.27511, 1.89643, 2.51803, 4.3892, 6.26026, 9.37694", \
+            "0.659123, 1.27519, 1.8961, 2.5182, 4.3877, 6.25931, 9.37866", \
+            "0.65862, 1.27557, 1.89642, 2.51893, 4.38889, 6.26042, 9.37916", \
+            "0.659201, 1.27565, 1.89561, 2.51778, 4.38927, 6.26044, 9.37668", \
+            "0.657734, 1.27481, 1.89579, 2.51931, 4.38744, 6.25808, 9.37693", \
+            "0.659538, 1.27497, 1.89632, 2.51821, 4.38728, 6.26089, 9.37965", \
+            "0.65916, 1.2735, 1.89976, 2.52092, 4.39118, 6.26176, 9.37802" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.721794, 1.02994, 1.33632, 1.64218, 2.5588, 3.4751, 5.00245", \
-            "0.739362, 1.04703, 1.35318, 1.65888, 2.5755, 3.49191, 5.0191", \
-            "0.753521, 1.06088, 1.36692, 1.67254, 2.58913, 3.50522, 5.03207", \
-            "0.781681, 1.08871, 1.39474, 1.70041, 2.61666, 3.53305, 5.06017", \
-            "0.824703, 1.13192, 1.4379, 1.74358, 2.66002, 3.57618, 5.10336", \
-            "0.894251, 1.20195, 1.50815, 1.81375, 2.73051, 3.64672, 5.17403", \
-            "1.01467, 1.32376, 1.63039, 1.93644, 2.8535, 3.7701, 5.29731" \
+            "0.723854, 1.03192, 1.33821, 1.64415, 2.56064, 3.4771, 5.00447", \
+            "0.744236, 1.05184, 1.35799, 1.66362, 2.58035, 3.49651, 5.02353", \
+            "0.759063, 1.06635, 1.37248, 1.67806, 2.59454, 3.51098, 5.03816", \
+            "0.786375, 1.09343, 1.39933, 1.70507, 2.62159, 3.5378, 5.06478", \
+            "0.827449, 1.13461, 1.44058, 1.74626, 2.66241, 3.57889, 5.10567", \
+            "0.895219, 1.20309, 1.50909, 1.81493, 2.73184, 3.64781, 5.17477", \
+            "1.01083, 1.31989, 1.62653, 1.93276, 2.84958, 3.76617, 5.29353" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.597221, 1.18013, 1.76384, 2.34834, 4.10315, 5.85806, 8.78318", \
-            "0.597974, 1.1803, 1.76438, 2.34831, 4.10313, 5.8581, 8.78321", \
-            "0.598464, 1.18006, 1.76401, 2.34835, 4.10307, 5.85812, 8.78334", \
-            "0.598804, 1.18014, 1.76446, 2.34879, 4.10317, 5.85821, 8.78329", \
-            "0.598531, 1.18039, 1.76401, 2.34963, 4.10326, 5.85834, 8.78342", \
-            "0.597764, 1.17994, 1.76437, 2.3499, 4.10357, 5.85848, 8.78365", \
-            "0.595954, 1.17878, 1.76454, 2.34887, 4.10378, 5.85887, 8.78401" \
+            "0.597227, 1.17986, 1.7648, 2.34851, 4.10314, 5.85807, 8.7832", \
+            "0.597974, 1.18002, 1.76398, 2.34839, 4.10315, 5.85817, 8.78339", \
+            "0.598405, 1.18004, 1.76384, 2.34848, 4.10323, 5.85828, 8.78334", \
+            "0.598551, 1.17954, 1.76402, 2.34873, 4.1034, 5.85837, 8.78352", \
+            "0.598498, 1.17976, 1.7643, 2.34877, 4.10351, 5.85862, 8.7838", \
+            "0.597631, 1.17841, 1.7645, 2.3499, 4.10343, 5.8582, 8.78402", \
+            "0.595554, 1.17942, 1.76428, 2.34818, 4.10334, 5.85943, 8.78395" \
           );
         }
       }
@@ -190,52 +231,52 @@ library (sg13g2_io_pads_ff) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.897551, 1.20199, 1.5033, 1.80391, 2.70333, 3.60232, 5.10026", \
-            "0.913698, 1.21819, 1.51949, 1.8202, 2.71949, 3.61845, 5.11641", \
-            "0.923414, 1.22787, 1.52917, 1.82984, 2.72921, 3.62817, 5.1261", \
-            "0.93907, 1.24354, 1.54525, 1.84553, 2.7449, 3.64379, 5.14165", \
-            "0.958538, 1.26303, 1.5647, 1.86503, 2.7645, 3.66332, 5.16125", \
-            "0.981461, 1.2859, 1.5875, 1.88794, 2.78724, 3.68615, 5.18409", \
-            "1.00497, 1.30945, 1.61071, 1.9113, 2.81092, 3.70977, 5.20767" \
+            "0.899785, 1.2043, 1.50563, 1.8063, 2.70569, 3.60457, 5.10252", \
+            "0.916251, 1.22074, 1.52239, 1.82275, 2.72217, 3.62109, 5.11884", \
+            "0.926092, 1.23056, 1.53185, 1.83236, 2.73191, 3.6309, 5.12883", \
+            "0.940926, 1.24538, 1.54689, 1.84716, 2.74686, 3.64569, 5.14358", \
+            "0.958365, 1.26282, 1.56442, 1.86467, 2.76413, 3.66319, 5.16108", \
+            "0.981578, 1.28598, 1.58731, 1.88775, 2.78745, 3.6864, 5.18418", \
+            "1.00692, 1.31134, 1.61306, 1.91334, 2.81299, 3.71182, 5.20962" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.660598, 1.27529, 1.89628, 2.51871, 4.38728, 6.25781, 9.37555", \
-            "0.660645, 1.2754, 1.89625, 2.51811, 4.38727, 6.25724, 9.37489", \
-            "0.660554, 1.27531, 1.89627, 2.51872, 4.38728, 6.25749, 9.37529", \
-            "0.660874, 1.27531, 1.89632, 2.51868, 4.38715, 6.25788, 9.3757", \
-            "0.66058, 1.27498, 1.89647, 2.51762, 4.38741, 6.2575, 9.37561", \
-            "0.660538, 1.2753, 1.89635, 2.51797, 4.38729, 6.25795, 9.37515", \
-            "0.660732, 1.27474, 1.89567, 2.51789, 4.38775, 6.2581, 9.37599" \
+            "0.660498, 1.27518, 1.89621, 2.51773, 4.38708, 6.25744, 9.37512", \
+            "0.660694, 1.27496, 1.89647, 2.5186, 4.38709, 6.25751, 9.37569", \
+            "0.660564, 1.27508, 1.89627, 2.51858, 4.38736, 6.25783, 9.37581", \
+            "0.659169, 1.27522, 1.89638, 2.51859, 4.38764, 6.25782, 9.37537", \
+            "0.65834, 1.27453, 1.89608, 2.51865, 4.38718, 6.25789, 9.37589", \
+            "0.661224, 1.27515, 1.89592, 2.5179, 4.38769, 6.25792, 9.37545", \
+            "0.660811, 1.27484, 1.89632, 2.51815, 4.38704, 6.25819, 9.37636" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.705365, 1.01523, 1.32227, 1.62847, 2.54528, 3.46163, 4.98868", \
-            "0.719971, 1.02983, 1.33688, 1.64308, 2.55989, 3.47621, 5.00327", \
-            "0.727588, 1.03745, 1.34449, 1.65069, 2.56747, 3.48387, 5.01083", \
-            "0.73931, 1.04912, 1.35611, 1.66234, 2.57922, 3.49553, 5.02263", \
-            "0.753213, 1.0631, 1.37001, 1.67626, 2.5931, 3.50948, 5.03651", \
-            "0.76803, 1.07783, 1.38486, 1.69108, 2.60794, 3.52428, 5.05138", \
-            "0.77833, 1.08818, 1.39518, 1.70115, 2.61821, 3.53461, 5.06166" \
+            "0.707029, 1.01689, 1.32394, 1.63013, 2.54695, 3.46326, 4.99034", \
+            "0.721695, 1.03154, 1.33854, 1.64471, 2.5616, 3.47788, 5.005", \
+            "0.728963, 1.03875, 1.34586, 1.65204, 2.56887, 3.48522, 5.01217", \
+            "0.739751, 1.04952, 1.35671, 1.66285, 2.57962, 3.49606, 5.023", \
+            "0.75339, 1.06321, 1.37023, 1.67626, 2.59322, 3.50967, 5.03665", \
+            "0.769383, 1.07912, 1.38622, 1.6921, 2.60925, 3.52569, 5.05278", \
+            "0.783396, 1.09311, 1.40016, 1.70625, 2.62322, 3.5397, 5.06679" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.595182, 1.1798, 1.76452, 2.34838, 4.10178, 5.85587, 8.78015", \
-            "0.595182, 1.1798, 1.76452, 2.34838, 4.10178, 5.85591, 8.78016", \
-            "0.595184, 1.1798, 1.76456, 2.34838, 4.10178, 5.85591, 8.78016", \
-            "0.59524, 1.17992, 1.76476, 2.34827, 4.10178, 5.85594, 8.78017", \
-            "0.595091, 1.17992, 1.76444, 2.34915, 4.10174, 5.85594, 8.7802", \
-            "0.594581, 1.17967, 1.76377, 2.34839, 4.10178, 5.85602, 8.78027", \
-            "0.595174, 1.17999, 1.7637, 2.34798, 4.10173, 5.85613, 8.78036" \
+            "0.595182, 1.1798, 1.76451, 2.34838, 4.10178, 5.8559, 8.78015", \
+            "0.595104, 1.17995, 1.76401, 2.34901, 4.10178, 5.85593, 8.78015", \
+            "0.5952, 1.17994, 1.76387, 2.34826, 4.10174, 5.85594, 8.78019", \
+            "0.594837, 1.17988, 1.76448, 2.34879, 4.10177, 5.85596, 8.78023", \
+            "0.594652, 1.17882, 1.76406, 2.34881, 4.10173, 5.85608, 8.78033", \
+            "0.594649, 1.17913, 1.76392, 2.34771, 4.10167, 5.85623, 8.78051", \
+            "0.594491, 1.17845, 1.76398, 2.34819, 4.10179, 5.85642, 8.78061" \
           );
         }
       }
@@ -248,52 +289,52 @@ library (sg13g2_io_pads_ff) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.541557, 0.541557, 0.541557, 0.541557, 0.541557, 0.541557, 0.541557", \
-            "0.561936, 0.561936, 0.561936, 0.561936, 0.561936, 0.561936, 0.561936", \
-            "0.573725, 0.573725, 0.573725, 0.573725, 0.573725, 0.573725, 0.573725", \
-            "0.593526, 0.593526, 0.593526, 0.593526, 0.593526, 0.593526, 0.593526", \
-            "0.622066, 0.622066, 0.622066, 0.622066, 0.622066, 0.622066, 0.622066", \
-            "0.664917, 0.664917, 0.664917, 0.664917, 0.664917, 0.664917, 0.664917", \
-            "0.730579, 0.730579, 0.730579, 0.730579, 0.730579, 0.730579, 0.730579" \
+            "0.543833, 0.543833, 0.543833, 0.543833, 0.543833, 0.543833, 0.543833", \
+            "0.563877, 0.563877, 0.563877, 0.563877, 0.563877, 0.563877, 0.563877", \
+            "0.575522, 0.575522, 0.575522, 0.575522, 0.575522, 0.575522, 0.575522", \
+            "0.5943, 0.5943, 0.5943, 0.5943, 0.5943, 0.5943, 0.5943", \
+            "0.621038, 0.621038, 0.621038, 0.621038, 0.621038, 0.621038, 0.621038", \
+            "0.661987, 0.661987, 0.661987, 0.661987, 0.661987, 0.661987, 0.661987", \
+            "0.725946, 0.725946, 0.725946, 0.725946, 0.725946, 0.725946, 0.725946" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.113096, 0.113096, 0.113096, 0.113096, 0.113096, 0.113096, 0.113096", \
-            "0.113068, 0.113068, 0.113068, 0.113068, 0.113068, 0.113068, 0.113068", \
-            "0.113076, 0.113076, 0.113076, 0.113076, 0.113076, 0.113076, 0.113076", \
-            "0.112964, 0.112964, 0.112964, 0.112964, 0.112964, 0.112964, 0.112964", \
-            "0.113101, 0.113101, 0.113101, 0.113101, 0.113101, 0.113101, 0.113101", \
-            "0.112809, 0.112809, 0.112809, 0.112809, 0.112809, 0.112809, 0.112809", \
-            "0.113394, 0.113394, 0.113394, 0.113394, 0.113394, 0.113394, 0.113394" \
+            "0.113295, 0.113295, 0.113295, 0.113295, 0.113295, 0.113295, 0.113295", \
+            "0.113125, 0.113125, 0.113125, 0.113125, 0.113125, 0.113125, 0.113125", \
+            "0.112683, 0.112683, 0.112683, 0.112683, 0.112683, 0.112683, 0.112683", \
+            "0.113279, 0.113279, 0.113279, 0.113279, 0.113279, 0.113279, 0.113279", \
+            "0.112718, 0.112718, 0.112718, 0.112718, 0.112718, 0.112718, 0.112718", \
+            "0.112506, 0.112506, 0.112506, 0.112506, 0.112506, 0.112506, 0.112506", \
+            "0.113392, 0.113392, 0.113392, 0.113392, 0.113392, 0.113392, 0.113392" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.503551, 0.503551, 0.503551, 0.503551, 0.503551, 0.503551, 0.503551", \
-            "0.525946, 0.525946, 0.525946, 0.525946, 0.525946, 0.525946, 0.525946", \
-            "0.541806, 0.541806, 0.541806, 0.541806, 0.541806, 0.541806, 0.541806", \
-            "0.569207, 0.569207, 0.569207, 0.569207, 0.569207, 0.569207, 0.569207", \
-            "0.607249, 0.607249, 0.607249, 0.607249, 0.607249, 0.607249, 0.607249", \
-            "0.666306, 0.666306, 0.666306, 0.666306, 0.666306, 0.666306, 0.666306", \
-            "0.76297, 0.76297, 0.76297, 0.76297, 0.76297, 0.76297, 0.76297" \
+            "0.506146, 0.506146, 0.506146, 0.506146, 0.506146, 0.506146, 0.506146", \
+            "0.530534, 0.530534, 0.530534, 0.530534, 0.530534, 0.530534, 0.530534", \
+            "0.546155, 0.546155, 0.546155, 0.546155, 0.546155, 0.546155, 0.546155", \
+            "0.572508, 0.572508, 0.572508, 0.572508, 0.572508, 0.572508, 0.572508", \
+            "0.608822, 0.608822, 0.608822, 0.608822, 0.608822, 0.608822, 0.608822", \
+            "0.666023, 0.666023, 0.666023, 0.666023, 0.666023, 0.666023, 0.666023", \
+            "0.758453, 0.758453, 0.758453, 0.758453, 0.758453, 0.758453, 0.758453" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.12554, 0.12554, 0.12554, 0.12554, 0.12554, 0.12554, 0.12554", \
-            "0.125524, 0.125524, 0.125524, 0.125524, 0.125524, 0.125524, 0.125524", \
-            "0.125438, 0.125438, 0.125438, 0.125438, 0.125438, 0.125438, 0.125438", \
-            "0.125436, 0.125436, 0.125436, 0.125436, 0.125436, 0.125436, 0.125436", \
-            "0.125411, 0.125411, 0.125411, 0.125411, 0.125411, 0.125411, 0.125411", \
-            "0.125539, 0.125539, 0.125539, 0.125539, 0.125539, 0.125539, 0.125539", \
-            "0.125795, 0.125795, 0.125795, 0.125795, 0.125795, 0.125795, 0.125795" \
+            "0.12549, 0.12549, 0.12549, 0.12549, 0.12549, 0.12549, 0.12549", \
+            "0.125386, 0.125386, 0.125386, 0.125386, 0.125386, 0.125386, 0.125386", \
+            "0.125334, 0.125334, 0.125334, 0.125334, 0.125334, 0.125334, 0.125334", \
+            "0.125259, 0.125259, 0.125259, 0.125259, 0.125259, 0.125259, 0.125259", \
+            "0.125331, 0.125331, 0.125331, 0.125331, 0.125331, 0.125331, 0.125331", \
+            "0.125384, 0.125384, 0.125384, 0.125384, 0.125384, 0.125384, 0.125384", \
+            "0.125713, 0.125713, 0.125713, 0.125713, 0.125713, 0.125713, 0.125713" \
           );
         }
       }
@@ -302,12 +343,12 @@ library (sg13g2_io_pads_ff) {
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : average;
           index_1 ("1.1234, 1.5234, 2.0834, 2.8674, 3.965, 5.50164, 7.65294, 10.6648, 14.8813");
-          values ("0.556605, 0.416393, 0.307775, 0.225419, 0.163974, 0.118678, 0.0855773, 0.0615446, 0.0441761");
+          values ("0.556457, 0.416326, 0.307749, 0.225407, 0.163969, 0.118675, 0.0855768, 0.0615444, 0.0441759");
         }
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : rms;
           index_1 ("1.1234, 1.5234, 2.0834, 2.8674, 3.965, 5.50164, 7.65294, 10.6648, 14.8813");
-          values ("0.541653, 0.387459, 0.277253, 0.198394, 0.141935, 0.101514, 0.0725834, 0.0518854, 0.0370829");
+          values ("0.541786, 0.387522, 0.277288, 0.198411, 0.141943, 0.101518, 0.0725858, 0.0518867, 0.0370833");
         }
       }
     }

@@ -9,7 +9,10 @@
    for its values, and we take the reciprocal of the time unit, the one frequency unit that it
    states. A pad pin carries two tables, current_type average from the electromigration limits of
    its unidirectional wires and current_type rms from the Joule bound of its bidirectional ones. A
-   toggle is one transition of the pad. */
+   toggle is one transition of the pad.
+   Input edges: c2p and c2p_en name the driver waveforms core_rise and core_fall, the edge of
+   sg13g2_buf_4 through 1 mm of minimum-width Metal2 into c2p at this corner, stretched in time so
+   that its 10% to 90% time is the input slew. The tables were simulated with these edges. */
 
 library (sg13g2_io_pads_ff_1p65) {
   delay_model : table_lookup;
@@ -66,6 +69,40 @@ library (sg13g2_io_pads_ff_1p65) {
     index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
+  lu_table_template (driver_waveform) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_rise";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.0010623, 0.00187732, 0.00279709, 0.00423487, 0.00558331, 0.00705243, 0.00878899, 0.0113812, 0.0130999, 0.0142356, 0.0156046, 0.017325, 0.0191061, 0.0227971, 0.0274884, 0.0309408, 0.0336915, 0.0384535, 0.0433794, 0.0567771", \
+      "0, 0.00531148, 0.00938661, 0.0139855, 0.0211743, 0.0279166, 0.0352622, 0.043945, 0.0569061, 0.0654993, 0.071178, 0.0780231, 0.0866252, 0.0955304, 0.113985, 0.137442, 0.154704, 0.168458, 0.192267, 0.216897, 0.283886", \
+      "0, 0.00902952, 0.0159572, 0.0237753, 0.0359964, 0.0474581, 0.0599457, 0.0747064, 0.0967404, 0.111349, 0.121003, 0.132639, 0.147263, 0.162402, 0.193775, 0.233651, 0.262997, 0.286378, 0.326855, 0.368725, 0.482606", \
+      "0, 0.0175279, 0.0309758, 0.046152, 0.0698753, 0.0921246, 0.116365, 0.145018, 0.18779, 0.216148, 0.234887, 0.257476, 0.285863, 0.31525, 0.376152, 0.453559, 0.510524, 0.55591, 0.634482, 0.71576, 0.936823", \
+      "0, 0.0339935, 0.0600743, 0.0895069, 0.135516, 0.178666, 0.225678, 0.281248, 0.364199, 0.419195, 0.455539, 0.499348, 0.554401, 0.611394, 0.729507, 0.879629, 0.990107, 1.07813, 1.23051, 1.38814, 1.81687", \
+      "0, 0.0669246, 0.118271, 0.176217, 0.266797, 0.351749, 0.444303, 0.553706, 0.717017, 0.825291, 0.896842, 0.983091, 1.09148, 1.20368, 1.43622, 1.73177, 1.94927, 2.12257, 2.42257, 2.7329, 3.57696", \
+      "0, 0.132787, 0.234665, 0.349636, 0.529358, 0.697914, 0.881554, 1.09862, 1.42265, 1.63748, 1.77945, 1.95058, 2.16563, 2.38826, 2.84964, 3.43605, 3.86761, 4.21144, 4.80668, 5.42243, 7.09714" \
+    );
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_fall";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.00113446, 0.00209843, 0.00320898, 0.00494258, 0.00653961, 0.0081675, 0.0099752, 0.0125101, 0.0141967, 0.0156671, 0.0169968, 0.0185292, 0.020038, 0.023209, 0.0280064, 0.032025, 0.0366208, 0.051626, 0.0568878, 0.0677152", \
+      "0, 0.0056723, 0.0104921, 0.0160449, 0.0247129, 0.0326981, 0.0408375, 0.049876, 0.0625503, 0.0709833, 0.0783353, 0.0849841, 0.0926458, 0.10019, 0.116045, 0.140032, 0.160125, 0.183104, 0.25813, 0.284439, 0.338576", \
+      "0, 0.00964291, 0.0178366, 0.0272763, 0.0420119, 0.0555867, 0.0694238, 0.0847892, 0.106336, 0.120672, 0.13317, 0.144473, 0.157498, 0.170323, 0.197276, 0.238054, 0.272212, 0.311277, 0.438821, 0.483546, 0.575579", \
+      "0, 0.0187186, 0.0346241, 0.0529481, 0.0815525, 0.107904, 0.134764, 0.164591, 0.206416, 0.234245, 0.258506, 0.280448, 0.305731, 0.330627, 0.382948, 0.462105, 0.528412, 0.604244, 0.85183, 0.938648, 1.1173", \
+      "0, 0.0363027, 0.0671497, 0.102687, 0.158162, 0.209268, 0.26136, 0.319207, 0.400322, 0.454293, 0.501346, 0.543898, 0.592933, 0.641217, 0.742687, 0.896203, 1.0248, 1.17187, 1.65203, 1.82041, 2.16689", \
+      "0, 0.071471, 0.132201, 0.202166, 0.311382, 0.411996, 0.514553, 0.628438, 0.788134, 0.89439, 0.987025, 1.0708, 1.16734, 1.2624, 1.46217, 1.7644, 2.01757, 2.30711, 3.25244, 3.58393, 4.26606", \
+      "0, 0.141808, 0.262303, 0.401122, 0.617822, 0.817452, 1.02094, 1.2469, 1.56376, 1.77458, 1.95838, 2.1246, 2.31614, 2.50475, 2.90112, 3.50079, 4.00312, 4.57761, 6.45326, 7.11097, 8.4644" \
+    );
+  }
   em_lut_template (em_sg13g2_IOPadInOut4mA) {
     variable_1 : total_output_net_capacitance;
     index_1 ("1.12355, 1.52355, 2.08355, 2.86755, 3.96515, 5.50179, 7.65309, 10.6649, 14.8814");
@@ -100,6 +137,8 @@ library (sg13g2_io_pads_ff_1p65) {
       rise_capacitance : 0.0360221;
       fall_capacitance : 0.0358115;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (c2p_en) {
       direction : input;
@@ -110,6 +149,8 @@ library (sg13g2_io_pads_ff_1p65) {
       rise_capacitance : 0.0282804;
       fall_capacitance : 0.0292201;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (pad) {
       direction : inout;
@@ -124,7 +165,7 @@ library (sg13g2_io_pads_ff_1p65) {
       rise_capacitance : 0.123519;
       fall_capacitance : 0.123582;
       max_capacitance : 10.8275;
-      max_transition : 6.88863;
+      max_transition : 6.8887;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
@@ -133,52 +174,52 @@ library (sg13g2_io_pads_ff_1p65) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.873921, 1.17932, 1.48142, 1.78169, 2.68204, 3.58132, 5.07946", \
-            "0.880244, 1.18565, 1.48766, 1.78804, 2.68831, 3.58763, 5.08584", \
-            "0.88314, 1.18855, 1.49056, 1.79101, 2.69133, 3.59015, 5.08867", \
-            "0.886888, 1.19231, 1.49407, 1.79472, 2.69507, 3.59427, 5.0925", \
-            "0.889508, 1.19491, 1.49701, 1.79737, 2.69753, 3.59675, 5.09487", \
-            "0.885626, 1.19108, 1.49313, 1.79343, 2.69383, 3.59302, 5.0908", \
-            "0.863873, 1.16932, 1.47146, 1.77178, 2.67185, 3.57102, 5.06952" \
+            "0.874877, 1.18028, 1.48239, 1.7827, 2.68307, 3.58229, 5.08044", \
+            "0.882306, 1.18771, 1.4898, 1.79009, 2.69035, 3.58973, 5.08792", \
+            "0.885927, 1.19134, 1.49336, 1.79377, 2.69414, 3.5932, 5.09109", \
+            "0.890167, 1.19559, 1.49768, 1.79798, 2.6984, 3.59759, 5.09511", \
+            "0.893687, 1.1991, 1.50095, 1.80162, 2.70188, 3.60066, 5.09885", \
+            "0.89326, 1.19869, 1.50049, 1.80119, 2.70169, 3.6003, 5.09913", \
+            "0.880503, 1.18592, 1.48786, 1.78825, 2.68867, 3.58818, 5.08633" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.658506, 1.27592, 1.89566, 2.51836, 4.38841, 6.25853, 9.37649", \
-            "0.658506, 1.27594, 1.89628, 2.51861, 4.38894, 6.25949, 9.37774", \
-            "0.658476, 1.27601, 1.89625, 2.51867, 4.38853, 6.25909, 9.37876", \
-            "0.658503, 1.276, 1.89634, 2.51824, 4.38915, 6.26008, 9.37866", \
-            "0.657506, 1.27592, 1.89552, 2.51864, 4.38858, 6.26016, 9.3788", \
-            "0.656989, 1.27596, 1.89586, 2.51844, 4.38927, 6.26047, 9.37902", \
-            "0.657006, 1.27536, 1.8964, 2.51964, 4.38751, 6.26068, 9.3781" \
+            "0.658494, 1.27594, 1.89554, 2.51862, 4.38799, 6.25891, 9.37684", \
+            "0.658506, 1.27594, 1.89548, 2.51839, 4.38893, 6.26, 9.37847", \
+            "0.657239, 1.27597, 1.89625, 2.51765, 4.38906, 6.25913, 9.37556", \
+            "0.657649, 1.276, 1.89555, 2.51873, 4.38907, 6.25902, 9.37896", \
+            "0.657256, 1.27321, 1.8961, 2.51947, 4.38877, 6.26003, 9.37622", \
+            "0.658429, 1.27476, 1.89672, 2.51968, 4.38933, 6.26091, 9.37989", \
+            "0.656685, 1.27729, 1.89549, 2.52117, 4.38792, 6.26173, 9.37956" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.578941, 0.886219, 1.19227, 1.49775, 2.41417, 3.33043, 4.85732", \
-            "0.593107, 0.899834, 1.20558, 1.51084, 2.42719, 3.34317, 4.87028", \
-            "0.605035, 0.911576, 1.21735, 1.52265, 2.43882, 3.35481, 4.88189", \
-            "0.628895, 0.935464, 1.24107, 1.54648, 2.46279, 3.37885, 4.90589", \
-            "0.668637, 0.975586, 1.28152, 1.58692, 2.5032, 3.41948, 4.94648", \
-            "0.739932, 1.0477, 1.35413, 1.65982, 2.57629, 3.49257, 5.01992", \
-            "0.862238, 1.17158, 1.47853, 1.78434, 2.7013, 3.61784, 5.14542" \
+            "0.580589, 0.887648, 1.19381, 1.49922, 2.41565, 3.33191, 4.85875", \
+            "0.596388, 0.903083, 1.20868, 1.51417, 2.43041, 3.34668, 4.87367", \
+            "0.608447, 0.915019, 1.22065, 1.52603, 2.44232, 3.35849, 4.88543", \
+            "0.632717, 0.939189, 1.24492, 1.55045, 2.46639, 3.38284, 4.90983", \
+            "0.674311, 0.981487, 1.28732, 1.59257, 2.50909, 3.42522, 4.95247", \
+            "0.7468, 1.0549, 1.36107, 1.66678, 2.58364, 3.49975, 5.02668", \
+            "0.868245, 1.17762, 1.48458, 1.79048, 2.70773, 3.62386, 5.15147" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.598302, 1.1791, 1.76366, 2.34821, 4.10339, 5.85797, 8.78629", \
-            "0.599189, 1.17907, 1.76364, 2.34832, 4.10345, 5.85805, 8.78636", \
-            "0.599477, 1.17929, 1.76367, 2.34824, 4.10348, 5.85822, 8.78503", \
-            "0.599553, 1.17926, 1.76363, 2.34836, 4.10344, 5.85804, 8.7863", \
-            "0.598824, 1.17919, 1.76369, 2.34832, 4.10346, 5.8581, 8.78643", \
-            "0.597049, 1.1791, 1.76369, 2.34843, 4.10366, 5.8582, 8.78642", \
-            "0.595067, 1.17863, 1.76311, 2.34829, 4.10369, 5.85837, 8.78522" \
+            "0.598451, 1.17924, 1.76366, 2.34825, 4.1034, 5.85798, 8.78485", \
+            "0.599405, 1.17925, 1.76364, 2.34827, 4.10339, 5.85802, 8.78628", \
+            "0.599567, 1.17927, 1.7638, 2.34839, 4.1035, 5.858, 8.78627", \
+            "0.599291, 1.17912, 1.76366, 2.34839, 4.1035, 5.85816, 8.78636", \
+            "0.598541, 1.17905, 1.76306, 2.3478, 4.10354, 5.85817, 8.78654", \
+            "0.59651, 1.17843, 1.76307, 2.34816, 4.10301, 5.85802, 8.78649", \
+            "0.594709, 1.1782, 1.76319, 2.34851, 4.10284, 5.85847, 8.786" \
           );
         }
       }
@@ -190,52 +231,52 @@ library (sg13g2_io_pads_ff_1p65) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.867221, 1.17168, 1.47342, 1.77355, 2.6732, 3.57194, 5.06987", \
-            "0.876454, 1.18092, 1.48264, 1.7827, 2.68243, 3.58123, 5.0792", \
-            "0.881622, 1.1861, 1.48781, 1.78788, 2.6876, 3.58639, 5.08438", \
-            "0.889721, 1.19419, 1.49591, 1.79604, 2.6957, 3.59449, 5.09247", \
-            "0.898894, 1.20336, 1.50508, 1.80525, 2.70487, 3.60367, 5.10142", \
-            "0.907228, 1.21169, 1.51341, 1.81347, 2.71318, 3.6121, 5.10977", \
-            "0.909884, 1.21436, 1.51597, 1.81612, 2.71586, 3.61459, 5.11253" \
+            "0.868677, 1.17316, 1.47486, 1.77502, 2.67454, 3.57342, 5.07139", \
+            "0.878307, 1.18279, 1.48447, 1.78479, 2.6843, 3.58315, 5.08103", \
+            "0.883939, 1.18838, 1.4901, 1.79021, 2.68986, 3.58868, 5.08665", \
+            "0.892062, 1.19647, 1.49821, 1.79833, 2.698, 3.59682, 5.09466", \
+            "0.901784, 1.20625, 1.50772, 1.80829, 2.70772, 3.60665, 5.10444", \
+            "0.911859, 1.21632, 1.51781, 1.81806, 2.71774, 3.61675, 5.1146", \
+            "0.918284, 1.22274, 1.52445, 1.82447, 2.72408, 3.62309, 5.12109" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.659339, 1.27617, 1.89556, 2.51808, 4.38734, 6.25722, 9.37542", \
-            "0.658439, 1.27617, 1.89565, 2.51833, 4.38735, 6.25706, 9.37538", \
-            "0.65974, 1.27612, 1.89565, 2.5183, 4.38735, 6.2574, 9.37501", \
-            "0.658515, 1.27611, 1.89564, 2.51859, 4.38736, 6.25743, 9.37526", \
-            "0.658417, 1.2762, 1.89561, 2.51795, 4.38733, 6.25774, 9.37493", \
-            "0.658369, 1.27618, 1.89574, 2.51831, 4.38758, 6.25719, 9.37495", \
-            "0.659076, 1.27572, 1.89596, 2.51819, 4.38737, 6.25791, 9.37572" \
+            "0.659384, 1.2762, 1.89557, 2.51801, 4.3869, 6.25738, 9.37535", \
+            "0.658532, 1.27621, 1.89614, 2.51726, 4.38743, 6.25731, 9.37519", \
+            "0.658954, 1.27612, 1.89557, 2.51858, 4.38758, 6.25723, 9.37554", \
+            "0.66002, 1.27611, 1.89563, 2.51861, 4.38746, 6.25738, 9.37491", \
+            "0.659822, 1.27516, 1.89613, 2.5179, 4.38735, 6.25708, 9.37563", \
+            "0.658717, 1.27559, 1.89582, 2.51827, 4.38715, 6.25789, 9.37586", \
+            "0.658534, 1.27603, 1.89501, 2.51887, 4.38784, 6.25813, 9.37483" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.558409, 0.868414, 1.17558, 1.48146, 2.39842, 3.3148, 4.84177", \
-            "0.566691, 0.876692, 1.18384, 1.48974, 2.4067, 3.32308, 4.85008", \
-            "0.570359, 0.880366, 1.18753, 1.49341, 2.41037, 3.32673, 4.85377", \
-            "0.574895, 0.8849, 1.19205, 1.49794, 2.4149, 3.3312, 4.85833", \
-            "0.577504, 0.88751, 1.19455, 1.50052, 2.41744, 3.33379, 4.86078", \
-            "0.572895, 0.882707, 1.18986, 1.49599, 2.41293, 3.32922, 4.85633", \
-            "0.550742, 0.860917, 1.16781, 1.47391, 2.39072, 3.30717, 4.83421" \
+            "0.559354, 0.869361, 1.17651, 1.48241, 2.39937, 3.31574, 4.84273", \
+            "0.568003, 0.87801, 1.18516, 1.49105, 2.40801, 3.32433, 4.85143", \
+            "0.571929, 0.88201, 1.18889, 1.49499, 2.41179, 3.32814, 4.85526", \
+            "0.577034, 0.886915, 1.19416, 1.50018, 2.417, 3.33346, 4.86049", \
+            "0.581116, 0.890918, 1.1978, 1.50402, 2.42111, 3.33748, 4.86449", \
+            "0.58026, 0.890068, 1.19701, 1.50315, 2.42016, 3.33668, 4.86369", \
+            "0.567295, 0.877132, 1.18414, 1.49034, 2.40725, 3.32375, 4.85075" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.594352, 1.17886, 1.7637, 2.34833, 4.10264, 5.85671, 8.78063", \
-            "0.594406, 1.17886, 1.76372, 2.34833, 4.10264, 5.85674, 8.78079", \
-            "0.594352, 1.17886, 1.7637, 2.34833, 4.10264, 5.85675, 8.78107", \
-            "0.594343, 1.17886, 1.7637, 2.34833, 4.10264, 5.85678, 8.78072", \
-            "0.59423, 1.17891, 1.76364, 2.34836, 4.10267, 5.857, 8.78127", \
-            "0.594154, 1.17827, 1.76349, 2.34821, 4.10263, 5.85682, 8.78127", \
-            "0.594281, 1.1792, 1.7637, 2.34791, 4.10261, 5.85689, 8.78142" \
+            "0.594347, 1.17886, 1.76372, 2.34833, 4.10264, 5.85667, 8.78064", \
+            "0.594339, 1.17886, 1.7637, 2.34833, 4.10264, 5.85677, 8.78118", \
+            "0.594176, 1.17912, 1.76361, 2.34829, 4.10265, 5.85678, 8.78078", \
+            "0.593889, 1.17875, 1.7636, 2.34825, 4.10267, 5.85681, 8.78087", \
+            "0.593926, 1.1782, 1.76324, 2.34799, 4.10263, 5.85677, 8.78148", \
+            "0.593879, 1.17846, 1.76296, 2.34767, 4.1025, 5.85676, 8.78103", \
+            "0.593961, 1.17817, 1.763, 2.34782, 4.10254, 5.85681, 8.78214" \
           );
         }
       }
@@ -248,52 +289,52 @@ library (sg13g2_io_pads_ff_1p65) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.508912, 0.508912, 0.508912, 0.508912, 0.508912, 0.508912, 0.508912", \
-            "0.523798, 0.523798, 0.523798, 0.523798, 0.523798, 0.523798, 0.523798", \
-            "0.532519, 0.532519, 0.532519, 0.532519, 0.532519, 0.532519, 0.532519", \
-            "0.54878, 0.54878, 0.54878, 0.54878, 0.54878, 0.54878, 0.54878", \
-            "0.574351, 0.574351, 0.574351, 0.574351, 0.574351, 0.574351, 0.574351", \
-            "0.615884, 0.615884, 0.615884, 0.615884, 0.615884, 0.615884, 0.615884", \
-            "0.686345, 0.686345, 0.686345, 0.686345, 0.686345, 0.686345, 0.686345" \
+            "0.510365, 0.510365, 0.510365, 0.510365, 0.510365, 0.510365, 0.510365", \
+            "0.525148, 0.525148, 0.525148, 0.525148, 0.525148, 0.525148, 0.525148", \
+            "0.534306, 0.534306, 0.534306, 0.534306, 0.534306, 0.534306, 0.534306", \
+            "0.550206, 0.550206, 0.550206, 0.550206, 0.550206, 0.550206, 0.550206", \
+            "0.575165, 0.575165, 0.575165, 0.575165, 0.575165, 0.575165, 0.575165", \
+            "0.617036, 0.617036, 0.617036, 0.617036, 0.617036, 0.617036, 0.617036", \
+            "0.688412, 0.688412, 0.688412, 0.688412, 0.688412, 0.688412, 0.688412" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.112929, 0.112929, 0.112929, 0.112929, 0.112929, 0.112929, 0.112929", \
-            "0.112755, 0.112755, 0.112755, 0.112755, 0.112755, 0.112755, 0.112755", \
-            "0.112844, 0.112844, 0.112844, 0.112844, 0.112844, 0.112844, 0.112844", \
-            "0.112838, 0.112838, 0.112838, 0.112838, 0.112838, 0.112838, 0.112838", \
-            "0.112138, 0.112138, 0.112138, 0.112138, 0.112138, 0.112138, 0.112138", \
-            "0.112285, 0.112285, 0.112285, 0.112285, 0.112285, 0.112285, 0.112285", \
-            "0.112893, 0.112893, 0.112893, 0.112893, 0.112893, 0.112893, 0.112893" \
+            "0.112928, 0.112928, 0.112928, 0.112928, 0.112928, 0.112928, 0.112928", \
+            "0.112899, 0.112899, 0.112899, 0.112899, 0.112899, 0.112899, 0.112899", \
+            "0.112584, 0.112584, 0.112584, 0.112584, 0.112584, 0.112584, 0.112584", \
+            "0.111761, 0.111761, 0.111761, 0.111761, 0.111761, 0.111761, 0.111761", \
+            "0.112758, 0.112758, 0.112758, 0.112758, 0.112758, 0.112758, 0.112758", \
+            "0.111904, 0.111904, 0.111904, 0.111904, 0.111904, 0.111904, 0.111904", \
+            "0.112335, 0.112335, 0.112335, 0.112335, 0.112335, 0.112335, 0.112335" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.375063, 0.375063, 0.375063, 0.375063, 0.375063, 0.375063, 0.375063", \
-            "0.393267, 0.393267, 0.393267, 0.393267, 0.393267, 0.393267, 0.393267", \
-            "0.404872, 0.404872, 0.404872, 0.404872, 0.404872, 0.404872, 0.404872", \
-            "0.425298, 0.425298, 0.425298, 0.425298, 0.425298, 0.425298, 0.425298", \
-            "0.456646, 0.456646, 0.456646, 0.456646, 0.456646, 0.456646, 0.456646", \
-            "0.508801, 0.508801, 0.508801, 0.508801, 0.508801, 0.508801, 0.508801", \
-            "0.589944, 0.589944, 0.589944, 0.589944, 0.589944, 0.589944, 0.589944" \
+            "0.377259, 0.377259, 0.377259, 0.377259, 0.377259, 0.377259, 0.377259", \
+            "0.395752, 0.395752, 0.395752, 0.395752, 0.395752, 0.395752, 0.395752", \
+            "0.407251, 0.407251, 0.407251, 0.407251, 0.407251, 0.407251, 0.407251", \
+            "0.428103, 0.428103, 0.428103, 0.428103, 0.428103, 0.428103, 0.428103", \
+            "0.460318, 0.460318, 0.460318, 0.460318, 0.460318, 0.460318, 0.460318", \
+            "0.512005, 0.512005, 0.512005, 0.512005, 0.512005, 0.512005, 0.512005", \
+            "0.592506, 0.592506, 0.592506, 0.592506, 0.592506, 0.592506, 0.592506" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.122602, 0.122602, 0.122602, 0.122602, 0.122602, 0.122602, 0.122602", \
-            "0.122575, 0.122575, 0.122575, 0.122575, 0.122575, 0.122575, 0.122575", \
-            "0.122647, 0.122647, 0.122647, 0.122647, 0.122647, 0.122647, 0.122647", \
-            "0.122587, 0.122587, 0.122587, 0.122587, 0.122587, 0.122587, 0.122587", \
-            "0.122399, 0.122399, 0.122399, 0.122399, 0.122399, 0.122399, 0.122399", \
-            "0.122715, 0.122715, 0.122715, 0.122715, 0.122715, 0.122715, 0.122715", \
-            "0.122715, 0.122715, 0.122715, 0.122715, 0.122715, 0.122715, 0.122715" \
+            "0.122652, 0.122652, 0.122652, 0.122652, 0.122652, 0.122652, 0.122652", \
+            "0.122492, 0.122492, 0.122492, 0.122492, 0.122492, 0.122492, 0.122492", \
+            "0.122297, 0.122297, 0.122297, 0.122297, 0.122297, 0.122297, 0.122297", \
+            "0.122393, 0.122393, 0.122393, 0.122393, 0.122393, 0.122393, 0.122393", \
+            "0.122451, 0.122451, 0.122451, 0.122451, 0.122451, 0.122451, 0.122451", \
+            "0.122598, 0.122598, 0.122598, 0.122598, 0.122598, 0.122598, 0.122598", \
+            "0.122712, 0.122712, 0.122712, 0.122712, 0.122712, 0.122712, 0.122712" \
           );
         }
       }
@@ -302,12 +343,12 @@ library (sg13g2_io_pads_ff_1p65) {
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : average;
           index_1 ("1.12355, 1.52355, 2.08355, 2.86755, 3.96515, 5.50179, 7.65309, 10.6649, 14.8814");
-          values ("0.554669, 0.415504, 0.307386, 0.225252, 0.163903, 0.118649, 0.0855661, 0.0615401, 0.0441742");
+          values ("0.554656, 0.415499, 0.307383, 0.225251, 0.163904, 0.118649, 0.085566, 0.0615401, 0.0441743");
         }
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : rms;
           index_1 ("1.12355, 1.52355, 2.08355, 2.86755, 3.96515, 5.50179, 7.65309, 10.6649, 14.8814");
-          values ("0.541991, 0.38759, 0.277306, 0.198413, 0.14194, 0.101515, 0.0725838, 0.0518855, 0.0370827");
+          values ("0.542007, 0.387595, 0.27731, 0.198415, 0.141942, 0.101516, 0.0725839, 0.0518855, 0.0370827");
         }
       }
     }

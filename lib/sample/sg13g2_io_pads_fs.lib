@@ -9,7 +9,10 @@
    for its values, and we take the reciprocal of the time unit, the one frequency unit that it
    states. A pad pin carries two tables, current_type average from the electromigration limits of
    its unidirectional wires and current_type rms from the Joule bound of its bidirectional ones. A
-   toggle is one transition of the pad. */
+   toggle is one transition of the pad.
+   Input edges: c2p and c2p_en name the driver waveforms core_rise and core_fall, the edge of
+   sg13g2_buf_4 through 1 mm of minimum-width Metal2 into c2p at this corner, stretched in time so
+   that its 10% to 90% time is the input slew. The tables were simulated with these edges. */
 
 library (sg13g2_io_pads_fs) {
   delay_model : table_lookup;
@@ -66,6 +69,40 @@ library (sg13g2_io_pads_fs) {
     index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
+  lu_table_template (driver_waveform) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_rise";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.000641786, 0.00128883, 0.00214682, 0.00368521, 0.00521926, 0.0068527, 0.00872452, 0.0112837, 0.0130187, 0.0141364, 0.0154613, 0.0170889, 0.0187023, 0.0221468, 0.0278203, 0.0319119, 0.0347389, 0.0396673, 0.0449028, 0.0595385", \
+      "0, 0.00320893, 0.00644415, 0.0107341, 0.018426, 0.0260963, 0.0342635, 0.0436226, 0.0564183, 0.0650933, 0.070682, 0.0773066, 0.0854447, 0.0935113, 0.110734, 0.139101, 0.15956, 0.173694, 0.198336, 0.224514, 0.297692", \
+      "0, 0.00545518, 0.0109551, 0.0182479, 0.0313243, 0.0443637, 0.0582479, 0.0741584, 0.0959112, 0.110659, 0.120159, 0.131421, 0.145256, 0.158969, 0.188248, 0.236472, 0.271252, 0.295281, 0.337172, 0.381673, 0.506077", \
+      "0, 0.0105895, 0.0212657, 0.0354225, 0.0608059, 0.0861178, 0.11307, 0.143955, 0.186181, 0.214808, 0.233251, 0.255112, 0.281968, 0.308587, 0.365422, 0.459034, 0.526547, 0.573192, 0.65451, 0.740895, 0.982385", \
+      "0, 0.0205372, 0.0412426, 0.0686981, 0.117927, 0.167016, 0.219286, 0.279185, 0.361077, 0.416597, 0.452365, 0.494762, 0.546846, 0.598472, 0.708698, 0.890249, 1.02118, 1.11164, 1.26935, 1.43689, 1.90523", \
+      "0, 0.0404325, 0.0811963, 0.135249, 0.232168, 0.328813, 0.43172, 0.549645, 0.710871, 0.820176, 0.890594, 0.974063, 1.0766, 1.17824, 1.39525, 1.75268, 2.01045, 2.18855, 2.49904, 2.82887, 3.75092", \
+      "0, 0.0802233, 0.161104, 0.268352, 0.460651, 0.652408, 0.856587, 1.09056, 1.41046, 1.62733, 1.76705, 1.93266, 2.13612, 2.33778, 2.76835, 3.47753, 3.98899, 4.34236, 4.95841, 5.61284, 7.44231" \
+    );
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_fall";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.000853202, 0.00169599, 0.00275817, 0.00452644, 0.00617934, 0.00786173, 0.00966158, 0.0117951, 0.0131885, 0.01485, 0.0166677, 0.0182706, 0.0197297, 0.0227582, 0.0271649, 0.0304706, 0.033227, 0.0391564, 0.0686879, 0.0795558", \
+      "0, 0.00426601, 0.00847995, 0.0137908, 0.0226322, 0.0308967, 0.0393086, 0.0483079, 0.0589756, 0.0659423, 0.0742501, 0.0833383, 0.0913528, 0.0986485, 0.113791, 0.135825, 0.152353, 0.166135, 0.195782, 0.343439, 0.397779", \
+      "0, 0.00725222, 0.0144159, 0.0234444, 0.0384748, 0.0525244, 0.0668247, 0.0821234, 0.100259, 0.112102, 0.126225, 0.141675, 0.1553, 0.167702, 0.193444, 0.230902, 0.259, 0.282429, 0.332829, 0.583847, 0.676225", \
+      "0, 0.0140778, 0.0279838, 0.0455098, 0.0746863, 0.101959, 0.129719, 0.159416, 0.194619, 0.21761, 0.245025, 0.275016, 0.301464, 0.32554, 0.37551, 0.448221, 0.502765, 0.548245, 0.64608, 1.13335, 1.31267", \
+      "0, 0.0273025, 0.0542717, 0.0882614, 0.144846, 0.197739, 0.251575, 0.30917, 0.377444, 0.422031, 0.4752, 0.533365, 0.584658, 0.631351, 0.728261, 0.869278, 0.975059, 1.06326, 1.253, 2.19801, 2.54579", \
+      "0, 0.0537517, 0.106847, 0.173765, 0.285166, 0.389298, 0.495289, 0.608679, 0.743092, 0.830873, 0.935551, 1.05006, 1.15104, 1.24297, 1.43376, 1.71139, 1.91965, 2.0933, 2.46685, 4.32734, 5.01202", \
+      "0, 0.10665, 0.211999, 0.344771, 0.565805, 0.772417, 0.982716, 1.2077, 1.47439, 1.64856, 1.85625, 2.08346, 2.28382, 2.46621, 2.84477, 3.39562, 3.80882, 4.15337, 4.89454, 8.58599, 9.94448" \
+    );
+  }
   em_lut_template (em_sg13g2_IOPadInOut4mA) {
     variable_1 : total_output_net_capacitance;
     index_1 ("1.1282, 1.5282, 2.0882, 2.8722, 3.9698, 5.50644, 7.65774, 10.6696, 14.8861, 20.7892");
@@ -100,6 +137,8 @@ library (sg13g2_io_pads_fs) {
       rise_capacitance : 0.0333567;
       fall_capacitance : 0.0331696;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (c2p_en) {
       direction : input;
@@ -110,6 +149,8 @@ library (sg13g2_io_pads_fs) {
       rise_capacitance : 0.0264285;
       fall_capacitance : 0.0273515;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (pad) {
       direction : inout;
@@ -123,8 +164,8 @@ library (sg13g2_io_pads_fs) {
       capacitance : 0.128201;
       rise_capacitance : 0.128172;
       fall_capacitance : 0.128229;
-      max_capacitance : 14.9097;
-      max_transition : 14.6963;
+      max_capacitance : 14.9084;
+      max_transition : 14.6953;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
@@ -133,52 +174,52 @@ library (sg13g2_io_pads_fs) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.3479, 1.81891, 2.28505, 2.74994, 4.14256, 5.53409, 7.85323", \
-            "1.36537, 1.83636, 2.30253, 2.76751, 4.16002, 5.55175, 7.8706", \
-            "1.3771, 1.84808, 2.31425, 2.77923, 4.17162, 5.5635, 7.88235", \
-            "1.39486, 1.86586, 2.33194, 2.7969, 4.18947, 5.58123, 7.90004", \
-            "1.41394, 1.88493, 2.35105, 2.81605, 4.20854, 5.60034, 7.91901", \
-            "1.42819, 1.89918, 2.36543, 2.83025, 4.22295, 5.61463, 7.93349", \
-            "1.42427, 1.89528, 2.36136, 2.82654, 4.21917, 5.61085, 7.92965" \
+            "1.34973, 1.82074, 2.28687, 2.75184, 4.14438, 5.53614, 7.85509", \
+            "1.36886, 1.83983, 2.30617, 2.77098, 4.16337, 5.55522, 7.87402", \
+            "1.38049, 1.85146, 2.31776, 2.78256, 4.17503, 5.56689, 7.88581", \
+            "1.40015, 1.87113, 2.33745, 2.80221, 4.19472, 5.58641, 7.90529", \
+            "1.42041, 1.8914, 2.35776, 2.82268, 4.2153, 5.60695, 7.92595", \
+            "1.43702, 1.908, 2.37415, 2.83933, 4.23166, 5.62327, 7.94223", \
+            "1.43985, 1.91086, 2.37693, 2.84236, 4.23442, 5.62669, 7.94556" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.00961, 1.96747, 2.93106, 3.89656, 6.79625, 9.69594, 14.5307", \
-            "1.01093, 1.96745, 2.93107, 3.89718, 6.79561, 9.69544, 14.5297", \
-            "1.01138, 1.96746, 2.93101, 3.89713, 6.79631, 9.6962, 14.5304", \
-            "1.01083, 1.96729, 2.93065, 3.89644, 6.79642, 9.69676, 14.5294", \
-            "1.01055, 1.96745, 2.93089, 3.89691, 6.79654, 9.69649, 14.5312", \
-            "1.0113, 1.96746, 2.93139, 3.89666, 6.79574, 9.69654, 14.5314", \
-            "1.0114, 1.9678, 2.93201, 3.89732, 6.79676, 9.69632, 14.5311" \
+            "1.01045, 1.96746, 2.93088, 3.89686, 6.79582, 9.696, 14.5309", \
+            "1.01096, 1.96701, 2.9318, 3.89718, 6.79636, 9.69678, 14.5309", \
+            "1.01004, 1.96724, 2.93168, 3.89632, 6.79639, 9.69643, 14.5307", \
+            "1.01137, 1.96745, 2.93176, 3.89734, 6.79665, 9.69652, 14.5309", \
+            "1.00847, 1.96745, 2.9311, 3.89758, 6.79625, 9.69588, 14.5308", \
+            "1.01007, 1.96575, 2.93221, 3.89786, 6.79744, 9.69772, 14.5318", \
+            "1.01071, 1.9688, 2.93385, 3.89851, 6.7958, 9.69821, 14.5331" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.07614, 1.4818, 1.88515, 2.2875, 3.49439, 4.70087, 6.71124", \
-            "1.09785, 1.50324, 1.90656, 2.309, 3.51577, 4.72217, 6.73244", \
-            "1.11603, 1.5213, 1.92422, 2.32673, 3.53343, 4.73951, 6.75022", \
-            "1.15561, 1.56034, 1.96297, 2.36528, 3.57176, 4.77825, 6.78839", \
-            "1.22251, 1.6269, 2.02959, 2.43178, 3.63795, 4.84433, 6.85458", \
-            "1.33035, 1.73481, 2.13748, 2.53954, 3.74608, 4.95219, 6.96253", \
-            "1.51018, 1.91547, 2.31853, 2.72101, 3.92761, 5.1339, 7.14424" \
+            "1.07909, 1.48467, 1.88799, 2.29048, 3.49736, 4.70382, 6.71417", \
+            "1.10527, 1.51066, 1.91368, 2.31613, 3.52283, 4.72928, 6.73944", \
+            "1.12521, 1.53034, 1.93332, 2.33568, 3.54238, 4.74866, 6.7591", \
+            "1.1656, 1.57036, 1.9732, 2.37543, 3.58212, 4.78845, 6.79852", \
+            "1.22699, 1.63142, 2.03403, 2.43635, 3.64287, 4.8493, 6.85973", \
+            "1.32257, 1.72714, 2.12987, 2.53224, 3.73842, 4.94455, 6.95525", \
+            "1.4834, 1.8886, 2.29159, 2.69402, 3.90064, 5.10749, 7.11764" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.806815, 1.58621, 2.36938, 3.15353, 5.50783, 7.86189, 11.7859", \
-            "0.807304, 1.58666, 2.36954, 3.15346, 5.50805, 7.86224, 11.7859", \
-            "0.80776, 1.58671, 2.36938, 3.15369, 5.50822, 7.86149, 11.7859", \
-            "0.808539, 1.58675, 2.36921, 3.15339, 5.50731, 7.86206, 11.786", \
-            "0.809109, 1.58672, 2.36961, 3.15344, 5.50812, 7.86199, 11.7861", \
-            "0.808812, 1.58674, 2.3694, 3.15375, 5.50881, 7.86187, 11.7862", \
-            "0.807532, 1.58659, 2.36993, 3.15388, 5.50898, 7.86226, 11.7865" \
+            "0.806868, 1.58659, 2.36934, 3.15346, 5.50816, 7.86221, 11.7859", \
+            "0.807572, 1.58634, 2.36938, 3.1536, 5.50816, 7.86179, 11.786", \
+            "0.807996, 1.58683, 2.36977, 3.1534, 5.50813, 7.86214, 11.786", \
+            "0.808467, 1.5867, 2.36951, 3.15315, 5.50851, 7.86235, 11.7862", \
+            "0.808908, 1.58593, 2.3695, 3.15385, 5.50854, 7.8618, 11.7865", \
+            "0.808417, 1.58642, 2.37052, 3.15452, 5.5086, 7.86235, 11.787", \
+            "0.807146, 1.58588, 2.36899, 3.15409, 5.51022, 7.8632, 11.7872" \
           );
         }
       }
@@ -190,52 +231,52 @@ library (sg13g2_io_pads_fs) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.3367, 1.80629, 2.27191, 2.73649, 4.12851, 5.51982, 7.83848", \
-            "1.35434, 1.82395, 2.28975, 2.75414, 4.14618, 5.53747, 7.85613", \
-            "1.36613, 1.83571, 2.30132, 2.76597, 4.15792, 5.54924, 7.86785", \
-            "1.38343, 1.85305, 2.31884, 2.78324, 4.17527, 5.56664, 7.88523", \
-            "1.40271, 1.87231, 2.33799, 2.8025, 4.19455, 5.58596, 7.90443", \
-            "1.4178, 1.88739, 2.35323, 2.81756, 4.2096, 5.60094, 7.9196", \
-            "1.41439, 1.88396, 2.34978, 2.81412, 4.20619, 5.59756, 7.91622" \
+            "1.33897, 1.80858, 2.27438, 2.73877, 4.13082, 5.5221, 7.84077", \
+            "1.3581, 1.82771, 2.29351, 2.7579, 4.14993, 5.54126, 7.85989", \
+            "1.36946, 1.83905, 2.30485, 2.76923, 4.16135, 5.55266, 7.87122", \
+            "1.3884, 1.85798, 2.32367, 2.78823, 4.18021, 5.57158, 7.89011", \
+            "1.40773, 1.87736, 2.34295, 2.8077, 4.19962, 5.591, 7.9096", \
+            "1.42527, 1.89485, 2.36047, 2.8251, 4.21716, 5.60851, 7.92713", \
+            "1.42959, 1.8992, 2.36482, 2.82954, 4.22158, 5.61293, 7.93149" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.01138, 1.96766, 2.93094, 3.89631, 6.79555, 9.69545, 14.5292", \
-            "1.01299, 1.96765, 2.93181, 3.89632, 6.79572, 9.69547, 14.5293", \
-            "1.01287, 1.96801, 2.93085, 3.89675, 6.79564, 9.69546, 14.5292", \
-            "1.01299, 1.96765, 2.93181, 3.89632, 6.79572, 9.69546, 14.529", \
-            "1.01263, 1.96712, 2.9311, 3.89628, 6.79573, 9.69534, 14.5294", \
-            "1.01299, 1.96764, 2.93183, 3.89637, 6.79565, 9.69551, 14.5292", \
-            "1.01221, 1.96768, 2.93178, 3.89645, 6.7957, 9.69538, 14.5295" \
+            "1.01304, 1.968, 2.93182, 3.89633, 6.79573, 9.69547, 14.5291", \
+            "1.01301, 1.96765, 2.93181, 3.89631, 6.79572, 9.69536, 14.5291", \
+            "1.01281, 1.96801, 2.93182, 3.89627, 6.79529, 9.69542, 14.5293", \
+            "1.01256, 1.96763, 2.9311, 3.89644, 6.79556, 9.69552, 14.5295", \
+            "1.01216, 1.96721, 2.93088, 3.89719, 6.79571, 9.69557, 14.5293", \
+            "1.01281, 1.96747, 2.93101, 3.89701, 6.79553, 9.69545, 14.5297", \
+            "1.01008, 1.96871, 2.93175, 3.89716, 6.79538, 9.69596, 14.5297" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.05691, 1.46445, 1.86816, 2.27094, 3.47786, 4.68427, 6.69474", \
-            "1.07353, 1.48108, 1.8848, 2.28757, 3.49449, 4.7009, 6.71134", \
-            "1.08257, 1.49012, 1.89383, 2.29661, 3.50353, 4.70993, 6.72035", \
-            "1.09528, 1.50282, 1.90654, 2.30932, 3.51624, 4.72259, 6.73308", \
-            "1.10772, 1.51531, 1.91896, 2.32174, 3.5287, 4.73509, 6.74546", \
-            "1.11374, 1.5212, 1.92504, 2.32768, 3.53468, 4.74111, 6.75156", \
-            "1.10093, 1.50849, 1.91206, 2.31495, 3.52194, 4.7284, 6.73882" \
+            "1.05877, 1.46632, 1.87003, 2.27281, 3.47973, 4.68613, 6.69658", \
+            "1.07576, 1.48333, 1.88706, 2.28982, 3.49673, 4.7031, 6.71361", \
+            "1.08549, 1.49303, 1.89678, 2.29954, 3.50646, 4.71286, 6.72336", \
+            "1.09883, 1.5064, 1.91012, 2.31289, 3.51986, 4.72625, 6.73675", \
+            "1.11149, 1.51907, 1.92272, 2.32557, 3.53259, 4.73905, 6.74946", \
+            "1.12157, 1.52876, 1.9326, 2.33541, 3.54255, 4.74904, 6.75959", \
+            "1.11732, 1.52464, 1.92836, 2.33128, 3.53824, 4.74468, 6.75524" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.806177, 1.58681, 2.36945, 3.15332, 5.50584, 7.86014, 11.7837", \
-            "0.806185, 1.58681, 2.36946, 3.1533, 5.50591, 7.86014, 11.7837", \
-            "0.806179, 1.58681, 2.36945, 3.15332, 5.50586, 7.86014, 11.7837", \
-            "0.806177, 1.58681, 2.36945, 3.15332, 5.50584, 7.86008, 11.7837", \
-            "0.806437, 1.58684, 2.36944, 3.15338, 5.50623, 7.85999, 11.7837", \
-            "0.806098, 1.58682, 2.36956, 3.15337, 5.5065, 7.85978, 11.7838", \
-            "0.806318, 1.58586, 2.36932, 3.15355, 5.50608, 7.86023, 11.7838" \
+            "0.806186, 1.58681, 2.36946, 3.1533, 5.50592, 7.86014, 11.7837", \
+            "0.806233, 1.58681, 2.36948, 3.15324, 5.50627, 7.86001, 11.7837", \
+            "0.806127, 1.58687, 2.36953, 3.15355, 5.50626, 7.85969, 11.7837", \
+            "0.806259, 1.58693, 2.3692, 3.15342, 5.50626, 7.8602, 11.7837", \
+            "0.80569, 1.58625, 2.36931, 3.15368, 5.50582, 7.86025, 11.7838", \
+            "0.805724, 1.58575, 2.36926, 3.15325, 5.50648, 7.86062, 11.7839", \
+            "0.80563, 1.58618, 2.36908, 3.15255, 5.50722, 7.86062, 11.7842" \
           );
         }
       }
@@ -248,39 +289,39 @@ library (sg13g2_io_pads_fs) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.801249, 0.801249, 0.801249, 0.801249, 0.801249, 0.801249, 0.801249", \
-            "0.826934, 0.826934, 0.826934, 0.826934, 0.826934, 0.826934, 0.826934", \
-            "0.846234, 0.846234, 0.846234, 0.846234, 0.846234, 0.846234, 0.846234", \
-            "0.879816, 0.879816, 0.879816, 0.879816, 0.879816, 0.879816, 0.879816", \
-            "0.928681, 0.928681, 0.928681, 0.928681, 0.928681, 0.928681, 0.928681", \
-            "1.00549, 1.00549, 1.00549, 1.00549, 1.00549, 1.00549, 1.00549", \
-            "1.1292, 1.1292, 1.1292, 1.1292, 1.1292, 1.1292, 1.1292" \
+            "0.80465, 0.80465, 0.80465, 0.80465, 0.80465, 0.80465, 0.80465", \
+            "0.832134, 0.832134, 0.832134, 0.832134, 0.832134, 0.832134, 0.832134", \
+            "0.849801, 0.849801, 0.849801, 0.849801, 0.849801, 0.849801, 0.849801", \
+            "0.880422, 0.880422, 0.880422, 0.880422, 0.880422, 0.880422, 0.880422", \
+            "0.923343, 0.923343, 0.923343, 0.923343, 0.923343, 0.923343, 0.923343", \
+            "0.989491, 0.989491, 0.989491, 0.989491, 0.989491, 0.989491, 0.989491", \
+            "1.09743, 1.09743, 1.09743, 1.09743, 1.09743, 1.09743, 1.09743" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.178689, 0.178689, 0.178689, 0.178689, 0.178689, 0.178689, 0.178689", \
-            "0.17891, 0.17891, 0.17891, 0.17891, 0.17891, 0.17891, 0.17891", \
-            "0.178693, 0.178693, 0.178693, 0.178693, 0.178693, 0.178693, 0.178693", \
-            "0.17935, 0.17935, 0.17935, 0.17935, 0.17935, 0.17935, 0.17935", \
-            "0.177128, 0.177128, 0.177128, 0.177128, 0.177128, 0.177128, 0.177128", \
-            "0.176675, 0.176675, 0.176675, 0.176675, 0.176675, 0.176675, 0.176675", \
-            "0.178851, 0.178851, 0.178851, 0.178851, 0.178851, 0.178851, 0.178851" \
+            "0.179424, 0.179424, 0.179424, 0.179424, 0.179424, 0.179424, 0.179424", \
+            "0.178663, 0.178663, 0.178663, 0.178663, 0.178663, 0.178663, 0.178663", \
+            "0.177807, 0.177807, 0.177807, 0.177807, 0.177807, 0.177807, 0.177807", \
+            "0.179045, 0.179045, 0.179045, 0.179045, 0.179045, 0.179045, 0.179045", \
+            "0.176822, 0.176822, 0.176822, 0.176822, 0.176822, 0.176822, 0.176822", \
+            "0.178308, 0.178308, 0.178308, 0.178308, 0.178308, 0.178308, 0.178308", \
+            "0.177168, 0.177168, 0.177168, 0.177168, 0.177168, 0.177168, 0.177168" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.777532, 0.777532, 0.777532, 0.777532, 0.777532, 0.777532, 0.777532", \
-            "0.803039, 0.803039, 0.803039, 0.803039, 0.803039, 0.803039, 0.803039", \
-            "0.825195, 0.825195, 0.825195, 0.825195, 0.825195, 0.825195, 0.825195", \
-            "0.869235, 0.869235, 0.869235, 0.869235, 0.869235, 0.869235, 0.869235", \
-            "0.934531, 0.934531, 0.934531, 0.934531, 0.934531, 0.934531, 0.934531", \
-            "1.03374, 1.03374, 1.03374, 1.03374, 1.03374, 1.03374, 1.03374", \
-            "1.19625, 1.19625, 1.19625, 1.19625, 1.19625, 1.19625, 1.19625" \
+            "0.780935, 0.780935, 0.780935, 0.780935, 0.780935, 0.780935, 0.780935", \
+            "0.812372, 0.812372, 0.812372, 0.812372, 0.812372, 0.812372, 0.812372", \
+            "0.834583, 0.834583, 0.834583, 0.834583, 0.834583, 0.834583, 0.834583", \
+            "0.876513, 0.876513, 0.876513, 0.876513, 0.876513, 0.876513, 0.876513", \
+            "0.934978, 0.934978, 0.934978, 0.934978, 0.934978, 0.934978, 0.934978", \
+            "1.02315, 1.02315, 1.02315, 1.02315, 1.02315, 1.02315, 1.02315", \
+            "1.16696, 1.16696, 1.16696, 1.16696, 1.16696, 1.16696, 1.16696" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
@@ -288,12 +329,12 @@ library (sg13g2_io_pads_fs) {
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
             "0.17757, 0.17757, 0.17757, 0.17757, 0.17757, 0.17757, 0.17757", \
-            "0.177568, 0.177568, 0.177568, 0.177568, 0.177568, 0.177568, 0.177568", \
-            "0.177566, 0.177566, 0.177566, 0.177566, 0.177566, 0.177566, 0.177566", \
-            "0.177589, 0.177589, 0.177589, 0.177589, 0.177589, 0.177589, 0.177589", \
-            "0.177532, 0.177532, 0.177532, 0.177532, 0.177532, 0.177532, 0.177532", \
-            "0.177685, 0.177685, 0.177685, 0.177685, 0.177685, 0.177685, 0.177685", \
-            "0.177733, 0.177733, 0.177733, 0.177733, 0.177733, 0.177733, 0.177733" \
+            "0.177604, 0.177604, 0.177604, 0.177604, 0.177604, 0.177604, 0.177604", \
+            "0.177465, 0.177465, 0.177465, 0.177465, 0.177465, 0.177465, 0.177465", \
+            "0.177561, 0.177561, 0.177561, 0.177561, 0.177561, 0.177561, 0.177561", \
+            "0.177241, 0.177241, 0.177241, 0.177241, 0.177241, 0.177241, 0.177241", \
+            "0.177612, 0.177612, 0.177612, 0.177612, 0.177612, 0.177612, 0.177612", \
+            "0.177438, 0.177438, 0.177438, 0.177438, 0.177438, 0.177438, 0.177438" \
           );
         }
       }
@@ -302,12 +343,12 @@ library (sg13g2_io_pads_fs) {
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : average;
           index_1 ("1.1282, 1.5282, 2.0882, 2.8722, 3.9698, 5.50644, 7.65774, 10.6696, 14.8861, 20.7892");
-          values ("0.605363, 0.453135, 0.335105, 0.245543, 0.190344, 0.137245, 0.0987286, 0.0708895, 0.0508295, 0.0364077");
+          values ("0.605103, 0.453019, 0.335048, 0.245521, 0.190271, 0.137212, 0.0987125, 0.0708819, 0.0508257, 0.0364057");
         }
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : rms;
           index_1 ("1.1282, 1.5282, 2.0882, 2.8722, 3.9698, 5.50644, 7.65774, 10.6696, 14.8861, 20.7892");
-          values ("0.912063, 0.655066, 0.469989, 0.336892, 0.241295, 0.172711, 0.123556, 0.0883546, 0.0631636, 0.0451446");
+          values ("0.912425, 0.655258, 0.470081, 0.336942, 0.24132, 0.172723, 0.123562, 0.0883578, 0.0631652, 0.0451454");
         }
       }
     }

@@ -9,7 +9,10 @@
    for its values, and we take the reciprocal of the time unit, the one frequency unit that it
    states. A pad pin carries two tables, current_type average from the electromigration limits of
    its unidirectional wires and current_type rms from the Joule bound of its bidirectional ones. A
-   toggle is one transition of the pad. */
+   toggle is one transition of the pad.
+   Input edges: c2p and c2p_en name the driver waveforms core_rise and core_fall, the edge of
+   sg13g2_buf_4 through 1 mm of minimum-width Metal2 into c2p at this corner, stretched in time so
+   that its 10% to 90% time is the input slew. The tables were simulated with these edges. */
 
 library (sg13g2_io_pads_sf) {
   delay_model : table_lookup;
@@ -66,6 +69,40 @@ library (sg13g2_io_pads_sf) {
     index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
+  lu_table_template (driver_waveform) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_rise";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.000794116, 0.00152914, 0.00244471, 0.00399611, 0.00549412, 0.00705958, 0.00880995, 0.0110075, 0.0125473, 0.0145793, 0.0158894, 0.0174749, 0.0190799, 0.0224447, 0.0275135, 0.0315086, 0.0350575, 0.045285, 0.054254, 0.0740093", \
+      "0, 0.00397058, 0.00764569, 0.0122235, 0.0199806, 0.0274706, 0.0352979, 0.0440498, 0.0550373, 0.0627366, 0.0728966, 0.079447, 0.0873745, 0.0953996, 0.112224, 0.137567, 0.157543, 0.175288, 0.226425, 0.27127, 0.370046", \
+      "0, 0.00674999, 0.0129977, 0.02078, 0.033967, 0.0467, 0.0600064, 0.0748846, 0.0935634, 0.106652, 0.123924, 0.13506, 0.148537, 0.162179, 0.19078, 0.233865, 0.267823, 0.297989, 0.384923, 0.461159, 0.629079", \
+      "0, 0.0131029, 0.0252308, 0.0403376, 0.0659359, 0.090653, 0.116483, 0.145364, 0.181623, 0.207031, 0.240559, 0.262175, 0.288336, 0.314819, 0.370338, 0.453973, 0.519892, 0.578449, 0.747203, 0.895191, 1.22115", \
+      "0, 0.0254117, 0.0489324, 0.0782306, 0.127876, 0.175812, 0.225907, 0.281919, 0.352239, 0.401514, 0.466538, 0.508461, 0.559197, 0.610557, 0.718231, 0.880432, 1.00828, 1.12184, 1.44912, 1.73613, 2.3683", \
+      "0, 0.0500293, 0.0963357, 0.154016, 0.251755, 0.34613, 0.444754, 0.555027, 0.69347, 0.790481, 0.918497, 1.00103, 1.10092, 1.20203, 1.41402, 1.73335, 1.98504, 2.20862, 2.85296, 3.418, 4.66259", \
+      "0, 0.0992645, 0.191142, 0.305588, 0.499514, 0.686765, 0.882448, 1.10124, 1.37593, 1.56841, 1.82241, 1.98617, 2.18436, 2.38499, 2.80559, 3.43919, 3.93858, 4.38219, 5.66063, 6.78175, 9.25116" \
+    );
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_fall";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.000767644, 0.00156639, 0.00261664, 0.00444482, 0.00621404, 0.00803924, 0.0100192, 0.0125516, 0.0140767, 0.0155507, 0.0168297, 0.0182859, 0.0197099, 0.0226166, 0.0267815, 0.0298391, 0.0323057, 0.0368036, 0.0429649, 0.0887372", \
+      "0, 0.00383822, 0.00783194, 0.0130832, 0.0222241, 0.0310702, 0.0401962, 0.0500959, 0.0627578, 0.0703835, 0.0777537, 0.0841486, 0.0914293, 0.0985493, 0.113083, 0.133907, 0.149196, 0.161528, 0.184018, 0.214824, 0.443686", \
+      "0, 0.00652497, 0.0133143, 0.0222414, 0.037781, 0.0528193, 0.0683335, 0.0851631, 0.106688, 0.119652, 0.132181, 0.143053, 0.15543, 0.167534, 0.192241, 0.227642, 0.253633, 0.274598, 0.31283, 0.365201, 0.754266", \
+      "0, 0.0126661, 0.0258454, 0.0431745, 0.0733396, 0.102532, 0.132647, 0.165317, 0.207101, 0.232266, 0.256587, 0.27769, 0.301717, 0.325213, 0.373174, 0.441894, 0.492346, 0.533043, 0.607259, 0.708921, 1.46416", \
+      "0, 0.0245646, 0.0501244, 0.0837324, 0.142234, 0.198849, 0.257256, 0.320614, 0.40165, 0.450455, 0.497623, 0.538551, 0.585148, 0.630715, 0.723732, 0.857007, 0.954852, 1.03378, 1.17771, 1.37488, 2.83959", \
+      "0, 0.0483616, 0.0986824, 0.164848, 0.280024, 0.391485, 0.506472, 0.631209, 0.790748, 0.886833, 0.979696, 1.06027, 1.15201, 1.24172, 1.42485, 1.68723, 1.87987, 2.03526, 2.31863, 2.70679, 5.59044", \
+      "0, 0.0959555, 0.195798, 0.32708, 0.555603, 0.776755, 1.00491, 1.2524, 1.56895, 1.75959, 1.94384, 2.10371, 2.28573, 2.46373, 2.82708, 3.34768, 3.72989, 4.03821, 4.60045, 5.37061, 11.0921" \
+    );
+  }
   em_lut_template (em_sg13g2_IOPadInOut4mA) {
     variable_1 : total_output_net_capacitance;
     index_1 ("1.12803, 1.52803, 2.08803, 2.87203, 3.96963, 5.50627, 7.65756, 10.6694, 14.8859");
@@ -100,6 +137,8 @@ library (sg13g2_io_pads_sf) {
       rise_capacitance : 0.0334906;
       fall_capacitance : 0.0332113;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (c2p_en) {
       direction : input;
@@ -110,6 +149,8 @@ library (sg13g2_io_pads_sf) {
       rise_capacitance : 0.026798;
       fall_capacitance : 0.0276379;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (pad) {
       direction : inout;
@@ -133,52 +174,52 @@ library (sg13g2_io_pads_sf) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.34117, 1.74921, 2.15267, 2.5548, 3.75925, 4.96279, 6.96773", \
-            "1.36129, 1.76932, 2.17274, 2.57499, 3.7794, 4.98269, 6.98802", \
-            "1.37647, 1.78451, 2.18792, 2.59019, 3.79459, 4.99785, 7.00302", \
-            "1.40321, 1.81126, 2.21468, 2.61681, 3.82109, 5.02486, 7.03025", \
-            "1.43881, 1.84686, 2.25031, 2.65237, 3.85668, 5.06037, 7.06538", \
-            "1.48891, 1.89695, 2.30039, 2.7026, 3.9069, 5.1106, 7.11597", \
-            "1.56009, 1.96812, 2.37156, 2.77387, 3.97828, 5.18188, 7.1873" \
+            "1.34363, 1.75167, 2.15513, 2.55721, 3.76174, 4.96524, 6.97018", \
+            "1.36629, 1.77432, 2.17776, 2.57992, 3.78437, 4.98793, 6.99298", \
+            "1.38112, 1.78915, 2.19261, 2.59485, 3.79923, 5.00267, 7.00768", \
+            "1.40703, 1.81507, 2.21853, 2.62071, 3.8252, 5.02849, 7.03393", \
+            "1.43939, 1.84743, 2.25077, 2.65324, 3.85745, 5.06111, 7.06657", \
+            "1.48246, 1.89049, 2.29382, 2.69608, 3.90093, 5.1044, 7.10975", \
+            "1.54634, 1.9544, 2.35769, 2.76044, 3.96465, 5.16853, 7.17395" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.876552, 1.69506, 2.52225, 3.35162, 5.84109, 8.33108, 12.4823", \
-            "0.875848, 1.69478, 2.52307, 3.3513, 5.84024, 8.33063, 12.4825", \
-            "0.877318, 1.69483, 2.52271, 3.35116, 5.84042, 8.33075, 12.4825", \
-            "0.877005, 1.69501, 2.52261, 3.35173, 5.84076, 8.33057, 12.4823", \
-            "0.875999, 1.69611, 2.52204, 3.35136, 5.84122, 8.33157, 12.4814", \
-            "0.87745, 1.69608, 2.52204, 3.35202, 5.84144, 8.3303, 12.4819", \
-            "0.878776, 1.69642, 2.52319, 3.35153, 5.84136, 8.33197, 12.483" \
+            "0.875945, 1.6952, 2.52225, 3.35174, 5.84033, 8.33138, 12.4825", \
+            "0.876012, 1.69482, 2.52226, 3.35163, 5.84113, 8.33144, 12.4823", \
+            "0.876193, 1.69473, 2.52274, 3.35157, 5.84023, 8.33153, 12.481", \
+            "0.876481, 1.69636, 2.52203, 3.35184, 5.84045, 8.33171, 12.4813", \
+            "0.878497, 1.6947, 2.52237, 3.35199, 5.84159, 8.33162, 12.4829", \
+            "0.877047, 1.69547, 2.5216, 3.35277, 5.84212, 8.33077, 12.4834", \
+            "0.878088, 1.69605, 2.52498, 3.35346, 5.84246, 8.334, 12.4838" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.34233, 1.79762, 2.25083, 2.70349, 4.06057, 5.41738, 7.67887", \
-            "1.36147, 1.81661, 2.26958, 2.72212, 4.0792, 5.43613, 7.69718", \
-            "1.37705, 1.8316, 2.28471, 2.73712, 4.09417, 5.45088, 7.71216", \
-            "1.40869, 1.86296, 2.31566, 2.7681, 4.12484, 5.48162, 7.74273", \
-            "1.45722, 1.91107, 2.36393, 2.81627, 4.17321, 5.52989, 7.79091", \
-            "1.52374, 1.97817, 2.43102, 2.88326, 4.24017, 5.59701, 7.85804", \
-            "1.62214, 2.07772, 2.53104, 2.9837, 4.34075, 5.69775, 7.95898" \
+            "1.34445, 1.79975, 2.25285, 2.70554, 4.06284, 5.41962, 7.68101", \
+            "1.36757, 1.82243, 2.27542, 2.72804, 4.08517, 5.44202, 7.70327", \
+            "1.38448, 1.83907, 2.29206, 2.74449, 4.10147, 5.45847, 7.71975", \
+            "1.41874, 1.87314, 2.32592, 2.77838, 4.13523, 5.49198, 7.75304", \
+            "1.46577, 1.91999, 2.37276, 2.8249, 4.18202, 5.53867, 7.79961", \
+            "1.53112, 1.98561, 2.43851, 2.89108, 4.24772, 5.60466, 7.86575", \
+            "1.63114, 2.08662, 2.53983, 2.99255, 4.34998, 5.70703, 7.96862" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.889657, 1.75616, 2.62653, 3.49719, 6.10964, 8.72368, 13.0806", \
-            "0.890238, 1.75619, 2.62616, 3.49734, 6.10966, 8.72375, 13.0806", \
-            "0.890658, 1.75604, 2.62598, 3.49737, 6.10971, 8.72375, 13.0807", \
-            "0.890912, 1.75658, 2.62628, 3.49719, 6.10974, 8.72377, 13.0807", \
-            "0.891358, 1.75609, 2.62659, 3.49743, 6.10978, 8.72389, 13.0807", \
-            "0.890837, 1.75642, 2.62615, 3.49709, 6.10992, 8.72407, 13.081", \
-            "0.889476, 1.75615, 2.62682, 3.4975, 6.11031, 8.72437, 13.0812" \
+            "0.889811, 1.75617, 2.62625, 3.49717, 6.10963, 8.72371, 13.0806", \
+            "0.890339, 1.75614, 2.62667, 3.49721, 6.10967, 8.72381, 13.0807", \
+            "0.890406, 1.7566, 2.62625, 3.49745, 6.10975, 8.72384, 13.0808", \
+            "0.891038, 1.7562, 2.6261, 3.49765, 6.10988, 8.72405, 13.0809", \
+            "0.891242, 1.75657, 2.62587, 3.4984, 6.11024, 8.72427, 13.0812", \
+            "0.890547, 1.75638, 2.6268, 3.49849, 6.11066, 8.72481, 13.0817", \
+            "0.889477, 1.7559, 2.62626, 3.4991, 6.11211, 8.7262, 13.0824" \
           );
         }
       }
@@ -190,52 +231,52 @@ library (sg13g2_io_pads_sf) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.33, 1.73694, 2.14, 2.54204, 3.74594, 4.94915, 6.95419", \
-            "1.34933, 1.75633, 2.1594, 2.56127, 3.76533, 4.96848, 6.97349", \
-            "1.36476, 1.7717, 2.17473, 2.57658, 3.78061, 4.98389, 6.9889", \
-            "1.39149, 1.79847, 2.2015, 2.60338, 3.80745, 5.01061, 7.01558", \
-            "1.42781, 1.83479, 2.23776, 2.63984, 3.84377, 5.04682, 7.05194", \
-            "1.47975, 1.88672, 2.28977, 2.69172, 3.89563, 5.09898, 7.10396", \
-            "1.55187, 1.95881, 2.36181, 2.76378, 3.96775, 5.17095, 7.17609" \
+            "1.33271, 1.73966, 2.1427, 2.54474, 3.74866, 4.95183, 6.9568", \
+            "1.35508, 1.76209, 2.16513, 2.56703, 3.77098, 4.97417, 6.97914", \
+            "1.36963, 1.77661, 2.17964, 2.58171, 3.7856, 4.9888, 6.99382", \
+            "1.39465, 1.80162, 2.20466, 2.60665, 3.81052, 5.01384, 7.01878", \
+            "1.42678, 1.8338, 2.23679, 2.63874, 3.84275, 5.04594, 7.05099", \
+            "1.47167, 1.87865, 2.28166, 2.68355, 3.88764, 5.09087, 7.09584", \
+            "1.53767, 1.94466, 2.34757, 2.74958, 3.95349, 5.15695, 7.16183" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.878784, 1.69677, 2.52312, 3.35128, 5.83995, 8.32978, 12.4802", \
-            "0.877821, 1.69523, 2.52236, 3.35174, 5.84009, 8.32978, 12.4802", \
-            "0.880252, 1.69547, 2.523, 3.35179, 5.84022, 8.32978, 12.4803", \
-            "0.878433, 1.69548, 2.523, 3.35175, 5.84019, 8.32984, 12.4804", \
-            "0.879843, 1.69511, 2.52315, 3.35092, 5.84006, 8.32991, 12.4802", \
-            "0.877385, 1.6967, 2.52316, 3.35167, 5.84018, 8.32986, 12.4804", \
-            "0.880495, 1.69546, 2.52279, 3.35173, 5.84027, 8.33006, 12.4805" \
+            "0.879869, 1.69526, 2.52312, 3.35138, 5.83976, 8.32979, 12.48", \
+            "0.877378, 1.69567, 2.52281, 3.35167, 5.84024, 8.32987, 12.4803", \
+            "0.877816, 1.69647, 2.52307, 3.35086, 5.83974, 8.32976, 12.4804", \
+            "0.878379, 1.69512, 2.52271, 3.35158, 5.84016, 8.32994, 12.4803", \
+            "0.879936, 1.69632, 2.52283, 3.35174, 5.83987, 8.32963, 12.4802", \
+            "0.880729, 1.69572, 2.52227, 3.35161, 5.84014, 8.33014, 12.4807", \
+            "0.880822, 1.69568, 2.52309, 3.3517, 5.84056, 8.32987, 12.481" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.32155, 1.77899, 2.2327, 2.68578, 4.0432, 5.40003, 7.66146", \
-            "1.34256, 1.80007, 2.25377, 2.70679, 4.06414, 5.42106, 7.68227", \
-            "1.3557, 1.81317, 2.26691, 2.71992, 4.07727, 5.43414, 7.69541", \
-            "1.37794, 1.83535, 2.2891, 2.74216, 4.09959, 5.45652, 7.71776", \
-            "1.41017, 1.8677, 2.32135, 2.77441, 4.13177, 5.4887, 7.74991", \
-            "1.45359, 1.91103, 2.36474, 2.81781, 4.17524, 5.53208, 7.7933", \
-            "1.51706, 1.97437, 2.42817, 2.88115, 4.23868, 5.59523, 7.85676" \
+            "1.32421, 1.78173, 2.23553, 2.68839, 4.04582, 5.40273, 7.66394", \
+            "1.34567, 1.80316, 2.257, 2.70991, 4.06728, 5.42417, 7.68533", \
+            "1.3594, 1.81682, 2.27061, 2.7236, 4.08104, 5.4379, 7.69905", \
+            "1.37973, 1.83727, 2.29112, 2.74401, 4.10145, 5.45828, 7.71955", \
+            "1.407, 1.8645, 2.31815, 2.77127, 4.12864, 5.48561, 7.74679", \
+            "1.44709, 1.90455, 2.35828, 2.81138, 4.16884, 5.52589, 7.787", \
+            "1.5055, 1.96293, 2.41668, 2.86967, 4.22729, 5.58421, 7.84549" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.888202, 1.75638, 2.62693, 3.49721, 6.10896, 8.72231, 13.0786", \
-            "0.888175, 1.75623, 2.62637, 3.49738, 6.10892, 8.72231, 13.0786", \
-            "0.888146, 1.75632, 2.62627, 3.49738, 6.10892, 8.72232, 13.0786", \
-            "0.88806, 1.7564, 2.62694, 3.4972, 6.1089, 8.72233, 13.0787", \
-            "0.888005, 1.75623, 2.62684, 3.49738, 6.10894, 8.72234, 13.0787", \
-            "0.888576, 1.75648, 2.62694, 3.49721, 6.10897, 8.72238, 13.0787", \
-            "0.887829, 1.75653, 2.62687, 3.49738, 6.10894, 8.72247, 13.0788" \
+            "0.888577, 1.75623, 2.62621, 3.49649, 6.10887, 8.72232, 13.0786", \
+            "0.888088, 1.75626, 2.62628, 3.49735, 6.10887, 8.72233, 13.0786", \
+            "0.888012, 1.75665, 2.6268, 3.49719, 6.10892, 8.72232, 13.0787", \
+            "0.888255, 1.75633, 2.62631, 3.49718, 6.10897, 8.72238, 13.0787", \
+            "0.888125, 1.75623, 2.62683, 3.49735, 6.1089, 8.72243, 13.0788", \
+            "0.888038, 1.75577, 2.62557, 3.49684, 6.1089, 8.7226, 13.0789", \
+            "0.888134, 1.75583, 2.62634, 3.49651, 6.10917, 8.72289, 13.0793" \
           );
         }
       }
@@ -248,52 +289,52 @@ library (sg13g2_io_pads_sf) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.838492, 0.838492, 0.838492, 0.838492, 0.838492, 0.838492, 0.838492", \
-            "0.861355, 0.861355, 0.861355, 0.861355, 0.861355, 0.861355, 0.861355", \
-            "0.876196, 0.876196, 0.876196, 0.876196, 0.876196, 0.876196, 0.876196", \
-            "0.89966, 0.89966, 0.89966, 0.89966, 0.89966, 0.89966, 0.89966", \
-            "0.928063, 0.928063, 0.928063, 0.928063, 0.928063, 0.928063, 0.928063", \
-            "0.965748, 0.965748, 0.965748, 0.965748, 0.965748, 0.965748, 0.965748", \
-            "1.01118, 1.01118, 1.01118, 1.01118, 1.01118, 1.01118, 1.01118" \
+            "0.840986, 0.840986, 0.840986, 0.840986, 0.840986, 0.840986, 0.840986", \
+            "0.864987, 0.864987, 0.864987, 0.864987, 0.864987, 0.864987, 0.864987", \
+            "0.879985, 0.879985, 0.879985, 0.879985, 0.879985, 0.879985, 0.879985", \
+            "0.902564, 0.902564, 0.902564, 0.902564, 0.902564, 0.902564, 0.902564", \
+            "0.931115, 0.931115, 0.931115, 0.931115, 0.931115, 0.931115, 0.931115", \
+            "0.968069, 0.968069, 0.968069, 0.968069, 0.968069, 0.968069, 0.968069", \
+            "1.01491, 1.01491, 1.01491, 1.01491, 1.01491, 1.01491, 1.01491" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.157233, 0.157233, 0.157233, 0.157233, 0.157233, 0.157233, 0.157233", \
-            "0.157267, 0.157267, 0.157267, 0.157267, 0.157267, 0.157267, 0.157267", \
-            "0.158125, 0.158125, 0.158125, 0.158125, 0.158125, 0.158125, 0.158125", \
-            "0.158161, 0.158161, 0.158161, 0.158161, 0.158161, 0.158161, 0.158161", \
-            "0.157114, 0.157114, 0.157114, 0.157114, 0.157114, 0.157114, 0.157114", \
-            "0.155772, 0.155772, 0.155772, 0.155772, 0.155772, 0.155772, 0.155772", \
-            "0.158127, 0.158127, 0.158127, 0.158127, 0.158127, 0.158127, 0.158127" \
+            "0.157117, 0.157117, 0.157117, 0.157117, 0.157117, 0.157117, 0.157117", \
+            "0.156768, 0.156768, 0.156768, 0.156768, 0.156768, 0.156768, 0.156768", \
+            "0.155477, 0.155477, 0.155477, 0.155477, 0.155477, 0.155477, 0.155477", \
+            "0.15801, 0.15801, 0.15801, 0.15801, 0.15801, 0.15801, 0.15801", \
+            "0.156809, 0.156809, 0.156809, 0.156809, 0.156809, 0.156809, 0.156809", \
+            "0.156021, 0.156021, 0.156021, 0.156021, 0.156021, 0.156021, 0.156021", \
+            "0.156031, 0.156031, 0.156031, 0.156031, 0.156031, 0.156031, 0.156031" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.993512, 0.993512, 0.993512, 0.993512, 0.993512, 0.993512, 0.993512", \
-            "1.01703, 1.01703, 1.01703, 1.01703, 1.01703, 1.01703, 1.01703", \
-            "1.03547, 1.03547, 1.03547, 1.03547, 1.03547, 1.03547, 1.03547", \
-            "1.0684, 1.0684, 1.0684, 1.0684, 1.0684, 1.0684, 1.0684", \
-            "1.11277, 1.11277, 1.11277, 1.11277, 1.11277, 1.11277, 1.11277", \
-            "1.17001, 1.17001, 1.17001, 1.17001, 1.17001, 1.17001, 1.17001", \
-            "1.25191, 1.25191, 1.25191, 1.25191, 1.25191, 1.25191, 1.25191" \
+            "0.995885, 0.995885, 0.995885, 0.995885, 0.995885, 0.995885, 0.995885", \
+            "1.02362, 1.02362, 1.02362, 1.02362, 1.02362, 1.02362, 1.02362", \
+            "1.0424, 1.0424, 1.0424, 1.0424, 1.0424, 1.0424, 1.0424", \
+            "1.07691, 1.07691, 1.07691, 1.07691, 1.07691, 1.07691, 1.07691", \
+            "1.12065, 1.12065, 1.12065, 1.12065, 1.12065, 1.12065, 1.12065", \
+            "1.17691, 1.17691, 1.17691, 1.17691, 1.17691, 1.17691, 1.17691", \
+            "1.25985, 1.25985, 1.25985, 1.25985, 1.25985, 1.25985, 1.25985" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.192948, 0.192948, 0.192948, 0.192948, 0.192948, 0.192948, 0.192948", \
-            "0.192936, 0.192936, 0.192936, 0.192936, 0.192936, 0.192936, 0.192936", \
-            "0.192924, 0.192924, 0.192924, 0.192924, 0.192924, 0.192924, 0.192924", \
-            "0.19292, 0.19292, 0.19292, 0.19292, 0.19292, 0.19292, 0.19292", \
-            "0.192854, 0.192854, 0.192854, 0.192854, 0.192854, 0.192854, 0.192854", \
-            "0.192575, 0.192575, 0.192575, 0.192575, 0.192575, 0.192575, 0.192575", \
-            "0.193104, 0.193104, 0.193104, 0.193104, 0.193104, 0.193104, 0.193104" \
+            "0.192894, 0.192894, 0.192894, 0.192894, 0.192894, 0.192894, 0.192894", \
+            "0.192876, 0.192876, 0.192876, 0.192876, 0.192876, 0.192876, 0.192876", \
+            "0.19284, 0.19284, 0.19284, 0.19284, 0.19284, 0.19284, 0.19284", \
+            "0.192857, 0.192857, 0.192857, 0.192857, 0.192857, 0.192857, 0.192857", \
+            "0.192602, 0.192602, 0.192602, 0.192602, 0.192602, 0.192602, 0.192602", \
+            "0.192831, 0.192831, 0.192831, 0.192831, 0.192831, 0.192831, 0.192831", \
+            "0.192855, 0.192855, 0.192855, 0.192855, 0.192855, 0.192855, 0.192855" \
           );
         }
       }
@@ -302,12 +343,12 @@ library (sg13g2_io_pads_sf) {
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : average;
           index_1 ("1.12803, 1.52803, 2.08803, 2.87203, 3.96963, 5.50627, 7.65756, 10.6694, 14.8859");
-          values ("0.604846, 0.452873, 0.334982, 0.255756, 0.185637, 0.134179, 0.0966738, 0.0694863, 0.0498583");
+          values ("0.604668, 0.452799, 0.334944, 0.255714, 0.185618, 0.134169, 0.0966696, 0.0694845, 0.0498576");
         }
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : rms;
           index_1 ("1.12803, 1.52803, 2.08803, 2.87203, 3.96963, 5.50627, 7.65756, 10.6694, 14.8859");
-          values ("0.901916, 0.647026, 0.46384, 0.332271, 0.237878, 0.170209, 0.121736, 0.0870379, 0.0622144");
+          values ("0.90211, 0.647139, 0.46389, 0.3323, 0.237892, 0.170215, 0.12174, 0.0870398, 0.0622153");
         }
       }
     }

@@ -10,6 +10,9 @@
    states. A pad pin carries two tables, current_type average from the electromigration limits of
    its unidirectional wires and current_type rms from the Joule bound of its bidirectional ones. A
    toggle is one transition of the pad.
+   Input edges: c2p and c2p_en name the driver waveforms core_rise and core_fall, the edge of
+   sg13g2_buf_4 through 1 mm of minimum-width Metal2 into c2p at this corner, stretched in time so
+   that its 10% to 90% time is the input slew. The tables were simulated with these edges.
    Above 105 C: the process specification rates its DC current limits at 105 C, and no published
    activation energy and current exponent for its metals are at hand to derate them to 125 C. This
    library therefore carries no current_type average table, and its max_capacitance follows the
@@ -70,6 +73,40 @@ library (sg13g2_io_pads_ss_1p35) {
     index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
+  lu_table_template (driver_waveform) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_rise";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.00078725, 0.00146515, 0.00231084, 0.00376129, 0.00518343, 0.00671438, 0.00850202, 0.0111041, 0.012639, 0.0137562, 0.0151284, 0.0168325, 0.0185521, 0.0223108, 0.0280356, 0.0317492, 0.0347216, 0.0398945, 0.0452787, 0.0594438", \
+      "0, 0.00393625, 0.00732574, 0.0115542, 0.0188065, 0.0259171, 0.0335719, 0.0425101, 0.0555205, 0.0631951, 0.0687808, 0.0756421, 0.0841627, 0.0927603, 0.111554, 0.140178, 0.158746, 0.173608, 0.199472, 0.226394, 0.297219", \
+      "0, 0.00669163, 0.0124538, 0.0196421, 0.031971, 0.0440591, 0.0570722, 0.0722672, 0.0943849, 0.107432, 0.116927, 0.128592, 0.143077, 0.157693, 0.189642, 0.238302, 0.269868, 0.295133, 0.339103, 0.384869, 0.505272", \
+      "0, 0.0129896, 0.0241749, 0.0381288, 0.0620613, 0.0855265, 0.110787, 0.140283, 0.183218, 0.208544, 0.226977, 0.249619, 0.277737, 0.306109, 0.368129, 0.462587, 0.523862, 0.572906, 0.658259, 0.747099, 0.980823", \
+      "0, 0.025192, 0.0468847, 0.0739468, 0.120361, 0.16587, 0.21486, 0.272065, 0.355331, 0.404448, 0.440197, 0.48411, 0.538641, 0.593666, 0.713947, 0.897139, 1.01597, 1.11109, 1.27662, 1.44892, 1.9022", \
+      "0, 0.0495968, 0.0923043, 0.145583, 0.236961, 0.326556, 0.423006, 0.535627, 0.699559, 0.796258, 0.866638, 0.953091, 1.06045, 1.16878, 1.40558, 1.76624, 2.0002, 2.18746, 2.51335, 2.85256, 3.74496", \
+      "0, 0.0984063, 0.183144, 0.288855, 0.470161, 0.647928, 0.839297, 1.06275, 1.38801, 1.57988, 1.71952, 1.89105, 2.10407, 2.31901, 2.78885, 3.50445, 3.96865, 4.3402, 4.98681, 5.65984, 7.43048" \
+    );
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_fall";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.000918522, 0.00175423, 0.00279681, 0.00454194, 0.00619626, 0.00789712, 0.00974703, 0.0121831, 0.0137454, 0.0152034, 0.0165037, 0.0180435, 0.0195823, 0.0227968, 0.0275669, 0.0312782, 0.0346822, 0.0521049, 0.0583731, 0.0697454", \
+      "0, 0.00459261, 0.00877113, 0.0139841, 0.0227097, 0.0309813, 0.0394856, 0.0487351, 0.0609153, 0.0687272, 0.0760172, 0.0825184, 0.0902174, 0.0979113, 0.113984, 0.137834, 0.156391, 0.173411, 0.260525, 0.291866, 0.348727", \
+      "0, 0.00780744, 0.0149109, 0.0237729, 0.0386065, 0.0526682, 0.0671255, 0.0828497, 0.103556, 0.116836, 0.129229, 0.140281, 0.15337, 0.166449, 0.193773, 0.234319, 0.265865, 0.294799, 0.442892, 0.496172, 0.592836", \
+      "0, 0.0151556, 0.0289447, 0.0461474, 0.074942, 0.102238, 0.130302, 0.160826, 0.20102, 0.2268, 0.250857, 0.272311, 0.297717, 0.323107, 0.376147, 0.454854, 0.51609, 0.572256, 0.859731, 0.963157, 1.1508", \
+      "0, 0.0293927, 0.0561352, 0.089498, 0.145342, 0.19828, 0.252708, 0.311905, 0.389858, 0.439854, 0.48651, 0.528118, 0.577391, 0.626632, 0.729498, 0.882141, 1.0009, 1.10983, 1.66736, 1.86794, 2.23185", \
+      "0, 0.0578669, 0.110516, 0.176199, 0.286142, 0.390365, 0.497518, 0.614063, 0.767533, 0.865963, 0.957817, 1.03973, 1.13674, 1.23368, 1.4362, 1.73671, 1.97053, 2.18498, 3.28261, 3.67751, 4.39396", \
+      "0, 0.114815, 0.219278, 0.349602, 0.567743, 0.774533, 0.98714, 1.21838, 1.52288, 1.71818, 1.90043, 2.06296, 2.25543, 2.44778, 2.8496, 3.44586, 3.90978, 4.33528, 6.51312, 7.29664, 8.71818" \
+    );
+  }
   em_lut_template (em_sg13g2_IOPadInOut4mA) {
     variable_1 : total_output_net_capacitance;
     index_1 ("1.13332, 1.53332, 2.09332, 2.87732, 3.97492, 5.51156, 7.66286, 10.6747, 14.8912");
@@ -104,6 +141,8 @@ library (sg13g2_io_pads_ss_1p35) {
       rise_capacitance : 0.0325681;
       fall_capacitance : 0.0324436;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (c2p_en) {
       direction : input;
@@ -114,6 +153,8 @@ library (sg13g2_io_pads_ss_1p35) {
       rise_capacitance : 0.0257512;
       fall_capacitance : 0.0267249;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (pad) {
       direction : inout;
@@ -137,52 +178,52 @@ library (sg13g2_io_pads_ss_1p35) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.96217, 2.63354, 3.29897, 3.96306, 5.95289, 7.94179, 11.2561", \
-            "1.97666, 2.64809, 3.31346, 3.97756, 5.96739, 7.95614, 11.2706", \
-            "1.98609, 2.65748, 3.32289, 3.98698, 5.97686, 7.96568, 11.28", \
-            "1.9998, 2.67122, 3.33662, 4.0007, 5.99061, 7.97935, 11.2938", \
-            "2.01504, 2.68645, 3.35184, 4.01594, 6.00588, 7.99464, 11.3089", \
-            "2.02925, 2.70066, 3.36606, 4.03015, 6.02002, 8.00899, 11.3232", \
-            "2.03388, 2.70535, 3.37071, 4.03489, 6.02484, 8.01352, 11.3279" \
+            "1.96391, 2.63534, 3.30075, 3.96481, 5.95472, 7.94354, 11.2579", \
+            "1.97989, 2.6513, 3.31667, 3.98077, 5.97067, 7.95942, 11.2738", \
+            "1.98932, 2.66068, 3.32612, 3.99019, 5.9801, 7.96886, 11.2832", \
+            "2.00515, 2.67652, 3.34193, 4.00602, 5.99598, 7.98484, 11.2989", \
+            "2.02209, 2.69353, 3.35892, 4.02296, 6.01301, 8.00182, 11.3162", \
+            "2.03769, 2.70907, 3.37456, 4.03854, 6.02866, 8.01755, 11.3317", \
+            "2.04777, 2.71916, 3.38456, 4.04861, 6.03892, 8.02741, 11.3419" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.44708, 2.80957, 4.1872, 5.56688, 9.70962, 13.8535, 20.7614", \
-            "1.44654, 2.81047, 4.18723, 5.56689, 9.70919, 13.8538, 20.7617", \
-            "1.44638, 2.80945, 4.18723, 5.56688, 9.70939, 13.853, 20.7616", \
-            "1.44534, 2.81058, 4.18732, 5.56688, 9.70905, 13.8538, 20.7612", \
-            "1.44642, 2.80937, 4.18715, 5.56688, 9.70962, 13.8539, 20.7611", \
-            "1.44654, 2.81037, 4.18729, 5.56654, 9.70954, 13.8539, 20.7614", \
-            "1.4448, 2.80982, 4.18728, 5.56718, 9.70923, 13.8542, 20.761" \
+            "1.44697, 2.80968, 4.18733, 5.56687, 9.7094, 13.8537, 20.7616", \
+            "1.44689, 2.81048, 4.18719, 5.56689, 9.70951, 13.8536, 20.7606", \
+            "1.44701, 2.80967, 4.18731, 5.56688, 9.70969, 13.8534, 20.7617", \
+            "1.44691, 2.80966, 4.18654, 5.56686, 9.70974, 13.8536, 20.7611", \
+            "1.44688, 2.81044, 4.18734, 5.56648, 9.70957, 13.8539, 20.7614", \
+            "1.44592, 2.81046, 4.18736, 5.56684, 9.7095, 13.8538, 20.762", \
+            "1.4447, 2.81022, 4.1863, 5.56783, 9.70937, 13.8534, 20.7619" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.39034, 2.05009, 2.708, 3.36508, 5.3339, 7.30043, 10.5756", \
-            "1.40817, 2.06767, 2.7254, 3.3825, 5.35147, 7.31814, 10.5936", \
-            "1.42303, 2.08218, 2.73972, 3.39677, 5.36591, 7.33274, 10.6082", \
-            "1.45521, 2.11382, 2.77113, 3.42829, 5.39775, 7.36499, 10.641", \
-            "1.5093, 2.16771, 2.82511, 3.48225, 5.4525, 7.42046, 10.6976", \
-            "1.59806, 2.25688, 2.91447, 3.572, 5.54373, 7.51318, 10.7925", \
-            "1.7538, 2.41391, 3.07231, 3.73037, 5.70388, 7.6758, 10.9584" \
+            "1.39289, 2.05266, 2.71054, 3.36767, 5.33658, 7.30322, 10.5784", \
+            "1.41445, 2.07398, 2.73166, 3.38892, 5.3585, 7.32574, 10.6016", \
+            "1.431, 2.09007, 2.74777, 3.4051, 5.37525, 7.34284, 10.6195", \
+            "1.46307, 2.12182, 2.77943, 3.43685, 5.40788, 7.37664, 10.6547", \
+            "1.51536, 2.17358, 2.83127, 3.48896, 5.46131, 7.43168, 10.7124", \
+            "1.60375, 2.26269, 2.92045, 3.57827, 5.55173, 7.52428, 10.8089", \
+            "1.76068, 2.42106, 3.0797, 3.73803, 5.71256, 7.68624, 10.9753" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.33512, 2.62602, 3.92562, 5.22598, 9.13067, 13.0346, 19.5423", \
-            "1.33548, 2.62611, 3.92562, 5.22598, 9.13069, 13.0346, 19.5422", \
-            "1.33685, 2.62615, 3.92563, 5.22598, 9.1307, 13.0346, 19.5422", \
-            "1.33756, 2.62624, 3.92564, 5.22598, 9.13073, 13.0351, 19.5422", \
-            "1.33677, 2.62627, 3.92562, 5.22598, 9.13077, 13.0348, 19.5426", \
-            "1.33733, 2.6262, 3.92563, 5.22604, 9.13086, 13.0353, 19.5415", \
-            "1.33448, 2.62601, 3.92569, 5.22629, 9.13107, 13.035, 19.5425" \
+            "1.33503, 2.62605, 3.92562, 5.22598, 9.13067, 13.0347, 19.5417", \
+            "1.33659, 2.62613, 3.92562, 5.22598, 9.13071, 13.0351, 19.5423", \
+            "1.33624, 2.62614, 3.92563, 5.22598, 9.13074, 13.0348, 19.5414", \
+            "1.33734, 2.62625, 3.92564, 5.22598, 9.13081, 13.0346, 19.5423", \
+            "1.33742, 2.62614, 3.92562, 5.22613, 9.13094, 13.0348, 19.542", \
+            "1.33689, 2.62608, 3.92563, 5.22636, 9.13121, 13.0352, 19.5432", \
+            "1.33444, 2.6258, 3.92609, 5.22701, 9.13147, 13.0356, 19.544" \
           );
         }
       }
@@ -194,52 +235,52 @@ library (sg13g2_io_pads_ss_1p35) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.94669, 2.61651, 3.28141, 3.94518, 5.93444, 7.92314, 11.2371", \
-            "1.96159, 2.63139, 3.29629, 3.96006, 5.94933, 7.93801, 11.252", \
-            "1.97148, 2.64133, 3.30621, 3.96997, 5.95923, 7.94793, 11.2619", \
-            "1.98638, 2.65622, 3.32118, 3.98485, 5.97416, 7.96286, 11.2769", \
-            "2.00463, 2.67448, 3.33939, 4.0031, 5.9924, 7.98112, 11.295", \
-            "2.02303, 2.69283, 3.35775, 4.02154, 6.01077, 7.99951, 11.3135", \
-            "2.03407, 2.70391, 3.3689, 4.03265, 6.02197, 8.01058, 11.3246" \
+            "1.9489, 2.61872, 3.28358, 3.94743, 5.93666, 7.92532, 11.2393", \
+            "1.96508, 2.63488, 3.29983, 3.96356, 5.9528, 7.9415, 11.2555", \
+            "1.97461, 2.64446, 3.30938, 3.97311, 5.96235, 7.95109, 11.2651", \
+            "1.99108, 2.66087, 3.32581, 3.98949, 5.97888, 7.96756, 11.2815", \
+            "2.01018, 2.68001, 3.34485, 4.00868, 5.998, 7.98662, 11.3006", \
+            "2.03003, 2.69993, 3.36484, 4.02848, 6.01785, 8.00659, 11.3206", \
+            "2.04696, 2.71677, 3.38171, 4.04543, 6.03475, 8.0234, 11.3373" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.44889, 2.80982, 4.18732, 5.56692, 9.70931, 13.8531, 20.7607", \
-            "1.44899, 2.80981, 4.1873, 5.56691, 9.70931, 13.8531, 20.7605", \
-            "1.44901, 2.81006, 4.18703, 5.56691, 9.70931, 13.8531, 20.7607", \
-            "1.44877, 2.81079, 4.18733, 5.56691, 9.70932, 13.8531, 20.7607", \
-            "1.44937, 2.80994, 4.18711, 5.56691, 9.70931, 13.8531, 20.7606", \
-            "1.449, 2.81018, 4.18736, 5.56692, 9.70931, 13.8531, 20.7608", \
-            "1.44896, 2.81018, 4.18711, 5.5665, 9.70921, 13.8532, 20.7607" \
+            "1.44905, 2.80989, 4.18716, 5.56692, 9.70929, 13.8532, 20.7606", \
+            "1.44899, 2.80986, 4.18708, 5.56692, 9.70931, 13.8531, 20.7606", \
+            "1.44903, 2.8102, 4.18709, 5.56692, 9.70931, 13.853, 20.7607", \
+            "1.44896, 2.80976, 4.18707, 5.5669, 9.70928, 13.8531, 20.7607", \
+            "1.4489, 2.8101, 4.18734, 5.56651, 9.70922, 13.8532, 20.7607", \
+            "1.4484, 2.81071, 4.18748, 5.56675, 9.70932, 13.8532, 20.7608", \
+            "1.44742, 2.81086, 4.18673, 5.56701, 9.70939, 13.8533, 20.761" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.35381, 2.01756, 2.67722, 3.3362, 5.31157, 7.28609, 10.5766", \
-            "1.36907, 2.03282, 2.69248, 3.35146, 5.32683, 7.30135, 10.592", \
-            "1.37703, 2.04098, 2.70078, 3.35962, 5.33498, 7.30948, 10.6001", \
-            "1.38906, 2.05296, 2.71277, 3.37162, 5.34696, 7.32151, 10.6121", \
-            "1.40235, 2.0662, 2.726, 3.38484, 5.36015, 7.33467, 10.6253", \
-            "1.41286, 2.07693, 2.73663, 3.39562, 5.37088, 7.34543, 10.636", \
-            "1.41303, 2.07679, 2.73665, 3.39562, 5.37083, 7.34539, 10.636" \
+            "1.35577, 2.01952, 2.67916, 3.33817, 5.31352, 7.28804, 10.5786", \
+            "1.37085, 2.03478, 2.69458, 3.35342, 5.32878, 7.30332, 10.5939", \
+            "1.37967, 2.04352, 2.70334, 3.36221, 5.33751, 7.31206, 10.6027", \
+            "1.39242, 2.05638, 2.71621, 3.37514, 5.35042, 7.32497, 10.6156", \
+            "1.40633, 2.07013, 2.73019, 3.38905, 5.36435, 7.33889, 10.6295", \
+            "1.42006, 2.0841, 2.74397, 3.40308, 5.37838, 7.35289, 10.6435", \
+            "1.42648, 2.09031, 2.75015, 3.40902, 5.38439, 7.35894, 10.6496" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.3312, 2.62597, 3.92554, 5.22595, 9.13031, 13.034, 19.5404", \
-            "1.33118, 2.62597, 3.92554, 5.22595, 9.13031, 13.034, 19.5403", \
-            "1.33227, 2.62598, 3.92552, 5.22595, 9.1303, 13.0339, 19.5404", \
-            "1.33271, 2.62597, 3.92552, 5.22595, 9.13031, 13.034, 19.5405", \
-            "1.3321, 2.62596, 3.92553, 5.22596, 9.1303, 13.0339, 19.5406", \
-            "1.33215, 2.62596, 3.92554, 5.22595, 9.1303, 13.034, 19.5407", \
-            "1.33072, 2.62587, 3.92552, 5.22595, 9.13032, 13.034, 19.5407" \
+            "1.33123, 2.62597, 3.92554, 5.22596, 9.13031, 13.034, 19.5405", \
+            "1.33231, 2.62597, 3.92552, 5.22596, 9.13031, 13.0338, 19.5404", \
+            "1.33214, 2.62597, 3.92553, 5.22596, 9.13031, 13.034, 19.5403", \
+            "1.33223, 2.62597, 3.92554, 5.22595, 9.13031, 13.034, 19.5407", \
+            "1.33078, 2.62585, 3.92555, 5.22595, 9.13031, 13.034, 19.5408", \
+            "1.33091, 2.62566, 3.92538, 5.22592, 9.13032, 13.0338, 19.5406", \
+            "1.33165, 2.62572, 3.92541, 5.22584, 9.13041, 13.0341, 19.5408" \
           );
         }
       }
@@ -252,52 +293,52 @@ library (sg13g2_io_pads_ss_1p35) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.14439, 1.14439, 1.14439, 1.14439, 1.14439, 1.14439, 1.14439", \
-            "1.16624, 1.16624, 1.16624, 1.16624, 1.16624, 1.16624, 1.16624", \
-            "1.18147, 1.18147, 1.18147, 1.18147, 1.18147, 1.18147, 1.18147", \
-            "1.2067, 1.2067, 1.2067, 1.2067, 1.2067, 1.2067, 1.2067", \
-            "1.24403, 1.24403, 1.24403, 1.24403, 1.24403, 1.24403, 1.24403", \
-            "1.30172, 1.30172, 1.30172, 1.30172, 1.30172, 1.30172, 1.30172", \
-            "1.39363, 1.39363, 1.39363, 1.39363, 1.39363, 1.39363, 1.39363" \
+            "1.1471, 1.1471, 1.1471, 1.1471, 1.1471, 1.1471, 1.1471", \
+            "1.16949, 1.16949, 1.16949, 1.16949, 1.16949, 1.16949, 1.16949", \
+            "1.18401, 1.18401, 1.18401, 1.18401, 1.18401, 1.18401, 1.18401", \
+            "1.20928, 1.20928, 1.20928, 1.20928, 1.20928, 1.20928, 1.20928", \
+            "1.24514, 1.24514, 1.24514, 1.24514, 1.24514, 1.24514, 1.24514", \
+            "1.30024, 1.30024, 1.30024, 1.30024, 1.30024, 1.30024, 1.30024", \
+            "1.38954, 1.38954, 1.38954, 1.38954, 1.38954, 1.38954, 1.38954" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.274761, 0.274761, 0.274761, 0.274761, 0.274761, 0.274761, 0.274761", \
-            "0.272182, 0.272182, 0.272182, 0.272182, 0.272182, 0.272182, 0.272182", \
-            "0.272761, 0.272761, 0.272761, 0.272761, 0.272761, 0.272761, 0.272761", \
-            "0.272862, 0.272862, 0.272862, 0.272862, 0.272862, 0.272862, 0.272862", \
-            "0.275111, 0.275111, 0.275111, 0.275111, 0.275111, 0.275111, 0.275111", \
-            "0.274851, 0.274851, 0.274851, 0.274851, 0.274851, 0.274851, 0.274851", \
-            "0.272049, 0.272049, 0.272049, 0.272049, 0.272049, 0.272049, 0.272049" \
+            "0.27307, 0.27307, 0.27307, 0.27307, 0.27307, 0.27307, 0.27307", \
+            "0.273068, 0.273068, 0.273068, 0.273068, 0.273068, 0.273068, 0.273068", \
+            "0.274519, 0.274519, 0.274519, 0.274519, 0.274519, 0.274519, 0.274519", \
+            "0.273511, 0.273511, 0.273511, 0.273511, 0.273511, 0.273511, 0.273511", \
+            "0.274069, 0.274069, 0.274069, 0.274069, 0.274069, 0.274069, 0.274069", \
+            "0.273504, 0.273504, 0.273504, 0.273504, 0.273504, 0.273504, 0.273504", \
+            "0.271048, 0.271048, 0.271048, 0.271048, 0.271048, 0.271048, 0.271048" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.903009, 0.903009, 0.903009, 0.903009, 0.903009, 0.903009, 0.903009", \
-            "0.925492, 0.925492, 0.925492, 0.925492, 0.925492, 0.925492, 0.925492", \
-            "0.944391, 0.944391, 0.944391, 0.944391, 0.944391, 0.944391, 0.944391", \
-            "0.979799, 0.979799, 0.979799, 0.979799, 0.979799, 0.979799, 0.979799", \
-            "1.03113, 1.03113, 1.03113, 1.03113, 1.03113, 1.03113, 1.03113", \
-            "1.10955, 1.10955, 1.10955, 1.10955, 1.10955, 1.10955, 1.10955", \
-            "1.24269, 1.24269, 1.24269, 1.24269, 1.24269, 1.24269, 1.24269" \
+            "0.906095, 0.906095, 0.906095, 0.906095, 0.906095, 0.906095, 0.906095", \
+            "0.93282, 0.93282, 0.93282, 0.93282, 0.93282, 0.93282, 0.93282", \
+            "0.951491, 0.951491, 0.951491, 0.951491, 0.951491, 0.951491, 0.951491", \
+            "0.985254, 0.985254, 0.985254, 0.985254, 0.985254, 0.985254, 0.985254", \
+            "1.0356, 1.0356, 1.0356, 1.0356, 1.0356, 1.0356, 1.0356", \
+            "1.11386, 1.11386, 1.11386, 1.11386, 1.11386, 1.11386, 1.11386", \
+            "1.24495, 1.24495, 1.24495, 1.24495, 1.24495, 1.24495, 1.24495" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.244738, 0.244738, 0.244738, 0.244738, 0.244738, 0.244738, 0.244738", \
-            "0.244735, 0.244735, 0.244735, 0.244735, 0.244735, 0.244735, 0.244735", \
-            "0.244742, 0.244742, 0.244742, 0.244742, 0.244742, 0.244742, 0.244742", \
-            "0.244728, 0.244728, 0.244728, 0.244728, 0.244728, 0.244728, 0.244728", \
-            "0.244655, 0.244655, 0.244655, 0.244655, 0.244655, 0.244655, 0.244655", \
-            "0.244734, 0.244734, 0.244734, 0.244734, 0.244734, 0.244734, 0.244734", \
-            "0.244761, 0.244761, 0.244761, 0.244761, 0.244761, 0.244761, 0.244761" \
+            "0.244759, 0.244759, 0.244759, 0.244759, 0.244759, 0.244759, 0.244759", \
+            "0.244777, 0.244777, 0.244777, 0.244777, 0.244777, 0.244777, 0.244777", \
+            "0.244711, 0.244711, 0.244711, 0.244711, 0.244711, 0.244711, 0.244711", \
+            "0.244599, 0.244599, 0.244599, 0.244599, 0.244599, 0.244599, 0.244599", \
+            "0.244618, 0.244618, 0.244618, 0.244618, 0.244618, 0.244618, 0.244618", \
+            "0.244689, 0.244689, 0.244689, 0.244689, 0.244689, 0.244689, 0.244689", \
+            "0.244526, 0.244526, 0.244526, 0.244526, 0.244526, 0.244526, 0.244526" \
           );
         }
       }
@@ -306,7 +347,7 @@ library (sg13g2_io_pads_ss_1p35) {
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : rms;
           index_1 ("1.13332, 1.53332, 2.09332, 2.87732, 3.97492, 5.51156, 7.66286, 10.6747, 14.8912");
-          values ("1.60178, 1.1535, 0.828974, 0.594831, 0.426325, 0.305292, 0.218488, 0.1563, 0.111779");
+          values ("1.60215, 1.15367, 0.829069, 0.594876, 0.42635, 0.305303, 0.218494, 0.156302, 0.111781");
         }
       }
     }

@@ -9,7 +9,10 @@
    for its values, and we take the reciprocal of the time unit, the one frequency unit that it
    states. A pad pin carries two tables, current_type average from the electromigration limits of
    its unidirectional wires and current_type rms from the Joule bound of its bidirectional ones. A
-   toggle is one transition of the pad. */
+   toggle is one transition of the pad.
+   Input edges: c2p and c2p_en name the driver waveforms core_rise and core_fall, the edge of
+   sg13g2_buf_4 through 1 mm of minimum-width Metal2 into c2p at this corner, stretched in time so
+   that its 10% to 90% time is the input slew. The tables were simulated with these edges. */
 
 library (sg13g2_io_pads_tt_1p5) {
   delay_model : table_lookup;
@@ -66,6 +69,40 @@ library (sg13g2_io_pads_tt_1p5) {
     index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
+  lu_table_template (driver_waveform) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_rise";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.000838388, 0.00152343, 0.00235104, 0.00374202, 0.00509829, 0.00657598, 0.00833033, 0.0109736, 0.0125097, 0.0136187, 0.0149828, 0.0166828, 0.0184266, 0.022351, 0.0273074, 0.0308876, 0.0337462, 0.0387047, 0.0438459, 0.0573897", \
+      "0, 0.00419194, 0.00761716, 0.0117552, 0.0187101, 0.0254914, 0.0328799, 0.0416517, 0.0548678, 0.0625485, 0.0680933, 0.0749139, 0.0834142, 0.0921332, 0.111755, 0.136537, 0.154438, 0.168731, 0.193523, 0.219229, 0.286948", \
+      "0, 0.0071263, 0.0129492, 0.0199839, 0.0318072, 0.0433354, 0.0558959, 0.0708078, 0.0932753, 0.106332, 0.115759, 0.127354, 0.141804, 0.156626, 0.189984, 0.232113, 0.262545, 0.286843, 0.32899, 0.37269, 0.487812", \
+      "0, 0.0138334, 0.0251366, 0.0387922, 0.0617434, 0.0841217, 0.108504, 0.13745, 0.181064, 0.20641, 0.224708, 0.247216, 0.275267, 0.30404, 0.368792, 0.450572, 0.509646, 0.556813, 0.638627, 0.723457, 0.94693", \
+      "0, 0.0268284, 0.0487498, 0.0752334, 0.119745, 0.163145, 0.210431, 0.266571, 0.351154, 0.40031, 0.435797, 0.479449, 0.533851, 0.589652, 0.715233, 0.873836, 0.988405, 1.07988, 1.23855, 1.40307, 1.83647", \
+      "0, 0.0528184, 0.0959762, 0.148116, 0.235748, 0.321192, 0.414287, 0.524811, 0.691334, 0.78811, 0.857975, 0.943915, 1.05102, 1.16088, 1.40812, 1.72036, 1.94592, 2.12601, 2.43839, 2.76229, 3.61555", \
+      "0, 0.104799, 0.190429, 0.29388, 0.467753, 0.637286, 0.821998, 1.04129, 1.3717, 1.56371, 1.70233, 1.87285, 2.08536, 2.30333, 2.79388, 3.41342, 3.86096, 4.21828, 4.83808, 5.48074, 7.17371" \
+    );
+  }
+  normalized_driver_waveform (driver_waveform) {
+    driver_waveform_name : "core_fall";
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.84, 0.9, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    values ( \
+      "0, 0.00101068, 0.00190193, 0.00297129, 0.00470187, 0.00632099, 0.00798402, 0.00980509, 0.0122763, 0.0138853, 0.0153797, 0.0167022, 0.0182372, 0.0197653, 0.0229713, 0.0277937, 0.0317108, 0.0357847, 0.0515546, 0.0570657, 0.0681662", \
+      "0, 0.00505338, 0.00950967, 0.0148565, 0.0235094, 0.031605, 0.0399201, 0.0490255, 0.0613814, 0.0694267, 0.0768986, 0.0835111, 0.0911859, 0.0988263, 0.114856, 0.138969, 0.158554, 0.178924, 0.257773, 0.285329, 0.340831", \
+      "0, 0.00859075, 0.0161664, 0.025256, 0.0399659, 0.0537284, 0.0678641, 0.0833433, 0.104348, 0.118025, 0.130728, 0.141969, 0.155016, 0.168005, 0.195256, 0.236247, 0.269542, 0.30417, 0.438214, 0.485059, 0.579413", \
+      "0, 0.0166762, 0.0313819, 0.0490264, 0.0775809, 0.104296, 0.131736, 0.161784, 0.202559, 0.229108, 0.253765, 0.275587, 0.300914, 0.326127, 0.379026, 0.458596, 0.523228, 0.590448, 0.850651, 0.941584, 1.12474", \
+      "0, 0.0323416, 0.0608619, 0.0950814, 0.15046, 0.202272, 0.255489, 0.313763, 0.392841, 0.444331, 0.492151, 0.534471, 0.58359, 0.632488, 0.735081, 0.889399, 1.01475, 1.14511, 1.64975, 1.8261, 2.18132", \
+      "0, 0.0636726, 0.119822, 0.187192, 0.296218, 0.398223, 0.502993, 0.617721, 0.773406, 0.874777, 0.968922, 1.05224, 1.14894, 1.24521, 1.44719, 1.751, 1.99778, 2.25444, 3.24794, 3.59514, 4.29447", \
+      "0, 0.126335, 0.237742, 0.371412, 0.587734, 0.790124, 0.998002, 1.22564, 1.53453, 1.73567, 1.92246, 2.08778, 2.27965, 2.47066, 2.87141, 3.47422, 3.96385, 4.47309, 6.44432, 7.13321, 8.52077" \
+    );
+  }
   em_lut_template (em_sg13g2_IOPadInOut4mA) {
     variable_1 : total_output_net_capacitance;
     index_1 ("1.12826, 1.52826, 2.08826, 2.87226, 3.96986, 5.5065, 7.65779, 10.6696, 14.8861");
@@ -100,6 +137,8 @@ library (sg13g2_io_pads_tt_1p5) {
       rise_capacitance : 0.0342299;
       fall_capacitance : 0.0340508;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (c2p_en) {
       direction : input;
@@ -110,6 +149,8 @@ library (sg13g2_io_pads_tt_1p5) {
       rise_capacitance : 0.0270017;
       fall_capacitance : 0.0279469;
       max_transition : 2.5;
+      driver_waveform_rise : "core_rise";
+      driver_waveform_fall : "core_fall";
     }
     pin (pad) {
       direction : inout;
@@ -124,7 +165,7 @@ library (sg13g2_io_pads_tt_1p5) {
       rise_capacitance : 0.128231;
       fall_capacitance : 0.128284;
       max_capacitance : 14.591;
-      max_transition : 13.3112;
+      max_transition : 13.3111;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
@@ -133,52 +174,52 @@ library (sg13g2_io_pads_tt_1p5) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.23998, 1.67766, 2.11059, 2.54221, 3.83526, 5.12719, 7.28008", \
-            "1.25053, 1.68823, 2.12118, 2.55289, 3.84585, 5.13774, 7.29056", \
-            "1.25601, 1.69369, 2.12669, 2.55842, 3.85131, 5.14334, 7.2959", \
-            "1.26372, 1.70139, 2.13443, 2.56607, 3.85899, 5.15094, 7.30363", \
-            "1.27096, 1.70864, 2.14162, 2.57336, 3.86626, 5.15829, 7.31078", \
-            "1.27463, 1.71235, 2.14542, 2.57707, 3.86973, 5.16201, 7.31471", \
-            "1.26374, 1.70145, 2.13437, 2.56608, 3.85915, 5.15092, 7.304" \
+            "1.24121, 1.67892, 2.11189, 2.54358, 3.83642, 5.12852, 7.28121", \
+            "1.25265, 1.69034, 2.12336, 2.55503, 3.84795, 5.13987, 7.29262", \
+            "1.25909, 1.69677, 2.12965, 2.56144, 3.85425, 5.1464, 7.29895", \
+            "1.26833, 1.70602, 2.13905, 2.57075, 3.86354, 5.15564, 7.30849", \
+            "1.27661, 1.7143, 2.14737, 2.57903, 3.87192, 5.16372, 7.31683", \
+            "1.28248, 1.72022, 2.15317, 2.5851, 3.87804, 5.16979, 7.32238", \
+            "1.27875, 1.71644, 2.14952, 2.5813, 3.87386, 5.1662, 7.31918" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.94015, 1.82164, 2.71246, 3.60395, 6.28392, 8.96375, 13.4324", \
-            "0.940046, 1.82161, 2.71246, 3.60406, 6.28286, 8.96322, 13.431", \
-            "0.939982, 1.82143, 2.71237, 3.60442, 6.28348, 8.96442, 13.4322", \
-            "0.940472, 1.82144, 2.71206, 3.60439, 6.28402, 8.96451, 13.4325", \
-            "0.940234, 1.82151, 2.71245, 3.60395, 6.28324, 8.96367, 13.4309", \
-            "0.939176, 1.8205, 2.71167, 3.60475, 6.28376, 8.96428, 13.4311", \
-            "0.94014, 1.82194, 2.7122, 3.60517, 6.28436, 8.965, 13.4324" \
+            "0.939479, 1.8206, 2.71243, 3.6044, 6.28336, 8.96352, 13.4325", \
+            "0.94002, 1.82181, 2.71228, 3.60426, 6.28402, 8.96425, 13.4324", \
+            "0.940063, 1.82149, 2.71243, 3.60443, 6.28331, 8.96304, 13.4324", \
+            "0.940241, 1.82167, 2.71231, 3.6046, 6.2829, 8.96381, 13.4322", \
+            "0.938003, 1.82162, 2.71181, 3.60483, 6.28302, 8.96485, 13.4311", \
+            "0.940223, 1.8219, 2.71297, 3.60499, 6.28351, 8.96523, 13.4323", \
+            "0.939022, 1.82087, 2.71107, 3.60731, 6.28572, 8.96358, 13.4332" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.846073, 1.27431, 1.70053, 2.12626, 3.40344, 4.68072, 6.80901", \
-            "0.861907, 1.28958, 1.71561, 2.14129, 3.41833, 4.69533, 6.82389", \
-            "0.875242, 1.30262, 1.72843, 2.15408, 3.43108, 4.70809, 6.83638", \
-            "0.903088, 1.33023, 1.75589, 2.18152, 3.45845, 4.73526, 6.86357", \
-            "0.948164, 1.37543, 1.80121, 2.2268, 3.50379, 4.78067, 6.90888", \
-            "1.02596, 1.45373, 1.88003, 2.30576, 3.58301, 4.8601, 6.98846", \
-            "1.1656, 1.59482, 2.02181, 2.44785, 3.72569, 5.00309, 7.13165" \
+            "0.84808, 1.27628, 1.7025, 2.12826, 3.40546, 4.68264, 6.81096", \
+            "0.866583, 1.29425, 1.72024, 2.14592, 3.42299, 4.70007, 6.82843", \
+            "0.880278, 1.30762, 1.73353, 2.15918, 3.43617, 4.71306, 6.84154", \
+            "0.907549, 1.33458, 1.76039, 2.18613, 3.46297, 4.74009, 6.86844", \
+            "0.952752, 1.37976, 1.80578, 2.23145, 3.50849, 4.7853, 6.91385", \
+            "1.03209, 1.45991, 1.88642, 2.31216, 3.58925, 4.86669, 6.99485", \
+            "1.17043, 1.60001, 2.02738, 2.45318, 3.73094, 5.00855, 7.13663" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.846459, 1.66754, 2.49335, 3.3192, 5.79949, 8.27918, 12.4145", \
-            "0.847402, 1.66766, 2.49327, 3.31917, 5.79951, 8.27927, 12.4133", \
-            "0.847803, 1.66773, 2.49323, 3.31917, 5.79956, 8.27931, 12.4134", \
-            "0.84912, 1.66774, 2.49334, 3.31919, 5.79955, 8.27931, 12.4126", \
-            "0.848025, 1.66783, 2.49324, 3.3192, 5.79959, 8.27939, 12.4134", \
-            "0.846887, 1.66765, 2.49336, 3.31936, 5.79971, 8.27949, 12.4128", \
-            "0.844466, 1.66715, 2.49338, 3.31955, 5.79999, 8.27975, 12.4131" \
+            "0.846578, 1.6676, 2.49334, 3.31919, 5.7995, 8.27932, 12.4133", \
+            "0.847393, 1.66764, 2.49325, 3.31918, 5.79953, 8.27929, 12.4134", \
+            "0.847842, 1.66786, 2.49325, 3.31917, 5.79961, 8.27935, 12.4134", \
+            "0.848383, 1.66783, 2.49327, 3.31925, 5.7997, 8.2794, 12.4146", \
+            "0.848166, 1.66719, 2.493, 3.31933, 5.79979, 8.27954, 12.4137", \
+            "0.84675, 1.66693, 2.49345, 3.31925, 5.79978, 8.27969, 12.4158", \
+            "0.84405, 1.66717, 2.49323, 3.31962, 5.8004, 8.27961, 12.4166" \
           );
         }
       }
@@ -190,52 +231,52 @@ library (sg13g2_io_pads_tt_1p5) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "1.23005, 1.66648, 2.09897, 2.53049, 3.82283, 5.11449, 7.26694", \
-            "1.24213, 1.67856, 2.11116, 2.54246, 3.83489, 5.12657, 7.27903", \
-            "1.24876, 1.68523, 2.1178, 2.54917, 3.84156, 5.13322, 7.28569", \
-            "1.25932, 1.69579, 2.12836, 2.55977, 3.8521, 5.14379, 7.29626", \
-            "1.27103, 1.7075, 2.14001, 2.57147, 3.86385, 5.15542, 7.3079", \
-            "1.2814, 1.71782, 2.15035, 2.58174, 3.8741, 5.16577, 7.31824", \
-            "1.28341, 1.71989, 2.15247, 2.58385, 3.87619, 5.16789, 7.32039" \
+            "1.23185, 1.66828, 2.10071, 2.53226, 3.82465, 5.11625, 7.26875", \
+            "1.24427, 1.68074, 2.11317, 2.54461, 3.83713, 5.12869, 7.28124", \
+            "1.25152, 1.68797, 2.12055, 2.55179, 3.84427, 5.13595, 7.28842", \
+            "1.26289, 1.69938, 2.13177, 2.56331, 3.85569, 5.14727, 7.29985", \
+            "1.27549, 1.71196, 2.1444, 2.57592, 3.86825, 5.16001, 7.31244", \
+            "1.28789, 1.72437, 2.15684, 2.58823, 3.88072, 5.17242, 7.32492", \
+            "1.29513, 1.73157, 2.16421, 2.59547, 3.88787, 5.17968, 7.33204" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.941709, 1.82229, 2.71226, 3.60451, 6.28313, 8.96283, 13.4304", \
-            "0.940648, 1.82167, 2.71192, 3.60381, 6.28319, 8.96307, 13.4301", \
-            "0.940756, 1.82189, 2.71223, 3.60427, 6.28301, 8.96302, 13.4305", \
-            "0.942155, 1.82193, 2.71223, 3.60415, 6.28303, 8.96297, 13.4303", \
-            "0.942319, 1.82085, 2.71246, 3.60417, 6.28275, 8.96302, 13.4304", \
-            "0.941637, 1.82191, 2.71239, 3.60405, 6.2832, 8.96314, 13.4306", \
-            "0.942015, 1.82253, 2.71207, 3.60423, 6.28305, 8.9632, 13.4306" \
+            "0.941714, 1.82186, 2.71248, 3.60421, 6.2829, 8.96302, 13.4304", \
+            "0.941319, 1.82094, 2.71234, 3.60377, 6.28289, 8.96307, 13.4305", \
+            "0.940759, 1.82148, 2.71197, 3.6036, 6.28306, 8.96295, 13.4304", \
+            "0.942163, 1.82106, 2.71246, 3.60423, 6.28295, 8.96314, 13.4305", \
+            "0.941099, 1.82261, 2.7125, 3.60448, 6.28304, 8.96318, 13.4301", \
+            "0.941774, 1.82208, 2.71156, 3.60443, 6.28298, 8.963, 13.4307", \
+            "0.941237, 1.82109, 2.71129, 3.60412, 6.28318, 8.96353, 13.4302" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.820584, 1.25169, 1.67903, 2.1054, 3.38331, 4.66061, 6.78914", \
-            "0.831994, 1.26315, 1.69045, 2.1168, 3.39473, 4.67203, 6.80061", \
-            "0.8374, 1.26851, 1.69585, 2.12222, 3.40012, 4.67743, 6.80602", \
-            "0.844943, 1.27604, 1.70339, 2.12971, 3.40766, 4.68493, 6.81356", \
-            "0.851638, 1.28255, 1.71006, 2.13644, 3.41432, 4.69165, 6.82022", \
-            "0.853437, 1.2847, 1.71198, 2.13845, 3.41642, 4.69369, 6.82232", \
-            "0.840216, 1.27135, 1.69848, 2.12496, 3.40288, 4.68032, 6.8089" \
+            "0.821911, 1.25305, 1.68036, 2.10671, 3.38464, 4.66195, 6.79048", \
+            "0.833553, 1.26467, 1.69185, 2.11843, 3.39628, 4.67361, 6.8022", \
+            "0.839389, 1.27055, 1.69779, 2.1243, 3.40216, 4.67948, 6.80804", \
+            "0.847364, 1.27859, 1.70603, 2.13231, 3.41033, 4.68763, 6.81624", \
+            "0.855685, 1.28671, 1.71406, 2.1407, 3.41857, 4.69595, 6.8246", \
+            "0.86081, 1.29175, 1.71912, 2.14567, 3.42364, 4.70103, 6.82968", \
+            "0.855011, 1.28591, 1.71351, 2.13987, 3.41797, 4.69536, 6.82396" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.843643, 1.66745, 2.49327, 3.31918, 5.79893, 8.27813, 12.411", \
-            "0.844011, 1.66753, 2.49326, 3.31918, 5.79893, 8.27817, 12.411", \
-            "0.843648, 1.66746, 2.49327, 3.31918, 5.79893, 8.27813, 12.4111", \
-            "0.844131, 1.66742, 2.49322, 3.31918, 5.79893, 8.27813, 12.4109", \
-            "0.843615, 1.66756, 2.49328, 3.31919, 5.79894, 8.27816, 12.4108", \
-            "0.843141, 1.66738, 2.49323, 3.31916, 5.79894, 8.27814, 12.4113", \
-            "0.844193, 1.66714, 2.49303, 3.31912, 5.79892, 8.27828, 12.4112" \
+            "0.843749, 1.66756, 2.49325, 3.31918, 5.79893, 8.27813, 12.4109", \
+            "0.843885, 1.66755, 2.49324, 3.31918, 5.79895, 8.27814, 12.4109", \
+            "0.843074, 1.66756, 2.49331, 3.31917, 5.79894, 8.27813, 12.411", \
+            "0.842763, 1.66757, 2.49324, 3.31918, 5.79893, 8.27817, 12.4109", \
+            "0.84278, 1.66701, 2.49311, 3.31912, 5.79894, 8.27826, 12.4109", \
+            "0.842941, 1.66659, 2.49269, 3.31893, 5.79891, 8.27827, 12.4115", \
+            "0.843439, 1.66701, 2.493, 3.3189, 5.79897, 8.27848, 12.412" \
           );
         }
       }
@@ -248,52 +289,52 @@ library (sg13g2_io_pads_tt_1p5) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.713889, 0.713889, 0.713889, 0.713889, 0.713889, 0.713889, 0.713889", \
-            "0.732875, 0.732875, 0.732875, 0.732875, 0.732875, 0.732875, 0.732875", \
-            "0.743927, 0.743927, 0.743927, 0.743927, 0.743927, 0.743927, 0.743927", \
-            "0.763769, 0.763769, 0.763769, 0.763769, 0.763769, 0.763769, 0.763769", \
-            "0.793858, 0.793858, 0.793858, 0.793858, 0.793858, 0.793858, 0.793858", \
-            "0.84224, 0.84224, 0.84224, 0.84224, 0.84224, 0.84224, 0.84224", \
-            "0.922039, 0.922039, 0.922039, 0.922039, 0.922039, 0.922039, 0.922039" \
+            "0.716118, 0.716118, 0.716118, 0.716118, 0.716118, 0.716118, 0.716118", \
+            "0.734583, 0.734583, 0.734583, 0.734583, 0.734583, 0.734583, 0.734583", \
+            "0.745743, 0.745743, 0.745743, 0.745743, 0.745743, 0.745743, 0.745743", \
+            "0.764933, 0.764933, 0.764933, 0.764933, 0.764933, 0.764933, 0.764933", \
+            "0.794507, 0.794507, 0.794507, 0.794507, 0.794507, 0.794507, 0.794507", \
+            "0.841521, 0.841521, 0.841521, 0.841521, 0.841521, 0.841521, 0.841521", \
+            "0.920431, 0.920431, 0.920431, 0.920431, 0.920431, 0.920431, 0.920431" \
           );
         }
         rise_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.16592, 0.16592, 0.16592, 0.16592, 0.16592, 0.16592, 0.16592", \
-            "0.165129, 0.165129, 0.165129, 0.165129, 0.165129, 0.165129, 0.165129", \
-            "0.165723, 0.165723, 0.165723, 0.165723, 0.165723, 0.165723, 0.165723", \
-            "0.164742, 0.164742, 0.164742, 0.164742, 0.164742, 0.164742, 0.164742", \
-            "0.165892, 0.165892, 0.165892, 0.165892, 0.165892, 0.165892, 0.165892", \
-            "0.165742, 0.165742, 0.165742, 0.165742, 0.165742, 0.165742, 0.165742", \
-            "0.164647, 0.164647, 0.164647, 0.164647, 0.164647, 0.164647, 0.164647" \
+            "0.165835, 0.165835, 0.165835, 0.165835, 0.165835, 0.165835, 0.165835", \
+            "0.165789, 0.165789, 0.165789, 0.165789, 0.165789, 0.165789, 0.165789", \
+            "0.165166, 0.165166, 0.165166, 0.165166, 0.165166, 0.165166, 0.165166", \
+            "0.166005, 0.166005, 0.166005, 0.166005, 0.166005, 0.166005, 0.166005", \
+            "0.16387, 0.16387, 0.16387, 0.16387, 0.16387, 0.16387, 0.16387", \
+            "0.164121, 0.164121, 0.164121, 0.164121, 0.164121, 0.164121, 0.164121", \
+            "0.163636, 0.163636, 0.163636, 0.163636, 0.163636, 0.163636, 0.163636" \
           );
         }
         cell_fall (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.544127, 0.544127, 0.544127, 0.544127, 0.544127, 0.544127, 0.544127", \
-            "0.565391, 0.565391, 0.565391, 0.565391, 0.565391, 0.565391, 0.565391", \
-            "0.580737, 0.580737, 0.580737, 0.580737, 0.580737, 0.580737, 0.580737", \
-            "0.607783, 0.607783, 0.607783, 0.607783, 0.607783, 0.607783, 0.607783", \
-            "0.647432, 0.647432, 0.647432, 0.647432, 0.647432, 0.647432, 0.647432", \
-            "0.712807, 0.712807, 0.712807, 0.712807, 0.712807, 0.712807, 0.712807", \
-            "0.822336, 0.822336, 0.822336, 0.822336, 0.822336, 0.822336, 0.822336" \
+            "0.546932, 0.546932, 0.546932, 0.546932, 0.546932, 0.546932, 0.546932", \
+            "0.56986, 0.56986, 0.56986, 0.56986, 0.56986, 0.56986, 0.56986", \
+            "0.584493, 0.584493, 0.584493, 0.584493, 0.584493, 0.584493, 0.584493", \
+            "0.611377, 0.611377, 0.611377, 0.611377, 0.611377, 0.611377, 0.611377", \
+            "0.650866, 0.650866, 0.650866, 0.650866, 0.650866, 0.650866, 0.650866", \
+            "0.71609, 0.71609, 0.71609, 0.71609, 0.71609, 0.71609, 0.71609", \
+            "0.823184, 0.823184, 0.823184, 0.823184, 0.823184, 0.823184, 0.823184" \
           );
         }
         fall_transition (timing_sg13g2_IOPadInOut4mA) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10, 15");
           values ( \
-            "0.165996, 0.165996, 0.165996, 0.165996, 0.165996, 0.165996, 0.165996", \
-            "0.165978, 0.165978, 0.165978, 0.165978, 0.165978, 0.165978, 0.165978", \
-            "0.165969, 0.165969, 0.165969, 0.165969, 0.165969, 0.165969, 0.165969", \
-            "0.165921, 0.165921, 0.165921, 0.165921, 0.165921, 0.165921, 0.165921", \
-            "0.165924, 0.165924, 0.165924, 0.165924, 0.165924, 0.165924, 0.165924", \
-            "0.165949, 0.165949, 0.165949, 0.165949, 0.165949, 0.165949, 0.165949", \
-            "0.166193, 0.166193, 0.166193, 0.166193, 0.166193, 0.166193, 0.166193" \
+            "0.166142, 0.166142, 0.166142, 0.166142, 0.166142, 0.166142, 0.166142", \
+            "0.166118, 0.166118, 0.166118, 0.166118, 0.166118, 0.166118, 0.166118", \
+            "0.16587, 0.16587, 0.16587, 0.16587, 0.16587, 0.16587, 0.16587", \
+            "0.165901, 0.165901, 0.165901, 0.165901, 0.165901, 0.165901, 0.165901", \
+            "0.165779, 0.165779, 0.165779, 0.165779, 0.165779, 0.165779, 0.165779", \
+            "0.166054, 0.166054, 0.166054, 0.166054, 0.166054, 0.166054, 0.166054", \
+            "0.166264, 0.166264, 0.166264, 0.166264, 0.166264, 0.166264, 0.166264" \
           );
         }
       }
@@ -302,12 +343,12 @@ library (sg13g2_io_pads_tt_1p5) {
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : average;
           index_1 ("1.12826, 1.52826, 2.08826, 2.87226, 3.96986, 5.5065, 7.65779, 10.6696, 14.8861");
-          values ("0.603281, 0.452152, 0.334663, 0.259901, 0.187778, 0.135394, 0.0974132, 0.0699596, 0.0501721");
+          values ("0.603173, 0.452105, 0.334643, 0.25983, 0.187748, 0.13538, 0.0974076, 0.0699569, 0.0501708");
         }
         em_max_toggle_rate (em_sg13g2_IOPadInOut4mA) {
           current_type : rms;
           index_1 ("1.12826, 1.52826, 2.08826, 2.87226, 3.96986, 5.5065, 7.65779, 10.6696, 14.8861");
-          values ("0.905638, 0.650372, 0.466602, 0.334457, 0.239552, 0.171466, 0.122666, 0.0877196, 0.0627101");
+          values ("0.905779, 0.650445, 0.46664, 0.334476, 0.239562, 0.171471, 0.122669, 0.0877208, 0.0627108");
         }
       }
     }

@@ -6,74 +6,76 @@ Written by icpadlimits.benches.reference from the Liberty of this build and the 
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.88 | -9.88 | 8.34 | -8.34 | -16.6% in rise_transition at 0.33 ns, 1 pF (ours 0.4347 ns, kit 0.521 ns) | 168 |
-| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 12.13 | -12.13 | 7.86 | -7.86 | -19.9% in fall_transition at 2.5 ns, 1 pF (ours 0.3267 ns, kit 0.4078 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.89 | -9.89 | 8.38 | -8.38 | -16.5% in rise_transition at 0.33 ns, 1 pF (ours 0.4348 ns, kit 0.521 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 12.03 | -12.03 | 7.82 | -7.82 | -19.9% in fall_transition at 1.26 ns, 1 pF (ours 0.3264 ns, kit 0.4077 ns) | 168 |
 | sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.40 | -4.40 | 4.50 | -4.50 | -1048.2% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7892 ns, kit 0.08323 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.55 | -9.55 | 6.12 | -6.12 | -17.8% in rise_transition at 0.33 ns, 1 pF (ours 0.4119 ns, kit 0.5014 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 11.99 | -11.99 | 7.27 | -7.27 | -18.2% in fall_transition at 2.5 ns, 1 pF (ours 0.3082 ns, kit 0.3768 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.46 | -9.46 | 6.12 | -6.12 | -17.9% in rise_transition at 0.33 ns, 1 pF (ours 0.4114 ns, kit 0.5014 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 11.94 | -11.94 | 7.38 | -7.38 | -18.3% in fall_transition at 2.5 ns, 1 pF (ours 0.308 ns, kit 0.3768 ns) | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.55 | -4.55 | 4.57 | -4.57 | -1049.3% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7892 ns, kit 0.08313 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.13 | -9.13 | 6.58 | -6.58 | -18.2% in fall_transition at 2.5 ns, 1 pF (ours 0.8466 ns, kit 1.035 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.49 | -12.49 | 6.62 | -6.62 | -20.2% in cell_fall at 0.02 ns, 1 pF (ours 1.165 ns, kit 1.459 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.99 | -8.99 | 6.56 | -6.56 | -18.2% in fall_transition at 2.5 ns, 1 pF (ours 0.8463 ns, kit 1.035 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.44 | -12.44 | 6.62 | -6.62 | -20.0% in cell_fall at 0.02 ns, 1 pF (ours 1.167 ns, kit 1.459 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.51 | -4.51 | 4.50 | -4.50 | -1049.2% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7891 ns, kit 0.08314 ns) | 168 |
-| sg13g2_IOPadOut16mA | c2p to pad, combinational | 7.90 | -7.90 | 2.82 | -2.82 | -13.5% in cell_fall at 0.02 ns, 1 pF (ours 1.12 ns, kit 1.295 ns) | 168 |
-| sg13g2_IOPadOut30mA | c2p to pad, combinational | 7.29 | -7.29 | 3.16 | -3.16 | -11.7% in cell_fall at 0.02 ns, 2 pF (ours 1.466 ns, kit 1.66 ns) | 168 |
-| sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.77 | -6.77 | 2.35 | -2.35 | -14.7% in cell_fall at 0.02 ns, 1 pF (ours 1.141 ns, kit 1.337 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.71 | -10.71 | 7.66 | -7.66 | -15.1% in cell_fall at 0.02 ns, 1 pF (ours 1.177 ns, kit 1.387 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 12.97 | -12.97 | 6.75 | -6.75 | -17.8% in fall_transition at 0.33 ns, 1 pF (ours 0.3298 ns, kit 0.401 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 10.53 | -10.53 | 5.89 | -5.89 | -16.0% in rise_transition at 0.64 ns, 1 pF (ours 0.4136 ns, kit 0.4926 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 12.93 | -12.93 | 6.09 | -6.09 | -16.7% in fall_transition at 2.5 ns, 1 pF (ours 0.3107 ns, kit 0.3731 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 9.34 | -9.34 | 5.36 | -5.36 | -18.0% in cell_fall at 0.02 ns, 1 pF (ours 1.184 ns, kit 1.444 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 12.72 | -12.72 | 5.33 | -5.33 | -20.5% in cell_fall at 0.02 ns, 1 pF (ours 1.165 ns, kit 1.464 ns) | 168 |
+| sg13g2_IOPadOut16mA | c2p to pad, combinational | 7.30 | -7.30 | 2.80 | -2.80 | -13.6% in cell_fall at 0.64 ns, 1 pF (ours 1.174 ns, kit 1.359 ns) | 168 |
+| sg13g2_IOPadOut30mA | c2p to pad, combinational | 6.87 | -6.87 | 3.14 | -3.14 | -11.7% in cell_fall at 0.64 ns, 2 pF (ours 1.521 ns, kit 1.723 ns) | 168 |
+| sg13g2_IOPadOut4mA | c2p to pad, combinational | 5.37 | -5.15 | 2.29 | -2.29 | -14.7% in cell_fall at 0.64 ns, 1 pF (ours 1.194 ns, kit 1.399 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.71 | -10.71 | 7.70 | -7.70 | -15.0% in rise_transition at 0.64 ns, 1 pF (ours 0.4361 ns, kit 0.5132 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 12.83 | -12.83 | 6.93 | -6.93 | -18.1% in fall_transition at 2.5 ns, 1 pF (ours 0.3284 ns, kit 0.4011 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 10.45 | -10.45 | 5.96 | -5.96 | -16.0% in rise_transition at 0.64 ns, 1 pF (ours 0.4136 ns, kit 0.4926 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 12.78 | -12.78 | 6.25 | -6.25 | -16.8% in fall_transition at 2.5 ns, 1 pF (ours 0.3104 ns, kit 0.3731 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 9.17 | -9.17 | 5.29 | -5.29 | -17.8% in cell_fall at 0.02 ns, 1 pF (ours 1.187 ns, kit 1.444 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 12.65 | -12.65 | 5.34 | -5.34 | -20.3% in cell_fall at 0.02 ns, 1 pF (ours 1.167 ns, kit 1.464 ns) | 168 |
 
-Median over all 3024 entries: 7.95%, signed median -7.95%. Worst entry: sg13g2_IOPadInOut30mA, pad to p2c, combinational, -1049.3% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7892 ns, kit 0.08313 ns).
+Median over all 3024 entries: 7.83%, signed median -7.83%. Worst entry: sg13g2_IOPadInOut30mA, pad to p2c, combinational, -1049.3% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7892 ns, kit 0.08313 ns).
 
 ## ss against sg13g2_io_slow_1p08V_3p0V_125C
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 10.06 | -10.06 | 8.06 | -8.06 | -16.8% in rise_transition at 0.33 ns, 1 pF (ours 0.6517 ns, kit 0.7831 ns) | 168 |
-| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 10.65 | -10.65 | 9.05 | -9.05 | -21.7% in fall_transition at 0.33 ns, 1 pF (ours 0.5254 ns, kit 0.6709 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.76 | -9.76 | 8.11 | -8.11 | -16.8% in rise_transition at 0.33 ns, 1 pF (ours 0.6514 ns, kit 0.7831 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 10.57 | -10.57 | 9.04 | -9.04 | -21.7% in fall_transition at 1.26 ns, 1 pF (ours 0.5251 ns, kit 0.6709 ns) | 168 |
 | sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.05 | -4.05 | 3.84 | -3.84 | -519.5% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5462 ns, kit 0.1302 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.49 | -9.49 | 5.74 | -5.74 | -18.0% in rise_transition at 0.17 ns, 1 pF (ours 0.6163 ns, kit 0.7516 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 10.43 | -10.43 | 10.29 | -10.29 | -21.4% in fall_transition at 0.1 ns, 1 pF (ours 0.4918 ns, kit 0.6256 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.33 | -9.33 | 5.61 | -5.61 | -18.0% in rise_transition at 0.33 ns, 1 pF (ours 0.6165 ns, kit 0.7516 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 10.17 | -10.17 | 10.37 | -10.37 | -21.4% in fall_transition at 2.5 ns, 1 pF (ours 0.4917 ns, kit 0.6256 ns) | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.07 | -4.07 | 3.84 | -3.84 | -519.1% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5461 ns, kit 0.1303 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.47 | -9.47 | 6.50 | -6.50 | -18.1% in fall_transition at 0.02 ns, 1 pF (ours 1.338 ns, kit 1.634 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.92 | -10.92 | 6.48 | -6.48 | -18.2% in fall_transition at 2.5 ns, 1 pF (ours 1.338 ns, kit 1.635 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.32 | -9.32 | 6.50 | -6.50 | -18.1% in fall_transition at 0.02 ns, 1 pF (ours 1.339 ns, kit 1.634 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.79 | -10.79 | 6.48 | -6.48 | -18.2% in fall_transition at 2.5 ns, 1 pF (ours 1.337 ns, kit 1.635 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.03 | -4.03 | 3.78 | -3.78 | -519.5% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5462 ns, kit 0.1302 ns) | 168 |
-| sg13g2_IOPadOut4mA | c2p to pad, combinational | 7.75 | -7.75 | 2.10 | -2.10 | -14.3% in cell_fall at 0.02 ns, 1 pF (ours 2.277 ns, kit 2.656 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.97 | -10.97 | 7.38 | -7.38 | -15.4% in rise_transition at 0.33 ns, 1 pF (ours 0.6541 ns, kit 0.7728 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 11.46 | -11.46 | 8.36 | -8.36 | -20.2% in fall_transition at 2.5 ns, 1 pF (ours 0.5288 ns, kit 0.6625 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 10.52 | -10.52 | 5.53 | -5.53 | -16.3% in rise_transition at 0.64 ns, 1 pF (ours 0.619 ns, kit 0.7394 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 11.28 | -11.28 | 9.57 | -9.57 | -19.9% in fall_transition at 2.5 ns, 1 pF (ours 0.4958 ns, kit 0.6191 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 9.82 | -9.82 | 5.30 | -5.30 | -16.7% in cell_fall at 0.02 ns, 1 pF (ours 2.341 ns, kit 2.812 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 11.13 | -11.13 | 5.27 | -5.27 | -17.4% in cell_fall at 0.02 ns, 1 pF (ours 2.312 ns, kit 2.798 ns) | 168 |
+| sg13g2_IOPadOut16mA | c2p to pad, combinational | 8.08 | -7.68 | 2.35 | -2.35 | +15.8% in cell_rise at 2.5 ns, 1 pF (ours 4.442 ns, kit 3.834 ns) | 168 |
+| sg13g2_IOPadOut30mA | c2p to pad, combinational | 7.39 | -7.16 | 2.43 | -2.43 | +13.6% in cell_rise at 2.5 ns, 2 pF (ours 4.925 ns, kit 4.335 ns) | 168 |
+| sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.80 | -5.79 | 2.10 | -2.10 | +15.1% in cell_rise at 2.5 ns, 1 pF (ours 4.462 ns, kit 3.875 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.70 | -10.70 | 7.39 | -7.39 | -15.4% in rise_transition at 2.5 ns, 1 pF (ours 0.6544 ns, kit 0.7731 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 11.36 | -11.36 | 8.42 | -8.42 | -20.2% in fall_transition at 2.5 ns, 1 pF (ours 0.5287 ns, kit 0.6625 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 10.31 | -10.31 | 5.40 | -5.40 | -16.3% in rise_transition at 0.64 ns, 1 pF (ours 0.6189 ns, kit 0.7394 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 11.04 | -11.04 | 9.62 | -9.62 | -20.0% in fall_transition at 2.5 ns, 1 pF (ours 0.4955 ns, kit 0.6191 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 9.67 | -9.67 | 5.26 | -5.26 | -16.6% in cell_fall at 0.02 ns, 1 pF (ours 2.345 ns, kit 2.812 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 10.99 | -10.99 | 5.26 | -5.26 | -17.3% in cell_fall at 0.02 ns, 1 pF (ours 2.315 ns, kit 2.798 ns) | 168 |
 
-Median over all 2688 entries: 8.62%, signed median -8.62%. Worst entry: sg13g2_IOPadInOut16mA, pad to p2c, combinational, -519.5% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5462 ns, kit 0.1302 ns).
+Median over all 3024 entries: 8.12%, signed median -8.07%. Worst entry: sg13g2_IOPadInOut16mA, pad to p2c, combinational, -519.5% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5462 ns, kit 0.1302 ns).
 
 ## ff against sg13g2_io_fast_1p32V_3p6V_m40C
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 10.14 | -10.14 | 8.78 | -8.78 | -16.1% in rise_transition at 0.64 ns, 1 pF (ours 0.3201 ns, kit 0.3815 ns) | 168 |
-| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 12.75 | -12.75 | 8.13 | -8.13 | -19.7% in fall_transition at 0.17 ns, 1 pF (ours 0.2264 ns, kit 0.282 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.93 | -9.93 | 8.76 | -8.76 | -16.2% in rise_transition at 0.64 ns, 1 pF (ours 0.3196 ns, kit 0.3815 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 12.60 | -12.60 | 8.16 | -8.16 | -19.7% in fall_transition at 2.5 ns, 1 pF (ours 0.2264 ns, kit 0.282 ns) | 168 |
 | sg13g2_IOPadInOut16mA | pad to p2c, combinational | 5.13 | -5.13 | 5.05 | -5.05 | -2020.5% in cell_rise at 3.5 ns, 0.024 pF (ours -1.009 ns, kit 0.05252 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.93 | -9.93 | 7.08 | -7.08 | -18.0% in rise_transition at 0.64 ns, 1 pF (ours 0.3003 ns, kit 0.3661 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 12.69 | -12.69 | 7.39 | -7.39 | -17.9% in fall_transition at 0.64 ns, 1 pF (ours 0.2132 ns, kit 0.2596 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.77 | -9.77 | 7.05 | -7.05 | -18.0% in rise_transition at 0.64 ns, 1 pF (ours 0.3002 ns, kit 0.3661 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 12.54 | -12.54 | 7.46 | -7.46 | -17.9% in fall_transition at 0.64 ns, 1 pF (ours 0.2132 ns, kit 0.2596 ns) | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 5.14 | -5.14 | 4.98 | -4.98 | -2020.9% in cell_rise at 3.5 ns, 0.024 pF (ours -1.009 ns, kit 0.05251 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.09 | -9.09 | 6.83 | -6.83 | -19.0% in cell_fall at 0.02 ns, 1 pF (ours 0.7218 ns, kit 0.8909 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.88 | -12.88 | 6.86 | -6.86 | -22.3% in cell_fall at 0.02 ns, 1 pF (ours 0.7054 ns, kit 0.9074 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.94 | -8.94 | 6.78 | -6.78 | -18.8% in fall_transition at 2.5 ns, 1 pF (ours 0.5956 ns, kit 0.7331 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.78 | -12.78 | 6.87 | -6.87 | -22.1% in cell_fall at 0.02 ns, 1 pF (ours 0.707 ns, kit 0.9074 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 5.11 | -5.11 | 4.95 | -4.95 | -2021.5% in cell_rise at 3.5 ns, 0.024 pF (ours -1.009 ns, kit 0.0525 ns) | 168 |
-| sg13g2_IOPadOut16mA | c2p to pad, combinational | 7.94 | -7.94 | 3.37 | -3.37 | -14.2% in cell_fall at 0.02 ns, 1 pF (ours 0.689 ns, kit 0.8029 ns) | 168 |
-| sg13g2_IOPadOut30mA | c2p to pad, combinational | 7.35 | -7.35 | 4.21 | -4.21 | -12.1% in cell_fall at 0.33 ns, 2 pF (ours 0.9696 ns, kit 1.103 ns) | 168 |
-| sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.48 | -6.48 | 2.58 | -2.58 | -15.0% in cell_fall at 0.02 ns, 1 pF (ours 0.6993 ns, kit 0.8231 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.95 | -10.95 | 7.88 | -7.88 | -16.4% in cell_fall at 0.02 ns, 1 pF (ours 0.721 ns, kit 0.8629 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 13.62 | -13.62 | 6.86 | -6.86 | -19.1% in cell_fall at 0.02 ns, 1 pF (ours 0.5938 ns, kit 0.7341 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 10.84 | -10.84 | 6.58 | -6.58 | -15.8% in rise_transition at 0.64 ns, 1 pF (ours 0.3021 ns, kit 0.3587 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 13.46 | -13.46 | 6.22 | -6.22 | -17.8% in cell_fall at 0.02 ns, 1 pF (ours 0.6296 ns, kit 0.7659 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 9.24 | -9.24 | 5.46 | -5.46 | -19.1% in cell_fall at 0.02 ns, 1 pF (ours 0.7219 ns, kit 0.8927 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 13.19 | -13.19 | 5.41 | -5.41 | -22.4% in cell_fall at 0.02 ns, 1 pF (ours 0.7056 ns, kit 0.9098 ns) | 168 |
+| sg13g2_IOPadOut16mA | c2p to pad, combinational | 7.28 | -7.28 | 3.39 | -3.39 | -14.3% in cell_fall at 0.33 ns, 1 pF (ours 0.7162 ns, kit 0.8353 ns) | 168 |
+| sg13g2_IOPadOut30mA | c2p to pad, combinational | 7.02 | -7.02 | 4.22 | -4.22 | -12.2% in cell_fall at 0.33 ns, 2 pF (ours 0.969 ns, kit 1.103 ns) | 168 |
+| sg13g2_IOPadOut4mA | c2p to pad, combinational | 5.06 | -5.06 | 2.57 | -2.57 | -15.1% in cell_fall at 0.33 ns, 1 pF (ours 0.7264 ns, kit 0.8554 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.75 | -10.75 | 7.92 | -7.92 | -16.2% in cell_fall at 0.02 ns, 1 pF (ours 0.7234 ns, kit 0.8629 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 13.45 | -13.45 | 6.91 | -6.91 | -18.9% in cell_fall at 0.02 ns, 1 pF (ours 0.5955 ns, kit 0.7341 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 10.70 | -10.70 | 6.63 | -6.63 | -15.8% in rise_transition at 1.26 ns, 1 pF (ours 0.3022 ns, kit 0.3587 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 13.28 | -13.28 | 6.50 | -6.50 | -17.6% in cell_fall at 0.02 ns, 1 pF (ours 0.6311 ns, kit 0.7659 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 9.09 | -9.09 | 5.43 | -5.43 | -18.9% in cell_fall at 0.02 ns, 1 pF (ours 0.724 ns, kit 0.8927 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 13.09 | -13.09 | 5.40 | -5.40 | -22.3% in cell_fall at 0.02 ns, 1 pF (ours 0.7072 ns, kit 0.9098 ns) | 168 |
 
-Median over all 3024 entries: 7.98%, signed median -7.98%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -2021.5% in cell_rise at 3.5 ns, 0.024 pF (ours -1.009 ns, kit 0.0525 ns).
+Median over all 3024 entries: 7.89%, signed median -7.89%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -2021.5% in cell_rise at 3.5 ns, 0.024 pF (ours -1.009 ns, kit 0.0525 ns).
 
 ## sf
 
@@ -87,88 +89,104 @@ The kit ships no sg13g2_io table for fs, so nothing is compared.
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.82 | -9.82 | 8.00 | -8.00 | -16.5% in rise_transition at 0.33 ns, 1 pF (ours 0.434 ns, kit 0.5196 ns) | 168 |
-| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 12.69 | -12.69 | 7.82 | -7.82 | -21.7% in cell_fall at 2.5 ns, 1 pF (ours 0.6924 ns, kit 0.8848 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.48 | -9.48 | 8.05 | -8.05 | -16.5% in rise_transition at 2.5 ns, 1 pF (ours 0.4354 ns, kit 0.5214 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 12.32 | -12.32 | 7.89 | -7.89 | -20.5% in fall_transition at 0.64 ns, 1 pF (ours 0.3225 ns, kit 0.4057 ns) | 168 |
 | sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.87 | -4.87 | 4.60 | -4.60 | -1131.6% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7686 ns, kit 0.0745 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.54 | -9.54 | 6.09 | -6.09 | -17.8% in rise_transition at 0.33 ns, 1 pF (ours 0.4103 ns, kit 0.4989 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 12.75 | -12.75 | 7.21 | -7.21 | -19.9% in cell_fall at 2.5 ns, 1 pF (ours 0.7546 ns, kit 0.9426 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.35 | -9.35 | 6.14 | -6.14 | -17.8% in rise_transition at 0.17 ns, 1 pF (ours 0.4103 ns, kit 0.4989 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 12.40 | -12.40 | 7.22 | -7.22 | -18.6% in fall_transition at 2.5 ns, 1 pF (ours 0.3064 ns, kit 0.3765 ns) | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.87 | -4.87 | 4.65 | -4.65 | -1130.8% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7686 ns, kit 0.07457 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.89 | -8.89 | 6.59 | -6.59 | -20.8% in cell_fall at 0.02 ns, 1 pF (ours 0.8461 ns, kit 1.069 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.82 | -12.82 | 6.59 | -6.59 | -25.6% in cell_fall at 2.5 ns, 1 pF (ours 0.8402 ns, kit 1.13 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.57 | -8.57 | 6.58 | -6.58 | -20.6% in cell_fall at 0.02 ns, 1 pF (ours 0.8481 ns, kit 1.069 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.59 | -12.59 | 6.59 | -6.59 | -24.6% in cell_fall at 0.02 ns, 1 pF (ours 0.8219 ns, kit 1.089 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.87 | -4.87 | 4.66 | -4.66 | -1131.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7686 ns, kit 0.07452 ns) | 168 |
-| sg13g2_IOPadOut16mA | c2p to pad, combinational | 7.83 | -7.83 | 2.80 | -2.80 | -15.1% in cell_fall at 0.02 ns, 1 pF (ours 0.8182 ns, kit 0.9635 ns) | 168 |
-| sg13g2_IOPadOut30mA | c2p to pad, combinational | 7.00 | -7.00 | 3.09 | -3.09 | -12.2% in cell_fall at 0.02 ns, 2 pF (ours 1.17 ns, kit 1.333 ns) | 168 |
-| sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.27 | -6.27 | 2.37 | -2.37 | -16.3% in cell_fall at 0.02 ns, 1 pF (ours 0.8337 ns, kit 0.9963 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.62 | -10.62 | 7.55 | -7.55 | -17.4% in cell_fall at 0.02 ns, 1 pF (ours 0.8489 ns, kit 1.027 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 13.41 | -13.41 | 6.75 | -6.75 | -22.6% in cell_fall at 2.5 ns, 1 pF (ours 0.6935 ns, kit 0.8955 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 10.43 | -10.43 | 5.93 | -5.93 | -15.8% in rise_transition at 0.64 ns, 1 pF (ours 0.4128 ns, kit 0.4904 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 13.44 | -13.44 | 6.21 | -6.21 | -20.8% in cell_fall at 2.5 ns, 1 pF (ours 0.7551 ns, kit 0.954 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 9.01 | -9.01 | 5.36 | -5.36 | -20.9% in cell_fall at 0.02 ns, 1 pF (ours 0.8465 ns, kit 1.071 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 12.95 | -12.95 | 5.35 | -5.35 | -25.6% in cell_fall at 2.5 ns, 1 pF (ours 0.8408 ns, kit 1.13 ns) | 168 |
+| sg13g2_IOPadOut16mA | c2p to pad, combinational | 7.18 | -7.18 | 2.76 | -2.76 | -14.9% in cell_fall at 0.02 ns, 1 pF (ours 0.8198 ns, kit 0.9635 ns) | 168 |
+| sg13g2_IOPadOut30mA | c2p to pad, combinational | 6.75 | -6.75 | 3.08 | -3.08 | -12.1% in cell_fall at 0.02 ns, 2 pF (ours 1.172 ns, kit 1.333 ns) | 168 |
+| sg13g2_IOPadOut4mA | c2p to pad, combinational | 5.53 | -5.53 | 2.34 | -2.34 | -16.2% in cell_fall at 0.02 ns, 1 pF (ours 0.8352 ns, kit 0.9963 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.28 | -10.28 | 7.58 | -7.58 | -17.2% in cell_fall at 0.02 ns, 1 pF (ours 0.851 ns, kit 1.027 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 13.08 | -13.08 | 6.89 | -6.89 | -21.1% in cell_fall at 0.02 ns, 1 pF (ours 0.6752 ns, kit 0.8559 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 10.19 | -10.19 | 6.01 | -6.01 | -15.9% in rise_transition at 0.17 ns, 1 pF (ours 0.4125 ns, kit 0.4904 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 13.19 | -13.19 | 6.42 | -6.42 | -19.3% in cell_fall at 0.02 ns, 1 pF (ours 0.7372 ns, kit 0.9135 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 8.73 | -8.73 | 5.37 | -5.37 | -20.7% in cell_fall at 0.02 ns, 1 pF (ours 0.8485 ns, kit 1.071 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 12.71 | -12.71 | 5.34 | -5.34 | -24.5% in cell_fall at 0.02 ns, 1 pF (ours 0.8225 ns, kit 1.09 ns) | 168 |
 
-Median over all 3024 entries: 7.66%, signed median -7.66%. Worst entry: sg13g2_IOPadInOut16mA, pad to p2c, combinational, -1131.6% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7686 ns, kit 0.0745 ns).
+Median over all 3024 entries: 7.58%, signed median -7.58%. Worst entry: sg13g2_IOPadInOut16mA, pad to p2c, combinational, -1131.6% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7686 ns, kit 0.0745 ns).
 
 ## ss_1p35 against sg13g2_io_slow_1p35V_3p0V_125C
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.53 | -9.53 | 7.73 | -7.73 | -16.6% in rise_transition at 0.02 ns, 1 pF (ours 0.651 ns, kit 0.7809 ns) | 168 |
-| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 10.55 | -10.55 | 9.07 | -9.07 | -22.6% in fall_transition at 1.26 ns, 1 pF (ours 0.5112 ns, kit 0.6601 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.34 | -9.34 | 7.73 | -7.73 | -16.6% in rise_transition at 0.64 ns, 1 pF (ours 0.6511 ns, kit 0.7809 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 10.26 | -10.26 | 9.11 | -9.11 | -22.6% in fall_transition at 2.5 ns, 1 pF (ours 0.5107 ns, kit 0.6601 ns) | 168 |
 | sg13g2_IOPadInOut16mA | pad to p2c, combinational | 4.25 | -4.25 | 3.91 | -3.91 | -570.1% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5368 ns, kit 0.1142 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.29 | -9.29 | 5.63 | -5.63 | -17.9% in rise_transition at 0.17 ns, 1 pF (ours 0.6131 ns, kit 0.747 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 10.91 | -10.91 | 10.21 | -10.21 | -21.7% in fall_transition at 2.5 ns, 1 pF (ours 0.4842 ns, kit 0.6183 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.05 | -9.05 | 5.62 | -5.62 | -17.9% in rise_transition at 1.26 ns, 1 pF (ours 0.6134 ns, kit 0.747 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 10.74 | -10.74 | 10.27 | -10.27 | -21.8% in fall_transition at 2.5 ns, 1 pF (ours 0.4836 ns, kit 0.6183 ns) | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.26 | -4.26 | 3.94 | -3.94 | -569.8% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5369 ns, kit 0.1143 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.71 | -8.71 | 6.42 | -6.42 | -20.0% in cell_fall at 0.02 ns, 1 pF (ours 1.39 ns, kit 1.739 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.82 | -10.82 | 6.36 | -6.36 | -21.7% in cell_fall at 0.02 ns, 1 pF (ours 1.354 ns, kit 1.728 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.54 | -8.54 | 6.41 | -6.41 | -19.9% in cell_fall at 0.02 ns, 1 pF (ours 1.393 ns, kit 1.739 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.59 | -10.59 | 6.37 | -6.37 | -21.5% in cell_fall at 0.02 ns, 1 pF (ours 1.356 ns, kit 1.728 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.33 | -4.33 | 3.84 | -3.84 | -569.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5368 ns, kit 0.1144 ns) | 168 |
-| sg13g2_IOPadOut16mA | c2p to pad, combinational | 7.73 | -7.73 | 2.31 | -2.31 | -14.4% in cell_fall at 0.02 ns, 1 pF (ours 1.339 ns, kit 1.564 ns) | 168 |
-| sg13g2_IOPadOut30mA | c2p to pad, combinational | 7.01 | -7.01 | 2.44 | -2.44 | -11.9% in cell_fall at 0.02 ns, 2 pF (ours 1.871 ns, kit 2.122 ns) | 168 |
-| sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.32 | -6.32 | 2.13 | -2.13 | -16.0% in cell_fall at 0.02 ns, 1 pF (ours 1.375 ns, kit 1.636 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.33 | -10.33 | 7.31 | -7.31 | -16.4% in cell_fall at 0.02 ns, 1 pF (ours 1.385 ns, kit 1.656 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 11.21 | -11.21 | 8.40 | -8.40 | -21.0% in fall_transition at 2.5 ns, 1 pF (ours 0.5157 ns, kit 0.6528 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 10.15 | -10.15 | 5.35 | -5.35 | -16.1% in rise_transition at 0.33 ns, 1 pF (ours 0.6164 ns, kit 0.7348 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 11.61 | -11.61 | 9.47 | -9.47 | -20.2% in fall_transition at 2.5 ns, 1 pF (ours 0.4894 ns, kit 0.6131 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 8.84 | -8.84 | 5.30 | -5.30 | -20.2% in cell_fall at 0.02 ns, 1 pF (ours 1.391 ns, kit 1.743 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 10.83 | -10.83 | 5.28 | -5.28 | -21.7% in cell_fall at 0.02 ns, 1 pF (ours 1.354 ns, kit 1.729 ns) | 168 |
+| sg13g2_IOPadOut16mA | c2p to pad, combinational | 6.94 | -6.94 | 2.32 | -2.32 | -14.3% in cell_fall at 0.64 ns, 1 pF (ours 1.403 ns, kit 1.637 ns) | 168 |
+| sg13g2_IOPadOut30mA | c2p to pad, combinational | 6.43 | -6.43 | 2.43 | -2.43 | -11.7% in cell_fall at 0.02 ns, 2 pF (ours 1.874 ns, kit 2.122 ns) | 168 |
+| sg13g2_IOPadOut4mA | c2p to pad, combinational | 5.22 | -5.22 | 2.11 | -2.11 | -15.8% in cell_fall at 0.02 ns, 1 pF (ours 1.377 ns, kit 1.636 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.14 | -10.14 | 7.35 | -7.35 | -16.3% in cell_fall at 0.02 ns, 1 pF (ours 1.387 ns, kit 1.656 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 10.94 | -10.94 | 8.52 | -8.52 | -21.3% in fall_transition at 1.26 ns, 1 pF (ours 0.5136 ns, kit 0.6528 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 9.98 | -9.98 | 5.54 | -5.54 | -16.1% in rise_transition at 0.64 ns, 1 pF (ours 0.6168 ns, kit 0.7348 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 11.45 | -11.45 | 9.49 | -9.49 | -20.6% in fall_transition at 2.5 ns, 1 pF (ours 0.4865 ns, kit 0.6131 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 8.65 | -8.65 | 5.29 | -5.29 | -20.1% in cell_fall at 0.02 ns, 1 pF (ours 1.393 ns, kit 1.743 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 10.64 | -10.64 | 5.28 | -5.28 | -21.6% in cell_fall at 0.02 ns, 1 pF (ours 1.356 ns, kit 1.729 ns) | 168 |
 
-Median over all 3024 entries: 7.60%, signed median -7.60%. Worst entry: sg13g2_IOPadInOut16mA, pad to p2c, combinational, -570.1% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5368 ns, kit 0.1142 ns).
+Median over all 3024 entries: 7.47%, signed median -7.47%. Worst entry: sg13g2_IOPadInOut16mA, pad to p2c, combinational, -570.1% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5368 ns, kit 0.1142 ns).
 
 ## ff_1p65 against sg13g2_io_fast_1p65V_3p6V_m40C
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 10.45 | -10.45 | 8.42 | -8.42 | -16.9% in cell_fall at 0.02 ns, 1 pF (ours 0.585 ns, kit 0.7044 ns) | 168 |
-| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 13.47 | -13.47 | 7.96 | -7.96 | -26.2% in cell_fall at 2.5 ns, 1 pF (ours 0.4399 ns, kit 0.5963 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p to pad, combinational | 9.78 | -9.78 | 8.50 | -8.50 | -16.7% in cell_fall at 0.02 ns, 1 pF (ours 0.5869 ns, kit 0.7044 ns) | 168 |
+| sg13g2_IOPadInOut16mA | c2p_en to pad, three_state_enable | 13.15 | -13.15 | 8.08 | -8.08 | -23.5% in cell_fall at 2.5 ns, 1 pF (ours 0.4565 ns, kit 0.5963 ns) | 168 |
 | sg13g2_IOPadInOut16mA | pad to p2c, combinational | 5.75 | -5.75 | 4.86 | -4.86 | -2043.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.9608 ns, kit 0.04944 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 10.13 | -10.13 | 7.10 | -7.10 | -17.8% in rise_transition at 0.17 ns, 1 pF (ours 0.3 ns, kit 0.3647 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 13.06 | -13.06 | 7.42 | -7.42 | -23.9% in cell_fall at 2.5 ns, 1 pF (ours 0.4787 ns, kit 0.6288 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.66 | -9.66 | 7.22 | -7.22 | -17.8% in rise_transition at 0.17 ns, 1 pF (ours 0.2998 ns, kit 0.3647 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 12.78 | -12.78 | 7.50 | -7.50 | -21.2% in cell_fall at 2.5 ns, 1 pF (ours 0.4952 ns, kit 0.6288 ns) | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 5.92 | -5.92 | 4.87 | -4.87 | -2041.6% in cell_rise at 3.5 ns, 0.024 pF (ours -0.9608 ns, kit 0.04949 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.08 | -9.08 | 6.74 | -6.74 | -21.3% in cell_fall at 0.02 ns, 1 pF (ours 0.5789 ns, kit 0.7353 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 13.70 | -13.70 | 6.70 | -6.70 | -28.9% in cell_fall at 2.5 ns, 1 pF (ours 0.5507 ns, kit 0.7749 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.79 | -8.79 | 6.73 | -6.73 | -21.0% in cell_fall at 0.02 ns, 1 pF (ours 0.5806 ns, kit 0.7353 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 13.45 | -13.45 | 6.70 | -6.70 | -26.8% in cell_fall at 2.5 ns, 1 pF (ours 0.5673 ns, kit 0.7749 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 5.72 | -5.72 | 4.94 | -4.94 | -2043.8% in cell_rise at 3.5 ns, 0.024 pF (ours -0.9608 ns, kit 0.04943 ns) | 168 |
-| sg13g2_IOPadOut16mA | c2p to pad, combinational | 8.01 | -8.01 | 3.38 | -3.38 | -15.4% in cell_fall at 0.02 ns, 1 pF (ours 0.5673 ns, kit 0.6705 ns) | 168 |
-| sg13g2_IOPadOut30mA | c2p to pad, combinational | 7.21 | -7.21 | 4.11 | -4.11 | -12.6% in cell_fall at 0.02 ns, 2 pF (ours 0.822 ns, kit 0.9404 ns) | 168 |
-| sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.63 | -6.63 | 2.60 | -2.60 | -16.3% in cell_fall at 0.02 ns, 1 pF (ours 0.5742 ns, kit 0.6861 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 11.12 | -11.12 | 7.88 | -7.88 | -18.0% in cell_fall at 0.02 ns, 1 pF (ours 0.5849 ns, kit 0.7134 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 14.18 | -14.18 | 7.01 | -7.01 | -26.8% in cell_fall at 2.5 ns, 1 pF (ours 0.4407 ns, kit 0.6024 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 11.00 | -11.00 | 6.56 | -6.56 | -15.5% in rise_transition at 0.33 ns, 1 pF (ours 0.3018 ns, kit 0.3571 ns) | 168 |
-| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 13.76 | -13.76 | 6.43 | -6.43 | -24.5% in cell_fall at 2.5 ns, 1 pF (ours 0.4791 ns, kit 0.6346 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 9.17 | -9.17 | 5.45 | -5.45 | -21.2% in cell_fall at 0.02 ns, 1 pF (ours 0.5794 ns, kit 0.7358 ns) | 168 |
-| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 13.88 | -13.88 | 5.45 | -5.45 | -28.9% in cell_fall at 2.5 ns, 1 pF (ours 0.5513 ns, kit 0.7755 ns) | 168 |
+| sg13g2_IOPadOut16mA | c2p to pad, combinational | 7.51 | -7.51 | 3.36 | -3.36 | -15.3% in cell_fall at 0.02 ns, 1 pF (ours 0.5682 ns, kit 0.6705 ns) | 168 |
+| sg13g2_IOPadOut30mA | c2p to pad, combinational | 6.95 | -6.95 | 4.09 | -4.09 | -12.6% in cell_fall at 0.17 ns, 2 pF (ours 0.8362 ns, kit 0.9566 ns) | 168 |
+| sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.07 | -6.07 | 2.59 | -2.59 | -16.2% in cell_fall at 0.02 ns, 1 pF (ours 0.5751 ns, kit 0.6861 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.61 | -10.61 | 8.15 | -8.15 | -17.8% in cell_fall at 0.02 ns, 1 pF (ours 0.5867 ns, kit 0.7134 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 13.85 | -13.85 | 7.19 | -7.19 | -24.1% in cell_fall at 2.5 ns, 1 pF (ours 0.4574 ns, kit 0.6024 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p to pad, combinational | 10.52 | -10.52 | 6.63 | -6.63 | -15.6% in rise_transition at 0.64 ns, 1 pF (ours 0.3016 ns, kit 0.3571 ns) | 168 |
+| sg13g2_IOPadTriOut30mA | c2p_en to pad, three_state_enable | 13.42 | -13.42 | 6.54 | -6.54 | -21.9% in cell_fall at 2.5 ns, 1 pF (ours 0.4957 ns, kit 0.6346 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p to pad, combinational | 8.87 | -8.87 | 5.42 | -5.42 | -21.0% in cell_fall at 0.02 ns, 1 pF (ours 0.5811 ns, kit 0.7358 ns) | 168 |
+| sg13g2_IOPadTriOut4mA | c2p_en to pad, three_state_enable | 13.64 | -13.64 | 5.47 | -5.47 | -26.8% in cell_fall at 2.5 ns, 1 pF (ours 0.5678 ns, kit 0.7755 ns) | 168 |
 
-Median over all 3024 entries: 7.99%, signed median -7.99%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -2043.8% in cell_rise at 3.5 ns, 0.024 pF (ours -0.9608 ns, kit 0.04943 ns).
+Median over all 3024 entries: 7.91%, signed median -7.91%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -2043.8% in cell_rise at 3.5 ns, 0.024 pF (ours -0.9608 ns, kit 0.04943 ns).
 
 ## Timed paths
 
-Written from the release run at commit c4a76ad, by tools/release.py. Each figure is the worst arrival error of its kind of path over every pad of the corner's library, OpenSTA with our Liberty, the kit's stdcell Liberty and our SPEF against ngspice with the wire as 64 pi sections a wire (doc/method.rst, Timed paths). The bound is 10% on the arrival and 0.5% on the SDF IOPATH. Slews at the path's end are printed by the bench and not bounded.
+Written from the release run at commit 5bc3dd3, by tools/release.py. Each figure is the worst arrival error of its kind of path over every pad of the corner's library, OpenSTA with our Liberty, the kit's stdcell Liberty and our SPEF against ngspice with the wire as 64 pi sections a wire (doc/method.rst, Timed paths). The bound is 10% on the arrival and 0.5% on the SDF IOPATH. Slews at the path's end are printed by the bench and not bounded.
 
 | Corner | Out (%) | Enable (%) | In (%) | Worst out path | SDF IOPATH (%) | OpenSTA clean |
 |---|---:|---:|---:|---|---:|---:|
-| tt | 7.77 | 1.11 | 3.06 | out_out16ma_5pf rise | 0.0000 | 1 |
-| ss | 9.94 | 0.96 | 3.30 | out_out4ma_5pf rise | 0.0000 | 1 |
-| ff | 3.74 | 1.18 | 2.56 | out_out30ma_5pf rise | 0.0000 | 1 |
+| tt | 2.77 | 0.59 | 3.06 | out_out16ma_2pf rise | 0.0000 | 1 |
+| ss | 4.11 | 0.62 | 3.30 | out_out16ma_2pf rise | 0.0000 | 1 |
+| ff | 1.54 | 0.55 | 2.56 | out_out16ma_2pf rise | 0.0000 | 1 |
 | sf | not timed | | | | | |
 | fs | not timed | | | | | |
-| tt_1p5 | 2.58 | 1.58 | 1.86 | out_out30ma_5pf rise | 0.0000 | 1 |
-| ss_1p35 | 3.69 | 1.45 | 2.02 | out_out30ma_5pf rise | 0.0000 | 1 |
-| ff_1p65 | 1.90 | 1.46 | 1.13 | out_out30ma_5pf rise | 0.0000 | 1 |
+| tt_1p5 | 1.67 | 1.05 | 1.86 | out_out16ma_2pf rise | 0.0000 | 1 |
+| ss_1p35 | 1.92 | 1.00 | 2.02 | out_out16ma_2pf rise | 0.0000 | 1 |
+| ff_1p65 | 1.21 | 0.95 | 1.13 | out_out16ma_2pf rise | 0.0000 | 1 |
+
+## Timed paths of each pad
+
+Written from the release run at commit 5bc3dd3, by tools/release.py. Each entry is the worst arrival error in size of the pad's paths at the corner, in %. An entry a to b gives the release run at commit c4a76ad, whose tables took straight input ramps first and this run second.
+
+| Pad | tt | ss | ff | sf | fs | tt_1p5 | ss_1p35 | ff_1p65 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_IOPadOut4mA | 5.33 to 2.01 | 9.94 to 3.39 | 2.33 to 0.80 | none to none | none to none | 1.42 to 0.91 | 2.23 to 1.22 | 0.91 to 0.39 |
+| sg13g2_IOPadOut16mA | 7.77 to 2.77 | none to 4.11 | 3.63 to 1.54 | none to none | none to none | 2.35 to 1.67 | 3.52 to 1.92 | 1.66 to 1.21 |
+| sg13g2_IOPadOut30mA | 7.74 to 2.34 | none to 3.60 | 3.74 to 1.28 | none to none | none to none | 2.58 to 1.41 | 3.69 to 1.65 | 1.90 to 1.00 |
+| sg13g2_IOPadTriOut4mA | 0.57 to 1.07 | 0.50 to 0.94 | 0.62 to 0.82 | none to none | none to none | 0.87 to 1.23 | 0.79 to 1.44 | 0.79 to 0.75 |
+| sg13g2_IOPadTriOut16mA | 0.95 to 1.24 | 0.82 to 1.07 | 1.04 to 0.94 | none to none | none to none | 1.44 to 1.42 | 1.32 to 1.69 | 1.34 to 0.80 |
+| sg13g2_IOPadTriOut30mA | 1.06 to 1.05 | 0.96 to 0.96 | 1.10 to 0.84 | none to none | none to none | 1.51 to 1.17 | 1.44 to 1.44 | 1.37 to 0.86 |
+| sg13g2_IOPadInOut4mA | 3.06 to 3.06 | 3.30 to 3.30 | 2.56 to 2.56 | none to none | none to none | 1.84 to 1.84 | 2.01 to 2.01 | 1.13 to 1.13 |
+| sg13g2_IOPadInOut16mA | 3.04 to 3.04 | 3.30 to 3.30 | 2.52 to 2.52 | none to none | none to none | 1.86 to 1.86 | 2.02 to 2.02 | 1.32 to 1.11 |
+| sg13g2_IOPadInOut30mA | 3.04 to 3.04 | 3.30 to 3.30 | 2.51 to 2.51 | none to none | none to none | 1.83 to 1.83 | 2.00 to 2.00 | 1.46 to 1.13 |

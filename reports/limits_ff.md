@@ -28,15 +28,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 560.9 | p_c0_r0_pad_m2 | direct runs | 554.8 | n_c0_pad_m2 | direct runs | 720.6 | 554.8 | n_c0_pad_m2 |
-| 1.4 | 419.3 | p_c0_r0_pad_m2 | direct runs | 394.2 | n_c0_pad_m2 | settled edges | 600.6 | 394.2 | n_c0_pad_m2 |
-| 1.96 | 309.6 | p_c0_r0_pad_m2 | settled edges | 280.7 | n_c0_pad_m2 | settled edges | 487.2 | 280.7 | n_c0_pad_m2 |
-| 2.744 | 226.5 | p_c0_r0_pad_m2 | settled edges | 200.1 | n_c0_pad_m2 | settled edges | 385.4 | 200.1 | n_c0_pad_m2 |
-| 3.842 | 164.6 | p_c0_r0_pad_m2 | settled edges | 142.8 | n_c0_pad_m2 | settled edges | 298.2 | 142.8 | n_c0_pad_m2 |
-| 5.378 | 119 | p_c0_r0_pad_m2 | settled edges | 102 | n_c0_pad_m2 | settled edges | 226.4 | 102 | n_c0_pad_m2 |
-| 7.53 | 85.76 | p_c0_r0_pad_m2 | settled edges | 72.81 | n_c0_pad_m2 | settled edges | 169.4 | 72.81 | n_c0_pad_m2 |
-| 10.54 | 61.64 | p_c0_r0_pad_m2 | settled edges | 52 | n_c0_pad_m2 | settled edges | 125.2 | 52 | n_c0_pad_m2 |
-| 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.14 | n_c0_pad_m2 | settled edges | 91.74 | 37.14 | n_c0_pad_m2 |
+| 1 | 560.9 | p_c0_r0_pad_m2 | direct runs | 554.8 | n_c0_pad_m2 | direct runs | 712.2 | 554.8 | n_c0_pad_m2 |
+| 1.4 | 419.3 | p_c0_r0_pad_m2 | direct runs | 394.2 | n_c0_pad_m2 | settled edges | 594.8 | 394.2 | n_c0_pad_m2 |
+| 1.96 | 309.6 | p_c0_r0_pad_m2 | settled edges | 280.7 | n_c0_pad_m2 | settled edges | 483.4 | 280.7 | n_c0_pad_m2 |
+| 2.744 | 226.5 | p_c0_r0_pad_m2 | settled edges | 200.1 | n_c0_pad_m2 | settled edges | 383 | 200.1 | n_c0_pad_m2 |
+| 3.842 | 164.6 | p_c0_r0_pad_m2 | settled edges | 142.8 | n_c0_pad_m2 | settled edges | 296.7 | 142.8 | n_c0_pad_m2 |
+| 5.378 | 119 | p_c0_r0_pad_m2 | settled edges | 102 | n_c0_pad_m2 | settled edges | 225.6 | 102 | n_c0_pad_m2 |
+| 7.53 | 85.76 | p_c0_r0_pad_m2 | settled edges | 72.81 | n_c0_pad_m2 | settled edges | 168.9 | 72.81 | n_c0_pad_m2 |
+| 10.54 | 61.64 | p_c0_r0_pad_m2 | settled edges | 52 | n_c0_pad_m2 | settled edges | 125 | 52 | n_c0_pad_m2 |
+| 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.14 | n_c0_pad_m2 | settled edges | 91.61 | 37.14 | n_c0_pad_m2 |
 
 ### Pad limits
 
@@ -44,7 +44,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 10.73 pF | secant steps with direct runs: 10.95 pF passes at a use of 0.9992, 11.17 pF fails; rounded down by 2% |
-| max_transition | 6.892 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_transition | 6.891 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -82,17 +82,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1044 | p_c3_r0_pad_m2 | bound | 5193 | n_c0_pad_m2 | bound | 883.7 | 883.7 | settling |
-| 1.4 | 928.7 | p_c0_r0_pad_m2 | bound | 3155 | n_c0_pad_m2 | bound | 821.6 | 821.6 | settling |
-| 1.96 | 798.7 | p_c3_r0_pad_m2 | bound | 1936 | n_c3_pad_m2 | bound | 753.1 | 753.1 | settling |
-| 2.744 | 662.7 | p_c3_r0_pad_m2 | bound | 1209 | n_c3_pad_m2 | bound | 678.7 | 662.7 | p_c3_r0_pad_m2 |
-| 3.842 | 536.4 | p_c3_r0_pad_m2 | direct runs | 773.4 | n_c0_pad_m2 | bound | 598.6 | 536.4 | p_c3_r0_pad_m2 |
-| 5.378 | 412.3 | p_c3_r0_pad_m2 | direct runs | 507.2 | n_c3_pad_m2 | direct runs | 514.8 | 412.3 | p_c3_r0_pad_m2 |
-| 7.53 | 312.3 | p_c3_r0_pad_m2 | direct runs | 340 | n_c0_pad_m2 | direct runs | 431.3 | 312.3 | p_c3_r0_pad_m2 |
-| 10.54 | 232.2 | p_c3_r0_pad_m2 | settled edges | 231.9 | n_c3_pad_m2 | settled edges | 351.8 | 231.9 | n_c3_pad_m2 |
-| 14.76 | 170.3 | p_c3_r0_pad_m2 | settled edges | 160.4 | n_c0_pad_m2 | settled edges | 279.9 | 160.4 | n_c0_pad_m2 |
-| 20.66 | 123.8 | p_c0_r0_pad_m2 | settled edges | 112 | n_c0_pad_m2 | settled edges | 217.6 | 112 | n_c0_pad_m2 |
-| 28.93 | 89.38 | p_c3_r0_pad_m2 | settled edges | 78.7 | n_c3_pad_m2 | settled edges | 165.9 | 78.7 | n_c3_pad_m2 |
+| 1 | 1044 | p_c3_r0_pad_m2 | bound | 5193 | n_c0_pad_m2 | bound | 871.7 | 871.7 | settling |
+| 1.4 | 928.7 | p_c0_r0_pad_m2 | bound | 3155 | n_c3_pad_m2 | bound | 810.8 | 810.8 | settling |
+| 1.96 | 798.7 | p_c3_r0_pad_m2 | bound | 1936 | n_c3_pad_m2 | bound | 744.1 | 744.1 | settling |
+| 2.744 | 662.7 | p_c3_r0_pad_m2 | bound | 1209 | n_c3_pad_m2 | bound | 671.2 | 662.7 | p_c3_r0_pad_m2 |
+| 3.842 | 536.9 | p_c3_r0_pad_m2 | direct runs | 773.4 | n_c0_pad_m2 | bound | 592.7 | 536.9 | p_c3_r0_pad_m2 |
+| 5.378 | 412.3 | p_c0_r0_pad_m2 | direct runs | 507.2 | n_c3_pad_m2 | direct runs | 510.6 | 412.3 | p_c0_r0_pad_m2 |
+| 7.53 | 312.3 | p_c3_r0_pad_m2 | direct runs | 340 | n_c0_pad_m2 | direct runs | 428.4 | 312.3 | p_c3_r0_pad_m2 |
+| 10.54 | 232.2 | p_c3_r0_pad_m2 | settled edges | 231.9 | n_c3_pad_m2 | settled edges | 349.9 | 231.9 | n_c3_pad_m2 |
+| 14.76 | 170.3 | p_c3_r0_pad_m2 | settled edges | 160.4 | n_c0_pad_m2 | settled edges | 278.6 | 160.4 | n_c0_pad_m2 |
+| 20.66 | 123.8 | p_c0_r0_pad_m2 | settled edges | 112 | n_c3_pad_m2 | settled edges | 216.8 | 112 | n_c3_pad_m2 |
+| 28.93 | 89.38 | p_c3_r0_pad_m2 | settled edges | 78.7 | n_c3_pad_m2 | settled edges | 165.5 | 78.7 | n_c3_pad_m2 |
 
 ### Pad limits
 
@@ -138,24 +138,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 721.3 | p_c0_r0_pad_m2 | bound | 2.104e+04 | n_c0_pad_m2 | bound | 785.5 | 721.3 | p_c0_r0_pad_m2 |
-| 1.4 | 696.5 | p_c0_r0_pad_m2 | bound | 1.25e+04 | n_c0_pad_m2 | bound | 743.6 | 696.5 | p_c0_r0_pad_m2 |
-| 1.96 | 662.6 | p_c0_r0_pad_m2 | bound | 7388 | n_c0_pad_m2 | bound | 697.7 | 662.6 | p_c0_r0_pad_m2 |
-| 2.744 | 617.9 | p_c0_r0_pad_m2 | bound | 4359 | n_c0_pad_m2 | bound | 648.3 | 617.9 | p_c0_r0_pad_m2 |
-| 3.842 | 561.5 | p_c0_r0_pad_m2 | bound | 2581 | n_c0_pad_m2 | bound | 595.7 | 561.5 | p_c0_r0_pad_m2 |
-| 5.378 | 494.4 | p_c0_r0_pad_m2 | bound | 1542 | n_c0_pad_m2 | bound | 540.1 | 494.4 | p_c0_r0_pad_m2 |
-| 7.53 | 447.8 | p_c0_r0_pad_m2 | direct runs | 936.8 | n_c0_pad_m2 | bound | 482.2 | 447.8 | p_c0_r0_pad_m2 |
-| 10.54 | 348.9 | p_c0_r0_pad_m2 | direct runs | 582.5 | n_c0_pad_m2 | bound | 421.9 | 348.9 | p_c0_r0_pad_m2 |
-| 14.76 | 272.3 | p_c0_r0_pad_m2 | direct runs | 372.5 | n_c0_pad_m2 | bound | 360.8 | 272.3 | p_c0_r0_pad_m2 |
-| 20.66 | 209.1 | p_c0_r0_pad_m2 | settled edges | 244.7 | n_c0_pad_m2 | direct runs | 300.7 | 209.1 | p_c0_r0_pad_m2 |
-| 28.93 | 156.9 | p_c0_r0_pad_m2 | settled edges | 164.4 | n_c0_pad_m2 | settled edges | 244.3 | 156.9 | p_c0_r0_pad_m2 |
+| 1 | 721.4 | p_c0_r0_pad_m2 | bound | 2.104e+04 | n_c0_pad_m2 | bound | 775.6 | 721.4 | p_c0_r0_pad_m2 |
+| 1.4 | 696.5 | p_c0_r0_pad_m2 | bound | 1.25e+04 | n_c0_pad_m2 | bound | 735.2 | 696.5 | p_c0_r0_pad_m2 |
+| 1.96 | 662.6 | p_c0_r0_pad_m2 | bound | 7388 | n_c0_pad_m2 | bound | 690.1 | 662.6 | p_c0_r0_pad_m2 |
+| 2.744 | 617.9 | p_c0_r0_pad_m2 | bound | 4359 | n_c0_pad_m2 | bound | 641.6 | 617.9 | p_c0_r0_pad_m2 |
+| 3.842 | 561.5 | p_c0_r0_pad_m2 | bound | 2581 | n_c0_pad_m2 | bound | 590 | 561.5 | p_c0_r0_pad_m2 |
+| 5.378 | 494.4 | p_c0_r0_pad_m2 | bound | 1542 | n_c0_pad_m2 | bound | 535.5 | 494.4 | p_c0_r0_pad_m2 |
+| 7.53 | 449.8 | p_c0_r0_pad_m2 | direct runs | 936.8 | n_c0_pad_m2 | bound | 478.4 | 449.8 | p_c0_r0_pad_m2 |
+| 10.54 | 349.2 | p_c0_r0_pad_m2 | direct runs | 582.5 | n_c0_pad_m2 | bound | 419 | 349.2 | p_c0_r0_pad_m2 |
+| 14.76 | 272.3 | p_c0_r0_pad_m2 | direct runs | 372.5 | n_c0_pad_m2 | bound | 358.7 | 272.3 | p_c0_r0_pad_m2 |
+| 20.66 | 209.1 | p_c0_r0_pad_m2 | settled edges | 244.7 | n_c0_pad_m2 | direct runs | 299.3 | 209.1 | p_c0_r0_pad_m2 |
+| 28.93 | 156.9 | p_c0_r0_pad_m2 | settled edges | 164.4 | n_c0_pad_m2 | settled edges | 243.3 | 156.9 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.36 pF | secant steps with direct runs: 21.79 pF passes at a use of 0.9970, 22.23 pF fails; rounded down by 2% |
+| max_capacitance | 21.36 pF | secant steps with direct runs: 21.8 pF passes at a use of 0.9970, 22.23 pF fails; rounded down by 2% |
 | max_transition | 2.027 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -194,15 +194,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 565.3 | p_c0_r0_pad_m2 | direct runs | 551.1 | n_c0_pad_m2 | direct runs | 706.1 | 551.1 | n_c0_pad_m2 |
-| 1.4 | 421.3 | p_c0_r0_pad_m2 | direct runs | 392.3 | n_c0_pad_m2 | settled edges | 590.5 | 392.3 | n_c0_pad_m2 |
-| 1.96 | 310.5 | p_c0_r0_pad_m2 | settled edges | 279.8 | n_c0_pad_m2 | settled edges | 480.5 | 279.8 | n_c0_pad_m2 |
-| 2.744 | 226.9 | p_c0_r0_pad_m2 | settled edges | 199.7 | n_c0_pad_m2 | settled edges | 381.2 | 199.7 | n_c0_pad_m2 |
-| 3.842 | 164.7 | p_c0_r0_pad_m2 | settled edges | 142.6 | n_c0_pad_m2 | settled edges | 295.7 | 142.6 | n_c0_pad_m2 |
-| 5.378 | 119.1 | p_c0_r0_pad_m2 | settled edges | 101.9 | n_c0_pad_m2 | settled edges | 225 | 101.9 | n_c0_pad_m2 |
-| 7.53 | 85.79 | p_c0_r0_pad_m2 | settled edges | 72.76 | n_c0_pad_m2 | settled edges | 168.6 | 72.76 | n_c0_pad_m2 |
-| 10.54 | 61.65 | p_c0_r0_pad_m2 | settled edges | 51.98 | n_c0_pad_m2 | settled edges | 124.8 | 51.98 | n_c0_pad_m2 |
-| 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.13 | n_c0_pad_m2 | settled edges | 91.5 | 37.13 | n_c0_pad_m2 |
+| 1 | 565.2 | p_c0_r0_pad_m2 | direct runs | 551.3 | n_c0_pad_m2 | direct runs | 705 | 551.3 | n_c0_pad_m2 |
+| 1.4 | 421.2 | p_c0_r0_pad_m2 | direct runs | 392.4 | n_c0_pad_m2 | settled edges | 589.6 | 392.4 | n_c0_pad_m2 |
+| 1.96 | 310.4 | p_c0_r0_pad_m2 | settled edges | 279.8 | n_c0_pad_m2 | settled edges | 480 | 279.8 | n_c0_pad_m2 |
+| 2.744 | 226.9 | p_c0_r0_pad_m2 | settled edges | 199.7 | n_c0_pad_m2 | settled edges | 380.8 | 199.7 | n_c0_pad_m2 |
+| 3.842 | 164.7 | p_c0_r0_pad_m2 | settled edges | 142.6 | n_c0_pad_m2 | settled edges | 295.5 | 142.6 | n_c0_pad_m2 |
+| 5.378 | 119.1 | p_c0_r0_pad_m2 | settled edges | 101.9 | n_c0_pad_m2 | settled edges | 224.9 | 101.9 | n_c0_pad_m2 |
+| 7.53 | 85.78 | p_c0_r0_pad_m2 | settled edges | 72.76 | n_c0_pad_m2 | settled edges | 168.5 | 72.76 | n_c0_pad_m2 |
+| 10.54 | 61.65 | p_c0_r0_pad_m2 | settled edges | 51.98 | n_c0_pad_m2 | settled edges | 124.7 | 51.98 | n_c0_pad_m2 |
+| 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.13 | n_c0_pad_m2 | settled edges | 91.48 | 37.13 | n_c0_pad_m2 |
 
 ### Pad limits
 
@@ -248,16 +248,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1099 | p_c3_r0_pad_m2 | bound | 5092 | n_c3_pad_m2 | bound | 862.6 | 862.6 | settling |
-| 1.4 | 969.5 | p_c0_r0_pad_m2 | bound | 3099 | n_c3_pad_m2 | bound | 803 | 803 | settling |
-| 1.96 | 826.6 | p_c0_r0_pad_m2 | bound | 1907 | n_c0_pad_m2 | bound | 737.4 | 737.4 | settling |
-| 2.744 | 680.1 | p_c3_r0_pad_m2 | bound | 1195 | n_c3_pad_m2 | bound | 665.7 | 665.7 | settling |
-| 3.842 | 546.7 | p_c3_r0_pad_m2 | direct runs | 766.6 | n_c0_pad_m2 | bound | 588.5 | 546.7 | p_c3_r0_pad_m2 |
-| 5.378 | 417.5 | p_c3_r0_pad_m2 | direct runs | 504 | n_c3_pad_m2 | direct runs | 507.4 | 417.5 | p_c3_r0_pad_m2 |
-| 7.53 | 314.9 | p_c0_r0_pad_m2 | direct runs | 338.5 | n_c3_pad_m2 | direct runs | 426.1 | 314.9 | p_c0_r0_pad_m2 |
-| 10.54 | 233.3 | p_c3_r0_pad_m2 | settled edges | 231.3 | n_c3_pad_m2 | settled edges | 348.4 | 231.3 | n_c3_pad_m2 |
-| 14.76 | 170.8 | p_c3_r0_pad_m2 | settled edges | 160.1 | n_c3_pad_m2 | settled edges | 277.6 | 160.1 | n_c3_pad_m2 |
-| 20.66 | 124 | p_c0_r0_pad_m2 | settled edges | 111.8 | n_c0_pad_m2 | settled edges | 216.2 | 111.8 | n_c0_pad_m2 |
+| 1 | 1097 | p_c3_r0_pad_m2 | bound | 5096 | n_c3_pad_m2 | bound | 860.8 | 860.8 | settling |
+| 1.4 | 967.9 | p_c0_r0_pad_m2 | bound | 3102 | n_c0_pad_m2 | bound | 801.6 | 801.6 | settling |
+| 1.96 | 825.5 | p_c0_r0_pad_m2 | bound | 1908 | n_c0_pad_m2 | bound | 736.2 | 736.2 | settling |
+| 2.744 | 679.4 | p_c3_r0_pad_m2 | bound | 1195 | n_c3_pad_m2 | bound | 664.7 | 664.7 | settling |
+| 3.842 | 546.2 | p_c3_r0_pad_m2 | direct runs | 766.9 | n_c0_pad_m2 | bound | 587.7 | 546.2 | p_c3_r0_pad_m2 |
+| 5.378 | 417.3 | p_c0_r0_pad_m2 | direct runs | 504.1 | n_c3_pad_m2 | direct runs | 506.9 | 417.3 | p_c0_r0_pad_m2 |
+| 7.53 | 314.8 | p_c0_r0_pad_m2 | direct runs | 338.6 | n_c0_pad_m2 | direct runs | 425.7 | 314.8 | p_c0_r0_pad_m2 |
+| 10.54 | 233.3 | p_c3_r0_pad_m2 | settled edges | 231.3 | n_c3_pad_m2 | settled edges | 348.1 | 231.3 | n_c3_pad_m2 |
+| 14.76 | 170.8 | p_c3_r0_pad_m2 | settled edges | 160.1 | n_c3_pad_m2 | settled edges | 277.4 | 160.1 | n_c3_pad_m2 |
+| 20.66 | 124 | p_c0_r0_pad_m2 | settled edges | 111.8 | n_c3_pad_m2 | settled edges | 216.1 | 111.8 | n_c3_pad_m2 |
 | 28.93 | 89.47 | p_c0_r0_pad_m2 | settled edges | 78.65 | n_c0_pad_m2 | settled edges | 165.1 | 78.65 | n_c0_pad_m2 |
 
 ### Pad limits
@@ -265,7 +265,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.42 pF | secant steps with direct runs: 22.88 pF passes at a use of 0.9974, 23.04 pF fails; rounded down by 2% |
+| max_capacitance | 22.42 pF | secant steps with direct runs: 22.88 pF passes at a use of 0.9974, 23.05 pF fails; rounded down by 2% |
 | max_transition | 3.641 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -304,25 +304,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 751.1 | p_c0_r0_pad_m2 | bound | 2.084e+04 | n_c0_pad_m2 | bound | 769.1 | 751.1 | p_c0_r0_pad_m2 |
-| 1.4 | 723.7 | p_c0_r0_pad_m2 | bound | 1.237e+04 | n_c0_pad_m2 | bound | 728.9 | 723.7 | p_c0_r0_pad_m2 |
-| 1.96 | 686.7 | p_c0_r0_pad_m2 | bound | 7307 | n_c0_pad_m2 | bound | 684.5 | 684.5 | settling |
-| 2.744 | 638.1 | p_c0_r0_pad_m2 | bound | 4312 | n_c0_pad_m2 | bound | 636.7 | 636.7 | settling |
-| 3.842 | 577.4 | p_c0_r0_pad_m2 | bound | 2554 | n_c0_pad_m2 | bound | 585.8 | 577.4 | p_c0_r0_pad_m2 |
-| 5.378 | 506 | p_c0_r0_pad_m2 | bound | 1528 | n_c0_pad_m2 | bound | 532.1 | 506 | p_c0_r0_pad_m2 |
-| 7.53 | 459.1 | p_c0_r0_pad_m2 | direct runs | 929.5 | n_c0_pad_m2 | bound | 475.6 | 459.1 | p_c0_r0_pad_m2 |
-| 10.54 | 354.1 | p_c0_r0_pad_m2 | direct runs | 579 | n_c0_pad_m2 | bound | 416.9 | 354.1 | p_c0_r0_pad_m2 |
-| 14.76 | 274.9 | p_c0_r0_pad_m2 | direct runs | 370.8 | n_c0_pad_m2 | bound | 357.1 | 274.9 | p_c0_r0_pad_m2 |
-| 20.66 | 210.4 | p_c0_r0_pad_m2 | settled edges | 243.9 | n_c0_pad_m2 | direct runs | 298.2 | 210.4 | p_c0_r0_pad_m2 |
-| 28.93 | 157.5 | p_c0_r0_pad_m2 | settled edges | 164.1 | n_c0_pad_m2 | settled edges | 242.6 | 157.5 | p_c0_r0_pad_m2 |
+| 1 | 749.8 | p_c0_r0_pad_m2 | bound | 2.085e+04 | n_c0_pad_m2 | bound | 768 | 749.8 | p_c0_r0_pad_m2 |
+| 1.4 | 722.6 | p_c0_r0_pad_m2 | bound | 1.238e+04 | n_c0_pad_m2 | bound | 727.4 | 722.6 | p_c0_r0_pad_m2 |
+| 1.96 | 685.7 | p_c0_r0_pad_m2 | bound | 7310 | n_c0_pad_m2 | bound | 683.3 | 683.3 | settling |
+| 2.744 | 637.2 | p_c0_r0_pad_m2 | bound | 4314 | n_c0_pad_m2 | bound | 635.7 | 635.7 | settling |
+| 3.842 | 576.7 | p_c0_r0_pad_m2 | bound | 2555 | n_c0_pad_m2 | bound | 585 | 576.7 | p_c0_r0_pad_m2 |
+| 5.378 | 505.6 | p_c0_r0_pad_m2 | bound | 1528 | n_c0_pad_m2 | bound | 531.4 | 505.6 | p_c0_r0_pad_m2 |
+| 7.53 | 458.1 | p_c0_r0_pad_m2 | direct runs | 929.8 | n_c0_pad_m2 | bound | 475.1 | 458.1 | p_c0_r0_pad_m2 |
+| 10.54 | 353.8 | p_c0_r0_pad_m2 | direct runs | 579.1 | n_c0_pad_m2 | bound | 416.6 | 353.8 | p_c0_r0_pad_m2 |
+| 14.76 | 274.8 | p_c0_r0_pad_m2 | direct runs | 370.9 | n_c0_pad_m2 | bound | 356.8 | 274.8 | p_c0_r0_pad_m2 |
+| 20.66 | 210.4 | p_c0_r0_pad_m2 | settled edges | 244 | n_c0_pad_m2 | direct runs | 298 | 210.4 | p_c0_r0_pad_m2 |
+| 28.93 | 157.5 | p_c0_r0_pad_m2 | settled edges | 164.1 | n_c0_pad_m2 | settled edges | 242.4 | 157.5 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.51 pF | secant steps with direct runs: 21.95 pF passes at a use of 0.9971, 22.39 pF fails; rounded down by 2% |
-| max_transition | 2.04 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 21.5 pF | secant steps with direct runs: 21.94 pF passes at a use of 0.9971, 22.38 pF fails; rounded down by 2% |
+| max_transition | 2.039 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -360,15 +360,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 556.6 | p_c0_r0_pad_m2 | direct runs | 541.7 | n_c0_pad_m2 | direct runs | 699.8 | 541.7 | n_c0_pad_m2 |
-| 1.4 | 416.4 | p_c0_r0_pad_m2 | direct runs | 387.5 | n_c0_pad_m2 | settled edges | 586 | 387.5 | n_c0_pad_m2 |
-| 1.96 | 307.8 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 477.5 | 277.3 | n_c0_pad_m2 |
-| 2.744 | 225.4 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 379.3 | 198.4 | n_c0_pad_m2 |
-| 3.842 | 164 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 294.5 | 141.9 | n_c0_pad_m2 |
-| 5.378 | 118.7 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 224.3 | 101.5 | n_c0_pad_m2 |
-| 7.53 | 85.58 | p_c0_r0_pad_m2 | settled edges | 72.58 | n_c0_pad_m2 | settled edges | 168.2 | 72.58 | n_c0_pad_m2 |
-| 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 124.6 | 51.89 | n_c0_pad_m2 |
-| 14.76 | 44.18 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.39 | 37.08 | n_c0_pad_m2 |
+| 1 | 556.5 | p_c0_r0_pad_m2 | direct runs | 541.8 | n_c0_pad_m2 | direct runs | 698.6 | 541.8 | n_c0_pad_m2 |
+| 1.4 | 416.3 | p_c0_r0_pad_m2 | direct runs | 387.5 | n_c0_pad_m2 | settled edges | 585.2 | 387.5 | n_c0_pad_m2 |
+| 1.96 | 307.7 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 477 | 277.3 | n_c0_pad_m2 |
+| 2.744 | 225.4 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 379 | 198.4 | n_c0_pad_m2 |
+| 3.842 | 164 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 294.3 | 141.9 | n_c0_pad_m2 |
+| 5.378 | 118.7 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 224.2 | 101.5 | n_c0_pad_m2 |
+| 7.53 | 85.58 | p_c0_r0_pad_m2 | settled edges | 72.59 | n_c0_pad_m2 | settled edges | 168.2 | 72.59 | n_c0_pad_m2 |
+| 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 124.5 | 51.89 | n_c0_pad_m2 |
+| 14.76 | 44.18 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.37 | 37.08 | n_c0_pad_m2 |
 
 ### Pad limits
 
@@ -376,7 +376,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 10.7 pF | secant steps with direct runs: 10.92 pF passes at a use of 0.9991, 11.14 pF fails; rounded down by 2% |
-| max_transition | 6.888 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_transition | 6.889 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -414,17 +414,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1094 | p_c3_r0_pad_m2 | bound | 4985 | n_c0_pad_m2 | bound | 860.8 | 860.8 | settling |
-| 1.4 | 965.7 | p_c0_r0_pad_m2 | bound | 3054 | n_c0_pad_m2 | bound | 801.6 | 801.6 | settling |
-| 1.96 | 823.7 | p_c3_r0_pad_m2 | bound | 1887 | n_c0_pad_m2 | bound | 736.3 | 736.3 | settling |
-| 2.744 | 678 | p_c3_r0_pad_m2 | bound | 1186 | n_c0_pad_m2 | bound | 664.7 | 664.7 | settling |
-| 3.842 | 545.8 | p_c3_r0_pad_m2 | direct runs | 762.8 | n_c3_pad_m2 | bound | 587.7 | 545.8 | p_c3_r0_pad_m2 |
-| 5.378 | 416.7 | p_c0_r0_pad_m2 | direct runs | 502.4 | n_c0_pad_m2 | direct runs | 506.8 | 416.7 | p_c0_r0_pad_m2 |
-| 7.53 | 314.4 | p_c3_r0_pad_m2 | direct runs | 337.8 | n_c3_pad_m2 | direct runs | 425.6 | 314.4 | p_c3_r0_pad_m2 |
-| 10.54 | 233 | p_c3_r0_pad_m2 | settled edges | 231 | n_c0_pad_m2 | settled edges | 348 | 231 | n_c0_pad_m2 |
-| 14.76 | 170.6 | p_c0_r0_pad_m2 | settled edges | 159.9 | n_c0_pad_m2 | settled edges | 277.4 | 159.9 | n_c0_pad_m2 |
-| 20.66 | 123.9 | p_c3_r0_pad_m2 | settled edges | 111.7 | n_c0_pad_m2 | settled edges | 216.1 | 111.7 | n_c0_pad_m2 |
-| 28.93 | 89.42 | p_c3_r0_pad_m2 | settled edges | 78.6 | n_c0_pad_m2 | settled edges | 165.1 | 78.6 | n_c0_pad_m2 |
+| 1 | 1092 | p_c0_r0_pad_m2 | bound | 4989 | n_c0_pad_m2 | bound | 858.7 | 858.7 | settling |
+| 1.4 | 964.1 | p_c0_r0_pad_m2 | bound | 3056 | n_c0_pad_m2 | bound | 800.1 | 800.1 | settling |
+| 1.96 | 822.6 | p_c3_r0_pad_m2 | bound | 1888 | n_c0_pad_m2 | bound | 735 | 735 | settling |
+| 2.744 | 677.4 | p_c0_r0_pad_m2 | bound | 1187 | n_c3_pad_m2 | bound | 663.9 | 663.9 | settling |
+| 3.842 | 545.2 | p_c3_r0_pad_m2 | direct runs | 763.1 | n_c0_pad_m2 | bound | 586.7 | 545.2 | p_c3_r0_pad_m2 |
+| 5.378 | 416.5 | p_c3_r0_pad_m2 | direct runs | 502.5 | n_c0_pad_m2 | direct runs | 506.2 | 416.5 | p_c3_r0_pad_m2 |
+| 7.53 | 314.3 | p_c0_r0_pad_m2 | direct runs | 337.9 | n_c0_pad_m2 | direct runs | 425.2 | 314.3 | p_c0_r0_pad_m2 |
+| 10.54 | 233 | p_c3_r0_pad_m2 | settled edges | 231 | n_c0_pad_m2 | settled edges | 347.7 | 231 | n_c0_pad_m2 |
+| 14.76 | 170.6 | p_c0_r0_pad_m2 | settled edges | 159.9 | n_c3_pad_m2 | settled edges | 277.2 | 159.9 | n_c3_pad_m2 |
+| 20.66 | 123.9 | p_c3_r0_pad_m2 | settled edges | 111.7 | n_c3_pad_m2 | settled edges | 216 | 111.7 | n_c3_pad_m2 |
+| 28.93 | 89.42 | p_c0_r0_pad_m2 | settled edges | 78.6 | n_c3_pad_m2 | settled edges | 165 | 78.6 | n_c3_pad_m2 |
 
 ### Pad limits
 
@@ -470,24 +470,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 750.1 | p_c0_r0_pad_m2 | bound | 2.034e+04 | n_c0_pad_m2 | bound | 767.9 | 750.1 | p_c0_r0_pad_m2 |
-| 1.4 | 722.8 | p_c0_r0_pad_m2 | bound | 1.216e+04 | n_c0_pad_m2 | bound | 727.7 | 722.8 | p_c0_r0_pad_m2 |
-| 1.96 | 685.8 | p_c0_r0_pad_m2 | bound | 7217 | n_c0_pad_m2 | bound | 683.8 | 683.8 | settling |
-| 2.744 | 637.3 | p_c0_r0_pad_m2 | bound | 4274 | n_c0_pad_m2 | bound | 636.1 | 636.1 | settling |
-| 3.842 | 576.7 | p_c0_r0_pad_m2 | bound | 2538 | n_c0_pad_m2 | bound | 585.4 | 576.7 | p_c0_r0_pad_m2 |
-| 5.378 | 505.5 | p_c0_r0_pad_m2 | bound | 1521 | n_c0_pad_m2 | bound | 531.6 | 505.5 | p_c0_r0_pad_m2 |
-| 7.53 | 459.2 | p_c0_r0_pad_m2 | direct runs | 926.8 | n_c0_pad_m2 | bound | 475.4 | 459.2 | p_c0_r0_pad_m2 |
-| 10.54 | 354.2 | p_c0_r0_pad_m2 | direct runs | 577.9 | n_c0_pad_m2 | bound | 416.7 | 354.2 | p_c0_r0_pad_m2 |
-| 14.76 | 274.7 | p_c0_r0_pad_m2 | direct runs | 370.4 | n_c0_pad_m2 | bound | 357 | 274.7 | p_c0_r0_pad_m2 |
-| 20.66 | 210.3 | p_c0_r0_pad_m2 | settled edges | 243.8 | n_c0_pad_m2 | direct runs | 298.1 | 210.3 | p_c0_r0_pad_m2 |
-| 28.93 | 157.4 | p_c0_r0_pad_m2 | settled edges | 164 | n_c0_pad_m2 | settled edges | 242.5 | 157.4 | p_c0_r0_pad_m2 |
+| 1 | 748.8 | p_c0_r0_pad_m2 | bound | 2.036e+04 | n_c0_pad_m2 | bound | 766.5 | 748.8 | p_c0_r0_pad_m2 |
+| 1.4 | 721.7 | p_c0_r0_pad_m2 | bound | 1.217e+04 | n_c0_pad_m2 | bound | 726.5 | 721.7 | p_c0_r0_pad_m2 |
+| 1.96 | 684.9 | p_c0_r0_pad_m2 | bound | 7220 | n_c0_pad_m2 | bound | 682.7 | 682.7 | settling |
+| 2.744 | 636.5 | p_c0_r0_pad_m2 | bound | 4276 | n_c0_pad_m2 | bound | 635.2 | 635.2 | settling |
+| 3.842 | 576 | p_c0_r0_pad_m2 | bound | 2539 | n_c0_pad_m2 | bound | 584.5 | 576 | p_c0_r0_pad_m2 |
+| 5.378 | 505 | p_c0_r0_pad_m2 | bound | 1522 | n_c0_pad_m2 | bound | 531 | 505 | p_c0_r0_pad_m2 |
+| 7.53 | 458.3 | p_c0_r0_pad_m2 | direct runs | 927.1 | n_c0_pad_m2 | bound | 474.8 | 458.3 | p_c0_r0_pad_m2 |
+| 10.54 | 353.9 | p_c0_r0_pad_m2 | direct runs | 578 | n_c0_pad_m2 | bound | 416.3 | 353.9 | p_c0_r0_pad_m2 |
+| 14.76 | 274.6 | p_c0_r0_pad_m2 | direct runs | 370.4 | n_c0_pad_m2 | bound | 356.7 | 274.6 | p_c0_r0_pad_m2 |
+| 20.66 | 210.3 | p_c0_r0_pad_m2 | settled edges | 243.8 | n_c0_pad_m2 | direct runs | 297.8 | 210.3 | p_c0_r0_pad_m2 |
+| 28.93 | 157.4 | p_c0_r0_pad_m2 | settled edges | 164 | n_c0_pad_m2 | settled edges | 242.4 | 157.4 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.51 pF | secant steps with direct runs: 21.95 pF passes at a use of 0.9971, 22.39 pF fails; rounded down by 2% |
+| max_capacitance | 21.51 pF | secant steps with direct runs: 21.95 pF passes at a use of 0.9971, 22.38 pF fails; rounded down by 2% |
 | max_transition | 2.041 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

@@ -28,15 +28,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 560.6 | p_c0_r0_pad_m2 | direct runs | 553.9 | n_c0_pad_m2 | direct runs | 733.1 | 553.9 | n_c0_pad_m2 |
-| 1.4 | 419.2 | p_c0_r0_pad_m2 | settled edges | 393.7 | n_c0_pad_m2 | settled edges | 609.3 | 393.7 | n_c0_pad_m2 |
-| 1.96 | 309.6 | p_c0_r0_pad_m2 | settled edges | 280.4 | n_c0_pad_m2 | settled edges | 492.9 | 280.4 | n_c0_pad_m2 |
-| 2.744 | 226.5 | p_c0_r0_pad_m2 | settled edges | 200 | n_c0_pad_m2 | settled edges | 388.9 | 200 | n_c0_pad_m2 |
-| 3.842 | 164.6 | p_c0_r0_pad_m2 | settled edges | 142.8 | n_c0_pad_m2 | settled edges | 300.3 | 142.8 | n_c0_pad_m2 |
-| 5.378 | 119 | p_c0_r0_pad_m2 | settled edges | 101.9 | n_c0_pad_m2 | settled edges | 227.7 | 101.9 | n_c0_pad_m2 |
-| 7.53 | 85.76 | p_c0_r0_pad_m2 | settled edges | 72.79 | n_c0_pad_m2 | settled edges | 170.1 | 72.79 | n_c0_pad_m2 |
-| 10.54 | 61.64 | p_c0_r0_pad_m2 | settled edges | 51.99 | n_c0_pad_m2 | settled edges | 125.6 | 51.99 | n_c0_pad_m2 |
-| 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.14 | n_c0_pad_m2 | settled edges | 91.94 | 37.14 | n_c0_pad_m2 |
+| 1 | 560.6 | p_c0_r0_pad_m2 | direct runs | 553.9 | n_c0_pad_m2 | direct runs | 730.3 | 553.9 | n_c0_pad_m2 |
+| 1.4 | 419.2 | p_c0_r0_pad_m2 | settled edges | 393.7 | n_c0_pad_m2 | settled edges | 607.3 | 393.7 | n_c0_pad_m2 |
+| 1.96 | 309.6 | p_c0_r0_pad_m2 | settled edges | 280.4 | n_c0_pad_m2 | settled edges | 491.6 | 280.4 | n_c0_pad_m2 |
+| 2.744 | 226.5 | p_c0_r0_pad_m2 | settled edges | 200 | n_c0_pad_m2 | settled edges | 388.1 | 200 | n_c0_pad_m2 |
+| 3.842 | 164.6 | p_c0_r0_pad_m2 | settled edges | 142.8 | n_c0_pad_m2 | settled edges | 299.8 | 142.8 | n_c0_pad_m2 |
+| 5.378 | 119 | p_c0_r0_pad_m2 | settled edges | 101.9 | n_c0_pad_m2 | settled edges | 227.4 | 101.9 | n_c0_pad_m2 |
+| 7.53 | 85.76 | p_c0_r0_pad_m2 | settled edges | 72.79 | n_c0_pad_m2 | settled edges | 169.9 | 72.79 | n_c0_pad_m2 |
+| 10.54 | 61.64 | p_c0_r0_pad_m2 | settled edges | 51.99 | n_c0_pad_m2 | settled edges | 125.5 | 51.99 | n_c0_pad_m2 |
+| 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.14 | n_c0_pad_m2 | settled edges | 91.9 | 37.14 | n_c0_pad_m2 |
 
 ### Pad limits
 
@@ -44,7 +44,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 10.73 pF | secant steps with direct runs: 10.95 pF passes at a use of 0.9992, 11.16 pF fails; rounded down by 2% |
-| max_transition | 6.891 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_transition | 6.89 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -82,17 +82,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1030 | p_c3_r0_pad_m2 | bound | 5218 | n_c3_pad_m2 | bound | 902.9 | 902.9 | settling |
-| 1.4 | 918.1 | p_c0_r0_pad_m2 | bound | 3168 | n_c0_pad_m2 | bound | 837.9 | 837.9 | settling |
-| 1.96 | 791.4 | p_c3_r0_pad_m2 | bound | 1942 | n_c0_pad_m2 | bound | 766.9 | 766.9 | settling |
-| 2.744 | 658 | p_c3_r0_pad_m2 | bound | 1212 | n_c3_pad_m2 | bound | 689.6 | 658 | p_c3_r0_pad_m2 |
-| 3.842 | 535.9 | p_c3_r0_pad_m2 | direct runs | 774.9 | n_c3_pad_m2 | bound | 607 | 535.9 | p_c3_r0_pad_m2 |
-| 5.378 | 410.9 | p_c3_r0_pad_m2 | direct runs | 507.8 | n_c3_pad_m2 | direct runs | 521.3 | 410.9 | p_c3_r0_pad_m2 |
-| 7.53 | 311.6 | p_c3_r0_pad_m2 | settled edges | 340.2 | n_c0_pad_m2 | direct runs | 435.9 | 311.6 | p_c3_r0_pad_m2 |
-| 10.54 | 231.8 | p_c3_r0_pad_m2 | settled edges | 232.1 | n_c3_pad_m2 | settled edges | 354.8 | 231.8 | p_c3_r0_pad_m2 |
-| 14.76 | 170.1 | p_c0_r0_pad_m2 | settled edges | 160.4 | n_c3_pad_m2 | settled edges | 281.7 | 160.4 | n_c3_pad_m2 |
-| 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 112 | n_c0_pad_m2 | settled edges | 218.7 | 112 | n_c0_pad_m2 |
-| 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.71 | n_c3_pad_m2 | settled edges | 166.6 | 78.71 | n_c3_pad_m2 |
+| 1 | 1030 | p_c3_r0_pad_m2 | bound | 5218 | n_c3_pad_m2 | bound | 898.5 | 898.5 | settling |
+| 1.4 | 918.1 | p_c0_r0_pad_m2 | bound | 3168 | n_c0_pad_m2 | bound | 834.1 | 834.1 | settling |
+| 1.96 | 791.3 | p_c3_r0_pad_m2 | bound | 1942 | n_c0_pad_m2 | bound | 763.8 | 763.8 | settling |
+| 2.744 | 658 | p_c3_r0_pad_m2 | bound | 1212 | n_c0_pad_m2 | bound | 687 | 658 | p_c3_r0_pad_m2 |
+| 3.842 | 536.1 | p_c3_r0_pad_m2 | direct runs | 774.9 | n_c3_pad_m2 | bound | 605 | 536.1 | p_c3_r0_pad_m2 |
+| 5.378 | 410.9 | p_c3_r0_pad_m2 | direct runs | 507.8 | n_c0_pad_m2 | direct runs | 519.7 | 410.9 | p_c3_r0_pad_m2 |
+| 7.53 | 311.6 | p_c3_r0_pad_m2 | settled edges | 340.2 | n_c3_pad_m2 | direct runs | 434.8 | 311.6 | p_c3_r0_pad_m2 |
+| 10.54 | 231.8 | p_c3_r0_pad_m2 | settled edges | 232.1 | n_c3_pad_m2 | settled edges | 354.1 | 231.8 | p_c3_r0_pad_m2 |
+| 14.76 | 170.1 | p_c3_r0_pad_m2 | settled edges | 160.4 | n_c3_pad_m2 | settled edges | 281.3 | 160.4 | n_c3_pad_m2 |
+| 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 112 | n_c0_pad_m2 | settled edges | 218.4 | 112 | n_c0_pad_m2 |
+| 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.71 | n_c3_pad_m2 | settled edges | 166.4 | 78.71 | n_c3_pad_m2 |
 
 ### Pad limits
 
@@ -138,25 +138,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 714.7 | p_c0_r0_pad_m2 | bound | 2.11e+04 | n_c0_pad_m2 | bound | 800.4 | 714.7 | p_c0_r0_pad_m2 |
-| 1.4 | 690.4 | p_c0_r0_pad_m2 | bound | 1.254e+04 | n_c0_pad_m2 | bound | 757.2 | 690.4 | p_c0_r0_pad_m2 |
-| 1.96 | 657.2 | p_c0_r0_pad_m2 | bound | 7408 | n_c0_pad_m2 | bound | 709.3 | 657.2 | p_c0_r0_pad_m2 |
-| 2.744 | 613.3 | p_c0_r0_pad_m2 | bound | 4371 | n_c0_pad_m2 | bound | 658.4 | 613.3 | p_c0_r0_pad_m2 |
-| 3.842 | 557.8 | p_c0_r0_pad_m2 | bound | 2587 | n_c0_pad_m2 | bound | 604.2 | 557.8 | p_c0_r0_pad_m2 |
-| 5.378 | 491.7 | p_c0_r0_pad_m2 | bound | 1546 | n_c0_pad_m2 | bound | 547.2 | 491.7 | p_c0_r0_pad_m2 |
-| 7.53 | 453.5 | p_c0_r0_pad_m2 | direct runs | 938.4 | n_c0_pad_m2 | bound | 487.7 | 453.5 | p_c0_r0_pad_m2 |
-| 10.54 | 348.8 | p_c0_r0_pad_m2 | direct runs | 583.3 | n_c0_pad_m2 | bound | 426.1 | 348.8 | p_c0_r0_pad_m2 |
-| 14.76 | 271.7 | p_c0_r0_pad_m2 | direct runs | 372.8 | n_c0_pad_m2 | bound | 363.9 | 271.7 | p_c0_r0_pad_m2 |
-| 20.66 | 208.8 | p_c0_r0_pad_m2 | settled edges | 244.8 | n_c0_pad_m2 | direct runs | 302.9 | 208.8 | p_c0_r0_pad_m2 |
-| 28.93 | 156.7 | p_c0_r0_pad_m2 | settled edges | 164.5 | n_c0_pad_m2 | settled edges | 245.7 | 156.7 | p_c0_r0_pad_m2 |
+| 1 | 714.7 | p_c0_r0_pad_m2 | bound | 2.11e+04 | n_c0_pad_m2 | bound | 796.8 | 714.7 | p_c0_r0_pad_m2 |
+| 1.4 | 690.3 | p_c0_r0_pad_m2 | bound | 1.254e+04 | n_c0_pad_m2 | bound | 753.9 | 690.3 | p_c0_r0_pad_m2 |
+| 1.96 | 657.2 | p_c0_r0_pad_m2 | bound | 7408 | n_c0_pad_m2 | bound | 706.6 | 657.2 | p_c0_r0_pad_m2 |
+| 2.744 | 613.2 | p_c0_r0_pad_m2 | bound | 4371 | n_c0_pad_m2 | bound | 656 | 613.2 | p_c0_r0_pad_m2 |
+| 3.842 | 557.8 | p_c0_r0_pad_m2 | bound | 2587 | n_c0_pad_m2 | bound | 602.2 | 557.8 | p_c0_r0_pad_m2 |
+| 5.378 | 491.7 | p_c0_r0_pad_m2 | bound | 1546 | n_c0_pad_m2 | bound | 545.5 | 491.7 | p_c0_r0_pad_m2 |
+| 7.53 | 454.5 | p_c0_r0_pad_m2 | direct runs | 938.4 | n_c0_pad_m2 | bound | 486.4 | 454.5 | p_c0_r0_pad_m2 |
+| 10.54 | 348.9 | p_c0_r0_pad_m2 | direct runs | 583.3 | n_c0_pad_m2 | bound | 425.1 | 348.9 | p_c0_r0_pad_m2 |
+| 14.76 | 271.7 | p_c0_r0_pad_m2 | direct runs | 372.8 | n_c0_pad_m2 | bound | 363.1 | 271.7 | p_c0_r0_pad_m2 |
+| 20.66 | 208.8 | p_c0_r0_pad_m2 | settled edges | 244.8 | n_c0_pad_m2 | direct runs | 302.4 | 208.8 | p_c0_r0_pad_m2 |
+| 28.93 | 156.7 | p_c0_r0_pad_m2 | settled edges | 164.5 | n_c0_pad_m2 | settled edges | 245.3 | 156.7 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.33 pF | secant steps with direct runs: 21.77 pF passes at a use of 0.9971, 22.21 pF fails; rounded down by 2% |
-| max_transition | 2.025 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 21.34 pF | secant steps with direct runs: 21.77 pF passes at a use of 0.9971, 22.21 pF fails; rounded down by 2% |
+| max_transition | 2.026 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -194,15 +194,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 563.4 | p_c0_r0_pad_m2 | direct runs | 551.5 | n_c0_pad_m2 | direct runs | 725.7 | 551.5 | n_c0_pad_m2 |
-| 1.4 | 420.4 | p_c0_r0_pad_m2 | direct runs | 392.5 | n_c0_pad_m2 | settled edges | 604 | 392.5 | n_c0_pad_m2 |
-| 1.96 | 310.1 | p_c0_r0_pad_m2 | settled edges | 279.8 | n_c0_pad_m2 | settled edges | 489.5 | 279.8 | n_c0_pad_m2 |
-| 2.744 | 226.7 | p_c0_r0_pad_m2 | settled edges | 199.7 | n_c0_pad_m2 | settled edges | 386.8 | 199.7 | n_c0_pad_m2 |
-| 3.842 | 164.7 | p_c0_r0_pad_m2 | settled edges | 142.6 | n_c0_pad_m2 | settled edges | 299 | 142.6 | n_c0_pad_m2 |
-| 5.378 | 119.1 | p_c0_r0_pad_m2 | settled edges | 101.9 | n_c0_pad_m2 | settled edges | 226.9 | 101.9 | n_c0_pad_m2 |
-| 7.53 | 85.78 | p_c0_r0_pad_m2 | settled edges | 72.76 | n_c0_pad_m2 | settled edges | 169.7 | 72.76 | n_c0_pad_m2 |
-| 10.54 | 61.65 | p_c0_r0_pad_m2 | settled edges | 51.98 | n_c0_pad_m2 | settled edges | 125.4 | 51.98 | n_c0_pad_m2 |
-| 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.13 | n_c0_pad_m2 | settled edges | 91.82 | 37.13 | n_c0_pad_m2 |
+| 1 | 563.4 | p_c0_r0_pad_m2 | direct runs | 551.5 | n_c0_pad_m2 | direct runs | 724.7 | 551.5 | n_c0_pad_m2 |
+| 1.4 | 420.4 | p_c0_r0_pad_m2 | direct runs | 392.5 | n_c0_pad_m2 | settled edges | 603.3 | 392.5 | n_c0_pad_m2 |
+| 1.96 | 310.1 | p_c0_r0_pad_m2 | settled edges | 279.8 | n_c0_pad_m2 | settled edges | 489 | 279.8 | n_c0_pad_m2 |
+| 2.744 | 226.7 | p_c0_r0_pad_m2 | settled edges | 199.7 | n_c0_pad_m2 | settled edges | 386.5 | 199.7 | n_c0_pad_m2 |
+| 3.842 | 164.7 | p_c0_r0_pad_m2 | settled edges | 142.6 | n_c0_pad_m2 | settled edges | 298.9 | 142.6 | n_c0_pad_m2 |
+| 5.378 | 119.1 | p_c0_r0_pad_m2 | settled edges | 101.9 | n_c0_pad_m2 | settled edges | 226.8 | 101.9 | n_c0_pad_m2 |
+| 7.53 | 85.78 | p_c0_r0_pad_m2 | settled edges | 72.76 | n_c0_pad_m2 | settled edges | 169.6 | 72.76 | n_c0_pad_m2 |
+| 10.54 | 61.65 | p_c0_r0_pad_m2 | settled edges | 51.98 | n_c0_pad_m2 | settled edges | 125.3 | 51.98 | n_c0_pad_m2 |
+| 14.76 | 44.23 | p_c0_r0_pad_m2 | settled edges | 37.13 | n_c0_pad_m2 | settled edges | 91.8 | 37.13 | n_c0_pad_m2 |
 
 ### Pad limits
 
@@ -248,17 +248,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1061 | p_c3_r0_pad_m2 | bound | 5159 | n_c3_pad_m2 | bound | 891.8 | 891.8 | settling |
-| 1.4 | 941.6 | p_c0_r0_pad_m2 | bound | 3135 | n_c3_pad_m2 | bound | 828 | 828 | settling |
-| 1.96 | 807.6 | p_c0_r0_pad_m2 | bound | 1925 | n_c3_pad_m2 | bound | 758.6 | 758.6 | settling |
-| 2.744 | 668.2 | p_c3_r0_pad_m2 | bound | 1204 | n_c3_pad_m2 | bound | 682.9 | 668.2 | p_c3_r0_pad_m2 |
-| 3.842 | 541.8 | p_c0_r0_pad_m2 | direct runs | 770.8 | n_c0_pad_m2 | bound | 601.9 | 541.8 | p_c0_r0_pad_m2 |
-| 5.378 | 414 | p_c3_r0_pad_m2 | direct runs | 505.9 | n_c0_pad_m2 | direct runs | 517.5 | 414 | p_c3_r0_pad_m2 |
-| 7.53 | 313.1 | p_c3_r0_pad_m2 | direct runs | 339.4 | n_c3_pad_m2 | direct runs | 433.2 | 313.1 | p_c3_r0_pad_m2 |
-| 10.54 | 232.5 | p_c3_r0_pad_m2 | settled edges | 231.7 | n_c3_pad_m2 | settled edges | 353.1 | 231.7 | n_c3_pad_m2 |
-| 14.76 | 170.4 | p_c3_r0_pad_m2 | settled edges | 160.3 | n_c3_pad_m2 | settled edges | 280.6 | 160.3 | n_c3_pad_m2 |
-| 20.66 | 123.8 | p_c0_r0_pad_m2 | settled edges | 111.9 | n_c0_pad_m2 | settled edges | 218 | 111.9 | n_c0_pad_m2 |
-| 28.93 | 89.41 | p_c0_r0_pad_m2 | settled edges | 78.68 | n_c0_pad_m2 | settled edges | 166.2 | 78.68 | n_c0_pad_m2 |
+| 1 | 1061 | p_c3_r0_pad_m2 | bound | 5160 | n_c0_pad_m2 | bound | 890.3 | 890.3 | settling |
+| 1.4 | 941.5 | p_c0_r0_pad_m2 | bound | 3135 | n_c3_pad_m2 | bound | 826.8 | 826.8 | settling |
+| 1.96 | 807.5 | p_c0_r0_pad_m2 | bound | 1925 | n_c0_pad_m2 | bound | 757.6 | 757.6 | settling |
+| 2.744 | 668.2 | p_c3_r0_pad_m2 | bound | 1204 | n_c3_pad_m2 | bound | 682.1 | 668.2 | p_c3_r0_pad_m2 |
+| 3.842 | 541.7 | p_c3_r0_pad_m2 | direct runs | 770.9 | n_c0_pad_m2 | bound | 601.1 | 541.7 | p_c3_r0_pad_m2 |
+| 5.378 | 414 | p_c0_r0_pad_m2 | direct runs | 506 | n_c3_pad_m2 | direct runs | 517 | 414 | p_c0_r0_pad_m2 |
+| 7.53 | 313.1 | p_c3_r0_pad_m2 | direct runs | 339.4 | n_c3_pad_m2 | direct runs | 432.8 | 313.1 | p_c3_r0_pad_m2 |
+| 10.54 | 232.5 | p_c3_r0_pad_m2 | settled edges | 231.7 | n_c3_pad_m2 | settled edges | 352.8 | 231.7 | n_c3_pad_m2 |
+| 14.76 | 170.4 | p_c3_r0_pad_m2 | settled edges | 160.2 | n_c0_pad_m2 | settled edges | 280.5 | 160.2 | n_c0_pad_m2 |
+| 20.66 | 123.8 | p_c0_r0_pad_m2 | settled edges | 111.9 | n_c0_pad_m2 | settled edges | 217.9 | 111.9 | n_c0_pad_m2 |
+| 28.93 | 89.41 | p_c0_r0_pad_m2 | settled edges | 78.68 | n_c0_pad_m2 | settled edges | 166.1 | 78.68 | n_c0_pad_m2 |
 
 ### Pad limits
 
@@ -266,7 +266,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 22.43 pF | secant steps with direct runs: 22.89 pF passes at a use of 0.9974, 23.06 pF fails; rounded down by 2% |
-| max_transition | 3.643 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_transition | 3.642 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.987 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -304,17 +304,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 731.6 | p_c0_r0_pad_m2 | bound | 2.099e+04 | n_c0_pad_m2 | bound | 791.8 | 731.6 | p_c0_r0_pad_m2 |
-| 1.4 | 705.9 | p_c0_r0_pad_m2 | bound | 1.246e+04 | n_c0_pad_m2 | bound | 749.5 | 705.9 | p_c0_r0_pad_m2 |
-| 1.96 | 670.9 | p_c0_r0_pad_m2 | bound | 7362 | n_c0_pad_m2 | bound | 702.4 | 670.9 | p_c0_r0_pad_m2 |
-| 2.744 | 624.8 | p_c0_r0_pad_m2 | bound | 4343 | n_c0_pad_m2 | bound | 652.3 | 624.8 | p_c0_r0_pad_m2 |
-| 3.842 | 566.9 | p_c0_r0_pad_m2 | bound | 2572 | n_c0_pad_m2 | bound | 599 | 566.9 | p_c0_r0_pad_m2 |
-| 5.378 | 498.4 | p_c0_r0_pad_m2 | bound | 1537 | n_c0_pad_m2 | bound | 543 | 498.4 | p_c0_r0_pad_m2 |
-| 7.53 | 459.3 | p_c0_r0_pad_m2 | direct runs | 934.2 | n_c0_pad_m2 | bound | 484.3 | 459.3 | p_c0_r0_pad_m2 |
-| 10.54 | 351.7 | p_c0_r0_pad_m2 | direct runs | 581.3 | n_c0_pad_m2 | bound | 423.7 | 351.7 | p_c0_r0_pad_m2 |
-| 14.76 | 273.2 | p_c0_r0_pad_m2 | direct runs | 371.9 | n_c0_pad_m2 | bound | 362 | 273.2 | p_c0_r0_pad_m2 |
-| 20.66 | 209.5 | p_c0_r0_pad_m2 | settled edges | 244.4 | n_c0_pad_m2 | direct runs | 301.6 | 209.5 | p_c0_r0_pad_m2 |
-| 28.93 | 157.1 | p_c0_r0_pad_m2 | settled edges | 164.3 | n_c0_pad_m2 | settled edges | 244.8 | 157.1 | p_c0_r0_pad_m2 |
+| 1 | 731.5 | p_c0_r0_pad_m2 | bound | 2.099e+04 | n_c0_pad_m2 | bound | 791.2 | 731.5 | p_c0_r0_pad_m2 |
+| 1.4 | 705.8 | p_c0_r0_pad_m2 | bound | 1.246e+04 | n_c0_pad_m2 | bound | 748 | 705.8 | p_c0_r0_pad_m2 |
+| 1.96 | 670.8 | p_c0_r0_pad_m2 | bound | 7362 | n_c0_pad_m2 | bound | 701.8 | 670.8 | p_c0_r0_pad_m2 |
+| 2.744 | 624.8 | p_c0_r0_pad_m2 | bound | 4343 | n_c0_pad_m2 | bound | 651.6 | 624.8 | p_c0_r0_pad_m2 |
+| 3.842 | 566.9 | p_c0_r0_pad_m2 | bound | 2572 | n_c0_pad_m2 | bound | 598.4 | 566.9 | p_c0_r0_pad_m2 |
+| 5.378 | 498.4 | p_c0_r0_pad_m2 | bound | 1537 | n_c0_pad_m2 | bound | 542.5 | 498.4 | p_c0_r0_pad_m2 |
+| 7.53 | 459.1 | p_c0_r0_pad_m2 | direct runs | 934.2 | n_c0_pad_m2 | bound | 483.9 | 459.1 | p_c0_r0_pad_m2 |
+| 10.54 | 351.7 | p_c0_r0_pad_m2 | direct runs | 581.3 | n_c0_pad_m2 | bound | 423.3 | 351.7 | p_c0_r0_pad_m2 |
+| 14.76 | 273.2 | p_c0_r0_pad_m2 | direct runs | 371.9 | n_c0_pad_m2 | bound | 361.8 | 273.2 | p_c0_r0_pad_m2 |
+| 20.66 | 209.5 | p_c0_r0_pad_m2 | settled edges | 244.4 | n_c0_pad_m2 | direct runs | 301.4 | 209.5 | p_c0_r0_pad_m2 |
+| 28.93 | 157.1 | p_c0_r0_pad_m2 | settled edges | 164.3 | n_c0_pad_m2 | settled edges | 244.7 | 157.1 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
@@ -360,15 +360,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 554.7 | p_c0_r0_pad_m2 | direct runs | 542 | n_c0_pad_m2 | direct runs | 718.8 | 542 | n_c0_pad_m2 |
-| 1.4 | 415.5 | p_c0_r0_pad_m2 | settled edges | 387.6 | n_c0_pad_m2 | settled edges | 599.3 | 387.6 | n_c0_pad_m2 |
-| 1.96 | 307.4 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 486.4 | 277.3 | n_c0_pad_m2 |
-| 2.744 | 225.3 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 384.9 | 198.4 | n_c0_pad_m2 |
-| 3.842 | 163.9 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 297.9 | 141.9 | n_c0_pad_m2 |
-| 5.378 | 118.6 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 226.3 | 101.5 | n_c0_pad_m2 |
-| 7.53 | 85.57 | p_c0_r0_pad_m2 | settled edges | 72.58 | n_c0_pad_m2 | settled edges | 169.3 | 72.58 | n_c0_pad_m2 |
-| 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 125.2 | 51.89 | n_c0_pad_m2 |
-| 14.76 | 44.17 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.71 | 37.08 | n_c0_pad_m2 |
+| 1 | 554.7 | p_c0_r0_pad_m2 | direct runs | 542 | n_c0_pad_m2 | direct runs | 717.8 | 542 | n_c0_pad_m2 |
+| 1.4 | 415.5 | p_c0_r0_pad_m2 | settled edges | 387.6 | n_c0_pad_m2 | settled edges | 598.7 | 387.6 | n_c0_pad_m2 |
+| 1.96 | 307.4 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 486 | 277.3 | n_c0_pad_m2 |
+| 2.744 | 225.3 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 384.6 | 198.4 | n_c0_pad_m2 |
+| 3.842 | 163.9 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 297.7 | 141.9 | n_c0_pad_m2 |
+| 5.378 | 118.6 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 226.2 | 101.5 | n_c0_pad_m2 |
+| 7.53 | 85.57 | p_c0_r0_pad_m2 | settled edges | 72.58 | n_c0_pad_m2 | settled edges | 169.2 | 72.58 | n_c0_pad_m2 |
+| 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 125.1 | 51.89 | n_c0_pad_m2 |
+| 14.76 | 44.17 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.69 | 37.08 | n_c0_pad_m2 |
 
 ### Pad limits
 
@@ -414,17 +414,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1057 | p_c0_r0_pad_m2 | bound | 5050 | n_c0_pad_m2 | bound | 889.7 | 889.7 | settling |
-| 1.4 | 937.9 | p_c0_r0_pad_m2 | bound | 3089 | n_c0_pad_m2 | bound | 826.4 | 826.4 | settling |
-| 1.96 | 804.8 | p_c3_r0_pad_m2 | bound | 1906 | n_c3_pad_m2 | bound | 757.6 | 757.6 | settling |
-| 2.744 | 666.2 | p_c0_r0_pad_m2 | bound | 1195 | n_c0_pad_m2 | bound | 681.8 | 666.2 | p_c0_r0_pad_m2 |
-| 3.842 | 540.6 | p_c0_r0_pad_m2 | direct runs | 767.1 | n_c3_pad_m2 | bound | 600.9 | 540.6 | p_c0_r0_pad_m2 |
-| 5.378 | 413.1 | p_c0_r0_pad_m2 | direct runs | 504.3 | n_c0_pad_m2 | direct runs | 516.8 | 413.1 | p_c0_r0_pad_m2 |
-| 7.53 | 312.6 | p_c0_r0_pad_m2 | direct runs | 338.7 | n_c3_pad_m2 | direct runs | 432.7 | 312.6 | p_c0_r0_pad_m2 |
-| 10.54 | 232.2 | p_c3_r0_pad_m2 | settled edges | 231.4 | n_c3_pad_m2 | settled edges | 352.7 | 231.4 | n_c3_pad_m2 |
-| 14.76 | 170.3 | p_c0_r0_pad_m2 | settled edges | 160.1 | n_c3_pad_m2 | settled edges | 280.3 | 160.1 | n_c3_pad_m2 |
-| 20.66 | 123.7 | p_c0_r0_pad_m2 | settled edges | 111.8 | n_c0_pad_m2 | settled edges | 217.9 | 111.8 | n_c0_pad_m2 |
-| 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.63 | n_c0_pad_m2 | settled edges | 166.1 | 78.63 | n_c0_pad_m2 |
+| 1 | 1056 | p_c3_r0_pad_m2 | bound | 5049 | n_c3_pad_m2 | bound | 888.4 | 888.4 | settling |
+| 1.4 | 937.8 | p_c0_r0_pad_m2 | bound | 3089 | n_c0_pad_m2 | bound | 825.2 | 825.2 | settling |
+| 1.96 | 804.7 | p_c3_r0_pad_m2 | bound | 1906 | n_c3_pad_m2 | bound | 756.6 | 756.6 | settling |
+| 2.744 | 666.2 | p_c0_r0_pad_m2 | bound | 1195 | n_c0_pad_m2 | bound | 681 | 666.2 | p_c0_r0_pad_m2 |
+| 3.842 | 540.5 | p_c3_r0_pad_m2 | direct runs | 767.1 | n_c3_pad_m2 | bound | 600.3 | 540.5 | p_c3_r0_pad_m2 |
+| 5.378 | 413.1 | p_c0_r0_pad_m2 | direct runs | 504.3 | n_c3_pad_m2 | direct runs | 516.3 | 413.1 | p_c0_r0_pad_m2 |
+| 7.53 | 312.6 | p_c3_r0_pad_m2 | direct runs | 338.7 | n_c3_pad_m2 | direct runs | 432.3 | 312.6 | p_c3_r0_pad_m2 |
+| 10.54 | 232.2 | p_c0_r0_pad_m2 | settled edges | 231.4 | n_c3_pad_m2 | settled edges | 352.4 | 231.4 | n_c3_pad_m2 |
+| 14.76 | 170.3 | p_c0_r0_pad_m2 | settled edges | 160.1 | n_c0_pad_m2 | settled edges | 280.2 | 160.1 | n_c0_pad_m2 |
+| 20.66 | 123.7 | p_c3_r0_pad_m2 | settled edges | 111.8 | n_c0_pad_m2 | settled edges | 217.8 | 111.8 | n_c0_pad_m2 |
+| 28.93 | 89.36 | p_c3_r0_pad_m2 | settled edges | 78.63 | n_c3_pad_m2 | settled edges | 166 | 78.63 | n_c3_pad_m2 |
 
 ### Pad limits
 
@@ -470,24 +470,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 730.6 | p_c0_r0_pad_m2 | bound | 2.05e+04 | n_c0_pad_m2 | bound | 790.8 | 730.6 | p_c0_r0_pad_m2 |
-| 1.4 | 705 | p_c0_r0_pad_m2 | bound | 1.226e+04 | n_c0_pad_m2 | bound | 748.5 | 705 | p_c0_r0_pad_m2 |
-| 1.96 | 670.1 | p_c0_r0_pad_m2 | bound | 7275 | n_c0_pad_m2 | bound | 701.7 | 670.1 | p_c0_r0_pad_m2 |
-| 2.744 | 624.1 | p_c0_r0_pad_m2 | bound | 4306 | n_c0_pad_m2 | bound | 651.6 | 624.1 | p_c0_r0_pad_m2 |
-| 3.842 | 566.3 | p_c0_r0_pad_m2 | bound | 2556 | n_c0_pad_m2 | bound | 598.4 | 566.3 | p_c0_r0_pad_m2 |
-| 5.378 | 497.9 | p_c0_r0_pad_m2 | bound | 1531 | n_c0_pad_m2 | bound | 542.5 | 497.9 | p_c0_r0_pad_m2 |
-| 7.53 | 459.2 | p_c0_r0_pad_m2 | direct runs | 931.6 | n_c0_pad_m2 | bound | 484 | 459.2 | p_c0_r0_pad_m2 |
-| 10.54 | 351.7 | p_c0_r0_pad_m2 | direct runs | 580.2 | n_c0_pad_m2 | bound | 423.4 | 351.7 | p_c0_r0_pad_m2 |
-| 14.76 | 273 | p_c0_r0_pad_m2 | direct runs | 371.4 | n_c0_pad_m2 | bound | 361.8 | 273 | p_c0_r0_pad_m2 |
-| 20.66 | 209.5 | p_c0_r0_pad_m2 | settled edges | 244.2 | n_c0_pad_m2 | direct runs | 301.5 | 209.5 | p_c0_r0_pad_m2 |
-| 28.93 | 157 | p_c0_r0_pad_m2 | settled edges | 164.2 | n_c0_pad_m2 | settled edges | 244.8 | 157 | p_c0_r0_pad_m2 |
+| 1 | 730.5 | p_c0_r0_pad_m2 | bound | 2.05e+04 | n_c0_pad_m2 | bound | 789.6 | 730.5 | p_c0_r0_pad_m2 |
+| 1.4 | 704.9 | p_c0_r0_pad_m2 | bound | 1.226e+04 | n_c0_pad_m2 | bound | 747.3 | 704.9 | p_c0_r0_pad_m2 |
+| 1.96 | 670.1 | p_c0_r0_pad_m2 | bound | 7275 | n_c0_pad_m2 | bound | 701 | 670.1 | p_c0_r0_pad_m2 |
+| 2.744 | 624 | p_c0_r0_pad_m2 | bound | 4307 | n_c0_pad_m2 | bound | 650.8 | 624 | p_c0_r0_pad_m2 |
+| 3.842 | 566.2 | p_c0_r0_pad_m2 | bound | 2556 | n_c0_pad_m2 | bound | 597.8 | 566.2 | p_c0_r0_pad_m2 |
+| 5.378 | 497.9 | p_c0_r0_pad_m2 | bound | 1531 | n_c0_pad_m2 | bound | 542 | 497.9 | p_c0_r0_pad_m2 |
+| 7.53 | 458.9 | p_c0_r0_pad_m2 | direct runs | 931.6 | n_c0_pad_m2 | bound | 483.6 | 458.9 | p_c0_r0_pad_m2 |
+| 10.54 | 351.7 | p_c0_r0_pad_m2 | direct runs | 580.2 | n_c0_pad_m2 | bound | 423.1 | 351.7 | p_c0_r0_pad_m2 |
+| 14.76 | 273 | p_c0_r0_pad_m2 | direct runs | 371.4 | n_c0_pad_m2 | bound | 361.6 | 273 | p_c0_r0_pad_m2 |
+| 20.66 | 209.4 | p_c0_r0_pad_m2 | settled edges | 244.2 | n_c0_pad_m2 | direct runs | 301.3 | 209.4 | p_c0_r0_pad_m2 |
+| 28.93 | 157 | p_c0_r0_pad_m2 | settled edges | 164.2 | n_c0_pad_m2 | settled edges | 244.6 | 157 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.43 pF | secant steps with direct runs: 21.86 pF passes at a use of 0.9971, 22.3 pF fails; rounded down by 2% |
+| max_capacitance | 21.42 pF | secant steps with direct runs: 21.86 pF passes at a use of 0.9971, 22.3 pF fails; rounded down by 2% |
 | max_transition | 2.034 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.981 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

@@ -28,23 +28,23 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 608.8 | p_c0_r0_pad_m2 | bound | 935.5 | n_c0_pad_m2 | bound | 478.6 | 478.6 | settling |
-| 1.4 | 455.7 | p_c0_r0_pad_m2 | bound | 667.1 | n_c0_pad_m2 | bound | 397 | 397 | settling |
-| 1.96 | 336.8 | p_c0_r0_pad_m2 | bound | 476.1 | n_c0_pad_m2 | bound | 320.6 | 320.6 | settling |
-| 2.744 | 246.6 | p_c0_r0_pad_m2 | bound | 340 | n_c0_pad_m2 | bound | 252.5 | 246.6 | p_c0_r0_pad_m2 |
-| 3.842 | 190.8 | p_c0_r0_pad_m2 | direct runs | 242.9 | n_c0_pad_m2 | bound | 194.6 | 190.8 | p_c0_r0_pad_m2 |
-| 5.378 | 137.5 | p_c0_r0_pad_m2 | direct runs | 173.5 | n_c0_pad_m2 | bound | 147.4 | 137.5 | p_c0_r0_pad_m2 |
-| 7.53 | 98.87 | p_c0_r0_pad_m2 | direct runs | 124 | n_c0_pad_m2 | bound | 110 | 98.87 | p_c0_r0_pad_m2 |
-| 10.54 | 70.96 | p_c0_r0_pad_m2 | direct runs | 88.56 | n_c0_pad_m2 | bound | 81.15 | 70.96 | p_c0_r0_pad_m2 |
-| 14.76 | 50.87 | p_c0_r0_pad_m2 | direct runs | 63.27 | n_c0_pad_m2 | bound | 59.37 | 50.87 | p_c0_r0_pad_m2 |
-| 20.66 | 36.43 | p_c0_r0_pad_m2 | direct runs | 45.2 | n_c0_pad_m2 | bound | 43.15 | 36.43 | p_c0_r0_pad_m2 |
+| 1 | 608.8 | p_c0_r0_pad_m2 | bound | 935.5 | n_c0_pad_m2 | bound | 474 | 474 | settling |
+| 1.4 | 455.7 | p_c0_r0_pad_m2 | bound | 667.1 | n_c0_pad_m2 | bound | 393.8 | 393.8 | settling |
+| 1.96 | 336.8 | p_c0_r0_pad_m2 | bound | 476.1 | n_c0_pad_m2 | bound | 318.5 | 318.5 | settling |
+| 2.744 | 246.6 | p_c0_r0_pad_m2 | bound | 340 | n_c0_pad_m2 | bound | 251.2 | 246.6 | p_c0_r0_pad_m2 |
+| 3.842 | 190.9 | p_c0_r0_pad_m2 | direct runs | 242.9 | n_c0_pad_m2 | bound | 193.9 | 190.9 | p_c0_r0_pad_m2 |
+| 5.378 | 137.6 | p_c0_r0_pad_m2 | direct runs | 173.5 | n_c0_pad_m2 | bound | 146.9 | 137.6 | p_c0_r0_pad_m2 |
+| 7.53 | 98.9 | p_c0_r0_pad_m2 | direct runs | 124 | n_c0_pad_m2 | bound | 109.7 | 98.9 | p_c0_r0_pad_m2 |
+| 10.54 | 70.98 | p_c0_r0_pad_m2 | direct runs | 88.56 | n_c0_pad_m2 | bound | 81.01 | 70.98 | p_c0_r0_pad_m2 |
+| 14.76 | 50.88 | p_c0_r0_pad_m2 | direct runs | 63.27 | n_c0_pad_m2 | bound | 59.29 | 50.88 | p_c0_r0_pad_m2 |
+| 20.66 | 36.43 | p_c0_r0_pad_m2 | direct runs | 45.2 | n_c0_pad_m2 | bound | 43.11 | 36.43 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 14.79 pF | secant steps with direct runs: 15.1 pF passes at a use of 0.9984, 15.4 pF fails; rounded down by 2% |
+| max_capacitance | 14.8 pF | secant steps with direct runs: 15.1 pF passes at a use of 0.9985, 15.4 pF fails; rounded down by 2% |
 | max_transition | 14.69 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -83,26 +83,26 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1175 | p_c3_r0_pad_m2 | bound | 8384 | n_c3_pad_m2 | bound | 626.2 | 626.2 | settling |
-| 1.4 | 1039 | p_c0_r0_pad_m2 | bound | 5152 | n_c3_pad_m2 | bound | 581 | 581 | settling |
-| 1.96 | 887.8 | p_c3_r0_pad_m2 | bound | 3195 | n_c3_pad_m2 | bound | 530.4 | 530.4 | settling |
-| 2.744 | 732.6 | p_c3_r0_pad_m2 | bound | 2014 | n_c3_pad_m2 | bound | 474.8 | 474.8 | settling |
-| 3.842 | 584.4 | p_c3_r0_pad_m2 | bound | 1297 | n_c0_pad_m2 | bound | 415.2 | 415.2 | settling |
-| 5.378 | 452.4 | p_c0_r0_pad_m2 | bound | 854.7 | n_c3_pad_m2 | bound | 353.8 | 353.8 | settling |
-| 7.53 | 341.9 | p_c0_r0_pad_m2 | bound | 575 | n_c0_pad_m2 | bound | 293.4 | 293.4 | settling |
-| 10.54 | 253.8 | p_c0_r0_pad_m2 | bound | 393.2 | n_c0_pad_m2 | bound | 237 | 237 | settling |
-| 14.76 | 186 | p_c0_r0_pad_m2 | bound | 272.3 | n_c3_pad_m2 | bound | 186.8 | 186 | p_c0_r0_pad_m2 |
-| 20.66 | 143.6 | p_c3_r0_pad_m2 | direct runs | 190.3 | n_c0_pad_m2 | bound | 144.1 | 143.6 | p_c3_r0_pad_m2 |
-| 28.93 | 103.3 | p_c0_r0_pad_m2 | direct runs | 133.9 | n_c3_pad_m2 | bound | 109.2 | 103.3 | p_c0_r0_pad_m2 |
-| 40.5 | 74.14 | p_c3_r0_pad_m2 | direct runs | 94.64 | n_c0_pad_m2 | bound | 81.53 | 74.14 | p_c3_r0_pad_m2 |
+| 1 | 1175 | p_c3_r0_pad_m2 | bound | 8384 | n_c0_pad_m2 | bound | 618.1 | 618.1 | settling |
+| 1.4 | 1039 | p_c0_r0_pad_m2 | bound | 5152 | n_c0_pad_m2 | bound | 574.2 | 574.2 | settling |
+| 1.96 | 887.8 | p_c3_r0_pad_m2 | bound | 3195 | n_c3_pad_m2 | bound | 524.7 | 524.7 | settling |
+| 2.744 | 732.6 | p_c3_r0_pad_m2 | bound | 2014 | n_c3_pad_m2 | bound | 470.1 | 470.1 | settling |
+| 3.842 | 584.4 | p_c3_r0_pad_m2 | bound | 1297 | n_c3_pad_m2 | bound | 411.6 | 411.6 | settling |
+| 5.378 | 452.4 | p_c0_r0_pad_m2 | bound | 854.7 | n_c0_pad_m2 | bound | 351.2 | 351.2 | settling |
+| 7.53 | 341.9 | p_c0_r0_pad_m2 | bound | 575 | n_c0_pad_m2 | bound | 291.6 | 291.6 | settling |
+| 10.54 | 253.8 | p_c0_r0_pad_m2 | bound | 393.2 | n_c3_pad_m2 | bound | 235.8 | 235.8 | settling |
+| 14.76 | 186 | p_c0_r0_pad_m2 | bound | 272.3 | n_c0_pad_m2 | bound | 186.1 | 186 | p_c0_r0_pad_m2 |
+| 20.66 | 143.6 | p_c3_r0_pad_m2 | direct runs | 190.3 | n_c0_pad_m2 | bound | 143.7 | 143.6 | p_c3_r0_pad_m2 |
+| 28.93 | 103.3 | p_c0_r0_pad_m2 | direct runs | 133.9 | n_c0_pad_m2 | bound | 108.9 | 103.3 | p_c0_r0_pad_m2 |
+| 40.5 | 74.16 | p_c0_r0_pad_m2 | direct runs | 94.64 | n_c0_pad_m2 | bound | 81.39 | 74.16 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 29.03 pF | secant steps with direct runs: 29.62 pF passes at a use of 0.9881, 30.21 pF fails; rounded down by 2% |
-| max_transition | 7.25 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 29.04 pF | secant steps with direct runs: 29.63 pF passes at a use of 0.9881, 30.23 pF fails; rounded down by 2% |
+| max_transition | 7.253 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.974 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -140,24 +140,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 830.2 | p_c0_r0_pad_m2 | bound | 3.315e+04 | n_c0_pad_m2 | bound | 550.9 | 550.9 | settling |
-| 1.4 | 798.6 | p_c0_r0_pad_m2 | bound | 1.981e+04 | n_c0_pad_m2 | bound | 541.4 | 541.4 | settling |
-| 1.96 | 756.2 | p_c0_r0_pad_m2 | bound | 1.178e+04 | n_c0_pad_m2 | bound | 508.1 | 508.1 | settling |
-| 2.744 | 701 | p_c0_r0_pad_m2 | bound | 7005 | n_c0_pad_m2 | bound | 471.7 | 471.7 | settling |
-| 3.842 | 632.8 | p_c0_r0_pad_m2 | bound | 4185 | n_c0_pad_m2 | bound | 432.3 | 432.3 | settling |
-| 5.378 | 553.4 | p_c0_r0_pad_m2 | bound | 2526 | n_c0_pad_m2 | bound | 390 | 390 | settling |
-| 7.53 | 467.2 | p_c0_r0_pad_m2 | bound | 1550 | n_c0_pad_m2 | bound | 345.2 | 345.2 | settling |
-| 10.54 | 380.5 | p_c0_r0_pad_m2 | bound | 971.9 | n_c0_pad_m2 | bound | 298.9 | 298.9 | settling |
-| 14.76 | 299.7 | p_c0_r0_pad_m2 | bound | 625.3 | n_c0_pad_m2 | bound | 252.4 | 252.4 | settling |
-| 20.66 | 229.4 | p_c0_r0_pad_m2 | bound | 412.6 | n_c0_pad_m2 | bound | 207.6 | 207.6 | settling |
-| 28.93 | 171.7 | p_c0_r0_pad_m2 | bound | 278.1 | n_c0_pad_m2 | bound | 166.5 | 166.5 | settling |
+| 1 | 830.3 | p_c0_r0_pad_m2 | bound | 3.315e+04 | n_c0_pad_m2 | bound | 549.9 | 549.9 | settling |
+| 1.4 | 798.7 | p_c0_r0_pad_m2 | bound | 1.981e+04 | n_c0_pad_m2 | bound | 535.4 | 535.4 | settling |
+| 1.96 | 756.2 | p_c0_r0_pad_m2 | bound | 1.178e+04 | n_c0_pad_m2 | bound | 503 | 503 | settling |
+| 2.744 | 701 | p_c0_r0_pad_m2 | bound | 7005 | n_c0_pad_m2 | bound | 467.2 | 467.2 | settling |
+| 3.842 | 632.8 | p_c0_r0_pad_m2 | bound | 4185 | n_c0_pad_m2 | bound | 428.4 | 428.4 | settling |
+| 5.378 | 553.4 | p_c0_r0_pad_m2 | bound | 2526 | n_c0_pad_m2 | bound | 386.8 | 386.8 | settling |
+| 7.53 | 467.2 | p_c0_r0_pad_m2 | bound | 1550 | n_c0_pad_m2 | bound | 342.8 | 342.8 | settling |
+| 10.54 | 380.5 | p_c0_r0_pad_m2 | bound | 971.9 | n_c0_pad_m2 | bound | 297 | 297 | settling |
+| 14.76 | 299.7 | p_c0_r0_pad_m2 | bound | 625.3 | n_c0_pad_m2 | bound | 251 | 251 | settling |
+| 20.66 | 229.4 | p_c0_r0_pad_m2 | bound | 412.6 | n_c0_pad_m2 | bound | 206.7 | 206.7 | settling |
+| 28.93 | 171.7 | p_c0_r0_pad_m2 | bound | 278.1 | n_c0_pad_m2 | bound | 165.9 | 165.9 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.93 pF | secant steps with direct runs: 21.36 pF passes at a use of 0.9818, 21.72 pF fails; rounded down by 2% |
+| max_capacitance | 20.93 pF | secant steps with direct runs: 21.36 pF passes at a use of 0.9860, 21.72 pF fails; rounded down by 2% |
 | max_transition | 2.992 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.849 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -196,16 +196,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 614.6 | p_c0_r0_pad_m2 | bound | 927.6 | n_c0_pad_m2 | bound | 467.4 | 467.4 | settling |
-| 1.4 | 458.3 | p_c0_r0_pad_m2 | bound | 663.1 | n_c0_pad_m2 | bound | 389.3 | 389.3 | settling |
-| 1.96 | 337.9 | p_c0_r0_pad_m2 | bound | 474.1 | n_c0_pad_m2 | bound | 315.5 | 315.5 | settling |
-| 2.744 | 247.1 | p_c0_r0_pad_m2 | bound | 339 | n_c0_pad_m2 | bound | 249.3 | 247.1 | p_c0_r0_pad_m2 |
-| 3.842 | 191.2 | p_c0_r0_pad_m2 | direct runs | 242.4 | n_c0_pad_m2 | bound | 192.8 | 191.2 | p_c0_r0_pad_m2 |
-| 5.378 | 137.7 | p_c0_r0_pad_m2 | direct runs | 173.3 | n_c0_pad_m2 | bound | 146.3 | 137.7 | p_c0_r0_pad_m2 |
-| 7.53 | 98.95 | p_c0_r0_pad_m2 | direct runs | 123.8 | n_c0_pad_m2 | bound | 109.4 | 98.95 | p_c0_r0_pad_m2 |
-| 10.54 | 71.01 | p_c0_r0_pad_m2 | direct runs | 88.5 | n_c0_pad_m2 | bound | 80.82 | 71.01 | p_c0_r0_pad_m2 |
-| 14.76 | 50.89 | p_c0_r0_pad_m2 | direct runs | 63.24 | n_c0_pad_m2 | bound | 59.19 | 50.89 | p_c0_r0_pad_m2 |
-| 20.66 | 36.44 | p_c0_r0_pad_m2 | direct runs | 45.18 | n_c0_pad_m2 | bound | 43.06 | 36.44 | p_c0_r0_pad_m2 |
+| 1 | 614.3 | p_c0_r0_pad_m2 | bound | 928 | n_c0_pad_m2 | bound | 466.7 | 466.7 | settling |
+| 1.4 | 458.2 | p_c0_r0_pad_m2 | bound | 663.3 | n_c0_pad_m2 | bound | 388.7 | 388.7 | settling |
+| 1.96 | 337.9 | p_c0_r0_pad_m2 | bound | 474.2 | n_c0_pad_m2 | bound | 315.1 | 315.1 | settling |
+| 2.744 | 247 | p_c0_r0_pad_m2 | bound | 339.1 | n_c0_pad_m2 | bound | 249.1 | 247 | p_c0_r0_pad_m2 |
+| 3.842 | 191.1 | p_c0_r0_pad_m2 | direct runs | 242.4 | n_c0_pad_m2 | bound | 192.6 | 191.1 | p_c0_r0_pad_m2 |
+| 5.378 | 137.6 | p_c0_r0_pad_m2 | direct runs | 173.3 | n_c0_pad_m2 | bound | 146.2 | 137.6 | p_c0_r0_pad_m2 |
+| 7.53 | 98.94 | p_c0_r0_pad_m2 | direct runs | 123.9 | n_c0_pad_m2 | bound | 109.3 | 98.94 | p_c0_r0_pad_m2 |
+| 10.54 | 71 | p_c0_r0_pad_m2 | direct runs | 88.51 | n_c0_pad_m2 | bound | 80.8 | 71 | p_c0_r0_pad_m2 |
+| 14.76 | 50.89 | p_c0_r0_pad_m2 | direct runs | 63.24 | n_c0_pad_m2 | bound | 59.18 | 50.89 | p_c0_r0_pad_m2 |
+| 20.66 | 36.44 | p_c0_r0_pad_m2 | direct runs | 45.18 | n_c0_pad_m2 | bound | 43.05 | 36.44 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
@@ -213,7 +213,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 14.8 pF | secant steps with direct runs: 15.1 pF passes at a use of 0.9985, 15.4 pF fails; rounded down by 2% |
-| max_transition | 14.7 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_transition | 14.69 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -251,26 +251,26 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1257 | p_c3_r0_pad_m2 | bound | 8166 | n_c0_pad_m2 | bound | 607.3 | 607.3 | settling |
-| 1.4 | 1099 | p_c0_r0_pad_m2 | bound | 5031 | n_c0_pad_m2 | bound | 564.8 | 564.8 | settling |
-| 1.96 | 928.3 | p_c0_r0_pad_m2 | bound | 3131 | n_c0_pad_m2 | bound | 516.8 | 516.8 | settling |
-| 2.744 | 757.6 | p_c0_r0_pad_m2 | bound | 1982 | n_c3_pad_m2 | bound | 463.8 | 463.8 | settling |
-| 3.842 | 598.4 | p_c3_r0_pad_m2 | bound | 1281 | n_c0_pad_m2 | bound | 406.7 | 406.7 | settling |
-| 5.378 | 459.7 | p_c3_r0_pad_m2 | bound | 847.5 | n_c3_pad_m2 | bound | 347.6 | 347.6 | settling |
-| 7.53 | 345.5 | p_c0_r0_pad_m2 | bound | 571.6 | n_c3_pad_m2 | bound | 289.2 | 289.2 | settling |
-| 10.54 | 255.4 | p_c0_r0_pad_m2 | bound | 391.7 | n_c0_pad_m2 | bound | 234.2 | 234.2 | settling |
-| 14.76 | 186.7 | p_c3_r0_pad_m2 | bound | 271.6 | n_c3_pad_m2 | bound | 185.1 | 185.1 | settling |
-| 20.66 | 135.4 | p_c3_r0_pad_m2 | bound | 190 | n_c0_pad_m2 | bound | 143.1 | 135.4 | p_c3_r0_pad_m2 |
-| 28.93 | 103.5 | p_c0_r0_pad_m2 | direct runs | 133.8 | n_c3_pad_m2 | bound | 108.6 | 103.5 | p_c0_r0_pad_m2 |
-| 40.5 | 74.23 | p_c3_r0_pad_m2 | direct runs | 94.58 | n_c3_pad_m2 | bound | 81.19 | 74.23 | p_c3_r0_pad_m2 |
+| 1 | 1252 | p_c3_r0_pad_m2 | bound | 8179 | n_c3_pad_m2 | bound | 606 | 606 | settling |
+| 1.4 | 1095 | p_c3_r0_pad_m2 | bound | 5038 | n_c3_pad_m2 | bound | 563.5 | 563.5 | settling |
+| 1.96 | 926 | p_c3_r0_pad_m2 | bound | 3134 | n_c3_pad_m2 | bound | 515.9 | 515.9 | settling |
+| 2.744 | 756.2 | p_c3_r0_pad_m2 | bound | 1983 | n_c3_pad_m2 | bound | 463 | 463 | settling |
+| 3.842 | 597.7 | p_c0_r0_pad_m2 | bound | 1282 | n_c0_pad_m2 | bound | 406.1 | 406.1 | settling |
+| 5.378 | 459.3 | p_c3_r0_pad_m2 | bound | 847.8 | n_c3_pad_m2 | bound | 347.2 | 347.2 | settling |
+| 7.53 | 345.3 | p_c3_r0_pad_m2 | bound | 571.8 | n_c0_pad_m2 | bound | 288.9 | 288.9 | settling |
+| 10.54 | 255.3 | p_c0_r0_pad_m2 | bound | 391.8 | n_c0_pad_m2 | bound | 234 | 234 | settling |
+| 14.76 | 186.7 | p_c0_r0_pad_m2 | bound | 271.7 | n_c0_pad_m2 | bound | 184.9 | 184.9 | settling |
+| 20.66 | 135.4 | p_c0_r0_pad_m2 | bound | 190 | n_c0_pad_m2 | bound | 143 | 135.4 | p_c0_r0_pad_m2 |
+| 28.93 | 103.5 | p_c3_r0_pad_m2 | direct runs | 133.8 | n_c3_pad_m2 | bound | 108.5 | 103.5 | p_c3_r0_pad_m2 |
+| 40.5 | 74.22 | p_c3_r0_pad_m2 | direct runs | 94.59 | n_c3_pad_m2 | bound | 81.17 | 74.22 | p_c3_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 29.08 pF | secant steps with direct runs: 29.68 pF passes at a use of 0.9881, 30.27 pF fails; rounded down by 2% |
-| max_transition | 7.263 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 29.08 pF | secant steps with direct runs: 29.67 pF passes at a use of 0.9881, 30.26 pF fails; rounded down by 2% |
+| max_transition | 7.262 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.974 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -308,25 +308,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 877.3 | p_c0_r0_pad_m2 | bound | 3.27e+04 | n_c0_pad_m2 | bound | 533.7 | 533.7 | settling |
-| 1.4 | 841.4 | p_c0_r0_pad_m2 | bound | 1.953e+04 | n_c0_pad_m2 | bound | 526.1 | 526.1 | settling |
-| 1.96 | 793.5 | p_c0_r0_pad_m2 | bound | 1.161e+04 | n_c0_pad_m2 | bound | 495.9 | 495.9 | settling |
-| 2.744 | 731.9 | p_c0_r0_pad_m2 | bound | 6902 | n_c0_pad_m2 | bound | 461 | 461 | settling |
-| 3.842 | 656.8 | p_c0_r0_pad_m2 | bound | 4126 | n_c0_pad_m2 | bound | 423.2 | 423.2 | settling |
-| 5.378 | 570.7 | p_c0_r0_pad_m2 | bound | 2494 | n_c0_pad_m2 | bound | 382.6 | 382.6 | settling |
-| 7.53 | 478.6 | p_c0_r0_pad_m2 | bound | 1533 | n_c0_pad_m2 | bound | 339.4 | 339.4 | settling |
-| 10.54 | 387.4 | p_c0_r0_pad_m2 | bound | 963.8 | n_c0_pad_m2 | bound | 294.5 | 294.5 | settling |
-| 14.76 | 303.4 | p_c0_r0_pad_m2 | bound | 621.5 | n_c0_pad_m2 | bound | 249.2 | 249.2 | settling |
-| 20.66 | 231.3 | p_c0_r0_pad_m2 | bound | 410.8 | n_c0_pad_m2 | bound | 205.5 | 205.5 | settling |
+| 1 | 874.6 | p_c0_r0_pad_m2 | bound | 3.273e+04 | n_c0_pad_m2 | bound | 531.2 | 531.2 | settling |
+| 1.4 | 838.9 | p_c0_r0_pad_m2 | bound | 1.955e+04 | n_c0_pad_m2 | bound | 523.7 | 523.7 | settling |
+| 1.96 | 791.3 | p_c0_r0_pad_m2 | bound | 1.162e+04 | n_c0_pad_m2 | bound | 495 | 495 | settling |
+| 2.744 | 730.1 | p_c0_r0_pad_m2 | bound | 6908 | n_c0_pad_m2 | bound | 460.2 | 460.2 | settling |
+| 3.842 | 655.4 | p_c0_r0_pad_m2 | bound | 4130 | n_c0_pad_m2 | bound | 422.6 | 422.6 | settling |
+| 5.378 | 569.7 | p_c0_r0_pad_m2 | bound | 2496 | n_c0_pad_m2 | bound | 382 | 382 | settling |
+| 7.53 | 477.9 | p_c0_r0_pad_m2 | bound | 1534 | n_c0_pad_m2 | bound | 339 | 339 | settling |
+| 10.54 | 387 | p_c0_r0_pad_m2 | bound | 964.2 | n_c0_pad_m2 | bound | 294.1 | 294.1 | settling |
+| 14.76 | 303.2 | p_c0_r0_pad_m2 | bound | 621.7 | n_c0_pad_m2 | bound | 249 | 249 | settling |
+| 20.66 | 231.2 | p_c0_r0_pad_m2 | bound | 410.9 | n_c0_pad_m2 | bound | 205.3 | 205.3 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.65 pF | secant steps with direct runs: 21.07 pF passes at a use of 0.9833, 21.36 pF fails; rounded down by 2% |
-| max_transition | 2.956 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.835 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| max_capacitance | 20.65 pF | secant steps with direct runs: 21.07 pF passes at a use of 0.9840, 21.36 pF fails; rounded down by 2% |
+| max_transition | 2.957 ns | the pad's 10% to 90% transition at max_capacitance |
+| highest use at the design point | 0.836 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
@@ -363,16 +363,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 605.4 | p_c0_r0_pad_m2 | bound | 912.1 | n_c0_pad_m2 | bound | 463.2 | 463.2 | settling |
-| 1.4 | 453.1 | p_c0_r0_pad_m2 | bound | 655.1 | n_c0_pad_m2 | bound | 386.3 | 386.3 | settling |
-| 1.96 | 335.1 | p_c0_r0_pad_m2 | bound | 470 | n_c0_pad_m2 | bound | 313.5 | 313.5 | settling |
-| 2.744 | 245.5 | p_c0_r0_pad_m2 | bound | 336.9 | n_c0_pad_m2 | bound | 248.1 | 245.5 | p_c0_r0_pad_m2 |
-| 3.842 | 190.3 | p_c0_r0_pad_m2 | direct runs | 241.3 | n_c0_pad_m2 | bound | 192 | 190.3 | p_c0_r0_pad_m2 |
-| 5.378 | 137.2 | p_c0_r0_pad_m2 | direct runs | 172.7 | n_c0_pad_m2 | bound | 145.9 | 137.2 | p_c0_r0_pad_m2 |
-| 7.53 | 98.73 | p_c0_r0_pad_m2 | direct runs | 123.6 | n_c0_pad_m2 | bound | 109.1 | 98.73 | p_c0_r0_pad_m2 |
-| 10.54 | 70.89 | p_c0_r0_pad_m2 | direct runs | 88.35 | n_c0_pad_m2 | bound | 80.69 | 70.89 | p_c0_r0_pad_m2 |
-| 14.76 | 50.83 | p_c0_r0_pad_m2 | direct runs | 63.16 | n_c0_pad_m2 | bound | 59.12 | 50.83 | p_c0_r0_pad_m2 |
-| 20.66 | 36.41 | p_c0_r0_pad_m2 | direct runs | 45.14 | n_c0_pad_m2 | bound | 43.02 | 36.41 | p_c0_r0_pad_m2 |
+| 1 | 605.1 | p_c0_r0_pad_m2 | bound | 912.4 | n_c0_pad_m2 | bound | 462.4 | 462.4 | settling |
+| 1.4 | 453 | p_c0_r0_pad_m2 | bound | 655.3 | n_c0_pad_m2 | bound | 385.8 | 385.8 | settling |
+| 1.96 | 335 | p_c0_r0_pad_m2 | bound | 470.1 | n_c0_pad_m2 | bound | 313.2 | 313.2 | settling |
+| 2.744 | 245.5 | p_c0_r0_pad_m2 | bound | 336.9 | n_c0_pad_m2 | bound | 247.9 | 245.5 | p_c0_r0_pad_m2 |
+| 3.842 | 190.3 | p_c0_r0_pad_m2 | direct runs | 241.3 | n_c0_pad_m2 | bound | 191.9 | 190.3 | p_c0_r0_pad_m2 |
+| 5.378 | 137.2 | p_c0_r0_pad_m2 | direct runs | 172.7 | n_c0_pad_m2 | bound | 145.8 | 137.2 | p_c0_r0_pad_m2 |
+| 7.53 | 98.71 | p_c0_r0_pad_m2 | direct runs | 123.6 | n_c0_pad_m2 | bound | 109.1 | 98.71 | p_c0_r0_pad_m2 |
+| 10.54 | 70.88 | p_c0_r0_pad_m2 | direct runs | 88.36 | n_c0_pad_m2 | bound | 80.67 | 70.88 | p_c0_r0_pad_m2 |
+| 14.76 | 50.83 | p_c0_r0_pad_m2 | direct runs | 63.17 | n_c0_pad_m2 | bound | 59.11 | 50.83 | p_c0_r0_pad_m2 |
+| 20.66 | 36.41 | p_c0_r0_pad_m2 | direct runs | 45.15 | n_c0_pad_m2 | bound | 43.01 | 36.41 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
@@ -418,26 +418,26 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1250 | p_c0_r0_pad_m2 | bound | 7987 | n_c0_pad_m2 | bound | 605.7 | 605.7 | settling |
-| 1.4 | 1093 | p_c3_r0_pad_m2 | bound | 4952 | n_c0_pad_m2 | bound | 563.2 | 563.2 | settling |
-| 1.96 | 924.3 | p_c0_r0_pad_m2 | bound | 3096 | n_c3_pad_m2 | bound | 515.6 | 515.6 | settling |
-| 2.744 | 754.8 | p_c0_r0_pad_m2 | bound | 1966 | n_c0_pad_m2 | bound | 462.9 | 462.9 | settling |
-| 3.842 | 596.6 | p_c0_r0_pad_m2 | bound | 1275 | n_c3_pad_m2 | bound | 406 | 406 | settling |
-| 5.378 | 458.6 | p_c3_r0_pad_m2 | bound | 844.4 | n_c3_pad_m2 | bound | 347 | 347 | settling |
-| 7.53 | 344.8 | p_c3_r0_pad_m2 | bound | 570.2 | n_c0_pad_m2 | bound | 288.8 | 288.8 | settling |
-| 10.54 | 255.1 | p_c3_r0_pad_m2 | bound | 391 | n_c3_pad_m2 | bound | 233.9 | 233.9 | settling |
-| 14.76 | 186.5 | p_c3_r0_pad_m2 | bound | 271.3 | n_c3_pad_m2 | bound | 184.9 | 184.9 | settling |
-| 20.66 | 135.3 | p_c3_r0_pad_m2 | bound | 189.9 | n_c3_pad_m2 | bound | 143 | 135.3 | p_c3_r0_pad_m2 |
-| 28.93 | 103.4 | p_c0_r0_pad_m2 | direct runs | 133.7 | n_c3_pad_m2 | bound | 108.5 | 103.4 | p_c0_r0_pad_m2 |
-| 40.5 | 74.2 | p_c0_r0_pad_m2 | direct runs | 94.54 | n_c0_pad_m2 | bound | 81.16 | 74.2 | p_c0_r0_pad_m2 |
+| 1 | 1246 | p_c0_r0_pad_m2 | bound | 7999 | n_c3_pad_m2 | bound | 604.4 | 604.4 | settling |
+| 1.4 | 1090 | p_c3_r0_pad_m2 | bound | 4959 | n_c3_pad_m2 | bound | 562.2 | 562.2 | settling |
+| 1.96 | 922 | p_c0_r0_pad_m2 | bound | 3100 | n_c3_pad_m2 | bound | 514.6 | 514.6 | settling |
+| 2.744 | 753.4 | p_c0_r0_pad_m2 | bound | 1968 | n_c3_pad_m2 | bound | 462.1 | 462.1 | settling |
+| 3.842 | 595.8 | p_c0_r0_pad_m2 | bound | 1276 | n_c3_pad_m2 | bound | 405.4 | 405.4 | settling |
+| 5.378 | 458.2 | p_c3_r0_pad_m2 | bound | 844.8 | n_c3_pad_m2 | bound | 346.6 | 346.6 | settling |
+| 7.53 | 344.6 | p_c3_r0_pad_m2 | bound | 570.4 | n_c3_pad_m2 | bound | 288.5 | 288.5 | settling |
+| 10.54 | 255 | p_c3_r0_pad_m2 | bound | 391.1 | n_c3_pad_m2 | bound | 233.7 | 233.7 | settling |
+| 14.76 | 186.4 | p_c3_r0_pad_m2 | bound | 271.3 | n_c0_pad_m2 | bound | 184.8 | 184.8 | settling |
+| 20.66 | 135.3 | p_c3_r0_pad_m2 | bound | 189.9 | n_c3_pad_m2 | bound | 142.9 | 135.3 | p_c3_r0_pad_m2 |
+| 28.93 | 103.4 | p_c3_r0_pad_m2 | direct runs | 133.7 | n_c3_pad_m2 | bound | 108.5 | 103.4 | p_c3_r0_pad_m2 |
+| 40.5 | 74.19 | p_c3_r0_pad_m2 | direct runs | 94.54 | n_c3_pad_m2 | bound | 81.14 | 74.19 | p_c3_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 29.07 pF | secant steps with direct runs: 29.66 pF passes at a use of 0.9881, 30.25 pF fails; rounded down by 2% |
-| max_transition | 7.264 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 29.06 pF | secant steps with direct runs: 29.65 pF passes at a use of 0.9881, 30.25 pF fails; rounded down by 2% |
+| max_transition | 7.263 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.974 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -475,25 +475,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 876 | p_c0_r0_pad_m2 | bound | 3.193e+04 | n_c0_pad_m2 | bound | 533.3 | 533.3 | settling |
-| 1.4 | 840.1 | p_c0_r0_pad_m2 | bound | 1.919e+04 | n_c0_pad_m2 | bound | 525.7 | 525.7 | settling |
-| 1.96 | 792.2 | p_c0_r0_pad_m2 | bound | 1.146e+04 | n_c0_pad_m2 | bound | 495.1 | 495.1 | settling |
-| 2.744 | 730.8 | p_c0_r0_pad_m2 | bound | 6841 | n_c0_pad_m2 | bound | 460.5 | 460.5 | settling |
-| 3.842 | 655.9 | p_c0_r0_pad_m2 | bound | 4100 | n_c0_pad_m2 | bound | 422.7 | 422.7 | settling |
-| 5.378 | 569.9 | p_c0_r0_pad_m2 | bound | 2483 | n_c0_pad_m2 | bound | 382.2 | 382.2 | settling |
-| 7.53 | 478 | p_c0_r0_pad_m2 | bound | 1529 | n_c0_pad_m2 | bound | 339.1 | 339.1 | settling |
-| 10.54 | 387 | p_c0_r0_pad_m2 | bound | 961.8 | n_c0_pad_m2 | bound | 294.3 | 294.3 | settling |
-| 14.76 | 303.2 | p_c0_r0_pad_m2 | bound | 620.6 | n_c0_pad_m2 | bound | 249.1 | 249.1 | settling |
-| 20.66 | 231.1 | p_c0_r0_pad_m2 | bound | 410.5 | n_c0_pad_m2 | bound | 205.4 | 205.4 | settling |
+| 1 | 873.2 | p_c0_r0_pad_m2 | bound | 3.197e+04 | n_c0_pad_m2 | bound | 530.9 | 530.9 | settling |
+| 1.4 | 837.6 | p_c0_r0_pad_m2 | bound | 1.921e+04 | n_c0_pad_m2 | bound | 523.3 | 523.3 | settling |
+| 1.96 | 790.1 | p_c0_r0_pad_m2 | bound | 1.147e+04 | n_c0_pad_m2 | bound | 494.2 | 494.2 | settling |
+| 2.744 | 729 | p_c0_r0_pad_m2 | bound | 6847 | n_c0_pad_m2 | bound | 459.7 | 459.7 | settling |
+| 3.842 | 654.5 | p_c0_r0_pad_m2 | bound | 4104 | n_c0_pad_m2 | bound | 422.1 | 422.1 | settling |
+| 5.378 | 568.9 | p_c0_r0_pad_m2 | bound | 2485 | n_c0_pad_m2 | bound | 381.6 | 381.6 | settling |
+| 7.53 | 477.4 | p_c0_r0_pad_m2 | bound | 1530 | n_c0_pad_m2 | bound | 338.7 | 338.7 | settling |
+| 10.54 | 386.6 | p_c0_r0_pad_m2 | bound | 962.3 | n_c0_pad_m2 | bound | 293.9 | 293.9 | settling |
+| 14.76 | 303 | p_c0_r0_pad_m2 | bound | 620.8 | n_c0_pad_m2 | bound | 248.8 | 248.8 | settling |
+| 20.66 | 231 | p_c0_r0_pad_m2 | bound | 410.6 | n_c0_pad_m2 | bound | 205.2 | 205.2 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.65 pF | secant steps with direct runs: 21.07 pF passes at a use of 0.9837, 21.36 pF fails; rounded down by 2% |
+| max_capacitance | 20.65 pF | secant steps with direct runs: 21.07 pF passes at a use of 0.9844, 21.36 pF fails; rounded down by 2% |
 | max_transition | 2.959 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.835 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| highest use at the design point | 0.836 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 

@@ -28,15 +28,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 609.1 | p_c0_r0_pad_m2 | bound | 923 | n_c0_pad_m2 | bound | 506.1 | 506.1 | settling |
-| 1.4 | 455.8 | p_c0_r0_pad_m2 | bound | 657.9 | n_c0_pad_m2 | bound | 426.2 | 426.2 | settling |
-| 1.96 | 349.2 | p_c0_r0_pad_m2 | direct runs | 469.4 | n_c0_pad_m2 | bound | 349.2 | 349.2 | p_c0_r0_pad_m2 |
-| 2.744 | 256.2 | p_c0_r0_pad_m2 | direct runs | 335.1 | n_c0_pad_m2 | bound | 278 | 256.2 | p_c0_r0_pad_m2 |
-| 3.842 | 185.9 | p_c0_r0_pad_m2 | direct runs | 239.3 | n_c0_pad_m2 | bound | 214.7 | 185.9 | p_c0_r0_pad_m2 |
-| 5.378 | 134.4 | p_c0_r0_pad_m2 | direct runs | 170.9 | n_c0_pad_m2 | bound | 162.8 | 134.4 | p_c0_r0_pad_m2 |
-| 7.53 | 96.79 | p_c0_r0_pad_m2 | direct runs | 122.1 | n_c0_pad_m2 | bound | 121.7 | 96.79 | p_c0_r0_pad_m2 |
-| 10.54 | 69.55 | p_c0_r0_pad_m2 | direct runs | 87.23 | n_c0_pad_m2 | bound | 89.84 | 69.55 | p_c0_r0_pad_m2 |
-| 14.76 | 49.89 | p_c0_r0_pad_m2 | direct runs | 62.31 | n_c0_pad_m2 | bound | 65.77 | 49.89 | p_c0_r0_pad_m2 |
+| 1 | 609.1 | p_c0_r0_pad_m2 | bound | 923 | n_c0_pad_m2 | bound | 497.3 | 497.3 | settling |
+| 1.4 | 455.8 | p_c0_r0_pad_m2 | bound | 657.9 | n_c0_pad_m2 | bound | 420 | 420 | settling |
+| 1.96 | 336.9 | p_c0_r0_pad_m2 | bound | 469.4 | n_c0_pad_m2 | bound | 345 | 336.9 | p_c0_r0_pad_m2 |
+| 2.744 | 256.2 | p_c0_r0_pad_m2 | direct runs | 335.1 | n_c0_pad_m2 | bound | 276 | 256.2 | p_c0_r0_pad_m2 |
+| 3.842 | 185.9 | p_c0_r0_pad_m2 | direct runs | 239.3 | n_c0_pad_m2 | bound | 214.5 | 185.9 | p_c0_r0_pad_m2 |
+| 5.378 | 134.4 | p_c0_r0_pad_m2 | direct runs | 170.9 | n_c0_pad_m2 | bound | 162.7 | 134.4 | p_c0_r0_pad_m2 |
+| 7.53 | 96.78 | p_c0_r0_pad_m2 | direct runs | 122.1 | n_c0_pad_m2 | bound | 121.6 | 96.78 | p_c0_r0_pad_m2 |
+| 10.54 | 69.55 | p_c0_r0_pad_m2 | direct runs | 87.23 | n_c0_pad_m2 | bound | 89.81 | 69.55 | p_c0_r0_pad_m2 |
+| 14.76 | 49.89 | p_c0_r0_pad_m2 | direct runs | 62.31 | n_c0_pad_m2 | bound | 65.75 | 49.89 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
@@ -82,17 +82,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1234 | p_c3_r0_pad_m2 | bound | 8221 | n_c0_pad_m2 | bound | 611.4 | 611.4 | settling |
-| 1.4 | 1083 | p_c0_r0_pad_m2 | bound | 5039 | n_c0_pad_m2 | bound | 571.3 | 571.3 | settling |
-| 1.96 | 919.2 | p_c3_r0_pad_m2 | bound | 3122 | n_c3_pad_m2 | bound | 526.5 | 526.5 | settling |
-| 2.744 | 752.6 | p_c3_r0_pad_m2 | bound | 1971 | n_c3_pad_m2 | bound | 477.1 | 477.1 | settling |
-| 3.842 | 596 | p_c3_r0_pad_m2 | bound | 1272 | n_c3_pad_m2 | bound | 423.6 | 423.6 | settling |
-| 5.378 | 458.6 | p_c0_r0_pad_m2 | bound | 840.4 | n_c0_pad_m2 | bound | 367.1 | 367.1 | settling |
-| 7.53 | 345 | p_c0_r0_pad_m2 | bound | 566.1 | n_c0_pad_m2 | bound | 309.9 | 309.9 | settling |
-| 10.54 | 255.3 | p_c0_r0_pad_m2 | bound | 387.4 | n_c0_pad_m2 | bound | 254.6 | 254.6 | settling |
-| 14.76 | 194.4 | p_c3_r0_pad_m2 | direct runs | 268.4 | n_c0_pad_m2 | bound | 203.9 | 194.4 | p_c3_r0_pad_m2 |
-| 20.66 | 140.6 | p_c3_r0_pad_m2 | direct runs | 187.6 | n_c0_pad_m2 | bound | 159.4 | 140.6 | p_c3_r0_pad_m2 |
-| 28.93 | 101.3 | p_c3_r0_pad_m2 | direct runs | 132 | n_c0_pad_m2 | bound | 122.2 | 101.3 | p_c3_r0_pad_m2 |
+| 1 | 1234 | p_c3_r0_pad_m2 | bound | 8221 | n_c0_pad_m2 | bound | 598.8 | 598.8 | settling |
+| 1.4 | 1083 | p_c0_r0_pad_m2 | bound | 5038 | n_c0_pad_m2 | bound | 560 | 560 | settling |
+| 1.96 | 919.2 | p_c3_r0_pad_m2 | bound | 3122 | n_c0_pad_m2 | bound | 517 | 517 | settling |
+| 2.744 | 752.6 | p_c3_r0_pad_m2 | bound | 1970 | n_c0_pad_m2 | bound | 469.4 | 469.4 | settling |
+| 3.842 | 596 | p_c3_r0_pad_m2 | bound | 1272 | n_c0_pad_m2 | bound | 417.5 | 417.5 | settling |
+| 5.378 | 458.6 | p_c0_r0_pad_m2 | bound | 840.4 | n_c3_pad_m2 | bound | 362.5 | 362.5 | settling |
+| 7.53 | 345 | p_c0_r0_pad_m2 | bound | 566.1 | n_c0_pad_m2 | bound | 306.6 | 306.6 | settling |
+| 10.54 | 255.3 | p_c0_r0_pad_m2 | bound | 387.4 | n_c0_pad_m2 | bound | 252.4 | 252.4 | settling |
+| 14.76 | 194.4 | p_c3_r0_pad_m2 | direct runs | 268.4 | n_c3_pad_m2 | bound | 202.4 | 194.4 | p_c3_r0_pad_m2 |
+| 20.66 | 140.6 | p_c3_r0_pad_m2 | direct runs | 187.6 | n_c0_pad_m2 | bound | 158.5 | 140.6 | p_c3_r0_pad_m2 |
+| 28.93 | 101.3 | p_c3_r0_pad_m2 | direct runs | 132 | n_c0_pad_m2 | bound | 121.7 | 101.3 | p_c3_r0_pad_m2 |
 
 ### Pad limits
 
@@ -138,26 +138,26 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 881.4 | p_c0_r0_pad_m2 | bound | 3.36e+04 | n_c0_pad_m2 | bound | 505 | 505 | settling |
-| 1.4 | 845.9 | p_c0_r0_pad_m2 | bound | 1.996e+04 | n_c0_pad_m2 | bound | 497.4 | 497.4 | settling |
-| 1.96 | 798.5 | p_c0_r0_pad_m2 | bound | 1.18e+04 | n_c0_pad_m2 | bound | 485.1 | 485.1 | settling |
-| 2.744 | 737.3 | p_c0_r0_pad_m2 | bound | 6966 | n_c0_pad_m2 | bound | 456.9 | 456.9 | settling |
-| 3.842 | 662.2 | p_c0_r0_pad_m2 | bound | 4134 | n_c0_pad_m2 | bound | 421.5 | 421.5 | settling |
-| 5.378 | 575.5 | p_c0_r0_pad_m2 | bound | 2483 | n_c0_pad_m2 | bound | 383.9 | 383.9 | settling |
-| 7.53 | 482.4 | p_c0_r0_pad_m2 | bound | 1519 | n_c0_pad_m2 | bound | 344.2 | 344.2 | settling |
-| 10.54 | 390 | p_c0_r0_pad_m2 | bound | 953.2 | n_c0_pad_m2 | bound | 302.7 | 302.7 | settling |
-| 14.76 | 305 | p_c0_r0_pad_m2 | bound | 614.5 | n_c0_pad_m2 | bound | 260.2 | 260.2 | settling |
-| 20.66 | 232.2 | p_c0_r0_pad_m2 | bound | 406.2 | n_c0_pad_m2 | bound | 218.1 | 218.1 | settling |
-| 28.93 | 173.1 | p_c0_r0_pad_m2 | bound | 274 | n_c0_pad_m2 | bound | 178.2 | 173.1 | p_c0_r0_pad_m2 |
+| 1 | 881.5 | p_c0_r0_pad_m2 | bound | 3.36e+04 | n_c0_pad_m2 | bound | 503.9 | 503.9 | settling |
+| 1.4 | 846 | p_c0_r0_pad_m2 | bound | 1.996e+04 | n_c0_pad_m2 | bound | 496.4 | 496.4 | settling |
+| 1.96 | 798.5 | p_c0_r0_pad_m2 | bound | 1.18e+04 | n_c0_pad_m2 | bound | 481.9 | 481.9 | settling |
+| 2.744 | 737.3 | p_c0_r0_pad_m2 | bound | 6966 | n_c0_pad_m2 | bound | 449.8 | 449.8 | settling |
+| 3.842 | 662.2 | p_c0_r0_pad_m2 | bound | 4134 | n_c0_pad_m2 | bound | 415.4 | 415.4 | settling |
+| 5.378 | 575.5 | p_c0_r0_pad_m2 | bound | 2483 | n_c0_pad_m2 | bound | 378.8 | 378.8 | settling |
+| 7.53 | 482.4 | p_c0_r0_pad_m2 | bound | 1519 | n_c0_pad_m2 | bound | 340.1 | 340.1 | settling |
+| 10.54 | 390 | p_c0_r0_pad_m2 | bound | 953.2 | n_c0_pad_m2 | bound | 299.5 | 299.5 | settling |
+| 14.76 | 305.1 | p_c0_r0_pad_m2 | bound | 614.5 | n_c0_pad_m2 | bound | 257.9 | 257.9 | settling |
+| 20.66 | 232.2 | p_c0_r0_pad_m2 | bound | 406.2 | n_c0_pad_m2 | bound | 216.5 | 216.5 | settling |
+| 28.93 | 173.1 | p_c0_r0_pad_m2 | bound | 274 | n_c0_pad_m2 | bound | 177.1 | 173.1 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 23.15 pF | secant steps with direct runs: 23.62 pF passes at a use of 0.9838, 24.1 pF fails; rounded down by 2% |
-| max_transition | 3.009 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.916 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9808, 23.62 pF fails; rounded down by 2% |
+| max_transition | 2.961 ns | the pad's 10% to 90% transition at max_capacitance |
+| highest use at the design point | 0.903 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
@@ -194,15 +194,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 614 | p_c0_r0_pad_m2 | bound | 917.2 | n_c0_pad_m2 | bound | 492.8 | 492.8 | settling |
-| 1.4 | 458 | p_c0_r0_pad_m2 | bound | 655 | n_c0_pad_m2 | bound | 416.7 | 416.7 | settling |
-| 1.96 | 337.8 | p_c0_r0_pad_m2 | bound | 467.9 | n_c0_pad_m2 | bound | 340.8 | 337.8 | p_c0_r0_pad_m2 |
-| 2.744 | 257.3 | p_c0_r0_pad_m2 | direct runs | 334.4 | n_c0_pad_m2 | bound | 270.9 | 257.3 | p_c0_r0_pad_m2 |
-| 3.842 | 186.4 | p_c0_r0_pad_m2 | direct runs | 239 | n_c0_pad_m2 | bound | 210.4 | 186.4 | p_c0_r0_pad_m2 |
-| 5.378 | 134.6 | p_c0_r0_pad_m2 | direct runs | 170.8 | n_c0_pad_m2 | bound | 160.3 | 134.6 | p_c0_r0_pad_m2 |
+| 1 | 613.9 | p_c0_r0_pad_m2 | bound | 917.4 | n_c0_pad_m2 | bound | 491.6 | 491.6 | settling |
+| 1.4 | 458 | p_c0_r0_pad_m2 | bound | 655.1 | n_c0_pad_m2 | bound | 415.9 | 415.9 | settling |
+| 1.96 | 337.8 | p_c0_r0_pad_m2 | bound | 468 | n_c0_pad_m2 | bound | 340.2 | 337.8 | p_c0_r0_pad_m2 |
+| 2.744 | 257.2 | p_c0_r0_pad_m2 | direct runs | 334.4 | n_c0_pad_m2 | bound | 270.5 | 257.2 | p_c0_r0_pad_m2 |
+| 3.842 | 186.4 | p_c0_r0_pad_m2 | direct runs | 239 | n_c0_pad_m2 | bound | 210.2 | 186.4 | p_c0_r0_pad_m2 |
+| 5.378 | 134.6 | p_c0_r0_pad_m2 | direct runs | 170.8 | n_c0_pad_m2 | bound | 160.2 | 134.6 | p_c0_r0_pad_m2 |
 | 7.53 | 96.89 | p_c0_r0_pad_m2 | direct runs | 122 | n_c0_pad_m2 | bound | 120.2 | 96.89 | p_c0_r0_pad_m2 |
-| 10.54 | 69.6 | p_c0_r0_pad_m2 | direct runs | 87.18 | n_c0_pad_m2 | bound | 89.06 | 69.6 | p_c0_r0_pad_m2 |
-| 14.76 | 49.92 | p_c0_r0_pad_m2 | direct runs | 62.29 | n_c0_pad_m2 | bound | 65.35 | 49.92 | p_c0_r0_pad_m2 |
+| 10.54 | 69.6 | p_c0_r0_pad_m2 | direct runs | 87.19 | n_c0_pad_m2 | bound | 89.02 | 69.6 | p_c0_r0_pad_m2 |
+| 14.76 | 49.92 | p_c0_r0_pad_m2 | direct runs | 62.29 | n_c0_pad_m2 | bound | 65.32 | 49.92 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
@@ -248,17 +248,17 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1309 | p_c0_r0_pad_m2 | bound | 8035 | n_c0_pad_m2 | bound | 592.4 | 592.4 | settling |
-| 1.4 | 1138 | p_c0_r0_pad_m2 | bound | 4939 | n_c3_pad_m2 | bound | 554.5 | 554.5 | settling |
-| 1.96 | 954.9 | p_c3_r0_pad_m2 | bound | 3071 | n_c3_pad_m2 | bound | 512.3 | 512.3 | settling |
-| 2.744 | 774.2 | p_c3_r0_pad_m2 | bound | 1946 | n_c3_pad_m2 | bound | 465.4 | 465.4 | settling |
-| 3.842 | 607.9 | p_c3_r0_pad_m2 | bound | 1261 | n_c3_pad_m2 | bound | 414.3 | 414.3 | settling |
-| 5.378 | 464.7 | p_c3_r0_pad_m2 | bound | 835.2 | n_c3_pad_m2 | bound | 360.1 | 360.1 | settling |
-| 7.53 | 348 | p_c0_r0_pad_m2 | bound | 563.7 | n_c0_pad_m2 | bound | 304.9 | 304.9 | settling |
-| 10.54 | 256.6 | p_c0_r0_pad_m2 | bound | 386.3 | n_c0_pad_m2 | bound | 251.2 | 251.2 | settling |
-| 14.76 | 195.4 | p_c3_r0_pad_m2 | direct runs | 267.9 | n_c0_pad_m2 | bound | 201.7 | 195.4 | p_c3_r0_pad_m2 |
-| 20.66 | 141.1 | p_c3_r0_pad_m2 | direct runs | 187.4 | n_c3_pad_m2 | bound | 158.1 | 141.1 | p_c3_r0_pad_m2 |
-| 28.93 | 101.5 | p_c0_r0_pad_m2 | direct runs | 131.9 | n_c0_pad_m2 | bound | 121.4 | 101.5 | p_c0_r0_pad_m2 |
+| 1 | 1306 | p_c0_r0_pad_m2 | bound | 8043 | n_c3_pad_m2 | bound | 590.6 | 590.6 | settling |
+| 1.4 | 1135 | p_c3_r0_pad_m2 | bound | 4943 | n_c0_pad_m2 | bound | 553 | 553 | settling |
+| 1.96 | 953.4 | p_c3_r0_pad_m2 | bound | 3073 | n_c0_pad_m2 | bound | 510.9 | 510.9 | settling |
+| 2.744 | 773.3 | p_c0_r0_pad_m2 | bound | 1947 | n_c0_pad_m2 | bound | 464.3 | 464.3 | settling |
+| 3.842 | 607.4 | p_c3_r0_pad_m2 | bound | 1261 | n_c3_pad_m2 | bound | 413.4 | 413.4 | settling |
+| 5.378 | 464.5 | p_c3_r0_pad_m2 | bound | 835.4 | n_c3_pad_m2 | bound | 359.4 | 359.4 | settling |
+| 7.53 | 347.9 | p_c0_r0_pad_m2 | bound | 563.8 | n_c0_pad_m2 | bound | 304.4 | 304.4 | settling |
+| 10.54 | 256.6 | p_c0_r0_pad_m2 | bound | 386.4 | n_c0_pad_m2 | bound | 250.9 | 250.9 | settling |
+| 14.76 | 195.3 | p_c0_r0_pad_m2 | direct runs | 267.9 | n_c3_pad_m2 | bound | 201.5 | 195.3 | p_c0_r0_pad_m2 |
+| 20.66 | 141.1 | p_c0_r0_pad_m2 | direct runs | 187.4 | n_c0_pad_m2 | bound | 158 | 141.1 | p_c0_r0_pad_m2 |
+| 28.93 | 101.5 | p_c3_r0_pad_m2 | direct runs | 131.9 | n_c3_pad_m2 | bound | 121.3 | 101.5 | p_c3_r0_pad_m2 |
 
 ### Pad limits
 
@@ -304,24 +304,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 926.4 | p_c0_r0_pad_m2 | bound | 3.317e+04 | n_c0_pad_m2 | bound | 491 | 491 | settling |
-| 1.4 | 886.6 | p_c0_r0_pad_m2 | bound | 1.969e+04 | n_c0_pad_m2 | bound | 483.5 | 483.5 | settling |
-| 1.96 | 833.7 | p_c0_r0_pad_m2 | bound | 1.163e+04 | n_c0_pad_m2 | bound | 471.4 | 471.4 | settling |
-| 2.744 | 766.2 | p_c0_r0_pad_m2 | bound | 6873 | n_c0_pad_m2 | bound | 446.3 | 446.3 | settling |
-| 3.842 | 684.3 | p_c0_r0_pad_m2 | bound | 4084 | n_c0_pad_m2 | bound | 412.4 | 412.4 | settling |
-| 5.378 | 591.1 | p_c0_r0_pad_m2 | bound | 2456 | n_c0_pad_m2 | bound | 376.2 | 376.2 | settling |
-| 7.53 | 492.5 | p_c0_r0_pad_m2 | bound | 1506 | n_c0_pad_m2 | bound | 338 | 338 | settling |
-| 10.54 | 395.9 | p_c0_r0_pad_m2 | bound | 947 | n_c0_pad_m2 | bound | 297.9 | 297.9 | settling |
-| 14.76 | 308.2 | p_c0_r0_pad_m2 | bound | 611.7 | n_c0_pad_m2 | bound | 256.7 | 256.7 | settling |
-| 20.66 | 233.8 | p_c0_r0_pad_m2 | bound | 404.9 | n_c0_pad_m2 | bound | 215.6 | 215.6 | settling |
-| 28.93 | 173.8 | p_c0_r0_pad_m2 | bound | 273.5 | n_c0_pad_m2 | bound | 176.5 | 173.8 | p_c0_r0_pad_m2 |
+| 1 | 924.4 | p_c0_r0_pad_m2 | bound | 3.319e+04 | n_c0_pad_m2 | bound | 489.3 | 489.3 | settling |
+| 1.4 | 884.8 | p_c0_r0_pad_m2 | bound | 1.971e+04 | n_c0_pad_m2 | bound | 481.9 | 481.9 | settling |
+| 1.96 | 832.1 | p_c0_r0_pad_m2 | bound | 1.164e+04 | n_c0_pad_m2 | bound | 469.9 | 469.9 | settling |
+| 2.744 | 764.9 | p_c0_r0_pad_m2 | bound | 6877 | n_c0_pad_m2 | bound | 445.3 | 445.3 | settling |
+| 3.842 | 683.3 | p_c0_r0_pad_m2 | bound | 4086 | n_c0_pad_m2 | bound | 411.5 | 411.5 | settling |
+| 5.378 | 590.5 | p_c0_r0_pad_m2 | bound | 2458 | n_c0_pad_m2 | bound | 375.5 | 375.5 | settling |
+| 7.53 | 492.1 | p_c0_r0_pad_m2 | bound | 1507 | n_c0_pad_m2 | bound | 337.4 | 337.4 | settling |
+| 10.54 | 395.7 | p_c0_r0_pad_m2 | bound | 947.3 | n_c0_pad_m2 | bound | 297.4 | 297.4 | settling |
+| 14.76 | 308.1 | p_c0_r0_pad_m2 | bound | 611.8 | n_c0_pad_m2 | bound | 256.3 | 256.3 | settling |
+| 20.66 | 233.7 | p_c0_r0_pad_m2 | bound | 405 | n_c0_pad_m2 | bound | 215.4 | 215.4 | settling |
+| 28.93 | 173.8 | p_c0_r0_pad_m2 | bound | 273.5 | n_c0_pad_m2 | bound | 176.3 | 173.8 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9835, 23.62 pF fails; rounded down by 2% |
+| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9845, 23.62 pF fails; rounded down by 2% |
 | max_transition | 2.946 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.898 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -360,15 +360,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 604.8 | p_c0_r0_pad_m2 | bound | 901.9 | n_c0_pad_m2 | bound | 488.7 | 488.7 | settling |
-| 1.4 | 452.9 | p_c0_r0_pad_m2 | bound | 647 | n_c0_pad_m2 | bound | 413.9 | 413.9 | settling |
-| 1.96 | 335 | p_c0_r0_pad_m2 | bound | 463.8 | n_c0_pad_m2 | bound | 338.9 | 335 | p_c0_r0_pad_m2 |
-| 2.744 | 255.8 | p_c0_r0_pad_m2 | direct runs | 332.3 | n_c0_pad_m2 | bound | 269.6 | 255.8 | p_c0_r0_pad_m2 |
-| 3.842 | 185.6 | p_c0_r0_pad_m2 | direct runs | 237.9 | n_c0_pad_m2 | bound | 209.7 | 185.6 | p_c0_r0_pad_m2 |
-| 5.378 | 134.2 | p_c0_r0_pad_m2 | direct runs | 170.2 | n_c0_pad_m2 | bound | 159.9 | 134.2 | p_c0_r0_pad_m2 |
-| 7.53 | 96.67 | p_c0_r0_pad_m2 | direct runs | 121.7 | n_c0_pad_m2 | bound | 120 | 96.67 | p_c0_r0_pad_m2 |
-| 10.54 | 69.49 | p_c0_r0_pad_m2 | direct runs | 87.04 | n_c0_pad_m2 | bound | 88.93 | 69.49 | p_c0_r0_pad_m2 |
-| 14.76 | 49.86 | p_c0_r0_pad_m2 | direct runs | 62.21 | n_c0_pad_m2 | bound | 65.27 | 49.86 | p_c0_r0_pad_m2 |
+| 1 | 604.7 | p_c0_r0_pad_m2 | bound | 902.1 | n_c0_pad_m2 | bound | 487.5 | 487.5 | settling |
+| 1.4 | 452.8 | p_c0_r0_pad_m2 | bound | 647.1 | n_c0_pad_m2 | bound | 413 | 413 | settling |
+| 1.96 | 334.9 | p_c0_r0_pad_m2 | bound | 463.9 | n_c0_pad_m2 | bound | 338.3 | 334.9 | p_c0_r0_pad_m2 |
+| 2.744 | 255.7 | p_c0_r0_pad_m2 | direct runs | 332.3 | n_c0_pad_m2 | bound | 269.2 | 255.7 | p_c0_r0_pad_m2 |
+| 3.842 | 185.6 | p_c0_r0_pad_m2 | direct runs | 237.9 | n_c0_pad_m2 | bound | 209.4 | 185.6 | p_c0_r0_pad_m2 |
+| 5.378 | 134.2 | p_c0_r0_pad_m2 | direct runs | 170.2 | n_c0_pad_m2 | bound | 159.8 | 134.2 | p_c0_r0_pad_m2 |
+| 7.53 | 96.67 | p_c0_r0_pad_m2 | direct runs | 121.7 | n_c0_pad_m2 | bound | 119.9 | 96.67 | p_c0_r0_pad_m2 |
+| 10.54 | 69.48 | p_c0_r0_pad_m2 | direct runs | 87.04 | n_c0_pad_m2 | bound | 88.89 | 69.48 | p_c0_r0_pad_m2 |
+| 14.76 | 49.86 | p_c0_r0_pad_m2 | direct runs | 62.22 | n_c0_pad_m2 | bound | 65.25 | 49.86 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
@@ -414,25 +414,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1302 | p_c0_r0_pad_m2 | bound | 7860 | n_c3_pad_m2 | bound | 590.9 | 590.9 | settling |
-| 1.4 | 1132 | p_c3_r0_pad_m2 | bound | 4862 | n_c0_pad_m2 | bound | 553.3 | 553.3 | settling |
-| 1.96 | 950.7 | p_c0_r0_pad_m2 | bound | 3038 | n_c3_pad_m2 | bound | 511.2 | 511.2 | settling |
-| 2.744 | 771.3 | p_c0_r0_pad_m2 | bound | 1931 | n_c3_pad_m2 | bound | 464.6 | 464.6 | settling |
-| 3.842 | 606 | p_c0_r0_pad_m2 | bound | 1254 | n_c3_pad_m2 | bound | 413.6 | 413.6 | settling |
-| 5.378 | 463.6 | p_c3_r0_pad_m2 | bound | 832.2 | n_c0_pad_m2 | bound | 359.6 | 359.6 | settling |
-| 7.53 | 347.3 | p_c3_r0_pad_m2 | bound | 562.4 | n_c3_pad_m2 | bound | 304.5 | 304.5 | settling |
-| 10.54 | 256.2 | p_c3_r0_pad_m2 | bound | 385.7 | n_c3_pad_m2 | bound | 250.9 | 250.9 | settling |
-| 14.76 | 195.2 | p_c0_r0_pad_m2 | direct runs | 267.6 | n_c0_pad_m2 | bound | 201.5 | 195.2 | p_c0_r0_pad_m2 |
-| 20.66 | 141 | p_c0_r0_pad_m2 | direct runs | 187.2 | n_c3_pad_m2 | bound | 158 | 141 | p_c0_r0_pad_m2 |
-| 28.93 | 101.4 | p_c0_r0_pad_m2 | direct runs | 131.8 | n_c0_pad_m2 | bound | 121.3 | 101.4 | p_c0_r0_pad_m2 |
+| 1 | 1298 | p_c0_r0_pad_m2 | bound | 7868 | n_c0_pad_m2 | bound | 589.2 | 589.2 | settling |
+| 1.4 | 1130 | p_c3_r0_pad_m2 | bound | 4867 | n_c3_pad_m2 | bound | 551.7 | 551.7 | settling |
+| 1.96 | 949.2 | p_c0_r0_pad_m2 | bound | 3040 | n_c3_pad_m2 | bound | 509.9 | 509.9 | settling |
+| 2.744 | 770.4 | p_c0_r0_pad_m2 | bound | 1932 | n_c3_pad_m2 | bound | 463.5 | 463.5 | settling |
+| 3.842 | 605.5 | p_c0_r0_pad_m2 | bound | 1255 | n_c3_pad_m2 | bound | 412.8 | 412.8 | settling |
+| 5.378 | 463.3 | p_c3_r0_pad_m2 | bound | 832.4 | n_c3_pad_m2 | bound | 358.9 | 358.9 | settling |
+| 7.53 | 347.2 | p_c0_r0_pad_m2 | bound | 562.5 | n_c3_pad_m2 | bound | 304 | 304 | settling |
+| 10.54 | 256.2 | p_c3_r0_pad_m2 | bound | 385.7 | n_c3_pad_m2 | bound | 250.6 | 250.6 | settling |
+| 14.76 | 195.2 | p_c0_r0_pad_m2 | direct runs | 267.6 | n_c0_pad_m2 | bound | 201.3 | 195.2 | p_c0_r0_pad_m2 |
+| 20.66 | 141 | p_c0_r0_pad_m2 | direct runs | 187.2 | n_c3_pad_m2 | bound | 157.9 | 141 | p_c0_r0_pad_m2 |
+| 28.93 | 101.4 | p_c0_r0_pad_m2 | direct runs | 131.8 | n_c3_pad_m2 | bound | 121.2 | 101.4 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 28.89 pF | secant steps with direct runs: 29.48 pF passes at a use of 0.9981, 30.07 pF fails; rounded down by 2% |
-| max_transition | 6.439 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 28.88 pF | secant steps with direct runs: 29.47 pF passes at a use of 0.9981, 30.06 pF fails; rounded down by 2% |
+| max_transition | 6.438 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.983 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -470,25 +470,25 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 924.9 | p_c0_r0_pad_m2 | bound | 3.238e+04 | n_c0_pad_m2 | bound | 490.7 | 490.7 | settling |
-| 1.4 | 885.1 | p_c0_r0_pad_m2 | bound | 1.935e+04 | n_c0_pad_m2 | bound | 483.1 | 483.1 | settling |
-| 1.96 | 832.3 | p_c0_r0_pad_m2 | bound | 1.149e+04 | n_c0_pad_m2 | bound | 471 | 471 | settling |
-| 2.744 | 765 | p_c0_r0_pad_m2 | bound | 6812 | n_c0_pad_m2 | bound | 445.8 | 445.8 | settling |
-| 3.842 | 683.2 | p_c0_r0_pad_m2 | bound | 4058 | n_c0_pad_m2 | bound | 412 | 412 | settling |
-| 5.378 | 590.3 | p_c0_r0_pad_m2 | bound | 2446 | n_c0_pad_m2 | bound | 375.9 | 375.9 | settling |
-| 7.53 | 491.9 | p_c0_r0_pad_m2 | bound | 1502 | n_c0_pad_m2 | bound | 337.7 | 337.7 | settling |
-| 10.54 | 395.5 | p_c0_r0_pad_m2 | bound | 945.1 | n_c0_pad_m2 | bound | 297.7 | 297.7 | settling |
-| 14.76 | 308 | p_c0_r0_pad_m2 | bound | 610.9 | n_c0_pad_m2 | bound | 256.5 | 256.5 | settling |
-| 20.66 | 233.6 | p_c0_r0_pad_m2 | bound | 404.6 | n_c0_pad_m2 | bound | 215.5 | 215.5 | settling |
-| 28.93 | 173.8 | p_c0_r0_pad_m2 | bound | 273.3 | n_c0_pad_m2 | bound | 176.4 | 173.8 | p_c0_r0_pad_m2 |
+| 1 | 922.9 | p_c0_r0_pad_m2 | bound | 3.24e+04 | n_c0_pad_m2 | bound | 489 | 489 | settling |
+| 1.4 | 883.3 | p_c0_r0_pad_m2 | bound | 1.936e+04 | n_c0_pad_m2 | bound | 481.5 | 481.5 | settling |
+| 1.96 | 830.8 | p_c0_r0_pad_m2 | bound | 1.15e+04 | n_c0_pad_m2 | bound | 469.5 | 469.5 | settling |
+| 2.744 | 763.7 | p_c0_r0_pad_m2 | bound | 6816 | n_c0_pad_m2 | bound | 444.8 | 444.8 | settling |
+| 3.842 | 682.3 | p_c0_r0_pad_m2 | bound | 4060 | n_c0_pad_m2 | bound | 411.1 | 411.1 | settling |
+| 5.378 | 589.6 | p_c0_r0_pad_m2 | bound | 2447 | n_c0_pad_m2 | bound | 375.2 | 375.2 | settling |
+| 7.53 | 491.5 | p_c0_r0_pad_m2 | bound | 1502 | n_c0_pad_m2 | bound | 337.2 | 337.2 | settling |
+| 10.54 | 395.3 | p_c0_r0_pad_m2 | bound | 945.4 | n_c0_pad_m2 | bound | 297.3 | 297.3 | settling |
+| 14.76 | 307.9 | p_c0_r0_pad_m2 | bound | 611 | n_c0_pad_m2 | bound | 256.2 | 256.2 | settling |
+| 20.66 | 233.6 | p_c0_r0_pad_m2 | bound | 404.6 | n_c0_pad_m2 | bound | 215.3 | 215.3 | settling |
+| 28.93 | 173.7 | p_c0_r0_pad_m2 | bound | 273.3 | n_c0_pad_m2 | bound | 176.3 | 173.7 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9838, 23.62 pF fails; rounded down by 2% |
-| max_transition | 2.947 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 22.71 pF | secant steps with direct runs: 23.18 pF passes at a use of 0.9848, 23.62 pF fails; rounded down by 2% |
+| max_transition | 2.948 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.898 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.

@@ -28,22 +28,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1646 | n_c0_pad_m2 | bound | 297 | 297 | settling |
-| 1.4 | not rated | n/a | n/a | 1176 | n_c0_pad_m2 | bound | 251.2 | 251.2 | settling |
-| 1.96 | not rated | n/a | n/a | 840.7 | n_c0_pad_m2 | bound | 206.5 | 206.5 | settling |
-| 2.744 | not rated | n/a | n/a | 600.8 | n_c0_pad_m2 | bound | 165.4 | 165.4 | settling |
-| 3.842 | not rated | n/a | n/a | 429.4 | n_c0_pad_m2 | bound | 129.3 | 129.3 | settling |
-| 5.378 | not rated | n/a | n/a | 306.8 | n_c0_pad_m2 | bound | 99.1 | 99.1 | settling |
-| 7.53 | not rated | n/a | n/a | 219.3 | n_c0_pad_m2 | bound | 74.66 | 74.66 | settling |
-| 10.54 | not rated | n/a | n/a | 156.7 | n_c0_pad_m2 | bound | 55.5 | 55.5 | settling |
-| 14.76 | not rated | n/a | n/a | 112 | n_c0_pad_m2 | bound | 40.83 | 40.83 | settling |
+| 1 | not rated | n/a | n/a | 1646 | n_c0_pad_m2 | bound | 294.1 | 294.1 | settling |
+| 1.4 | not rated | n/a | n/a | 1176 | n_c0_pad_m2 | bound | 249.1 | 249.1 | settling |
+| 1.96 | not rated | n/a | n/a | 840.7 | n_c0_pad_m2 | bound | 205.1 | 205.1 | settling |
+| 2.744 | not rated | n/a | n/a | 600.8 | n_c0_pad_m2 | bound | 164.5 | 164.5 | settling |
+| 3.842 | not rated | n/a | n/a | 429.4 | n_c0_pad_m2 | bound | 128.8 | 128.8 | settling |
+| 5.378 | not rated | n/a | n/a | 306.8 | n_c0_pad_m2 | bound | 98.78 | 98.78 | settling |
+| 7.53 | not rated | n/a | n/a | 219.3 | n_c0_pad_m2 | bound | 74.48 | 74.48 | settling |
+| 10.54 | not rated | n/a | n/a | 156.7 | n_c0_pad_m2 | bound | 55.4 | 55.4 | settling |
+| 14.76 | not rated | n/a | n/a | 112 | n_c0_pad_m2 | bound | 40.77 | 40.77 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 12.05 pF | secant steps with direct runs: 12.29 pF passes at a use of 0.9936, 12.41 pF fails; rounded down by 2% |
+| max_capacitance | 12.05 pF | secant steps with direct runs: 12.29 pF passes at a use of 0.9956, 12.41 pF fails; rounded down by 2% |
 | max_transition | 17.18 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.577 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -76,33 +76,31 @@ The process specification gives no peak current limit, so no peak limit is appli
 
 ## sg13g2_IOPadOut16mA
 
-The ss library leaves this cell out, because it misses the timed_path_out accuracy gate here by 13.70% (the timed-path bench on the release build, out path at 5 pF, rising). Its limits below are reported and are in no library.
-
 ### Toggle rate against load
 
 Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.405e+04 | n_c0_pad_m2 | bound | 372.4 | 372.4 | settling |
-| 1.4 | not rated | n/a | n/a | 8708 | n_c3_pad_m2 | bound | 349.6 | 349.6 | settling |
-| 1.96 | not rated | n/a | n/a | 5449 | n_c3_pad_m2 | bound | 322.7 | 322.7 | settling |
-| 2.744 | not rated | n/a | n/a | 3467 | n_c3_pad_m2 | bound | 292.5 | 292.5 | settling |
-| 3.842 | not rated | n/a | n/a | 2252 | n_c3_pad_m2 | bound | 259.5 | 259.5 | settling |
-| 5.378 | not rated | n/a | n/a | 1494 | n_c3_pad_m2 | bound | 224.5 | 224.5 | settling |
-| 7.53 | not rated | n/a | n/a | 1010 | n_c0_pad_m2 | bound | 189.1 | 189.1 | settling |
-| 10.54 | not rated | n/a | n/a | 692.6 | n_c0_pad_m2 | bound | 155 | 155 | settling |
-| 14.76 | not rated | n/a | n/a | 480.5 | n_c3_pad_m2 | bound | 123.8 | 123.8 | settling |
-| 20.66 | not rated | n/a | n/a | 336.2 | n_c0_pad_m2 | bound | 96.64 | 96.64 | settling |
+| 1 | not rated | n/a | n/a | 1.405e+04 | n_c0_pad_m2 | bound | 368.7 | 368.7 | settling |
+| 1.4 | not rated | n/a | n/a | 8708 | n_c0_pad_m2 | bound | 345.6 | 345.6 | settling |
+| 1.96 | not rated | n/a | n/a | 5449 | n_c0_pad_m2 | bound | 319.3 | 319.3 | settling |
+| 2.744 | not rated | n/a | n/a | 3467 | n_c0_pad_m2 | bound | 289.7 | 289.7 | settling |
+| 3.842 | not rated | n/a | n/a | 2252 | n_c0_pad_m2 | bound | 257.3 | 257.3 | settling |
+| 5.378 | not rated | n/a | n/a | 1494 | n_c3_pad_m2 | bound | 222.9 | 222.9 | settling |
+| 7.53 | not rated | n/a | n/a | 1010 | n_c3_pad_m2 | bound | 187.9 | 187.9 | settling |
+| 10.54 | not rated | n/a | n/a | 692.6 | n_c0_pad_m2 | bound | 154.2 | 154.2 | settling |
+| 14.76 | not rated | n/a | n/a | 480.5 | n_c0_pad_m2 | bound | 123.3 | 123.3 | settling |
+| 20.66 | not rated | n/a | n/a | 336.2 | n_c0_pad_m2 | bound | 96.34 | 96.34 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 19.64 pF | secant steps with direct runs: 20.04 pF passes at a use of 0.9931, 20.44 pF fails; rounded down by 2% |
-| max_transition | 7.1 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.518 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| max_capacitance | 19.54 pF | secant steps with direct runs: 19.94 pF passes at a use of 0.9934, 20.04 pF fails; rounded down by 2% |
+| max_transition | 7.066 ns | the pad's 10% to 90% transition at max_capacitance |
+| highest use at the design point | 0.516 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
@@ -133,31 +131,29 @@ The process specification gives no peak current limit, so no peak limit is appli
 
 ## sg13g2_IOPadOut30mA
 
-The ss library leaves this cell out, because it misses the timed_path_out accuracy gate here by 13.55% (the timed-path bench on the release build, out path at 5 pF, rising). Its limits below are reported and are in no library.
-
 ### Toggle rate against load
 
 Loads are the external load. The written Liberty adds the pad pin's capacitance (0 pF) to every load index and to max_capacitance. The average and RMS limits are the library's two em_max_toggle_rate tables, and the Terms above define each column.
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 5.582e+04 | n_c0_pad_m2 | bound | 297.9 | 297.9 | settling |
-| 1.4 | not rated | n/a | n/a | 3.341e+04 | n_c0_pad_m2 | bound | 293.8 | 293.8 | settling |
-| 1.96 | not rated | n/a | n/a | 1.989e+04 | n_c0_pad_m2 | bound | 287.2 | 287.2 | settling |
-| 2.744 | not rated | n/a | n/a | 1.184e+04 | n_c0_pad_m2 | bound | 277.5 | 277.5 | settling |
-| 3.842 | not rated | n/a | n/a | 7091 | n_c0_pad_m2 | bound | 264.5 | 264.5 | settling |
-| 5.378 | not rated | n/a | n/a | 4299 | n_c0_pad_m2 | bound | 244 | 244 | settling |
-| 7.53 | not rated | n/a | n/a | 2654 | n_c0_pad_m2 | bound | 218.2 | 218.2 | settling |
-| 10.54 | not rated | n/a | n/a | 1677 | n_c0_pad_m2 | bound | 191.2 | 191.2 | settling |
+| 1 | not rated | n/a | n/a | 5.582e+04 | n_c0_pad_m2 | bound | 297.3 | 297.3 | settling |
+| 1.4 | not rated | n/a | n/a | 3.341e+04 | n_c0_pad_m2 | bound | 293.2 | 293.2 | settling |
+| 1.96 | not rated | n/a | n/a | 1.989e+04 | n_c0_pad_m2 | bound | 286.6 | 286.6 | settling |
+| 2.744 | not rated | n/a | n/a | 1.184e+04 | n_c0_pad_m2 | bound | 277 | 277 | settling |
+| 3.842 | not rated | n/a | n/a | 7091 | n_c0_pad_m2 | bound | 264 | 264 | settling |
+| 5.378 | not rated | n/a | n/a | 4299 | n_c0_pad_m2 | bound | 242 | 242 | settling |
+| 7.53 | not rated | n/a | n/a | 2654 | n_c0_pad_m2 | bound | 216.7 | 216.7 | settling |
+| 10.54 | not rated | n/a | n/a | 1677 | n_c0_pad_m2 | bound | 190 | 190 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 9.426 pF | secant steps with direct runs: 9.618 pF passes at a use of 0.9886, 9.767 pF fails; rounded down by 2% |
-| max_transition | 2.4 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.322 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| max_capacitance | 9.166 pF | secant steps with direct runs: 9.353 pF passes at a use of 0.9838, 9.541 pF fails; rounded down by 2% |
+| max_transition | 2.363 ns | the pad's 10% to 90% transition at max_capacitance |
+| highest use at the design point | 0.317 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
@@ -194,24 +190,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1635 | n_c0_pad_m2 | bound | 289.1 | 289.1 | settling |
-| 1.4 | not rated | n/a | n/a | 1171 | n_c0_pad_m2 | bound | 245.5 | 245.5 | settling |
-| 1.96 | not rated | n/a | n/a | 837.9 | n_c0_pad_m2 | bound | 202.7 | 202.7 | settling |
-| 2.744 | not rated | n/a | n/a | 599.4 | n_c0_pad_m2 | bound | 162.9 | 162.9 | settling |
-| 3.842 | not rated | n/a | n/a | 428.7 | n_c0_pad_m2 | bound | 127.8 | 127.8 | settling |
-| 5.378 | not rated | n/a | n/a | 306.5 | n_c0_pad_m2 | bound | 98.21 | 98.21 | settling |
-| 7.53 | not rated | n/a | n/a | 219.1 | n_c0_pad_m2 | bound | 74.15 | 74.15 | settling |
-| 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 55.22 | 55.22 | settling |
-| 14.76 | not rated | n/a | n/a | 111.9 | n_c0_pad_m2 | bound | 40.68 | 40.68 | settling |
+| 1 | not rated | n/a | n/a | 1635 | n_c0_pad_m2 | bound | 288.5 | 288.5 | settling |
+| 1.4 | not rated | n/a | n/a | 1171 | n_c0_pad_m2 | bound | 245.1 | 245.1 | settling |
+| 1.96 | not rated | n/a | n/a | 838 | n_c0_pad_m2 | bound | 202.4 | 202.4 | settling |
+| 2.744 | not rated | n/a | n/a | 599.5 | n_c0_pad_m2 | bound | 162.8 | 162.8 | settling |
+| 3.842 | not rated | n/a | n/a | 428.7 | n_c0_pad_m2 | bound | 127.7 | 127.7 | settling |
+| 5.378 | not rated | n/a | n/a | 306.5 | n_c0_pad_m2 | bound | 98.14 | 98.14 | settling |
+| 7.53 | not rated | n/a | n/a | 219.1 | n_c0_pad_m2 | bound | 74.12 | 74.12 | settling |
+| 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 55.2 | 55.2 | settling |
+| 14.76 | not rated | n/a | n/a | 111.9 | n_c0_pad_m2 | bound | 40.67 | 40.67 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 12.05 pF | secant steps with direct runs: 12.29 pF passes at a use of 0.9973, 12.41 pF fails; rounded down by 2% |
-| max_transition | 17.18 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.577 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| max_capacitance | 11.81 pF | secant steps with direct runs: 12.05 pF passes at a use of 0.9828, 12.29 pF fails; rounded down by 2% |
+| max_transition | 16.85 ns | the pad's 10% to 90% transition at max_capacitance |
+| highest use at the design point | 0.573 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
@@ -248,24 +244,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.37e+04 | n_c0_pad_m2 | bound | 357.7 | 357.7 | settling |
-| 1.4 | not rated | n/a | n/a | 8519 | n_c0_pad_m2 | bound | 338.8 | 338.8 | settling |
-| 1.96 | not rated | n/a | n/a | 5351 | n_c3_pad_m2 | bound | 313.5 | 313.5 | settling |
-| 2.744 | not rated | n/a | n/a | 3419 | n_c0_pad_m2 | bound | 284.9 | 284.9 | settling |
-| 3.842 | not rated | n/a | n/a | 2229 | n_c0_pad_m2 | bound | 253.4 | 253.4 | settling |
-| 5.378 | not rated | n/a | n/a | 1484 | n_c3_pad_m2 | bound | 220 | 220 | settling |
-| 7.53 | not rated | n/a | n/a | 1005 | n_c0_pad_m2 | bound | 185.9 | 185.9 | settling |
-| 10.54 | not rated | n/a | n/a | 690.4 | n_c0_pad_m2 | bound | 152.8 | 152.8 | settling |
-| 14.76 | not rated | n/a | n/a | 479.6 | n_c3_pad_m2 | bound | 122.4 | 122.4 | settling |
-| 20.66 | not rated | n/a | n/a | 335.8 | n_c3_pad_m2 | bound | 95.79 | 95.79 | settling |
+| 1 | not rated | n/a | n/a | 1.372e+04 | n_c0_pad_m2 | bound | 356.7 | 356.7 | settling |
+| 1.4 | not rated | n/a | n/a | 8526 | n_c3_pad_m2 | bound | 338 | 338 | settling |
+| 1.96 | not rated | n/a | n/a | 5355 | n_c3_pad_m2 | bound | 312.8 | 312.8 | settling |
+| 2.744 | not rated | n/a | n/a | 3421 | n_c3_pad_m2 | bound | 284.4 | 284.4 | settling |
+| 3.842 | not rated | n/a | n/a | 2230 | n_c0_pad_m2 | bound | 253 | 253 | settling |
+| 5.378 | not rated | n/a | n/a | 1484 | n_c0_pad_m2 | bound | 219.7 | 219.7 | settling |
+| 7.53 | not rated | n/a | n/a | 1005 | n_c3_pad_m2 | bound | 185.6 | 185.6 | settling |
+| 10.54 | not rated | n/a | n/a | 690.5 | n_c0_pad_m2 | bound | 152.7 | 152.7 | settling |
+| 14.76 | not rated | n/a | n/a | 479.6 | n_c0_pad_m2 | bound | 122.3 | 122.3 | settling |
+| 20.66 | not rated | n/a | n/a | 335.8 | n_c3_pad_m2 | bound | 95.73 | 95.73 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 19.24 pF | secant steps with direct runs: 19.64 pF passes at a use of 0.9878, 19.94 pF fails; rounded down by 2% |
-| max_transition | 6.961 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 19.24 pF | secant steps with direct runs: 19.64 pF passes at a use of 0.9885, 19.94 pF fails; rounded down by 2% |
+| max_transition | 6.962 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.514 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -303,22 +299,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 5.502e+04 | n_c0_pad_m2 | bound | 290 | 290 | settling |
-| 1.4 | not rated | n/a | n/a | 3.29e+04 | n_c0_pad_m2 | bound | 285.8 | 285.8 | settling |
-| 1.96 | not rated | n/a | n/a | 1.958e+04 | n_c0_pad_m2 | bound | 279.3 | 279.3 | settling |
-| 2.744 | not rated | n/a | n/a | 1.167e+04 | n_c0_pad_m2 | bound | 269.8 | 269.8 | settling |
-| 3.842 | not rated | n/a | n/a | 6995 | n_c0_pad_m2 | bound | 257.2 | 257.2 | settling |
-| 5.378 | not rated | n/a | n/a | 4248 | n_c0_pad_m2 | bound | 238.6 | 238.6 | settling |
-| 7.53 | not rated | n/a | n/a | 2628 | n_c0_pad_m2 | bound | 214 | 214 | settling |
-| 10.54 | not rated | n/a | n/a | 1665 | n_c0_pad_m2 | bound | 187.9 | 187.9 | settling |
+| 1 | not rated | n/a | n/a | 5.505e+04 | n_c0_pad_m2 | bound | 289.2 | 289.2 | settling |
+| 1.4 | not rated | n/a | n/a | 3.292e+04 | n_c0_pad_m2 | bound | 285.1 | 285.1 | settling |
+| 1.96 | not rated | n/a | n/a | 1.959e+04 | n_c0_pad_m2 | bound | 278.6 | 278.6 | settling |
+| 2.744 | not rated | n/a | n/a | 1.167e+04 | n_c0_pad_m2 | bound | 269.2 | 269.2 | settling |
+| 3.842 | not rated | n/a | n/a | 6999 | n_c0_pad_m2 | bound | 256.6 | 256.6 | settling |
+| 5.378 | not rated | n/a | n/a | 4250 | n_c0_pad_m2 | bound | 238.3 | 238.3 | settling |
+| 7.53 | not rated | n/a | n/a | 2629 | n_c0_pad_m2 | bound | 213.7 | 213.7 | settling |
+| 10.54 | not rated | n/a | n/a | 1666 | n_c0_pad_m2 | bound | 187.6 | 187.6 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9862, 9.353 pF fails; rounded down by 2% |
-| max_transition | 2.299 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9874, 9.353 pF fails; rounded down by 2% |
+| max_transition | 2.301 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.314 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -356,22 +352,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1608 | n_c0_pad_m2 | bound | 286.8 | 286.8 | settling |
-| 1.4 | not rated | n/a | n/a | 1157 | n_c0_pad_m2 | bound | 243.8 | 243.8 | settling |
-| 1.96 | not rated | n/a | n/a | 830.7 | n_c0_pad_m2 | bound | 201.6 | 201.6 | settling |
-| 2.744 | not rated | n/a | n/a | 595.7 | n_c0_pad_m2 | bound | 162.2 | 162.2 | settling |
-| 3.842 | not rated | n/a | n/a | 426.8 | n_c0_pad_m2 | bound | 127.4 | 127.4 | settling |
-| 5.378 | not rated | n/a | n/a | 305.5 | n_c0_pad_m2 | bound | 97.94 | 97.94 | settling |
-| 7.53 | not rated | n/a | n/a | 218.6 | n_c0_pad_m2 | bound | 74 | 74 | settling |
-| 10.54 | not rated | n/a | n/a | 156.4 | n_c0_pad_m2 | bound | 55.13 | 55.13 | settling |
-| 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 40.63 | 40.63 | settling |
+| 1 | not rated | n/a | n/a | 1608 | n_c0_pad_m2 | bound | 286.3 | 286.3 | settling |
+| 1.4 | not rated | n/a | n/a | 1157 | n_c0_pad_m2 | bound | 243.4 | 243.4 | settling |
+| 1.96 | not rated | n/a | n/a | 830.8 | n_c0_pad_m2 | bound | 201.3 | 201.3 | settling |
+| 2.744 | not rated | n/a | n/a | 595.8 | n_c0_pad_m2 | bound | 162 | 162 | settling |
+| 3.842 | not rated | n/a | n/a | 426.8 | n_c0_pad_m2 | bound | 127.3 | 127.3 | settling |
+| 5.378 | not rated | n/a | n/a | 305.5 | n_c0_pad_m2 | bound | 97.88 | 97.88 | settling |
+| 7.53 | not rated | n/a | n/a | 218.6 | n_c0_pad_m2 | bound | 73.97 | 73.97 | settling |
+| 10.54 | not rated | n/a | n/a | 156.4 | n_c0_pad_m2 | bound | 55.11 | 55.11 | settling |
+| 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 40.62 | 40.62 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 11.81 pF | secant steps with direct runs: 12.05 pF passes at a use of 0.9836, 12.29 pF fails; rounded down by 2% |
+| max_capacitance | 11.81 pF | secant steps with direct runs: 12.05 pF passes at a use of 0.9839, 12.29 pF fails; rounded down by 2% |
 | max_transition | 16.88 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.574 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -410,23 +406,23 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.34e+04 | n_c3_pad_m2 | bound | 357.1 | 357.1 | settling |
-| 1.4 | not rated | n/a | n/a | 8384 | n_c3_pad_m2 | bound | 337.9 | 337.9 | settling |
-| 1.96 | not rated | n/a | n/a | 5292 | n_c3_pad_m2 | bound | 312.8 | 312.8 | settling |
-| 2.744 | not rated | n/a | n/a | 3392 | n_c3_pad_m2 | bound | 284.3 | 284.3 | settling |
-| 3.842 | not rated | n/a | n/a | 2217 | n_c0_pad_m2 | bound | 253 | 253 | settling |
-| 5.378 | not rated | n/a | n/a | 1478 | n_c0_pad_m2 | bound | 219.6 | 219.6 | settling |
-| 7.53 | not rated | n/a | n/a | 1002 | n_c0_pad_m2 | bound | 185.6 | 185.6 | settling |
-| 10.54 | not rated | n/a | n/a | 689.2 | n_c3_pad_m2 | bound | 152.7 | 152.7 | settling |
-| 14.76 | not rated | n/a | n/a | 479 | n_c0_pad_m2 | bound | 122.3 | 122.3 | settling |
-| 20.66 | not rated | n/a | n/a | 335.5 | n_c3_pad_m2 | bound | 95.73 | 95.73 | settling |
+| 1 | not rated | n/a | n/a | 1.341e+04 | n_c3_pad_m2 | bound | 356 | 356 | settling |
+| 1.4 | not rated | n/a | n/a | 8391 | n_c0_pad_m2 | bound | 337.2 | 337.2 | settling |
+| 1.96 | not rated | n/a | n/a | 5295 | n_c3_pad_m2 | bound | 312.1 | 312.1 | settling |
+| 2.744 | not rated | n/a | n/a | 3394 | n_c0_pad_m2 | bound | 283.8 | 283.8 | settling |
+| 3.842 | not rated | n/a | n/a | 2218 | n_c3_pad_m2 | bound | 252.6 | 252.6 | settling |
+| 5.378 | not rated | n/a | n/a | 1478 | n_c0_pad_m2 | bound | 219.3 | 219.3 | settling |
+| 7.53 | not rated | n/a | n/a | 1002 | n_c0_pad_m2 | bound | 185.4 | 185.4 | settling |
+| 10.54 | not rated | n/a | n/a | 689.3 | n_c0_pad_m2 | bound | 152.5 | 152.5 | settling |
+| 14.76 | not rated | n/a | n/a | 479 | n_c0_pad_m2 | bound | 122.2 | 122.2 | settling |
+| 20.66 | not rated | n/a | n/a | 335.5 | n_c3_pad_m2 | bound | 95.67 | 95.67 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 19.24 pF | secant steps with direct runs: 19.64 pF passes at a use of 0.9886, 19.94 pF fails; rounded down by 2% |
+| max_capacitance | 19.24 pF | secant steps with direct runs: 19.64 pF passes at a use of 0.9892, 19.94 pF fails; rounded down by 2% |
 | max_transition | 6.968 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.514 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -465,22 +461,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 5.37e+04 | n_c0_pad_m2 | bound | 289.8 | 289.8 | settling |
-| 1.4 | not rated | n/a | n/a | 3.233e+04 | n_c0_pad_m2 | bound | 285.6 | 285.6 | settling |
-| 1.96 | not rated | n/a | n/a | 1.934e+04 | n_c0_pad_m2 | bound | 279.1 | 279.1 | settling |
-| 2.744 | not rated | n/a | n/a | 1.156e+04 | n_c0_pad_m2 | bound | 269.6 | 269.6 | settling |
-| 3.842 | not rated | n/a | n/a | 6950 | n_c0_pad_m2 | bound | 257 | 257 | settling |
-| 5.378 | not rated | n/a | n/a | 4229 | n_c0_pad_m2 | bound | 238.4 | 238.4 | settling |
-| 7.53 | not rated | n/a | n/a | 2620 | n_c0_pad_m2 | bound | 213.8 | 213.8 | settling |
-| 10.54 | not rated | n/a | n/a | 1662 | n_c0_pad_m2 | bound | 187.7 | 187.7 | settling |
+| 1 | not rated | n/a | n/a | 5.373e+04 | n_c0_pad_m2 | bound | 289 | 289 | settling |
+| 1.4 | not rated | n/a | n/a | 3.235e+04 | n_c0_pad_m2 | bound | 284.9 | 284.9 | settling |
+| 1.96 | not rated | n/a | n/a | 1.935e+04 | n_c0_pad_m2 | bound | 278.4 | 278.4 | settling |
+| 2.744 | not rated | n/a | n/a | 1.157e+04 | n_c0_pad_m2 | bound | 269 | 269 | settling |
+| 3.842 | not rated | n/a | n/a | 6954 | n_c0_pad_m2 | bound | 256.5 | 256.5 | settling |
+| 5.378 | not rated | n/a | n/a | 4231 | n_c0_pad_m2 | bound | 238 | 238 | settling |
+| 7.53 | not rated | n/a | n/a | 2621 | n_c0_pad_m2 | bound | 213.5 | 213.5 | settling |
+| 10.54 | not rated | n/a | n/a | 1662 | n_c0_pad_m2 | bound | 187.5 | 187.5 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9867, 9.353 pF fails; rounded down by 2% |
-| max_transition | 2.302 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 9.004 pF | secant steps with direct runs: 9.188 pF passes at a use of 0.9878, 9.353 pF fails; rounded down by 2% |
+| max_transition | 2.303 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.314 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.

@@ -28,24 +28,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1637 | n_c0_pad_m2 | bound | 328.2 | 328.2 | settling |
-| 1.4 | not rated | n/a | n/a | 1172 | n_c0_pad_m2 | bound | 273.1 | 273.1 | settling |
-| 1.96 | not rated | n/a | n/a | 838.2 | n_c0_pad_m2 | bound | 221.1 | 221.1 | settling |
-| 2.744 | not rated | n/a | n/a | 599.6 | n_c0_pad_m2 | bound | 174.6 | 174.6 | settling |
-| 3.842 | not rated | n/a | n/a | 428.7 | n_c0_pad_m2 | bound | 134.9 | 134.9 | settling |
-| 5.378 | not rated | n/a | n/a | 306.5 | n_c0_pad_m2 | bound | 102.3 | 102.3 | settling |
-| 7.53 | not rated | n/a | n/a | 219.1 | n_c0_pad_m2 | bound | 76.49 | 76.49 | settling |
-| 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 56.5 | 56.5 | settling |
-| 14.76 | not rated | n/a | n/a | 111.9 | n_c0_pad_m2 | bound | 41.37 | 41.37 | settling |
+| 1 | not rated | n/a | n/a | 1637 | n_c0_pad_m2 | bound | 326.2 | 326.2 | settling |
+| 1.4 | not rated | n/a | n/a | 1172 | n_c0_pad_m2 | bound | 271.7 | 271.7 | settling |
+| 1.96 | not rated | n/a | n/a | 838.2 | n_c0_pad_m2 | bound | 220.2 | 220.2 | settling |
+| 2.744 | not rated | n/a | n/a | 599.6 | n_c0_pad_m2 | bound | 174.1 | 174.1 | settling |
+| 3.842 | not rated | n/a | n/a | 428.7 | n_c0_pad_m2 | bound | 134.6 | 134.6 | settling |
+| 5.378 | not rated | n/a | n/a | 306.5 | n_c0_pad_m2 | bound | 102.1 | 102.1 | settling |
+| 7.53 | not rated | n/a | n/a | 219.1 | n_c0_pad_m2 | bound | 76.38 | 76.38 | settling |
+| 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 56.44 | 56.44 | settling |
+| 14.76 | not rated | n/a | n/a | 111.9 | n_c0_pad_m2 | bound | 41.34 | 41.34 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 12.16 pF | secant steps with direct runs: 12.41 pF passes at a use of 0.9912, 12.66 pF fails; rounded down by 2% |
+| max_capacitance | 12.16 pF | secant steps with direct runs: 12.41 pF passes at a use of 0.9923, 12.66 pF fails; rounded down by 2% |
 | max_transition | 17.34 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.579 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| highest use at the design point | 0.578 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
@@ -82,23 +82,23 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.417e+04 | n_c0_pad_m2 | bound | 424 | 424 | settling |
-| 1.4 | not rated | n/a | n/a | 8770 | n_c3_pad_m2 | bound | 393.8 | 393.8 | settling |
-| 1.96 | not rated | n/a | n/a | 5479 | n_c3_pad_m2 | bound | 360 | 360 | settling |
-| 2.744 | not rated | n/a | n/a | 3480 | n_c3_pad_m2 | bound | 322.8 | 322.8 | settling |
-| 3.842 | not rated | n/a | n/a | 2258 | n_c3_pad_m2 | bound | 283 | 283 | settling |
-| 5.378 | not rated | n/a | n/a | 1496 | n_c0_pad_m2 | bound | 241.9 | 241.9 | settling |
-| 7.53 | not rated | n/a | n/a | 1011 | n_c0_pad_m2 | bound | 201.3 | 201.3 | settling |
-| 10.54 | not rated | n/a | n/a | 692.9 | n_c0_pad_m2 | bound | 163.1 | 163.1 | settling |
-| 14.76 | not rated | n/a | n/a | 480.6 | n_c0_pad_m2 | bound | 129 | 129 | settling |
-| 20.66 | not rated | n/a | n/a | 336.2 | n_c0_pad_m2 | bound | 99.73 | 99.73 | settling |
+| 1 | not rated | n/a | n/a | 1.417e+04 | n_c3_pad_m2 | bound | 420.7 | 420.7 | settling |
+| 1.4 | not rated | n/a | n/a | 8770 | n_c3_pad_m2 | bound | 390.9 | 390.9 | settling |
+| 1.96 | not rated | n/a | n/a | 5479 | n_c0_pad_m2 | bound | 357.6 | 357.6 | settling |
+| 2.744 | not rated | n/a | n/a | 3480 | n_c3_pad_m2 | bound | 320.9 | 320.9 | settling |
+| 3.842 | not rated | n/a | n/a | 2258 | n_c3_pad_m2 | bound | 281.5 | 281.5 | settling |
+| 5.378 | not rated | n/a | n/a | 1496 | n_c0_pad_m2 | bound | 240.8 | 240.8 | settling |
+| 7.53 | not rated | n/a | n/a | 1011 | n_c3_pad_m2 | bound | 200.5 | 200.5 | settling |
+| 10.54 | not rated | n/a | n/a | 692.9 | n_c0_pad_m2 | bound | 162.6 | 162.6 | settling |
+| 14.76 | not rated | n/a | n/a | 480.6 | n_c3_pad_m2 | bound | 128.6 | 128.6 | settling |
+| 20.66 | not rated | n/a | n/a | 336.2 | n_c0_pad_m2 | bound | 99.54 | 99.54 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9882, 21.07 pF fails; rounded down by 2% |
+| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9902, 21.07 pF fails; rounded down by 2% |
 | max_transition | 7.313 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.522 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -137,23 +137,23 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 5.626e+04 | n_c0_pad_m2 | bound | 387.1 | 387.1 | settling |
-| 1.4 | not rated | n/a | n/a | 3.367e+04 | n_c0_pad_m2 | bound | 366.9 | 366.9 | settling |
-| 1.96 | not rated | n/a | n/a | 2.004e+04 | n_c0_pad_m2 | bound | 344.4 | 344.4 | settling |
-| 2.744 | not rated | n/a | n/a | 1.192e+04 | n_c0_pad_m2 | bound | 319.8 | 319.8 | settling |
-| 3.842 | not rated | n/a | n/a | 7135 | n_c0_pad_m2 | bound | 293.1 | 293.1 | settling |
-| 5.378 | not rated | n/a | n/a | 4321 | n_c0_pad_m2 | bound | 264.7 | 264.7 | settling |
-| 7.53 | not rated | n/a | n/a | 2665 | n_c0_pad_m2 | bound | 234.7 | 234.7 | settling |
-| 10.54 | not rated | n/a | n/a | 1683 | n_c0_pad_m2 | bound | 203.6 | 203.6 | settling |
+| 1 | not rated | n/a | n/a | 5.626e+04 | n_c0_pad_m2 | bound | 384.4 | 384.4 | settling |
+| 1.4 | not rated | n/a | n/a | 3.367e+04 | n_c0_pad_m2 | bound | 364.4 | 364.4 | settling |
+| 1.96 | not rated | n/a | n/a | 2.004e+04 | n_c0_pad_m2 | bound | 342.2 | 342.2 | settling |
+| 2.744 | not rated | n/a | n/a | 1.192e+04 | n_c0_pad_m2 | bound | 317.8 | 317.8 | settling |
+| 3.842 | not rated | n/a | n/a | 7136 | n_c0_pad_m2 | bound | 291.5 | 291.5 | settling |
+| 5.378 | not rated | n/a | n/a | 4322 | n_c0_pad_m2 | bound | 263.4 | 263.4 | settling |
+| 7.53 | not rated | n/a | n/a | 2665 | n_c0_pad_m2 | bound | 233.6 | 233.6 | settling |
+| 10.54 | not rated | n/a | n/a | 1683 | n_c0_pad_m2 | bound | 202.9 | 202.9 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.54 pF | secant steps with direct runs: 10.75 pF passes at a use of 0.9876, 10.9 pF fails; rounded down by 2% |
-| max_transition | 2.578 ns | the pad's 10% to 90% transition at max_capacitance |
-| highest use at the design point | 0.346 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
+| max_capacitance | 10.33 pF | secant steps with direct runs: 10.54 pF passes at a use of 0.9826, 10.75 pF fails; rounded down by 2% |
+| max_transition | 2.548 ns | the pad's 10% to 90% transition at max_capacitance |
+| highest use at the design point | 0.341 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
 
@@ -190,14 +190,14 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1629 | n_c0_pad_m2 | bound | 322.8 | 322.8 | settling |
-| 1.4 | not rated | n/a | n/a | 1167 | n_c0_pad_m2 | bound | 269.4 | 269.4 | settling |
-| 1.96 | not rated | n/a | n/a | 836.2 | n_c0_pad_m2 | bound | 218.7 | 218.7 | settling |
-| 2.744 | not rated | n/a | n/a | 598.6 | n_c0_pad_m2 | bound | 173.1 | 173.1 | settling |
-| 3.842 | not rated | n/a | n/a | 428.2 | n_c0_pad_m2 | bound | 134 | 134 | settling |
+| 1 | not rated | n/a | n/a | 1629 | n_c0_pad_m2 | bound | 322.5 | 322.5 | settling |
+| 1.4 | not rated | n/a | n/a | 1168 | n_c0_pad_m2 | bound | 269.1 | 269.1 | settling |
+| 1.96 | not rated | n/a | n/a | 836.3 | n_c0_pad_m2 | bound | 218.5 | 218.5 | settling |
+| 2.744 | not rated | n/a | n/a | 598.6 | n_c0_pad_m2 | bound | 173 | 173 | settling |
+| 3.842 | not rated | n/a | n/a | 428.3 | n_c0_pad_m2 | bound | 133.9 | 133.9 | settling |
 | 5.378 | not rated | n/a | n/a | 306.3 | n_c0_pad_m2 | bound | 101.8 | 101.8 | settling |
-| 7.53 | not rated | n/a | n/a | 219 | n_c0_pad_m2 | bound | 76.19 | 76.19 | settling |
-| 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 56.34 | 56.34 | settling |
+| 7.53 | not rated | n/a | n/a | 219 | n_c0_pad_m2 | bound | 76.17 | 76.17 | settling |
+| 10.54 | not rated | n/a | n/a | 156.6 | n_c0_pad_m2 | bound | 56.33 | 56.33 | settling |
 | 14.76 | not rated | n/a | n/a | 111.9 | n_c0_pad_m2 | bound | 41.28 | 41.28 | settling |
 
 ### Pad limits
@@ -205,7 +205,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 12.16 pF | secant steps with direct runs: 12.41 pF passes at a use of 0.9932, 12.66 pF fails; rounded down by 2% |
+| max_capacitance | 12.16 pF | secant steps with direct runs: 12.41 pF passes at a use of 0.9934, 12.66 pF fails; rounded down by 2% |
 | max_transition | 17.34 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.579 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -244,23 +244,23 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.395e+04 | n_c3_pad_m2 | bound | 415.1 | 415.1 | settling |
-| 1.4 | not rated | n/a | n/a | 8648 | n_c0_pad_m2 | bound | 386.1 | 386.1 | settling |
-| 1.96 | not rated | n/a | n/a | 5415 | n_c0_pad_m2 | bound | 353.5 | 353.5 | settling |
-| 2.744 | not rated | n/a | n/a | 3449 | n_c0_pad_m2 | bound | 317.7 | 317.7 | settling |
-| 3.842 | not rated | n/a | n/a | 2243 | n_c3_pad_m2 | bound | 279 | 279 | settling |
-| 5.378 | not rated | n/a | n/a | 1489 | n_c3_pad_m2 | bound | 239 | 239 | settling |
-| 7.53 | not rated | n/a | n/a | 1007 | n_c0_pad_m2 | bound | 199.3 | 199.3 | settling |
-| 10.54 | not rated | n/a | n/a | 691.4 | n_c0_pad_m2 | bound | 161.8 | 161.8 | settling |
+| 1 | not rated | n/a | n/a | 1.396e+04 | n_c0_pad_m2 | bound | 414.6 | 414.6 | settling |
+| 1.4 | not rated | n/a | n/a | 8654 | n_c0_pad_m2 | bound | 385.6 | 385.6 | settling |
+| 1.96 | not rated | n/a | n/a | 5418 | n_c0_pad_m2 | bound | 353.1 | 353.1 | settling |
+| 2.744 | not rated | n/a | n/a | 3450 | n_c3_pad_m2 | bound | 317.3 | 317.3 | settling |
+| 3.842 | not rated | n/a | n/a | 2243 | n_c3_pad_m2 | bound | 278.8 | 278.8 | settling |
+| 5.378 | not rated | n/a | n/a | 1490 | n_c0_pad_m2 | bound | 238.8 | 238.8 | settling |
+| 7.53 | not rated | n/a | n/a | 1007 | n_c3_pad_m2 | bound | 199.1 | 199.1 | settling |
+| 10.54 | not rated | n/a | n/a | 691.5 | n_c0_pad_m2 | bound | 161.7 | 161.7 | settling |
 | 14.76 | not rated | n/a | n/a | 480 | n_c3_pad_m2 | bound | 128.1 | 128.1 | settling |
-| 20.66 | not rated | n/a | n/a | 336 | n_c0_pad_m2 | bound | 99.23 | 99.23 | settling |
+| 20.66 | not rated | n/a | n/a | 336 | n_c3_pad_m2 | bound | 99.19 | 99.19 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9927, 21.07 pF fails; rounded down by 2% |
+| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9930, 21.07 pF fails; rounded down by 2% |
 | max_transition | 7.313 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.523 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -299,22 +299,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 5.576e+04 | n_c0_pad_m2 | bound | 379.9 | 379.9 | settling |
-| 1.4 | not rated | n/a | n/a | 3.335e+04 | n_c0_pad_m2 | bound | 360.3 | 360.3 | settling |
-| 1.96 | not rated | n/a | n/a | 1.985e+04 | n_c0_pad_m2 | bound | 338.5 | 338.5 | settling |
-| 2.744 | not rated | n/a | n/a | 1.181e+04 | n_c0_pad_m2 | bound | 314.7 | 314.7 | settling |
-| 3.842 | not rated | n/a | n/a | 7075 | n_c0_pad_m2 | bound | 288.9 | 288.9 | settling |
-| 5.378 | not rated | n/a | n/a | 4290 | n_c0_pad_m2 | bound | 261.2 | 261.2 | settling |
-| 7.53 | not rated | n/a | n/a | 2649 | n_c0_pad_m2 | bound | 231.9 | 231.9 | settling |
-| 10.54 | not rated | n/a | n/a | 1675 | n_c0_pad_m2 | bound | 201.6 | 201.6 | settling |
+| 1 | not rated | n/a | n/a | 5.579e+04 | n_c0_pad_m2 | bound | 379.4 | 379.4 | settling |
+| 1.4 | not rated | n/a | n/a | 3.337e+04 | n_c0_pad_m2 | bound | 359.9 | 359.9 | settling |
+| 1.96 | not rated | n/a | n/a | 1.986e+04 | n_c0_pad_m2 | bound | 338.2 | 338.2 | settling |
+| 2.744 | not rated | n/a | n/a | 1.182e+04 | n_c0_pad_m2 | bound | 314.4 | 314.4 | settling |
+| 3.842 | not rated | n/a | n/a | 7078 | n_c0_pad_m2 | bound | 288.6 | 288.6 | settling |
+| 5.378 | not rated | n/a | n/a | 4291 | n_c0_pad_m2 | bound | 261 | 261 | settling |
+| 7.53 | not rated | n/a | n/a | 2650 | n_c0_pad_m2 | bound | 231.7 | 231.7 | settling |
+| 10.54 | not rated | n/a | n/a | 1675 | n_c0_pad_m2 | bound | 201.4 | 201.4 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.33 pF | secant steps with direct runs: 10.54 pF passes at a use of 0.9885, 10.75 pF fails; rounded down by 2% |
-| max_transition | 2.523 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 10.33 pF | secant steps with direct runs: 10.54 pF passes at a use of 0.9891, 10.75 pF fails; rounded down by 2% |
+| max_transition | 2.524 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.342 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -352,22 +352,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1602 | n_c0_pad_m2 | bound | 320 | 320 | settling |
-| 1.4 | not rated | n/a | n/a | 1153 | n_c0_pad_m2 | bound | 267.4 | 267.4 | settling |
-| 1.96 | not rated | n/a | n/a | 829 | n_c0_pad_m2 | bound | 217.4 | 217.4 | settling |
-| 2.744 | not rated | n/a | n/a | 594.8 | n_c0_pad_m2 | bound | 172.3 | 172.3 | settling |
-| 3.842 | not rated | n/a | n/a | 426.3 | n_c0_pad_m2 | bound | 133.5 | 133.5 | settling |
+| 1 | not rated | n/a | n/a | 1602 | n_c0_pad_m2 | bound | 319.7 | 319.7 | settling |
+| 1.4 | not rated | n/a | n/a | 1154 | n_c0_pad_m2 | bound | 267.2 | 267.2 | settling |
+| 1.96 | not rated | n/a | n/a | 829.1 | n_c0_pad_m2 | bound | 217.2 | 217.2 | settling |
+| 2.744 | not rated | n/a | n/a | 594.9 | n_c0_pad_m2 | bound | 172.2 | 172.2 | settling |
+| 3.842 | not rated | n/a | n/a | 426.4 | n_c0_pad_m2 | bound | 133.5 | 133.5 | settling |
 | 5.378 | not rated | n/a | n/a | 305.3 | n_c0_pad_m2 | bound | 101.5 | 101.5 | settling |
-| 7.53 | not rated | n/a | n/a | 218.5 | n_c0_pad_m2 | bound | 76.03 | 76.03 | settling |
-| 10.54 | not rated | n/a | n/a | 156.3 | n_c0_pad_m2 | bound | 56.25 | 56.25 | settling |
-| 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 41.24 | 41.24 | settling |
+| 7.53 | not rated | n/a | n/a | 218.5 | n_c0_pad_m2 | bound | 76.01 | 76.01 | settling |
+| 10.54 | not rated | n/a | n/a | 156.3 | n_c0_pad_m2 | bound | 56.24 | 56.24 | settling |
+| 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 41.23 | 41.23 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 12.16 pF | secant steps with direct runs: 12.41 pF passes at a use of 0.9943, 12.66 pF fails; rounded down by 2% |
+| max_capacitance | 12.16 pF | secant steps with direct runs: 12.41 pF passes at a use of 0.9944, 12.66 pF fails; rounded down by 2% |
 | max_transition | 17.37 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.579 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -406,23 +406,23 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1.364e+04 | n_c3_pad_m2 | bound | 413.8 | 413.8 | settling |
-| 1.4 | not rated | n/a | n/a | 8510 | n_c3_pad_m2 | bound | 385 | 385 | settling |
-| 1.96 | not rated | n/a | n/a | 5355 | n_c3_pad_m2 | bound | 352.7 | 352.7 | settling |
-| 2.744 | not rated | n/a | n/a | 3422 | n_c0_pad_m2 | bound | 317 | 317 | settling |
-| 3.842 | not rated | n/a | n/a | 2231 | n_c0_pad_m2 | bound | 278.5 | 278.5 | settling |
-| 5.378 | not rated | n/a | n/a | 1484 | n_c3_pad_m2 | bound | 238.6 | 238.6 | settling |
-| 7.53 | not rated | n/a | n/a | 1005 | n_c0_pad_m2 | bound | 199 | 199 | settling |
-| 10.54 | not rated | n/a | n/a | 690.2 | n_c0_pad_m2 | bound | 161.6 | 161.6 | settling |
-| 14.76 | not rated | n/a | n/a | 479.4 | n_c0_pad_m2 | bound | 128 | 128 | settling |
-| 20.66 | not rated | n/a | n/a | 335.7 | n_c0_pad_m2 | bound | 99.16 | 99.16 | settling |
+| 1 | not rated | n/a | n/a | 1.365e+04 | n_c3_pad_m2 | bound | 413.3 | 413.3 | settling |
+| 1.4 | not rated | n/a | n/a | 8515 | n_c3_pad_m2 | bound | 384.5 | 384.5 | settling |
+| 1.96 | not rated | n/a | n/a | 5358 | n_c0_pad_m2 | bound | 352.3 | 352.3 | settling |
+| 2.744 | not rated | n/a | n/a | 3424 | n_c0_pad_m2 | bound | 316.6 | 316.6 | settling |
+| 3.842 | not rated | n/a | n/a | 2231 | n_c0_pad_m2 | bound | 278.2 | 278.2 | settling |
+| 5.378 | not rated | n/a | n/a | 1484 | n_c0_pad_m2 | bound | 238.4 | 238.4 | settling |
+| 7.53 | not rated | n/a | n/a | 1005 | n_c3_pad_m2 | bound | 198.9 | 198.9 | settling |
+| 10.54 | not rated | n/a | n/a | 690.3 | n_c0_pad_m2 | bound | 161.5 | 161.5 | settling |
+| 14.76 | not rated | n/a | n/a | 479.4 | n_c3_pad_m2 | bound | 127.9 | 127.9 | settling |
+| 20.66 | not rated | n/a | n/a | 335.7 | n_c3_pad_m2 | bound | 99.13 | 99.13 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9933, 21.07 pF fails; rounded down by 2% |
+| max_capacitance | 20.25 pF | secant steps with direct runs: 20.66 pF passes at a use of 0.9936, 21.07 pF fails; rounded down by 2% |
 | max_transition | 7.319 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.523 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -461,22 +461,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 5.443e+04 | n_c0_pad_m2 | bound | 379.1 | 379.1 | settling |
-| 1.4 | not rated | n/a | n/a | 3.277e+04 | n_c0_pad_m2 | bound | 359.6 | 359.6 | settling |
-| 1.96 | not rated | n/a | n/a | 1.959e+04 | n_c0_pad_m2 | bound | 338 | 338 | settling |
-| 2.744 | not rated | n/a | n/a | 1.171e+04 | n_c0_pad_m2 | bound | 314.2 | 314.2 | settling |
-| 3.842 | not rated | n/a | n/a | 7030 | n_c0_pad_m2 | bound | 288.5 | 288.5 | settling |
-| 5.378 | not rated | n/a | n/a | 4270 | n_c0_pad_m2 | bound | 260.9 | 260.9 | settling |
-| 7.53 | not rated | n/a | n/a | 2641 | n_c0_pad_m2 | bound | 231.7 | 231.7 | settling |
-| 10.54 | not rated | n/a | n/a | 1671 | n_c0_pad_m2 | bound | 201.4 | 201.4 | settling |
+| 1 | not rated | n/a | n/a | 5.445e+04 | n_c0_pad_m2 | bound | 378.6 | 378.6 | settling |
+| 1.4 | not rated | n/a | n/a | 3.278e+04 | n_c0_pad_m2 | bound | 359.2 | 359.2 | settling |
+| 1.96 | not rated | n/a | n/a | 1.96e+04 | n_c0_pad_m2 | bound | 337.6 | 337.6 | settling |
+| 2.744 | not rated | n/a | n/a | 1.171e+04 | n_c0_pad_m2 | bound | 313.9 | 313.9 | settling |
+| 3.842 | not rated | n/a | n/a | 7033 | n_c0_pad_m2 | bound | 288.2 | 288.2 | settling |
+| 5.378 | not rated | n/a | n/a | 4272 | n_c0_pad_m2 | bound | 260.7 | 260.7 | settling |
+| 7.53 | not rated | n/a | n/a | 2642 | n_c0_pad_m2 | bound | 231.5 | 231.5 | settling |
+| 10.54 | not rated | n/a | n/a | 1672 | n_c0_pad_m2 | bound | 201.3 | 201.3 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 10.33 pF | secant steps with direct runs: 10.54 pF passes at a use of 0.9889, 10.75 pF fails; rounded down by 2% |
-| max_transition | 2.525 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 10.33 pF | secant steps with direct runs: 10.54 pF passes at a use of 0.9897, 10.75 pF fails; rounded down by 2% |
+| max_transition | 2.526 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.342 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.

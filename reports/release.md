@@ -1,29 +1,29 @@
 # Release run
 
-Written by tools/release.py from the release run at commit c4a76ad: every pad at every corner, built into build-release and signed off with `signoff/icpads_release.toml`, on 8 cores.
+Written by tools/release.py from the release run at commit 5bc3dd3: every pad at every corner, built into build-release and signed off with `signoff/icpads_release.toml`, on 8 cores.
 
 | Step | Wall time (s) |
 |---|---:|
-| build | 3235 |
-| plots | 51 |
-| sample | 19 |
-| paths | 186 |
-| signoff | 2530 |
-| whole run | 6022 |
+| build | 2856 |
+| plots | 43 |
+| sample | 16 |
+| paths | 182 |
+| signoff | 2371 |
+| whole run | 5469 |
 
-The run's processes took 39554 s of CPU time, 4944 s over 8 cores.
+The run's processes took 36935 s of CPU time, 4617 s over 8 cores.
 
 ## Verdict
 
 signoff's last line:
 
-    SIGNOFF OPEN icpads_release (not signed off): 2 passed; open: logic, liberty, arcs; not applicable: lock, reference, rebuilt, goals
+    SIGNOFF OPEN icpads_release (not signed off): 3 passed; open: logic, arcs; not applicable: lock, reference, rebuilt, goals
 
 | Check | Status |
 |---|---|
 | lock | n/a |
 | logic | open |
-| liberty | open |
+| liberty | pass |
 | arcs | open |
 | reference | n/a |
 | spec | pass |
@@ -31,119 +31,118 @@ signoff's last line:
 | goals | n/a |
 | faults | pass |
 
-## Items that did not pass (95)
+## Items that did not pass (94)
 
 Each is open under the row of `signoff/pending` that its last column gives, or failed where that column is empty.
 
 | Check | Status | Item | What signoff saw | Pending row's reason |
 |---|---|---|---|---|
-| logic | fail | sg13g2_IOPadTriOut4mA/tt/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.893 and 0.353 V after 3.92 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut4mA/ss/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.611 and 0.340 V after 7.99 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut4mA/ff/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 3.302 and 0.380 V after 2.46 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut4mA/sf/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.899 and 0.352 V after 4.44 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut4mA/fs/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.890 and 0.355 V after 3.69 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut4mA/tt/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.893 and 0.353 V after 3.93 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut4mA/ss/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.611 and 0.340 V after 8 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut4mA/ff/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 3.302 and 0.380 V after 2.47 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut4mA/sf/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.899 and 0.352 V after 4.45 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut4mA/fs/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.890 and 0.355 V after 3.7 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadTriOut4mA/tt_1p5/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.890 and 0.357 V after 3.32 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadTriOut4mA/ss_1p35/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.604 and 0.342 V after 5.36 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut4mA/ff_1p65/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 3.299 and 0.381 V after 2.34 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut16mA/tt/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.567 and 0.575 V after 8.85 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut4mA/ff_1p65/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 3.299 and 0.381 V after 2.35 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut16mA/tt/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.567 and 0.575 V after 8.86 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadTriOut16mA/ss/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.499 and 0.597 V after 15 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut16mA/ff/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 3.096 and 0.645 V after 6.06 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut16mA/sf/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.598 and 0.581 V after 9 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut16mA/fs/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.558 and 0.578 V after 8.82 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut16mA/tt_1p5/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.565 and 0.576 V after 7.74 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut16mA/ff/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 3.096 and 0.645 V after 6.08 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut16mA/sf/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.598 and 0.581 V after 9.02 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut16mA/fs/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.558 and 0.578 V after 8.84 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut16mA/tt_1p5/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.565 and 0.576 V after 7.75 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadTriOut16mA/ss_1p35/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.497 and 0.597 V after 11.7 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadTriOut16mA/ff_1p65/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 3.095 and 0.646 V after 5.64 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadTriOut30mA/tt/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.223 and 0.748 V after 14.7 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadTriOut30mA/ss/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.531 and 0.889 V after 23.2 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadTriOut30mA/ff/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.875 and 0.904 V after 10.4 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut30mA/sf/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.326 and 0.776 V after 14.5 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut30mA/fs/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.209 and 0.748 V after 15 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut30mA/sf/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.326 and 0.776 V after 14.6 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut30mA/fs/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.209 and 0.748 V after 15.1 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadTriOut30mA/tt_1p5/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.224 and 0.748 V after 13.6 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadTriOut30mA/ss_1p35/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.532 and 0.886 V after 20.1 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadTriOut30mA/ff_1p65/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.874 and 0.903 V after 9.98 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut4mA/tt/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.002 and 2.759 V after 3.92 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut4mA/ss/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.003 and 2.491 V after 7.99 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut4mA/ff/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.170 and 3.061 V after 2.46 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut4mA/sf/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.003 and 2.764 V after 4.44 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut4mA/fs/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.002 and 2.757 V after 3.69 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadTriOut30mA/ff_1p65/liberty/pad | 6 of 10 steps differ; first at step 0, after c2p=0 c2p_en=0: 2.874 and 0.903 V after 9.97 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut4mA/tt/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.002 and 2.759 V after 3.93 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut4mA/ss/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.003 and 2.491 V after 8 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut4mA/ff/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.170 and 3.061 V after 2.47 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut4mA/sf/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.003 and 2.764 V after 4.45 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut4mA/fs/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.002 and 2.757 V after 3.7 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadInOut4mA/tt_1p5/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.002 and 2.760 V after 3.32 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadInOut4mA/ss_1p35/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.003 and 2.488 V after 5.36 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut4mA/ff_1p65/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.170 and 3.066 V after 2.34 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut16mA/tt/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.005 and 2.445 V after 8.85 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut16mA/ss/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.111 and 2.211 V after 14.9 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut16mA/ff/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.293 and 2.781 V after 6.06 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut16mA/sf/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.018 and 2.451 V after 8.99 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut16mA/fs/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.003 and 2.442 V after 8.85 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut4mA/ff_1p65/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.170 and 3.066 V after 2.35 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut16mA/tt/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.005 and 2.445 V after 8.86 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut16mA/ss/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.111 and 2.211 V after 15 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut16mA/ff/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.293 and 2.781 V after 6.08 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut16mA/sf/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.018 and 2.451 V after 9.02 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut16mA/fs/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.003 and 2.442 V after 8.84 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadInOut16mA/tt_1p5/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.005 and 2.444 V after 7.75 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadInOut16mA/ss_1p35/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.111 and 2.210 V after 11.7 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut16mA/ff_1p65/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.296 and 2.783 V after 5.63 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut16mA/ff_1p65/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.296 and 2.783 V after 5.64 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadInOut30mA/tt/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.010 and 2.121 V after 14.7 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut30mA/ss/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.441 and 2.039 V after 23.2 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut30mA/ff/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.431 and 2.508 V after 10.4 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut30mA/sf/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.079 and 2.150 V after 14.5 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut30mA/fs/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.004 and 2.115 V after 15 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut30mA/ss/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.441 and 2.040 V after 23.2 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut30mA/ff/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.431 and 2.509 V after 10.4 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut30mA/sf/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.079 and 2.150 V after 14.6 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| logic | fail | sg13g2_IOPadInOut30mA/fs/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.004 and 2.115 V after 15.1 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadInOut30mA/tt_1p5/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.010 and 2.119 V after 13.6 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
 | logic | fail | sg13g2_IOPadInOut30mA/ss_1p35/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.450 and 2.038 V after 20.1 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| logic | fail | sg13g2_IOPadInOut30mA/ff_1p65/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.435 and 2.506 V after 9.98 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
-| liberty | fail | sg13g2_IOPadOut16mA/ss/present | sg13g2_IOPadOut16mA is not in the lib of corner ss | unmet: left out of the ss library, as icpadlimits:model:sg13g2_IOPadOut16mA/ss gives |
-| liberty | fail | sg13g2_IOPadOut30mA/ss/present | sg13g2_IOPadOut30mA is not in the lib of corner ss | unmet: left out of the ss library, as icpadlimits:model:sg13g2_IOPadOut30mA/ss gives |
-| arcs | fail | sg13g2_IOPadTriOut4mA/tt/slew/c2p-pad/fall/between | the table gives 1262 ps at slew 485 ps (a straight ramp), load 1500 fF; ngspice 1349 ps (-6.4%, allowed 67.4 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/tt/slew/c2p_en-pad~pos/fall | the table gives 848.2 ps at slew 170 ps (a straight ramp), load 1000 fF, pad starting at 3.3 V; ngspice 936.3 ps (-9.4%, allowed 46.8 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ss/slew/c2p-pad/fall/between | the table gives 1987 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 2133 ps (-6.8%, allowed 107 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ss/slew/c2p-pad/rise/between | the table gives 2129 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 2281 ps (-6.7%, allowed 114 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ff/slew/c2p-pad/rise/between | the table gives 967.2 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 1029 ps (-6.0%, allowed 51.4 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ff/slew/c2p_en-pad~pos/rise/between | the table gives 967.3 ps at slew 1880 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 1029 ps (-6.0%, allowed 51.5 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p-pad/fall | the table gives 1760 ps at slew 170 ps (a straight ramp), load 2000 fF; ngspice 1856 ps (-5.2%, allowed 92.8 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p-pad/rise/between | the table gives 1287 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 1373 ps (-6.3%, allowed 68.7 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p_en-pad~pos/fall | the table gives 1760 ps at slew 170 ps (a straight ramp), load 2000 fF, pad starting at 3.3 V; ngspice 1857 ps (-5.3%, allowed 92.9 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p_en-pad~pos/rise/between | the table gives 1288 ps at slew 250 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 1374 ps (-6.2%, allowed 68.7 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/fs/slew/c2p-pad/rise/between | the table gives 1489 ps at slew 135 ps (a straight ramp), load 1500 fF; ngspice 1591 ps (-6.4%, allowed 79.5 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/fs/slew/c2p_en-pad~pos/rise | the table gives 1012 ps at slew 170 ps (a straight ramp), load 1000 fF, pad starting at 0 V; ngspice 1114 ps (-9.2%, allowed 55.7 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/tt_1p5/slew/c2p-pad/rise/between | the table gives 1381 ps at slew 135 ps (a straight ramp), load 1500 fF; ngspice 1475 ps (-6.4%, allowed 73.7 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/tt_1p5/slew/c2p_en-pad~pos/rise | the table gives 1822 ps at slew 170 ps (a straight ramp), load 2000 fF, pad starting at 0 V; ngspice 1919 ps (-5.0%, allowed 95.9 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ss_1p35/slew/c2p-pad/fall/between | the table gives 1984 ps at slew 485 ps (a straight ramp), load 1500 fF; ngspice 2132 ps (-6.9%, allowed 107 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ss_1p35/slew/c2p-pad/rise | the table gives 2810 ps at slew 20 ps (a straight ramp), load 2000 fF; ngspice 2970 ps (-5.4%, allowed 149 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut4mA/ss_1p35/slew/c2p_en-pad~pos/rise | the table gives 2811 ps at slew 20 ps (a straight ramp), load 2000 fF, pad starting at 0 V; ngspice 2973 ps (-5.4%, allowed 149 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut16mA/tt/slew/c2p_en-pad~pos/fall/between | the table gives 428.3 ps at slew 950 ps (a straight ramp), load 1500 fF, pad starting at 3.3 V; ngspice 457.2 ps (-6.3%, allowed 22.9 ps) from c2p=0 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut16mA/tt/slew/c2p_en-pad~pos/rise/between | the table gives 557.7 ps at slew 485 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 590.3 ps (-5.5%, allowed 29.5 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut16mA/ss/slew/c2p-pad/rise | the table gives 655.8 ps at slew 1260 ps (a straight ramp), load 1000 fF; ngspice 709.5 ps (-7.6%, allowed 35.5 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut16mA/fs/slew/c2p_en-pad~pos/rise/between | the table gives 568.9 ps at slew 950 ps (a straight ramp), load 1500 fF, pad starting at 0 V; ngspice 604.4 ps (-5.9%, allowed 30.2 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut16mA/tt_1p5/slew/c2p_en-pad~pos/fall/between | the table gives 425 ps at slew 1880 ps (a straight ramp), load 1500 fF, pad starting at 3.3 V; ngspice 455 ps (-6.6%, allowed 22.7 ps) from c2p=0 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut16mA/ss_1p35/slew/c2p_en-pad~pos/fall/between | the table gives 671.3 ps at slew 485 ps (a straight ramp), load 1500 fF, pad starting at 3 V; ngspice 719.8 ps (-6.7%, allowed 36 ps) from c2p=0 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut30mA/tt/slew/c2p-pad/rise/between | the table gives 503.3 ps at slew 1880 ps (a straight ramp), load 1500 fF; ngspice 544.9 ps (-7.6%, allowed 27.2 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut30mA/sf/slew/c2p-pad/rise/between | the table gives 514 ps at slew 250 ps (a straight ramp), load 1500 fF; ngspice 555.1 ps (-7.4%, allowed 27.8 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut30mA/sf/slew/c2p_en-pad~pos/fall | the table gives 301.6 ps at slew 1260 ps (a straight ramp), load 1000 fF, pad starting at 3.3 V; ngspice 329.3 ps (-8.4%, allowed 16.5 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut30mA/fs/slew/c2p-pad/rise/between | the table gives 497 ps at slew 1880 ps (a straight ramp), load 1500 fF; ngspice 538.5 ps (-7.7%, allowed 26.9 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut30mA/ss_1p35/slew/c2p_en-pad~pos/rise | the table gives 674.2 ps at slew 170 ps (a straight ramp), load 1000 fF, pad starting at 0 V; ngspice 729.8 ps (-7.6%, allowed 36.5 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadTriOut30mA/ff_1p65/slew/c2p-pad/rise | the table gives 301.9 ps at slew 100 ps (a straight ramp), load 1000 fF; ngspice 332.2 ps (-9.1%, allowed 16.6 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/tt/slew/c2p-pad/fall | the table gives 847.1 ps at slew 170 ps (a straight ramp), load 1000 fF; ngspice 950.8 ps (-10.9%, allowed 47.5 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/ss/slew/c2p-pad/fall | the table gives 2628 ps at slew 640 ps (a straight ramp), load 2000 fF; ngspice 2801 ps (-6.2%, allowed 140 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/ss/slew/c2p-pad/rise | the table gives 1445 ps at slew 1260 ps (a straight ramp), load 1000 fF; ngspice 1624 ps (-11.0%, allowed 81.2 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/sf/slew/c2p-pad/fall/between | the table gives 1323 ps at slew 135 ps (a straight ramp), load 1500 fF; ngspice 1432 ps (-7.6%, allowed 71.6 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/fs/slew/c2p-pad/rise | the table gives 1011 ps at slew 100 ps (a straight ramp), load 1000 fF; ngspice 1131 ps (-10.6%, allowed 56.6 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/tt_1p5/slew/c2p-pad/rise | the table gives 1821 ps at slew 330 ps (a straight ramp), load 2000 fF; ngspice 1935 ps (-5.9%, allowed 96.8 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/ff_1p65/delay/c2p-pad/fall | the table gives 668.6 ps at slew 640 ps (a straight ramp), load 1000 fF; ngspice 706.6 ps (-5.4%, allowed 35.3 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/ff_1p65/slew/c2p-pad/fall | the table gives 598.8 ps at slew 640 ps (a straight ramp), load 1000 fF; ngspice 669.5 ps (-10.6%, allowed 33.5 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut4mA/ff_1p65/slew/c2p-pad/rise | the table gives 657 ps at slew 1260 ps (a straight ramp), load 1000 fF; ngspice 732.8 ps (-10.3%, allowed 36.6 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut16mA/tt_1p5/slew/c2p-pad/rise | the table gives 651.2 ps at slew 1260 ps (a straight ramp), load 2000 fF; ngspice 686.7 ps (-5.2%, allowed 34.3 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut16mA/tt_1p5/slew/c2p-pad/rise/between | the table gives 542.4 ps at slew 250 ps (a straight ramp), load 1500 fF; ngspice 582.7 ps (-6.9%, allowed 29.1 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut16mA/ss_1p35/slew/c2p-pad/rise | the table gives 651.1 ps at slew 640 ps (a straight ramp), load 1000 fF; ngspice 713.9 ps (-8.8%, allowed 35.7 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut30mA/ss/slew/c2p-pad/rise/between | the table gives 744.3 ps at slew 950 ps (a straight ramp), load 1500 fF; ngspice 813.2 ps (-8.5%, allowed 40.7 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut30mA/ff/slew/c2p-pad/rise/between | the table gives 368.5 ps at slew 250 ps (a straight ramp), load 1500 fF; ngspice 402.2 ps (-8.4%, allowed 20.1 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut30mA/ss_1p35/slew/c2p-pad/rise/between | the table gives 973.9 ps at slew 485 ps (a straight ramp), load 2500 fF; ngspice 1026 ps (-5.1%, allowed 51.3 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
-| arcs | fail | sg13g2_IOPadInOut30mA/ff_1p65/slew/c2p-pad/rise | the table gives 435.9 ps at slew 20 ps (a straight ramp), load 2000 fF; ngspice 460.6 ps (-5.4%, allowed 23 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| logic | fail | sg13g2_IOPadInOut30mA/ff_1p65/liberty/pad | 4 of 8 steps differ; first at step 0, after c2p=0 c2p_en=0: 0.435 and 2.506 V after 9.97 ns, and the model says z (it should follow a pull to each rail) | tool: signoff pulls a floating output through a conductance of 12 times (load + 20 fF) over the pull window, sized for a standard cell, while a disabled pad holds 0.11 to 0.24 pF of its own, so the pad ends 10% to 30% short of the rail; tests/test_three_state.py stands in (100 kOhm, 300 ns, within 10% of each rail) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/tt/slew/c2p-pad/fall/between | the table gives 1262 ps at slew 485 ps (the library's driver waveform), load 1500 fF; ngspice 1348 ps (-6.4%, allowed 67.4 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/tt/slew/c2p_en-pad~pos/fall | the table gives 851.3 ps at slew 170 ps (the library's driver waveform), load 1000 fF, pad starting at 3.3 V; ngspice 936.6 ps (-9.1%, allowed 46.8 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ss/slew/c2p-pad/fall/between | the table gives 1987 ps at slew 950 ps (the library's driver waveform), load 1500 fF; ngspice 2134 ps (-6.9%, allowed 107 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ss/slew/c2p-pad/rise/between | the table gives 2129 ps at slew 950 ps (the library's driver waveform), load 1500 fF; ngspice 2282 ps (-6.7%, allowed 114 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ff/slew/c2p-pad/rise/between | the table gives 966.5 ps at slew 950 ps (the library's driver waveform), load 1500 fF; ngspice 1028 ps (-6.0%, allowed 51.4 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ff/slew/c2p_en-pad~pos/rise/between | the table gives 966.7 ps at slew 1880 ps (the library's driver waveform), load 1500 fF, pad starting at 0 V; ngspice 1028 ps (-5.9%, allowed 51.4 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p-pad/fall | the table gives 1760 ps at slew 170 ps (the library's driver waveform), load 2000 fF; ngspice 1855 ps (-5.2%, allowed 92.8 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p-pad/rise | the table gives 1696 ps at slew 170 ps (the library's driver waveform), load 2000 fF; ngspice 1786 ps (-5.0%, allowed 89.3 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p-pad/rise/between | the table gives 1287 ps at slew 950 ps (the library's driver waveform), load 1500 fF; ngspice 1373 ps (-6.2%, allowed 68.6 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p_en-pad~pos/fall | the table gives 1760 ps at slew 170 ps (the library's driver waveform), load 2000 fF, pad starting at 3.3 V; ngspice 1858 ps (-5.3%, allowed 92.9 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/sf/slew/c2p_en-pad~pos/rise/between | the table gives 1287 ps at slew 250 ps (the library's driver waveform), load 1500 fF, pad starting at 0 V; ngspice 1374 ps (-6.3%, allowed 68.7 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/fs/slew/c2p-pad/rise/between | the table gives 1490 ps at slew 135 ps (the library's driver waveform), load 1500 fF; ngspice 1591 ps (-6.4%, allowed 79.5 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/fs/slew/c2p_en-pad~pos/rise | the table gives 1013 ps at slew 170 ps (the library's driver waveform), load 1000 fF, pad starting at 0 V; ngspice 1114 ps (-9.1%, allowed 55.7 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/tt_1p5/slew/c2p-pad/rise/between | the table gives 1381 ps at slew 135 ps (the library's driver waveform), load 1500 fF; ngspice 1475 ps (-6.4%, allowed 73.7 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/tt_1p5/slew/c2p_en-pad~pos/rise | the table gives 1823 ps at slew 170 ps (the library's driver waveform), load 2000 fF, pad starting at 0 V; ngspice 1920 ps (-5.1%, allowed 96 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ss_1p35/slew/c2p-pad/fall/between | the table gives 1984 ps at slew 485 ps (the library's driver waveform), load 1500 fF; ngspice 2132 ps (-6.9%, allowed 107 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ss_1p35/slew/c2p-pad/rise | the table gives 2810 ps at slew 20 ps (the library's driver waveform), load 2000 fF; ngspice 2970 ps (-5.4%, allowed 148 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut4mA/ss_1p35/slew/c2p_en-pad~pos/rise | the table gives 2811 ps at slew 20 ps (the library's driver waveform), load 2000 fF, pad starting at 0 V; ngspice 2973 ps (-5.4%, allowed 149 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut16mA/tt/slew/c2p_en-pad~pos/fall/between | the table gives 426.9 ps at slew 950 ps (the library's driver waveform), load 1500 fF, pad starting at 3.3 V; ngspice 456.6 ps (-6.5%, allowed 22.8 ps) from c2p=0 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut16mA/tt/slew/c2p_en-pad~pos/rise/between | the table gives 557.2 ps at slew 485 ps (the library's driver waveform), load 1500 fF, pad starting at 0 V; ngspice 590.6 ps (-5.7%, allowed 29.5 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut16mA/ss/slew/c2p-pad/rise | the table gives 655.8 ps at slew 1260 ps (the library's driver waveform), load 1000 fF; ngspice 709.7 ps (-7.6%, allowed 35.5 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut16mA/fs/slew/c2p_en-pad~pos/rise/between | the table gives 568.4 ps at slew 950 ps (the library's driver waveform), load 1500 fF, pad starting at 0 V; ngspice 603.7 ps (-5.8%, allowed 30.2 ps) from c2p=1 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut16mA/tt_1p5/slew/c2p_en-pad~pos/fall/between | the table gives 423.9 ps at slew 1880 ps (the library's driver waveform), load 1500 fF, pad starting at 3.3 V; ngspice 454.3 ps (-6.7%, allowed 22.7 ps) from c2p=0 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut16mA/ss_1p35/slew/c2p_en-pad~pos/fall/between | the table gives 670.6 ps at slew 485 ps (the library's driver waveform), load 1500 fF, pad starting at 3 V; ngspice 719.5 ps (-6.8%, allowed 36 ps) from c2p=0 c2p_en=0; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut30mA/tt/slew/c2p-pad/rise/between | the table gives 503.1 ps at slew 1880 ps (the library's driver waveform), load 1500 fF; ngspice 544.6 ps (-7.6%, allowed 27.2 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut30mA/sf/slew/c2p-pad/rise/between | the table gives 513.7 ps at slew 250 ps (the library's driver waveform), load 1500 fF; ngspice 555.3 ps (-7.5%, allowed 27.8 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut30mA/sf/slew/c2p_en-pad~pos/fall | the table gives 301.2 ps at slew 1260 ps (the library's driver waveform), load 1000 fF, pad starting at 3.3 V; ngspice 329.4 ps (-8.6%, allowed 16.5 ps) from c2p=0 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut30mA/fs/slew/c2p-pad/rise/between | the table gives 496 ps at slew 1880 ps (the library's driver waveform), load 1500 fF; ngspice 538 ps (-7.8%, allowed 26.9 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut30mA/ss_1p35/slew/c2p_en-pad~pos/rise | the table gives 674.2 ps at slew 170 ps (the library's driver waveform), load 1000 fF, pad starting at 0 V; ngspice 729.8 ps (-7.6%, allowed 36.5 ps) from c2p=1 c2p_en=0 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadTriOut30mA/ff_1p65/slew/c2p-pad/rise | the table gives 301.9 ps at slew 100 ps (the library's driver waveform), load 1000 fF; ngspice 332.3 ps (-9.1%, allowed 16.6 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/tt/slew/c2p-pad/fall | the table gives 847.2 ps at slew 170 ps (the library's driver waveform), load 1000 fF; ngspice 950.8 ps (-10.9%, allowed 47.5 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/ss/slew/c2p-pad/fall | the table gives 2628 ps at slew 640 ps (the library's driver waveform), load 2000 fF; ngspice 2801 ps (-6.2%, allowed 140 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/ss/slew/c2p-pad/rise | the table gives 1446 ps at slew 1260 ps (the library's driver waveform), load 1000 fF; ngspice 1625 ps (-11.0%, allowed 81.2 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/sf/slew/c2p-pad/fall/between | the table gives 1323 ps at slew 135 ps (the library's driver waveform), load 1500 fF; ngspice 1432 ps (-7.6%, allowed 71.6 ps) from c2p=1 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/fs/slew/c2p-pad/rise | the table gives 1011 ps at slew 100 ps (the library's driver waveform), load 1000 fF; ngspice 1132 ps (-10.7%, allowed 56.6 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/tt_1p5/slew/c2p-pad/rise | the table gives 1822 ps at slew 330 ps (the library's driver waveform), load 2000 fF; ngspice 1935 ps (-5.9%, allowed 96.8 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/ff_1p65/delay/c2p-pad/fall | the table gives 674.3 ps at slew 640 ps (the library's driver waveform), load 1000 fF; ngspice 712.3 ps (-5.3%, allowed 35.6 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/ff_1p65/slew/c2p-pad/fall | the table gives 598.5 ps at slew 640 ps (the library's driver waveform), load 1000 fF; ngspice 669.3 ps (-10.6%, allowed 33.5 ps) from c2p=1 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut4mA/ff_1p65/slew/c2p-pad/rise | the table gives 658.4 ps at slew 1260 ps (the library's driver waveform), load 1000 fF; ngspice 732.4 ps (-10.1%, allowed 36.6 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut16mA/tt_1p5/slew/c2p-pad/rise | the table gives 650.1 ps at slew 1260 ps (the library's driver waveform), load 2000 fF; ngspice 686.4 ps (-5.3%, allowed 34.3 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut16mA/tt_1p5/slew/c2p-pad/rise/between | the table gives 542.6 ps at slew 250 ps (the library's driver waveform), load 1500 fF; ngspice 582.7 ps (-6.9%, allowed 29.1 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut16mA/ss_1p35/slew/c2p-pad/rise | the table gives 651.1 ps at slew 640 ps (the library's driver waveform), load 1000 fF; ngspice 714.2 ps (-8.8%, allowed 35.7 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut30mA/ss/slew/c2p-pad/rise/between | the table gives 744.8 ps at slew 950 ps (the library's driver waveform), load 1500 fF; ngspice 813.1 ps (-8.4%, allowed 40.7 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut30mA/ff/slew/c2p-pad/rise/between | the table gives 368.4 ps at slew 250 ps (the library's driver waveform), load 1500 fF; ngspice 402.4 ps (-8.5%, allowed 20.1 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut30mA/ss_1p35/slew/c2p-pad/rise/between | the table gives 973.8 ps at slew 485 ps (the library's driver waveform), load 2500 fF; ngspice 1026 ps (-5.1%, allowed 51.3 ps) from c2p=0 c2p_en=1; if the entries around it are right, the index needs more points | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
+| arcs | fail | sg13g2_IOPadInOut30mA/ff_1p65/slew/c2p-pad/rise | the table gives 435.9 ps at slew 20 ps (the library's driver waveform), load 2000 fF; ngspice 460.6 ps (-5.4%, allowed 23 ps) from c2p=0 c2p_en=1 | tool: signoff loads a three-state pad with the index value itself, while the index is the external load plus the pad pin's written capacitance (0.11 to 0.24 pF), which OpenSTA sums (tests/test_liberty.py), so signoff's load is larger by that capacitance; the untimed bench of the cell stands in, running the c2p and enable arcs at the index less the pin capacitance (spec rows untimed_arcs_*, 5% or 2 ps) |
 
 ## Change against the last release
 
-Written by tools/release_changes.py. Every number of each library's groups against the library that commit c4a76ad holds, the last release's, judged against itself, or against 1% of the largest number of its table where it is smaller. The headers are not compared. A pin's timing groups are numbered in the library's order, so on a pad pin timing() is the c2p arc, #2 the enable arc and #3 the disable arc.
+Written by tools/release_changes.py. Every number of each library's groups against the library that commit 5bc3dd3 holds, the last release's, judged against itself, or against 1% of the largest number of its table where it is smaller. The headers are not compared. A pin's timing groups are numbered in the library's order, so on a pad pin timing() is the c2p arc, #2 the enable arc and #3 the disable arc.
 
 | Library | Figures compared | Largest change | Where | In one library only |
 |---|---:|---:|---|---:|
-| sg13g2_io_pads_ff.lib | 7269 | 0.000% | library(sg13g2_io_pads_ff)/cell(sg13g2_IOPadInOut30mA)/pin(p2c)/timing()/fall_transition(input_sg13g2_IOPadInOut30mA) values[23] | 0 |
-| sg13g2_io_pads_ff_1p65.lib | 7269 | 0.000% | library(sg13g2_io_pads_ff_1p65)/cell(sg13g2_IOPadInOut30mA)/pin(pad)/timing()/cell_fall(timing_sg13g2_IOPadInOut30mA) values[19] | 0 |
-| sg13g2_io_pads_fs.lib | 7322 | 0.000% | library(sg13g2_io_pads_fs)/cell(sg13g2_IOPadTriOut30mA)/pin(pad)/timing()#3/cell_fall(timing_sg13g2_IOPadTriOut30mA) values[3] | 0 |
-| sg13g2_io_pads_sf.lib | 7496 | 0.000% | library(sg13g2_io_pads_sf)/cell(sg13g2_IOPadInOut16mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadInOut16mA) values[22] | 0 |
-| sg13g2_io_pads_ss.lib | 5896 | 0.000% | library(sg13g2_io_pads_ss)/cell(sg13g2_IOPadTriOut4mA)/pin(pad)/timing()/cell_fall(timing_sg13g2_IOPadTriOut4mA) values[4] | 0 |
-| sg13g2_io_pads_ss_1p35.lib | 6659 | 0.000% | library(sg13g2_io_pads_ss_1p35)/cell(sg13g2_IOPadInOut30mA)/pin(pad)/timing()#3/cell_rise(timing_sg13g2_IOPadInOut30mA) index_2[3] | 0 |
-| sg13g2_io_pads_tt.lib | 7317 | 0.000% | library(sg13g2_io_pads_tt)/cell(sg13g2_IOPadInOut30mA)/pin(p2c)/timing()/rise_transition(input_sg13g2_IOPadInOut30mA) index_2[3] | 0 |
-| sg13g2_io_pads_tt_1p5.lib | 7511 | 0.000% | library(sg13g2_io_pads_tt_1p5)/lu_table_template(timing_sg13g2_IOPadInOut30mA) index_1[3] | 0 |
+| sg13g2_io_pads_ff.lib | 7269 | 6.605% | library(sg13g2_io_pads_ff)/cell(sg13g2_IOPadOut4mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut4mA) values[42] | 378 |
+| sg13g2_io_pads_ff_1p65.lib | 7269 | 3.772% | library(sg13g2_io_pads_ff_1p65)/cell(sg13g2_IOPadTriOut16mA)/pin(pad)/timing()#2/cell_fall(timing_sg13g2_IOPadTriOut16mA) values[54] | 378 |
+| sg13g2_io_pads_fs.lib | 7322 | 7.150% | library(sg13g2_io_pads_fs)/cell(sg13g2_IOPadOut16mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut16mA) values[48] | 378 |
+| sg13g2_io_pads_sf.lib | 7496 | 21.406% | library(sg13g2_io_pads_sf)/cell(sg13g2_IOPadOut4mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut4mA) values[42] | 378 |
+| sg13g2_io_pads_ss.lib | 5896 | 23.869% | library(sg13g2_io_pads_ss)/cell(sg13g2_IOPadOut4mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut4mA) values[42] | 947 |
+| sg13g2_io_pads_ss_1p35.lib | 6659 | 3.636% | library(sg13g2_io_pads_ss_1p35)/cell(sg13g2_IOPadOut16mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut16mA) values[42] | 378 |
+| sg13g2_io_pads_tt.lib | 7317 | 12.843% | library(sg13g2_io_pads_tt)/cell(sg13g2_IOPadOut4mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut4mA) values[42] | 378 |
+| sg13g2_io_pads_tt_1p5.lib | 7511 | 2.430% | library(sg13g2_io_pads_tt_1p5)/cell(sg13g2_IOPadOut4mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut4mA) values[42] | 378 |

@@ -155,6 +155,7 @@ high. Nothing else of ours ran during the other two.
 | commit 1b4f16e | 2031 | 1663 | 3823 | 12959 | SIGNOFF OPEN |
 | commit 04e726c | 1901 | 1496 | 3560 | 11333 | SIGNOFF OPEN |
 | commit c4a76ad | 3235 | 2530 | 6022 | 18981 | SIGNOFF OPEN |
+| commit 5bc3dd3 | 2856 | 2371 | 5469 | 17296 | SIGNOFF OPEN |
 
 The run at commit 338d76c simulated antenna diode copies that kept `nbv`, and signoff's operating
 points at tt_1p5 and ss_1p35 failed on four three-state pads, as did a playback run of Out4mA at ff.
@@ -182,6 +183,12 @@ The run at commit c4a76ad changed only what a user reads, and its every Liberty 
 run's at commit 04e726c (`reports/release.md`). It shared the machine with our tests and a tt and an
 ss build during its build, and with the build of the next release run during its sign-off, so its
 times say nothing of the budget.
+
+The run at commit 5bc3dd3 drives ``c2p`` and ``c2p_en`` with the driver waveforms and times each
+plain output pad at 2 pF as well. Its build shared the machine with the sign-off of the run at
+commit c4a76ad and with a few direct runs of ours, so its times say nothing of the budget either. Its
+ngspice time by kind of run is arc tables 11086 s, toggle runs 1810 s, the `max_capacitance` search
+1920 s, table entries 1887 s and pins and drive 593 s.
 
 The table gives the ngspice CPU seconds of each cell and corner by kind of run, from the run folders
 of the release run at commit 04e726c.

@@ -6,34 +6,34 @@ Written by icpadlimits.benches.reference from the Liberty of this build and the 
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.55 | -9.55 | 6.12 | -6.12 | -17.8% in rise_transition at 0.33 ns, 1 pF (ours 0.4119 ns, kit 0.5014 ns) | 168 |
-| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 11.99 | -11.99 | 7.27 | -7.27 | -18.2% in fall_transition at 2.5 ns, 1 pF (ours 0.3082 ns, kit 0.3768 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p to pad, combinational | 9.46 | -9.46 | 6.12 | -6.12 | -17.9% in rise_transition at 0.33 ns, 1 pF (ours 0.4114 ns, kit 0.5014 ns) | 168 |
+| sg13g2_IOPadInOut30mA | c2p_en to pad, three_state_enable | 11.94 | -11.94 | 7.38 | -7.38 | -18.3% in fall_transition at 2.5 ns, 1 pF (ours 0.308 ns, kit 0.3768 ns) | 168 |
 | sg13g2_IOPadInOut30mA | pad to p2c, combinational | 4.55 | -4.55 | 4.57 | -4.57 | -1049.3% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7892 ns, kit 0.08313 ns) | 168 |
-| sg13g2_IOPadOut4mA | c2p to pad, combinational | 6.77 | -6.77 | 2.35 | -2.35 | -14.7% in cell_fall at 0.02 ns, 1 pF (ours 1.141 ns, kit 1.337 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.71 | -10.71 | 7.66 | -7.66 | -15.1% in cell_fall at 0.02 ns, 1 pF (ours 1.177 ns, kit 1.387 ns) | 168 |
-| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 12.97 | -12.97 | 6.75 | -6.75 | -17.8% in fall_transition at 0.33 ns, 1 pF (ours 0.3298 ns, kit 0.401 ns) | 168 |
+| sg13g2_IOPadOut4mA | c2p to pad, combinational | 5.37 | -5.15 | 2.29 | -2.29 | -14.7% in cell_fall at 0.64 ns, 1 pF (ours 1.194 ns, kit 1.399 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p to pad, combinational | 10.71 | -10.71 | 7.70 | -7.70 | -15.0% in rise_transition at 0.64 ns, 1 pF (ours 0.4361 ns, kit 0.5132 ns) | 168 |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad, three_state_enable | 12.83 | -12.83 | 6.93 | -6.93 | -18.1% in fall_transition at 2.5 ns, 1 pF (ours 0.3284 ns, kit 0.4011 ns) | 168 |
 
-Median over all 1008 entries: 8.47%, signed median -8.47%. Worst entry: sg13g2_IOPadInOut30mA, pad to p2c, combinational, -1049.3% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7892 ns, kit 0.08313 ns).
+Median over all 1008 entries: 8.39%, signed median -8.39%. Worst entry: sg13g2_IOPadInOut30mA, pad to p2c, combinational, -1049.3% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7892 ns, kit 0.08313 ns).
 
 ## ss against sg13g2_io_slow_1p08V_3p0V_125C
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.47 | -9.47 | 6.50 | -6.50 | -18.1% in fall_transition at 0.02 ns, 1 pF (ours 1.338 ns, kit 1.634 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.92 | -10.92 | 6.48 | -6.48 | -18.2% in fall_transition at 2.5 ns, 1 pF (ours 1.338 ns, kit 1.635 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.32 | -9.32 | 6.50 | -6.50 | -18.1% in fall_transition at 0.02 ns, 1 pF (ours 1.339 ns, kit 1.634 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.79 | -10.79 | 6.48 | -6.48 | -18.2% in fall_transition at 2.5 ns, 1 pF (ours 1.337 ns, kit 1.635 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.03 | -4.03 | 3.78 | -3.78 | -519.5% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5462 ns, kit 0.1302 ns) | 168 |
 
-Median over all 504 entries: 7.07%, signed median -7.07%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -519.5% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5462 ns, kit 0.1302 ns).
+Median over all 504 entries: 7.06%, signed median -7.06%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -519.5% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5462 ns, kit 0.1302 ns).
 
 ## ff against sg13g2_io_fast_1p32V_3p6V_m40C
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.09 | -9.09 | 6.83 | -6.83 | -19.0% in cell_fall at 0.02 ns, 1 pF (ours 0.7218 ns, kit 0.8909 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.88 | -12.88 | 6.86 | -6.86 | -22.3% in cell_fall at 0.02 ns, 1 pF (ours 0.7054 ns, kit 0.9074 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.94 | -8.94 | 6.78 | -6.78 | -18.8% in fall_transition at 2.5 ns, 1 pF (ours 0.5956 ns, kit 0.7331 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.78 | -12.78 | 6.87 | -6.87 | -22.1% in cell_fall at 0.02 ns, 1 pF (ours 0.707 ns, kit 0.9074 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 5.11 | -5.11 | 4.95 | -4.95 | -2021.5% in cell_rise at 3.5 ns, 0.024 pF (ours -1.009 ns, kit 0.0525 ns) | 168 |
 
-Median over all 504 entries: 7.39%, signed median -7.39%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -2021.5% in cell_rise at 3.5 ns, 0.024 pF (ours -1.009 ns, kit 0.0525 ns).
+Median over all 504 entries: 7.40%, signed median -7.40%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -2021.5% in cell_rise at 3.5 ns, 0.024 pF (ours -1.009 ns, kit 0.0525 ns).
 
 ## sf
 
@@ -47,28 +47,28 @@ The kit ships no sg13g2_io table for fs, so nothing is compared.
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.89 | -8.89 | 6.59 | -6.59 | -20.8% in cell_fall at 0.02 ns, 1 pF (ours 0.8461 ns, kit 1.069 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.82 | -12.82 | 6.59 | -6.59 | -25.6% in cell_fall at 2.5 ns, 1 pF (ours 0.8402 ns, kit 1.13 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.57 | -8.57 | 6.58 | -6.58 | -20.6% in cell_fall at 0.02 ns, 1 pF (ours 0.8481 ns, kit 1.069 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 12.59 | -12.59 | 6.59 | -6.59 | -24.6% in cell_fall at 0.02 ns, 1 pF (ours 0.8219 ns, kit 1.089 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.87 | -4.87 | 4.66 | -4.66 | -1131.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7686 ns, kit 0.07452 ns) | 168 |
 
-Median over all 504 entries: 7.22%, signed median -7.22%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -1131.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7686 ns, kit 0.07452 ns).
+Median over all 504 entries: 7.21%, signed median -7.21%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -1131.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.7686 ns, kit 0.07452 ns).
 
 ## ss_1p35 against sg13g2_io_slow_1p35V_3p0V_125C
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.71 | -8.71 | 6.42 | -6.42 | -20.0% in cell_fall at 0.02 ns, 1 pF (ours 1.39 ns, kit 1.739 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.82 | -10.82 | 6.36 | -6.36 | -21.7% in cell_fall at 0.02 ns, 1 pF (ours 1.354 ns, kit 1.728 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.54 | -8.54 | 6.41 | -6.41 | -19.9% in cell_fall at 0.02 ns, 1 pF (ours 1.393 ns, kit 1.739 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 10.59 | -10.59 | 6.37 | -6.37 | -21.5% in cell_fall at 0.02 ns, 1 pF (ours 1.356 ns, kit 1.728 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 4.33 | -4.33 | 3.84 | -3.84 | -569.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5368 ns, kit 0.1144 ns) | 168 |
 
-Median over all 504 entries: 6.93%, signed median -6.93%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -569.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5368 ns, kit 0.1144 ns).
+Median over all 504 entries: 6.86%, signed median -6.86%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -569.4% in cell_rise at 3.5 ns, 0.024 pF (ours -0.5368 ns, kit 0.1144 ns).
 
 ## ff_1p65 against sg13g2_io_fast_1p65V_3p6V_m40C
 
 | Cell | Arc | Delay median (%) | Delay signed median (%) | Transition median (%) | Transition signed median (%) | Worst entry | Entries |
 |---|---|---:|---:|---:|---:|---|---:|
-| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 9.08 | -9.08 | 6.74 | -6.74 | -21.3% in cell_fall at 0.02 ns, 1 pF (ours 0.5789 ns, kit 0.7353 ns) | 168 |
-| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 13.70 | -13.70 | 6.70 | -6.70 | -28.9% in cell_fall at 2.5 ns, 1 pF (ours 0.5507 ns, kit 0.7749 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p to pad, combinational | 8.79 | -8.79 | 6.73 | -6.73 | -21.0% in cell_fall at 0.02 ns, 1 pF (ours 0.5806 ns, kit 0.7353 ns) | 168 |
+| sg13g2_IOPadInOut4mA | c2p_en to pad, three_state_enable | 13.45 | -13.45 | 6.70 | -6.70 | -26.8% in cell_fall at 2.5 ns, 1 pF (ours 0.5673 ns, kit 0.7749 ns) | 168 |
 | sg13g2_IOPadInOut4mA | pad to p2c, combinational | 5.72 | -5.72 | 4.94 | -4.94 | -2043.8% in cell_rise at 3.5 ns, 0.024 pF (ours -0.9608 ns, kit 0.04943 ns) | 168 |
 
-Median over all 504 entries: 7.41%, signed median -7.41%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -2043.8% in cell_rise at 3.5 ns, 0.024 pF (ours -0.9608 ns, kit 0.04943 ns).
+Median over all 504 entries: 7.40%, signed median -7.40%. Worst entry: sg13g2_IOPadInOut4mA, pad to p2c, combinational, -2043.8% in cell_rise at 3.5 ns, 0.024 pF (ours -0.9608 ns, kit 0.04943 ns).

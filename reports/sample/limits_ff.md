@@ -28,15 +28,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 556.6 | p_c0_r0_pad_m2 | direct runs | 541.7 | n_c0_pad_m2 | direct runs | 699.8 | 541.7 | n_c0_pad_m2 |
-| 1.4 | 416.4 | p_c0_r0_pad_m2 | direct runs | 387.5 | n_c0_pad_m2 | settled edges | 586 | 387.5 | n_c0_pad_m2 |
-| 1.96 | 307.8 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 477.5 | 277.3 | n_c0_pad_m2 |
-| 2.744 | 225.4 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 379.3 | 198.4 | n_c0_pad_m2 |
-| 3.842 | 164 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 294.5 | 141.9 | n_c0_pad_m2 |
-| 5.378 | 118.7 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 224.3 | 101.5 | n_c0_pad_m2 |
-| 7.53 | 85.58 | p_c0_r0_pad_m2 | settled edges | 72.58 | n_c0_pad_m2 | settled edges | 168.2 | 72.58 | n_c0_pad_m2 |
-| 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 124.6 | 51.89 | n_c0_pad_m2 |
-| 14.76 | 44.18 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.39 | 37.08 | n_c0_pad_m2 |
+| 1 | 556.5 | p_c0_r0_pad_m2 | direct runs | 541.8 | n_c0_pad_m2 | direct runs | 698.6 | 541.8 | n_c0_pad_m2 |
+| 1.4 | 416.3 | p_c0_r0_pad_m2 | direct runs | 387.5 | n_c0_pad_m2 | settled edges | 585.2 | 387.5 | n_c0_pad_m2 |
+| 1.96 | 307.7 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 477 | 277.3 | n_c0_pad_m2 |
+| 2.744 | 225.4 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 379 | 198.4 | n_c0_pad_m2 |
+| 3.842 | 164 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 294.3 | 141.9 | n_c0_pad_m2 |
+| 5.378 | 118.7 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 224.2 | 101.5 | n_c0_pad_m2 |
+| 7.53 | 85.58 | p_c0_r0_pad_m2 | settled edges | 72.59 | n_c0_pad_m2 | settled edges | 168.2 | 72.59 | n_c0_pad_m2 |
+| 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 124.5 | 51.89 | n_c0_pad_m2 |
+| 14.76 | 44.18 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.37 | 37.08 | n_c0_pad_m2 |
 
 ### Pad limits
 
@@ -44,7 +44,7 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
 | max_capacitance | 10.7 pF | secant steps with direct runs: 10.92 pF passes at a use of 0.9991, 11.14 pF fails; rounded down by 2% |
-| max_transition | 6.888 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_transition | 6.889 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.989 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.

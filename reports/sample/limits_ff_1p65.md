@@ -28,15 +28,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 554.7 | p_c0_r0_pad_m2 | direct runs | 542 | n_c0_pad_m2 | direct runs | 718.8 | 542 | n_c0_pad_m2 |
-| 1.4 | 415.5 | p_c0_r0_pad_m2 | settled edges | 387.6 | n_c0_pad_m2 | settled edges | 599.3 | 387.6 | n_c0_pad_m2 |
-| 1.96 | 307.4 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 486.4 | 277.3 | n_c0_pad_m2 |
-| 2.744 | 225.3 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 384.9 | 198.4 | n_c0_pad_m2 |
-| 3.842 | 163.9 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 297.9 | 141.9 | n_c0_pad_m2 |
-| 5.378 | 118.6 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 226.3 | 101.5 | n_c0_pad_m2 |
-| 7.53 | 85.57 | p_c0_r0_pad_m2 | settled edges | 72.58 | n_c0_pad_m2 | settled edges | 169.3 | 72.58 | n_c0_pad_m2 |
-| 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 125.2 | 51.89 | n_c0_pad_m2 |
-| 14.76 | 44.17 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.71 | 37.08 | n_c0_pad_m2 |
+| 1 | 554.7 | p_c0_r0_pad_m2 | direct runs | 542 | n_c0_pad_m2 | direct runs | 717.8 | 542 | n_c0_pad_m2 |
+| 1.4 | 415.5 | p_c0_r0_pad_m2 | settled edges | 387.6 | n_c0_pad_m2 | settled edges | 598.7 | 387.6 | n_c0_pad_m2 |
+| 1.96 | 307.4 | p_c0_r0_pad_m2 | settled edges | 277.3 | n_c0_pad_m2 | settled edges | 486 | 277.3 | n_c0_pad_m2 |
+| 2.744 | 225.3 | p_c0_r0_pad_m2 | settled edges | 198.4 | n_c0_pad_m2 | settled edges | 384.6 | 198.4 | n_c0_pad_m2 |
+| 3.842 | 163.9 | p_c0_r0_pad_m2 | settled edges | 141.9 | n_c0_pad_m2 | settled edges | 297.7 | 141.9 | n_c0_pad_m2 |
+| 5.378 | 118.6 | p_c0_r0_pad_m2 | settled edges | 101.5 | n_c0_pad_m2 | settled edges | 226.2 | 101.5 | n_c0_pad_m2 |
+| 7.53 | 85.57 | p_c0_r0_pad_m2 | settled edges | 72.58 | n_c0_pad_m2 | settled edges | 169.2 | 72.58 | n_c0_pad_m2 |
+| 10.54 | 61.54 | p_c0_r0_pad_m2 | settled edges | 51.89 | n_c0_pad_m2 | settled edges | 125.1 | 51.89 | n_c0_pad_m2 |
+| 14.76 | 44.17 | p_c0_r0_pad_m2 | settled edges | 37.08 | n_c0_pad_m2 | settled edges | 91.69 | 37.08 | n_c0_pad_m2 |
 
 ### Pad limits
 

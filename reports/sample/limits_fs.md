@@ -28,16 +28,16 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 605.4 | p_c0_r0_pad_m2 | bound | 912.1 | n_c0_pad_m2 | bound | 463.2 | 463.2 | settling |
-| 1.4 | 453.1 | p_c0_r0_pad_m2 | bound | 655.1 | n_c0_pad_m2 | bound | 386.3 | 386.3 | settling |
-| 1.96 | 335.1 | p_c0_r0_pad_m2 | bound | 470 | n_c0_pad_m2 | bound | 313.5 | 313.5 | settling |
-| 2.744 | 245.5 | p_c0_r0_pad_m2 | bound | 336.9 | n_c0_pad_m2 | bound | 248.1 | 245.5 | p_c0_r0_pad_m2 |
-| 3.842 | 190.3 | p_c0_r0_pad_m2 | direct runs | 241.3 | n_c0_pad_m2 | bound | 192 | 190.3 | p_c0_r0_pad_m2 |
-| 5.378 | 137.2 | p_c0_r0_pad_m2 | direct runs | 172.7 | n_c0_pad_m2 | bound | 145.9 | 137.2 | p_c0_r0_pad_m2 |
-| 7.53 | 98.73 | p_c0_r0_pad_m2 | direct runs | 123.6 | n_c0_pad_m2 | bound | 109.1 | 98.73 | p_c0_r0_pad_m2 |
-| 10.54 | 70.89 | p_c0_r0_pad_m2 | direct runs | 88.35 | n_c0_pad_m2 | bound | 80.69 | 70.89 | p_c0_r0_pad_m2 |
-| 14.76 | 50.83 | p_c0_r0_pad_m2 | direct runs | 63.16 | n_c0_pad_m2 | bound | 59.12 | 50.83 | p_c0_r0_pad_m2 |
-| 20.66 | 36.41 | p_c0_r0_pad_m2 | direct runs | 45.14 | n_c0_pad_m2 | bound | 43.02 | 36.41 | p_c0_r0_pad_m2 |
+| 1 | 605.1 | p_c0_r0_pad_m2 | bound | 912.4 | n_c0_pad_m2 | bound | 462.4 | 462.4 | settling |
+| 1.4 | 453 | p_c0_r0_pad_m2 | bound | 655.3 | n_c0_pad_m2 | bound | 385.8 | 385.8 | settling |
+| 1.96 | 335 | p_c0_r0_pad_m2 | bound | 470.1 | n_c0_pad_m2 | bound | 313.2 | 313.2 | settling |
+| 2.744 | 245.5 | p_c0_r0_pad_m2 | bound | 336.9 | n_c0_pad_m2 | bound | 247.9 | 245.5 | p_c0_r0_pad_m2 |
+| 3.842 | 190.3 | p_c0_r0_pad_m2 | direct runs | 241.3 | n_c0_pad_m2 | bound | 191.9 | 190.3 | p_c0_r0_pad_m2 |
+| 5.378 | 137.2 | p_c0_r0_pad_m2 | direct runs | 172.7 | n_c0_pad_m2 | bound | 145.8 | 137.2 | p_c0_r0_pad_m2 |
+| 7.53 | 98.71 | p_c0_r0_pad_m2 | direct runs | 123.6 | n_c0_pad_m2 | bound | 109.1 | 98.71 | p_c0_r0_pad_m2 |
+| 10.54 | 70.88 | p_c0_r0_pad_m2 | direct runs | 88.36 | n_c0_pad_m2 | bound | 80.67 | 70.88 | p_c0_r0_pad_m2 |
+| 14.76 | 50.83 | p_c0_r0_pad_m2 | direct runs | 63.17 | n_c0_pad_m2 | bound | 59.11 | 50.83 | p_c0_r0_pad_m2 |
+| 20.66 | 36.41 | p_c0_r0_pad_m2 | direct runs | 45.15 | n_c0_pad_m2 | bound | 43.01 | 36.41 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 

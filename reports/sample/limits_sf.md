@@ -28,15 +28,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 604.8 | p_c0_r0_pad_m2 | bound | 901.9 | n_c0_pad_m2 | bound | 488.7 | 488.7 | settling |
-| 1.4 | 452.9 | p_c0_r0_pad_m2 | bound | 647 | n_c0_pad_m2 | bound | 413.9 | 413.9 | settling |
-| 1.96 | 335 | p_c0_r0_pad_m2 | bound | 463.8 | n_c0_pad_m2 | bound | 338.9 | 335 | p_c0_r0_pad_m2 |
-| 2.744 | 255.8 | p_c0_r0_pad_m2 | direct runs | 332.3 | n_c0_pad_m2 | bound | 269.6 | 255.8 | p_c0_r0_pad_m2 |
-| 3.842 | 185.6 | p_c0_r0_pad_m2 | direct runs | 237.9 | n_c0_pad_m2 | bound | 209.7 | 185.6 | p_c0_r0_pad_m2 |
-| 5.378 | 134.2 | p_c0_r0_pad_m2 | direct runs | 170.2 | n_c0_pad_m2 | bound | 159.9 | 134.2 | p_c0_r0_pad_m2 |
-| 7.53 | 96.67 | p_c0_r0_pad_m2 | direct runs | 121.7 | n_c0_pad_m2 | bound | 120 | 96.67 | p_c0_r0_pad_m2 |
-| 10.54 | 69.49 | p_c0_r0_pad_m2 | direct runs | 87.04 | n_c0_pad_m2 | bound | 88.93 | 69.49 | p_c0_r0_pad_m2 |
-| 14.76 | 49.86 | p_c0_r0_pad_m2 | direct runs | 62.21 | n_c0_pad_m2 | bound | 65.27 | 49.86 | p_c0_r0_pad_m2 |
+| 1 | 604.7 | p_c0_r0_pad_m2 | bound | 902.1 | n_c0_pad_m2 | bound | 487.5 | 487.5 | settling |
+| 1.4 | 452.8 | p_c0_r0_pad_m2 | bound | 647.1 | n_c0_pad_m2 | bound | 413 | 413 | settling |
+| 1.96 | 334.9 | p_c0_r0_pad_m2 | bound | 463.9 | n_c0_pad_m2 | bound | 338.3 | 334.9 | p_c0_r0_pad_m2 |
+| 2.744 | 255.7 | p_c0_r0_pad_m2 | direct runs | 332.3 | n_c0_pad_m2 | bound | 269.2 | 255.7 | p_c0_r0_pad_m2 |
+| 3.842 | 185.6 | p_c0_r0_pad_m2 | direct runs | 237.9 | n_c0_pad_m2 | bound | 209.4 | 185.6 | p_c0_r0_pad_m2 |
+| 5.378 | 134.2 | p_c0_r0_pad_m2 | direct runs | 170.2 | n_c0_pad_m2 | bound | 159.8 | 134.2 | p_c0_r0_pad_m2 |
+| 7.53 | 96.67 | p_c0_r0_pad_m2 | direct runs | 121.7 | n_c0_pad_m2 | bound | 119.9 | 96.67 | p_c0_r0_pad_m2 |
+| 10.54 | 69.48 | p_c0_r0_pad_m2 | direct runs | 87.04 | n_c0_pad_m2 | bound | 88.89 | 69.48 | p_c0_r0_pad_m2 |
+| 14.76 | 49.86 | p_c0_r0_pad_m2 | direct runs | 62.22 | n_c0_pad_m2 | bound | 65.25 | 49.86 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 

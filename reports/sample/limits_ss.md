@@ -28,22 +28,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1608 | n_c0_pad_m2 | bound | 286.8 | 286.8 | settling |
-| 1.4 | not rated | n/a | n/a | 1157 | n_c0_pad_m2 | bound | 243.8 | 243.8 | settling |
-| 1.96 | not rated | n/a | n/a | 830.7 | n_c0_pad_m2 | bound | 201.6 | 201.6 | settling |
-| 2.744 | not rated | n/a | n/a | 595.7 | n_c0_pad_m2 | bound | 162.2 | 162.2 | settling |
-| 3.842 | not rated | n/a | n/a | 426.8 | n_c0_pad_m2 | bound | 127.4 | 127.4 | settling |
-| 5.378 | not rated | n/a | n/a | 305.5 | n_c0_pad_m2 | bound | 97.94 | 97.94 | settling |
-| 7.53 | not rated | n/a | n/a | 218.6 | n_c0_pad_m2 | bound | 74 | 74 | settling |
-| 10.54 | not rated | n/a | n/a | 156.4 | n_c0_pad_m2 | bound | 55.13 | 55.13 | settling |
-| 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 40.63 | 40.63 | settling |
+| 1 | not rated | n/a | n/a | 1608 | n_c0_pad_m2 | bound | 286.3 | 286.3 | settling |
+| 1.4 | not rated | n/a | n/a | 1157 | n_c0_pad_m2 | bound | 243.4 | 243.4 | settling |
+| 1.96 | not rated | n/a | n/a | 830.8 | n_c0_pad_m2 | bound | 201.3 | 201.3 | settling |
+| 2.744 | not rated | n/a | n/a | 595.8 | n_c0_pad_m2 | bound | 162 | 162 | settling |
+| 3.842 | not rated | n/a | n/a | 426.8 | n_c0_pad_m2 | bound | 127.3 | 127.3 | settling |
+| 5.378 | not rated | n/a | n/a | 305.5 | n_c0_pad_m2 | bound | 97.88 | 97.88 | settling |
+| 7.53 | not rated | n/a | n/a | 218.6 | n_c0_pad_m2 | bound | 73.97 | 73.97 | settling |
+| 10.54 | not rated | n/a | n/a | 156.4 | n_c0_pad_m2 | bound | 55.11 | 55.11 | settling |
+| 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 40.62 | 40.62 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 11.81 pF | secant steps with direct runs: 12.05 pF passes at a use of 0.9836, 12.29 pF fails; rounded down by 2% |
+| max_capacitance | 11.81 pF | secant steps with direct runs: 12.05 pF passes at a use of 0.9839, 12.29 pF fails; rounded down by 2% |
 | max_transition | 16.88 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.574 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

@@ -28,22 +28,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | not rated | n/a | n/a | 1602 | n_c0_pad_m2 | bound | 320 | 320 | settling |
-| 1.4 | not rated | n/a | n/a | 1153 | n_c0_pad_m2 | bound | 267.4 | 267.4 | settling |
-| 1.96 | not rated | n/a | n/a | 829 | n_c0_pad_m2 | bound | 217.4 | 217.4 | settling |
-| 2.744 | not rated | n/a | n/a | 594.8 | n_c0_pad_m2 | bound | 172.3 | 172.3 | settling |
-| 3.842 | not rated | n/a | n/a | 426.3 | n_c0_pad_m2 | bound | 133.5 | 133.5 | settling |
+| 1 | not rated | n/a | n/a | 1602 | n_c0_pad_m2 | bound | 319.7 | 319.7 | settling |
+| 1.4 | not rated | n/a | n/a | 1154 | n_c0_pad_m2 | bound | 267.2 | 267.2 | settling |
+| 1.96 | not rated | n/a | n/a | 829.1 | n_c0_pad_m2 | bound | 217.2 | 217.2 | settling |
+| 2.744 | not rated | n/a | n/a | 594.9 | n_c0_pad_m2 | bound | 172.2 | 172.2 | settling |
+| 3.842 | not rated | n/a | n/a | 426.4 | n_c0_pad_m2 | bound | 133.5 | 133.5 | settling |
 | 5.378 | not rated | n/a | n/a | 305.3 | n_c0_pad_m2 | bound | 101.5 | 101.5 | settling |
-| 7.53 | not rated | n/a | n/a | 218.5 | n_c0_pad_m2 | bound | 76.03 | 76.03 | settling |
-| 10.54 | not rated | n/a | n/a | 156.3 | n_c0_pad_m2 | bound | 56.25 | 56.25 | settling |
-| 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 41.24 | 41.24 | settling |
+| 7.53 | not rated | n/a | n/a | 218.5 | n_c0_pad_m2 | bound | 76.01 | 76.01 | settling |
+| 10.54 | not rated | n/a | n/a | 156.3 | n_c0_pad_m2 | bound | 56.24 | 56.24 | settling |
+| 14.76 | not rated | n/a | n/a | 111.8 | n_c0_pad_m2 | bound | 41.23 | 41.23 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 12.16 pF | secant steps with direct runs: 12.41 pF passes at a use of 0.9943, 12.66 pF fails; rounded down by 2% |
+| max_capacitance | 12.16 pF | secant steps with direct runs: 12.41 pF passes at a use of 0.9944, 12.66 pF fails; rounded down by 2% |
 | max_transition | 17.37 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.579 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

@@ -28,22 +28,22 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 609.1 | p_c0_r0_pad_m2 | bound | 928.7 | n_c0_pad_m2 | bound | 497.8 | 497.8 | settling |
-| 1.4 | 455.8 | p_c0_r0_pad_m2 | bound | 662.3 | n_c0_pad_m2 | bound | 415.6 | 415.6 | settling |
-| 1.96 | 336.9 | p_c0_r0_pad_m2 | bound | 472.7 | n_c0_pad_m2 | bound | 337.5 | 336.9 | p_c0_r0_pad_m2 |
-| 2.744 | 258.2 | p_c0_r0_pad_m2 | direct runs | 337.6 | n_c0_pad_m2 | bound | 267.3 | 258.2 | p_c0_r0_pad_m2 |
-| 3.842 | 187.3 | p_c0_r0_pad_m2 | direct runs | 241.2 | n_c0_pad_m2 | bound | 207 | 187.3 | p_c0_r0_pad_m2 |
-| 5.378 | 135.2 | p_c0_r0_pad_m2 | direct runs | 172.3 | n_c0_pad_m2 | bound | 157.3 | 135.2 | p_c0_r0_pad_m2 |
-| 7.53 | 97.37 | p_c0_r0_pad_m2 | direct runs | 123.1 | n_c0_pad_m2 | bound | 117.8 | 97.37 | p_c0_r0_pad_m2 |
-| 10.54 | 69.95 | p_c0_r0_pad_m2 | direct runs | 87.93 | n_c0_pad_m2 | bound | 87.1 | 69.95 | p_c0_r0_pad_m2 |
-| 14.76 | 50.17 | p_c0_r0_pad_m2 | direct runs | 62.82 | n_c0_pad_m2 | bound | 63.83 | 50.17 | p_c0_r0_pad_m2 |
+| 1 | 609.1 | p_c0_r0_pad_m2 | bound | 928.7 | n_c0_pad_m2 | bound | 491.2 | 491.2 | settling |
+| 1.4 | 455.8 | p_c0_r0_pad_m2 | bound | 662.3 | n_c0_pad_m2 | bound | 411 | 411 | settling |
+| 1.96 | 336.9 | p_c0_r0_pad_m2 | bound | 472.7 | n_c0_pad_m2 | bound | 334.5 | 334.5 | settling |
+| 2.744 | 258.5 | p_c0_r0_pad_m2 | direct runs | 337.6 | n_c0_pad_m2 | bound | 265.4 | 258.5 | p_c0_r0_pad_m2 |
+| 3.842 | 187.4 | p_c0_r0_pad_m2 | direct runs | 241.2 | n_c0_pad_m2 | bound | 205.9 | 187.4 | p_c0_r0_pad_m2 |
+| 5.378 | 135.3 | p_c0_r0_pad_m2 | direct runs | 172.3 | n_c0_pad_m2 | bound | 156.7 | 135.3 | p_c0_r0_pad_m2 |
+| 7.53 | 97.39 | p_c0_r0_pad_m2 | direct runs | 123.1 | n_c0_pad_m2 | bound | 117.4 | 97.39 | p_c0_r0_pad_m2 |
+| 10.54 | 69.96 | p_c0_r0_pad_m2 | direct runs | 87.93 | n_c0_pad_m2 | bound | 86.89 | 69.96 | p_c0_r0_pad_m2 |
+| 14.76 | 50.18 | p_c0_r0_pad_m2 | direct runs | 62.82 | n_c0_pad_m2 | bound | 63.72 | 50.18 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 50 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9922, 15.05 pF fails; rounded down by 2% |
+| max_capacitance | 14.46 pF | secant steps with direct runs: 14.76 pF passes at a use of 0.9921, 15.05 pF fails; rounded down by 2% |
 | max_transition | 13.29 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.977 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
@@ -82,26 +82,26 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1284 | p_c3_r0_pad_m2 | bound | 8071 | n_c0_pad_m2 | bound | 607.6 | 607.6 | settling |
-| 1.4 | 1119 | p_c3_r0_pad_m2 | bound | 4965 | n_c3_pad_m2 | bound | 566.6 | 566.6 | settling |
-| 1.96 | 942.5 | p_c0_r0_pad_m2 | bound | 3089 | n_c3_pad_m2 | bound | 520.7 | 520.7 | settling |
-| 2.744 | 766.5 | p_c0_r0_pad_m2 | bound | 1956 | n_c0_pad_m2 | bound | 469.9 | 469.9 | settling |
-| 3.842 | 603.5 | p_c0_r0_pad_m2 | bound | 1267 | n_c3_pad_m2 | bound | 414.9 | 414.9 | settling |
-| 5.378 | 462.4 | p_c3_r0_pad_m2 | bound | 839 | n_c0_pad_m2 | bound | 357.3 | 357.3 | settling |
-| 7.53 | 346.8 | p_c0_r0_pad_m2 | bound | 566.6 | n_c3_pad_m2 | bound | 299.5 | 299.5 | settling |
-| 10.54 | 256.1 | p_c0_r0_pad_m2 | bound | 388.5 | n_c0_pad_m2 | bound | 244.5 | 244.5 | settling |
-| 14.76 | 187 | p_c0_r0_pad_m2 | bound | 269.5 | n_c3_pad_m2 | bound | 194.5 | 187 | p_c0_r0_pad_m2 |
-| 20.66 | 141.9 | p_c0_r0_pad_m2 | direct runs | 188.6 | n_c3_pad_m2 | bound | 151.3 | 141.9 | p_c0_r0_pad_m2 |
-| 28.93 | 102 | p_c0_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 115.4 | 102 | p_c0_r0_pad_m2 |
-| 40.5 | 73.23 | p_c3_r0_pad_m2 | direct runs | 93.9 | n_c3_pad_m2 | bound | 86.65 | 73.23 | p_c3_r0_pad_m2 |
+| 1 | 1280 | p_c3_r0_pad_m2 | bound | 8081 | n_c3_pad_m2 | bound | 606.2 | 606.2 | settling |
+| 1.4 | 1116 | p_c3_r0_pad_m2 | bound | 4971 | n_c0_pad_m2 | bound | 565.2 | 565.2 | settling |
+| 1.96 | 940.6 | p_c3_r0_pad_m2 | bound | 3091 | n_c3_pad_m2 | bound | 519.6 | 519.6 | settling |
+| 2.744 | 765.3 | p_c0_r0_pad_m2 | bound | 1957 | n_c3_pad_m2 | bound | 469 | 469 | settling |
+| 3.842 | 602.9 | p_c0_r0_pad_m2 | bound | 1267 | n_c3_pad_m2 | bound | 414.1 | 414.1 | settling |
+| 5.378 | 462.1 | p_c3_r0_pad_m2 | bound | 839.3 | n_c3_pad_m2 | bound | 356.7 | 356.7 | settling |
+| 7.53 | 346.7 | p_c0_r0_pad_m2 | bound | 566.7 | n_c3_pad_m2 | bound | 299.1 | 299.1 | settling |
+| 10.54 | 256 | p_c0_r0_pad_m2 | bound | 388.6 | n_c0_pad_m2 | bound | 244.2 | 244.2 | settling |
+| 14.76 | 186.9 | p_c3_r0_pad_m2 | bound | 269.6 | n_c0_pad_m2 | bound | 194.4 | 186.9 | p_c3_r0_pad_m2 |
+| 20.66 | 141.8 | p_c0_r0_pad_m2 | direct runs | 188.6 | n_c3_pad_m2 | bound | 151.2 | 141.8 | p_c0_r0_pad_m2 |
+| 28.93 | 102 | p_c3_r0_pad_m2 | direct runs | 132.8 | n_c3_pad_m2 | bound | 115.4 | 102 | p_c3_r0_pad_m2 |
+| 40.5 | 73.23 | p_c0_r0_pad_m2 | direct runs | 93.9 | n_c3_pad_m2 | bound | 86.62 | 73.23 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 100 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 29.08 pF | secant steps with direct runs: 29.68 pF passes at a use of 0.9985, 30.27 pF fails; rounded down by 2% |
-| max_transition | 6.733 ns | the pad's 10% to 90% transition at max_capacitance |
+| max_capacitance | 29.08 pF | secant steps with direct runs: 29.67 pF passes at a use of 0.9985, 30.26 pF fails; rounded down by 2% |
+| max_transition | 6.732 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.984 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 
 The process specification gives no peak current limit, so no peak limit is applied. The segment tables report the peak currents.
@@ -139,24 +139,24 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 900 | p_c0_r0_pad_m2 | bound | 3.207e+04 | n_c0_pad_m2 | bound | 518.3 | 518.3 | settling |
-| 1.4 | 862.3 | p_c0_r0_pad_m2 | bound | 1.922e+04 | n_c0_pad_m2 | bound | 510.5 | 510.5 | settling |
-| 1.96 | 812.1 | p_c0_r0_pad_m2 | bound | 1.145e+04 | n_c0_pad_m2 | bound | 491.5 | 491.5 | settling |
-| 2.744 | 747.7 | p_c0_r0_pad_m2 | bound | 6807 | n_c0_pad_m2 | bound | 457.9 | 457.9 | settling |
-| 3.842 | 669.5 | p_c0_r0_pad_m2 | bound | 4067 | n_c0_pad_m2 | bound | 421.7 | 421.7 | settling |
-| 5.378 | 580.1 | p_c0_r0_pad_m2 | bound | 2456 | n_c0_pad_m2 | bound | 382.8 | 382.8 | settling |
-| 7.53 | 485 | p_c0_r0_pad_m2 | bound | 1510 | n_c0_pad_m2 | bound | 341.7 | 341.7 | settling |
-| 10.54 | 391.3 | p_c0_r0_pad_m2 | bound | 950.1 | n_c0_pad_m2 | bound | 298.7 | 298.7 | settling |
-| 14.76 | 305.6 | p_c0_r0_pad_m2 | bound | 613.9 | n_c0_pad_m2 | bound | 254.9 | 254.9 | settling |
-| 20.66 | 232.4 | p_c0_r0_pad_m2 | bound | 406.5 | n_c0_pad_m2 | bound | 212 | 212 | settling |
-| 28.93 | 173.2 | p_c0_r0_pad_m2 | bound | 274.8 | n_c0_pad_m2 | bound | 171.8 | 171.8 | settling |
+| 1 | 897.7 | p_c0_r0_pad_m2 | bound | 3.21e+04 | n_c0_pad_m2 | bound | 516.1 | 516.1 | settling |
+| 1.4 | 860.1 | p_c0_r0_pad_m2 | bound | 1.924e+04 | n_c0_pad_m2 | bound | 508.5 | 508.5 | settling |
+| 1.96 | 810.2 | p_c0_r0_pad_m2 | bound | 1.145e+04 | n_c0_pad_m2 | bound | 490.5 | 490.5 | settling |
+| 2.744 | 746.2 | p_c0_r0_pad_m2 | bound | 6812 | n_c0_pad_m2 | bound | 457.1 | 457.1 | settling |
+| 3.842 | 668.3 | p_c0_r0_pad_m2 | bound | 4070 | n_c0_pad_m2 | bound | 420.9 | 420.9 | settling |
+| 5.378 | 579.3 | p_c0_r0_pad_m2 | bound | 2458 | n_c0_pad_m2 | bound | 382.2 | 382.2 | settling |
+| 7.53 | 484.5 | p_c0_r0_pad_m2 | bound | 1511 | n_c0_pad_m2 | bound | 341.2 | 341.2 | settling |
+| 10.54 | 391 | p_c0_r0_pad_m2 | bound | 950.5 | n_c0_pad_m2 | bound | 298.3 | 298.3 | settling |
+| 14.76 | 305.5 | p_c0_r0_pad_m2 | bound | 614 | n_c0_pad_m2 | bound | 254.6 | 254.6 | settling |
+| 20.66 | 232.3 | p_c0_r0_pad_m2 | bound | 406.6 | n_c0_pad_m2 | bound | 211.8 | 211.8 | settling |
+| 28.93 | 173.1 | p_c0_r0_pad_m2 | bound | 274.8 | n_c0_pad_m2 | bound | 171.7 | 171.7 | settling |
 
 ### Pad limits
 
 | Figure | Value | Basis |
 |---|---|---|
 | rated toggle rate | 200 toggles per us | icpadlimits specification, section Rated toggle rates |
-| max_capacitance | 21.86 pF | secant steps with direct runs: 22.31 pF passes at a use of 0.9834, 22.75 pF fails; rounded down by 2% |
+| max_capacitance | 21.86 pF | secant steps with direct runs: 22.31 pF passes at a use of 0.9842, 22.75 pF fails; rounded down by 2% |
 | max_transition | 2.928 ns | the pad's 10% to 90% transition at max_capacitance |
 | highest use at the design point | 0.873 | the direct run at max_capacitance and the rated toggle rate, segments_max_capacitance_CORNER.csv |
 

@@ -28,15 +28,15 @@ Loads are the external load. The written Liberty adds the pad pin's capacitance 
 
 | Load (pF) | Average limit (toggles per us) | Binding | Source | RMS limit (toggles per us) | Binding | Source | Settling limit (toggles per us) | Lowest (toggles per us) | Binding |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 603.3 | p_c0_r0_pad_m2 | bound | 905.6 | n_c0_pad_m2 | bound | 503.2 | 503.2 | settling |
-| 1.4 | 452.2 | p_c0_r0_pad_m2 | bound | 650.4 | n_c0_pad_m2 | bound | 419.3 | 419.3 | settling |
-| 1.96 | 334.7 | p_c0_r0_pad_m2 | bound | 466.6 | n_c0_pad_m2 | bound | 340 | 334.7 | p_c0_r0_pad_m2 |
-| 2.744 | 259.9 | p_c0_r0_pad_m2 | direct runs | 334.5 | n_c0_pad_m2 | bound | 268.8 | 259.9 | p_c0_r0_pad_m2 |
-| 3.842 | 187.8 | p_c0_r0_pad_m2 | direct runs | 239.6 | n_c0_pad_m2 | bound | 207.9 | 187.8 | p_c0_r0_pad_m2 |
-| 5.378 | 135.4 | p_c0_r0_pad_m2 | direct runs | 171.5 | n_c0_pad_m2 | bound | 157.9 | 135.4 | p_c0_r0_pad_m2 |
-| 7.53 | 97.41 | p_c0_r0_pad_m2 | direct runs | 122.7 | n_c0_pad_m2 | bound | 118.1 | 97.41 | p_c0_r0_pad_m2 |
-| 10.54 | 69.96 | p_c0_r0_pad_m2 | direct runs | 87.72 | n_c0_pad_m2 | bound | 87.26 | 69.96 | p_c0_r0_pad_m2 |
-| 14.76 | 50.17 | p_c0_r0_pad_m2 | direct runs | 62.71 | n_c0_pad_m2 | bound | 63.92 | 50.17 | p_c0_r0_pad_m2 |
+| 1 | 603.2 | p_c0_r0_pad_m2 | bound | 905.8 | n_c0_pad_m2 | bound | 502.7 | 502.7 | settling |
+| 1.4 | 452.1 | p_c0_r0_pad_m2 | bound | 650.4 | n_c0_pad_m2 | bound | 418.9 | 418.9 | settling |
+| 1.96 | 334.6 | p_c0_r0_pad_m2 | bound | 466.6 | n_c0_pad_m2 | bound | 339.8 | 334.6 | p_c0_r0_pad_m2 |
+| 2.744 | 259.8 | p_c0_r0_pad_m2 | direct runs | 334.5 | n_c0_pad_m2 | bound | 268.7 | 259.8 | p_c0_r0_pad_m2 |
+| 3.842 | 187.7 | p_c0_r0_pad_m2 | direct runs | 239.6 | n_c0_pad_m2 | bound | 207.8 | 187.7 | p_c0_r0_pad_m2 |
+| 5.378 | 135.4 | p_c0_r0_pad_m2 | direct runs | 171.5 | n_c0_pad_m2 | bound | 157.8 | 135.4 | p_c0_r0_pad_m2 |
+| 7.53 | 97.41 | p_c0_r0_pad_m2 | direct runs | 122.7 | n_c0_pad_m2 | bound | 118 | 97.41 | p_c0_r0_pad_m2 |
+| 10.54 | 69.96 | p_c0_r0_pad_m2 | direct runs | 87.72 | n_c0_pad_m2 | bound | 87.24 | 69.96 | p_c0_r0_pad_m2 |
+| 14.76 | 50.17 | p_c0_r0_pad_m2 | direct runs | 62.71 | n_c0_pad_m2 | bound | 63.91 | 50.17 | p_c0_r0_pad_m2 |
 
 ### Pad limits
 
