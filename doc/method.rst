@@ -375,9 +375,9 @@ the same average toggle rate. ``tools/pattern_study.py`` checks this with direct
 ``max_capacitance`` and rated toggle rate, against a pattern whose levels alternate between 0.5 and
 1.5 times the square wave's half period. ``reports/pattern_study.md`` gives the result of its run on
 the tt build of this release: the square wave used 0.977 of the electromigration limit and 0.871 of
-the Joule bound, the unequal pattern 0.734 and 0.766. The square wave is therefore the design point
+the Joule bound, the unequal pattern 0.732 and 0.766. The square wave is therefore the design point
 of the tables and of ``max_capacitance``. The unequal pattern's short half period leaves the pad at
-2.372 V, short of 90% of the rail, so its edges are cut short at this load, and the report says so.
+2.368 V, short of 90% of the rail, so its edges are cut short at this load, and the report says so.
 
 ``max_capacitance`` is the largest load at which a direct run at the rated toggle rate meets every
 limit and the pad settles to 10% of its rails within half a period. A direct run's use is the

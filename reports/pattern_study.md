@@ -4,14 +4,14 @@ Written by tools/pattern_study.py from its own direct runs on the wired netlist 
 
 | Pattern | Current type | Most used segment | Average (mA) | RMS (mA) | Use | Pad low (V) | Pad high (V) |
 |---|---|---|---:|---:|---:|---:|---:|
-| square wave | average | p_c0_r0_pad_m2 | 1.16 | 1.877 | 0.9766 | 0.038 | 3.209 |
-| square wave | rms | n_c0_pad_m2 | 1.898e-05 | 2.674 | 0.8713 | 0.038 | 3.209 |
-| half periods of 0.5 and 1.5 times | average | p_c0_r0_pad_m2 | 0.8716 | 1.761 | 0.7337 | -0.001 | 2.372 |
-| half periods of 0.5 and 1.5 times | rms | n_c0_pad_m2 | 9.43e-05 | 2.352 | 0.7664 | -0.001 | 2.372 |
+| square wave | average | p_c0_r0_pad_m2 | 1.16 | 1.877 | 0.9766 | 0.037 | 3.208 |
+| square wave | rms | n_c0_pad_m2 | 1.922e-05 | 2.674 | 0.8713 | 0.037 | 3.208 |
+| half periods of 0.5 and 1.5 times | average | p_c0_r0_pad_m2 | 0.8701 | 1.76 | 0.7324 | -0.001 | 2.368 |
+| half periods of 0.5 and 1.5 times | rms | n_c0_pad_m2 | 9.552e-05 | 2.35 | 0.7657 | -0.001 | 2.368 |
 
 The square wave carries the higher use of both current types.
 
-With the square wave, the pad comes to within 10% of both rails (0.038 V and 3.209 V). With the half periods of 0.5 and 1.5 times, the pad stays between -0.001 V and 2.372 V and does not come within 10% of both rails (0.33 V and 2.97 V of the 3.3 V swing), because its shortest half period ends before the pad settles. Its edges are cut short, so their use here is not that of full edges, and a design that needs full edges in this pattern at this load must toggle more slowly.
+With the square wave, the pad comes to within 10% of both rails (0.037 V and 3.208 V). With the half periods of 0.5 and 1.5 times, the pad stays between -0.001 V and 2.368 V and does not come within 10% of both rails (0.33 V and 2.97 V of the 3.3 V swing), because its shortest half period ends before the pad settles. Its edges are cut short, so their use here is not that of full edges, and a design that needs full edges in this pattern at this load must toggle more slowly.
 
 ## Above the settling rate
 
@@ -19,7 +19,7 @@ sg13g2_IOPadOut16mA at tt drives 1 pF with square waves at rates above its settl
 
 | Toggle rate (toggles per us) | Most used unidirectional segment | Use | Pad low (V) | Pad high (V) |
 |---:|---|---:|---:|---:|
-| 650 | p_c3_r0_pad_m2 | 0.482 | -0.016 | 3.311 |
-| 900 | p_c0_r0_pad_m2 | 0.521 | -0.008 | 3.254 |
-| 1204 | p_c3_r0_pad_m2 | 0.312 | -0.016 | 1.538 |
-| 2400 | n_c2_pad_cont | 0.000 | -0.004 | 0.001 |
+| 650 | p_c3_r0_pad_m2 | 0.476 | -0.016 | 3.311 |
+| 900 | p_c3_r0_pad_m2 | 0.501 | -0.012 | 3.226 |
+| 1204 | p_c0_r0_pad_m2 | 0.242 | -0.019 | 1.147 |
+| 2400 | n_s2_iovss_cont | 0.000 | -0.003 | 0.001 |

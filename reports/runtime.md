@@ -184,7 +184,7 @@ run's at commit 04e726c (`reports/release.md`). It shared the machine with our t
 ss build during its build, and with the build of the next release run during its sign-off, so its
 times say nothing of the budget.
 
-The run at commit 5bc3dd3 drives ``c2p`` and ``c2p_en`` with the driver waveforms and times each
+The run at commit 5bc3dd3 drives `c2p` and `c2p_en` with the driver waveforms and times each
 plain output pad at 2 pF as well. Its build shared the machine with the sign-off of the run at
 commit c4a76ad and with a few direct runs of ours, so its times say nothing of the budget either. Its
 ngspice time by kind of run is arc tables 11086 s, toggle runs 1810 s, the `max_capacitance` search
