@@ -40,8 +40,10 @@ def noted(build):
 def hanging(tmp_path):
     """The flow, in a session of its own, once both workers run a hanging ngspice; the pids of those and of the workers."""
     build = tmp_path / "build"
+    # Give the flow SIGINT's default action, because a runner started as a background job without job control
+    # passes SIGINT on ignored, and Python then installs no handler for it.
     flow = subprocess.Popen([sys.executable, str(FLOW), str(build)], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                            text=True, start_new_session=True)
+                            text=True, start_new_session=True, preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     started = []
     try:
         wait_for(lambda: len(noted(build)) == 2 or flow.poll() is not None, "two hanging ngspice start")
