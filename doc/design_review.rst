@@ -528,3 +528,9 @@ Found while building
      - Cells with equal limits share one line named after all of them, every other line has a
        style of its own, and each rated rate is drawn.
      - ``tests/test_plots.py``.
+   * - The interrupt test hung when the test runner itself ran as a background job without job
+       control, because the flow then inherited SIGINT ignored and Python installed no handler.
+     - low
+     - The test starts the flow with SIGINT's default action. The product keeps an inherited
+       disposition, so a flow started with SIGINT ignored goes on ignoring it.
+     - ``tests/test_interrupts.py``, run beside a second copy of itself with both runners so started.

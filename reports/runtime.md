@@ -113,6 +113,27 @@ signoff's three-state items open, and the rebuilt check passed 5 of 5 and 28 of 
 | package installation, both sign-offs and the pending list | 845 |
 | whole `.ci/run` | 2058 |
 
+## CI's sample with the driver waveforms on two cores
+
+`.ci/run` at commit 6eed6df, whose decks drive `c2p` and `c2p_en` with the driver waveforms and whose
+out and enable paths add a 2 pF load, took 46 min 57 s on two cores, 1 min 57 s over the 45 minutes
+and 12 min 39 s over the run at commit 79a525d. It ran on a clean clone with `CI=true`, an empty HOME
+and no standard input, held to cores 0 and 1 by `taskset`, while the same job on a second clone held
+cores 2 to 7 for its first 20 minutes. Both ended with exit 0, and both sign-offs SIGNOFF OPEN with
+only signoff's three-state items open. The six-core run took 20 min 12 s.
+
+| Step | Two cores (s) |
+|---|---:|
+| tests (`make test`), 920 passed | 336 |
+| build of the sample (simulate 701, measure 6, limits 488, write 11) | 1205 |
+| package installation, both sign-offs and the pending list | 1276 |
+| whole `.ci/run` | 2817 |
+
+The build grew by 313 s and the sign-offs by 431 s. On one idle core the same deck with the ramp and
+with the driver waveform took 27.9 and 33.9 s for Out16mA's c2p table at ss, 35.4 and 40.8 s for
+TriOut16mA's enable table, 6.9 and 8.1 s for its disable table, and 3.2 and 4.3 s for Out16mA's first
+toggle run. The sample has not been shrunk yet, and `signoff/pending` lists the overrun.
+
 ## Levers
 
 | Lever | Measured | Taken |
