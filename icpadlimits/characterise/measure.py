@@ -10,6 +10,7 @@ import numpy as np
 
 from .. import CharacterisationError
 from ..spice import kit, netlist, raw, runs, waveforms
+from ..spice.waveforms import pwl
 from ..wire import limits
 from . import toggle
 from ..wire.currents import crossing
@@ -62,10 +63,6 @@ def points(job):
     if job.arc == "disable":
         return [(slew, job.loads[0]) for slew in job.slews]
     return [(slew, load) for slew in job.slews for load in job.loads]
-
-
-def pwl(*corners):
-    return "[ " + " ".join(f"{value:.9g}" for corner in corners for value in corner) + " ]"
 
 
 def input_time(corner, slew):

@@ -14,7 +14,6 @@ from ..spice import kit, netlist, raw, runs, waveforms
 from ..wire import currents, limits, segments, wired
 
 DELAY = 1e-9
-SLEW_LOW, SLEW_HIGH = 0.1, 0.9
 MAX_STEP = 20e-12
 TAIL = 0.5e-9
 PORTS = ("pad", "iovdd", "iovss")
@@ -63,7 +62,7 @@ class ToggleRun:
 def input_edges(corner):
     """Each edge of c2p as (time from its 50% point, share), the driver waveform whose 10% to 90% time is that
     of the specification's input ramp, so that the 50% points stay where the ramp put them."""
-    slew = (SLEW_HIGH - SLEW_LOW) * ramp()
+    slew = (waveforms.SLEW_HIGH - waveforms.SLEW_LOW) * ramp()
     edges = {}
     for edge in waveforms.EDGES:
         times, shares = waveforms.scaled(corner.name, edge, slew)
@@ -97,7 +96,7 @@ def deck(job):
         period, step = 2 * half, job.step_scale * max_step(half)
         points = c2p_points(corner, half, job.periods, job.duty)
         steps += [f"alter cload {load:.6g}",
-                  "alter @vc2p[pwl] = [ " + " ".join(f"{value:.9g}" for point in points for value in point) + " ]",
+                  f"alter @vc2p[pwl] = {waveforms.pwl(*points)}",
                   f"tran {step:.6g} {DELAY + job.periods * period + TAIL:.6g} 0 {step:.6g}",
                   "write run.raw"]
     template = Template(resources.files("icpadlimits").joinpath("spice/decks/toggle.sp").read_text())

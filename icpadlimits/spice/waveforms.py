@@ -133,6 +133,11 @@ def scaled(corner_name, edge, slew, path=None):
     return tuple(time * slew / span for time in found.times), found.shares
 
 
+def pwl(*points):
+    """The vector of an ngspice alter of a PWL source, from (time, value) pairs."""
+    return "[ " + " ".join(f"{value:.9g}" for point in points for value in point) + " ]"
+
+
 def pwl_points(corner_name, edge, slew, start, low, high, path=None):
     """(time, voltage) pairs from start, at share 0, running from low to high on a rise and from high to low on a fall."""
     if not (_number(low) and _number(high)) or not high > low:

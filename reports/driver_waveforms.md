@@ -82,7 +82,8 @@ The 16 runs took 154 s of ngspice CPU time summed over the runs, and 78 s of wal
 time on 2 workers at niceness 19 beside other work. A rerun whose
 decks are unchanged reuses the runs and gives the CPU time that they recorded.
 
-## Not done here
+## Use
 
-The decks of the c2p and c2p_en tables still drive a ramp, and the Liberty holds no driver waveform yet. This
-report measures no path delay with the waveform.
+The arc, enable, disable, toggle and direct decks drive c2p and c2p_en with these edges, and the Liberty
+names them on both pins (doc/method.rst, Driver waveforms). This report measures no path delay itself.
+reports/accuracy.md gives the timed paths of each pad with and without them.
