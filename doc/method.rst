@@ -445,7 +445,7 @@ states, and we do not test signoff's own checks. OpenSTA reads the groups withou
 (``tests/test_liberty.py``). The pad edge of the pad-to-p2c arc comes from the board and
 stays a ramp. The toggle and direct runs take the same waveforms at the 10% to 90% time of the
 specification's 0.1 ns input ramp, with each edge's 50% point where the ramp put it. On the first
-toggle run of Out16mA at ss (1 to 1.96 pF) this moved no segment's per-edge charge or integral of the
+toggle run of Out16mA at ss (1 to 1.96 pF), run once with each input and not kept, this moved no segment's per-edge charge or integral of the
 square by more than 0.02%, and the pad's settle times by 1.2%. The pin-capacitance runs keep their
 ramp, because charge over swing does not depend on the shape of the edge.
 
@@ -769,6 +769,6 @@ before it, and at a core supply of 1.08 V that device switches only near the top
 swing. Through a long wire the driver reaches that part of the swing on an RC tail that a straight
 ramp of the same slew does not have, and the rising arrival in ngspice exceeded OpenSTA's by about
 0.7 ns. Out16mA and Out30mA missed by 13.70% and 13.55% and were left out at ss. With the driver
-waveforms the same path of Out16mA at ss comes within 3.48% at 5 pF and 4.11% at 2 pF, in a build of
-Out4mA and Out16mA at ss with this commit's decks, so no model is left out now.
+waveforms the same path of Out16mA at ss comes within 3.48% at 5 pF and 4.11% at 2 pF in the release
+run at commit 5bc3dd3 (``reports/accuracy.md``), so no model is left out now.
 
