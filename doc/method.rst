@@ -620,7 +620,8 @@ kit median               bench ``kit_median``                           every en
 untimed arcs             benches ``untimed_*``                          the disable and pad-to-p2c arcs, and on the      5% or 2 ps
                          (``icpadlimits.benches.untimed``)              three-state pads the c2p and enable arcs at the
                                                                         index less the pin capacitance, between grid
-                                                                        points and at one grid point
+                                                                        points and at one grid point; the pad-to-p2c
+                                                                        arc also at the middle of every slew interval
 pad capacitance          benches ``pad_capacitance_*``                  the driver-off pad capacitance against a         5%
                          (``icpadlimits.benches.pad_capacitance``)      small-signal second simulation
 playback                 benches ``playback_*``                         each toggle-rate table and the settling rate     5%
@@ -674,7 +675,10 @@ total that OpenSTA sums. On those pads we therefore run these arcs too, at the i
 capacitance.
 
 We choose a fixed list of points between the grid points of each table. They lie in the first and
-the last interval of each index, and one lies in the middle. We add one grid point. At each point
+the last interval of each index, and one lies in the middle. We add one grid point. The pad-to-p2c
+delay bends across the whole slew index, so on that arc we also run the middle of every slew
+interval, in the first and the last load interval, and print their worst as a figure of its own,
+which the ``untimed_p2c_slews_*`` rows bound. A point that both lists hold runs once. At each point
 we run ngspice once and compare the result with the written table, which we read from the Liberty
 and interpolate bilinearly as a reader does. A point passes within 5% or 2 ps, whichever is larger.
 The figures print as "name = number" lines for signoff's bench.

@@ -158,3 +158,40 @@ def test_untimed_points_lie_between_the_grid_in_both_axes_and_the_last_interval(
     assert (1.88, 8.5) in [(round(s, 6), round(l, 6)) for s, l in chosen]
     assert all(s not in slews and l not in loads for s, l in chosen[:-1]) and chosen[-1] == (0.1, 1)
     assert {round(s, 6) for s, _ in chosen} >= {0.06, 1.88} and {round(l, 6) for _, l in chosen} >= {1.5, 8.5}
+
+
+def test_the_slew_sweep_takes_the_middle_of_every_slew_interval_at_the_first_and_last_load_interval():
+    slews, loads = [0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5], [0.024, 0.048, 0.096, 0.144, 0.192, 0.24]
+    chosen = {(round(s, 6), round(l, 6)) for s, l in untimed.slew_points(slews, loads)}
+    assert chosen == {(s, l) for s in (0.18, 0.36, 0.54, 0.9, 1.8, 2.95) for l in (0.036, 0.216)}
+
+
+def test_the_slew_sweep_of_a_two_point_load_index_takes_its_one_interval_once():
+    assert untimed.slew_points([1, 2, 4], [0.1, 0.3]) == [(1.5, 0.2), (3.0, 0.2)]
+
+
+def test_a_point_just_past_the_bound_uses_more_than_all_of_it_on_either_side_of_the_floor():
+    assert untimed.use(105.25e-12, 100e-12) == pytest.approx(1.05, rel=1e-9, abs=0)
+    assert untimed.use(94.75e-12, 100e-12) == pytest.approx(1.05, rel=1e-9, abs=0)
+    assert untimed.use(-12.1e-12, -10e-12) == pytest.approx(1.05, rel=1e-9, abs=0)
+    assert untimed.use(-7.9e-12, -10e-12) == pytest.approx(1.05, rel=1e-9, abs=0)
+    assert untimed.use(104.9e-12, 100e-12) < 1 < untimed.use(105.1e-12, 100e-12)
+
+
+def test_each_figure_takes_its_own_worst_point_in_either_order():
+    found = [(["untimed_worst_use"], 0.4), (["untimed_worst_use", "pad_p2c_slews_worst_use"], 0.7),
+             (["pad_p2c_slews_worst_use"], 1.3)]
+    for order in (found, found[::-1]):
+        assert untimed.worst_uses(order) == {"untimed_worst_use": 0.7, "pad_p2c_slews_worst_use": 1.3}
+
+
+def test_no_point_gives_no_figure():
+    with pytest.raises(CharacterisationError):
+        untimed.worst_uses([])
+
+
+def test_only_the_pad_to_p2c_arc_takes_the_slew_sweep():
+    slews, loads = [0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5], [0.024, 0.048, 0.096, 0.144, 0.192, 0.24]
+    assert set(untimed.figure_points("pad_p2c", slews, loads)) == {"untimed_worst_use", "pad_p2c_slews_worst_use"}
+    for arc in ("c2p_pad", "enable", "disable"):
+        assert set(untimed.figure_points(arc, slews, loads)) == {"untimed_worst_use"}

@@ -69,3 +69,11 @@ def test_each_sample_configuration_names_the_files_of_its_own_corners():
                          ("reports/sample/summary.md", "build/reports/summary.md")}
         assert entries == expected
     assert "rebuilt" not in tomllib.loads(signoff_configs.configuration("icpads_release"))
+
+
+def test_the_slew_sweep_row_stands_for_each_bidirectional_pad_and_no_other():
+    rows = tomllib.loads(signoff_configs.configuration("icpads_release"))["spec"]
+    named = {row["name"] for row in rows if row["figure"].endswith(".pad_p2c_slews_worst_use")}
+    assert named == {f"untimed_p2c_slews_{cell.removeprefix('sg13g2_IOPad').lower()}" for cell in kit.IO_CELLS
+                     if "p2c" in kit.ports(cell)}
+    assert named and all(row["max"] == 1 for row in rows if row["name"] in named)

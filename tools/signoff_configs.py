@@ -60,6 +60,9 @@ SPECS = {
         ("untimed_arcs", "untimed_worst_use", "max = 1", None,
          "the worst table error of the disable{p2c}, c2p and enable arcs at points between the grid and one grid point, "
          "with the pad loaded by the index less its pin capacitance, as a share of 5% or 2 ps, whichever is larger"),
+        ("untimed_p2c_slews", "pad_p2c_slews_worst_use", "max = 1", None,
+         "the worst table error of the pad-to-p2c arc at the middle of every slew interval, in the first and the last "
+         "load interval, as a share of 5% or 2 ps, whichever is larger"),
     ],
     "padcap": [
         ("pad_capacitance", "pad_capacitance_error_pct", "max = 5", "%",
@@ -67,6 +70,8 @@ SPECS = {
     ],
 }
 BENCH_NAMES = {"playback": "playback", "untimed": "untimed", "padcap": "pad_capacitance"}
+# Rows that only a cell with this pin has
+ROW_PINS = {"untimed_p2c_slews": "p2c"}
 
 
 def quoted(values):
@@ -150,6 +155,8 @@ def cell_blocks(cell, build, corners):
         lines += ["[[bench]]", f'name = "{bench}"', f'cell = "{cell}"',
                   f'command = ".venv/bin/python -m icpadlimits.benches.{BENCH_NAMES[kind]} --cell {cell} --build {build}"', ""]
         for name, figure, bound, unit, about in SPECS[kind]:
+            if ROW_PINS.get(name, "pad") not in kit.ports(cell):
+                continue
             about = about.format(p2c=" and pad-to-p2c" if "p2c" in kit.ports(cell) else "")
             lines += ["[[spec]]", f'name = "{name}_{short}"', f'figure = "{bench}.{figure}"', bound]
             lines += [f'unit = "{unit}"'] if unit else []
