@@ -57,7 +57,7 @@ def test_timing_index_is_the_kits():
         assert list(table.get_array("index_2")[0]) == index["loads_pf"]
 
 
-def test_input_index_is_the_kits():
+def test_input_index_holds_every_point_of_the_kits_and_its_own_slews_between_them():
     from liberty.parser import parse_liberty
 
     from icpadlimits.spice import kit
@@ -65,7 +65,9 @@ def test_input_index_is_the_kits():
     index = limits.specification()["input_index"]
     for cell in ("sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut16mA", "sg13g2_IOPadInOut30mA"):
         table = library.get_group("cell", cell).get_group("pin", "p2c").get_groups("timing")[0].get_group("cell_rise")
-        assert list(table.get_array("index_1")[0]) == index["slews_ns"]
+        kit_slews = list(table.get_array("index_1")[0])
+        assert [slew for slew in index["slews_ns"] if slew in kit_slews] == kit_slews
+        assert sorted(set(index["slews_ns"]) - set(kit_slews)) == [0.36, 0.9, 1.5, 1.8]
         assert list(table.get_array("index_2")[0]) == index["loads_pf"]
 
 
