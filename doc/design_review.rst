@@ -534,3 +534,8 @@ Found while building
      - The test starts the flow with SIGINT's default action. The product keeps an inherited
        disposition, so a flow started with SIGINT ignored goes on ignoring it.
      - ``tests/test_interrupts.py``, run beside a second copy of itself with both runners so started.
+   * - Pad-to-p2c tables on the kit's slews missed direct runs between 0.6 and 2.4 ns by up to 3.1
+       times the bound, unseen by the untimed bench.
+     - medium
+     - Four slews added, and the bench runs every slew interval.
+     - Rows ``untimed_p2c_slews_*``, ``reports/p2c_slew_study.md``.

@@ -485,6 +485,15 @@ slow pad edge crosses that threshold before its own 50%, and the rising pad-to-p
 negative at the slowest slews of the index. Liberty allows a negative delay, and we write it as
 measured.
 
+The rising pad-to-p2c delay also bends across the slew index, so a reader that interpolates
+linearly between the kit's slews misses it by more than the 2 ps bound. The pad-to-p2c index
+therefore holds the kit's loads and slews, so that the kit median compares the same entries, and
+four slews of ours, 0.36, 0.9, 1.5 and 1.8 ns. ``tools/p2c_slew_study.py`` runs InOut4mA's arc
+every 0.02 ns of slew at every load of the index and the middle of every load interval, at every
+corner, and compares each run with the table built from the runs at the index points. In its run
+the worst error was 3.357 times the bound on the kit's index and 0.726 times on ours
+(``reports/p2c_slew_study.md``).
+
 A three-state or bidirectional pad pin carries its capacitance with the driver off (``c2p_en`` low),
 as charge over swing of a ramp on the pad. The written loads follow the load rule of the
 specification (section Loads), so the timing runs load the pad with the index less the pin's

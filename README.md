@@ -68,7 +68,7 @@ and `reports/sample/`, and prints `signoff/pending`. `doc/method.rst` gives the 
 |---|---|
 | `lib/sg13g2_io_pads_CORNER.lib`, `reports/limits_CORNER.md`, `reports/drive_CORNER.md`, `reports/segments_max_capacitance_CORNER.csv` of all eight corners, `reports/accuracy.md`, `reports/summary.md`, `reports/toggle_rate_*.svg` | the release run named in `reports/release.md` |
 | the same files of CI's sample, with the sample's cells and corners, under `lib/sample/` and `reports/sample/` | the same release run, from its own figures; signoff's rebuilt check holds the files that CI builds to them |
-| `reports/pi_sections.md`, `reports/pattern_study.md`, `reports/solver_options.md`, `reports/driver_waveforms.md` and `.svg`, `icpadlimits/data/driver_waveforms.toml` | their tools in `tools/` |
+| `reports/pi_sections.md`, `reports/pattern_study.md`, `reports/p2c_slew_study.md`, `reports/solver_options.md`, `reports/driver_waveforms.md` and `.svg`, `icpadlimits/data/driver_waveforms.toml` | their tools in `tools/` |
 | `reports/runtime.md`, `reports/release.md` | measured runs, as each says |
 
 ## Sign-off
@@ -91,7 +91,7 @@ The three configurations in `signoff/` come from `tools/signoff_configs.py`.
 | `icpadlimits/views/` | writers of Liberty, SPEF, reports and plots |
 | `icpadlimits/benches/` | signoff's benches: playback, untimed arcs, pad capacitance, timed paths, mapping, kit median |
 | `icpadlimits/` | the stage driver `flow.py`, the command line `cli.py`, the checked input files `config.py`, the inputs (`data/`) and the OpenSTA script (`sta/`); each folder above imports only from itself and those before it |
-| `tools/` | generators of committed files (`measure_segments.py`, `pi_section_study.py`, `driver_waveforms.py`, `pattern_study.py`, `solver_study.py`, `lever_study.py`, `signoff_configs.py`), the release run (`release.py`) and the sum of ngspice CPU time (`run_times.py`) |
+| `tools/` | generators of committed files (`measure_segments.py`, `pi_section_study.py`, `driver_waveforms.py`, `pattern_study.py`, `p2c_slew_study.py`, `solver_study.py`, `lever_study.py`, `signoff_configs.py`), the release run (`release.py`) and the sum of ngspice CPU time (`run_times.py`) |
 | `signoff/` | the two configurations of CI's sample, the release configuration, and `pending` |
 | `tests/` | tests, with inputs we write in `cases/` (among them the timed-path cases), planted faults in `faults/` |
 | `lib/`, `reports/`, `lib/sample/`, `reports/sample/` | committed Liberty and short reports, as the table above gives them |
