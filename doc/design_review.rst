@@ -539,3 +539,8 @@ Found while building
      - medium
      - Four slews added, and the bench runs every slew interval.
      - Rows ``untimed_p2c_slews_*``, ``reports/p2c_slew_study.md``.
+   * - The specification did not say that the tables come from the schematic netlist without layout
+       parasitics, so a reader could take them for the drawn pads.
+     - low
+     - The specification's Design section says so.
+     - ``doc/specification.rst``, Design.

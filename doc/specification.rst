@@ -4,11 +4,13 @@ icpadlimits specification
 Design
 ------
 
-icpadlimits characterises the output, three-state and bidirectional pads of the IHP SG13G2 I/O library
-(sg13g2_io) with ngspice on the kit's transistor netlist and device models. For each corner it
-writes a Liberty library and a short report. This document gives the figures that the method
-takes as requirements. The code reads them from ``icpadlimits/data/specification.toml``, and
-``tests/test_specification.py`` holds the two in step.
+icpadlimits characterises the output, three-state and bidirectional pads of the IHP SG13G2 I/O
+library (sg13g2_io) with ngspice on the kit's transistor netlist and device models. This netlist is
+the pads' schematic, with the kit's pre-layout device estimates and no layout parasitics, so the
+drawn pads' delays and transitions differ from the tables, most at light loads, and their pad pins
+carry more capacitance than written. For each corner it writes a Liberty library and a short report.
+This document gives the figures that the method takes as requirements. The code reads them from
+``icpadlimits/data/specification.toml``, and ``tests/test_specification.py`` holds the two in step.
 
 Ports
 -----
