@@ -74,6 +74,7 @@ LIBRARY = """library (x) {
       timing () {
         cell_rise (t) {
           index_1 ("0.1, 1");
+          index_2 ("5, 6");
           values ( \\
             "{first}, 2", \\
             "3, 4" \\
@@ -94,7 +95,7 @@ def library(cap=14.0, first=1.0):
 def test_the_largest_change_wins_in_either_order(old, new):
     worst, where, count, only = release_changes.changes(library(*old), library(*new))
     assert where[1] == "max_capacitance" and worst == pytest.approx(0.07 / old[0])
-    assert count == 8 and only == []
+    assert count == 10 and only == []
 
 
 def test_a_figure_near_zero_is_judged_against_a_share_of_its_table():
@@ -134,3 +135,44 @@ def test_groups_of_one_name_under_one_pin_are_told_apart():
     worst, where, count, _ = release_changes.changes(TWO_TIMINGS.replace("{second}", "3"), TWO_TIMINGS.replace("{second}", "3.3"))
     assert count == 4 and worst == pytest.approx(0.1)
     assert where == ("library(x)/cell(a)/pin(pad)/timing()#2/cell_rise(t)", "values", 0)
+
+
+GROWN = """library (x) {
+  cell (a) {
+    pin (p2c) {
+      timing () {
+        cell_rise (t) {
+          index_1 ({slews});
+          index_2 ("0.1, 0.2");
+          values ({values});
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def grown(slews, rows):
+    return GROWN.replace("{slews}", f'"{", ".join(slews)}"').replace("{values}", ", ".join(f'"{row}"' for row in rows))
+
+
+def test_a_table_whose_index_gains_a_slew_is_compared_at_the_slews_that_both_hold():
+    old = grown(["0.1", "0.4"], ["10, 20", "30, 40"])
+    new = grown(["0.1", "0.2", "0.4"], ["10, 20", "99, 99", "30, 44"])
+    worst, where, count, only = release_changes.changes(old, new)
+    assert worst == pytest.approx(0.1) and where[1:] == ("values", (0.4, 0.2))
+    assert count == 2 + 2 + 4 and len(only) == 1 + 2
+    assert release_changes.place(where).endswith("cell_rise(t) values at 0.4, 0.2")
+
+
+def test_values_that_do_not_fit_their_index_fail():
+    with pytest.raises(ValueError, match="do not fit"):
+        release_changes.changes(grown(["0.1", "0.4"], ["10, 20"]), grown(["0.1", "0.4"], ["10, 20", "30, 40"]))
+
+
+def test_libraries_that_do_not_differ_name_no_place():
+    worst, where, count, only = release_changes.changes(library(), library())
+    assert worst == 0 and where is None and count == 10 and only == []
+    assert release_changes.place(where) == "none"
+

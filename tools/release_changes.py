@@ -57,18 +57,52 @@ def figures(text):
     return found
 
 
+def by_index(found):
+    """Keys each entry of a table and of its indexes by its index values rather than its position, so that where
+    one library's index holds more points, only the entries at points that both hold are compared."""
+    tables = {}
+    for (path, name, position), value in found.items():
+        tables.setdefault(path, {}).setdefault(name, []).append((position, value))
+    keyed = {}
+    for path, names in tables.items():
+        first, second = ([value for _, value in names.get(name, [])] for name in ("index_1", "index_2"))
+        shape = len(first) * (len(second) or 1)
+        if "values" in names and first and len(names["values"]) != shape:
+            raise ValueError(f"{path}: {len(names['values'])} values do not fit an index of {len(first)} by {len(second) or 1}")
+        for name, entries in names.items():
+            for position, value in entries:
+                if name in ("index_1", "index_2"):
+                    key = (value,)
+                elif name == "values" and first:
+                    row, column = divmod(position, len(second) or 1)
+                    key = (first[row], second[column]) if second else (first[row],)
+                else:
+                    key = position
+                keyed[(path, name, key)] = value
+    return keyed
+
+
+def place(where):
+    if where is None:
+        return "none"
+    if isinstance(where[2], tuple):
+        return f"{where[0]} {where[1]} at {', '.join(f'{value:g}' for value in where[2])}"
+    return f"{where[0]} {where[1]}[{where[2]}]"
+
+
 def changes(old, new):
     """(largest relative change, its key, figures compared, keys in one library only)."""
-    before, after = figures(old), figures(new)
+    before, after = by_index(figures(old)), by_index(figures(new))
     largest = {}
     for (path, name, _), value in before.items():
         largest[(path, name)] = max(largest.get((path, name), 0.0), abs(value))
     worst, where, count = 0.0, None, 0
-    for key in before.keys() & after.keys():
+    # Take the keys in a fixed order, so that of equal changes the same one is named on every run, and none where nothing changed.
+    for key in sorted(before.keys() & after.keys(), key=repr):
         scale = max(abs(before[key]), FLOOR * largest[key[:2]])
         change = abs(after[key] - before[key]) / scale if scale else (0.0 if after[key] == before[key] else float("inf"))
         count += 1
-        if where is None or change > worst:
+        if change > worst:
             worst, where = change, key
     return worst, where, count, sorted(before.keys() ^ after.keys())
 
@@ -83,7 +117,8 @@ def section(revision, rows):
     lines = [HEADING, "",
              f"Written by tools/release_changes.py. Every number of each library's groups against the library that "
              f"commit {revision} holds, the last release's, judged against itself, or against {FLOOR:.0%} of the largest "
-             "number of its table where it is smaller. The headers are not compared. A pin's timing groups are numbered "
+             "number of its table where it is smaller. A table entry is matched by its index values, so an index point "
+             "that only one library holds counts in one library only. The headers are not compared. A pin's timing groups are numbered "
              "in the library's order, so on a pad pin timing() is the c2p arc, #2 the enable arc and #3 the disable arc.", "",
              "| Library | Figures compared | Largest change | Where | In one library only |", "|---|---:|---:|---|---:|"]
     for name, found in rows.items():
@@ -91,8 +126,7 @@ def section(revision, rows):
             lines.append(f"| {name} | 0 | | a new library | |")
             continue
         worst, where, count, only = found
-        place = f"{where[0]} {where[1]}[{where[2]}]" if where else "none"
-        lines.append(f"| {name} | {count} | {100 * worst:.3f}% | {place} | {len(only)} |")
+        lines.append(f"| {name} | {count} | {100 * worst:.3f}% | {place(where)} | {len(only)} |")
     return lines
 
 
