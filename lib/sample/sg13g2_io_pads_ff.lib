@@ -66,7 +66,7 @@ library (sg13g2_io_pads_ff) {
   lu_table_template (input_sg13g2_IOPadInOut4mA) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+    index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
   lu_table_template (driver_waveform) {
@@ -365,53 +365,69 @@ library (sg13g2_io_pads_ff) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0450553, 0.0571619, 0.079735, 0.101037, 0.121681, 0.14215", \
             "0.0234085, 0.0355834, 0.0577304, 0.0792533, 0.100534, 0.121749", \
+            "-0.00355208, 0.00884484, 0.0309507, 0.0523102, 0.0734235, 0.094356", \
             "-0.0335138, -0.0208014, 0.001344, 0.0225433, 0.0435907, 0.064516", \
             "-0.065446, -0.0524865, -0.0301901, -0.00901461, 0.0119746, 0.0328249", \
+            "-0.150924, -0.137252, -0.114438, -0.0933999, -0.0725654, -0.0518745", \
             "-0.24176, -0.227199, -0.203937, -0.18275, -0.162082, -0.141446", \
+            "-0.335901, -0.320615, -0.296779, -0.275511, -0.254791, -0.234254", \
+            "-0.432696, -0.416674, -0.392177, -0.3706, -0.349937, -0.329532", \
             "-0.631544, -0.614221, -0.588347, -0.566373, -0.545645, -0.525274", \
             "-1.00878, -0.989466, -0.96093, -0.937958, -0.916785, -0.89637" \
           );
         }
         rise_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0385107, 0.0601916, 0.103663, 0.147098, 0.190691, 0.235076", \
             "0.0412543, 0.0622512, 0.106187, 0.14992, 0.193984, 0.237724", \
+            "0.0440929, 0.063991, 0.106323, 0.150991, 0.195791, 0.239372", \
             "0.0469272, 0.0665082, 0.108358, 0.152151, 0.195421, 0.239688", \
             "0.0494744, 0.0689919, 0.10935, 0.153037, 0.196616, 0.24077", \
+            "0.0560586, 0.0748139, 0.113413, 0.155289, 0.197694, 0.241713", \
             "0.0617687, 0.0803308, 0.118598, 0.158624, 0.200288, 0.245162", \
+            "0.0673257, 0.0856634, 0.122716, 0.162058, 0.202543, 0.245392", \
+            "0.0726119, 0.0909682, 0.126577, 0.164955, 0.207143, 0.247758", \
             "0.0822375, 0.100705, 0.136099, 0.172648, 0.211659, 0.25352", \
             "0.0980142, 0.117521, 0.151538, 0.18632, 0.22399, 0.262755" \
           );
         }
         cell_fall (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.287451, 0.304999, 0.33193, 0.354116, 0.374334, 0.393312", \
             "0.341857, 0.359367, 0.386154, 0.408425, 0.428635, 0.44761", \
+            "0.402214, 0.419704, 0.446513, 0.468698, 0.488858, 0.507842", \
             "0.464464, 0.482001, 0.508714, 0.53093, 0.551113, 0.570111", \
             "0.527629, 0.545178, 0.571922, 0.594116, 0.614274, 0.633261", \
+            "0.687174, 0.70479, 0.731483, 0.75364, 0.773797, 0.792772", \
             "0.847816, 0.865336, 0.892041, 0.914188, 0.934308, 0.953322", \
+            "1.00885, 1.02631, 1.05295, 1.07512, 1.09524, 1.11421", \
+            "1.16955, 1.18689, 1.21363, 1.23576, 1.25593, 1.27484", \
             "1.48598, 1.50435, 1.53168, 1.55403, 1.5742, 1.5932", \
             "2.04684, 2.06682, 2.09722, 2.12159, 2.14302, 2.16279" \
           );
         }
         fall_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.080377, 0.0979686, 0.129189, 0.160167, 0.190764, 0.221705", \
             "0.0800727, 0.0977963, 0.129149, 0.159974, 0.190231, 0.221712", \
+            "0.0799683, 0.0976357, 0.128871, 0.160182, 0.190445, 0.221231", \
             "0.0798596, 0.0974182, 0.128642, 0.159606, 0.18987, 0.221298", \
             "0.0798485, 0.0974831, 0.128696, 0.159886, 0.190159, 0.221381", \
+            "0.0799058, 0.0977411, 0.129227, 0.16001, 0.190168, 0.220769", \
             "0.0797955, 0.0978139, 0.12886, 0.159982, 0.190336, 0.220927", \
+            "0.080317, 0.0979545, 0.129418, 0.160289, 0.190069, 0.22141", \
+            "0.0829925, 0.0999056, 0.130758, 0.161227, 0.191574, 0.222557", \
             "0.0945663, 0.110524, 0.139782, 0.168515, 0.19801, 0.227933", \
             "0.115553, 0.132204, 0.161008, 0.188441, 0.216387, 0.24504" \
           );

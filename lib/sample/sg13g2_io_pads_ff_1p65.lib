@@ -66,7 +66,7 @@ library (sg13g2_io_pads_ff_1p65) {
   lu_table_template (input_sg13g2_IOPadInOut4mA) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+    index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
   lu_table_template (driver_waveform) {
@@ -365,53 +365,69 @@ library (sg13g2_io_pads_ff_1p65) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0425044, 0.0515938, 0.0682155, 0.0842525, 0.0998435, 0.115228", \
             "0.0225769, 0.0319476, 0.0484473, 0.0642946, 0.0799971, 0.0956219", \
+            "-0.00304098, 0.00665405, 0.023366, 0.0390679, 0.0546222, 0.0701325", \
             "-0.0317237, -0.0216708, -0.0047279, 0.0109834, 0.0264114, 0.0418286", \
             "-0.0623405, -0.0519407, -0.0347993, -0.0190099, -0.00363208, 0.0117263", \
+            "-0.144343, -0.13313, -0.115331, -0.0994332, -0.0840326, -0.068823", \
             "-0.231231, -0.219529, -0.200861, -0.184711, -0.16936, -0.154139", \
+            "-0.321249, -0.309137, -0.289665, -0.27321, -0.257782, -0.242671", \
+            "-0.413587, -0.400987, -0.380892, -0.364094, -0.348486, -0.33341", \
             "-0.602996, -0.589793, -0.568391, -0.550758, -0.534827, -0.519669", \
             "-0.960776, -0.946558, -0.92344, -0.904374, -0.887619, -0.872041" \
           );
         }
         rise_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0317651, 0.0478207, 0.0805988, 0.11394, 0.147533, 0.181561", \
             "0.0357442, 0.0512321, 0.0827817, 0.116157, 0.150058, 0.183992", \
+            "0.0393059, 0.0543666, 0.0851289, 0.117612, 0.151282, 0.184193", \
             "0.0423764, 0.0571447, 0.0874887, 0.119096, 0.151794, 0.186063", \
             "0.0455228, 0.060377, 0.089845, 0.120969, 0.153429, 0.186625", \
+            "0.0523235, 0.067136, 0.0954046, 0.125756, 0.157141, 0.189711", \
             "0.0581822, 0.072964, 0.101263, 0.130436, 0.161195, 0.192872", \
+            "0.0638523, 0.0785432, 0.1067, 0.134546, 0.164946, 0.196093", \
+            "0.0690142, 0.0838931, 0.111637, 0.139314, 0.169127, 0.199283", \
             "0.0785594, 0.093574, 0.121407, 0.148569, 0.176855, 0.205902", \
             "0.0935884, 0.108734, 0.136907, 0.163841, 0.190436, 0.219421" \
           );
         }
         cell_fall (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.193733, 0.205272, 0.22425, 0.240381, 0.255306, 0.269524", \
             "0.248766, 0.260323, 0.279244, 0.29538, 0.310254, 0.324495", \
+            "0.306785, 0.318327, 0.337212, 0.353376, 0.368231, 0.382433", \
             "0.365851, 0.377326, 0.396179, 0.412294, 0.427172, 0.441367", \
             "0.425232, 0.436728, 0.455499, 0.471638, 0.486449, 0.50064", \
+            "0.572682, 0.584089, 0.602767, 0.618911, 0.633774, 0.647923", \
             "0.713771, 0.725894, 0.745663, 0.76225, 0.777308, 0.791624", \
+            "0.850604, 0.863187, 0.883373, 0.900556, 0.916191, 0.930745", \
+            "0.984271, 0.997082, 1.01789, 1.03552, 1.05139, 1.06615", \
             "1.24482, 1.25836, 1.28021, 1.29866, 1.31497, 1.33018", \
             "1.70844, 1.7226, 1.74609, 1.76556, 1.78303, 1.799" \
           );
         }
         fall_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.053933, 0.0669654, 0.0916896, 0.115903, 0.140133, 0.164833", \
             "0.0535601, 0.0667603, 0.0913514, 0.115753, 0.140147, 0.164721", \
+            "0.0535556, 0.0665546, 0.0913513, 0.115723, 0.140139, 0.164863", \
             "0.0535733, 0.0665449, 0.0913625, 0.115693, 0.140249, 0.16476", \
             "0.053734, 0.0665625, 0.0915271, 0.115908, 0.140397, 0.164746", \
+            "0.0600151, 0.0720518, 0.0957924, 0.119277, 0.142586, 0.166558", \
             "0.0686771, 0.080498, 0.1033, 0.12617, 0.149342, 0.172886", \
+            "0.0765866, 0.0880683, 0.110936, 0.133312, 0.155994, 0.178741", \
+            "0.0835752, 0.0948403, 0.117599, 0.140336, 0.162426, 0.184659", \
             "0.0962464, 0.107371, 0.129669, 0.151781, 0.173452, 0.195783", \
             "0.115244, 0.126357, 0.14802, 0.170226, 0.19168, 0.21295" \
           );

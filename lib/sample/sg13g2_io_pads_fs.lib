@@ -66,7 +66,7 @@ library (sg13g2_io_pads_fs) {
   lu_table_template (input_sg13g2_IOPadInOut4mA) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+    index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
   lu_table_template (driver_waveform) {
@@ -365,53 +365,69 @@ library (sg13g2_io_pads_fs) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0750335, 0.0957618, 0.13309, 0.169378, 0.205377, 0.241324", \
             "0.0609283, 0.0817154, 0.120814, 0.158999, 0.195642, 0.231666", \
+            "0.0411455, 0.0619574, 0.100717, 0.138629, 0.176305, 0.213206", \
             "0.017983, 0.0389762, 0.077614, 0.115238, 0.152444, 0.18988", \
             "-0.00744692, 0.0137208, 0.0523029, 0.0896916, 0.12695, 0.16419", \
+            "-0.0778716, -0.0560579, -0.0173671, 0.0199095, 0.0568177, 0.0936834", \
             "-0.154546, -0.132073, -0.0931669, -0.0559982, -0.0192722, 0.0175217", \
+            "-0.235399, -0.212313, -0.173135, -0.135988, -0.0993352, -0.0627663", \
+            "-0.319423, -0.295628, -0.255983, -0.2189, -0.182358, -0.14587", \
             "-0.494095, -0.469095, -0.428475, -0.391298, -0.35496, -0.318511", \
             "-0.830539, -0.803147, -0.760442, -0.722788, -0.686424, -0.650345" \
           );
         }
         rise_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0614212, 0.0979438, 0.171938, 0.246485, 0.321924, 0.397251", \
             "0.0639207, 0.102007, 0.176703, 0.251396, 0.326644, 0.402446", \
+            "0.0663709, 0.103323, 0.178995, 0.254603, 0.329361, 0.404742", \
             "0.0690697, 0.104796, 0.180246, 0.255965, 0.332019, 0.406923", \
             "0.0716341, 0.106606, 0.180956, 0.255777, 0.333432, 0.409196", \
+            "0.0773302, 0.11181, 0.184498, 0.258263, 0.335531, 0.411869", \
             "0.0834579, 0.117236, 0.187766, 0.260033, 0.334583, 0.409802", \
+            "0.0890006, 0.121885, 0.19117, 0.262568, 0.338783, 0.410973", \
+            "0.0942745, 0.127007, 0.194318, 0.266991, 0.339149, 0.41591", \
             "0.105012, 0.136172, 0.20274, 0.270905, 0.34485, 0.419288", \
             "0.123023, 0.153319, 0.216102, 0.282123, 0.354277, 0.424716" \
           );
         }
         cell_fall (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.459626, 0.487789, 0.528504, 0.561202, 0.590044, 0.616806", \
             "0.504265, 0.532442, 0.573057, 0.605703, 0.634704, 0.661477", \
+            "0.560901, 0.588933, 0.629638, 0.662241, 0.691176, 0.717982", \
             "0.621704, 0.649793, 0.69027, 0.722961, 0.751851, 0.778561", \
             "0.684031, 0.712118, 0.752706, 0.785235, 0.814235, 0.840999", \
+            "0.843981, 0.872018, 0.91261, 0.945179, 0.974096, 1.00084", \
             "1.00614, 1.03401, 1.07471, 1.10729, 1.13618, 1.16304", \
+            "1.16935, 1.19744, 1.23783, 1.27045, 1.29932, 1.32607", \
+            "1.33291, 1.36096, 1.4016, 1.43401, 1.46284, 1.48952", \
             "1.66103, 1.68902, 1.72968, 1.7622, 1.79095, 1.81789", \
             "2.26334, 2.29132, 2.33216, 2.36452, 2.39332, 2.42007" \
           );
         }
         fall_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.135125, 0.159278, 0.199984, 0.238427, 0.277864, 0.31787", \
             "0.1346, 0.159173, 0.200001, 0.237994, 0.278091, 0.317113", \
+            "0.134667, 0.159038, 0.199712, 0.238124, 0.277593, 0.316888", \
             "0.135101, 0.159034, 0.199737, 0.238827, 0.277879, 0.31694", \
             "0.134618, 0.158942, 0.200033, 0.23819, 0.278081, 0.316896", \
+            "0.134783, 0.159014, 0.199576, 0.238748, 0.278319, 0.317591", \
             "0.134797, 0.158644, 0.199574, 0.238033, 0.278022, 0.316731", \
+            "0.134903, 0.158811, 0.199944, 0.23867, 0.278066, 0.316808", \
+            "0.134853, 0.159044, 0.199996, 0.238694, 0.277385, 0.317675", \
             "0.134841, 0.158754, 0.200261, 0.238989, 0.278114, 0.31792", \
             "0.139203, 0.16213, 0.202268, 0.241155, 0.279964, 0.319375" \
           );

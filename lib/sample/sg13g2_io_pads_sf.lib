@@ -66,7 +66,7 @@ library (sg13g2_io_pads_sf) {
   lu_table_template (input_sg13g2_IOPadInOut4mA) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+    index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
   lu_table_template (driver_waveform) {
@@ -365,53 +365,69 @@ library (sg13g2_io_pads_sf) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0732533, 0.0901587, 0.120224, 0.149075, 0.177596, 0.206026", \
             "0.0626399, 0.0797149, 0.110978, 0.141266, 0.170944, 0.199678", \
+            "0.0461055, 0.0633613, 0.0944905, 0.124545, 0.154174, 0.183652", \
             "0.0260313, 0.0436474, 0.074812, 0.104658, 0.134209, 0.163647", \
             "0.00355397, 0.0215331, 0.0528056, 0.0826292, 0.112058, 0.141348", \
+            "-0.0592752, -0.0405031, -0.00875938, 0.0210381, 0.0503029, 0.0793626", \
             "-0.12849, -0.108909, -0.0765199, -0.0467273, -0.0175273, 0.011465", \
+            "-0.201956, -0.181484, -0.148422, -0.118581, -0.0894932, -0.060489", \
+            "-0.278518, -0.257184, -0.22346, -0.1934, -0.164395, -0.135433", \
             "-0.438611, -0.415474, -0.380254, -0.349737, -0.32062, -0.291858", \
             "-0.747821, -0.721776, -0.683828, -0.652022, -0.622536, -0.59378" \
           );
         }
         rise_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0520728, 0.0815884, 0.140726, 0.200723, 0.260744, 0.321821", \
             "0.0552175, 0.0849619, 0.145175, 0.204954, 0.265321, 0.325701", \
+            "0.0584007, 0.0872159, 0.147886, 0.207998, 0.268371, 0.328667", \
             "0.0614819, 0.0896527, 0.149171, 0.208353, 0.269666, 0.331211", \
             "0.0639892, 0.09229, 0.150224, 0.210962, 0.271143, 0.333327", \
+            "0.0712632, 0.0980585, 0.15401, 0.21282, 0.273582, 0.333047", \
             "0.0781312, 0.104568, 0.158921, 0.217173, 0.274512, 0.335481", \
+            "0.0846332, 0.110273, 0.163022, 0.220082, 0.278981, 0.338831", \
+            "0.0909535, 0.116325, 0.168632, 0.224769, 0.28056, 0.33917", \
             "0.102617, 0.127781, 0.178374, 0.232699, 0.288564, 0.347136", \
             "0.122816, 0.147811, 0.195934, 0.246567, 0.302096, 0.357565" \
           );
         }
         cell_fall (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.405603, 0.432607, 0.473756, 0.508453, 0.540269, 0.570619", \
             "0.453533, 0.48054, 0.521666, 0.556371, 0.588154, 0.618439", \
+            "0.511153, 0.537928, 0.579245, 0.613891, 0.645619, 0.676013", \
             "0.57198, 0.598834, 0.639987, 0.674712, 0.706456, 0.736721", \
             "0.634232, 0.661055, 0.702289, 0.73695, 0.768736, 0.799068", \
+            "0.793015, 0.81997, 0.860965, 0.895616, 0.927475, 0.957672", \
             "0.953505, 0.980385, 1.02155, 1.05618, 1.08791, 1.11824", \
+            "1.11491, 1.14172, 1.18271, 1.21748, 1.24918, 1.2794", \
+            "1.2766, 1.30344, 1.34454, 1.37917, 1.41083, 1.44104", \
             "1.60053, 1.62725, 1.66837, 1.7029, 1.73463, 1.7648", \
             "2.18903, 2.21646, 2.25781, 2.29243, 2.32412, 2.35441" \
           );
         }
         fall_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.116006, 0.142216, 0.190033, 0.236968, 0.284343, 0.332899", \
             "0.116009, 0.141847, 0.189772, 0.236935, 0.284332, 0.333166", \
+            "0.115831, 0.142007, 0.189781, 0.236505, 0.284259, 0.332663", \
             "0.115993, 0.141745, 0.189667, 0.236292, 0.28421, 0.332709", \
             "0.115942, 0.142241, 0.189924, 0.236801, 0.284201, 0.333037", \
+            "0.115617, 0.1416, 0.189016, 0.23652, 0.284174, 0.33265", \
             "0.115622, 0.142192, 0.189428, 0.236866, 0.284334, 0.332459", \
+            "0.115913, 0.142192, 0.189308, 0.236793, 0.284388, 0.332889", \
+            "0.115625, 0.141822, 0.189864, 0.236472, 0.28432, 0.332917", \
             "0.11615, 0.142354, 0.190301, 0.237485, 0.284682, 0.333032", \
             "0.131509, 0.155145, 0.199747, 0.245524, 0.290896, 0.337817" \
           );

@@ -70,7 +70,7 @@ library (sg13g2_io_pads_ss) {
   lu_table_template (input_sg13g2_IOPadInOut4mA) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+    index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
   lu_table_template (driver_waveform) {
@@ -364,53 +364,69 @@ library (sg13g2_io_pads_ss) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.117277, 0.14514, 0.197882, 0.249636, 0.301125, 0.352431", \
             "0.11817, 0.148573, 0.203512, 0.255446, 0.306951, 0.35833", \
+            "0.109886, 0.140139, 0.196634, 0.250978, 0.302915, 0.354321", \
             "0.0975806, 0.128002, 0.184133, 0.238629, 0.292337, 0.344957", \
             "0.0824534, 0.113109, 0.169061, 0.223173, 0.277056, 0.330504", \
+            "0.0362255, 0.0676187, 0.123746, 0.177685, 0.23102, 0.284136", \
             "-0.0179965, 0.0142934, 0.0706957, 0.124477, 0.177545, 0.230528", \
+            "-0.0775069, -0.044411, 0.0123399, 0.0661217, 0.118976, 0.17186", \
+            "-0.140995, -0.107072, -0.0498623, 0.00382597, 0.0567852, 0.109428", \
             "-0.276711, -0.241078, -0.182585, -0.128866, -0.0761823, -0.0235992", \
             "-0.546202, -0.507508, -0.4462, -0.391916, -0.339298, -0.287296" \
           );
         }
         rise_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0832172, 0.134299, 0.239694, 0.346417, 0.452743, 0.559416", \
             "0.0913009, 0.142758, 0.245766, 0.351219, 0.45707, 0.562629", \
+            "0.0942358, 0.146682, 0.250709, 0.35562, 0.461368, 0.566656", \
             "0.0968886, 0.148932, 0.255008, 0.359023, 0.464618, 0.570266", \
             "0.0999747, 0.151377, 0.256704, 0.362782, 0.467347, 0.572496", \
+            "0.107014, 0.157023, 0.259816, 0.367247, 0.474589, 0.579839", \
             "0.114481, 0.163155, 0.264922, 0.368345, 0.474876, 0.581601", \
+            "0.121407, 0.169716, 0.269136, 0.372897, 0.475676, 0.585654", \
+            "0.128331, 0.174876, 0.272737, 0.376201, 0.481229, 0.587452", \
             "0.140926, 0.186928, 0.282776, 0.381638, 0.486635, 0.591251", \
             "0.163493, 0.208222, 0.299027, 0.396708, 0.497176, 0.600752" \
           );
         }
         cell_fall (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.646908, 0.690369, 0.755387, 0.808669, 0.857207, 0.90283", \
             "0.67843, 0.721661, 0.78647, 0.83987, 0.888472, 0.93378", \
+            "0.728497, 0.771905, 0.836794, 0.889973, 0.938272, 0.984056", \
             "0.785112, 0.828312, 0.893122, 0.946599, 0.994951, 1.04052", \
             "0.844321, 0.887782, 0.952397, 1.00584, 1.05412, 1.0999", \
+            "0.998927, 1.04212, 1.10663, 1.16019, 1.2086, 1.25417", \
             "1.15726, 1.20088, 1.26555, 1.31885, 1.36693, 1.41253", \
+            "1.31734, 1.36089, 1.42538, 1.47875, 1.52713, 1.57244", \
+            "1.47846, 1.52182, 1.58649, 1.63984, 1.68793, 1.73357", \
             "1.80167, 1.84524, 1.9099, 1.96297, 2.01125, 2.05713", \
             "2.39739, 2.44068, 2.50524, 2.55823, 2.60686, 2.65248" \
           );
         }
         fall_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.196258, 0.235271, 0.30482, 0.372969, 0.443631, 0.511865", \
             "0.195605, 0.235426, 0.304845, 0.373616, 0.443172, 0.512756", \
+            "0.196243, 0.235007, 0.304687, 0.374312, 0.443223, 0.511999", \
             "0.195527, 0.234933, 0.304717, 0.373459, 0.443332, 0.512713", \
             "0.196105, 0.234581, 0.304719, 0.373148, 0.443581, 0.512759", \
+            "0.195909, 0.234874, 0.304819, 0.37339, 0.442599, 0.514028", \
             "0.196078, 0.234501, 0.304649, 0.373888, 0.442017, 0.513452", \
+            "0.195919, 0.234863, 0.304686, 0.37358, 0.442214, 0.512948", \
+            "0.195943, 0.235196, 0.304766, 0.373274, 0.443166, 0.51243", \
             "0.19608, 0.234872, 0.304841, 0.374305, 0.443586, 0.512305", \
             "0.196459, 0.235589, 0.305362, 0.373981, 0.444213, 0.512753" \
           );

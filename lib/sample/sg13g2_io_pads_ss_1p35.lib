@@ -70,7 +70,7 @@ library (sg13g2_io_pads_ss_1p35) {
   lu_table_template (input_sg13g2_IOPadInOut4mA) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+    index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
   lu_table_template (driver_waveform) {
@@ -364,53 +364,69 @@ library (sg13g2_io_pads_ss_1p35) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.102075, 0.122151, 0.159284, 0.195477, 0.231324, 0.267018", \
             "0.103905, 0.125265, 0.164281, 0.201066, 0.237005, 0.272746", \
+            "0.0971425, 0.118882, 0.157836, 0.195438, 0.232504, 0.268805", \
             "0.0859473, 0.108106, 0.147127, 0.184557, 0.221589, 0.258458", \
             "0.0717244, 0.0942879, 0.133549, 0.170894, 0.207747, 0.244506", \
+            "0.0275443, 0.0512572, 0.0911225, 0.128389, 0.165094, 0.201516", \
             "-0.0248044, 6.64998e-05, 0.0408101, 0.0780958, 0.114696, 0.150969", \
+            "-0.0823904, -0.0567262, -0.0149473, 0.0225603, 0.0590544, 0.0952751", \
+            "-0.143904, -0.117319, -0.074616, -0.0368346, -0.000341631, 0.0357539", \
             "-0.275566, -0.247291, -0.202812, -0.164001, -0.127469, -0.0915965", \
             "-0.536837, -0.505779, -0.457971, -0.417864, -0.38051, -0.344418" \
           );
         }
         rise_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0636241, 0.0995191, 0.173205, 0.248578, 0.323899, 0.400613", \
             "0.0698275, 0.106218, 0.178955, 0.253428, 0.328448, 0.403979", \
+            "0.0738044, 0.109634, 0.183268, 0.257002, 0.331787, 0.406553", \
             "0.0777811, 0.113417, 0.186119, 0.260415, 0.334614, 0.40964", \
             "0.0815084, 0.116819, 0.188127, 0.263975, 0.337509, 0.412204", \
+            "0.0905288, 0.125078, 0.193557, 0.267951, 0.343031, 0.416593", \
             "0.0986031, 0.132889, 0.200907, 0.270972, 0.346267, 0.419255", \
+            "0.106963, 0.140057, 0.207524, 0.277235, 0.347786, 0.42527", \
+            "0.114229, 0.147814, 0.212892, 0.281302, 0.355067, 0.428056", \
             "0.12834, 0.161885, 0.226475, 0.293911, 0.362489, 0.433184", \
             "0.151832, 0.185955, 0.248625, 0.313037, 0.381946, 0.448006" \
           );
         }
         cell_fall (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.381793, 0.409279, 0.453009, 0.489703, 0.523341, 0.555316", \
             "0.426757, 0.454329, 0.49778, 0.534449, 0.568124, 0.600137", \
+            "0.480597, 0.508159, 0.551706, 0.588352, 0.622035, 0.654077", \
             "0.537652, 0.565134, 0.608669, 0.64539, 0.678989, 0.710926", \
             "0.596004, 0.623606, 0.666948, 0.703664, 0.737252, 0.76926", \
+            "0.744594, 0.772064, 0.815618, 0.85219, 0.885872, 0.917854", \
             "0.894952, 0.922539, 0.96589, 1.00249, 1.0361, 1.06805", \
+            "1.0462, 1.07357, 1.11682, 1.15339, 1.18694, 1.21893", \
+            "1.19694, 1.22416, 1.26735, 1.30398, 1.33751, 1.36938", \
             "1.49257, 1.52088, 1.56458, 1.60129, 1.63496, 1.66682", \
             "2.00836, 2.03936, 2.08724, 2.12633, 2.16149, 2.19457" \
           );
         }
         fall_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.11915, 0.147555, 0.19862, 0.248498, 0.298214, 0.34876", \
             "0.118911, 0.146798, 0.19838, 0.248116, 0.298261, 0.348518", \
+            "0.118848, 0.147369, 0.198669, 0.248464, 0.297616, 0.347875", \
             "0.118765, 0.147275, 0.197991, 0.248463, 0.297513, 0.348277", \
             "0.11879, 0.146672, 0.198331, 0.248116, 0.297718, 0.347847", \
+            "0.118812, 0.147322, 0.198703, 0.24789, 0.298001, 0.348429", \
             "0.11887, 0.146782, 0.198599, 0.248429, 0.298129, 0.348549", \
+            "0.119312, 0.147382, 0.198725, 0.248594, 0.298625, 0.348066", \
+            "0.122463, 0.149669, 0.200329, 0.249614, 0.299806, 0.349643", \
             "0.138342, 0.164113, 0.211645, 0.259153, 0.307743, 0.356198", \
             "0.16768, 0.194046, 0.240759, 0.285179, 0.331962, 0.379082" \
           );

@@ -78,7 +78,7 @@ library (sg13g2_io_pads_tt) {
   lu_table_template (input_sg13g2_IOPadInOut30mA) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+    index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
   lu_table_template (driver_waveform) {
@@ -745,53 +745,69 @@ library (sg13g2_io_pads_tt) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (input_sg13g2_IOPadInOut30mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0739906, 0.0927961, 0.126511, 0.159089, 0.191353, 0.223514", \
             "0.0616319, 0.0804981, 0.115717, 0.149893, 0.183115, 0.215445", \
+            "0.0434631, 0.0624853, 0.0974129, 0.131239, 0.164991, 0.198322", \
             "0.0218605, 0.0411327, 0.0759761, 0.109635, 0.142959, 0.176521", \
             "-0.00212384, 0.0174719, 0.0523573, 0.0859253, 0.11919, 0.152284", \
+            "-0.0687033, -0.0483968, -0.0133275, 0.0201901, 0.0533033, 0.0861338", \
             "-0.141631, -0.120663, -0.0850723, -0.0516294, -0.0187128, 0.0141488", \
+            "-0.218796, -0.197087, -0.160972, -0.127554, -0.0946404, -0.0618804", \
+            "-0.299079, -0.276577, -0.239938, -0.20648, -0.173693, -0.141057", \
             "-0.466507, -0.442321, -0.404481, -0.370745, -0.338053, -0.305577", \
             "-0.789162, -0.762496, -0.722245, -0.687611, -0.654794, -0.622421" \
           );
         }
         rise_transition (input_sg13g2_IOPadInOut30mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0569473, 0.0902434, 0.156551, 0.224091, 0.292687, 0.361257", \
             "0.0597888, 0.0938657, 0.161443, 0.228671, 0.297131, 0.365434", \
+            "0.0623652, 0.095085, 0.163337, 0.232085, 0.299637, 0.367815", \
             "0.0653092, 0.0976478, 0.16465, 0.232794, 0.302037, 0.370179", \
             "0.0676873, 0.0993817, 0.166255, 0.233602, 0.303038, 0.371404", \
+            "0.0744908, 0.10509, 0.169011, 0.236478, 0.30519, 0.374382", \
             "0.0808728, 0.110511, 0.172739, 0.23821, 0.307816, 0.376256", \
+            "0.0867507, 0.116428, 0.177288, 0.242711, 0.307774, 0.376878", \
+            "0.0926, 0.121461, 0.181163, 0.245575, 0.312478, 0.377666", \
             "0.10375, 0.132368, 0.189675, 0.251185, 0.317431, 0.383475", \
             "0.123056, 0.150548, 0.206592, 0.264597, 0.32861, 0.391906" \
           );
         }
         cell_fall (input_sg13g2_IOPadInOut30mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.430859, 0.458116, 0.498613, 0.531935, 0.561852, 0.589941", \
             "0.477527, 0.504706, 0.545185, 0.578405, 0.608289, 0.636344", \
+            "0.534595, 0.562003, 0.602233, 0.635517, 0.665549, 0.693514", \
             "0.595448, 0.622654, 0.662891, 0.696257, 0.726118, 0.754227", \
             "0.65788, 0.685138, 0.725395, 0.758611, 0.788477, 0.816698", \
+            "0.817194, 0.844368, 0.88481, 0.917993, 0.947901, 0.975959", \
             "0.978574, 1.00564, 1.04624, 1.07931, 1.1092, 1.13717", \
+            "1.14092, 1.1681, 1.20829, 1.24155, 1.27141, 1.2995", \
+            "1.30355, 1.33071, 1.37101, 1.40421, 1.43396, 1.46211", \
             "1.62962, 1.6569, 1.69701, 1.73027, 1.76019, 1.7882", \
             "2.22634, 2.25331, 2.29388, 2.32698, 2.35686, 2.38488" \
           );
         }
         fall_transition (input_sg13g2_IOPadInOut30mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.124308, 0.149508, 0.192246, 0.234883, 0.278317, 0.321472", \
             "0.124455, 0.148908, 0.192797, 0.235566, 0.278242, 0.321255", \
+            "0.124157, 0.149146, 0.192371, 0.235591, 0.278239, 0.320953", \
             "0.124561, 0.149016, 0.192039, 0.234456, 0.277709, 0.320326", \
             "0.124493, 0.148932, 0.192648, 0.234507, 0.277414, 0.321454", \
+            "0.124258, 0.148653, 0.192567, 0.235398, 0.277948, 0.320557", \
             "0.123955, 0.149239, 0.192715, 0.234515, 0.277491, 0.321399", \
+            "0.124384, 0.148761, 0.192431, 0.235258, 0.277738, 0.321604", \
+            "0.124143, 0.148558, 0.192697, 0.235584, 0.278265, 0.321471", \
             "0.124265, 0.148826, 0.192498, 0.235743, 0.278494, 0.321724", \
             "0.134072, 0.157239, 0.197997, 0.239635, 0.281429, 0.324061" \
           );

@@ -66,7 +66,7 @@ library (sg13g2_io_pads_tt_1p5) {
   lu_table_template (input_sg13g2_IOPadInOut4mA) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+    index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
     index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
   }
   lu_table_template (driver_waveform) {
@@ -365,53 +365,69 @@ library (sg13g2_io_pads_tt_1p5) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0663046, 0.0799984, 0.104751, 0.128317, 0.151682, 0.174828", \
             "0.0558613, 0.0697686, 0.0948379, 0.119117, 0.143087, 0.166882", \
+            "0.0388132, 0.0531105, 0.0781934, 0.102277, 0.126116, 0.149841", \
             "0.0181537, 0.0327983, 0.0580798, 0.0820946, 0.105811, 0.12951", \
             "-0.0049456, 0.0100471, 0.0356057, 0.0595266, 0.0832297, 0.106704", \
+            "-0.0695283, -0.0535634, -0.0272424, -0.00335915, 0.0201821, 0.0435011", \
             "-0.140387, -0.123617, -0.096577, -0.0723599, -0.0488966, -0.0256927", \
+            "-0.215397, -0.19784, -0.16998, -0.145499, -0.122004, -0.0988632", \
+            "-0.293426, -0.275175, -0.246505, -0.221623, -0.198158, -0.17498", \
             "-0.455815, -0.436393, -0.406189, -0.38063, -0.35687, -0.333689", \
             "-0.768596, -0.747518, -0.714435, -0.687322, -0.662902, -0.63958" \
           );
         }
         rise_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0447096, 0.068951, 0.118171, 0.167782, 0.218456, 0.269222", \
             "0.0485603, 0.0724194, 0.121757, 0.171552, 0.22185, 0.272481", \
+            "0.0524246, 0.0755919, 0.123709, 0.174061, 0.224243, 0.274477", \
             "0.0556327, 0.0784065, 0.125856, 0.175722, 0.225398, 0.275373", \
             "0.0590542, 0.0814714, 0.12799, 0.177101, 0.226548, 0.27684", \
+            "0.0666888, 0.089234, 0.134694, 0.181292, 0.230324, 0.280569", \
             "0.073757, 0.0959322, 0.13959, 0.185712, 0.233818, 0.283051", \
+            "0.0800782, 0.102776, 0.146055, 0.19123, 0.237369, 0.285438", \
+            "0.0861152, 0.108689, 0.150778, 0.195291, 0.241236, 0.289446", \
             "0.0978188, 0.120581, 0.162435, 0.20534, 0.24987, 0.295834", \
             "0.116104, 0.139436, 0.181451, 0.222865, 0.26593, 0.309652" \
           );
         }
         cell_fall (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.265363, 0.282632, 0.310294, 0.333664, 0.354958, 0.375262", \
             "0.31743, 0.334738, 0.362426, 0.385664, 0.406991, 0.427243", \
+            "0.374519, 0.391904, 0.419498, 0.442747, 0.464069, 0.484361", \
             "0.433478, 0.450747, 0.47833, 0.501543, 0.522812, 0.543103", \
             "0.492974, 0.510242, 0.537873, 0.561103, 0.582422, 0.60267", \
+            "0.643442, 0.660646, 0.688206, 0.711405, 0.732701, 0.752967", \
             "0.794144, 0.811235, 0.838644, 0.861857, 0.883127, 0.903283", \
+            "0.942412, 0.959741, 0.9873, 1.01054, 1.03184, 1.05207", \
+            "1.08593, 1.10421, 1.13306, 1.15663, 1.1782, 1.1984", \
             "1.36453, 1.38377, 1.41399, 1.43919, 1.46162, 1.48282", \
             "1.85498, 1.87563, 1.90822, 1.93529, 1.95904, 1.98074" \
           );
         }
         fall_transition (input_sg13g2_IOPadInOut4mA) {
-          index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+          index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0774323, 0.0955156, 0.12887, 0.160969, 0.193172, 0.225586", \
             "0.0772226, 0.0954328, 0.1286, 0.160928, 0.192677, 0.225646", \
+            "0.0771087, 0.095312, 0.128582, 0.160864, 0.193066, 0.225202", \
             "0.076975, 0.0949775, 0.128548, 0.160883, 0.19315, 0.225511", \
             "0.0770839, 0.0951706, 0.128529, 0.160549, 0.193087, 0.225628", \
+            "0.0769785, 0.0952908, 0.128592, 0.160798, 0.193273, 0.22542", \
             "0.0800527, 0.0974021, 0.129975, 0.161857, 0.194311, 0.225964", \
+            "0.087876, 0.104335, 0.135868, 0.167143, 0.197917, 0.229638", \
+            "0.0965071, 0.112993, 0.143307, 0.173906, 0.204353, 0.235172", \
             "0.111692, 0.128157, 0.159021, 0.188143, 0.217418, 0.247628", \
             "0.136853, 0.153309, 0.183342, 0.212394, 0.241172, 0.270512" \
           );

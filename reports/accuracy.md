@@ -162,7 +162,7 @@ Median over all 3024 entries: 7.91%, signed median -7.91%. Worst entry: sg13g2_I
 
 ## Timed paths
 
-Written from the release run at commit 5bc3dd3, by tools/release.py. Each figure is the worst arrival error of its kind of path over every pad of the corner's library, OpenSTA with our Liberty, the kit's stdcell Liberty and our SPEF against ngspice with the wire as 64 pi sections a wire (doc/method.rst, Timed paths). The bound is 10% on the arrival and 0.5% on the SDF IOPATH. Slews at the path's end are printed by the bench and not bounded.
+Written from the release run at commit 017b67f, by tools/release.py. Each figure is the worst arrival error of its kind of path over every pad of the corner's library, OpenSTA with our Liberty, the kit's stdcell Liberty and our SPEF against ngspice with the wire as 64 pi sections a wire (doc/method.rst, Timed paths). The bound is 10% on the arrival and 0.5% on the SDF IOPATH. Slews at the path's end are printed by the bench and not bounded.
 
 | Corner | Out (%) | Enable (%) | In (%) | Worst out path | SDF IOPATH (%) | OpenSTA clean |
 |---|---:|---:|---:|---|---:|---:|
@@ -177,16 +177,16 @@ Written from the release run at commit 5bc3dd3, by tools/release.py. Each figure
 
 ## Timed paths of each pad
 
-Written from the release run at commit 5bc3dd3, by tools/release.py. Each entry is the worst arrival error in size of the pad's paths at the corner, in %. An entry a to b gives the release run at commit c4a76ad, whose tables took straight input ramps first and this run second.
+Written from the release run at commit 017b67f, by tools/release.py. Each entry is the worst arrival error in size of the pad's paths at the corner, in %.
 
 | Pad | tt | ss | ff | sf | fs | tt_1p5 | ss_1p35 | ff_1p65 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| sg13g2_IOPadOut4mA | 5.33 to 2.01 | 9.94 to 3.39 | 2.33 to 0.80 | none to none | none to none | 1.42 to 0.91 | 2.23 to 1.22 | 0.91 to 0.39 |
-| sg13g2_IOPadOut16mA | 7.77 to 2.77 | none to 4.11 | 3.63 to 1.54 | none to none | none to none | 2.35 to 1.67 | 3.52 to 1.92 | 1.66 to 1.21 |
-| sg13g2_IOPadOut30mA | 7.74 to 2.34 | none to 3.60 | 3.74 to 1.28 | none to none | none to none | 2.58 to 1.41 | 3.69 to 1.65 | 1.90 to 1.00 |
-| sg13g2_IOPadTriOut4mA | 0.57 to 1.07 | 0.50 to 0.94 | 0.62 to 0.82 | none to none | none to none | 0.87 to 1.23 | 0.79 to 1.44 | 0.79 to 0.75 |
-| sg13g2_IOPadTriOut16mA | 0.95 to 1.24 | 0.82 to 1.07 | 1.04 to 0.94 | none to none | none to none | 1.44 to 1.42 | 1.32 to 1.69 | 1.34 to 0.80 |
-| sg13g2_IOPadTriOut30mA | 1.06 to 1.05 | 0.96 to 0.96 | 1.10 to 0.84 | none to none | none to none | 1.51 to 1.17 | 1.44 to 1.44 | 1.37 to 0.86 |
-| sg13g2_IOPadInOut4mA | 3.06 to 3.06 | 3.30 to 3.30 | 2.56 to 2.56 | none to none | none to none | 1.84 to 1.84 | 2.01 to 2.01 | 1.13 to 1.13 |
-| sg13g2_IOPadInOut16mA | 3.04 to 3.04 | 3.30 to 3.30 | 2.52 to 2.52 | none to none | none to none | 1.86 to 1.86 | 2.02 to 2.02 | 1.32 to 1.11 |
-| sg13g2_IOPadInOut30mA | 3.04 to 3.04 | 3.30 to 3.30 | 2.51 to 2.51 | none to none | none to none | 1.83 to 1.83 | 2.00 to 2.00 | 1.46 to 1.13 |
+| sg13g2_IOPadOut4mA | 2.01 | 3.39 | 0.80 | none | none | 0.91 | 1.22 | 0.39 |
+| sg13g2_IOPadOut16mA | 2.77 | 4.11 | 1.54 | none | none | 1.67 | 1.92 | 1.21 |
+| sg13g2_IOPadOut30mA | 2.34 | 3.60 | 1.28 | none | none | 1.41 | 1.65 | 1.00 |
+| sg13g2_IOPadTriOut4mA | 1.07 | 0.94 | 0.82 | none | none | 1.23 | 1.44 | 0.75 |
+| sg13g2_IOPadTriOut16mA | 1.24 | 1.07 | 0.94 | none | none | 1.42 | 1.69 | 0.80 |
+| sg13g2_IOPadTriOut30mA | 1.05 | 0.96 | 0.84 | none | none | 1.17 | 1.44 | 0.86 |
+| sg13g2_IOPadInOut4mA | 3.06 | 3.30 | 2.56 | none | none | 1.84 | 2.01 | 1.13 |
+| sg13g2_IOPadInOut16mA | 3.04 | 3.30 | 2.52 | none | none | 1.86 | 2.02 | 1.11 |
+| sg13g2_IOPadInOut30mA | 3.04 | 3.30 | 2.51 | none | none | 1.83 | 2.00 | 1.13 |

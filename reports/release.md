@@ -1,17 +1,17 @@
 # Release run
 
-Written by tools/release.py from the release run at commit 5bc3dd3: every pad at every corner, built into build-release and signed off with `signoff/icpads_release.toml`, on 8 cores.
+Written by tools/release.py from the release run at commit 017b67f: every pad at every corner, built into build-release and signed off with `signoff/icpads_release.toml`, on 8 cores.
 
 | Step | Wall time (s) |
 |---|---:|
-| build | 2856 |
-| plots | 43 |
-| sample | 16 |
-| paths | 182 |
-| signoff | 2371 |
-| whole run | 5469 |
+| build | 1674 |
+| plots | 23 |
+| sample | 9 |
+| paths | 108 |
+| signoff | 1113 |
+| whole run | 2928 |
 
-The run's processes took 36935 s of CPU time, 4617 s over 8 cores.
+The run's processes took 17650 s of CPU time, 2206 s over 8 cores.
 
 ## Verdict
 
@@ -134,15 +134,15 @@ Each is open under the row of `signoff/pending` that its last column gives, or f
 
 ## Change against the last release
 
-Written by tools/release_changes.py. Every number of each library's groups against the library that commit 5bc3dd3 holds, the last release's, judged against itself, or against 1% of the largest number of its table where it is smaller. The headers are not compared. A pin's timing groups are numbered in the library's order, so on a pad pin timing() is the c2p arc, #2 the enable arc and #3 the disable arc.
+Written by tools/release_changes.py. Every number of each library's groups against the library that commit 017b67f holds, the last release's, judged against itself, or against 1% of the largest number of its table where it is smaller. A table entry is matched by its index values, so an index point that only one library holds counts in one library only. The headers are not compared. A pin's timing groups are numbered in the library's order, so on a pad pin timing() is the c2p arc, #2 the enable arc and #3 the disable arc.
 
 | Library | Figures compared | Largest change | Where | In one library only |
 |---|---:|---:|---|---:|
-| sg13g2_io_pads_ff.lib | 7269 | 6.605% | library(sg13g2_io_pads_ff)/cell(sg13g2_IOPadOut4mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut4mA) values[42] | 378 |
-| sg13g2_io_pads_ff_1p65.lib | 7269 | 3.772% | library(sg13g2_io_pads_ff_1p65)/cell(sg13g2_IOPadTriOut16mA)/pin(pad)/timing()#2/cell_fall(timing_sg13g2_IOPadTriOut16mA) values[54] | 378 |
-| sg13g2_io_pads_fs.lib | 7322 | 7.150% | library(sg13g2_io_pads_fs)/cell(sg13g2_IOPadOut16mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut16mA) values[48] | 378 |
-| sg13g2_io_pads_sf.lib | 7496 | 21.406% | library(sg13g2_io_pads_sf)/cell(sg13g2_IOPadOut4mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut4mA) values[42] | 378 |
-| sg13g2_io_pads_ss.lib | 5896 | 23.869% | library(sg13g2_io_pads_ss)/cell(sg13g2_IOPadOut4mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut4mA) values[42] | 947 |
-| sg13g2_io_pads_ss_1p35.lib | 6659 | 3.636% | library(sg13g2_io_pads_ss_1p35)/cell(sg13g2_IOPadOut16mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut16mA) values[42] | 378 |
-| sg13g2_io_pads_tt.lib | 7317 | 12.843% | library(sg13g2_io_pads_tt)/cell(sg13g2_IOPadOut4mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut4mA) values[42] | 378 |
-| sg13g2_io_pads_tt_1p5.lib | 7511 | 2.430% | library(sg13g2_io_pads_tt_1p5)/cell(sg13g2_IOPadOut4mA)/pin(pad)/timing()/cell_rise(timing_sg13g2_IOPadOut4mA) values[42] | 378 |
+| sg13g2_io_pads_ff.lib | 7647 | 0.000% | none | 348 |
+| sg13g2_io_pads_ff_1p65.lib | 7647 | 0.000% | none | 348 |
+| sg13g2_io_pads_fs.lib | 7700 | 0.000% | none | 348 |
+| sg13g2_io_pads_sf.lib | 7874 | 0.000% | none | 348 |
+| sg13g2_io_pads_ss.lib | 6843 | 0.000% | none | 348 |
+| sg13g2_io_pads_ss_1p35.lib | 7037 | 0.000% | none | 348 |
+| sg13g2_io_pads_tt.lib | 7695 | 0.000% | none | 348 |
+| sg13g2_io_pads_tt_1p5.lib | 7889 | 0.000% | none | 348 |

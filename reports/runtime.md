@@ -177,6 +177,7 @@ high. Nothing else of ours ran during the other two.
 | commit 04e726c | 1901 | 1496 | 3560 | 11333 | SIGNOFF OPEN |
 | commit c4a76ad | 3235 | 2530 | 6022 | 18981 | SIGNOFF OPEN |
 | commit 5bc3dd3 | 2856 | 2371 | 5469 | 17296 | SIGNOFF OPEN |
+| commit 017b67f | 1674 | 1113 | 2928 | 8223 | SIGNOFF OPEN |
 
 The run at commit 338d76c simulated antenna diode copies that kept `nbv`, and signoff's operating
 points at tt_1p5 and ss_1p35 failed on four three-state pads, as did a playback run of Out4mA at ff.
@@ -210,6 +211,12 @@ plain output pad at 2 pF as well. Its build shared the machine with the sign-off
 commit c4a76ad and with a few direct runs of ours, so its times say nothing of the budget either. Its
 ngspice time by kind of run is arc tables 11086 s, toggle runs 1810 s, the `max_capacitance` search
 1920 s, table entries 1887 s and pins and drive 593 s.
+
+The run at commit 017b67f gives the pad-to-p2c tables four more slews. During the first 25 minutes of
+its build `tools/p2c_slew_study.py` ran four workers beside it, so its 48 min 48 s are over the
+target of 45 minutes on a machine that was not idle. Its ngspice time by kind of run is arc tables
+5194 s, toggle runs 885 s, the `max_capacitance` search 914 s, table entries 973 s and pins and
+drive 257 s, from `tools/run_times.py` on its build folder.
 
 The table gives the ngspice CPU seconds of each cell and corner by kind of run, from the run folders
 of the release run at commit 04e726c.
