@@ -134,6 +134,25 @@ with the driver waveform took 27.9 and 33.9 s for Out16mA's c2p table at ss, 35.
 TriOut16mA's enable table, 6.9 and 8.1 s for its disable table, and 3.2 and 4.3 s for Out16mA's first
 toggle run. The sample has not been shrunk yet, and `signoff/pending` lists the overrun.
 
+## CI's sample with the added pad-to-p2c slews on two cores
+
+`.ci/run` at commit c39769f, whose pad-to-p2c tables hold four more slews and whose untimed benches
+run the middle of every pad-to-p2c slew interval, took 24 min 33 s on two cores, inside the 45
+minutes. It ran on a clean clone with `CI=true`, an empty HOME and no standard input, held to cores 0
+and 1 by `taskset`, while the same job on a second clone held cores 2 to 7 for its first 11 minutes
+and took 11 min 19 s there. Both ended with exit 0, both sign-offs SIGNOFF OPEN with only signoff's
+three-state items open, and the rebuilt check passed 6 of 6 and 28 of 28 files.
+
+| Step | Two cores (s) |
+|---|---:|
+| tests (`make test`), 936 passed | 199 |
+| build of the sample (simulate 410, measure 3, limits 243, write 7) | 663 |
+| package installation, both sign-offs and the pending list | 611 |
+| whole `.ci/run` | 1473 |
+
+This machine ran the tests in 199 s where the run at commit 6eed6df took 336 s, so the two runs do
+not measure the change between their commits alone.
+
 ## Levers
 
 | Lever | Measured | Taken |
