@@ -64,11 +64,6 @@ def jobs_of(cell, corner, slews, loads, build, folder):
                              str(Path(folder, cell, corner.name, f"{load:.3f}")), arc="pad_p2c") for load in loads]
 
 
-def run_job(job):
-    measure.simulate(job)
-    return measure.measure(job.folder)
-
-
 def collect(jobs, results, slews, loads):
     """Tables in ns by corner name, each a slews by loads list."""
     found = {}
@@ -146,13 +141,13 @@ def main(argv=None):
     corners = list(kit.corners().values())
     start = time.time()
     jobs = [job for corner in corners for job in jobs_of(CELL, corner, slews, loads, args.build, args.folder)]
-    values = collect(jobs, runs.pool_map(run_job, jobs, workers=args.jobs), slews, loads)
+    values = collect(jobs, runs.pool_map(untimed.run_point, jobs, workers=args.jobs), slews, loads)
     errors = {index: {corner: interpolation_errors(slews, loads, values[corner], list(index), index_loads)
                       for corner in values} for index in (KIT_SLEWS_NS, our_index)}
     others = {}
     for cell in OTHER_CELLS:
         cell_jobs = [job for corner in corners for job in jobs_of(cell, corner, our_index, loads, args.build, args.folder)]
-        other = collect(cell_jobs, runs.pool_map(run_job, cell_jobs, workers=args.jobs), list(our_index), loads)
+        other = collect(cell_jobs, runs.pool_map(untimed.run_point, cell_jobs, workers=args.jobs), list(our_index), loads)
         others[cell] = differences(values, other, slews, loads, list(our_index))
     cpu = sum(json.loads(usage.read_text())["cpu_seconds"] for usage in Path(args.folder).glob(f"*/*/*/{runs.USAGE}"))
     text = report([corner.name for corner in corners], KIT_SLEWS_NS, our_index, index_loads, loads, slews, errors, others, cpu,

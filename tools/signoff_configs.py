@@ -155,7 +155,7 @@ def cell_blocks(cell, build, corners):
         lines += ["[[bench]]", f'name = "{bench}"', f'cell = "{cell}"',
                   f'command = ".venv/bin/python -m icpadlimits.benches.{BENCH_NAMES[kind]} --cell {cell} --build {build}"', ""]
         for name, figure, bound, unit, about in SPECS[kind]:
-            if ROW_PINS.get(name, "pad") not in kit.ports(cell):
+            if name in ROW_PINS and ROW_PINS[name] not in kit.ports(cell):
                 continue
             about = about.format(p2c=" and pad-to-p2c" if "p2c" in kit.ports(cell) else "")
             lines += ["[[spec]]", f'name = "{name}_{short}"', f'figure = "{bench}.{figure}"', bound]
